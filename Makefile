@@ -1,0 +1,46 @@
+# welkin-tline build and benches
+
+ROOT      := $(abspath .)
+BUILD     := $(ROOT)/build
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CORNER    ?= tt
+PYTHON    ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists block test osc taps loop signoff plots clean
+
+all: netlists
+
+# unit tests of the measurement code, after a clean build of every leaf
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, through the sign-off's own corner set-up
+osc taps loop: netlists
+	signoff sim signoff/tline.toml $@ --corner $(CORNER)
+
+# whole sign-off
+signoff: netlists
+	signoff run signoff/tline.toml
+
+netlists: $(NETLISTS)
+
+# netlist one leaf
+# Runs go one at a time with undo kept in memory, because parallel xschem runs can cut a netlist short.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(dir $@) $<
+	@test -s $@
+
+# run one block bench at one corner
+block: netlists
+	@test -n "$(BLOCK)" || { echo "usage: make block BLOCK=name [CORNER=tt]"; exit 2; }
+	@mkdir -p $(BUILD)/run/$(BLOCK)/$(CORNER)
+	sed -e 's|@BUILD@|$(BUILD)|' -e 's|@ROOT@|$(ROOT)|' benches/spiceinit > $(BUILD)/run/$(BLOCK)/$(CORNER)/.spiceinit
+	cp benches/corners/$(CORNER).spice $(BUILD)/run/$(BLOCK)/$(CORNER)/corner.spice
+	cd $(BUILD)/run/$(BLOCK)/$(CORNER) && ngspice -b $(ROOT)/benches/blocks/$(BLOCK).sp 2>&1 | tee run.log
+
+clean:
+	rm -rf $(BUILD)

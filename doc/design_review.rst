@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. Each finding below was worked as a concrete failing case by hand from the plan's numbers, the kit's models and its Liberty. A second reading of the plan added two more cases (R1 and R2). The table gives the case, its severity, the fix that was made and the run or row that covers it now. Where that run is not built yet, the finding is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bank search is one-sided, so at ss_hot with a 125 MHz reference it ends on band 6 at 4.045 GHz, and tracking needs 45 MHz more than the varactor reaches. At tt with 124.0625 MHz it raises ``cal_fail`` for a target inside the bank.
+     - critical
+     - ``PICK`` counts the neighbour one code up and keeps the count nearer 256. ``cal_fail`` is raised beyond 3 counts, and ``TRACK`` times out after 512 cycles. The varactor spans about six band steps at tt (see R1).
+     - Logic bench and ``lock_time`` at every corner. Not built yet: both stand in ``signoff/pending``.
+   * - 2
+     - With the first loop values the closed-loop bandwidth reaches 3.04 to 3.26 MHz at the high end of the gain spread.
+     - critical
+     - Icp times Kvco is held at 15 uA·GHz/V. The filter is 20 kohm, 40 pF and 1.2 pF, which gives 1.55 to 2.72 MHz and at least 66 degrees over a gain spread of ±25% in a continuous-time estimate with a half-period sampling delay.
+     - ``loop_bandwidth`` and ``phase_margin`` from the model at every corner. Not built yet: both stand in ``signoff/pending``.
+   * - 3
+     - After a 200 ps step the error undershoots and decays over 40 to 54 cycles, so a run of the planned length cannot settle to the first bound.
+     - critical
+     - The lock rows bound the error over the last 8 of 55 cycles at 40 ps after a start error of at least 150 ps. C1 was raised from 24 pF to 40 pF, which halves the undershoot (25 ps to about 14 ps at nominal gain in an event-driven estimate). The whole loop runs on transistors.
+     - ``lock_typical``, ``lock_start_error``, ``lock_slips`` (the ``loop`` bench). ``lock_correction`` and ``model_agreement`` wait for the model.
+   * - 4
+     - One count in a 64-cycle window is 1.56%, so a loop railed 0.25% off holds ``lock`` while it slips a cycle every 3.2 us.
+     - critical
+     - Lock follows the accumulated difference of reference and feedback edges since ``TRACK``.
+     - Logic bench (a loop held 0.25% off must not hold ``lock``). Not built yet: listed in ``signoff/pending``.
+   * - 5
+     - The skew budget used the typical range of eight taps, where the row holds every one of 8 mismatch samples.
+     - major
+     - The mismatch term is the worst of 8 samples, so each recoverer and buffer path must have a delay sigma of at most 0.85 ps.
+     - ``tap_skew``, 8 samples at ss_hot (the ``taps`` bench).
+   * - 6
+     - The planned span of 3.64 to 4.37 GHz leaves 0.1% at the bank's edges after the cap corners, and integration at 50 steps a cycle reads 0.13% low.
+     - major
+     - The span is 3.58 to 4.44 GHz at tt, and the ``osc`` bench runs at 100 steps a cycle.
+     - ``band_low_edge``, ``band_high_edge``, ``band_overlap``, ``tap_swing`` (the ``osc`` and ``taps`` benches).
+   * - 7
+     - The kit flip-flop takes 0.24 to 0.29 ns from RESET_B to Q at typical, so the PFD's reset overlap is at least 0.31 ns and a 5% pump mismatch gives 16 ps of static offset.
+     - major
+     - Up and down currents are held within 2% over the control window, and the overlap is measured on the pump bench.
+     - The pump bench (``make block BLOCK=pump``) prints the overlap and the mismatch; ``reference_spur`` waits for the model.
+   * - R1
+     - The band is chosen once, cold, and the die then heats by up to 165 degC. Temperature and supply move the frequency by up to 3%, and band choice leaves up to 0.7%, while the planned varactor reaches only ±1.8% at tt and ±1.3% at ss_hot. The control leaves the pump's compliance and the loop slips.
+     - critical
+     - The varactor is sized for band-choice error plus the whole drift, at least ±3.7% of frequency at ss_hot, and the pump current is scaled down to keep Icp times Kvco at 15 uA·GHz/V.
+     - The ``osc`` bench prints the varactor's span at every corner. The run that keeps a band chosen cold while hot, and the reverse, needs the model and stands in ``signoff/pending``.
+   * - R2
+     - When every trial code 8, 4, 2, 1 is too slow, the search ends on code 0, which has no count, and ``PICK`` counts only code 1. A slow part with a 128.125 MHz reference then raises a false ``cal_fail``.
+     - major
+     - When the search ends on code 0, ``PICK`` counts code 0 as well as code 1 (one more 264-cycle window, 2.2 us, within the 20 us lock time).
+     - Logic bench case. Not built yet: listed in ``signoff/pending``.
+
+Found in simulation
+-------------------
+
+The plan's budgets missed two effects that the first transistor runs showed. They are recorded here with the same columns, and each changes the architecture, so each goes through the same review when it is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Each half ring is a shorted stub of about 62 degrees at 4 GHz, so at 12 GHz it is close to a half-wave resonance with its peak near node 4. The pair's third-harmonic current builds a third harmonic of up to 0.38 of the fundamental at node 4, which moves that tap's zero crossing by about 15 ps. The skew of the buffered taps is 10.3 ps at tt before mismatch, against the plan's 0.5 ps for the residual travelling wave (``taps`` bench at tt, schematic). The fundamental itself is in phase within 0.8 ps at every tap.
+     - critical
+     - A low-pass at each recoverer input that cuts the harmonic while every tap keeps the same delay at 4 GHz.
+     - ``tap_skew`` (the ``taps`` bench)
+   * - S2
+     - The varactor's control pin first drove its gates through about 4 kohm, and each gate carried a 2.4 pF coupling capacitor to the line, so the loop filter saw about 5 pF behind 4 kohm on vctrl. In a continuous-time estimate that cut the phase margin from about 68 to about 45 degrees.
+     - critical
+     - An inversion-mode PMOS varactor with vctrl on source, drain and well, whose gates are AC-coupled and held at 0.12 V. vctrl sees 0.34 to 0.84 pF (varactor block bench).
+     - ``phase_margin`` from the model, not built yet
+   * - S3
+     - The PMOS varactor's gates are AC-coupled to the line, and the large swing rectifies on their nonlinear capacitance. With 300 kohm gate feeds the rectified level settled over 0.7 us, drawing about 5 uA from vctrl, so the transistor loop at tt drifted to a 430 ps error (``loop`` bench at tt, schematic).
+     - critical
+     - Gate feeds of about 10 kohm (25 ns), and the loop bench starts the gates at their settled level.
+     - ``lock_typical``, ``lock_corners`` (the ``loop`` bench)

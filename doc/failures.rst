@@ -1,0 +1,61 @@
+Design failures
+===============
+
+Each entry gives what failed in simulation, its cause and the fix. Where no fix was found the entry says so.
+
+Oscillator core
+---------------
+
+* The varactor's tuning read 1.2% because its AC-coupled gate had not settled within the run. The bench used ``uic``, so the gate started from zero. Runs now start from an operating point with a small ``.ic`` kick on the ring.
+* Tuning was 4.5% with the NMOS varactor's source and drain at vss, because the C-V step sat at the bottom of the control window. They were biased at 0.42 of the ring's DC level from an rhigh divider.
+* An NMOS varactor drawn as one multi-finger device had a Q of 3 to 8 at 4 GHz from the RF model's gate network. It was split into 60 separate fingers.
+* The bank's on-state Q was 10 with 4 um of switch per unit capacitor. The switch was widened to 12 um per unit (Q about 32), for about 85 fF of off-state capacitance per side.
+* The NMOS varactor's control pin drove its gates through about 4 kohm, and each gate carried a 2.4 pF coupling capacitor to the line. The loop filter therefore saw about 5 pF behind 4 kohm, which cut the phase margin from about 68 to about 45 degrees in the continuous-time estimate. The varactor became an inversion-mode PMOS pair with vctrl on source, drain and well, and the gates AC-coupled and held at 0.12 V. vctrl now sees 0.34 to 0.84 pF.
+* The PMOS varactor tuned only 4.3% at 1u/0.35u with a 0.25 V gate bias, because its minimum capacitance was 0.4 of its maximum. Channel length went to 0.7 um and the gate bias to 0.12 V.
+* With 38 fingers the PMOS varactor pulled code 0 at ss_hot to 4.081 GHz at the high control end, below the band edge. It has 33 fingers.
+* The PMOS channel's Q at 4 GHz is 3 to 10 times lower than the NMOS's, so the pair's small-signal loop gain at ss_hot fell to 1.26 to 1.73, short of the 3 the plan asks. The oscillator starts at every code at all three corners from the benches' kick.
+* With eight recoverers on the ring the differential amplitude at ss_hot was only 0.71 V at node 0 and 0.43 V at node 4, and the weakest taps lost edges. The pair's PMOS went from 64 um to 80 um, which centres the trip point within 10 mV of vdd/2 at every corner, and the bank switches went from 12 um to 7 um a unit to pay for the added capacitance. Node 0 reached about 1.0 V at ss_hot. The loop gain there is still 1.2 to 1.7, because node 0 already swings close to the supply; this is not fixed.
+* The PMOS varactor's gates were fed through about 300 kohm, so their rectified DC level settled with a 0.7 us time constant. While it settled the varactor drew about 5 uA from vctrl, which the pump had to supply, and the transistor loop at tt drifted to a 430 ps error. The gate feeds are now about 10 kohm (about 25 ns), and the loop bench starts the gates at the settled level that it measures on the oscillator alone.
+
+Clock recoverer
+---------------
+
+* With 8 um input devices the tail sat in deep triode (0.06 V). The pair was widened.
+* Single-finger wide devices gave a 59 ps spine rise. Every device above 2 um is split into fingers.
+* At ss_hot the mirror output was a slow triangle centred below the first inverter's trip point, so the chain lost the pulse and the spine never switched. Clamps on the mirror output, a transmission gate around the first inverter, wider or re-ratioed inverters, a larger tail and a duty-cycle loop with an NMOS correction pair each failed. The fix was to AC-couple the mirror output into a slicer inverter held at its own trip point by a 24 kohm rhigh.
+* A 300 kohm slicer feedback did not settle within 6 ns, so the duty followed the line's common mode. It is 24 kohm (1.3 ns with the 55 fF coupling).
+* The pair's output clipped at the tail, which follows the larger input, so the skew between strong and weak taps was 2 to 13 ps and moved with the line's common mode. The inputs are now AC-coupled, with the gates at 0.73 vdd.
+* The spine driver's P/N ratio of 2 stretched the high phase by 15 points at ss_hot. The driver is 16u/24u.
+* The ring's third harmonic shifts the taps' zero crossings (see the design review, case S1), so the buffered taps were skewed by 10.3 ps at tt before mismatch. A low-pass at each input alone left too little swing at the pair, so the delay followed the amplitude (7.7 ps). An input RC, a resistor-loaded pre-amplifier and a smaller pair tail brought the spread on the tap-signal bench to 0.6 to 1.8 ps, and the whole oscillator's nominal skew to 3.5 ps at tt.
+* That filter loaded the line with about 0.7 mS per input and cut the amplitude at ss_hot. The filter capacitors were dropped, so the pre-amplifier's input sets the pole (0.16 to 0.18 mS per input). Not met: 0.05 mS.
+* The delay sigma of a tap path is about 2.1 ps against the 0.85 ps that the skew budget allows, and at ss_hot the 8 mismatch samples of the whole oscillator give 18 to 48 ps of skew and 38 to 72% duty. The inverter chain after the pair dominates. Splitting its inverters into parallel devices made it worse (2.3 to 2.5 ps), because the kit's threshold mismatch scales with the total area. Five recorded attempts have not met the skew and duty rows with mismatch; they stand in the pending list.
+
+Charge pump and PFD
+-------------------
+
+* With small mirror devices the down current fell 2% near 0.9 V for lack of headroom. The mirror units are 8u/1u and 16u/1u in weak inversion, with wider switches.
+* The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
+* The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
+* At ss_hot the static offset is 17 ps, three times the tt figure. The likely cause is the switch pairs crossing near mid-rail. This is not fixed.
+
+Bias and filter
+---------------
+
+* A PMOS-input reference amplifier at vdd/4 left its input pair without headroom on paper. The reference was moved to vdd/2 with an NMOS pair.
+* Lengthening the core's PMOS to 2 um did not cut the constant-gm current's supply sensitivity (about ±3.5%). L = 1 um was kept.
+
+Loop
+----
+
+* The loop bench first preset the control from the oscillator alone, at a point where the varactor's gates had not settled. The preset was off by 5 to 35 mV, a frequency error of 2 to 15 MHz, and the type-II loop's slow zero (R times C1 is 0.8 us) turned that into a tail of 50 to 400 ps after 55 cycles. A run of the whole core with the divider held in reset did not help, because the varactor then drew its gates' charge through the filter. The preset now uses 100 ns runs of the oscillator alone, a secant step, and the settled gate levels as initial conditions.
+
+* The first loop filter (19 kohm, 24 pF, 1.2 pF) left a 25 ps undershoot 50 cycles after a 150 ps phase step, close to the 40 ps lock bound once the static offset is added. C1 was raised to 41 pF and R to 20 kohm, which roughly halves it.
+* The behavioural oscillator's phase integrator was a current into a capacitor, which had no DC path, so the operating point failed. It is an XSPICE integrator with an initial value.
+
+Benches
+-------
+
+* ngspice's control language read ``<`` and ``>`` as redirection, so missing-event checks never ran. Comparisons use ``lt`` and ``gt``.
+* ``meas integ`` disagreed with a trapezoid sum of the same waveform by up to 0.35 fC, so the pump bench takes charge as mean current times the period.
+* A second ``tran`` after changing a pulse source stopped with "timestep too small". The pump bench uses one transient whose offset changes each cycle.
+* A bench that looked for kit cells by name found the divider's flip-flop in the sign-off's netlist and left out the kit's buffers. The kit cells are now always included after the leaves, and ngspice keeps the first definition.

@@ -1,0 +1,1 @@
+# welkin-tline measurements

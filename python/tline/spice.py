@@ -1,0 +1,91 @@
+# ngspice runs for the command benches
+
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tline import measure
+
+ROOT = Path(__file__).resolve().parents[2]
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class Corner:
+    """The corner and files that signoff hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"error: {', '.join(missing)} not set; run this bench through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"error: {path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self._write_spiceinit()
+
+    def _write_spiceinit(self):
+        osdi_folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {osdi_folder / name}" for name in OSDI]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def includes(self, core=False):
+        """The .include lines for the kit models, the leaves and the hand-written levels."""
+        # kit cells after the leaves: ngspice keeps the first definition of a subckt
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {STDCELLS}"]
+        lines += [f".include {ROOT / 'spice/tline_ring.sp'}", f".include {ROOT / 'spice/tline_osc.sp'}"]
+        if core:
+            lines.append(f".include {ROOT / 'spice/tline_core.sp'}")
+        return "\n".join(lines)
+
+
+def run(corner, name, deck):
+    """Run one deck in its own folder; fail on any ngspice error."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running {name} at {corner.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
+           or "timestep too small" in line.lower() or "failed" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"{name}: ngspice failed at {corner.name}: {' | '.join(bad[:3]) or result.returncode}")
+    return folder
+
+
+def run_all(corner, decks, workers):
+    """Run several decks side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, corner, name, deck) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def waveforms(path, names):
+    """The named vectors of a wrdata file, with their shared time axis."""
+    columns = measure.read_wrdata(path)
+    if isinstance(columns, dict):
+        missing = [name for name in names if name not in columns]
+        if missing:
+            raise ValueError(f"{path}: no vector {', '.join(missing)}")
+        return columns["time"], [columns[name] for name in names]
+    if len(columns) != len(names):
+        raise ValueError(f"{path}: {len(columns)} vectors, expected {len(names)}")
+    return columns[0][0], [value for _, value in columns]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

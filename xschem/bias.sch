@@ -1,0 +1,155 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
+C {opin.sym} -400 40 0 0 {name=p1 lab=vbn}
+C {opin.sym} -400 80 0 0 {name=p2 lab=ipump}
+C {opin.sym} -400 120 0 0 {name=p3 lab=vmid}
+C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {core mirror, 25 uA a side, L=1u for output resistance} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 w=2u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN2 w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 120 0 0 {name=l9 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} -20 150 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 180 0 0 {name=l11 sig_type=std_logic lab=nsrc}
+C {lab_pin.sym} 20 150 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {K = 4} 40 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MN1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 120 0 0 {name=l13 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 150 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 180 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 150 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {vbn diode, the recoverer tail unit} 240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=RC w=1u l=16.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=nsrc}
+C {lab_pin.sym} 20 330 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {sets Ib = 25 uA at tt} 60 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MS1 w=0.5u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 0 0 0 {name=l20 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 30 0 0 {name=l21 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 520 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
+T {weak pull-up, under 1 uA} 540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 480 150 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 520 180 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 150 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 120 0 0 {name=l27 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 680 150 0 0 {name=l28 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 720 180 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 720 150 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {injects vpb into vbn until the core runs} 740 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MS4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=l31 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 680 300 0 0 {name=l32 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 720 330 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 300 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MI1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l36 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 30 0 0 {name=l37 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MI2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l39 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 980 150 0 0 {name=l40 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1020 180 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 150 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {enable inverter} 1040 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=ME1 w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 120 0 0 {name=l43 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 150 0 0 {name=l44 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 180 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 150 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {holds vbn at vss when disabled} 1240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=ME2 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l48 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 30 0 0 {name=l49 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1220 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=ME3 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l52 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 30 0 0 {name=l53 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1420 0 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {turns the pump reference off} 1440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=RM1 w=0.5u l=467u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 -30 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 30 0 0 {name=l56 sig_type=std_logic lab=vmid}
+T {vmid divider, 2.5 uA} 1740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 150 0 0 {name=RM2 w=0.5u l=467u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 120 0 0 {name=l57 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1700 180 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=RR1 w=0.5u l=467u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -30 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 30 0 0 {name=l60 sig_type=std_logic lab=vhalf}
+T {pump reference divider} 1940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 150 0 0 {name=RR2 w=0.5u l=467u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 120 0 0 {name=l61 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} 1900 180 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2100 150 0 0 {name=CR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 120 0 0 {name=l63 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} 2100 180 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {filters the reference tap} 2140 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA3 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 0 0 0 {name=l66 sig_type=std_logic lab=nota}
+C {lab_pin.sym} 2320 30 0 0 {name=l67 sig_type=std_logic lab=nota}
+C {lab_pin.sym} 2320 0 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {amplifier load} 2340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MA4 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 0 0 0 {name=l70 sig_type=std_logic lab=nota}
+C {lab_pin.sym} 2520 30 0 0 {name=l71 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 2520 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 150 0 0 {name=MA1 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 120 0 0 {name=l73 sig_type=std_logic lab=nota}
+C {lab_pin.sym} 2280 150 0 0 {name=l74 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2320 180 0 0 {name=l75 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2320 150 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {nmos pair, inputs at vdd/2} 2340 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 150 0 0 {name=MA2 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 120 0 0 {name=l77 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 2480 150 0 0 {name=l78 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} 2520 180 0 0 {name=l79 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2520 150 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MA5 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l81 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2380 300 0 0 {name=l82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2420 330 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 300 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {tail from vbn, about 8 uA} 2440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MR1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 0 0 0 {name=l86 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 2820 30 0 0 {name=l87 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2820 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {pass device, L=2u to match MR2} 2840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MR2 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l90 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 3020 30 0 0 {name=l91 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 3020 0 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {sources Iref into the pump} 3040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2820 150 0 0 {name=RR w=1u l=233.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2820 120 0 0 {name=l93 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2820 180 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {same width as the loop filter resistor} 2860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 270 0 0 {name=l95 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 2700 330 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {loop compensation} 2740 340 0 0 0.2 0.2 {}

@@ -1,0 +1,199 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=up}
+C {ipin.sym} -400 30 0 0 {name=p2 lab=upb}
+C {ipin.sym} -400 60 0 0 {name=p3 lab=dn}
+C {ipin.sym} -400 90 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -400 120 0 0 {name=p5 lab=hold}
+C {iopin.sym} -400 150 0 0 {name=p6 lab=ipump}
+C {iopin.sym} -400 180 0 0 {name=p7 lab=vctrl}
+C {iopin.sym} -400 210 0 0 {name=p8 lab=vmid}
+C {iopin.sym} -400 240 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 270 0 0 {name=p10 lab=vss}
+T {Current-steering charge pump} -400 -120 0 0 0.3 0.3 {}
+T {Sign: the oscillator runs slower as vctrl rises, so up sinks Icp from vctrl and dn sources it} -400 320 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -330 3 0 {name=l1 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 0 -270 1 0 {name=l2 sig_type=std_logic lab=vbn}
+T {20k: cascode gate 0.2 V above vbn} 20 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MNREFC w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -180 3 0 {name=l3 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -120 1 0 {name=l4 sig_type=std_logic lab=xn0}
+C {lab_pin.sym} -20 -150 0 0 {name=l5 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 20 -150 2 0 {name=l6 sig_type=std_logic lab=vss}
+T {unit 8u/1u at 10 uA, weak inversion for headroom} 40 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNREF w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -80 3 0 {name=l7 sig_type=std_logic lab=xn0}
+C {lab_pin.sym} 20 -20 1 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 -50 0 0 {name=l9 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -50 2 0 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -150 0 0 {name=MNO1C w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -180 3 0 {name=l11 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 280 -120 1 0 {name=l12 sig_type=std_logic lab=xn1}
+C {lab_pin.sym} 240 -150 0 0 {name=l13 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 280 -150 2 0 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -50 0 0 {name=MNO1 w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -80 3 0 {name=l15 sig_type=std_logic lab=xn1}
+C {lab_pin.sym} 280 -20 1 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 -50 0 0 {name=l17 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 -50 2 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -650 0 0 {name=MPREF w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -680 3 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -620 1 0 {name=l20 sig_type=std_logic lab=xp0}
+C {lab_pin.sym} 240 -650 0 0 {name=l21 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -650 2 0 {name=l22 sig_type=std_logic lab=vdd}
+T {unit 16u/1u at 10 uA, weak inversion for headroom} 300 -695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -550 0 0 {name=MPREFC w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -580 3 0 {name=l23 sig_type=std_logic lab=xp0}
+C {lab_pin.sym} 280 -520 1 0 {name=l24 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 240 -550 0 0 {name=l25 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 280 -550 2 0 {name=l26 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 260 -420 0 0 {name=RP w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -450 3 0 {name=l27 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 260 -390 1 0 {name=l28 sig_type=std_logic lab=vcp}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 -800 0 0 {name=XHOLD VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 480 -800 0 0 {name=l29 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 560 -800 2 0 {name=l30 sig_type=std_logic lab=holdb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -50 0 0 {name=MNGN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -80 3 0 {name=l31 sig_type=std_logic lab=vbnp}
+C {lab_pin.sym} 540 -20 1 0 {name=l32 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 -50 0 0 {name=l33 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 540 -50 2 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 50 0 0 {name=MPGN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 20 3 0 {name=l35 sig_type=std_logic lab=vbnp}
+C {lab_pin.sym} 540 80 1 0 {name=l36 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 50 0 0 {name=l37 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 540 50 2 0 {name=l38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 150 0 0 {name=MNOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 120 3 0 {name=l39 sig_type=std_logic lab=vbnp}
+C {lab_pin.sym} 540 180 1 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 150 0 0 {name=l41 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 540 150 2 0 {name=l42 sig_type=std_logic lab=vss}
+T {hold turns the pump sources off} 560 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -650 0 0 {name=MPGP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -680 3 0 {name=l43 sig_type=std_logic lab=vbpp}
+C {lab_pin.sym} 540 -620 1 0 {name=l44 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 500 -650 0 0 {name=l45 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 540 -650 2 0 {name=l46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -550 0 0 {name=MNGP w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -580 3 0 {name=l47 sig_type=std_logic lab=vbpp}
+C {lab_pin.sym} 540 -520 1 0 {name=l48 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 500 -550 0 0 {name=l49 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 540 -550 2 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -450 0 0 {name=MPOFF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -480 3 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 -420 1 0 {name=l52 sig_type=std_logic lab=vbpp}
+C {lab_pin.sym} 500 -450 0 0 {name=l53 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 540 -450 2 0 {name=l54 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -650 0 0 {name=MPSRC w=16u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -680 3 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 -620 1 0 {name=l56 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 760 -650 0 0 {name=l57 sig_type=std_logic lab=vbpp}
+C {lab_pin.sym} 800 -650 2 0 {name=l58 sig_type=std_logic lab=vdd}
+T {m sets Icp = m x Iref, same m on MPCAS, MNCAS, MNSRC} 820 -695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -550 0 0 {name=MPCAS w=16u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -580 3 0 {name=l59 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 800 -520 1 0 {name=l60 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 760 -550 0 0 {name=l61 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 800 -550 2 0 {name=l62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -430 3 0 {name=l63 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 800 -370 1 0 {name=l64 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 760 -400 0 0 {name=l65 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 800 -400 2 0 {name=l66 sig_type=std_logic lab=vdd}
+T {dn sources Icp into vctrl} 820 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MPSWD w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -430 3 0 {name=l67 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1060 -370 1 0 {name=l68 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1020 -400 0 0 {name=l69 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1060 -400 2 0 {name=l70 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -250 0 0 {name=MNSW w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -280 3 0 {name=l71 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 800 -220 1 0 {name=l72 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 760 -250 0 0 {name=l73 sig_type=std_logic lab=up}
+C {lab_pin.sym} 800 -250 2 0 {name=l74 sig_type=std_logic lab=vss}
+T {up sinks Icp from vctrl because the oscillator slows as vctrl rises} 820 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -250 0 0 {name=MNSWD w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -280 3 0 {name=l75 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1060 -220 1 0 {name=l76 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1020 -250 0 0 {name=l77 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1060 -250 2 0 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -150 0 0 {name=MNCAS w=8u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -180 3 0 {name=l79 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 800 -120 1 0 {name=l80 sig_type=std_logic lab=xn2}
+C {lab_pin.sym} 760 -150 0 0 {name=l81 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 800 -150 2 0 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -50 0 0 {name=MNSRC w=8u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -80 3 0 {name=l83 sig_type=std_logic lab=xn2}
+C {lab_pin.sym} 800 -20 1 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 760 -50 0 0 {name=l85 sig_type=std_logic lab=vbnp}
+C {lab_pin.sym} 800 -50 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -650 0 0 {name=MPL1 w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -680 3 0 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -620 1 0 {name=l88 sig_type=std_logic lab=am1}
+C {lab_pin.sym} 1280 -650 0 0 {name=l89 sig_type=std_logic lab=am1}
+C {lab_pin.sym} 1320 -650 2 0 {name=l90 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -650 0 0 {name=MPL2 w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -680 3 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 -620 1 0 {name=l92 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1540 -650 0 0 {name=l93 sig_type=std_logic lab=am1}
+C {lab_pin.sym} 1580 -650 2 0 {name=l94 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=MNA1 w=4u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -430 3 0 {name=l95 sig_type=std_logic lab=am1}
+C {lab_pin.sym} 1320 -370 1 0 {name=l96 sig_type=std_logic lab=ntl}
+C {lab_pin.sym} 1280 -400 0 0 {name=l97 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1320 -400 2 0 {name=l98 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -400 0 0 {name=MNA2 w=4u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -430 3 0 {name=l99 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1580 -370 1 0 {name=l100 sig_type=std_logic lab=ntl}
+C {lab_pin.sym} 1540 -400 0 0 {name=l101 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 1580 -400 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=MNT w=8u l=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -280 3 0 {name=l103 sig_type=std_logic lab=ntl}
+C {lab_pin.sym} 1320 -220 1 0 {name=l104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 -250 0 0 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 -250 2 0 {name=l106 sig_type=std_logic lab=vss}
+T {80 uA: one pair alone can still carry Icp up to 65 uA} 1340 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -650 0 0 {name=MPT w=16u l=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -680 3 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 -620 1 0 {name=l108 sig_type=std_logic lab=ptl}
+C {lab_pin.sym} 1800 -650 0 0 {name=l109 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1840 -650 2 0 {name=l110 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -500 0 0 {name=MPB1 w=8u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 -530 3 0 {name=l111 sig_type=std_logic lab=ptl}
+C {lab_pin.sym} 1840 -470 1 0 {name=l112 sig_type=std_logic lab=am2}
+C {lab_pin.sym} 1800 -500 0 0 {name=l113 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1840 -500 2 0 {name=l114 sig_type=std_logic lab=ptl}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -500 0 0 {name=MPB2 w=8u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -530 3 0 {name=l115 sig_type=std_logic lab=ptl}
+C {lab_pin.sym} 2100 -470 1 0 {name=l116 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2060 -500 0 0 {name=l117 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2100 -500 2 0 {name=l118 sig_type=std_logic lab=ptl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -250 0 0 {name=MNL1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -280 3 0 {name=l119 sig_type=std_logic lab=am2}
+C {lab_pin.sym} 1840 -220 1 0 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 -250 0 0 {name=l121 sig_type=std_logic lab=am2}
+C {lab_pin.sym} 1840 -250 2 0 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MNL2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -280 3 0 {name=l123 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2100 -220 1 0 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 -250 0 0 {name=l125 sig_type=std_logic lab=am2}
+C {lab_pin.sym} 2100 -250 2 0 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 -400 0 0 {name=CREP w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2340 -430 3 0 {name=l127 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2340 -370 1 0 {name=l128 sig_type=std_logic lab=vss}
+T {0.5 pF holds vrep through the pulses} 2360 -445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -150 0 0 {name=MNH w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 -180 3 0 {name=l129 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2360 -120 1 0 {name=l130 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2320 -150 0 0 {name=l131 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2360 -150 2 0 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -50 0 0 {name=MPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -80 3 0 {name=l133 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 2360 -20 1 0 {name=l134 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2320 -50 0 0 {name=l135 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2360 -50 2 0 {name=l136 sig_type=std_logic lab=vdd}
