@@ -30,13 +30,13 @@ C {lab_pin.sym} 0 230 0 0 {name=l18 sig_type=std_logic lab=vbias}
 C {sg13g2_pr/rhigh.sym} 300 200 0 0 {name=RGN w=0.5u l=3.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l19 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 300 230 0 0 {name=l20 sig_type=std_logic lab=vbias}
-C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RSP w=0.5u l=56u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 -200 0 0 {name=RSP w=0.5u l=8u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l21 sig_type=std_logic lab=lp}
 C {lab_pin.sym} 600 -170 0 0 {name=l22 sig_type=std_logic lab=vbias}
-C {sg13g2_pr/rhigh.sym} 700 -200 0 0 {name=RSN w=0.5u l=56u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 -200 0 0 {name=RSN w=0.5u l=8u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -230 0 0 {name=l23 sig_type=std_logic lab=ln}
 C {lab_pin.sym} 700 -170 0 0 {name=l24 sig_type=std_logic lab=vbias}
-C {sg13g2_pr/rhigh.sym} 600 100 0 0 {name=RSB w=0.5u l=7u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 100 0 0 {name=RSB w=0.5u l=1u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 0 {name=l25 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 600 130 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 100 0 0 {name=CS model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 900 70 0 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 900 130 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {inversion-mode pmos pair: source, drain and n-well on vctrl, gates AC coupled to the line, so a rising vctrl inverts the channel and lowers the frequency} -300 300 0 0 0.2 0.2 {}
 T {the line's even-order currents cancel at vctrl, which sees only the two gate capacitances in series with the coupling caps and the well} -300 330 0 0 0.2 0.2 {}
-T {gates held near 0.12 V, 0.20 of the ring DC level from the rhigh divider, which centres the large-signal C-V step in the control window} -300 360 0 0 0.2 0.2 {}
+T {gates held near 0.13 V, about 0.2 of the ring DC level from the rhigh divider, which centres the large-signal C-V step in the control window. The divider is about 2.4 kohm at its tap so that the gates settle in about 40 ns; it loads the line with 24 kohm a side} -300 360 0 0 0.2 0.2 {}
 T {gate feeds of about 10k settle the rectified gate level in about 25 ns, for about 3% more tank loss; with 300k that took 0.7 us and drew several uA from vctrl through the loop. Gates swing below vss, which is safe because no junction touches them} -300 390 0 0 0.2 0.2 {}
 T {33 fingers of 1u x 0.7u: the longer channel lowers the overlap share of the minimum capacitance, separate fingers keep the gate resistance low} -300 420 0 0 0.2 0.2 {}
 T {CW: n-well to substrate, estimated at 150 um2 and 60 um of well edge per side} -300 450 0 0 0.2 0.2 {}
