@@ -13,8 +13,9 @@ STEP = 5e-12
 GAIN_RUN = 100e-9
 GAIN_SETTLE = 80e-9
 GAIN_SPAN = 0.1
-RESET_RELEASE = 3e-9
-FIND_RUN = 16e-9
+RESET_RELEASE = 100e-9
+SETTLE_RUN = RESET_RELEASE + 14e-9
+SETTLE_WINDOW = 20e-9
 START_ERROR = 185e-12
 CYCLES = 55
 LAST = 8
@@ -118,6 +119,7 @@ xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl v
 tran {STEP} {stop} 0 {STEP}
 wrdata loop.txt {" ".join(LOOP_VECTORS)}
 wrdata probe.txt v(probe_in) v(probe)
+wrdata clock.txt v(clk0)
 .endc
 .end
 """
@@ -134,8 +136,15 @@ def main():
     period = 1 / presets.REFERENCE_HZ
     vctrl, gain, gates = preset_control(corner, code)
 
-    # first divided edge with no reference
-    folder = spice.run(corner, "find", core_deck(corner, code, vctrl, gates, None, FIND_RUN))
+    # whole core with the divider in reset, so the varactor settles with the filter as its source
+    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, gates, None, SETTLE_RUN))
+    time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
+    window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
+    settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
+    vctrl += (presets.DIVIDE * presets.REFERENCE_HZ - settled) / gain
+    print(f"whole core before reset release: {settled / 1e9:.5f} GHz, control preset now {vctrl:.4f} V", flush=True)
+
+    # first divided edge after reset release
     time, (_, feedback, _, _, _) = spice.waveforms(folder / "loop.txt", LOOP_VECTORS)
     edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
     edges = edges[edges > RESET_RELEASE]

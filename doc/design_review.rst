@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 1
      - The bank search is one-sided, so at ss_hot with a 125 MHz reference it ends on band 6 at 4.045 GHz, and tracking needs 45 MHz more than the varactor reaches. At tt with 124.0625 MHz it raises ``cal_fail`` for a target inside the bank.
      - critical
-     - ``PICK`` counts the neighbour one code up and keeps the count nearer 256. ``cal_fail`` is raised beyond 3 counts, and ``TRACK`` times out after 512 cycles. The varactor spans about six band steps at tt (see R1).
+     - ``PICK`` counts the neighbour one code up and keeps the count nearer 256. ``cal_fail`` is raised beyond 3 counts, and ``TRACK`` times out after 512 cycles. The varactor spans about three to four band steps at tt (see R1).
      - Logic bench and ``lock_time`` at every corner. Not built yet: both stand in ``signoff/pending``.
    * - 2
      - With the first loop values the closed-loop bandwidth reaches 3.04 to 3.26 MHz at the high end of the gain spread.
      - critical
-     - Icp times Kvco is held at 15 uA·GHz/V. The filter is 20 kohm, 40 pF and 1.2 pF, which gives 1.55 to 2.72 MHz and at least 66 degrees over a gain spread of ±25% in a continuous-time estimate with a half-period sampling delay.
+     - Icp times Kvco is held near 15 uA·GHz/V. The pump is 40 uA against a measured gain of -398 to -451 MHz/V at tt, so the product is 16 to 18 uA·GHz/V. With 20 kohm, 41 pF and about 2 pF on vctrl (1.2 pF plus the varactor), a continuous-time estimate with a half-period sampling delay gives 2.0 to 3.3 MHz and at least 56 degrees over a gain spread of ±25%, so the high end still passes 3 MHz. The pump current is to be set from the measured gain once the model is built.
      - ``loop_bandwidth`` and ``phase_margin`` from the model at every corner. Not built yet: both stand in ``signoff/pending``.
    * - 3
      - After a 200 ps step the error undershoots and decays over 40 to 54 cycles, so a run of the planned length cannot settle to the first bound.
@@ -50,8 +50,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R1
      - The band is chosen once, cold, and the die then heats by up to 165 degC. Temperature and supply move the frequency by up to 3%, and band choice leaves up to 0.7%, while the planned varactor reaches only ±1.8% at tt and ±1.3% at ss_hot. The control leaves the pump's compliance and the loop slips.
      - critical
-     - The varactor is sized for band-choice error plus the whole drift, at least ±3.7% of frequency at ss_hot, and the pump current is scaled down to keep Icp times Kvco at 15 uA·GHz/V.
-     - The ``osc`` bench prints the varactor's span at every corner. The run that keeps a band chosen cold while hot, and the reverse, needs the model and stands in ``signoff/pending``.
+     - The varactor must span band-choice error plus the whole drift, at least 7.4% of frequency over the control window at every corner, and the pump current scales to keep Icp times Kvco near 15 to 18 uA·GHz/V. The PMOS varactor reaches 5.9% at tt, 4.6% at ss_hot and 7.4% at ff_cold (``osc`` bench, schematic), so the case is still open. A wider varactor passes the 0.30 capacitance budget at node 0.
+     - The project's own row ``drift_tuning_span`` (``osc`` bench), listed in ``signoff/pending``. The run that keeps a band chosen cold while hot, and the reverse, needs the model and is listed too.
    * - R2
      - When every trial code 8, 4, 2, 1 is too slow, the search ends on code 0, which has no count, and ``PICK`` counts only code 1. A slow part with a 128.125 MHz reference then raises a false ``cal_fail``.
      - major

@@ -47,7 +47,7 @@ Bias and filter
 Loop
 ----
 
-* The loop bench first preset the control from the oscillator alone, at a point where the varactor's gates had not settled. The preset was off by 5 to 35 mV, a frequency error of 2 to 15 MHz, and the type-II loop's slow zero (R times C1 is 0.8 us) turned that into a tail of 50 to 400 ps after 55 cycles. A run of the whole core with the divider held in reset did not help, because the varactor then drew its gates' charge through the filter. The preset now uses 100 ns runs of the oscillator alone, a secant step, and the settled gate levels as initial conditions.
+* The loop bench first preset the control from the oscillator alone, at a point where the varactor's gates had not settled. The preset was off by 5 to 35 mV, a frequency error of 2 to 15 MHz, and the type-II loop's slow zero (R times C1 is 0.8 us) turned that into a tail of 50 to 400 ps after 55 cycles. A run of the whole core with the divider held in reset did not help, because the varactor then drew its gates' charge through the filter. The preset now uses 100 ns runs of the oscillator alone, a secant step and the settled gate levels as initial conditions. The whole core then settles for 100 ns with the divider in reset, so that the varactor draws its charge before the loop starts, and the control preset is corrected by the frequency the core then runs at (0.3 to 0.8 MHz). The lock errors are 22.6, 15.7 and 12.1 ps at tt, ss_hot and ff_cold.
 
 * The first loop filter (19 kohm, 24 pF, 1.2 pF) left a 25 ps undershoot 50 cycles after a 150 ps phase step, close to the 40 ps lock bound once the static offset is added. C1 was raised to 41 pF and R to 20 kohm, which roughly halves it.
 * The behavioural oscillator's phase integrator was a current into a capacitor, which had no DC path, so the operating point failed. It is an XSPICE integrator with an initial value.

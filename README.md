@@ -17,7 +17,33 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level schematic simulation (xschem netlists, no layout). The `osc` and `taps` figures are from `signoff run signoff/tline.toml` on this design, and the `loop` figures from `signoff sim signoff/tline.toml loop --corner CORNER` on this revision, which runs the same deck as the sign-off. Nothing is extracted yet, and the loop model is not built yet, so no figure here comes from a model.
+
+| row | limit | tt | ss_hot | ff_cold | run | status |
+|---|---|---|---|---|---|---|
+| band low edge (GHz) | at most 3.90 | 3.430 | 3.344 | 3.484 | `osc` | met |
+| band high edge (GHz) | at least 4.10 | 4.495 | 4.342 | 4.621 | `osc` | met |
+| band overlap (% of step) | at least 20 | 199 | 150 | 256 | `osc` | met |
+| divider range (runs that miss 1/32) | 0 | 0 | 1 | 0 | `osc` | pending: the top band at ss_hot |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 4.8 to 9.3 | 15.5 to 43.0 | 5.0 to 8.9 | `taps` | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 46.6 to 51.1 | 38.4 to 69.5 | 47.6 to 50.7 | `taps` | pending: ss_hot |
+| tap swing (share of node 0) | at least 0.5 | 0.80 | 0.72 | 0.80 | `taps` | met |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 12.3 | 10.5 | 14.6 | `taps` | stretch missed |
+| start error (ps) | at least 150 | 172.5 | 188.7 | 207.4 | `loop` | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 22.6 | 15.7 | 12.1 | `loop` | met |
+| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop` | met |
+| total power (mW) | at most 30 at tt | 24.5 | 20.2 | 27.9 | `loop` | met |
+| varactor span for drift after calibration (%) | at least 7.4 | 5.9 | 4.6 | 7.4 | `osc` | pending |
+
+The lock time, bandwidth, phase margin, jitter, spur, correction and model-agreement rows need the sampled loop model, and the logic rows need the control logic; neither is built yet. `signoff/pending` lists them with every unmet figure above.
+
+CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` about 25 minutes in 52 runs (10 minutes on three workers), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop).
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
+
+![Lock at tt](doc/img/lock_tt.png)
+
+The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench at tt, both schematic; `doc/plots.py` draws them. The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
 
 ## Use
 
