@@ -17,7 +17,7 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-Every figure below is from transistor-level schematic simulation (xschem netlists, no layout). The `osc` and `taps` figures are from `signoff run signoff/tline.toml` on this design, and the `loop` figures from `signoff sim signoff/tline.toml loop --corner CORNER` on this revision, which runs the same deck as the sign-off. Nothing is extracted yet, and the loop model is not built yet, so no figure here comes from a model.
+Every figure below is from transistor-level schematic simulation (xschem netlists, no layout). All of them are from `signoff run signoff/tline.toml` as `.ci/run` runs it on this revision. Nothing is extracted yet, and the loop model is not built yet, so no figure here comes from a model.
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from transistor-level schematic simulation (xschem netlist
 
 The lock time, bandwidth, phase margin, jitter, spur, correction and model-agreement rows need the sampled loop model, and the logic rows need the control logic; neither is built yet. `signoff/pending` lists them with every unmet figure above.
 
-CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` about 25 minutes in 52 runs (10 minutes on three workers), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop).
+CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` about 25 minutes in 52 runs (10 minutes on three workers), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
