@@ -14,7 +14,7 @@ XMN4 vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * ring and node-0 tank
 xring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vss tline_ring
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vss tline_ring qline={qline}
 xpair p0 n0 vddo vss xcpair
 xbank p0 n0 b3 b2 b1 b0 vddo vss capbank
 xvar p0 n0 vctrl vss varactor

@@ -17,7 +17,7 @@ Vctrl vctrl 0 {vdd/2}
 
 * whole core at its operating point, driven across node 0
 Xring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 0 tline_ring
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 0 tline_ring qline={qline}
 Xpair p0 n0 vdd 0 xcpair
 Xbank p0 n0 b3 b2 b1 b0 vdd 0 capbank
 Xvar p0 n0 vctrl 0 varactor

@@ -7,3 +7,4 @@
 .lib cornerDIO.lib dio_ff
 .temp -40
 .param vdd=1.26
+.param qline=12

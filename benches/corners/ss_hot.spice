@@ -7,3 +7,4 @@
 .lib cornerDIO.lib dio_ss
 .temp 125
 .param vdd=1.14
+.param qline=10

@@ -7,3 +7,4 @@
 .lib cornerDIO.lib dio_tt
 .temp 27
 .param vdd=1.2
+.param qline=11
