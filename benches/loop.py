@@ -1,86 +1,202 @@
 #!/usr/bin/env python3
-# Loop bench: the whole core on transistors, started near lock with a phase error
+# Model and loop benches: block measurements, the sampled model, and the loop on transistors
 
+import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tline import measure, presets, spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from tline import blocks, measure, model, presets, spice  # noqa: E402
 
+WORKERS = 3
 STEP = 5e-12
-GAIN_RUN = 100e-9
-GAIN_SETTLE = 80e-9
+BEHAVIOURAL_STEP = 20e-12
 GAIN_SPAN = 0.1
 RESET_RELEASE = 100e-9
-SETTLE_RUN = RESET_RELEASE + 14e-9
 SETTLE_WINDOW = 20e-9
 START_ERROR = 185e-12
 CYCLES = 55
+SHORT_CYCLES = 10
 LAST = 8
 SLIP_WINDOW = 10
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.xlpf.nzero)"]
+REFERENCE_ENDS = (121.875e6, 128.125e6)
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+# ss_hot and ff_cold take the two-run form, because the whole loop there passes 30 minutes a corner
+WHOLE_LOOP_CORNERS = ("tt",)
 
 
-def oscillator_deck(corner, code, vctrl):
-    return f"""* oscillator alone, code {code}, control {vctrl:.4f} V
-{corner.includes()}
-{presets.oscillator(corner, code, vctrl)}
-.options method=trap
-.control
-tran {STEP} {GAIN_RUN} 0 {STEP}
-wrdata ring.txt v(xo.p0,xo.n0) v(xo.xvar.gate_p) v(xo.xvar.gate_n)
-.endc
-.end
-"""
+# Oscillator alone
+
+def oscillator_point(corner, name, code, vctrl):
+    """Settled frequency (Hz) of one band at one control, and its gate levels."""
+    folder = corner.folder / name
+    return presets.settled_frequency(folder, code, vctrl)
 
 
-def settled_oscillator(folder):
-    """Frequency and the varactor's gate levels once the gates' rectified level has settled."""
-    time, (ring, gate_p, gate_n) = spice.waveforms(
-        folder / "ring.txt", ["v(xo.p0,xo.n0)", "v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)"])
-    keep = time >= GAIN_SETTLE
-    frequency = measure.frequency(time[keep], ring[keep], 0.0)
-    gates = [measure.average(time, gate, GAIN_SETTLE, time[-1]) for gate in (gate_p, gate_n)]
-    return frequency, gates
+# Block measurements, side by side
+
+def block_decks(corner, code, with_bands):
+    vdd = corner.vdd
+    mid = vdd / 2
+    decks = {
+        "pump": blocks.pump_deck(corner),
+        "filter": blocks.filter_deck(corner, mid),
+        "hold_low": blocks.hold_deck(corner, 0.0),
+        "hold_high": blocks.hold_deck(corner, vdd),
+    }
+    for index, period in enumerate(blocks.DIVIDER_PERIODS):
+        decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
+    controls = {"gain_low": mid - GAIN_SPAN, "gain_high": mid + GAIN_SPAN}
+    if with_bands:
+        for band in sorted({0, code, 15}):
+            for end, vctrl in (("low", 0.30), ("mid", mid), ("high", vdd - 0.30)):
+                controls[f"band_{band:02d}_{end}"] = (band, vctrl)
+    oscillators = {}
+    for name, point in controls.items():
+        band, vctrl = point if isinstance(point, tuple) else (code, point)
+        decks[name] = presets.settled_oscillator_deck(corner, band, vctrl)
+        oscillators[name] = (band, vctrl)
+    return decks, oscillators
 
 
-def preset_control(corner, code):
-    """Control voltage and varactor gate levels that put the band on 32 times the reference.
+def measure_blocks(corner, code, with_bands):
+    """Loop parameters at this corner from block runs, and the bands when asked for."""
+    vdd = corner.vdd
+    decks, oscillators = block_decks(corner, code, with_bands)
+    folders = spice.run_all(corner, decks, WORKERS)
+    frequencies = {name: presets.settled_result(folders[name]).frequency for name in oscillators}
 
-    Two runs of the oscillator alone either side of mid control, then one secant step,
-    because the tuning curve bends by several MHz over 0.2 V.
-    """
-    target = presets.DIVIDE * presets.REFERENCE_HZ
-    controls = [corner.vdd / 2 - GAIN_SPAN, corner.vdd / 2 + GAIN_SPAN]
-    decks = {f"gain_{index}": oscillator_deck(corner, code, vctrl) for index, vctrl in enumerate(controls)}
-    folders = spice.run_all(corner, decks, 2)
-    results = [settled_oscillator(folders[name]) for name in decks]
-    frequencies = [frequency for frequency, _ in results]
-    print(f"oscillator alone: {frequencies[0] / 1e9:.5f} and {frequencies[1] / 1e9:.5f} GHz at {controls} V", flush=True)
-
-    # secant step
-    gain = (frequencies[1] - frequencies[0]) / (controls[1] - controls[0])
+    # lock point by a secant step on the two gain runs, then one more run there
+    low, high = (oscillators[name][1] for name in ("gain_low", "gain_high"))
+    gain = (frequencies["gain_high"] - frequencies["gain_low"]) / (high - low)
     if gain >= 0:
         raise SystemExit(f"error: oscillator gain {gain / 1e6:.1f} MHz/V is not negative")
-    estimate = controls[1] + (target - frequencies[1]) / gain
-    if not 0.30 <= estimate <= corner.vdd - 0.30:
+    target = presets.DIVIDE * presets.REFERENCE_HZ
+    estimate = high + (target - frequencies["gain_high"]) / gain
+    if not 0.30 <= estimate <= vdd - 0.30:
         raise SystemExit(f"error: band {code} needs {estimate:.3f} V, outside the pump's compliance")
-    frequency, gates = settled_oscillator(spice.run(corner, "gain_2", oscillator_deck(corner, code, estimate)))
-    closer = min(range(2), key=lambda index: abs(frequencies[index] - target))
-    gain = (frequency - frequencies[closer]) / (estimate - controls[closer])
-    vctrl = estimate + (target - frequency) / gain
-    print(f"oscillator alone: {frequency / 1e9:.5f} GHz at {estimate:.4f} V, gain {gain / 1e6:.1f} MHz/V,"
-          f" control {vctrl:.4f} V, gates {gates[0]:.4f} and {gates[1]:.4f} V", flush=True)
-    return vctrl, gain, gates
+    later = spice.run_all(corner, {
+        "gain_lock": presets.settled_oscillator_deck(corner, code, estimate),
+        "pfd": blocks.pfd_deck(corner, estimate),
+    }, WORKERS)
+    at_lock = presets.settled_result(later["gain_lock"])
+
+    # gain and its slope through the three points
+    controls = np.array([low, estimate, high])
+    points = np.array([frequencies["gain_low"], at_lock.frequency, frequencies["gain_high"]])
+    curve = np.polyfit(controls, points, 2)
+    lock_vctrl = float(np.roots(curve - np.array([0, 0, target]))[np.argmin(
+        np.abs(np.roots(curve - np.array([0, 0, target])) - estimate))].real)
+    kvco = float(2 * curve[0] * lock_vctrl + curve[1])
+    kvco_slope = float(2 * curve[0])
+    print(f"oscillator alone at band {code}: " + ", ".join(
+        f"{f / 1e9:.5f} GHz at {v:.4f} V" for v, f in zip(controls, points))
+        + f"; lock at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope {kvco_slope / 1e6:.1f} MHz/V2",
+        flush=True)
+
+    # pump, filter, PFD, divider and hold
+    up_a, down_a, mismatch = blocks.pump_currents(corner, folders["pump"], lock_vctrl)
+    r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders["filter"] / "filter.txt"))
+    overlap, pfd_delay, charge, ripple = blocks.pfd_figures(
+        corner, later["pfd"], lambda f: blocks.filter_impedance(r_ohm, c1_f, c2_f, f))
+    divided = []
+    for index in range(len(blocks.DIVIDER_PERIODS)):
+        time, (_, feedback) = spice.waveforms(folders[f"divider_{index}"] / "divider.txt", ["v(clk)", "v(fb)"])
+        divided.append(measure.crossings(time, feedback, vdd / 2, "rise"))
+    divider_delay = blocks.trigger_delay(divided[0], divided[1], blocks.DIVIDER_PERIODS, blocks.DIVIDER_RELEASE)
+    hold_tau, hold_settle, vmid = hold_figures(folders)
+
+    parameters = model.Parameters(
+        reference_hz=presets.REFERENCE_HZ, divide=presets.DIVIDE, vdd=vdd, vmid=vmid,
+        kvco_hz_per_v=kvco, kvco_slope_hz_per_v2=kvco_slope, lock_vctrl=lock_vctrl,
+        up_a=up_a, down_a=down_a, overlap_s=overlap, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
+        delay_s=divider_delay + pfd_delay, hold_tau_s=hold_tau)
+    figures = {
+        "kvco_mhz_per_v": kvco / 1e6, "kvco_slope_mhz_per_v2": kvco_slope / 1e6, "lock_vctrl_v": lock_vctrl,
+        "up_ua": up_a * 1e6, "down_ua": down_a * 1e6, "pump_mismatch_pct": mismatch,
+        "overlap_ns": overlap * 1e9, "net_charge_fc": charge * 1e15, "ripple_uv": ripple * 1e6,
+        "r_kohm": r_ohm / 1e3, "c1_pf": c1_f * 1e12, "c2_pf": c2_f * 1e12,
+        "divider_delay_ns": divider_delay * 1e9, "pfd_delay_ns": pfd_delay * 1e9,
+        "hold_tau_us": hold_tau * 1e6, "hold_settle_us": hold_settle * 1e6,
+    }
+    bands = None
+    if with_bands:
+        codes = sorted({0, code, 15})
+        ends = ("low", "mid", "high")
+        bands = model.Bands(
+            codes=tuple(codes), controls=(0.30, vdd / 2, vdd - 0.30),
+            frequencies=tuple(tuple(frequencies[f"band_{band:02d}_{end}"] for end in ends) for band in codes))
+    return parameters, figures, bands, ripple, gates_at(at_lock)
 
 
-def core_deck(corner, code, vctrl, gates, first_reference, stop):
-    """The whole core; the reference starts at first_reference, or never when it is None.
+def gates_at(result):
+    return result.gates
 
-    The varactor's gates start at their settled levels, so the run does not begin with
-    the gates' rectified charge flowing through the filter.
+
+def hold_figures(folders):
+    """Hold time constant, settling to 1 mV from either rail, and the hold level."""
+    taus, settles, levels = [], [], []
+    for name in ("hold_low", "hold_high"):
+        time, (control, level) = spice.waveforms(folders[name] / "hold.txt", ["v(vctrl)", "v(vmid)"])
+        final = float(control[-1])
+        settles.append(blocks.settling_time(time, control, final, 1e-3))
+        taus.append(blocks.settling_time(time, control, final, abs(control[0] - final) / np.e))
+        levels.append(final)
+    return max(taus), max(settles), float(np.mean(levels))
+
+
+# Model bench
+
+def lock_time(corner, parameters, bands):
+    """Lock from reset with the logic around the model, worst of both reference ends."""
+    times = []
+    for reference in REFERENCE_ENDS:
+        folder = corner.folder / f"lock_{reference / 1e6:.3f}"
+        folder.mkdir(parents=True, exist_ok=True)
+        parameters.to_json(folder / "parameters.json")
+        bands.to_json(folder / "bands.json")
+        result = subprocess.run(
+            [sys.executable, str(ROOT / "benches/logic/run.py"), "lock-time",
+             "--parameters", str(folder / "parameters.json"), "--bands", str(folder / "bands.json"),
+             "--reference", repr(reference), "--workdir", str(folder)],
+            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+        (folder / "lock.log").write_text(result.stdout + result.stderr)
+        values = [line.split("=", 1)[1] for line in result.stdout.splitlines() if line.startswith("lock_time_us")]
+        if result.returncode != 0 or len(values) != 1:
+            raise SystemExit(f"error: lock-time run at {reference / 1e6:.3f} MHz failed; see {folder / 'lock.log'}")
+        times.append(float(values[0]))
+        print(f"lock from reset at {reference / 1e6:.3f} MHz: {times[-1]:.2f} us", flush=True)
+    return max(times)
+
+
+def model_bench(corner):
+    code = presets.BAND[corner.name]
+    parameters, figures, bands, ripple, _ = measure_blocks(corner, code, with_bands=True)
+    for name, value in figures.items():
+        spice.figure(name, value)
+    spice.figure("bandwidth_mhz", model.bandwidth_hz(parameters) / 1e6)
+    spice.figure("phase_margin_deg", model.phase_margin_deg(parameters))
+    spice.figure("spur_dbc", model.spur_dbc(parameters, ripple))
+
+    # both signs of start error over the loop bench's run
+    plus, minus = model.two_sign_lock_errors(parameters, START_ERROR, CYCLES, LAST)
+    spice.figure("model_lock_error_plus_ps", plus * 1e12)
+    spice.figure("model_lock_error_minus_ps", minus * 1e12)
+    spice.figure("lock_time_us", lock_time(corner, parameters, bands))
+
+
+# Loop bench
+
+def core_deck(corner, code, vctrl, gates, first_reference, stop, behavioural=None):
+    """The core; the reference starts at first_reference, or never when it is None.
+
+    With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
+    and the PFD, pump, filter and bias stay transistors.
     """
     vdd = corner.vdd
     period = 1 / presets.REFERENCE_HZ
@@ -89,31 +205,55 @@ def core_deck(corner, code, vctrl, gates, first_reference, stop):
     else:
         reference = (f"vrefsrc ref_in 0 pulse(0 {vdd} {first_reference - 25e-12} 50p 50p"
                      f" {period / 2 - 50e-12} {period})")
+    common = f"""vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+ven en 0 {vdd}
+* reference through a kit buffer
+{reference}
+xrefbuf ref ref_in vbench 0 sg13g2_buf_4
+* reference buffer delay, on a copy that loads nothing
+vprobe probe_in 0 pulse(0 {vdd} 1n 50p 50p 2n 8n)
+xprobebuf probe probe_in vbench 0 sg13g2_buf_4
+xprobeload probe_load probe vbench 0 sg13g2_buf_4"""
+    if behavioural is not None:
+        return f"""* behavioural oscillator and dividers, transistor PFD, pump, filter and bias
+{corner.includes()}
+.include {ROOT / 'spice/behavioural.sp'}
+{common}
+vhold hold 0 0
+xosc vctrl fb vdd 0 osc_div_b {behavioural}
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+xlpf vctrl vzero 0 lpf
+vline line 0 {vdd / 2}
+xvar line line vctrl 0 varactor
+xbias en vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ic v(vctrl)={vctrl} v(vzero)={vctrl}
+{pfd_clear("xpfd")}
+.options method=trap
+.control
+tran {BEHAVIOURAL_STEP} {stop} 0 {BEHAVIOURAL_STEP}
+wrdata loop.txt {" ".join(LOOP_VECTORS)}
+wrdata probe.txt v(probe_in) v(probe)
+.endc
+.end
+"""
     reset = f"vrst rst_in 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})"
     bits = presets.bits(code)
     band = " ".join(f"b{bit}" for bit in (3, 2, 1, 0))
     levels = "\n".join(f"vb{bit} b{bit} 0 {vdd if value else 0}" for bit, value in zip((3, 2, 1, 0), bits))
     return f"""* whole core, code {code}, control preset {vctrl:.4f} V
 {corner.includes(core=True)}
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+{common}
 {levels}
 vhold hold 0 0
-ven en 0 {vdd}
-* reference and reset through kit buffers
-{reference}
-xrefbuf ref ref_in vbench 0 sg13g2_buf_4
 {reset}
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
-* reference buffer delay, on a copy that loads nothing
-vprobe probe_in 0 pulse(0 {vdd} 1n 50p 50p 2n 8n)
-xprobebuf probe probe_in vbench 0 sg13g2_buf_4
-xprobeload probe_load probe vbench 0 sg13g2_buf_4
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
-.ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}
-.ic v(xcore.xosc.p0)={vdd / 2 + presets.KICK / 2} v(xcore.xosc.n0)={vdd / 2 - presets.KICK / 2}
-.ic v(xcore.xosc.xvar.gate_p)={gates[0]} v(xcore.xosc.xvar.gate_n)={gates[1]}
-{pfd_clear()}
+.ic v(vctrl)={vctrl} v(xcore.vzero)={vctrl}
+{presets.oscillator_ic("xcore.xosc", corner, gates)}
+{pfd_clear("xcore.xpfd")}
 .options method=trap
 .control
 tran {STEP} {stop} 0 {STEP}
@@ -125,19 +265,37 @@ wrdata clock.txt v(clk0)
 """
 
 
-def pfd_clear():
+def pfd_clear(instance):
     """Initial conditions that start the PFD with both outputs low."""
-    return ".ic v(xcore.xpfd.rstb)=0"
+    return f".ic v({instance}.rstb)=0"
 
 
-def main():
-    corner = spice.Corner()
-    code = presets.BAND[corner.name]
+def buffer_delay(folder, vdd):
+    time, (probe_in, probe) = spice.waveforms(folder / "probe.txt", ["v(probe_in)", "v(probe)"])
+    return (measure.crossings(time, probe, vdd / 2, "rise")[0]
+            - measure.crossings(time, probe_in, vdd / 2, "rise")[0])
+
+
+def edge_record(folder, vdd, cycles, after):
+    """Reference and feedback edges, control and supply current of one loop run."""
+    time, (reference, feedback, control, current) = spice.waveforms(folder / "loop.txt", LOOP_VECTORS)
+    reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
+    feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
+    feedback_edges = feedback_edges[feedback_edges > after]
+    if reference_edges.size < cycles:
+        raise SystemExit(f"error: {reference_edges.size} reference edges in {folder.name}, expected {cycles}")
+    return time, reference_edges, feedback_edges, control, current
+
+
+def controls_before(time, control, reference_edges):
+    """Control a quarter period before each reference edge, away from the pump's pulses."""
     period = 1 / presets.REFERENCE_HZ
-    vctrl, gain, gates = preset_control(corner, code)
+    return np.interp(reference_edges - period / 4, time, control)
 
-    # whole core with the divider in reset, so the varactor settles with the filter as its source
-    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, gates, None, SETTLE_RUN))
+
+def transistor_run(corner, code, vctrl, gain, gates, cycles):
+    """Settle the core with the divider in reset, place the reference, then close the loop."""
+    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, gates, None, RESET_RELEASE + 14e-9))
     time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
     window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
     settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
@@ -145,38 +303,90 @@ def main():
     print(f"whole core before reset release: {settled / 1e9:.5f} GHz, control preset now {vctrl:.4f} V", flush=True)
 
     # first divided edge after reset release
-    time, (_, feedback, _, _, _) = spice.waveforms(folder / "loop.txt", LOOP_VECTORS)
-    edges = measure.crossings(time, feedback, corner.vdd / 2, "rise")
-    edges = edges[edges > RESET_RELEASE]
-    if edges.size == 0:
+    time, reference_edges, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
+    if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
-    time, (probe_in, probe) = spice.waveforms(folder / "probe.txt", ["v(probe_in)", "v(probe)"])
-    buffer_delay = (measure.crossings(time, probe, corner.vdd / 2, "rise")[0]
-                    - measure.crossings(time, probe_in, corner.vdd / 2, "rise")[0])
-    first_reference = edges[0] - START_ERROR - buffer_delay
-    print(f"first divided edge {edges[0] * 1e9:.4f} ns, reference buffer {buffer_delay * 1e12:.1f} ps", flush=True)
+    delay = buffer_delay(folder, corner.vdd)
+    first_reference = feedback_edges[0] - START_ERROR - delay
+    print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
-    # closed loop
-    stop = first_reference + (CYCLES + 0.5) * period
-    folder = spice.run(corner, "loop", core_deck(corner, code, vctrl, gates, first_reference, stop))
-    time, (reference, feedback, _, current, integral) = spice.waveforms(folder / "loop.txt", LOOP_VECTORS)
-    level = corner.vdd / 2
-    reference_edges = measure.crossings(time, reference, level, "rise")
-    feedback_edges = measure.crossings(time, feedback, level, "rise")
-    feedback_edges = feedback_edges[feedback_edges > RESET_RELEASE]
-    if reference_edges.size < CYCLES:
-        raise SystemExit(f"error: {reference_edges.size} reference edges, expected {CYCLES}")
+    stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, gates, first_reference, stop))
+    return vctrl, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+
+
+def behavioural_run(corner, parameters, cycles):
+    """Settling run with the fitted oscillator and dividers, from the same start error."""
+    period = 1 / presets.REFERENCE_HZ
+    vctrl = parameters.lock_vctrl
+    frequency = presets.DIVIDE * presets.REFERENCE_HZ
+    fitted = (f"f0={frequency} kvco={parameters.kvco_hz_per_v} kslope={parameters.kvco_slope_hz_per_v2}"
+              f" v0={vctrl} phase0={-frequency * parameters.delay_s}")
+    first_feedback = 4 * period + parameters.delay_s
+    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, vctrl, None, None, 12e-9, fitted))
+    first_reference = first_feedback - START_ERROR - buffer_delay(probe, corner.vdd)
+    stop = first_reference + (cycles + 0.5) * period
+    folder = spice.run(corner, "behavioural", core_deck(corner, 0, vctrl, None, first_reference, stop, fitted))
+    return edge_record(folder, corner.vdd, cycles, period)
+
+
+def model_errors(parameters, start_error, cycles):
+    """Model's edge errors and controls from the same start."""
+    loop = model.Loop(parameters, model.linear_oscillator(parameters), parameters.lock_vctrl, parameters.lock_vctrl)
+    return model.run_errors(loop, parameters, start_error, cycles)
+
+
+def loop_bench(corner):
+    code = presets.BAND[corner.name]
+    period = 1 / presets.REFERENCE_HZ
+    parameters, figures, _, _, gates = measure_blocks(corner, code, with_bands=False)
+    for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
+        spice.figure(name, figures[name])
+    whole = corner.name in WHOLE_LOOP_CORNERS
+    cycles = CYCLES if whole else SHORT_CYCLES
+
+    # loop on transistors
+    vctrl, (time, reference_edges, feedback_edges, control, current) = transistor_run(
+        corner, code, parameters.lock_vctrl, parameters.kvco_hz_per_v, gates, cycles)
     errors = measure.edge_errors(reference_edges, feedback_edges)
-    print("edge errors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
-
+    print("edge errors on transistors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("start_error_ps", abs(errors[0]) * 1e12)
-    spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
     window = (reference_edges[-SLIP_WINDOW] - period / 4, reference_edges[-1] + period / 4)
     spice.figure("slipped_cycles", measure.slipped_cycles(reference_edges, feedback_edges, *window))
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
-    spice.figure("integral_end_v", float(np.interp(reference_edges[-1], time, integral)))
     spice.figure("preset_vctrl_v", vctrl)
-    spice.figure("kvco_mhz_per_v", gain / 1e6)
+
+    # model from the same start
+    predicted_errors, predicted_controls = model_errors(parameters, errors[0], cycles)
+    controls = controls_before(time, control, reference_edges[:cycles + 1])
+    measured_change = controls[SHORT_CYCLES] - controls[0]
+    predicted_change = predicted_controls[SHORT_CYCLES] - predicted_controls[0]
+    spice.figure("correction_ratio", measured_change / predicted_change)
+    compared = min(cycles, len(errors))
+    spice.figure("step_error_pct", 100 * np.max(np.abs(np.asarray(predicted_errors[:compared])
+                                                       - errors[:compared])) / abs(errors[0]))
+
+    if whole:
+        spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
+        return
+
+    # settling run with the fitted oscillator and dividers
+    time, reference_edges, feedback_edges, _, _ = behavioural_run(corner, parameters, CYCLES)
+    errors = measure.edge_errors(reference_edges, feedback_edges)
+    print("edge errors, behavioural oscillator, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
+    spice.figure("settling_start_error_ps", abs(errors[0]) * 1e12)
+    spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "loop"])
+    arguments = parser.parse_args()
+    corner = spice.Corner()
+    if arguments.bench == "model":
+        model_bench(corner)
+    else:
+        loop_bench(corner)
 
 
 if __name__ == "__main__":

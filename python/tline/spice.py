@@ -5,6 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from tline import measure
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -61,10 +63,18 @@ def run(corner, name, deck):
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower() or "failed" in line.lower()]
+           or "timestep too small" in line.lower() or ("failed" in line.lower() and not _stepping(line))]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"{name}: ngspice failed at {corner.name}: {' | '.join(bad[:3]) or result.returncode}")
     return folder
+
+
+def _stepping(line):
+    """A gmin-stepping warning, after which ngspice goes on to source stepping.
+
+    A failed source stepping, or an operating point not found, still fails the run.
+    """
+    return line.strip().lower() in ("warning: dynamic gmin stepping failed", "warning: true gmin stepping failed")
 
 
 def run_all(corner, decks, workers):
@@ -89,3 +99,28 @@ def waveforms(path, names):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def ac_admittance(path):
+    """Frequencies and the admittance that one AC source of 1 V sees, from its wrdata current.
+
+    ngspice writes a complex vector as frequency, real and imaginary columns, and a source's
+    current flows into its positive node, so the admittance is minus that current.
+    """
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 3:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected frequency, real and imaginary")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 3:
+        raise ValueError(f"{path}: {len(rows)} points, an AC sweep needs at least 3")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return table[:, 0], -(table[:, 1] + 1j * table[:, 2])

@@ -1,0 +1,345 @@
+# Block measurements for the loop model
+
+import cmath
+import math
+
+import numpy as np
+
+from tline import measure, presets, spice
+
+PUMP_STEP = 0.01
+PFD_STEP = 2e-12
+PFD_CYCLES = 6
+DIVIDER_PERIODS = (250e-12, 240e-12)
+DIVIDER_RELEASE = 1.03e-9
+DIVIDER_STEP = 2e-12
+FILTER_FREQUENCIES = (1e4, 125e6, 10)
+HOLD_RUN = 1.5e-6
+HOLD_STEP = 1e-9
+
+
+# Decks
+
+def _drive(name, node, vdd, level):
+    """A logic level through two kit inverters, as the PFD drives the pump."""
+    return (f"v{name}in {name}in 0 {vdd if level else 0}\n"
+            f"x{name}inv {name}b {name}in vdd 0 sg13g2_inv_1\n"
+            f"x{name}buf {node} {name}b vdd 0 sg13g2_inv_1")
+
+
+def pump_deck(corner):
+    """Pump currents over the control range, up alone and down alone, from the bias block's reference."""
+    vdd = corner.vdd
+    return f"""* pump currents over the control range
+{corner.includes()}
+vdd vdd 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vhold hold 0 0
+vup upin 0 {vdd}
+xupinv upb upin vdd 0 sg13g2_inv_1
+xupbuf up upb vdd 0 sg13g2_inv_1
+vdn dnin 0 0
+xdninv dnb dnin vdd 0 sg13g2_inv_1
+xdnbuf dn dnb vdd 0 sg13g2_inv_1
+vctl vctrl 0 {vdd / 2}
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+xlpf vctrl vzero 0 lpf
+.control
+dc vctl 0.2 {vdd - 0.2:.4f} {PUMP_STEP}
+wrdata up.txt i(vctl)
+alter vup dc = 0
+alter vdn dc = {vdd}
+dc vctl 0.2 {vdd - 0.2:.4f} {PUMP_STEP}
+wrdata down.txt i(vctl)
+.endc
+.end
+"""
+
+
+def pfd_deck(corner, vctrl):
+    """PFD and pump in lock: reference and feedback rise together, control held at the lock point."""
+    vdd = corner.vdd
+    period = 1 / presets.REFERENCE_HZ
+    stop = (PFD_CYCLES + 0.5) * period
+    return f"""* PFD and pump at zero phase error
+{corner.includes()}
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vhold hold 0 0
+vrefsrc ref_in 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
+vfbsrc fb_in 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
+xrefbuf ref ref_in vbench 0 sg13g2_buf_4
+xfbbuf fb fb_in vbench 0 sg13g2_buf_4
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+vctl vctrl 0 {vctrl}
+xlpf vctrl vzero 0 lpf
+.options method=trap
+.control
+tran {PFD_STEP} {stop} 0 {PFD_STEP}
+wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
+.endc
+.end
+"""
+
+
+def divider_deck(corner, period):
+    """Divider chain on a spine driven like tap 1, clock period as given, reset released between edges."""
+    vdd = corner.vdd
+    stop = DIVIDER_RELEASE + 40 * period
+    return f"""* divider chain delay, clock period {period}
+{corner.includes()}
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vclksrc clk_in 0 pulse(0 {vdd} 0 30p 30p {period / 2 - 30e-12} {period})
+xclkbuf clk clk_in vbench 0 sg13g2_buf_8
+xspine clk 0 cparasitic c=150f
+vrst rst_in 0 pwl(0 0 {DIVIDER_RELEASE} 0 {DIVIDER_RELEASE + 50e-12} {vdd})
+xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
+xdiv2a clk div2 vdd 0 div2
+xdiv2b div2 div4 vdd 0 div2
+xdiv8 div4 rstb fb vdd 0 div8
+xpfdload ref fb up upb dn dnb vdd 0 pfd
+vref ref 0 0
+.options method=trap
+.control
+tran {DIVIDER_STEP} {stop} 0 {DIVIDER_STEP}
+wrdata divider.txt v(clk) v(fb)
+.endc
+.end
+"""
+
+
+def filter_deck(corner, vctrl):
+    """Admittance at the control pin: filter, varactor control pin and the idle pump."""
+    vdd = corner.vdd
+    start, stop, points = FILTER_FREQUENCIES
+    return f"""* control-pin admittance at {vctrl:.4f} V
+{corner.includes()}
+vdd vdd 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vhold hold 0 0
+vupsrc upb 0 {vdd}
+vupbsrc up 0 0
+vdnsrc dn 0 0
+vdnbsrc dnb 0 {vdd}
+vline line 0 {vdd / 2}
+vctl vctrl 0 dc {vctrl} ac 1
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+xlpf vctrl vzero 0 lpf
+xvar line line vctrl 0 varactor
+.control
+ac dec {points} {start} {stop}
+wrdata filter.txt i(vctl)
+.endc
+.end
+"""
+
+
+def hold_deck(corner, start):
+    """Hold level settling from a given start of vctrl and the C1 node, pump held off."""
+    vdd = corner.vdd
+    return f"""* hold level from {start} V
+{corner.includes()}
+vdd vdd 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vhold hold 0 {vdd}
+{_drive("up", "up", vdd, False)}
+xupbsrc upb up vdd 0 sg13g2_inv_1
+{_drive("dn", "dn", vdd, False)}
+xdnbsrc dnb dn vdd 0 sg13g2_inv_1
+vline line 0 {vdd / 2}
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+xlpf vctrl vzero 0 lpf
+xvar line line vctrl 0 varactor
+.ic v(vctrl)={start} v(vzero)={start}
+.options method=trap
+.control
+tran {HOLD_STEP} {HOLD_RUN} 0 {HOLD_STEP}
+wrdata hold.txt v(vctrl) v(vmid)
+.endc
+.end
+"""
+
+
+# Measurements
+
+def current_at(controls, currents, vctrl):
+    """Current (A) at one control voltage, interpolated in a DC sweep."""
+    controls = np.asarray(controls, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if controls.size < 2 or controls.size != currents.size:
+        raise ValueError("a sweep needs matching control and current points")
+    if not controls[0] <= vctrl <= controls[-1]:
+        raise ValueError(f"{vctrl} V is outside the sweep {controls[0]} to {controls[-1]} V")
+    return float(np.interp(vctrl, controls, currents))
+
+
+def worst_mismatch(controls, up, down, low, high):
+    """Largest |up - down| over their mean (percent) within [low, high]."""
+    controls = np.asarray(controls, dtype=float)
+    keep = (controls >= low - 1e-9) & (controls <= high + 1e-9)
+    if not np.any(keep):
+        raise ValueError(f"no sweep point within {low} to {high} V")
+    up = np.abs(np.asarray(up, dtype=float)[keep])
+    down = np.abs(np.asarray(down, dtype=float)[keep])
+    return float(np.max(200 * np.abs(up - down) / (up + down)))
+
+
+def pulse_widths(time, value, level, start):
+    """Widths (s) of each high pulse of value that rises after start."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ValueError(f"no whole pulse after {start} s")
+    return np.array(widths)
+
+
+def reference_harmonic(time, current, start, period):
+    """Complex amplitude (A) of current's component at 1/period over whole periods from start."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    cycles = int((time[-1] - start) / period + 1e-9)
+    if cycles < 1:
+        raise ValueError("no whole reference period after the start")
+    stop = start + cycles * period
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    sampled = np.interp(grid, time, current)
+    phasor = np.exp(-2j * math.pi * (grid - start) / period)
+    return complex(2 * np.trapezoid(sampled * phasor, grid) / (stop - start))
+
+
+def net_charge(time, current, start, period):
+    """Mean charge (C) a reference period over whole periods from start."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    cycles = int((time[-1] - start) / period + 1e-9)
+    if cycles < 1:
+        raise ValueError("no whole reference period after the start")
+    return measure.average(time, current, start, start + cycles * period) * period
+
+
+def ripple_amplitude(harmonic_a, charge_c, period, impedance):
+    """Control ripple (V) at the reference rate once the loop's offset pulse cancels the net charge.
+
+    In lock the loop adds a narrow pump pulse at the edge that cancels the net charge, and a
+    narrow pulse of charge Q has a component of 2 Q / T at the reference rate.
+    """
+    return abs((harmonic_a - 2 * charge_c / period) * impedance)
+
+
+def filter_impedance(r_ohm, c1_f, c2_f, frequency_hz):
+    """Impedance of R in series with C1, with C2 across."""
+    s = 2j * math.pi * frequency_hz
+    return 1 / (s * c2_f + 1 / (r_ohm + 1 / (s * c1_f)))
+
+
+def fit_filter(frequencies, admittances):
+    """R, C1 and C2 of Y = s C2 + 1 / (R + 1 / (s C1)) from an admittance sweep.
+
+    C1 + C2 comes from the lowest point, C2 from the highest point's susceptance, and R from
+    the series branch at the frequency where its resistance and reactance are closest.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if frequencies.size < 3 or frequencies.size != admittances.size:
+        raise ValueError("the fit needs at least 3 matching points")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must rise")
+    omega = 2 * math.pi * frequencies
+    total = admittances[0].imag / omega[0]
+    c2 = admittances[-1].imag / omega[-1]
+    c1 = total - c2
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError(f"fit gives C1 {c1:.3g} F and C2 {c2:.3g} F, not positive")
+    branch = 1 / (admittances - 1j * omega * c2)
+    balance = np.abs(np.abs(branch.real) - np.abs(branch.imag)) / np.abs(branch)
+    index = int(np.argmin(balance))
+    r = branch[index].real
+    if not r > 0:
+        raise ValueError(f"fit gives R {r:.3g} ohm, not positive")
+    return float(r), float(c1), float(c2)
+
+
+def trigger_delay(fb_edges, fb_edges_other, periods, start):
+    """Delay (s) from the clock edge that triggers a divided edge, from two runs at two clock periods.
+
+    Clock edges fall at k T after time 0 in both runs and the reset releases at the same time, so the
+    first divided edge after start comes from the same edge count k in both: k = dt / dT.
+    """
+    first = _first_after(fb_edges, start)
+    other = _first_after(fb_edges_other, start)
+    ratio = (first - other) / (periods[0] - periods[1])
+    count = round(ratio)
+    if abs(ratio - count) > 0.25:
+        raise ValueError(f"the two runs give {ratio:.2f} clock edges, not a whole count")
+    if count < 1:
+        raise ValueError(f"edge count {count} from the two runs is not positive")
+    delay = first - count * periods[0]
+    delay_other = other - count * periods[1]
+    if abs(delay - delay_other) > 0.1 * min(periods):
+        raise ValueError(f"the two runs disagree: {delay:.4g} and {delay_other:.4g} s")
+    return float((delay + delay_other) / 2)
+
+
+def _first_after(edges, start):
+    edges = np.asarray(edges, dtype=float)
+    later = edges[edges > start]
+    if later.size == 0:
+        raise ValueError(f"no divided edge after {start} s")
+    return float(later[0])
+
+
+def settling_time(time, value, final, band):
+    """Last time (s) at which value is outside final +- band; the start when it never is."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise ValueError("the value has not settled by the end of the run")
+    return float(time[outside[-1] + 1])
+
+
+# Runs
+
+def pump_currents(corner, folder, vctrl):
+    """Up and down current magnitudes (A) at vctrl, and their worst mismatch over the window."""
+    time_up, (up,) = spice.waveforms(folder / "up.txt", ["i(vctl)"])
+    time_down, (down,) = spice.waveforms(folder / "down.txt", ["i(vctl)"])
+    if not np.allclose(time_up, time_down):
+        raise ValueError("the up and down sweeps do not share their points")
+    # up sinks from vctrl (current into the source's + node from the circuit is negative of i(vctl))
+    up_a = abs(current_at(time_up, up, vctrl))
+    down_a = abs(current_at(time_down, down, vctrl))
+    mismatch = worst_mismatch(time_up, up, down, 0.30, corner.vdd - 0.30)
+    return up_a, down_a, mismatch
+
+
+def pfd_figures(corner, folder, impedance_of):
+    """Reset overlap, PFD delay, net charge and ripple current from the lock-point run."""
+    period = 1 / presets.REFERENCE_HZ
+    time, (reference, up, down, current) = spice.waveforms(
+        folder / "pfd.txt", ["v(ref)", "v(up)", "v(dn)", "i(vctl)"])
+    level = corner.vdd / 2
+    settle = 2 * period
+    overlap = float(np.mean(np.minimum(pulse_widths(time, up, level, settle),
+                                       pulse_widths(time, down, level, settle))))
+    reference_edges = measure.crossings(time, reference, level, "rise")
+    up_edges = measure.crossings(time, up, level, "rise")
+    start = reference_edges[reference_edges > settle][0]
+    delay = float(up_edges[up_edges > start][0] - start)
+    start -= period / 4
+    harmonic = reference_harmonic(time, current, start, period)
+    charge = net_charge(time, current, start, period)
+    ripple = ripple_amplitude(harmonic, charge, period, impedance_of(1 / period))
+    return overlap, delay, charge, ripple

@@ -1,0 +1,141 @@
+# Block measurement tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from tline import blocks, spice  # noqa: E402
+
+PERIOD = 8e-9
+
+
+def test_current_at_interpolates_and_refuses_outside():
+    controls = [0.2, 0.4, 0.6]
+    assert blocks.current_at(controls, [10e-6, 20e-6, 40e-6], 0.5) == pytest.approx(30e-6)
+    with pytest.raises(ValueError):
+        blocks.current_at(controls, [10e-6, 20e-6, 40e-6], 0.7)
+    with pytest.raises(ValueError):
+        blocks.current_at(controls, [10e-6, 20e-6], 0.3)
+
+
+def test_worst_mismatch_in_both_orders():
+    controls = [0.2, 0.3, 0.6, 0.9, 1.0]
+    up = [-50e-6, -40e-6, -40e-6, -40e-6, -10e-6]
+    down = [30e-6, 40e-6, 41e-6, 39e-6, 40e-6]
+    # the rails at 0.2 and 1.0 V lie outside the window and must not count
+    assert blocks.worst_mismatch(controls, up, down, 0.3, 0.9) == pytest.approx(200 / 79, rel=1e-9)
+    assert blocks.worst_mismatch(controls, down, up, 0.3, 0.9) == pytest.approx(200 / 79, rel=1e-9)
+    with pytest.raises(ValueError):
+        blocks.worst_mismatch(controls, up, down, 1.1, 1.2)
+
+
+def pulse_train(width, delay=0.0, cycles=4, edge=20e-12):
+    """Pulses of the given width rising at delay + k PERIOD, mid-swing crossings exact."""
+    times, values = [0.0], [0.0]
+    for cycle in range(cycles):
+        start = delay + cycle * PERIOD + PERIOD / 2
+        times += [start - edge / 2, start + edge / 2, start + width - edge / 2, start + width + edge / 2]
+        values += [0.0, 1.2, 1.2, 0.0]
+    times.append(cycles * PERIOD + PERIOD)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def test_pulse_widths_known_answer():
+    time, value = pulse_train(420e-12)
+    widths = blocks.pulse_widths(time, value, 0.6, PERIOD)
+    assert widths.size == 3
+    assert widths == pytest.approx(420e-12, rel=1e-9)
+    with pytest.raises(ValueError):
+        blocks.pulse_widths(time, np.zeros_like(value), 0.6, 0.0)
+
+
+def test_reference_harmonic_and_net_charge_of_a_sine():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    amplitude = 3e-6
+    current = 1e-6 + amplitude * np.cos(2 * math.pi * time / PERIOD - 0.3)
+    harmonic = blocks.reference_harmonic(time, current, 0.0, PERIOD)
+    assert abs(harmonic) == pytest.approx(amplitude, rel=1e-4)
+    assert -np.angle(harmonic) == pytest.approx(0.3, abs=1e-4)
+    assert blocks.net_charge(time, current, 0.0, PERIOD) == pytest.approx(1e-6 * PERIOD, rel=1e-4)
+    with pytest.raises(ValueError):
+        blocks.reference_harmonic(time, current, 3.5 * PERIOD, PERIOD)
+
+
+def test_ripple_of_a_cancelled_pulse_is_zero_and_of_a_sine_is_its_amplitude():
+    # a narrow pulse at the start of each period is the loop's own offset pulse: no ripple left
+    time = np.linspace(0, 4 * PERIOD, 400001)
+    pulse = np.where((time % PERIOD) < 10e-12, 40e-6, 0.0)
+    harmonic = blocks.reference_harmonic(time, pulse, 0.0, PERIOD)
+    charge = blocks.net_charge(time, pulse, 0.0, PERIOD)
+    assert charge == pytest.approx(40e-6 * 10e-12, rel=2e-2)
+    assert blocks.ripple_amplitude(harmonic, charge, PERIOD, 1e3) < 0.02 * abs(harmonic) * 1e3
+    # a sine of zero mean passes through the impedance unchanged
+    assert blocks.ripple_amplitude(2e-6, 0.0, PERIOD, 500.0) == pytest.approx(1e-3)
+
+
+def admittance(r, c1, c2, frequencies):
+    return 1 / blocks.filter_impedance(r, c1, c2, np.asarray(frequencies))
+
+
+def test_fit_filter_recovers_known_values():
+    frequencies = np.logspace(4, 10, 61)
+    r, c1, c2 = blocks.fit_filter(frequencies, admittance(20e3, 41e-12, 1.8e-12, frequencies))
+    assert r == pytest.approx(20e3, rel=0.02)
+    assert c1 == pytest.approx(41e-12, rel=0.02)
+    assert c2 == pytest.approx(1.8e-12, rel=0.02)
+    # twice the resistance must show
+    r2, _, _ = blocks.fit_filter(frequencies, admittance(40e3, 41e-12, 1.8e-12, frequencies))
+    assert r2 == pytest.approx(40e3, rel=0.02)
+
+
+def test_fit_filter_refuses_bad_input():
+    frequencies = np.logspace(4, 10, 61)
+    with pytest.raises(ValueError):
+        blocks.fit_filter(frequencies[::-1], admittance(20e3, 41e-12, 1.8e-12, frequencies))
+    with pytest.raises(ValueError):
+        blocks.fit_filter(frequencies[:2], admittance(20e3, 41e-12, 1.8e-12, frequencies[:2]))
+    with pytest.raises(ValueError):
+        blocks.fit_filter(frequencies, -admittance(20e3, 41e-12, 1.8e-12, frequencies))
+
+
+def test_trigger_delay_known_answer():
+    delay, count, periods = 0.79e-9, 16, (250e-12, 240e-12)
+    first = [count * periods[0] + delay, (count + 32) * periods[0] + delay]
+    other = [count * periods[1] + delay]
+    assert blocks.trigger_delay(first, other, periods, 1e-9) == pytest.approx(delay, rel=1e-9)
+    # runs that disagree on the delay must fail
+    with pytest.raises(ValueError):
+        blocks.trigger_delay(first, [count * periods[1] + delay + 5e-12], periods, 1e-9)
+    with pytest.raises(ValueError):
+        blocks.trigger_delay([], other, periods, 1e-9)
+
+
+def test_settling_time_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 0.6 * (1 - np.exp(-time / 100e-9))
+    settle = blocks.settling_time(time, value, 0.6, 1e-3)
+    assert settle == pytest.approx(100e-9 * math.log(600), abs=2e-9)
+    with pytest.raises(ValueError):
+        blocks.settling_time(time, value, 0.7, 1e-3)
+
+
+def test_ac_admittance_reads_and_refuses(tmp_path):
+    path = tmp_path / "filter.txt"
+    path.write_text(" 1e3 -1e-8 -6e-6\n 1e4 -1e-7 -6e-5\n 1e5 -1e-6 -6e-4\n")
+    frequencies, values = spice.ac_admittance(path)
+    assert frequencies == pytest.approx([1e3, 1e4, 1e5])
+    assert values[0] == pytest.approx(1e-8 + 6e-6j)
+    path.write_text(" 1e3 -1e-8\n 1e4 -1e-7\n 1e5 -1e-6\n")
+    with pytest.raises(ValueError):
+        spice.ac_admittance(path)
+    path.write_text(" 1e3 -1e-8 x\n 1e4 -1e-7 -6e-5\n 1e5 -1e-6 -6e-4\n")
+    with pytest.raises(ValueError):
+        spice.ac_admittance(path)
+    with pytest.raises(FileNotFoundError):
+        spice.ac_admittance(tmp_path / "missing.txt")
