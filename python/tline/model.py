@@ -1,6 +1,5 @@
 # Sampled loop model
 
-import cmath
 import dataclasses
 import json
 import math
@@ -337,7 +336,7 @@ class Loop:
         frequency and before it at the period's first frequency.
         """
         times, phases = zip(*self._track)
-        if phase >= phases[-1]:
+        if phase >= phases[-1] or len(times) < 2:
             return times[-1] + (phase - phases[-1]) / self.frequency
         if phase <= phases[0]:
             first = (phases[1] - phases[0]) / (times[1] - times[0])
@@ -471,12 +470,13 @@ def settling_cycles(parameters, bound_s, start_error_s, most=4000):
 # Sampled open loop
 
 def open_loop(parameters, frequency_hz):
-    """Sampled open-loop gain G on the unit circle, error = input - G error.
+    """Sampled open-loop gain G on the unit circle, with error = input - G error.
 
-    A charge of I*e at reference edge k moves vctrl by an impulse response of C1+C2
-    in parallel with the R-C1 branch. The divider's edge m senses the oscillator's phase
-    up to mT - delay, so the gain from e_k to e_(k+m) is g_m = (T*|Kvco|*I/N) times the
-    integral of that impulse response from 0 to mT - delay, summed here in closed form.
+    A charge of I*e at reference edge k moves vctrl by the impulse response of C2 and the
+    R-C1 branch. The divider's edge m senses the oscillator's phase up to mT - delay, so the
+    gain from e_k to e_(k+m) is g_m = (T*|Kvco|*I/N) times the integral of that impulse
+    response from 0 to mT - delay. G is the sum of g_m z^-m, here in closed form.
+    Takes one frequency (returns a complex) or an array of them.
     """
     p = parameters
     period = p.period_s
@@ -485,32 +485,13 @@ def open_loop(parameters, frequency_hz):
     pole = math.exp(-period / tau)
     gain = period * abs(p.kvco_hz_per_v) * p.pump_a / p.divide
 
-    delay = cmath.exp(-2j * math.pi * frequency_hz * period)
-    ramp = period * delay / (1 - delay) ** 2 - p.delay_s * delay / (1 - delay)
-    step = delay / (1 - delay)
-    decay = math.exp(p.delay_s / tau) * pole * delay / (1 - pole * delay)
-    return gain * (ramp / total + p.c1_f * tau / (p.c2_f * total) * (step - decay))
-
-
-def _grid(parameters):
-    """Log-spaced frequencies from far below the loop to half the reference."""
-    return np.geomspace(parameters.reference_hz * 1e-6, parameters.reference_hz / 2 * 0.999, 3000)
-
-
-def _first_below(function, frequencies, level):
-    """Lowest frequency where function falls below level, refined by bisection."""
-    values = np.array([function(frequency) for frequency in frequencies])
-    below = np.flatnonzero(values < level)
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("no crossing of the level within the frequency grid")
-    low, high = frequencies[below[0] - 1], frequencies[below[0]]
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if function(middle) < level:
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high)
+    # Sum the ramp, step and decay of the integrated response
+    back = np.exp(-2j * np.pi * np.asarray(frequency_hz, dtype=float) * period)
+    ramp = period * back / (1 - back) ** 2 - p.delay_s * back / (1 - back)
+    step = back / (1 - back)
+    decay = math.exp(p.delay_s / tau) * pole * back / (1 - pole * back)
+    result = gain * (ramp / total + p.c1_f * tau / (p.c2_f * total) * (step - decay))
+    return complex(result) if result.ndim == 0 else result
 
 
 def closed_loop(parameters, frequency_hz):
@@ -519,14 +500,34 @@ def closed_loop(parameters, frequency_hz):
     return parameters.divide * gain / (1 + gain)
 
 
+def _grid(parameters):
+    """Log-spaced frequencies from far below the loop to half the reference."""
+    return np.geomspace(parameters.reference_hz * 1e-6, parameters.reference_hz / 2 * 0.999, 2000)
+
+
+def _first_below(function, frequencies, level):
+    """Lowest frequency where function falls below level, refined by bisection."""
+    below = np.flatnonzero(function(frequencies) < level)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no crossing of the level between the grid's ends")
+    low, high = frequencies[below[0] - 1], frequencies[below[0]]
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if function(middle) < level:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
 def bandwidth_hz(parameters):
     """The -3 dB point of the reference-to-output phase transfer."""
     level = parameters.divide / math.sqrt(2)
-    return _first_below(lambda frequency: abs(closed_loop(parameters, frequency)), _grid(parameters), level)
+    return _first_below(lambda frequency: np.abs(closed_loop(parameters, frequency)), _grid(parameters), level)
 
 
 def unity_gain_hz(parameters):
-    return _first_below(lambda frequency: abs(open_loop(parameters, frequency)), _grid(parameters), 1.0)
+    return _first_below(lambda frequency: np.abs(open_loop(parameters, frequency)), _grid(parameters), 1.0)
 
 
 def phase_margin_deg(parameters):
@@ -534,7 +535,7 @@ def phase_margin_deg(parameters):
     crossing = unity_gain_hz(parameters)
     frequencies = _grid(parameters)
     frequencies = np.append(frequencies[frequencies < crossing], crossing)
-    phase = np.unwrap([cmath.phase(open_loop(parameters, frequency)) for frequency in frequencies])
+    phase = np.unwrap(np.angle(open_loop(parameters, frequencies)))
 
     # Take the double integrator's -180 deg far below the loop
     phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
