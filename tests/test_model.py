@@ -270,6 +270,14 @@ def test_two_sign_lock_errors():
     assert two_sign_lock_errors(p, -185 * PS, 55, 8) == (positive, negative)
 
 
+def test_two_signs_agree_without_mismatch():
+    positive, negative = two_sign_lock_errors(FIRST, 185 * PS, 55, 8)
+    assert positive == pytest.approx(negative, rel=1e-3)
+    bent = replace(FIRST, kvco_slope_hz_per_v2=-3e9)
+    positive, negative = two_sign_lock_errors(bent, 185 * PS, 55, 8)
+    assert positive != pytest.approx(negative, rel=1e-2)
+
+
 def test_settling_cycles():
     bound = 26 * PS
     cycles = settling_cycles(FIRST, bound, 185 * PS)
@@ -393,6 +401,27 @@ def test_bands_json_not_json(tmp_path):
         Bands.from_json(path)
     with pytest.raises(OSError):
         Bands.from_json(tmp_path / "absent.json")
+
+
+# Loop around the bands
+
+def test_loop_locks_a_band_from_hold():
+    p = FIRST
+    period = 1 / 128.125e6
+    loop = Loop(p, lambda vctrl: BANDS.frequency(5, vctrl), 0.6, 0.6)
+
+    # Divided edges from the loop's own phase, as the logic bench's plant places them
+    next_edge = p.divide
+    errors = []
+    for k in range(1, 1500):
+        error = errors[-1] if errors else 0.0
+        loop.cycle(error, k < 20, period)
+        edge = loop.time_of_phase(next_edge) + p.delay_s
+        next_edge += p.divide
+        errors.append(edge - k * period)
+    assert abs(errors[-1]) < 0.1 * PS
+    assert loop.frequency == pytest.approx(p.divide / period, rel=1e-7)
+    assert 0.3 < loop.vctrl < 0.9
 
 
 # Parameters

@@ -314,7 +314,7 @@ class Loop:
 
         # Hold: pump off, both nodes relax to vmid
         if hold:
-            self._advance(period_s, REST_STEPS, self._hold_step)
+            self._advance(period_s, REST_STEPS, self._hold_step, 0.0)
             return
 
         # Pump pulse of the error, then the overlap's net charge, then the filter alone
@@ -322,12 +322,13 @@ class Loop:
         width = min(abs(error_s), period_s - overlap)
         current = -p.up_a if error_s > 0 else p.down_a
         if width > 0:
-            self._advance(width, PULSE_STEPS, self._pump_step(current))
+            self._advance(width, PULSE_STEPS, self._pump_step(current), current)
         if overlap > 0:
-            self._advance(overlap, PULSE_STEPS, self._pump_step(p.down_a - p.up_a))
+            net = p.down_a - p.up_a
+            self._advance(overlap, PULSE_STEPS, self._pump_step(net), net)
         rest = period_s - width - overlap
         if rest > 0:
-            self._advance(rest, REST_STEPS, self._pump_step(0.0))
+            self._advance(rest, REST_STEPS, self._pump_step(0.0), 0.0)
 
     def time_of_phase(self, phase):
         """Time (s) at which the oscillator's cycle count reaches phase.
@@ -357,7 +358,6 @@ class Loop:
             across = settled + (vctrl - vzero - settled) * math.exp(-h / tau)
             return (charge + p.c1_f * across) / total, (charge - p.c2_f * across) / total
 
-        step.current = current
         return step
 
     def _hold_step(self, vctrl, vzero, h):
@@ -370,13 +370,12 @@ class Loop:
         p = self.parameters
         return (current < 0 and vctrl < p.control_low) or (current > 0 and vctrl > p.control_high)
 
-    def _limited(self, step, vctrl, vzero, h):
+    def _limited(self, step, current, vctrl, vzero, h):
         """One step with the pump stopping where vctrl reaches its rail.
 
         A node already past a rail is left to the filter alone, because the pump has no
         headroom to push it further.
         """
-        current = getattr(step, "current", 0.0)
         result = step(vctrl, vzero, h)
         if not self._beyond(result[0], current):
             return result
@@ -394,13 +393,13 @@ class Loop:
                 low = middle
         return passive(*step(vctrl, vzero, low), h - low)
 
-    def _advance(self, duration, steps, step):
+    def _advance(self, duration, steps, step, current):
         """Advance the filter and the oscillator's phase (Simpson's rule) over duration."""
         h = duration / steps
         for _ in range(steps):
             start = self.frequency_of_vctrl(self.vctrl)
-            middle = self.frequency_of_vctrl(self._limited(step, self.vctrl, self.vzero, h / 2)[0])
-            self.vctrl, self.vzero = self._limited(step, self.vctrl, self.vzero, h)
+            middle = self.frequency_of_vctrl(self._limited(step, current, self.vctrl, self.vzero, h / 2)[0])
+            self.vctrl, self.vzero = self._limited(step, current, self.vctrl, self.vzero, h)
             end = self.frequency_of_vctrl(self.vctrl)
             self.phase += h / 6 * (start + 4 * middle + end)
             self.time += h
