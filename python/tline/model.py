@@ -1,5 +1,6 @@
 # Sampled loop model
 
+import bisect
 import dataclasses
 import json
 import math
@@ -94,11 +95,8 @@ def _pchip_slopes(x, y):
     return slopes
 
 
-def _pchip(x, y, at):
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    slopes = _pchip_slopes(x, y)
-    k = int(np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2))
+def _pchip(x, y, slopes, at):
+    k = min(max(bisect.bisect_right(x, at) - 1, 0), len(x) - 2)
     h = x[k + 1] - x[k]
     t = (at - x[k]) / h
     h00 = (1 + 2 * t) * (1 - t) ** 2
@@ -148,21 +146,30 @@ class Bands:
         """
         if isinstance(code, bool) or int(code) != code or code not in BANK_CODES:
             raise ValueError(f"band code {code!r} is not an integer in 0..15")
-        vctrl = _number(vctrl, "vctrl")
+        vctrl = min(max(_number(vctrl, "vctrl"), self.controls[0]), self.controls[-1])
+        row, slopes = self._tuning(int(code))
+        return _pchip(self.controls, row, slopes, vctrl)
+
+    def _tuning(self, code):
+        """Frequencies at the measured controls for one code, with their cubic's slopes (kept per code)."""
+        cache = self.__dict__.setdefault("_cache", {})
+        if code in cache:
+            return cache[code]
 
         # Take a measured code's own row, else interpolate 1/f^2 in code at each measured control
-        codes = np.array(self.codes, dtype=float)
-        inverse_square = 1.0 / np.array(self.frequencies) ** 2
-        k = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, codes.size - 2))
-        share = (code - codes[k]) / (codes[k + 1] - codes[k])
-        at_code = inverse_square[k] + share * (inverse_square[k + 1] - inverse_square[k])
-        if np.any(at_code <= 0):
-            raise ValueError(f"code {code} lies beyond the fitted bank")
-        row = self.frequencies[self.codes.index(code)] if code in self.codes else 1.0 / np.sqrt(at_code)
-
-        # Interpolate along the control, clamped to the measured range
-        vctrl = min(max(vctrl, self.controls[0]), self.controls[-1])
-        return _pchip(self.controls, row, vctrl)
+        if code in self.codes:
+            row = np.array(self.frequencies[self.codes.index(code)])
+        else:
+            codes = np.array(self.codes, dtype=float)
+            inverse_square = 1.0 / np.array(self.frequencies) ** 2
+            k = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, codes.size - 2))
+            share = (code - codes[k]) / (codes[k + 1] - codes[k])
+            at_code = inverse_square[k] + share * (inverse_square[k + 1] - inverse_square[k])
+            if np.any(at_code <= 0):
+                raise ValueError(f"code {code} lies beyond the fitted bank")
+            row = 1.0 / np.sqrt(at_code)
+        cache[code] = (row, _pchip_slopes(np.array(self.controls), row))
+        return cache[code]
 
     @classmethod
     def from_json(cls, path):
