@@ -152,10 +152,13 @@ def report_lock(filter_):
             print(f"    {gain:5.2f} {(filter_.c2_f + varactor) * 1e12:6.2f} {pump:>10}"
                   f" {positive / PS:7.1f} {negative / PS:7.1f}", flush=True)
         print(f"    worst {worst_lock(filter_, overlap) / PS:.1f} ps against {LOCK_LIMIT_S / PS:.0f}")
-    p = parameters(filter_)
+    p = parameters(filter_, varactor=VARACTOR_F[1])
     offset = MISMATCH * max(OVERLAP_S.values()) / (1 - MISMATCH / 2)
     tail = max(two_sign_lock_errors(p, START_S, CYCLES, LAST))
-    print(f"  without mismatch at gain x1: tail {tail / PS:.1f} ps;"
+    budget_case = parameters(filter_, gain=1 - GAIN_SPREAD, varactor=VARACTOR_F[1])
+    budget_tail = max(two_sign_lock_errors(budget_case, 150 * PS, CYCLES, LAST))
+    print(f"  without mismatch, varactor {VARACTOR_F[1] * 1e12:.2f} pF: tail {tail / PS:.1f} ps at gain x1, {budget_tail / PS:.1f} ps at gain"
+          f" x{1 - GAIN_SPREAD:.2f} from 150 ps (budget {TAIL_BUDGET_S / PS:.0f});"
           f" the ss_hot static offset alone is {offset / PS:.1f} ps")
     for bound in (TAIL_BUDGET_S, 10 * PS):
         print(f"  cycles to stay within {bound / PS:.0f} ps from +{START_S / PS:.0f} ps:"
