@@ -9,9 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from tline import loop_study  # noqa: E402
-from tline.loop_study import Filter  # noqa: E402
+from tline.loop_study import LoopValues  # noqa: E402
 
-AS_BUILT = Filter(20e3, 41e-12, 1.2e-12, 40e-6)
+AS_BUILT = LoopValues(20e3, 41e-12, 1.2e-12, 40e-6)
 
 
 def test_centred_pump_sits_between_the_window_ends():

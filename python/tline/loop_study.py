@@ -57,7 +57,8 @@ CMIM_UNIT_UM = 40.0
 
 
 @dataclasses.dataclass(frozen=True)
-class Filter:
+class LoopValues:
+    """Filter values (C2 without the varactor) and the pump current."""
     r_ohm: float
     c1_f: float
     c2_f: float
@@ -68,94 +69,94 @@ class Filter:
                 f" (+ varactor), Icp {self.pump_a * 1e6:.1f} uA")
 
 
-def parameters(filter_, kvco=KVCO_MIDDLE, varactor=VARACTOR_F[0], overlap=0.0, mismatch=0.0, gain=1.0):
+def parameters(values, kvco=KVCO_MIDDLE, varactor=VARACTOR_F[0], overlap=0.0, mismatch=0.0, gain=1.0):
     """Loop parameters; mismatch > 0 puts the down current above the up current."""
     return Parameters(
         reference_hz=REFERENCE_HZ, divide=DIVIDE, vdd=1.2, vmid=0.6, kvco_hz_per_v=kvco * gain,
         kvco_slope_hz_per_v2=0.0, lock_vctrl=0.6,
-        up_a=filter_.pump_a * (1 - mismatch / 2), down_a=filter_.pump_a * (1 + mismatch / 2),
-        overlap_s=overlap, r_ohm=filter_.r_ohm, c1_f=filter_.c1_f, c2_f=filter_.c2_f + varactor,
+        up_a=values.pump_a * (1 - mismatch / 2), down_a=values.pump_a * (1 + mismatch / 2),
+        overlap_s=overlap, r_ohm=values.r_ohm, c1_f=values.c1_f, c2_f=values.c2_f + varactor,
         delay_s=DELAY_S, hold_tau_s=0.15e-6, control_low=0.3, control_high=0.9)
 
 
-def spread(filter_, gains=(1 - GAIN_SPREAD, 1 + GAIN_SPREAD)):
+def spread(values, gains=(1 - GAIN_SPREAD, 1 + GAIN_SPREAD)):
     """Parameters over the gain spread and the varactor's range."""
-    return [parameters(filter_, gain=gain, varactor=varactor) for gain in gains for varactor in VARACTOR_F]
+    return [parameters(values, gain=gain, varactor=varactor) for gain in gains for varactor in VARACTOR_F]
 
 
-def bandwidth_range(filter_):
-    low = min(bandwidth_hz(p) for p in spread(filter_, (1 - GAIN_SPREAD,)))
-    high = max(bandwidth_hz(p) for p in spread(filter_, (1 + GAIN_SPREAD,)))
+def bandwidth_range(values):
+    low = min(bandwidth_hz(p) for p in spread(values, (1 - GAIN_SPREAD,)))
+    high = max(bandwidth_hz(p) for p in spread(values, (1 + GAIN_SPREAD,)))
     return low, high
 
 
-def least_margin(filter_):
-    return min(phase_margin_deg(p) for p in spread(filter_, (1 - GAIN_SPREAD, 1.0, 1 + GAIN_SPREAD)))
+def least_margin(values):
+    return min(phase_margin_deg(p) for p in spread(values, (1 - GAIN_SPREAD, 1.0, 1 + GAIN_SPREAD)))
 
 
 def bandwidth_room(low, high):
     return min(low / BANDWIDTH_LOW, BANDWIDTH_HIGH / high) - 1
 
 
-def centred(filter_):
+def centred(values):
     """The same filter with the pump current that centres the bandwidth in its window over the spread.
 
     The bandwidth grows a little faster than the loop gain, so a few scaled steps settle it.
     """
     target = math.sqrt(BANDWIDTH_LOW * BANDWIDTH_HIGH)
     for _ in range(8):
-        low, high = bandwidth_range(filter_)
+        low, high = bandwidth_range(values)
         scale = (target / math.sqrt(low * high)) ** 1.1
-        filter_ = dataclasses.replace(filter_, pump_a=filter_.pump_a * scale)
-    return filter_
+        values = dataclasses.replace(values, pump_a=values.pump_a * scale)
+    return values
 
 
-def lock_errors(filter_, overlap, gains=(1 - GAIN_SPREAD, 1.0, 1 + GAIN_SPREAD)):
+def lock_errors(values, overlap, gains=(1 - GAIN_SPREAD, 1.0, 1 + GAIN_SPREAD)):
     """Lock errors (s) by gain, varactor and mismatch sign: (gain, varactor, mismatch, +start, -start)."""
     rows = []
     for gain in gains:
         for varactor in VARACTOR_F:
             for mismatch in (-MISMATCH, MISMATCH):
-                p = parameters(filter_, gain=gain, varactor=varactor, overlap=overlap, mismatch=mismatch)
+                p = parameters(values, gain=gain, varactor=varactor, overlap=overlap, mismatch=mismatch)
                 rows.append((gain, varactor, mismatch) + two_sign_lock_errors(p, START_S, CYCLES, LAST))
     return rows
 
 
-def worst_lock(filter_, overlap=max(OVERLAP_S.values())):
-    return max(max(row[3:]) for row in lock_errors(filter_, overlap))
+def worst_lock(values, overlap=max(OVERLAP_S.values())):
+    return max(max(row[3:]) for row in lock_errors(values, overlap))
 
 
 # Reports
 
-def report_loop(filter_):
+def report_loop(values):
     print(f"  {'Kvco MHz/V':>10} {'C2 pF':>6} {'unity MHz':>9} {'-3 dB MHz':>9} {'margin deg':>10}")
     for kvco in KVCO_HZ_PER_V:
         for varactor in VARACTOR_F:
-            p = parameters(filter_, kvco=kvco, varactor=varactor)
+            p = parameters(values, kvco=kvco, varactor=varactor)
             print(f"  {kvco / 1e6:10.0f} {p.c2_f * 1e12:6.2f} {unity_gain_hz(p) / 1e6:9.3f}"
                   f" {bandwidth_hz(p) / 1e6:9.3f} {phase_margin_deg(p):10.1f}", flush=True)
 
 
-def report_spread(filter_):
-    low, high = bandwidth_range(filter_)
+def report_spread(values):
+    low, high = bandwidth_range(values)
     print(f"  over gain x{1 - GAIN_SPREAD:.2f} to x{1 + GAIN_SPREAD:.2f} and the varactor's range:"
           f" bandwidth {low / 1e6:.2f} to {high / 1e6:.2f} MHz (room {100 * bandwidth_room(low, high):.1f}%),"
-          f" least phase margin {least_margin(filter_):.1f} deg", flush=True)
+          f" least phase margin {least_margin(values):.1f} deg", flush=True)
 
 
-def report_lock(filter_):
+def report_lock(values):
     for corner, overlap in OVERLAP_S.items():
         print(f"  {corner}, overlap {overlap * 1e9:.2f} ns, lock error over the last {LAST} of {CYCLES} cycles (ps)")
         print(f"    {'gain':>5} {'C2 pF':>6} {'pump':>10} {'+start':>7} {'-start':>7}")
-        for gain, varactor, mismatch, positive, negative in lock_errors(filter_, overlap):
+        for gain, varactor, mismatch, positive, negative in lock_errors(values, overlap):
             pump = "down +2%" if mismatch > 0 else "up +2%"
-            print(f"    {gain:5.2f} {(filter_.c2_f + varactor) * 1e12:6.2f} {pump:>10}"
+            print(f"    {gain:5.2f} {(values.c2_f + varactor) * 1e12:6.2f} {pump:>10}"
                   f" {positive / PS:7.1f} {negative / PS:7.1f}", flush=True)
-        print(f"    worst {worst_lock(filter_, overlap) / PS:.1f} ps against {LOCK_LIMIT_S / PS:.0f}")
-    p = parameters(filter_, varactor=VARACTOR_F[1])
+        print(f"    worst {worst_lock(values, overlap) / PS:.1f} ps against {LOCK_LIMIT_S / PS:.0f}")
+    p = parameters(values, varactor=VARACTOR_F[1])
     offset = MISMATCH * max(OVERLAP_S.values()) / (1 - MISMATCH / 2)
     tail = max(two_sign_lock_errors(p, START_S, CYCLES, LAST))
-    budget_case = parameters(filter_, gain=1 - GAIN_SPREAD, varactor=VARACTOR_F[1])
+    budget_case = parameters(values, gain=1 - GAIN_SPREAD, varactor=VARACTOR_F[1])
     budget_tail = max(two_sign_lock_errors(budget_case, 150 * PS, CYCLES, LAST))
     print(f"  without mismatch, varactor {VARACTOR_F[1] * 1e12:.2f} pF: tail {tail / PS:.1f} ps at gain x1, {budget_tail / PS:.1f} ps at gain"
           f" x{1 - GAIN_SPREAD:.2f} from 150 ps (budget {TAIL_BUDGET_S / PS:.0f});"
@@ -165,11 +166,11 @@ def report_lock(filter_):
               f" {settling_cycles(p, bound, START_S)}", flush=True)
 
 
-def report_devices(filter_):
-    squares = filter_.r_ohm / RPPD_OHM_PER_SQUARE
+def report_devices(values):
+    squares = values.r_ohm / RPPD_OHM_PER_SQUARE
     unit = CMIM_F_PER_UM2 * CMIM_UNIT_UM ** 2 + CMIM_F_PER_UM * 4 * CMIM_UNIT_UM
-    units = round(filter_.c1_f / unit)
-    side = (-4 * CMIM_F_PER_UM + math.sqrt((4 * CMIM_F_PER_UM) ** 2 + 4 * CMIM_F_PER_UM2 * filter_.c2_f)) / (
+    units = round(values.c1_f / unit)
+    side = (-4 * CMIM_F_PER_UM + math.sqrt((4 * CMIM_F_PER_UM) ** 2 + 4 * CMIM_F_PER_UM2 * values.c2_f)) / (
         2 * CMIM_F_PER_UM2)
     print(f"  rppd w=1u l={squares:.1f}u ({RPPD_OHM_PER_SQUARE:.0f} ohm a square at typical, heads not counted);"
           f" C1 cap_cmim {CMIM_UNIT_UM:.0f}u x {CMIM_UNIT_UM:.0f}u m={units} ({units * unit * 1e12:.1f} pF);"
@@ -182,7 +183,7 @@ def search():
     for r in (15e3, 20e3, 25e3, 30e3, 35e3, 40e3):
         for c1 in (41e-12, 50e-12, 60e-12):
             for c2 in (0.2e-12, 0.4e-12, 0.6e-12, 0.8e-12, 1.0e-12, 1.2e-12, 1.5e-12, 2.0e-12):
-                candidate = centred(Filter(r, c1, c2, PUMP_A))
+                candidate = centred(LoopValues(r, c1, c2, PUMP_A))
                 low, high = bandwidth_range(candidate)
                 margin = least_margin(candidate)
                 if margin < MARGIN_DEG or bandwidth_room(low, high) < 0:
@@ -193,7 +194,7 @@ def search():
 
 
 def main():
-    as_built = Filter(R_OHM, C1_F, C2_F, PUMP_A)
+    as_built = LoopValues(R_OHM, C1_F, C2_F, PUMP_A)
 
     print(f"First loop as built: {as_built.label()}, N {DIVIDE}, reference {REFERENCE_HZ / 1e6:.0f} MHz,"
           f" delay {DELAY_S * 1e9:.1f} ns (model)", flush=True)
@@ -247,7 +248,7 @@ def main():
     print("\nChosen filter at the rppd and cap_cmim corners (0.9 and 1.1 of typical), Icp*R held by the pump reference")
     for r_scale in (0.9, 1.1):
         for c_scale in (0.9, 1.1):
-            corner = Filter(best.r_ohm * r_scale, best.c1_f * c_scale, best.c2_f * c_scale, best.pump_a / r_scale)
+            corner = LoopValues(best.r_ohm * r_scale, best.c1_f * c_scale, best.c2_f * c_scale, best.pump_a / r_scale)
             low, high = bandwidth_range(corner)
             print(f"  R x{r_scale:.1f}, C x{c_scale:.1f}: bandwidth {low / 1e6:.2f} to {high / 1e6:.2f} MHz,"
                   f" least margin {least_margin(corner):.1f} deg, worst lock error {worst_lock(corner) / PS:.1f} ps",
