@@ -158,7 +158,8 @@ def test_static_offset_from_mismatch_and_overlap(up, down):
     acting = down if up > down else up
     expected = (down - up) * overlap / acting
     errors = step_response(p, expected, 400)
-    print(f"up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA: offset {errors[-1] / PS:.3f} ps, expected {expected / PS:.3f}")
+    print(f"up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA:"
+          f" offset {errors[-1] / PS:.3f} ps, expected {expected / PS:.3f}")
     assert errors[-1] == pytest.approx(expected, rel=1e-3)
     assert np.sign(errors[-1]) == (-1 if up > down else 1)
 

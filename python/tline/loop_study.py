@@ -158,7 +158,8 @@ def report_lock(values):
     tail = max(two_sign_lock_errors(p, START_S, CYCLES, LAST))
     budget_case = parameters(values, gain=1 - GAIN_SPREAD, varactor=VARACTOR_F[1])
     budget_tail = max(two_sign_lock_errors(budget_case, 150 * PS, CYCLES, LAST))
-    print(f"  without mismatch, varactor {VARACTOR_F[1] * 1e12:.2f} pF: tail {tail / PS:.1f} ps at gain x1, {budget_tail / PS:.1f} ps at gain"
+    print(f"  without mismatch, varactor {VARACTOR_F[1] * 1e12:.2f} pF: tail {tail / PS:.1f} ps at gain x1,"
+          f" {budget_tail / PS:.1f} ps at gain"
           f" x{1 - GAIN_SPREAD:.2f} from 150 ps (budget {TAIL_BUDGET_S / PS:.0f});"
           f" the ss_hot static offset alone is {offset / PS:.1f} ps")
     for bound in (TAIL_BUDGET_S, 10 * PS):
@@ -207,7 +208,8 @@ def main():
     print(f"  Icp*|Kvco| = {product * 1e-3:.2f} uA*GHz/V: Icp {pump.pump_a * 1e6:.1f} uA at -425 MHz/V"
           f" ({product / 400e6 * 1e6:.1f} uA at -400, {product / 450e6 * 1e6:.1f} uA at -450);"
           f" Icp*R*|Kvco| = {product * pump.r_ohm * 1e-6:.1f} MHz")
-    print(f"  bandwidth at gain x1: {bandwidth_hz(parameters(pump)) / 1e6:.2f} MHz (C2 {pump.c2_f * 1e12 + 0.34:.2f} pF)")
+    nominal = parameters(pump)
+    print(f"  bandwidth at gain x1: {bandwidth_hz(nominal) / 1e6:.2f} MHz (C2 {nominal.c2_f * 1e12:.2f} pF)")
     report_spread(pump)
 
     print("\nLock error, as built at 40 uA")

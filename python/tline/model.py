@@ -238,7 +238,8 @@ class Parameters:
 
         # Signs and ranges the loop relies on
         if self.kvco_hz_per_v >= 0:
-            raise ValueError(f"kvco_hz_per_v must be negative (frequency falls as vctrl rises), got {self.kvco_hz_per_v}")
+            raise ValueError("kvco_hz_per_v must be negative (frequency falls as vctrl rises),"
+                             f" got {self.kvco_hz_per_v}")
         if self.delay_s + self.overlap_s >= self.period_s:
             raise ValueError("delay_s plus overlap_s must be shorter than a reference period")
         if not self.control_low < self.control_high:
