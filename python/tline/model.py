@@ -458,8 +458,8 @@ def two_sign_lock_errors(parameters, start_error_s, cycles, last):
 def settling_cycles(parameters, bound_s, start_error_s, most=4000):
     """Cycles after the start until every later |error| stays within bound_s.
 
-    The run lasts until the error has stayed within the bound for several of the filter
-    zero's time constants, because the zero's slow tail can leave the bound again.
+    The run lasts `most` cycles, and its end must stay within the bound for five of the
+    filter zero's time constants, because the zero's slow tail can leave the bound again.
     """
     p = parameters
     bound_s = _positive(bound_s, "bound_s")
