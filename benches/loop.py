@@ -30,14 +30,6 @@ LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
 WHOLE_LOOP_CORNERS = ("tt",)
 
 
-# Oscillator alone
-
-def oscillator_point(corner, name, code, vctrl):
-    """Settled frequency (Hz) of one band at one control, and its gate levels."""
-    folder = corner.folder / name
-    return presets.settled_frequency(folder, code, vctrl)
-
-
 # Block measurements, side by side
 
 def block_decks(corner, code, with_bands):
@@ -131,11 +123,7 @@ def measure_blocks(corner, code, with_bands):
         bands = model.Bands(
             codes=tuple(codes), controls=(0.30, vdd / 2, vdd - 0.30),
             frequencies=tuple(tuple(frequencies[f"band_{band:02d}_{end}"] for end in ends) for band in codes))
-    return parameters, figures, bands, ripple, gates_at(at_lock)
-
-
-def gates_at(result):
-    return result.gates
+    return parameters, figures, bands, ripple, at_lock.gates
 
 
 def hold_figures(folders):
@@ -330,12 +318,6 @@ def behavioural_run(corner, parameters, cycles):
     return edge_record(folder, corner.vdd, cycles, period)
 
 
-def model_errors(parameters, start_error, cycles):
-    """Model's edge errors and controls from the same start."""
-    loop = model.Loop(parameters, model.linear_oscillator(parameters), parameters.lock_vctrl, parameters.lock_vctrl)
-    return model.run_errors(loop, parameters, start_error, cycles)
-
-
 def loop_bench(corner):
     code = presets.BAND[corner.name]
     period = 1 / presets.REFERENCE_HZ
@@ -357,7 +339,7 @@ def loop_bench(corner):
     spice.figure("preset_vctrl_v", vctrl)
 
     # model from the same start
-    predicted_errors, predicted_controls = model_errors(parameters, errors[0], cycles)
+    predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1)
     controls = controls_before(time, control, reference_edges[:cycles + 1])
     measured_change = controls[SHORT_CYCLES] - controls[0]
     predicted_change = predicted_controls[SHORT_CYCLES] - predicted_controls[0]

@@ -417,10 +417,17 @@ class Loop:
 # Time-domain runs
 
 def step_response(parameters, start_error_s, cycles):
-    """Edge errors (s), one a reference cycle, from lock frequency and a start phase error.
+    """Edge errors (s), one a reference cycle, from lock frequency and a start phase error."""
+    return step_run(parameters, start_error_s, cycles)[0]
 
-    The feedback edge reaches the PFD delay_s after the divider's edge, so the divider's
-    edge k falls where the oscillator has run N*k cycles past its first edge.
+
+def step_run(parameters, start_error_s, cycles):
+    """Edge errors (s) and the control (V) at the end of each cycle, from a start phase error.
+
+    The loop starts at lock frequency with vctrl and the C1 node at lock_vctrl. The feedback
+    edge reaches the PFD delay_s after the divider's edge, so the divider's edge k falls where
+    the oscillator has run N*k cycles past its first edge. controls[0] is the start and
+    controls[k] the control just before reference edge k.
     """
     p = parameters
     start_error_s = _number(start_error_s, "start_error_s")
@@ -432,11 +439,13 @@ def step_response(parameters, start_error_s, cycles):
     # First divider edge in oscillator cycles from the first reference edge
     first_edge = (start_error_s - p.delay_s) * p.lock_hz
     errors = [start_error_s]
+    controls = [loop.vctrl]
     for k in range(1, int(cycles)):
         loop.cycle(errors[-1], False, period)
+        controls.append(loop.vctrl)
         edge = loop.time_of_phase(first_edge + p.divide * k) + p.delay_s
         errors.append(edge - k * period)
-    return errors
+    return errors, controls
 
 
 def lock_error(errors, last=8):
