@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists block test osc taps loop signoff plots clean
+.PHONY: all netlists block test osc taps loop logic reset signoff plots clean
 
 all: netlists
 
@@ -20,6 +20,13 @@ test: netlists
 # one bench at one corner, through the sign-off's own corner set-up
 osc taps loop: netlists
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
+
+# logic bench and reset test of tline_ctrl
+logic:
+	$(PYTHON) benches/logic/run.py cases --workdir $(BUILD)/logic
+
+reset:
+	$(PYTHON) benches/reset/run.py --workdir $(BUILD)/reset
 
 # whole sign-off
 signoff: netlists
