@@ -50,6 +50,7 @@ class Plant:
                          start if vctrl is None else vctrl, start if vzero is None else vzero)
         self.detector = PhaseDetector()
         self.divider_phase = 0.5
+        self.divider_origin = 0.0
         self.dividing = False
         self.feedback = collections.deque()
         self.time_s = 0.0
@@ -118,6 +119,8 @@ class Plant:
                 self.divider_phase = 0.5
                 rises, falls = [], []
             else:
+                if not self.dividing:
+                    self.divider_origin = self.loop.phase - 0.5 * self.parameters.divide
                 self.dividing = True
                 rises, falls, self.divider_phase = divider_edges(
                     self.divider_phase, frequency, self.parameters.divide, start_s, self.period_s)
@@ -148,7 +151,12 @@ class Plant:
                 else:
                     self.dut.div_clk.value = value
 
+            # the model integrates the oscillator's phase over the cycle; a held-off oscillator keeps its own
             self.loop.cycle(error, bool(hold), self.period_s)
+            if self.offset is None:
+                self.divider_phase = (self.loop.phase - self.divider_origin) / self.parameters.divide
+            else:
+                self.divider_origin = self.loop.phase - self.divider_phase * self.parameters.divide
             self.time_s = stop_s
             self.cycles += 1
             await self._until(stop_s)

@@ -38,9 +38,9 @@ def simulate(work, testcase, environment):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl/tline_ctrl.sv"], hdl_toplevel="tline_ctrl", build_dir=work / "build",
                  timescale=("1ps", "1fs"), always=True)
-    path = os.pathsep.join([str(BENCH), str(ROOT / "python"), os.environ.get("PYTHONPATH", "")])
-    environment = {"TLINE_RESULTS": str(results), "PYTHONPATH": path, **environment}
-    os.environ["PYTHONPATH"] = path
+    # the runner hands its own sys.path to the simulator's Python
+    sys.path[:0] = [str(BENCH), str(ROOT / "python")]
+    environment = {"TLINE_RESULTS": str(results), **environment}
     runner.test(hdl_toplevel="tline_ctrl", test_module="cases", testcase=testcase, build_dir=work / "build",
                 test_dir=work, extra_env=environment, timescale=("1ps", "1fs"))
     if not results.is_file():
@@ -81,7 +81,7 @@ def main():
     parser.add_argument("--bands", help="bands (JSON), lock-time only")
     parser.add_argument("--reference", type=float, help="reference frequency in Hz, lock-time only")
     arguments = parser.parse_args()
-    work = folder(arguments) / "logic"
+    work = folder(arguments)
     work.mkdir(parents=True, exist_ok=True)
 
     if arguments.mode == "cases":
