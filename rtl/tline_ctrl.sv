@@ -292,19 +292,24 @@ module tline_ctrl (
                 end
 
                 // qualify lock on the accumulated edge difference
+                // A time-out with auto_relock searches again, because the band may have been
+                // chosen while a fault held the oscillator off.
                 TRACK:
-                    if (drift_broken) begin
-                        drift   <= '0;
-                        qualify <= '0;
-                        if (timer == TRACK_LIMIT - 1) begin
-                            fail  <= 1'b1;
-                            state <= STOPPED;
-                        end
-                    end else if (qualify == QUALIFY - 1) begin
+                    if (!drift_broken && qualify == QUALIFY - 1) begin
+                        fail  <= 1'b0;
                         state <= LOCKED;
                     end else if (timer == TRACK_LIMIT - 1) begin
                         fail  <= 1'b1;
-                        state <= STOPPED;
+                        timer <= '0;
+                        if (use_auto_relock) begin
+                            code  <= START_CODE;
+                            state <= SETTLE;
+                        end else begin
+                            state <= STOPPED;
+                        end
+                    end else if (drift_broken) begin
+                        drift   <= '0;
+                        qualify <= '0;
                     end else begin
                         qualify <= qualify + 9'd1;
                     end

@@ -17,6 +17,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOCK_LIMIT_S = 20e-6
 HELD_CYCLES = 1000
+TRACK_LIMIT = 512
 STOPPED, TRACK, LOCKED, SEARCH, PICK, SETTLE = 6, 4, 5, 2, 3, 1
 
 
@@ -155,8 +156,10 @@ async def held_off(bench):
     # release: lock must return and hold
     plant.offset = None
     release = len(plant.samples)
-    seen = await bench.until(lambda sample: sample.lock, int(LOCK_LIMIT_S * parameters.reference_hz))
-    check(seen is not None, "no relock within 20 us of release")
+    # a band chosen under the fault costs one TRACK time-out before the new search
+    limit = TRACK_LIMIT + int(LOCK_LIMIT_S * parameters.reference_hz)
+    seen = await bench.until(lambda sample: sample.lock, limit)
+    check(seen is not None, f"no relock within {limit} cycles of release")
     relock = (seen.time_s - plant.samples[release].time_s) * 1e6
     start = len(plant.samples)
     await bench.cycles(HELD_CYCLES)
