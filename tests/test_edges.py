@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from tline.edges import PhaseDetector, divider_edges, lock_time  # noqa: E402
+from tline.edges import PhaseDetector, continued_phase, divider_edges, lock_time  # noqa: E402
 
 
 # divider edges
@@ -94,3 +94,30 @@ def test_lock_time_refuses_garbled_trace():
         lock_time([1e-6, 0.0], [0, 1], 0.0)
     with pytest.raises(ValueError):
         lock_time([0.0, 1e-6], [0, "x"], 0.0)
+
+
+# phase hand-over between intervals
+
+def test_continued_phase_follows_model_between_edges():
+    assert continued_phase(3.2, 3.21) == pytest.approx(3.2)
+
+
+def test_continued_phase_never_repeats_an_edge():
+    # the model ends just short of the rise at 3.0 that was already placed
+    phase = continued_phase(2.9999, 3.0001)
+    assert phase == pytest.approx(3.0)
+    rises, _, _ = divider_edges(phase, 4e9, 32, 0.0, 1e-9)
+    assert rises == []
+
+
+def test_continued_phase_never_loses_an_edge():
+    # the model runs just past the rise at 3.0 that was not placed yet
+    phase = continued_phase(3.0001, 2.9999)
+    assert phase < 3.0
+    rises, _, _ = divider_edges(phase, 4e9, 32, 0.0, 1e-9)
+    assert len(rises) == 1
+
+
+def test_continued_phase_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        continued_phase(math.inf, 1.0)

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from tline.edges import PhaseDetector, divider_edges
+from tline.edges import PhaseDetector, continued_phase, divider_edges
 from tline.model import Loop
 
 FEMTO = 1e-15
@@ -120,6 +120,7 @@ class Plant:
                 rises, falls = [], []
             else:
                 if not self.dividing:
+                    self.divider_phase = 0.5
                     self.divider_origin = self.loop.phase - 0.5 * self.parameters.divide
                 self.dividing = True
                 rises, falls, self.divider_phase = divider_edges(
@@ -153,9 +154,10 @@ class Plant:
 
             # the model integrates the oscillator's phase over the cycle; a held-off oscillator keeps its own
             self.loop.cycle(error, bool(hold), self.period_s)
-            if self.offset is None:
-                self.divider_phase = (self.loop.phase - self.divider_origin) / self.parameters.divide
-            else:
+            if self.dividing and self.offset is None:
+                self.divider_phase = continued_phase(
+                    (self.loop.phase - self.divider_origin) / self.parameters.divide, self.divider_phase)
+            elif self.dividing:
                 self.divider_origin = self.loop.phase - self.divider_phase * self.parameters.divide
             self.time_s = stop_s
             self.cycles += 1

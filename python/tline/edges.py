@@ -71,3 +71,15 @@ def lock_time(times_s, locks, release_s):
         if time >= release_s:
             previous = value
     raise ValueError("lock never rises after reset release")
+
+
+def continued_phase(model_phase, extrapolated_phase):
+    """Divided phase for the next interval, kept between the last edge placed and the next one.
+
+    The edges of an interval are placed at the frequency of its start, and the model's phase
+    at its end can differ slightly, so the phase is held so that no edge repeats or is lost.
+    """
+    if not (math.isfinite(model_phase) and math.isfinite(extrapolated_phase)):
+        raise ValueError("divided phases must be finite")
+    last_edge = math.floor(2 * extrapolated_phase) / 2
+    return min(max(model_phase, last_edge), last_edge + 0.5 - 1e-9)
