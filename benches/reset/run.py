@@ -42,7 +42,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args()
-    work = folder(arguments) / "reset"
+    work = folder(arguments)
     work.mkdir(parents=True, exist_ok=True)
 
     for tool in ("iverilog", "vvp"):
