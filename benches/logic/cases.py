@@ -1,4 +1,4 @@
-# Logic bench cases: tline_ctrl closed around the loop model
+# Logic bench cases
 
 import dataclasses
 import json

@@ -1,4 +1,4 @@
-# Loop plant around tline_ctrl: oscillator, divider, phase detector and filter
+# Loop plant around tline_ctrl
 
 import collections
 

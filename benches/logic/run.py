@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Logic bench: tline_ctrl on Icarus under cocotb, around the loop model
+# Logic bench runner
 
 import argparse
 import json

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Reset bench: unknown outputs of tline_ctrl through reset
+# Reset bench runner
 
 import argparse
 import os
@@ -39,7 +39,7 @@ def unknown_outputs(log):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="tline_ctrl reset bench")
     parser.add_argument("--workdir", help="run folder when SIGNOFF_DIR is not set")
     arguments = parser.parse_args()
     work = folder(arguments)

@@ -1,4 +1,4 @@
-# Divider edges, phase detector and lock time for the logic bench
+# Edge timing for the logic bench
 
 import math
 
