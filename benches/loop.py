@@ -175,6 +175,7 @@ def model_bench(corner):
     plus, minus = model.two_sign_lock_errors(parameters, START_ERROR, CYCLES, LAST)
     spice.figure("model_lock_error_plus_ps", plus * 1e12)
     spice.figure("model_lock_error_minus_ps", minus * 1e12)
+    spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
     spice.figure("lock_time_us", lock_time(corner, parameters, bands))
 
 
