@@ -20,7 +20,7 @@ START_ERROR = 185e-12
 CYCLES = 55
 LAST = 8
 SLIP_WINDOW = 10
-LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.xlpf.nzero)"]
+LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.vzero)"]
 
 
 def oscillator_deck(corner, code, vctrl):
@@ -110,7 +110,7 @@ vprobe probe_in 0 pulse(0 {vdd} 1n 50p 50p 2n 8n)
 xprobebuf probe probe_in vbench 0 sg13g2_buf_4
 xprobeload probe_load probe vbench 0 sg13g2_buf_4
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
-.ic v(vctrl)={vctrl} v(xcore.xlpf.nzero)={vctrl}
+.ic v(vctrl)={vctrl} v(xcore.vzero)={vctrl}
 .ic v(xcore.xosc.p0)={vdd / 2 + presets.KICK / 2} v(xcore.xosc.n0)={vdd / 2 - presets.KICK / 2}
 .ic v(xcore.xosc.xvar.gate_p)={gates[0]} v(xcore.xosc.xvar.gate_n)={gates[1]}
 {pfd_clear()}

@@ -13,8 +13,8 @@ xdiv8 div4 rstb fb vdd vss div8
 
 * phase detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd
-xpump up upb dn dnb hold ipump vctrl vmid vdd vss cpump
-xlpf vctrl vss lpf
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd vss cpump
+xlpf vctrl vzero vss lpf
 
 * bias
 xbias en vbn ipump vmid vdd vss bias

@@ -11,11 +11,12 @@ C {ipin.sym} -400 90 0 0 {name=p4 lab=dnb}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=hold}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=ipump}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=vctrl}
-C {iopin.sym} -400 210 0 0 {name=p8 lab=vmid}
-C {iopin.sym} -400 240 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 270 0 0 {name=p10 lab=vss}
+C {iopin.sym} -400 210 0 0 {name=p8 lab=vzero}
+C {iopin.sym} -400 240 0 0 {name=p9 lab=vmid}
+C {iopin.sym} -400 270 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 300 0 0 {name=p11 lab=vss}
 T {Current-steering charge pump} -400 -120 0 0 0.3 0.3 {}
-T {Sign: the oscillator runs slower as vctrl rises, so up sinks Icp from vctrl and dn sources it} -400 320 0 0 0.3 0.3 {}
+T {Sign: the oscillator runs slower as vctrl rises, so up sinks Icp from vctrl and dn sources it} -400 350 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RN w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 3 0 {name=l1 sig_type=std_logic lab=ipump}
 C {lab_pin.sym} 0 -270 1 0 {name=l2 sig_type=std_logic lab=vbn}
@@ -89,13 +90,13 @@ C {lab_pin.sym} 540 -480 3 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -420 1 0 {name=l52 sig_type=std_logic lab=vbpp}
 C {lab_pin.sym} 500 -450 0 0 {name=l53 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 540 -450 2 0 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -650 0 0 {name=MPSRC w=16u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -650 0 0 {name=MPSRC w=16u l=1u ng=1 m='mratio' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -680 3 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 -620 1 0 {name=l56 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 760 -650 0 0 {name=l57 sig_type=std_logic lab=vbpp}
 C {lab_pin.sym} 800 -650 2 0 {name=l58 sig_type=std_logic lab=vdd}
-T {m sets Icp = m x Iref, same m on MPCAS, MNCAS, MNSRC} 820 -695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -550 0 0 {name=MPCAS w=16u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {m = mratio} 820 -695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -550 0 0 {name=MPCAS w=16u l=1u ng=1 m='mratio' model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -580 3 0 {name=l59 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 800 -520 1 0 {name=l60 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 760 -550 0 0 {name=l61 sig_type=std_logic lab=vcp}
@@ -103,31 +104,31 @@ C {lab_pin.sym} 800 -550 2 0 {name=l62 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 3 0 {name=l63 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 800 -370 1 0 {name=l64 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 760 -400 0 0 {name=l65 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 760 -400 0 0 {name=l65 sig_type=std_logic lab=dnbg}
 C {lab_pin.sym} 800 -400 2 0 {name=l66 sig_type=std_logic lab=vdd}
 T {dn sources Icp into vctrl} 820 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MPSWD w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 3 0 {name=l67 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 1060 -370 1 0 {name=l68 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 1020 -400 0 0 {name=l69 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1020 -400 0 0 {name=l69 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 1060 -400 2 0 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -250 0 0 {name=MNSW w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -280 3 0 {name=l71 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 800 -220 1 0 {name=l72 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 760 -250 0 0 {name=l73 sig_type=std_logic lab=up}
+C {lab_pin.sym} 760 -250 0 0 {name=l73 sig_type=std_logic lab=upg}
 C {lab_pin.sym} 800 -250 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {up sinks Icp from vctrl because the oscillator slows as vctrl rises} 820 -295 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -250 0 0 {name=MNSWD w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -280 3 0 {name=l75 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1060 -220 1 0 {name=l76 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 1020 -250 0 0 {name=l77 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 1020 -250 0 0 {name=l77 sig_type=std_logic lab=upbg}
 C {lab_pin.sym} 1060 -250 2 0 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -150 0 0 {name=MNCAS w=8u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -150 0 0 {name=MNCAS w=8u l=1u ng=1 m='mratio' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -180 3 0 {name=l79 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 800 -120 1 0 {name=l80 sig_type=std_logic lab=xn2}
 C {lab_pin.sym} 760 -150 0 0 {name=l81 sig_type=std_logic lab=ipump}
 C {lab_pin.sym} 800 -150 2 0 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -50 0 0 {name=MNSRC w=8u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -50 0 0 {name=MNSRC w=8u l=1u ng=1 m='mratio' model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -80 3 0 {name=l83 sig_type=std_logic lab=xn2}
 C {lab_pin.sym} 800 -20 1 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -50 0 0 {name=l85 sig_type=std_logic lab=vbnp}
@@ -197,3 +198,78 @@ C {lab_pin.sym} 2360 -80 3 0 {name=l133 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2360 -20 1 0 {name=l134 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2320 -50 0 0 {name=l135 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2360 -50 2 0 {name=l136 sig_type=std_logic lab=vdd}
+T {In hold the output switches are parked off and the tails steered into vrep. The long source devices leak about 1 uA at ff and 125 degC with their gates at vss, and only the short switches block it.} 2700 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -650 0 0 {name=MNTU w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -680 3 0 {name=l201 sig_type=std_logic lab=upg}
+C {lab_pin.sym} 2720 -620 1 0 {name=l202 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2680 -650 0 0 {name=l203 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2720 -650 2 0 {name=l204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -550 0 0 {name=MPTU w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -580 3 0 {name=l205 sig_type=std_logic lab=upg}
+C {lab_pin.sym} 2720 -520 1 0 {name=l206 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2680 -550 0 0 {name=l207 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2720 -550 2 0 {name=l208 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -650 0 0 {name=MNTUB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -680 3 0 {name=l209 sig_type=std_logic lab=upbg}
+C {lab_pin.sym} 2980 -620 1 0 {name=l210 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2940 -650 0 0 {name=l211 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2980 -650 2 0 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -550 0 0 {name=MPTUB w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -580 3 0 {name=l213 sig_type=std_logic lab=upbg}
+C {lab_pin.sym} 2980 -520 1 0 {name=l214 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2940 -550 0 0 {name=l215 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2980 -550 2 0 {name=l216 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -650 0 0 {name=MNTDB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3240 -680 3 0 {name=l217 sig_type=std_logic lab=dnbg}
+C {lab_pin.sym} 3240 -620 1 0 {name=l218 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 3200 -650 0 0 {name=l219 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 3240 -650 2 0 {name=l220 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -550 0 0 {name=MPTDB w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -580 3 0 {name=l221 sig_type=std_logic lab=dnbg}
+C {lab_pin.sym} 3240 -520 1 0 {name=l222 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 3200 -550 0 0 {name=l223 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3240 -550 2 0 {name=l224 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -650 0 0 {name=MNTD w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -680 3 0 {name=l225 sig_type=std_logic lab=dng}
+C {lab_pin.sym} 3500 -620 1 0 {name=l226 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3460 -650 0 0 {name=l227 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 3500 -650 2 0 {name=l228 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -550 0 0 {name=MPTD w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3500 -580 3 0 {name=l229 sig_type=std_logic lab=dng}
+C {lab_pin.sym} 3500 -520 1 0 {name=l230 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3460 -550 0 0 {name=l231 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3500 -550 2 0 {name=l232 sig_type=std_logic lab=vdd}
+T {matched gates keep the up and dn edge pairs aligned} 2700 -695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=MNUPK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -430 3 0 {name=l233 sig_type=std_logic lab=upg}
+C {lab_pin.sym} 2720 -370 1 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 -400 0 0 {name=l235 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2720 -400 2 0 {name=l236 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -400 0 0 {name=MPUBK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -430 3 0 {name=l237 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 -370 1 0 {name=l238 sig_type=std_logic lab=upbg}
+C {lab_pin.sym} 2940 -400 0 0 {name=l239 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2980 -400 2 0 {name=l240 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -400 0 0 {name=MPDBK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -430 3 0 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3240 -370 1 0 {name=l242 sig_type=std_logic lab=dnbg}
+C {lab_pin.sym} 3200 -400 0 0 {name=l243 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 3240 -400 2 0 {name=l244 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -400 0 0 {name=MNDK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -430 3 0 {name=l245 sig_type=std_logic lab=dng}
+C {lab_pin.sym} 3500 -370 1 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3460 -400 0 0 {name=l247 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 3500 -400 2 0 {name=l248 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -150 0 0 {name=MNHZ w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -180 3 0 {name=l249 sig_type=std_logic lab=vzero}
+C {lab_pin.sym} 2620 -120 1 0 {name=l250 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2580 -150 0 0 {name=l251 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2620 -150 2 0 {name=l252 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -50 0 0 {name=MPHZ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -80 3 0 {name=l253 sig_type=std_logic lab=vzero}
+C {lab_pin.sym} 2620 -20 1 0 {name=l254 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 2580 -50 0 0 {name=l255 sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
+T {hold also ties the C1 node to vmid, so C1 does not charge through R} 2620 -195 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
+T {Pump mirror ratio m: Icp = m x Iref (10 uA). It is set from the measured Kvco.} 820 -940 0 0 0.2 0.2 {}

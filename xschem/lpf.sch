@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 0 0 0 {name=p0 lab=vctrl}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=vss}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=vzero}
+C {iopin.sym} -400 80 0 0 {name=p2 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1u l=77.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=nzero}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vzero}
 T {20 kohm: sets 1.4 MHz unity gain with Icp x Kvco of 15 uA GHz/V} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=40u l=40u m=17 spiceprefix=X}
-C {lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=nzero}
+C {lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {41 pF in 17 plates: C1/C2 above 30 halves the undershoot after a phase step} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}

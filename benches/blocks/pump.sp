@@ -19,8 +19,11 @@ Xidn dnb dnin vdd vss sg13g2_inv_1
 Xidnb dn dnb vdd vss sg13g2_inv_1
 
 * hold vctrl in place of the loop filter, i(Vctrl) is the current into vctrl
+* The C1 node follows vctrl, as it does between phase steps, and i(Vzero) is the current into it.
 Vctrl vctrl 0 0.6
-Xpump up upb dn dnb hold ipump vctrl vmid vdd vss cpump
+Ezero zerosrc 0 vctrl 0 1
+Vzero zerosrc vzero 0
+Xpump up upb dn dnb hold ipump vctrl vzero vmid vdd vss cpump
 
 .control
 set failed = 0
@@ -49,6 +52,8 @@ alter Vctrl dc = $vmid - 0.1
 op
 let hold_res = 0.1 / i(Vctrl)
 set hold_res = $&hold_res
+let hold_res_zero = -0.1 / i(Vzero)
+set hold_res_zero = $&hold_res_zero
 alter Vhold dc = 0
 
 * sweep with up asserted, the pump sinks from vctrl
@@ -112,7 +117,12 @@ let idle_max = 1e99
 meas dc idle_max max idle from=0.3 to=$vhi
 let idle_min = 1e99
 meas dc idle_min min idle from=0.3 to=$vhi
-if idle_max > 1e98 | idle_min > 1e98
+let idle_zero = -i(Vzero)
+let idle_zero_max = 1e99
+meas dc idle_zero_max max idle_zero from=0.3 to=$vhi
+let idle_zero_min = 1e99
+meas dc idle_zero_min min idle_zero from=0.3 to=$vhi
+if idle_max > 1e98 | idle_min > 1e98 | idle_zero_max > 1e98 | idle_zero_min > 1e98
   echo "FAIL: idle current not found"
   set failed = 1
 end
@@ -147,12 +157,17 @@ end
 let hold_up = $hold_up
 let hold_dn = $hold_dn
 let hold_res = $hold_res
-if abs(hold_up) > 0.3u | abs(hold_dn) > 0.3u
+let hold_res_zero = $hold_res_zero
+if abs(hold_up) > 0.1u | abs(hold_dn) > 0.1u
   echo "FAIL: hold does not idle the pump"
   set failed = 1
 end
-if hold_res < 0 | hold_res > 20k
-  echo "FAIL: hold switch does not tie vctrl to vmid"
+if hold_res < 0 | hold_res > 20k | hold_res_zero < 0 | hold_res_zero > 20k
+  echo "FAIL: hold switches do not tie vctrl and vzero to vmid"
+  set failed = 1
+end
+if abs(idle_max) > 0.1u | abs(idle_min) > 0.1u | abs(idle_zero_max) > 0.1u | abs(idle_zero_min) > 0.1u
+  echo "FAIL: leakage into vctrl or vzero outside hold above 0.1 uA"
   set failed = 1
 end
 if mismatch_max > 2
@@ -176,6 +191,9 @@ echo "idle_min = $&idle_min"
 echo "hold_up = $&hold_up"
 echo "hold_dn = $&hold_dn"
 echo "hold_res = $&hold_res"
+echo "hold_res_zero = $&hold_res_zero"
+echo "idle_zero_max = $&idle_zero_max"
+echo "idle_zero_min = $&idle_zero_min"
 echo "ratio_0p6 = $&ratio_0p6"
 echo "failed = $failed"
 wrdata pump_sweep.txt iup idn mismatch

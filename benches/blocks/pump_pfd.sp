@@ -31,10 +31,11 @@ Vfb fbin 0 pwl(
 Xiref ref refin vdrv vss sg13g2_inv_1
 Xifb fb fbin vdrv vss sg13g2_inv_1
 
-* drive the pump from the PFD, vctrl held at mid rail in place of the loop filter
+* drive the pump from the PFD, vctrl and the C1 node held at mid rail in place of the loop filter
 Xpfd ref fb up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb hold ipump vctrl vmid vdd vss cpump
+Xpump up upb dn dnb hold ipump vctrl vzero vmid vdd vss cpump
 Vctrl vctrl 0 {vdd/2}
+Vzero vzero 0 {vdd/2}
 
 .control
 set failed = 0
