@@ -39,7 +39,7 @@ def tuning_curves(log, vdd, output):
 
 def lock_transient(data, vdd, output):
     """Filter voltage and edge error of the loop bench's closed-loop run."""
-    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.xlpf.nzero)"]
+    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.vzero)"]
     time, (reference, feedback, _, _, integral) = spice.waveforms(data, names)
     reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")

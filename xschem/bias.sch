@@ -153,34 +153,34 @@ C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 2700 270 0 0 {name=l95 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2700 330 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {loop compensation} 2740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MB3 w=4u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MB3 w=4u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3280 0 0 0 {name=l98 sig_type=std_logic lab=nbuf}
 C {lab_pin.sym} 3320 30 0 0 {name=l99 sig_type=std_logic lab=nbuf}
 C {lab_pin.sym} 3320 0 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {buffer load} 3340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MB4 w=4u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MB4 w=4u l=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 0 0 0 {name=l102 sig_type=std_logic lab=nbuf}
 C {lab_pin.sym} 3520 30 0 0 {name=l103 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3520 0 0 0 {name=l104 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 150 0 0 {name=MB1 w=4u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 150 0 0 {name=MB1 w=8u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 120 0 0 {name=l105 sig_type=std_logic lab=nbuf}
 C {lab_pin.sym} 3280 150 0 0 {name=l106 sig_type=std_logic lab=vdiv}
 C {lab_pin.sym} 3320 180 0 0 {name=l107 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 3320 150 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {wide long pair: weak inversion leaves the tail headroom at vdd/2 and keeps the offset low} 3340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 150 0 0 {name=MB2 w=4u l=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 150 0 0 {name=MB2 w=8u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 120 0 0 {name=l109 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3480 150 0 0 {name=l110 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3520 180 0 0 {name=l111 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 3520 150 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=MB5 w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=MB5 w=2u l=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 270 0 0 {name=l113 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 3380 300 0 0 {name=l114 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3420 330 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 300 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {four recoverer tail units, about 100 uA: slews 43 pF of hold load at 2 V/us} 3440 340 0 0 0.2 0.2 {}
+T {eight recoverer tail units, 200 uA at tt: slews the 45 pF hold load at 4 V/us, and 1/gm is about 0.6 kohm} 3440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3800 150 0 0 {name=CB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}

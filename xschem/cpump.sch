@@ -188,12 +188,12 @@ C {sg13g2_pr/cap_cmim.sym} 2340 -400 0 0 {name=CREP w=18e-6 l=18e-6 model=cap_cm
 C {lab_pin.sym} 2340 -430 3 0 {name=l127 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2340 -370 1 0 {name=l128 sig_type=std_logic lab=vss}
 T {0.5 pF holds vrep through the pulses} 2360 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -150 0 0 {name=MNH w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -150 0 0 {name=MNH w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 -180 3 0 {name=l129 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2360 -120 1 0 {name=l130 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2320 -150 0 0 {name=l131 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2360 -150 2 0 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -50 0 0 {name=MPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -50 0 0 {name=MPH w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -80 3 0 {name=l133 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2360 -20 1 0 {name=l134 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2320 -50 0 0 {name=l135 sig_type=std_logic lab=holdb}
@@ -260,16 +260,16 @@ C {lab_pin.sym} 3500 -430 3 0 {name=l245 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 3500 -370 1 0 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3460 -400 0 0 {name=l247 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3500 -400 2 0 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -150 0 0 {name=MNHZ w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -150 0 0 {name=MNHZ w=20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -180 3 0 {name=l249 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 2620 -120 1 0 {name=l250 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2580 -150 0 0 {name=l251 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2620 -150 2 0 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -50 0 0 {name=MPHZ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -50 0 0 {name=MPHZ w=20u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -80 3 0 {name=l253 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 2620 -20 1 0 {name=l254 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2580 -50 0 0 {name=l255 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
-T {hold also ties the C1 node to vmid, so C1 does not charge through R} 2620 -195 0 0 0.2 0.2 {}
+T {hold also ties the C1 node to vmid, so C1 does not charge through R; wide, because at mid rail both devices are barely on at ss, 1.14 V and -40 degC} 2620 -195 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
 T {Pump mirror ratio m: Icp = m x Iref (10 uA). It is set from the measured Kvco.} 820 -940 0 0 0.2 0.2 {}

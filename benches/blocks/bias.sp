@@ -30,7 +30,7 @@ xpump npump npump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * loop filter driven by an ac source
 vfilt vctrl 0 dc 0.6 ac 1
-xlpf vctrl 0 lpf
+xlpf vctrl vzero 0 lpf
 
 .control
 let missing = -1e30
@@ -142,7 +142,7 @@ print ib_low_ua ib_high_ua iref_low_ua iref_high_ua iref_per_vdd_low iref_per_vd
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 let admittance = -i(vfilt) / v(vctrl)
-let ratio = v(xlpf.nzero) / v(vctrl)
+let ratio = v(vzero) / v(vctrl)
 let resistance = real(1 - ratio) / real(admittance)
 let c1 = imag(1 / ratio - 1) / (omega * resistance)
 let c2 = (imag(admittance) - imag(1 - ratio) / resistance) / omega
