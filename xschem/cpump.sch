@@ -219,27 +219,27 @@ C {lab_pin.sym} 2980 -580 3 0 {name=l213 sig_type=std_logic lab=upbg}
 C {lab_pin.sym} 2980 -520 1 0 {name=l214 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 2940 -550 0 0 {name=l215 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2980 -550 2 0 {name=l216 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -650 0 0 {name=MNTDB w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3220 -650 0 0 {name=MNTDB w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3240 -680 3 0 {name=l217 sig_type=std_logic lab=dnbg}
 C {lab_pin.sym} 3240 -620 1 0 {name=l218 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3200 -650 0 0 {name=l219 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 3240 -650 2 0 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -550 0 0 {name=MPTDB w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -550 0 0 {name=MPTDB w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -580 3 0 {name=l221 sig_type=std_logic lab=dnbg}
 C {lab_pin.sym} 3240 -520 1 0 {name=l222 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3200 -550 0 0 {name=l223 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3240 -550 2 0 {name=l224 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -650 0 0 {name=MNTD w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -650 0 0 {name=MNTD w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3500 -680 3 0 {name=l225 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 3500 -620 1 0 {name=l226 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3460 -650 0 0 {name=l227 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 3500 -650 2 0 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -550 0 0 {name=MPTD w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -550 0 0 {name=MPTD w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3500 -580 3 0 {name=l229 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 3500 -520 1 0 {name=l230 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3460 -550 0 0 {name=l231 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3500 -550 2 0 {name=l232 sig_type=std_logic lab=vdd}
-T {matched gates keep the up and dn edge pairs aligned} 2700 -695 0 0 0.2 0.2 {}
+T {matched gates keep each edge pair aligned; the dn pair is twice as wide because the PMOS switch has twice the gate} 2700 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=MNUPK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -430 3 0 {name=l233 sig_type=std_logic lab=upg}
 C {lab_pin.sym} 2720 -370 1 0 {name=l234 sig_type=std_logic lab=vss}
