@@ -181,8 +181,8 @@ C {lab_pin.sym} 3380 300 0 0 {name=l114 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3420 330 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 300 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {eight recoverer tail units, 200 uA at tt: slews the 45 pF hold load at 4 V/us, and 1/gm is about 0.6 kohm} 3440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3800 150 0 0 {name=CB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 150 0 0 {name=CB model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {2 pF keeps the follower stable while the hold switches are open} 3840 190 0 0 0.2 0.2 {}
+T {6 pF damps the follower while the hold switches are open} 3840 190 0 0 0.2 0.2 {}
 T {vmid follower, sources and sinks the hold current} 3300 -80 0 0 0.3 0.3 {}
