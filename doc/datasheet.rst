@@ -45,7 +45,7 @@ The analog core is ``spice/tline_core.sp``. The control logic that will drive th
      - bank code, b3 the MSB; code 0 is the highest band
    * - ``hold``
      - input
-     - high: pump idle and the control tied to ``vmid``
+     - high: pump idle, and the control and the filter's C1 node tied to the buffered ``vmid``
    * - ``rstb``
      - input
      - active-low reset of the divide-by-8
@@ -90,11 +90,11 @@ Leaf cells
    * - ``pfd``
      - two ``sg13g2_dfrbp_1``, ``sg13g2_and2_1`` and a three-inverter reset delay
    * - ``cpump``
-     - current-steering pump, 40 uA, replica leg held by a unity-gain amplifier, hold switch
+     - current-steering pump, 40 uA (mirror ratio 4), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
    * - ``lpf``
      - 20 kohm rppd in series with 41 pF, 1.2 pF across
    * - ``bias``
-     - constant-gm core with start-up (25 uA at tt), V/R pump reference (10 uA at tt), vdd/2 divider
+     - constant-gm core with start-up (25 uA at tt), V/R pump reference (10 uA at tt), vdd/2 divider with a 200 uA follower
 
 Performance
 -----------
