@@ -239,7 +239,7 @@ C {lab_pin.sym} 3500 -580 3 0 {name=l229 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 3500 -520 1 0 {name=l230 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3460 -550 0 0 {name=l231 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 3500 -550 2 0 {name=l232 sig_type=std_logic lab=vdd}
-T {matched gates keep each edge pair aligned; the dn pair is twice as wide because the PMOS switch has twice the gate} 2700 -695 0 0 0.2 0.2 {}
+T {Matched gates keep each edge pair aligned. The dn pair is twice as wide, because the PMOS switch has twice the gate area.} 2700 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=MNUPK w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -430 3 0 {name=l233 sig_type=std_logic lab=upg}
 C {lab_pin.sym} 2720 -370 1 0 {name=l234 sig_type=std_logic lab=vss}
@@ -270,6 +270,6 @@ C {lab_pin.sym} 2620 -80 3 0 {name=l253 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 2620 -20 1 0 {name=l254 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2580 -50 0 0 {name=l255 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
-T {hold also ties the C1 node to vmid, so C1 does not charge through R; wide, because at mid rail both devices are barely on at ss, 1.14 V and -40 degC} 2620 -195 0 0 0.2 0.2 {}
+T {Hold also ties the C1 node to vmid, so C1 does not charge through R. The switch is wide because both devices are barely on at mid rail at ss, 1.14 V and -40 degC.} 2620 -195 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
 T {Pump mirror ratio m: Icp = m x Iref (10 uA). It is set from the measured Kvco.} 820 -940 0 0 0.2 0.2 {}
