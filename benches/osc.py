@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Oscillator bench: band edges, overlap and divider range
 
+import json
 import sys
 from pathlib import Path
 
@@ -8,11 +9,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 
-SETTLE = 4e-9
-WINDOW = 6e-9
-DIVIDER_RUN = 34e-9
-RESET_RELEASE = 3e-9
+SETTLE = 2.5e-9
+WINDOW = 3e-9
+RESET_RELEASE = 2e-9
+DIVIDED_PERIODS = 3.3
 WORKERS = 3
+TARGET_HZ = 4.00e9
+
+# settling criterion of every tuning run
+# The gates relax with a time constant near 30 ns, so a 20 ppm change between the window's halves
+# (1.5 ns apart) means about 400 ppm still to go. A gate 1 mV off its bias level
+# carries that offset's current through its feed resistor, which the settled state does not.
+DRIFT_PPM = 20
+GATE_OFFSET_MV = 1.0
+GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
 
 
 def frequency_deck(corner, code, vctrl):
@@ -21,15 +31,16 @@ def frequency_deck(corner, code, vctrl):
 {presets.oscillator(corner, code, vctrl)}
 .options method=trap
 .control
-tran {presets.STEP} {SETTLE + WINDOW} 0 {presets.STEP}
-wrdata ring.txt v(xo.p0,xo.n0)
+tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
+wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 .endc
 .end
 """
 
 
-def divider_deck(corner, code, vctrl):
+def divider_deck(corner, code, vctrl, frequency):
     vdd = corner.vdd
+    stop = RESET_RELEASE + DIVIDED_PERIODS * presets.DIVIDE / frequency
     return f"""* divider chain on tap 1, code {code}, control {vctrl} V
 {corner.includes()}
 {presets.oscillator(corner, code, vctrl)}
@@ -41,17 +52,22 @@ xdiv8 div4 rstb fb vdd 0 div8
 xfbload fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .options method=trap
 .control
-tran {presets.STEP} {DIVIDER_RUN} 0 {presets.STEP}
+tran {presets.STEP} {stop:.4g} 0 {presets.STEP}
 wrdata divider.txt v(clk0) v(fb)
 .endc
 .end
 """
 
 
-def ring_frequency(folder):
-    time, (ring,) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"])
-    keep = time >= SETTLE
-    return measure.frequency(time[keep], ring[keep], 0.0)
+def settled_run(folder):
+    """Frequency over the window, its drift between the halves, and the gates' offsets from their bias."""
+    time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
+    frequency = measure.frequency(time, ring, 0.0)
+    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1])
+    rises = measure.crossings(time, ring, 0.0, "rise")
+    gate_p, gate_n, bias = (measure.cycle_mean(time, gate, rises) for gate in gates)
+    return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
+            "offset_p": gate_p - bias, "offset_n": gate_n - bias}
 
 
 def divide_ok(folder, vdd):
@@ -75,29 +91,82 @@ def main():
     # tuning curves
     decks = {f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl)
              for code in range(16) for end, vctrl in controls.items()}
-    decks.update({f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end])
-                  for code in (0, 15) for end in ("low", "high")})
     folders = spice.run_all(corner, decks, WORKERS)
 
-    table = {(code, end): ring_frequency(folders[f"f_c{code:02d}_{end}"])
-             for code in range(16) for end in controls}
+    runs = {(code, end): settled_run(folders[f"f_c{code:02d}_{end}"])
+            for code in range(16) for end in controls}
+    table = {key: run["frequency"] for key, run in runs.items()}
     print("code  f(low) GHz  f(mid) GHz  f(high) GHz", flush=True)
     for code in range(16):
-        print(f"{code:4d}  " + "  ".join(f"{table[code, end] / 1e9:10.4f}" for end in controls), flush=True)
+        print(f"{code:4d}  " + "  ".join(f"{table[code, end] / 1e9:10.5f}" for end in controls), flush=True)
+
+    # settling of every run
+    print("code  control  drift ppm  gate_p offset mV  gate_n offset mV", flush=True)
+    for (code, end), run in runs.items():
+        print(f"{code:4d}  {end:7s}  {run['drift_ppm']:9.2f}  {run['offset_p'] * 1e3:16.3f}"
+              f"  {run['offset_n'] * 1e3:16.3f}", flush=True)
+    drift_run, drift = measure.worst({f"c{code:02d}_{end}": run["drift_ppm"] for (code, end), run in runs.items()})
+    offset_run, offset = measure.worst({f"c{code:02d}_{end}_{side}": run[f"offset_{side}"] * 1e3
+                                        for (code, end), run in runs.items() for side in ("p", "n")})
+    print(f"worst drift at {drift_run}, worst gate offset at {offset_run}", flush=True)
+    spice.figure("settle_drift_ppm", abs(drift))
+    spice.figure("settle_gate_offset_mv", abs(offset))
+    write_gate_offsets(corner, controls, runs)
+
+    # band table for the model
+    bands = {"codes": list(range(16)), "controls": list(controls.values()),
+             "frequencies": [[table[code, end] for end in controls] for code in range(16)]}
+    (corner.folder / "bands.json").write_text(json.dumps(bands, indent=1) + "\n")
 
     # edges and overlap
-    bands = [[table[code, end] for end in controls] for code in range(16)]
-    spice.figure("overlap_min_pct", measure.least_overlap(bands))
+    curves = [[table[code, end] for end in controls] for code in range(16)]
+    spice.figure("overlap_min_pct", measure.least_overlap(curves))
     spice.figure("fmax_ghz", table[0, "low"] / 1e9)
     spice.figure("fmin_ghz", table[15, "high"] / 1e9)
-    band = presets.BAND[corner.name]
-    spice.figure("kvco_mid_band_mhz_per_v", (table[band, "high"] - table[band, "low"]) / (high - low) / 1e6)
+
+    # gain and span of the band nearest 4.00 GHz
+    band = min(range(16), key=lambda code: abs(table[code, "mid"] - TARGET_HZ))
+    if band != presets.BAND[corner.name]:
+        print(f"note: band {band} is nearest {TARGET_HZ / 1e9:.2f} GHz, the preset is {presets.BAND[corner.name]}",
+              flush=True)
+    spice.figure("band_nearest_code", band)
+    slope, curvature = measure.tuning_gain(list(controls.values()), curves[band])
+    spice.figure("kvco_mhz_per_v", slope / 1e6)
+    spice.figure("kvco_slope_mhz_per_v2", curvature / 1e6)
     spice.figure("tuning_span_pct", 100 * (table[band, "low"] - table[band, "high"]) / table[band, "mid"])
 
-    # divider range
+    # divider range, each run three divided periods and a bit past the reset
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], table[code, end])
+             for code in (0, 15) for end in ("low", "high")}
+    folders.update(spice.run_all(corner, decks, WORKERS))
     errors = sum(not divide_ok(folders[f"div_c{code:02d}_{end}"], corner.vdd)
                  for code in (0, 15) for end in ("low", "high"))
     spice.figure("divide_errors", errors)
+
+    spice.figure("cpu_minutes", spice.simulation_minutes())
+
+    # settling criterion
+    misses = []
+    if abs(drift) > DRIFT_PPM:
+        misses.append(f"frequency drifts {drift:.1f} ppm between the window's halves at {drift_run}"
+                      f" (at most {DRIFT_PPM})")
+    if abs(offset) > GATE_OFFSET_MV:
+        misses.append(f"gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
+    if misses:
+        raise SystemExit("error: not settled: " + "; ".join(misses))
+
+
+def write_gate_offsets(corner, controls, runs):
+    """Start levels and measured gate offsets, for the generator of the gate level table."""
+    record = {
+        "corner": corner.name,
+        "controls": list(controls.values()),
+        "levels": [[list(presets.gate_levels(corner.name, code, vctrl)) for vctrl in controls.values()]
+                   for code in range(16)],
+        "offsets": [[[runs[code, end]["offset_p"], runs[code, end]["offset_n"]] for end in controls]
+                    for code in range(16)],
+    }
+    (corner.folder / "gates.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

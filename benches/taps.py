@@ -11,6 +11,14 @@ SETTLE = 5e-9
 WINDOW = 5e-9
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
+# settling criterion of the tap path
+# No DC flows through the couplings' gate feeds or the slicer's feedback resistor once settled, so a
+# mean offset across either is charge still moving. The edge bound is a sixteenth of the skew row.
+COUPLING_MV = 2.0
+SLICER_MV = 2.0
+EDGE_DRIFT_PS = 0.5
+BIAS_NODES = ["ap", "an", "gate", "slice", "sharp"]
+
 
 def deck(corner, code):
     clocks = " ".join(f"v(clk{index})" for index in range(8))
@@ -20,13 +28,45 @@ def deck(corner, code):
 {presets.oscillator(corner, code, corner.vdd / 2)}
 .options method=trap
 .control
-tran {presets.STEP} {SETTLE + WINDOW} 0 {presets.STEP}
+tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
 wrdata clocks.txt {clocks}
 wrdata ring.txt {rings}
 wrdata supply.txt i(vddo_sense)
+wrdata bias.txt {" ".join(bias_vectors())}
 .endc
 .end
 """
+
+
+def bias_vectors():
+    return [f"v(xo.xrec{index}.{node})" for index in range(8) for node in BIAS_NODES]
+
+
+def tap_path_offsets(folder, edges):
+    """Worst coupling and slicer offsets (V) over the eight recoverers, over whole cycles of clk0."""
+    time, values = spice.waveforms(folder / "bias.txt", bias_vectors())
+    means = dict(zip(bias_vectors(), (measure.cycle_mean(time, value, edges) for value in values)))
+    couplings, slicers = {}, {}
+    for index in range(8):
+        node = {name: means[f"v(xo.xrec{index}.{name})"] for name in BIAS_NODES}
+        couplings[f"rec{index}.ap"] = node["ap"] - node["gate"]
+        couplings[f"rec{index}.an"] = node["an"] - node["gate"]
+        slicers[f"rec{index}"] = node["slice"] - node["sharp"]
+    return measure.worst(couplings), measure.worst(slicers)
+
+
+def edge_drift(edges):
+    """Largest change (s) of a tap's mean delay from clk0 between the window's halves."""
+    middle = SETTLE + WINDOW / 2
+    reference = edges[0]
+    drifts = {}
+    for index, tap in enumerate(edges[1:], 1):
+        delays = measure.edge_errors(reference, tap)
+        first, second = delays[reference < middle], delays[reference >= middle]
+        if first.size < 2 or second.size < 2:
+            raise ValueError(f"clk{index}: too few edges in a half window")
+        drifts[f"clk{index}"] = second.mean() - first.mean()
+    return measure.worst(drifts)
 
 
 def main():
@@ -36,10 +76,17 @@ def main():
 
     # edges of the buffered taps
     time, clocks = spice.waveforms(folder / "clocks.txt", [f"v(clk{index})" for index in range(8)])
-    keep = time >= SETTLE
-    time, clocks = time[keep], [clock[keep] for clock in clocks]
     level = corner.vdd / 2
     edges = [measure.crossings(time, clock, level, "rise") for clock in clocks]
+
+    # settling of the tap path
+    (coupling_at, coupling), (slicer_at, slicer) = tap_path_offsets(folder, edges[0])
+    drift_at, drift = edge_drift([edges[0][1:-1]] + edges[1:])
+    print(f"worst coupling offset at {coupling_at}, slicer offset at {slicer_at}, edge drift at {drift_at}",
+          flush=True)
+    spice.figure("settle_coupling_mv", abs(coupling) * 1e3)
+    spice.figure("settle_slicer_mv", abs(slicer) * 1e3)
+    spice.figure("settle_edge_drift_ps", abs(drift) * 1e12)
 
     # drop the reference's first and last edge so that every tap has a partner
     edges[0] = edges[0][1:-1]
@@ -52,8 +99,7 @@ def main():
     # swing at the recoverer inputs against node 0
     names = [f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS]
     time, rings = spice.waveforms(folder / "ring.txt", names)
-    keep = time >= SETTLE
-    amplitudes = [measure.half_swing(ring[keep]) for ring in rings]
+    amplitudes = [measure.half_swing(ring) for ring in rings]
     if amplitudes[0] <= 0:
         raise SystemExit("error: the ring does not oscillate")
     spice.figure("swing_ratio_min", min(amplitudes[1:]) / amplitudes[0])
@@ -61,7 +107,19 @@ def main():
 
     # oscillator and recoverers, from their own supply
     time, (current,) = spice.waveforms(folder / "supply.txt", ["i(vddo_sense)"])
-    spice.figure("core_power_mw", abs(measure.average(time, current, SETTLE, SETTLE + WINDOW)) * corner.vdd * 1e3)
+    spice.figure("core_power_mw", abs(measure.average(time, current, time[0], time[-1])) * corner.vdd * 1e3)
+
+    spice.figure("cpu_minutes", spice.simulation_minutes())
+
+    # settling criterion
+    misses = [f"{name} {value:.2f} {unit} at {where} (at most {bound})"
+              for name, value, unit, where, bound in (
+                  ("coupling offset", abs(coupling) * 1e3, "mV", coupling_at, COUPLING_MV),
+                  ("slicer offset", abs(slicer) * 1e3, "mV", slicer_at, SLICER_MV),
+                  ("edge drift", abs(drift) * 1e12, "ps", drift_at, EDGE_DRIFT_PS))
+              if value > bound]
+    if misses:
+        raise SystemExit("error: tap path not settled: " + "; ".join(misses))
 
 
 if __name__ == "__main__":

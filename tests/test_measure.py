@@ -14,16 +14,21 @@ from tline.measure import (  # noqa: E402
     average,
     band_overlap,
     crossings,
+    cycle_mean,
+    drift_ppm,
     duty_cycle,
     edge_errors,
     edges_per_period,
     frequency,
     half_swing,
+    half_window_frequencies,
     least_overlap,
     lock_error,
     read_wrdata,
     skew,
     slipped_cycles,
+    tuning_gain,
+    worst,
 )
 
 PERIOD = 250e-12
@@ -381,3 +386,104 @@ def test_half_swing_rejects_short_or_garbled_input():
     for value in ([], [0.5], [0.1, float("nan")]):
         with pytest.raises(ValueError):
             half_swing(value)
+
+
+# Settling
+
+def chirp(start_hz, stop_hz, duration=8e-9, step=1e-12):
+    """Sine whose frequency moves linearly from start_hz to stop_hz."""
+    time = np.arange(0.0, duration, step)
+    rate = (stop_hz - start_hz) / duration
+    return time, np.sin(2 * np.pi * (start_hz * time + rate * time ** 2 / 2))
+
+
+def test_half_window_frequencies_of_a_chirp():
+    time, value = chirp(4.0e9, 4.4e9)
+    first, second = half_window_frequencies(time, value, 0.0, 0.0, 8e-9)
+    assert first == approx(4.1e9, rel=2e-3)
+    assert second == approx(4.3e9, rel=2e-3)
+
+
+def test_half_window_frequencies_keep_their_order():
+    time, value = chirp(4.4e9, 4.0e9)
+    first, second = half_window_frequencies(time, value, 0.0, 0.0, 8e-9)
+    assert first > second
+    assert drift_ppm(first, second) == approx(-1e6 * 0.2 / 4.3, rel=2e-2)
+
+
+def test_half_window_frequencies_reject_short_or_outside_windows():
+    time, value = chirp(4.0e9, 4.0e9)
+    with pytest.raises(ValueError):
+        half_window_frequencies(time, value, 0.0, 0.0, 0.5e-9)
+    with pytest.raises(ValueError):
+        half_window_frequencies(time, value, 0.0, 2e-9, 9e-9)
+    with pytest.raises(ValueError):
+        half_window_frequencies(time, value, 0.0, 4e-9, 2e-9)
+
+
+def test_drift_ppm_known_answer_and_sign():
+    assert drift_ppm(4.0e9, 4.0004e9) == approx(100.0)
+    assert drift_ppm(4.0004e9, 4.0e9) == approx(-1e6 * 0.0004 / 4.0004)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 4e9), (4e9, -1.0), (np.nan, 4e9), (4e9, np.inf)])
+def test_drift_ppm_rejects_garbled_frequencies(first, second):
+    with pytest.raises(ValueError):
+        drift_ppm(first, second)
+
+
+def test_cycle_mean_ignores_a_partial_cycle():
+    time = np.arange(0.0, 10.25e-9, 1e-12)
+    value = 0.12 + 0.5 * np.sin(2 * np.pi * 4e9 * time)
+    rises = crossings(time, value, 0.12, "rise")
+    assert cycle_mean(time, value, rises) == approx(0.12, abs=1e-5)
+    assert average(time, value, 0.0, 10.1e-9) != approx(0.12, abs=1e-3)
+
+
+def test_cycle_mean_needs_a_whole_cycle():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        cycle_mean(time, time, [0.5e-9])
+    with pytest.raises(ValueError):
+        cycle_mean(time, time, [])
+
+
+@pytest.mark.parametrize("figures", [{"a": 0.3, "b": -0.7, "c": 0.5}, {"c": 0.5, "b": -0.7, "a": 0.3}])
+def test_worst_picks_largest_magnitude_in_either_order(figures):
+    assert worst(figures) == ("b", -0.7)
+
+
+@pytest.mark.parametrize("figures", [{}, {"a": 0.3, "b": np.nan}, {"a": "x"}])
+def test_worst_rejects_missing_or_garbled_figures(figures):
+    with pytest.raises(ValueError):
+        worst(figures)
+
+
+# Tuning gain
+
+def curve(vctrl):
+    return 4.0e9 - 500e6 * (vctrl - 0.6) + 300e6 * (vctrl - 0.6) ** 2
+
+
+@pytest.mark.parametrize("controls", [[0.3, 0.6, 0.9], [0.3, 0.5, 0.9]])
+def test_tuning_gain_of_a_parabola(controls):
+    slope, curvature = tuning_gain(controls, [curve(vctrl) for vctrl in controls])
+    assert slope == approx(-500e6 + 600e6 * (controls[1] - 0.6))
+    assert curvature == approx(600e6)
+
+
+def test_tuning_gain_sign_follows_the_curve():
+    controls = [0.3, 0.6, 0.9]
+    slope, curvature = tuning_gain(controls, [curve(0.9), curve(0.6), curve(0.3)])
+    assert slope == approx(500e6)
+    assert curvature == approx(600e6)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.3, 0.6], [4e9, 3.9e9]),
+    ([0.6, 0.3, 0.9], [4e9, 4.1e9, 3.9e9]),
+    ([0.3, 0.6, 0.9], [4e9, np.nan, 3.9e9]),
+])
+def test_tuning_gain_rejects_garbled_points(controls, frequencies):
+    with pytest.raises(ValueError):
+        tuning_gain(controls, frequencies)

@@ -312,3 +312,70 @@ def half_swing(value):
     if value.ndim != 1 or value.size < 2 or not np.all(np.isfinite(value)):
         raise ValueError("half swing needs at least 2 finite samples")
     return 0.5 * (np.max(value) - np.min(value))
+
+
+# Settling
+
+def half_window_frequencies(time, value, level, start, stop):
+    """Mean frequency (Hz) over the first and the second half of [start, stop], from rising crossings."""
+    time, value = _waveform(time, value)
+    _window(start, stop)
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start}, {stop}] is outside the waveform [{time[0]}, {time[-1]}]")
+    rises = crossings(time, value, level, "rise")
+    middle = (start + stop) / 2
+    halves = []
+    for first, last in ((start, middle), (middle, stop)):
+        inside = rises[(rises >= first) & (rises <= last)]
+        if inside.size < 3:
+            raise ValueError(f"half window [{first}, {last}] holds {inside.size} rising edges, needs 3")
+        halves.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return tuple(halves)
+
+
+def drift_ppm(first, second):
+    """Change (ppm) from the first to the second of two positive frequencies."""
+    if not (np.isfinite(first) and np.isfinite(second)) or first <= 0 or second <= 0:
+        raise ValueError(f"drift needs two positive frequencies, got {first} and {second}")
+    return 1e6 * (second - first) / first
+
+
+def cycle_mean(time, value, edges):
+    """Time average of value over the whole cycles from the first to the last edge."""
+    edges = _edges(edges)
+    if edges.size < 2:
+        raise ValueError(f"a whole cycle needs 2 edges, got {edges.size}")
+    return average(time, value, edges[0], edges[-1])
+
+
+def worst(figures):
+    """Name and value of the figure of largest magnitude in a dict of figures."""
+    if not figures:
+        raise ValueError("no figure to pick the worst of")
+    values = {name: float(value) for name, value in figures.items()}
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"non-finite figure for {', '.join(bad)}")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def tuning_gain(controls, frequencies):
+    """Slope (Hz/V) and its derivative (Hz/V^2) at the middle of three points on a tuning curve.
+
+    The parabola through the three points gives both, so unequal steps are allowed.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("tuning gain needs three controls and three frequencies")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("tuning gain got a non-finite value")
+    if not (controls[0] < controls[1] < controls[2]):
+        raise ValueError(f"controls must rise: {controls}")
+    low, mid, high = controls
+    left = (frequencies[1] - frequencies[0]) / (mid - low)
+    right = (frequencies[2] - frequencies[1]) / (high - mid)
+    curvature = 2 * (right - left) / (high - low)
+    slope = left + curvature * (mid - low) / 2
+    return slope, curvature

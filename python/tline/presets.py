@@ -1,5 +1,8 @@
 # Band and start-up presets
 
+import json
+from pathlib import Path
+
 # band nearest 4.00 GHz at mid control, from the osc bench at each corner
 BAND = {"tt": 5, "ss_hot": 3, "ff_cold": 7}
 
@@ -12,6 +15,9 @@ STEP = 2.5e-12
 
 # start-up kick on the ring, differential
 KICK = 0.1
+
+# settled varactor gate levels, from the osc bench
+GATE_LEVELS = Path(__file__).with_name("gate_levels.json")
 
 
 def bits(code):
@@ -31,6 +37,48 @@ def oscillator(corner, code, vctrl, name="xo"):
         "xbias vdd vbn ipump vmid vdd 0 bias",
         "xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
         f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vddo vdd 0 tline_osc",
-        f".ic v({name}.p0)={vdd / 2 + KICK / 2} v({name}.n0)={vdd / 2 - KICK / 2}",
+        settled_start(corner, code, vctrl, name),
     ]
     return "\n".join(lines)
+
+
+def gate_levels(corner_name, code, vctrl, path=None):
+    """Start levels of the varactor's two gates that give their settled charge, for one corner.
+
+    Linear in control between the measured controls and held at the ends.
+    """
+    bits(code)
+    path = Path(path) if path else GATE_LEVELS
+    try:
+        table = json.loads(path.read_text())
+        corner = table["corners"][corner_name]
+        controls = [float(value) for value in corner["controls"]]
+        levels = [[float(value) for value in pair] for pair in corner["levels"][code]]
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing") from None
+    except (json.JSONDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: no gate levels for {corner_name} code {code} ({error})") from None
+    if (len(controls) < 2 or len(levels) != len(controls) or any(len(pair) != 2 for pair in levels)
+            or any(b <= a for a, b in zip(controls, controls[1:]))):
+        raise ValueError(f"{path}: garbled gate levels for {corner_name} code {code}")
+    if vctrl <= controls[0]:
+        return tuple(levels[0])
+    for index in range(1, len(controls)):
+        if vctrl <= controls[index]:
+            share = (vctrl - controls[index - 1]) / (controls[index] - controls[index - 1])
+            return tuple(low + share * (high - low) for low, high in zip(levels[index - 1], levels[index]))
+    return tuple(levels[-1])
+
+
+def settled_start(corner, code, vctrl, name="xo"):
+    """Initial conditions of an oscillator instance: the kick on node 0 and the varactor at its settled charge.
+
+    The gates start apart by about the kick, so both coupling capacitors hold their settled charge
+    once the gates' own capacitance to the control is counted.
+    """
+    vdd = corner.vdd
+    gate_p, gate_n = gate_levels(corner.name, code, vctrl)
+    return "\n".join([
+        f".ic v({name}.p0)={vdd / 2 + KICK / 2} v({name}.n0)={vdd / 2 - KICK / 2}",
+        f".ic v({name}.xvar.gate_p)={gate_p:.5f} v({name}.xvar.gate_n)={gate_n:.5f}",
+    ])

@@ -1,6 +1,7 @@
 # ngspice runs for the command benches
 
 import os
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -89,3 +90,9 @@ def waveforms(path, names):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def simulation_minutes():
+    """CPU minutes of every ngspice run this bench has finished."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
