@@ -9,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "python/tline/gate_levels.json"
 
-# A common gate offset from the bias level is 0.67 of the gates' distance from their settled level,
-# because the bias node follows both gates by a third through the divider's own resistance. A
-# difference between the gates leaves the bias node where it is.
+# A common gate offset from the bias level is about 0.67 of the gates' distance from their settled
+# level, because the bias node follows both gates by a third through the divider's own resistance.
+# A difference between the gates leaves the bias node where it is, but two tt runs moved it by
+# only 0.83 of the step in their start levels, so each part is divided by its own share.
 COMMON_SHARE = 0.67
+DIFFERENCE_SHARE = 0.83
 
 
 def read_record(path):
@@ -34,7 +36,7 @@ def corrected(levels, offsets):
     """Gate start levels moved by the offsets they left, common and difference parts apart."""
     (gate_p, gate_n), (offset_p, offset_n) = levels, offsets
     common = (gate_p + gate_n) / 2 - (offset_p + offset_n) / 2 / COMMON_SHARE
-    half = (gate_p - gate_n) / 2 - (offset_p - offset_n) / 2
+    half = (gate_p - gate_n) / 2 - (offset_p - offset_n) / 2 / DIFFERENCE_SHARE
     return [round(common + half, 5), round(common - half, 5)]
 
 

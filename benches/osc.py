@@ -114,7 +114,7 @@ def main():
     write_gate_offsets(corner, controls, runs)
 
     # band table for the model
-    bands = {"codes": list(range(16)), "controls": list(controls.values()),
+    bands = {"codes": list(range(16)), "controls": [round(vctrl, 6) for vctrl in controls.values()],
              "frequencies": [[table[code, end] for end in controls] for code in range(16)]}
     (corner.folder / "bands.json").write_text(json.dumps(bands, indent=1) + "\n")
 

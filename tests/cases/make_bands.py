@@ -43,6 +43,7 @@ def main():
             corner = path.parent.name
             bands = json.loads(path.read_text())
             check(bands, path)
+            bands["controls"] = [round(float(vctrl), 6) for vctrl in bands["controls"]]
             bands["source"] = f"bench osc, corner {corner}, {views(run)}, run {run.resolve()}"
             bands["generated"] = "by tests/cases/make_bands.py; do not edit"
             target = HERE / f"bands_{corner}.json"
