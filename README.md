@@ -37,13 +37,24 @@ Every figure below is from transistor-level schematic simulation (xschem netlist
 
 The lock time, bandwidth, phase margin, jitter, spur, correction and model-agreement rows need the sampled loop model, and the logic rows need the control logic; neither is built yet. `signoff/pending` lists them with every unmet figure above.
 
-CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` about 25 minutes in 52 runs (10 minutes on three workers), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
+CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` 11.7 minutes in 52 runs at tt, 13.0 at ss_hot and 17.4 at ff_cold (`signoff sim`, before the last gate-level correction at ff_cold), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock at tt](doc/img/lock_tt.png)
 
-The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench at tt, both schematic; `doc/plots.py` draws them. The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
+The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench at tt, both schematic; `doc/plots.py` draws them.
+
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2.5 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+
+| figure | bound | meaning |
+|---|---|---|
+| `settle_drift_ppm` | 20 ppm | frequency change between the window's halves, worst run |
+| `settle_gate_offset_mv` | 1.0 mV | mean of a gate minus the mean of its bias node, worst gate of any run |
+
+When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_bands.py` copies it into `tests/cases/bands_CORNER.json`.
+
+The `taps` bench measures from 5 ns to 10 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`). The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
 
 ## Use
 
