@@ -7,8 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 
-SETTLE = 5e-9
-WINDOW = 5e-9
+# At ss_hot the tap delays still move by 2 to 5 ps between 5 and 10 ns, and settle to 0.1 ps by 10 ns
+SETTLE = 10e-9
+WINDOW = 4e-9
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
 # settling criterion of the tap path

@@ -37,7 +37,7 @@ Every figure below is from transistor-level schematic simulation (xschem netlist
 
 The lock time, bandwidth, phase margin, jitter, spur, correction and model-agreement rows need the sampled loop model, and the logic rows need the control logic; neither is built yet. `signoff/pending` lists them with every unmet figure above.
 
-CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` 11.7 minutes in 52 runs at tt, 13.0 at ss_hot and 17.4 at ff_cold (`signoff sim`, before the last gate-level correction at ff_cold), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
+CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` 11.7 minutes in 52 runs at tt, 13.0 at ss_hot and 14.5 at ff_cold (`signoff sim` of each corner; two earlier ff_cold runs took 16.4 and 17.4 on a busier machine), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -54,7 +54,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_bands.py` copies it into `tests/cases/bands_CORNER.json`.
 
-The `taps` bench measures from 5 ns to 10 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`). The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
+The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`). The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
 
 ## Use
 
