@@ -11,14 +11,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import blocks, measure, model, presets, spice  # noqa: E402
+from tline import blocks, measure, model, oscillator, presets, spice  # noqa: E402
 
 WORKERS = 3
 STEP = 5e-12
 BEHAVIOURAL_STEP = 20e-12
-GAIN_SPAN = 0.1
-RESET_RELEASE = 100e-9
-SETTLE_WINDOW = 20e-9
+ENDS = ("low", "mid", "high")
+RESET_RELEASE = 30e-9
+SETTLE_WINDOW = 10e-9
 START_ERROR = 185e-12
 CYCLES = 55
 SHORT_CYCLES = 10
@@ -33,27 +33,29 @@ WHOLE_LOOP_CORNERS = ("tt",)
 # Block measurements, side by side
 
 def block_decks(corner, code, with_bands):
+    """Decks of every block run. The oscillator runs sit on the gate level table's controls,
+    so that each starts settled."""
     vdd = corner.vdd
-    mid = vdd / 2
     decks = {
         "pump": blocks.pump_deck(corner),
-        "filter": blocks.filter_deck(corner, mid),
+        "filter": blocks.filter_deck(corner, vdd / 2),
+        "pfd": blocks.pfd_deck(corner, vdd / 2),
         "hold_low": blocks.hold_deck(corner, 0.0),
         "hold_high": blocks.hold_deck(corner, vdd),
     }
     for index, period in enumerate(blocks.DIVIDER_PERIODS):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
-    controls = {"gain_low": mid - GAIN_SPAN, "gain_high": mid + GAIN_SPAN}
-    if with_bands:
-        for band in sorted({0, code, 15}):
-            for end, vctrl in (("low", 0.30), ("mid", mid), ("high", vdd - 0.30)):
-                controls[f"band_{band:02d}_{end}"] = (band, vctrl)
     oscillators = {}
-    for name, point in controls.items():
-        band, vctrl = point if isinstance(point, tuple) else (code, point)
-        decks[name] = presets.settled_oscillator_deck(corner, band, vctrl)
-        oscillators[name] = (band, vctrl)
+    for band in sorted({0, code, 15}) if with_bands else [code]:
+        for end, vctrl in zip(ENDS, controls_of(corner)):
+            name = f"band_{band:02d}_{end}"
+            decks[name] = oscillator.frequency_deck(corner, band, vctrl)
+            oscillators[name] = (band, vctrl)
     return decks, oscillators
+
+
+def controls_of(corner):
+    return (0.30, corner.vdd / 2, corner.vdd - 0.30)
 
 
 def measure_blocks(corner, code, with_bands):
@@ -61,33 +63,24 @@ def measure_blocks(corner, code, with_bands):
     vdd = corner.vdd
     decks, oscillators = block_decks(corner, code, with_bands)
     folders = spice.run_all(corner, decks, WORKERS)
-    frequencies = {name: presets.settled_result(folders[name]).frequency for name in oscillators}
+    runs = {name: oscillator.settled_run(folders[name]) for name in oscillators}
+    misses = oscillator.unsettled(runs)
+    if misses:
+        raise SystemExit("error: oscillator not settled: " + "; ".join(misses))
+    frequencies = {name: run["frequency"] for name, run in runs.items()}
 
-    # lock point by a secant step on the two gain runs, then one more run there
-    low, high = (oscillators[name][1] for name in ("gain_low", "gain_high"))
-    gain = (frequencies["gain_high"] - frequencies["gain_low"]) / (high - low)
-    if gain >= 0:
-        raise SystemExit(f"error: oscillator gain {gain / 1e6:.1f} MHz/V is not negative")
+    # lock point, gain and its slope from a parabola through the band's three runs
+    controls = np.array(controls_of(corner))
+    points = np.array([frequencies[f"band_{code:02d}_{end}"] for end in ENDS])
     target = presets.DIVIDE * presets.REFERENCE_HZ
-    estimate = high + (target - frequencies["gain_high"]) / gain
-    if not 0.30 <= estimate <= vdd - 0.30:
-        raise SystemExit(f"error: band {code} needs {estimate:.3f} V, outside the pump's compliance")
-    later = spice.run_all(corner, {
-        "gain_lock": presets.settled_oscillator_deck(corner, code, estimate),
-        "pfd": blocks.pfd_deck(corner, estimate),
-    }, WORKERS)
-    at_lock = presets.settled_result(later["gain_lock"])
-
-    # gain and its slope through the three points
-    controls = np.array([low, estimate, high])
-    points = np.array([frequencies["gain_low"], at_lock.frequency, frequencies["gain_high"]])
+    lock_vctrl = measure.parabola_crossing(controls, points, target)
     curve = np.polyfit(controls, points, 2)
-    lock_vctrl = float(np.roots(curve - np.array([0, 0, target]))[np.argmin(
-        np.abs(np.roots(curve - np.array([0, 0, target])) - estimate))].real)
     kvco = float(2 * curve[0] * lock_vctrl + curve[1])
     kvco_slope = float(2 * curve[0])
+    if kvco >= 0:
+        raise SystemExit(f"error: oscillator gain {kvco / 1e6:.1f} MHz/V is not negative")
     print(f"oscillator alone at band {code}: " + ", ".join(
-        f"{f / 1e9:.5f} GHz at {v:.4f} V" for v, f in zip(controls, points))
+        f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(controls, points))
         + f"; lock at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope {kvco_slope / 1e6:.1f} MHz/V2",
         flush=True)
 
@@ -95,7 +88,7 @@ def measure_blocks(corner, code, with_bands):
     up_a, down_a, mismatch = blocks.pump_currents(corner, folders["pump"], lock_vctrl)
     r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders["filter"] / "filter.txt"))
     overlap, pfd_delay, charge, ripple = blocks.pfd_figures(
-        corner, later["pfd"], lambda f: blocks.filter_impedance(r_ohm, c1_f, c2_f, f))
+        corner, folders["pfd"], lambda f: blocks.filter_impedance(r_ohm, c1_f, c2_f, f))
     divided = []
     for index in range(len(blocks.DIVIDER_PERIODS)):
         time, (_, feedback) = spice.waveforms(folders[f"divider_{index}"] / "divider.txt", ["v(clk)", "v(fb)"])
@@ -107,7 +100,8 @@ def measure_blocks(corner, code, with_bands):
         reference_hz=presets.REFERENCE_HZ, divide=presets.DIVIDE, vdd=vdd, vmid=vmid,
         kvco_hz_per_v=kvco, kvco_slope_hz_per_v2=kvco_slope, lock_vctrl=lock_vctrl,
         up_a=up_a, down_a=down_a, overlap_s=overlap, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
-        delay_s=divider_delay + pfd_delay, hold_tau_s=hold_tau)
+        delay_s=divider_delay + pfd_delay, hold_tau_s=hold_tau,
+        source=f"model bench at {corner.name}, block runs on the schematic")
     figures = {
         "kvco_mhz_per_v": kvco / 1e6, "kvco_slope_mhz_per_v2": kvco_slope / 1e6, "lock_vctrl_v": lock_vctrl,
         "up_ua": up_a * 1e6, "down_ua": down_a * 1e6, "pump_mismatch_pct": mismatch,
@@ -119,11 +113,11 @@ def measure_blocks(corner, code, with_bands):
     bands = None
     if with_bands:
         codes = sorted({0, code, 15})
-        ends = ("low", "mid", "high")
         bands = model.Bands(
-            codes=tuple(codes), controls=(0.30, vdd / 2, vdd - 0.30),
-            frequencies=tuple(tuple(frequencies[f"band_{band:02d}_{end}"] for end in ends) for band in codes))
-    return parameters, figures, bands, ripple, at_lock.gates
+            codes=tuple(codes), controls=tuple(controls),
+            frequencies=tuple(tuple(frequencies[f"band_{band:02d}_{end}"] for end in ENDS) for band in codes),
+            source=f"model bench at {corner.name}, settled oscillator runs on the schematic")
+    return parameters, figures, bands, ripple
 
 
 def hold_figures(folders):
@@ -164,7 +158,7 @@ def lock_time(corner, parameters, bands):
 
 def model_bench(corner):
     code = presets.BAND[corner.name]
-    parameters, figures, bands, ripple, _ = measure_blocks(corner, code, with_bands=True)
+    parameters, figures, bands, ripple = measure_blocks(corner, code, with_bands=True)
     for name, value in figures.items():
         spice.figure(name, value)
     spice.figure("bandwidth_mhz", model.bandwidth_hz(parameters) / 1e6)
@@ -181,7 +175,7 @@ def model_bench(corner):
 
 # Loop bench
 
-def core_deck(corner, code, vctrl, gates, first_reference, stop, behavioural=None):
+def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None):
     """The core; the reference starts at first_reference, or never when it is None.
 
     With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
@@ -241,7 +235,7 @@ vhold hold 0 0
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
 .ic v(vctrl)={vctrl} v(xcore.vzero)={vctrl}
-{presets.oscillator_ic("xcore.xosc", corner, gates)}
+{presets.settled_start(corner, code, vctrl, "xcore.xosc")}
 {pfd_clear("xcore.xpfd")}
 .options method=trap
 .control
@@ -282,9 +276,9 @@ def controls_before(time, control, reference_edges):
     return np.interp(reference_edges - period / 4, time, control)
 
 
-def transistor_run(corner, code, vctrl, gain, gates, cycles):
+def transistor_run(corner, code, vctrl, gain, cycles):
     """Settle the core with the divider in reset, place the reference, then close the loop."""
-    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, gates, None, RESET_RELEASE + 14e-9))
+    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9))
     time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
     window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
     settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
@@ -300,7 +294,7 @@ def transistor_run(corner, code, vctrl, gain, gates, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, gates, first_reference, stop))
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop))
     return vctrl, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
@@ -312,17 +306,17 @@ def behavioural_run(corner, parameters, cycles):
     fitted = (f"f0={frequency} kvco={parameters.kvco_hz_per_v} kslope={parameters.kvco_slope_hz_per_v2}"
               f" v0={vctrl} phase0={-frequency * parameters.delay_s}")
     first_feedback = 4 * period + parameters.delay_s
-    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, vctrl, None, None, 12e-9, fitted))
+    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, vctrl, None, 12e-9, fitted))
     first_reference = first_feedback - START_ERROR - buffer_delay(probe, corner.vdd)
     stop = first_reference + (cycles + 0.5) * period
-    folder = spice.run(corner, "behavioural", core_deck(corner, 0, vctrl, None, first_reference, stop, fitted))
+    folder = spice.run(corner, "behavioural", core_deck(corner, 0, vctrl, first_reference, stop, fitted))
     return edge_record(folder, corner.vdd, cycles, period)
 
 
 def loop_bench(corner):
     code = presets.BAND[corner.name]
     period = 1 / presets.REFERENCE_HZ
-    parameters, figures, _, _, gates = measure_blocks(corner, code, with_bands=False)
+    parameters, figures, _, _ = measure_blocks(corner, code, with_bands=False)
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
         spice.figure(name, figures[name])
     whole = corner.name in WHOLE_LOOP_CORNERS
@@ -330,7 +324,7 @@ def loop_bench(corner):
 
     # loop on transistors
     vctrl, (time, reference_edges, feedback_edges, control, current) = transistor_run(
-        corner, code, parameters.lock_vctrl, parameters.kvco_hz_per_v, gates, cycles)
+        corner, code, parameters.lock_vctrl, parameters.kvco_hz_per_v, cycles)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors on transistors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("start_error_ps", abs(errors[0]) * 1e12)

@@ -8,35 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
+from tline.oscillator import DRIFT_PPM, GATE_OFFSET_MV, frequency_deck, settled_run  # noqa: E402
 
-SETTLE = 2.5e-9
-WINDOW = 3e-9
 RESET_RELEASE = 2e-9
 DIVIDED_PERIODS = 3.3
 WORKERS = 3
 TARGET_HZ = 4.00e9
-
-# settling criterion of every tuning run
-# The gates relax with a time constant near 30 ns, so a 20 ppm change between the window's halves
-# (1.5 ns apart) means about 400 ppm still to go. A gate 1 mV off its bias level
-# carries that offset's current through its feed resistor, which the settled state does not.
-DRIFT_PPM = 20
-GATE_OFFSET_MV = 1.0
-GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
-
-
-def frequency_deck(corner, code, vctrl):
-    return f"""* oscillator frequency, code {code}, control {vctrl} V
-{corner.includes()}
-{presets.oscillator(corner, code, vctrl)}
-.options method=trap
-.control
-tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
-wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
-.endc
-.end
-"""
-
 
 def divider_deck(corner, code, vctrl, frequency):
     vdd = corner.vdd
@@ -57,17 +34,6 @@ wrdata divider.txt v(clk0) v(fb)
 .endc
 .end
 """
-
-
-def settled_run(folder):
-    """Frequency over the window, its drift between the halves, and the gates' offsets from their bias."""
-    time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
-    frequency = measure.frequency(time, ring, 0.0)
-    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1])
-    rises = measure.crossings(time, ring, 0.0, "rise")
-    gate_p, gate_n, bias = (measure.cycle_mean(time, gate, rises) for gate in gates)
-    return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
-            "offset_p": gate_p - bias, "offset_n": gate_n - bias}
 
 
 def divide_ok(folder, vdd):

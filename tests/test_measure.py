@@ -487,3 +487,27 @@ def test_tuning_gain_sign_follows_the_curve():
 def test_tuning_gain_rejects_garbled_points(controls, frequencies):
     with pytest.raises(ValueError):
         tuning_gain(controls, frequencies)
+
+
+def test_parabola_crossing_known_answer():
+    from tline.measure import parabola_crossing
+    controls = [0.3, 0.6, 0.9]
+    # a straight line of -400 MHz/V through 4.0 GHz at 0.5 V
+    line = [4.0e9 - 400e6 * (control - 0.5) for control in controls]
+    assert parabola_crossing(controls, line, 4.0e9) == pytest.approx(0.5, abs=1e-9)
+    assert parabola_crossing(controls, line, 4.04e9) == pytest.approx(0.4, abs=1e-9)
+    # a bent curve, reached once within the span
+    bent = [4.0e9 - 400e6 * (control - 0.5) + 300e6 * (control - 0.5) ** 2 for control in controls]
+    assert parabola_crossing(controls, bent, 4.0e9) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_parabola_crossing_refuses():
+    from tline.measure import parabola_crossing
+    controls = [0.3, 0.6, 0.9]
+    line = [4.12e9, 4.0e9, 3.88e9]
+    with pytest.raises(ValueError):
+        parabola_crossing(controls, line, 4.2e9)
+    with pytest.raises(ValueError):
+        parabola_crossing([0.6, 0.3, 0.9], line, 4.0e9)
+    with pytest.raises(ValueError):
+        parabola_crossing(controls, [4.12e9, float("nan"), 3.88e9], 4.0e9)

@@ -379,3 +379,22 @@ def tuning_gain(controls, frequencies):
     curvature = 2 * (right - left) / (high - low)
     slope = left + curvature * (mid - low) / 2
     return slope, curvature
+
+
+def parabola_crossing(controls, frequencies, target):
+    """Control (V) where the parabola through three tuning points reaches target, within their span."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.shape != (3,) or frequencies.shape != (3,):
+        raise ValueError("the crossing needs three controls and three frequencies")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies)) and np.isfinite(target)):
+        raise ValueError("the crossing got a non-finite value")
+    if not (controls[0] < controls[1] < controls[2]):
+        raise ValueError(f"controls must rise: {controls}")
+    curve = np.polyfit(controls, frequencies, 2)
+    curve[-1] -= target
+    roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12]
+    inside = [root for root in roots if controls[0] <= root <= controls[2]]
+    if len(inside) != 1:
+        raise ValueError(f"{target:.6g} Hz is reached {len(inside)} times between {controls[0]} and {controls[2]} V")
+    return float(inside[0])

@@ -1,0 +1,51 @@
+# Settled oscillator runs
+
+from tline import measure, presets, spice
+
+SETTLE = 2.5e-9
+WINDOW = 3e-9
+
+# settling criterion of every tuning run
+# The gates relax with a time constant near 30 ns, so a 20 ppm change between the window's halves
+# (1.5 ns apart) means about 400 ppm still to go. A gate 1 mV off its bias level
+# carries that offset's current through its feed resistor, which the settled state does not.
+DRIFT_PPM = 20
+GATE_OFFSET_MV = 1.0
+GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
+
+
+def frequency_deck(corner, code, vctrl):
+    return f"""* oscillator frequency, code {code}, control {vctrl} V
+{corner.includes()}
+{presets.oscillator(corner, code, vctrl)}
+.options method=trap
+.control
+tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
+wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
+.endc
+.end
+"""
+
+
+def settled_run(folder):
+    """Frequency over the window, its drift between the halves, and the gates' offsets from their bias."""
+    time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
+    frequency = measure.frequency(time, ring, 0.0)
+    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1])
+    rises = measure.crossings(time, ring, 0.0, "rise")
+    gate_p, gate_n, bias = (measure.cycle_mean(time, gate, rises) for gate in gates)
+    return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
+            "offset_p": gate_p - bias, "offset_n": gate_n - bias}
+
+
+def unsettled(runs):
+    """Each run of a name-to-settled_run mapping that misses the settling criterion, as text."""
+    misses = []
+    for name, run in runs.items():
+        if abs(run["drift_ppm"]) > DRIFT_PPM:
+            misses.append(f"{name} drifts {run['drift_ppm']:.1f} ppm between the window's halves (at most {DRIFT_PPM})")
+        for side in ("p", "n"):
+            if abs(run[f"offset_{side}"]) * 1e3 > GATE_OFFSET_MV:
+                misses.append(f"{name} gate_{side} is {run[f'offset_{side}'] * 1e3:.2f} mV off its bias level"
+                              f" (at most {GATE_OFFSET_MV})")
+    return misses
