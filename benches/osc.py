@@ -18,8 +18,9 @@ TARGET_HZ = 4.00e9
 
 # settling criterion of every tuning run
 # The gates relax with a time constant near 30 ns, so a 20 ppm change between the window's halves
-# (1.5 ns apart) means about 400 ppm still to go. A gate 1 mV off its bias level
-# carries that offset's current through its feed resistor, which the settled state does not.
+# (1.5 ns apart) means about 400 ppm still to go. Once settled no DC flows through a gate's feed
+# resistor, so its mean equals the bias node's. A 1 mV offset leaves the gates about 1.5 mV from
+# settled, about 0.7 MHz at the steepest measured gain.
 DRIFT_PPM = 20
 GATE_OFFSET_MV = 1.0
 GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
