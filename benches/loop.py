@@ -93,7 +93,8 @@ def measure_blocks(corner, code, with_bands):
     for index in range(len(blocks.DIVIDER_PERIODS)):
         time, (_, feedback) = spice.waveforms(folders[f"divider_{index}"] / "divider.txt", ["v(clk)", "v(fb)"])
         divided.append(measure.crossings(time, feedback, vdd / 2, "rise"))
-    divider_delay = blocks.trigger_delay(divided[0], divided[1], blocks.DIVIDER_PERIODS, blocks.DIVIDER_RELEASE)
+    divider_delay = blocks.trigger_delay(divided[0], divided[1], blocks.DIVIDER_PERIODS, blocks.DIVIDER_FIRST_EDGE,
+                                         blocks.DIVIDER_RELEASE)
     hold_tau, hold_settle, vmid = hold_figures(folders)
 
     parameters = model.Parameters(

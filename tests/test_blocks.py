@@ -105,15 +105,19 @@ def test_fit_filter_refuses_bad_input():
 
 
 def test_trigger_delay_known_answer():
-    delay, count, periods = 0.79e-9, 16, (250e-12, 240e-12)
-    first = [count * periods[0] + delay, (count + 32) * periods[0] + delay]
-    other = [count * periods[1] + delay]
-    assert blocks.trigger_delay(first, other, periods, 1e-9) == pytest.approx(delay, rel=1e-9)
-    # runs that disagree on the delay must fail
+    delay, count, periods, offset = 0.79e-9, 16, (1.0e-9, 0.96e-9), 0.5e-9
+    first = [offset + count * periods[0] + delay, offset + (count + 32) * periods[0] + delay]
+    other = [offset + count * periods[1] + delay]
+    assert blocks.trigger_delay(first, other, periods, offset, 1e-9) == pytest.approx(delay, rel=1e-9)
+    # the edge before the start is not the divided edge that counts
+    assert blocks.trigger_delay([0.9e-9] + first, other, periods, offset, 1e-9) == pytest.approx(delay, rel=1e-9)
+    # runs that disagree on the count or the delay must fail
     with pytest.raises(ValueError):
-        blocks.trigger_delay(first, [count * periods[1] + delay + 5e-12], periods, 1e-9)
+        blocks.trigger_delay(first, [other[0] + 20e-12], periods, offset, 1e-9)
     with pytest.raises(ValueError):
-        blocks.trigger_delay([], other, periods, 1e-9)
+        blocks.trigger_delay(first, [other[0] + 0.5e-9], periods, offset, 1e-9)
+    with pytest.raises(ValueError):
+        blocks.trigger_delay([], other, periods, offset, 1e-9)
 
 
 def test_settling_time_known_answer():

@@ -10,9 +10,12 @@ from tline import measure, presets, spice
 PUMP_STEP = 0.01
 PFD_STEP = 2e-12
 PFD_CYCLES = 6
-DIVIDER_PERIODS = (250e-12, 240e-12)
-DIVIDER_RELEASE = 1.03e-9
-DIVIDER_STEP = 2e-12
+# The divider's delay is timed at 1 GHz, where the bench's buffer drives the spine to full swing at
+# every corner; each stage's delay is set by its own edges, not by the clock rate.
+DIVIDER_PERIODS = (1.0e-9, 0.96e-9)
+DIVIDER_FIRST_EDGE = 0.5e-9
+DIVIDER_RELEASE = DIVIDER_FIRST_EDGE + 8.5 * DIVIDER_PERIODS[0]
+DIVIDER_STEP = 5e-12
 FILTER_FREQUENCIES = (1e4, 125e6, 10)
 HOLD_RUN = 1.5e-6
 HOLD_STEP = 1e-9
@@ -89,12 +92,12 @@ wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
 def divider_deck(corner, period):
     """Divider chain on a spine driven like tap 1, clock period as given, reset released between edges."""
     vdd = corner.vdd
-    stop = DIVIDER_RELEASE + 40 * period
+    stop = DIVIDER_RELEASE + 34 * period
     return f"""* divider chain delay, clock period {period}
 {corner.includes()}
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vclksrc clk_in 0 pulse(0 {vdd} 0 30p 30p {period / 2 - 30e-12} {period})
+vclksrc clk_in 0 pulse(0 {vdd} {DIVIDER_FIRST_EDGE - 15e-12} 30p 30p {period / 2 - 30e-12} {period})
 xclkbuf clk clk_in vbench 0 sg13g2_buf_8
 xspine clk 0 cparasitic c=150f
 vrst rst_in 0 pwl(0 0 {DIVIDER_RELEASE} 0 {DIVIDER_RELEASE + 50e-12} {vdd})
@@ -270,14 +273,14 @@ def fit_filter(frequencies, admittances):
     return float(r), float(c1), float(c2)
 
 
-def trigger_delay(fb_edges, fb_edges_other, periods, start):
+def trigger_delay(fb_edges, fb_edges_other, periods, first_edge, start):
     """Delay (s) from the clock edge that triggers a divided edge, from two runs at two clock periods.
 
-    Clock edges fall at k T after time 0 in both runs and the reset releases at the same time, so the
-    first divided edge after start comes from the same edge count k in both: k = dt / dT.
+    Clock edges fall at first_edge + k T in both runs and the reset releases after the same count of
+    edges, so the first divided edge after start comes from the same edge count k in both: k = dt / dT.
     """
-    first = _first_after(fb_edges, start)
-    other = _first_after(fb_edges_other, start)
+    first = _first_after(fb_edges, start) - first_edge
+    other = _first_after(fb_edges_other, start) - first_edge
     ratio = (first - other) / (periods[0] - periods[1])
     count = round(ratio)
     if abs(ratio - count) > 0.25:
