@@ -1,12 +1,10 @@
 * Moebius ring oscillator with eight clock taps
 
 * divider clock-input load for the seven spines without a divider
-* Gates only, one for each clock device of div2, so every tap sees the same 6.3 fF.
+* A whole div2, because its AC-coupled input stage loads the spine through its own gain.
+* The output is left open; its buffer keeps that off the clock input.
 .subckt spine_dummy clk vdd vss
-XMP2 vdd clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMP3 vdd clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMN3 vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMN4 vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xdiv clk open vdd vss div2
 .ends spine_dummy
 
 * vddo feeds the pair, bank and recoverers, vdd the buffers
