@@ -35,7 +35,8 @@ def divider_deck(corner, code, vctrl):
 {presets.oscillator(corner, code, vctrl)}
 vrst rst_in 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_2
-xdiv2a clk0 div2 vdd 0 div2
+xdivin clk0 ck0 vdd 0 divin
+xdiv2a ck0 div2 vdd 0 div2
 xdiv2b div2 div4 vdd 0 div2
 xdiv8 div4 rstb fb vdd 0 div8
 xfbload fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1

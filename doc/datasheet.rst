@@ -83,6 +83,8 @@ Leaf cells
      - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, AC-coupled self-biased slicer, output inverter
    * - ``clkbuf``
      - two inverters, 5/10 um into 14/21 um
+   * - ``divin``
+     - 5 um x 5 um cap_cmim coupling into three 1.5/3 um inverters, the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
    * - ``div2``
      - TSPC divide-by-2
    * - ``div8``

@@ -7,7 +7,8 @@
 xosc b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vdd vdd vss tline_osc
 
 * divide by 32 on tap 1
-xdiv2a clk0 div2 vdd vss div2
+xdivin clk0 ck0 vdd vss divin
+xdiv2a ck0 div2 vdd vss div2
 xdiv2b div2 div4 vdd vss div2
 xdiv8 div4 rstb fb vdd vss div8
 

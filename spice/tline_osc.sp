@@ -1,10 +1,14 @@
 * Moebius ring oscillator with eight clock taps
 
 * divider clock-input load for the seven spines without a divider
-* A whole div2, because its AC-coupled input stage loads the spine through its own gain.
-* The output is left open; its buffer keeps that off the clock input.
+* The divider's own input stage, then gates only for each clock device of div2, so every tap
+* sees the same load, gain and Miller effect included.
 .subckt spine_dummy clk vdd vss
-xdiv clk open vdd vss div2
+xin clk ck vdd vss divin
+XMP2 vdd ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMP3 vdd ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMN3 vss ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMN4 vss ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends spine_dummy
 
 * vddo feeds the pair, bank and recoverers, vdd the buffers

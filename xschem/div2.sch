@@ -8,53 +8,13 @@ C {ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=q}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 -600 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -630 0 0 {name=l_CC_p lab=clk}
-C {lab_pin.sym} -300 -570 0 0 {name=l_CC_m lab=ac}
-C {sg13g2_pr/rhigh.sym} -100 -600 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -630 0 0 {name=l_RF_p lab=sl}
-C {lab_pin.sym} -100 -570 0 0 {name=l_RF_m lab=ac}
-T {input coupling: the spine's DC level and swing vary with corner and band} -340 -520 0 0 0.2 0.2 {}
-T {RF self-biases MNA/MPA at their trip point, so the stage slices the spine at its own mean} -340 -495 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -650 0 0 {name=MPA w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -650 0 0 {name=l_MPA_g lab=ac}
-C {lab_pin.sym} 120 -620 0 0 {name=l_MPA_d lab=sl}
-C {lab_pin.sym} 120 -680 0 0 {name=l_MPA_s lab=vdd}
-C {lab_pin.sym} 120 -650 0 0 {name=l_MPA_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -550 0 0 {name=MNA w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -550 0 0 {name=l_MNA_g lab=ac}
-C {lab_pin.sym} 120 -580 0 0 {name=l_MNA_d lab=sl}
-C {lab_pin.sym} 120 -520 0 0 {name=l_MNA_s lab=vss}
-C {lab_pin.sym} 120 -550 0 0 {name=l_MNA_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -650 0 0 {name=MPB w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -650 0 0 {name=l_MPB_g lab=sl}
-C {lab_pin.sym} 320 -620 0 0 {name=l_MPB_d lab=sb}
-C {lab_pin.sym} 320 -680 0 0 {name=l_MPB_s lab=vdd}
-C {lab_pin.sym} 320 -650 0 0 {name=l_MPB_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=MNB w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -550 0 0 {name=l_MNB_g lab=sl}
-C {lab_pin.sym} 320 -580 0 0 {name=l_MNB_d lab=sb}
-C {lab_pin.sym} 320 -520 0 0 {name=l_MNB_s lab=vss}
-C {lab_pin.sym} 320 -550 0 0 {name=l_MNB_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -650 0 0 {name=MPC w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -650 0 0 {name=l_MPC_g lab=sb}
-C {lab_pin.sym} 520 -620 0 0 {name=l_MPC_d lab=ck}
-C {lab_pin.sym} 520 -680 0 0 {name=l_MPC_s lab=vdd}
-C {lab_pin.sym} 520 -650 0 0 {name=l_MPC_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -550 0 0 {name=MNC w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -550 0 0 {name=l_MNC_g lab=sb}
-C {lab_pin.sym} 520 -580 0 0 {name=l_MNC_d lab=ck}
-C {lab_pin.sym} 520 -520 0 0 {name=l_MNC_s lab=vss}
-C {lab_pin.sym} 520 -550 0 0 {name=l_MNC_b lab=vss}
-T {three equal inverters: each gains only about 1.3 at 4.7 GHz at ss, 125 degC} 60 -470 0 0 0.2 0.2 {}
-T {1u stages fail there on a 0.5 V spine swing; 1.5u costs about 90 uA at ss and 140 uA at tt} 60 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l_MP1_g lab=fb}
 C {lab_pin.sym} 20 -70 0 0 {name=l_MP1_d lab=s1}
 C {lab_pin.sym} 20 -130 0 0 {name=l_MP1_s lab=vdd}
 C {lab_pin.sym} 20 -100 0 0 {name=l_MP1_b lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP2 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l_MP2_g lab=ck}
+C {lab_pin.sym} -20 0 0 0 {name=l_MP2_g lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l_MP2_d lab=n1}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MP2_s lab=s1}
 C {lab_pin.sym} 20 0 0 0 {name=l_MP2_b lab=vdd}
@@ -63,10 +23,10 @@ C {lab_pin.sym} -20 100 0 0 {name=l_MN1_g lab=fb}
 C {lab_pin.sym} 20 70 0 0 {name=l_MN1_d lab=n1}
 C {lab_pin.sym} 20 130 0 0 {name=l_MN1_s lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l_MN1_b lab=vss}
-T {input latch, n1 follows not fb while ck is low} -100 160 0 0 0.2 0.2 {}
+T {input latch, n1 follows not fb while clk is low} -100 160 0 0 0.2 0.2 {}
 T {series pmos 3x the nmos so n1 charges as fast as it discharges} -100 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP3 w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -100 0 0 {name=l_MP3_g lab=ck}
+C {lab_pin.sym} 280 -100 0 0 {name=l_MP3_g lab=clk}
 C {lab_pin.sym} 320 -70 0 0 {name=l_MP3_d lab=n2}
 C {lab_pin.sym} 320 -130 0 0 {name=l_MP3_s lab=vdd}
 C {lab_pin.sym} 320 -100 0 0 {name=l_MP3_b lab=vdd}
@@ -76,19 +36,19 @@ C {lab_pin.sym} 320 -30 0 0 {name=l_MN2_d lab=n2}
 C {lab_pin.sym} 320 30 0 0 {name=l_MN2_s lab=s2}
 C {lab_pin.sym} 320 0 0 0 {name=l_MN2_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 100 0 0 {name=l_MN3_g lab=ck}
+C {lab_pin.sym} 280 100 0 0 {name=l_MN3_g lab=clk}
 C {lab_pin.sym} 320 70 0 0 {name=l_MN3_d lab=s2}
 C {lab_pin.sym} 320 130 0 0 {name=l_MN3_s lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l_MN3_b lab=vss}
 T {precharge stage, evaluates while clk is high} 200 210 0 0 0.2 0.2 {}
-T {small precharge pmos keeps the load on ck low} 200 235 0 0 0.2 0.2 {}
+T {small precharge pmos to keep clk load near 6 fF} 200 235 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l_MP4_g lab=n2}
 C {lab_pin.sym} 620 -70 0 0 {name=l_MP4_d lab=fb}
 C {lab_pin.sym} 620 -130 0 0 {name=l_MP4_s lab=vdd}
 C {lab_pin.sym} 620 -100 0 0 {name=l_MP4_b lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l_MN4_g lab=ck}
+C {lab_pin.sym} 580 0 0 0 {name=l_MN4_g lab=clk}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MN4_d lab=fb}
 C {lab_pin.sym} 620 30 0 0 {name=l_MN4_s lab=s3}
 C {lab_pin.sym} 620 0 0 0 {name=l_MN4_b lab=vss}

@@ -1,6 +1,7 @@
 welkin-tline divider chain
 .include corner.spice
 .include sg13g2_stdcell.spice
+.include divin.spice
 .include div2.spice
 .include div8.spice
 
@@ -22,7 +23,8 @@ xspine spine 0 cparasitic c=150f
 
 * chain, with a 0 V sense source on the first clock pin
 Vsense spine clk 0
-xdiva clk qa vddc 0 div2
+xdivin clk ck vddc 0 divin
+xdiva ck qa vddc 0 div2
 xdivb qa qb vddc 0 div2
 xdiv8 qb rstb q vddc 0 div8
 

@@ -1,6 +1,7 @@
 welkin-tline divider chain measurement check
 .include corner.spice
 .include sg13g2_stdcell.spice
+.include divin.spice
 .include div2.spice
 .include div8.spice
 
@@ -22,7 +23,8 @@ xspine spine 0 cparasitic c=150f
 
 * divide by 16 only, so the measurement must reject it
 Vwire spine clk 0
-xdiva clk qa vddc 0 div2
+xdivin clk ck vddc 0 divin
+xdiva ck qa vddc 0 div2
 xdiv8 qa rstb q vddc 0 div8
 Vqb qa qb 0
 

@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -260 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 -220 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -400 -180 0 0 {name=p4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=CC model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} -300 -30 0 0 {name=l_CC_p lab=in}
+C {lab_pin.sym} -300 30 0 0 {name=l_CC_m lab=ac}
+C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -30 0 0 {name=l_RF_p lab=sl}
+C {lab_pin.sym} -100 30 0 0 {name=l_RF_m lab=ac}
+T {input coupling: the spine's DC level and swing vary with corner and band} -340 80 0 0 0.2 0.2 {}
+T {RF self-biases MNA/MPA at their trip point, so the stage slices the spine at its own mean} -340 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -50 0 0 {name=MPA w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 -50 0 0 {name=l_MPA_g lab=ac}
+C {lab_pin.sym} 120 -20 0 0 {name=l_MPA_d lab=sl}
+C {lab_pin.sym} 120 -80 0 0 {name=l_MPA_s lab=vdd}
+C {lab_pin.sym} 120 -50 0 0 {name=l_MPA_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=MNA w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 50 0 0 {name=l_MNA_g lab=ac}
+C {lab_pin.sym} 120 20 0 0 {name=l_MNA_d lab=sl}
+C {lab_pin.sym} 120 80 0 0 {name=l_MNA_s lab=vss}
+C {lab_pin.sym} 120 50 0 0 {name=l_MNA_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -50 0 0 {name=MPB w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -50 0 0 {name=l_MPB_g lab=sl}
+C {lab_pin.sym} 320 -20 0 0 {name=l_MPB_d lab=sb}
+C {lab_pin.sym} 320 -80 0 0 {name=l_MPB_s lab=vdd}
+C {lab_pin.sym} 320 -50 0 0 {name=l_MPB_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MNB w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 50 0 0 {name=l_MNB_g lab=sl}
+C {lab_pin.sym} 320 20 0 0 {name=l_MNB_d lab=sb}
+C {lab_pin.sym} 320 80 0 0 {name=l_MNB_s lab=vss}
+C {lab_pin.sym} 320 50 0 0 {name=l_MNB_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -50 0 0 {name=MPC w=3u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -50 0 0 {name=l_MPC_g lab=sb}
+C {lab_pin.sym} 520 -20 0 0 {name=l_MPC_d lab=out}
+C {lab_pin.sym} 520 -80 0 0 {name=l_MPC_s lab=vdd}
+C {lab_pin.sym} 520 -50 0 0 {name=l_MPC_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=MNC w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 50 0 0 {name=l_MNC_g lab=sb}
+C {lab_pin.sym} 520 20 0 0 {name=l_MNC_d lab=out}
+C {lab_pin.sym} 520 80 0 0 {name=l_MNC_s lab=vss}
+C {lab_pin.sym} 520 50 0 0 {name=l_MNC_b lab=vss}
+T {three equal inverters: each gains only about 1.3 at 4.7 GHz at ss, 125 degC} 60 130 0 0 0.2 0.2 {}
+T {1u stages fail there on a 0.5 V spine swing; 1.5u costs about 90 uA at ss and 140 uA at tt} 60 155 0 0 0.2 0.2 {}

@@ -9,7 +9,7 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
                     |      node 0 of the Möbius ring (tline_ring)        |
                     +----------------------^------------------+----------+
                                            | vctrl            | clk0
-  ref --> pfd --up/dn--> cpump --> lpf ----+                 div2 -> div2 -> div8 --> fb
+  ref --> pfd --up/dn--> cpump --> lpf ----+        divin -> div2 -> div2 -> div8 --> fb
            ^                 ^                                                        |
            +-----------------|--------------------------------------------------------+
                  bias: vbn (recoverer tails), ipump (V/R pump reference), vmid (hold level)
