@@ -41,10 +41,12 @@ C {lab_pin.sym} 480 -50 0 0 {name=l_MPC_g lab=sb}
 C {lab_pin.sym} 520 -20 0 0 {name=l_MPC_d lab=out}
 C {lab_pin.sym} 520 -80 0 0 {name=l_MPC_s lab=vdd}
 C {lab_pin.sym} 520 -50 0 0 {name=l_MPC_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=MNC w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 50 0 0 {name=MNC w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 50 0 0 {name=l_MNC_g lab=sb}
 C {lab_pin.sym} 520 20 0 0 {name=l_MNC_d lab=out}
 C {lab_pin.sym} 520 80 0 0 {name=l_MNC_s lab=vss}
 C {lab_pin.sym} 520 50 0 0 {name=l_MNC_b lab=vss}
-T {three equal inverters: each gains only about 1.3 at 4.7 GHz at ss, 125 degC} 60 130 0 0 0.2 0.2 {}
-T {1u stages fail there on a 0.5 V spine swing; 1.5u costs about 90 uA at ss and 140 uA at tt} 60 155 0 0 0.2 0.2 {}
+T {three inverters: each gains only 1.2 to 1.4 at 4.7 GHz at ss_hot, so a 0.5 V spine swing needs all three} 60 130 0 0 0.2 0.2 {}
+T {with 1u stages the clock fell short of full swing there} 60 155 0 0 0.2 0.2 {}
+T {MNC 1u against MPC 3u holds ck high for about 60% of the cycle at ss_hot. At 53% div2a's low output pulse was too short for div2b at 5.25 GHz} 60 180 0 0 0.2 0.2 {}
+T {odd stage count: div2a counts the spine's falling edges} 60 205 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 * divider chain measurement
-* The including deck sets flist and names its nets spine, clk, qa, qb, q, vdd and vchain.
+* The including deck sets flist and names its nets spine, clk, ck, qa, qb, q, vdd and vchain.
 .control
 set allok = 1
 foreach f $flist
@@ -34,9 +34,12 @@ foreach f $flist
     let duty = (tf1-tq1)/(tq2-tq1)
   end
 
-  * count edges over 64 input cycles
+  * count edges over 64 input cycles from the first q edge
+  * The window starts at the output's first edge, because the chain's latency out of reset
+  * decides how many output edges a window fixed in time holds.
   let np = length(time)
-  let win = (time gt 12*tin) * (time lt 76*tin)
+  let wstart = tq1 - tin/2
+  let win = (time gt wstart) * (time lt wstart + 64*tin)
   let win = win[1,np-1]
   let qd = v(q) gt vh
   let cd = v(clk) gt vh
@@ -108,14 +111,20 @@ foreach f $flist
   meas tran taq when v(qa)=$&vh rise=1 from=$&t2
   let t1 = taq - tin
   let tck = -1
-  meas tran tck when v(clk)=$&vh rise=1 from=$&t1
-  if tbq < 0 | taq < 0 | tck < 0
+  meas tran tck when v(ck)=$&vh rise=1 from=$&t1
+
+  * divin inverts, so div2a counts the spine's falling edges
+  let t0 = tck - tin
+  let tclk = -1
+  meas tran tclk when v(clk)=$&vh fall=1 from=$&t0
+  if tbq < 0 | taq < 0 | tck < 0 | tclk < 0
     let found = 0
   end
+  let delay_divin = tck - tclk
   let delay_div2a = taq - tck
   let delay_div2b = tbq - taq
   let delay_div8 = tq2 - tbq
-  let delay_chain = tq2 - tck
+  let delay_chain = tq2 - tclk
 
   * time q edges, 10 to 90 percent
   let q_rise = -1
@@ -143,6 +152,7 @@ foreach f $flist
   echo cin_rise_f = $&cin_rise
   echo cin_fall_f = $&cin_fall
   echo delay_chain_s = $&delay_chain
+  echo delay_divin_s = $&delay_divin
   echo delay_div2a_s = $&delay_div2a
   echo delay_div2b_s = $&delay_div2b
   echo delay_div8_s = $&delay_div8
