@@ -46,7 +46,7 @@ C {lab_pin.sym} 480 50 0 0 {name=l_MNC_g lab=sb}
 C {lab_pin.sym} 520 20 0 0 {name=l_MNC_d lab=out}
 C {lab_pin.sym} 520 80 0 0 {name=l_MNC_s lab=vss}
 C {lab_pin.sym} 520 50 0 0 {name=l_MNC_b lab=vss}
-T {three inverters: each gains only 1.2 to 1.4 at 4.7 GHz at ss_hot, so a 0.5 V spine swing needs all three} 60 130 0 0 0.2 0.2 {}
+T {three inverters: each gains only about 1.2 to 1.4 at 4.7 GHz at ss_hot, so a 0.5 V spine swing needs all three} 60 130 0 0 0.2 0.2 {}
 T {with 1u stages the clock fell short of full swing there} 60 155 0 0 0.2 0.2 {}
-T {MNC 1u against MPC 3u holds ck high for about 60% of the cycle at ss_hot. At 53% div2a's low output pulse was too short for div2b at 5.25 GHz} 60 180 0 0 0.2 0.2 {}
+T {MNC 1u against MPC 3u holds ck high for about 61% of the cycle at 5.25 GHz at ss_hot. At 53% div2a's low output pulse was too short for div2b at 5.25 GHz} 60 180 0 0 0.2 0.2 {}
 T {odd stage count: div2a counts the spine's falling edges} 60 205 0 0 0.2 0.2 {}
