@@ -90,19 +90,24 @@ wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
 
 
 def divider_deck(corner, period):
-    """Divider chain on a spine driven like tap 1, clock period as given, reset released between edges."""
+    """Divider chain on a spine driven like tap 1, clock period as given, reset released between edges.
+
+    The input stage inverts, so the chain counts the spine's falling edges, and the clock's first
+    edge falls at DIVIDER_FIRST_EDGE.
+    """
     vdd = corner.vdd
     stop = DIVIDER_RELEASE + 34 * period
     return f"""* divider chain delay, clock period {period}
 {corner.includes()}
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vclksrc clk_in 0 pulse(0 {vdd} {DIVIDER_FIRST_EDGE - 15e-12} 30p 30p {period / 2 - 30e-12} {period})
+vclksrc clk_in 0 pulse({vdd} 0 {DIVIDER_FIRST_EDGE - 15e-12} 30p 30p {period / 2 - 30e-12} {period})
 xclkbuf clk clk_in vbench 0 sg13g2_buf_8
 xspine clk 0 cparasitic c=150f
 vrst rst_in 0 pwl(0 0 {DIVIDER_RELEASE} 0 {DIVIDER_RELEASE + 50e-12} {vdd})
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
-xdiv2a clk div2 vdd 0 div2
+xdivin clk ck0 vdd 0 divin
+xdiv2a ck0 div2 vdd 0 div2
 xdiv2b div2 div4 vdd 0 div2
 xdiv8 div4 rstb fb vdd 0 div8
 xpfdload ref fb up upb dn dnb vdd 0 pfd
