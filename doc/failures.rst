@@ -17,6 +17,8 @@ Oscillator core
 * With eight recoverers on the ring the differential amplitude at ss_hot was only 0.71 V at node 0 and 0.43 V at node 4, and the weakest taps lost edges. The pair's PMOS went from 64 um to 80 um, which centres the trip point within 10 mV of vdd/2 at every corner, and the bank switches went from 12 um to 7 um a unit to pay for the added capacitance. Node 0 reached about 1.0 V at ss_hot. The loop gain there is still 1.2 to 1.7, because node 0 already swings close to the supply; this is not fixed.
 * The PMOS varactor's gates were fed through about 300 kohm, so their rectified DC level settled with a 0.7 us time constant. While it settled the varactor drew about 5 uA from vctrl, which the pump had to supply, and the transistor loop at tt drifted to a 430 ps error. The gate feeds are now about 10 kohm (about 25 ns), and the loop bench starts the gates at the settled level that it measures on the oscillator alone.
 
+* The ``osc`` bench kicked only the line, so the varactor's two coupling capacitors started 0.1 V apart, and the gates' own capacitance to vctrl shifted their charge further. It read the frequency 4 to 10 ns into a decay of about 30 ns, with the gates up to 12 mV (tt) and 9 mV (ss_hot) off their bias level. The gates now start at per-corner levels from a table written from the bench's own measured offsets (``benches/make_gate_levels.py``), and every run checks its gate offset and frequency drift.
+
 Clock recoverer
 ---------------
 
@@ -30,8 +32,23 @@ Clock recoverer
 * That filter loaded the line with about 0.7 mS per input and cut the amplitude at ss_hot. The filter capacitors were dropped, so the pre-amplifier's input sets the pole (0.16 to 0.18 mS per input). Not met: 0.05 mS.
 * The delay sigma of a tap path is about 2.1 ps against the 0.85 ps that the skew budget allows, and at ss_hot the 8 mismatch samples of the whole oscillator give 18 to 48 ps of skew and 38 to 72% duty. The inverter chain after the pair dominates. Splitting its inverters into parallel devices made it worse (2.3 to 2.5 ps), because the kit's threshold mismatch scales with the total area. Five recorded attempts have not met the skew and duty rows with mismatch; they stand in the pending list.
 
+* With mismatch, the tap delays at ss_hot still moved 2 to 5 ps between 5 and 10 ns. The ``taps`` bench now measures from 10 to 14 ns and checks the edge drift.
+
+Divider
+-------
+
+* At ss_hot, code 0 with the control low, clk0 swung only from 0.21 V, and at ss with bcs passives from 0.56 to 1.16 V. The TSPC stage needs a rail-to-rail clock, so the first ``div2`` missed edges. The new cell ``divin`` AC-couples the spine into an inverter held at its own trip point and two more inverters, which restore a full swing from the spine's own mean.
+* One self-biased inverter and a buffer gained less than 1 at 4.62 GHz at ss and 125 °C, and three 1u stages reached only 0.16 to 0.89 V. Three 1.5u/3u stages are needed.
+* The input stage inside ``div2`` sat in both instances, and the first one's 0.5u output then drove the second coupling capacitor. The stage is its own cell, ahead of the first ``div2`` only, and each of the seven other spines carries a ``divin`` in its dummy load.
+* With a 53% clock, the first ``div2`` ran at 78% duty with a low of only 0.19 V, and the second divided by 3 at 5.25 GHz at ss_hot. The output inverter's NMOS was thinned to 1u, which holds the clock high about 61% of the cycle.
+* The divider block bench counted edges in a fixed window, and the input stage's latency pushed an edge out of it at 5.25 GHz. The window now starts at the first output edge.
+* The model bench first timed the chain's delay at 4 GHz from a kit buffer, which reached only 0.83 V on the spine at ss_hot, and two runs at two clock periods disagreed on the edge count at ff_cold. The delay is now timed at 1 GHz, with the clock's first falling edge and the reset release at the same edge count in both runs.
+
 Charge pump and PFD
 -------------------
+
+* In hold, 1.21 uA flowed through vctrl at ff, 1.14 V and 125 °C with ``up`` asserted. The long source and cascode devices (L = 1 um) leak far more than short ones, and the asserted switch passed that leak. In hold, transmission gates and small pulls now park the output switches off and steer both tails into the replica node, which leaves 0.81 nA.
+* Equal 2u gates on the switches' hold paths raised the net charge at zero offset at tt from 0.42 to 0.51 fC, because the down path drives a PMOS switch with twice the gate. The down side's gates are 4u, which gives 0.31 fC.
 
 * With small mirror devices the down current fell 2% near 0.9 V for lack of headroom. The mirror units are 8u/1u and 16u/1u in weak inversion, with wider switches.
 * The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
@@ -40,6 +57,11 @@ Charge pump and PFD
 
 Bias and filter
 ---------------
+
+* The hold level settled in 1.10 us at tt with a 100 uA ``vmid`` follower, 2u hold switches and a 2 pF load, because the follower's 1/gm and the switch against 45 pF gave about 0.17 us. A wider follower and an 8u switch on the C1 node gave 0.43 us.
+* At ss, 1.14 V and -40 °C the same design took 1.26 us, because at mid rail both devices of each hold switch are barely on (9 kohm for 2u). The C1-node switch is 20u, the vctrl switch 4u and the follower's tail 200 uA, which gives 0.63 us.
+* With the hold switches open and a 2 pF load, the ``vmid`` follower overshot 65% on a 20 uA step. A 6 pF load brings that to about 45%. Nothing draws on ``vmid`` outside hold and the 45 pF hold load damps it, so the hold runs settle smoothly, but this is not fixed.
+* The follower sits 2.8 mV above vdd/2 at tt and 5 to 6 mV at ff, about 2.6 MHz at the oscillator's gain. This is not fixed.
 
 * A PMOS-input reference amplifier at vdd/4 left its input pair without headroom on paper. The reference was moved to vdd/2 with an NMOS pair.
 * Lengthening the core's PMOS to 2 um did not cut the constant-gm current's supply sensitivity (about ±3.5%). L = 1 um was kept.
