@@ -60,7 +60,7 @@ def main():
             levels = [[corrected(pair, offset) for pair, offset in zip(level_row, offset_row)]
                       for level_row, offset_row in zip(record["levels"], record["offsets"])]
             corners[corner] = {"controls": record["controls"], "levels": levels}
-            sources[corner] = f"bench osc, corner {corner}, schematic, run {path.parent}"
+            sources[corner] = f"bench osc, corner {corner}, schematic"
             worst = max(abs(offset) for row in record["offsets"] for pair in row for offset in pair)
             print(f"{corner}: worst gate offset {worst * 1e3:.2f} mV in {path}", flush=True)
 

@@ -52,7 +52,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 | `settle_drift_ppm` | 20 ppm | frequency change between the window's halves, worst run |
 | `settle_gate_offset_mv` | 1.0 mV | mean of a gate minus the mean of its bias node, worst gate of any run |
 
-When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_bands.py` copies it into `tests/cases/bands_CORNER.json`.
+When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`.
 
 The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`). The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
 
