@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists block test osc taps loop logic reset signoff plots clean
+.PHONY: all netlists block test osc taps model loop hold loop-whole logic reset signoff plots clean
 
 all: netlists
 
@@ -18,8 +18,15 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
-osc taps loop: netlists
+osc taps model loop hold: netlists
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
+
+# the whole loop on transistors at every corner, outside CI: about 30 CPU-minutes a corner
+loop-whole: netlists
+	for corner in tt ss_hot ff_cold; do \
+	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
+	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
+	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
 # logic bench and reset test of tline_ctrl
 logic:

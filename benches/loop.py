@@ -26,8 +26,9 @@ LAST = 8
 SLIP_WINDOW = 10
 REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
-# ss_hot and ff_cold take the two-run form, because the whole loop there passes 30 minutes a corner
-WHOLE_LOOP_CORNERS = ("tt",)
+# ss_hot and ff_cold take the two-run form in CI, which must stay within its time; the make target
+# loop-whole sets TLINE_WHOLE_LOOP to run the whole loop on transistors at every corner
+WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_LOOP") else ("tt",)
 
 
 # Block measurements, side by side
@@ -176,7 +177,7 @@ def model_bench(corner):
 
 # Loop bench
 
-def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None):
+def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, lead=0.0):
     """The core; the reference starts at first_reference, or never when it is None.
 
     With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
@@ -235,7 +236,7 @@ vhold hold 0 0
 {reset}
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
-.ic v(vctrl)={vctrl} v(xcore.vzero)={vctrl}
+.ic v(vctrl)={vctrl + lead} v(xcore.vzero)={vctrl}
 {presets.settled_start(corner, code, vctrl, "xcore.xosc")}
 {pfd_clear("xcore.xpfd")}
 .options method=trap
@@ -244,6 +245,7 @@ tran {STEP} {stop} 0 {STEP}
 wrdata loop.txt {" ".join(LOOP_VECTORS)}
 wrdata probe.txt v(probe_in) v(probe)
 wrdata clock.txt v(clk0)
+wrdata zero.txt v(xcore.vzero)
 .endc
 .end
 """
@@ -277,17 +279,31 @@ def controls_before(time, control, reference_edges):
     return np.interp(reference_edges - period / 4, time, control)
 
 
-def transistor_run(corner, code, vctrl, gain, cycles):
-    """Settle the core with the divider in reset, place the reference, then close the loop."""
+def transistor_run(corner, parameters, code, cycles):
+    """Settle the core with the divider in reset, place the reference, then close the loop.
+
+    As the ring starts, the varactor draws charge from vctrl, which C1 then returns through R over
+    about 40 ns. The settling run measures that charge and the frequency, and the loop run starts
+    with vctrl raised by the charge over C2, so that the filter sits at the lock point once the
+    ring runs.
+    """
+    vctrl = parameters.lock_vctrl
     folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9))
     time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
     window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
     settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
-    vctrl += (presets.DIVIDE * presets.REFERENCE_HZ - settled) / gain
-    print(f"whole core before reset release: {settled / 1e9:.5f} GHz, control preset now {vctrl:.4f} V", flush=True)
+    time, reference_edges, feedback_edges, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
+    zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
+    measured_at = measure.average(time, control, RESET_RELEASE - SETTLE_WINDOW, RESET_RELEASE)
+    drawn = (parameters.c2_f * (vctrl - np.interp(RESET_RELEASE, time, control))
+             + parameters.c1_f * (vctrl - np.interp(RESET_RELEASE, zero_time, zero)))
+    lead = drawn / parameters.c2_f
+    vctrl = measured_at + (presets.DIVIDE * presets.REFERENCE_HZ - settled) / parameters.kvco_hz_per_v
+    print(f"whole core before reset release: {settled / 1e9:.5f} GHz at {measured_at:.4f} V,"
+          f" {drawn * 1e15:.1f} fC drawn from the filter; control preset now {vctrl:.4f} V,"
+          f" started {lead * 1e3:.1f} mV above it", flush=True)
 
     # first divided edge after reset release
-    time, reference_edges, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
     delay = buffer_delay(folder, corner.vdd)
@@ -295,7 +311,7 @@ def transistor_run(corner, code, vctrl, gain, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop))
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop, lead=lead))
     return vctrl, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
@@ -325,7 +341,7 @@ def loop_bench(corner):
 
     # loop on transistors
     vctrl, (time, reference_edges, feedback_edges, control, current) = transistor_run(
-        corner, code, parameters.lock_vctrl, parameters.kvco_hz_per_v, cycles)
+        corner, parameters, code, cycles)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors on transistors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("start_error_ps", abs(errors[0]) * 1e12)
@@ -336,6 +352,8 @@ def loop_bench(corner):
 
     # model from the same start
     predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1)
+    print("edge errors predicted by the model, ps: "
+          + " ".join(f"{error * 1e12:.1f}" for error in predicted_errors[:len(errors)]), flush=True)
     controls = controls_before(time, control, reference_edges[:cycles + 1])
     measured_change = controls[SHORT_CYCLES] - controls[0]
     predicted_change = predicted_controls[SHORT_CYCLES] - predicted_controls[0]

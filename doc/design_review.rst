@@ -87,3 +87,73 @@ The plan's budgets missed two effects that the first transistor runs showed. The
      - critical
      - Gate feeds of about 10 kohm (25 ns), and the loop bench starts the gates at their settled level.
      - ``lock_typical``, ``lock_corners`` (the ``loop`` bench)
+
+Second review, after the first transistor loop
+----------------------------------------------
+
+The plan was brought up to date with the first loop's design changes and reviewed again. One review worked cases by hand from the specification, the plan and the as-built schematics. Another read the netlists and the waveforms of a clean CI run and ran block benches at tt, ss_hot and the crossings. Findings 10, 11, 12 (sizing), 13 and 16 belong to the tap path, wire loads and drawn pair and bank, and are listed with the part that will take them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - ``vmid`` was an unbuffered divider of two 241 kohm rppd, and in hold C1 charged through R, so the hold level settled over 5.8 us while the search counts from 1.1 us. A 123 MHz target could end in ``cal_fail`` for a band inside the bank.
+     - critical
+     - ``vmid`` is buffered by a follower in ``bias``, and in hold ``cpump`` switches it onto both ``vctrl`` and the C1 node. The model's hold has the measured time constant.
+     - The project's row ``hold_settling`` (``hold`` bench, at most 1 us): @HOLD@. The logic bench's starts with ``vctrl`` and C1 at 0 V, 0.30 V and vdd - 0.30 V choose the same code as a settled start.
+   * - 9
+     - ``osc`` read the frequency at 4 to 10 ns while the varactor's gates settle over 25 to 40 ns, and one tap at ss_hot started late in ``taps``.
+     - major
+     - Every oscillator run starts with the gates at their settled charge from a per-corner table, and checks its own frequency drift and gate offset. ``taps`` measures from 10 ns and checks its couplings, slicers and edge drift. The model takes its gain from the same settled runs.
+     - ``osc`` (``settle_drift_ppm``, ``settle_gate_offset_mv``), ``taps`` (``settle_edge_drift_ps``), ``model``
+   * - 10
+     - The ss_hot skew and duty misses are steady state, from slow edges at single-ended thresholds.
+     - critical
+     - The tap path is redesigned as a whole, so that every threshold sees a fast, full-swing edge.
+     - ``tap_skew``, ``tap_duty_low``, ``tap_duty_high``, listed with their figures; the tap path's redesign
+   * - 11
+     - The schematics carry no estimated wire loads.
+     - critical
+     - Estimated wire loads on every leaf by one stated rule, until extraction replaces them.
+     - The wire-load pass over every leaf, then ``osc``, ``taps`` and ``loop`` at every corner
+   * - 12
+     - The line was simulated only at Q 11, and the pair barely starts it at ss_hot.
+     - critical
+     - The ring takes each corner's ``qline`` (11, 10, 12), so every row at ss_hot is judged with Q 10. The pair is resized to its own row.
+     - Every oscillator bench (``qline``); ``pair_negative_conductance`` with the drawn pair
+   * - 13
+     - The bank's Q with every bit on is 11.6 at ss_hot.
+     - major
+     - The bank is resized to its own row.
+     - ``bank_quality`` with the drawn bank
+   * - 14
+     - The CI critical path passed 60 minutes, and CI needed 184 CPU-minutes, so a loaded or 2-core machine timed out.
+     - critical
+     - The oscillator benches start settled (``osc`` fell from about 25 to 12 to 15 CPU-minutes a corner), the block runs go side by side on workers, and CI runs the whole transistor loop at tt and the two-run form at ss_hot and ff_cold. The whole loop at every corner is the make target ``loop-whole``.
+     - CI time in the README: @CITIME@
+   * - 15
+     - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
+     - critical
+     - The model runs both start signs at every corner with the measured pump mismatch and overlap. It gives @BOTHSIGNS@, so neither the damping nor the zero was changed. The offset's cause on the pump bench and a transistor run of the other sign are still to come.
+     - The project's row ``model_lock_both_signs`` (``model`` bench)
+   * - 16
+     - No spine toggles at slow and cold.
+     - critical
+     - The tap path is redesigned, and slow and cold becomes a row of ``taps``.
+     - The tap path's redesign
+   * - 17
+     - The divider misses the top band at ss_hot and at ss with bcs passives, where clk0 swings only 0.565 to 1.162 V.
+     - major
+     - A new cell, ``divin``, AC-couples the spine into a self-biased inverter and two more inverters ahead of the first ``div2``, so the chain sees a full-swing clock whatever the spine's level. Every other spine carries the same stage in its dummy load.
+     - ``divider_range`` (``osc``): @DIVIDER@
+   * - 18
+     - The pump was not idle in hold when fast and hot: 1.21 uA through ``vctrl`` at ff, 1.14 V and 125 °C with bcs passives.
+     - major
+     - In hold the output switches are parked off and both tails steered into the replica node.
+     - ``hold`` bench (``hold_leak_ua``) at every corner and at the four crossings, run once outside CI: at most 0.81 nA.

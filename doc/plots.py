@@ -39,13 +39,14 @@ def tuning_curves(log, vdd, output):
 
 def lock_transient(data, vdd, output):
     """Filter voltage and edge error of the loop bench's closed-loop run."""
-    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)", "v(xcore.vzero)"]
-    time, (reference, feedback, _, _, integral) = spice.waveforms(data, names)
+    names = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+    time, (reference, feedback, _, _) = spice.waveforms(data, names)
+    zero_time, (integral,) = spice.waveforms(Path(data).with_name("zero.txt"), ["v(xcore.vzero)"])
     reference_edges = measure.crossings(time, reference, vdd / 2, "rise")
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
     errors = measure.edge_errors(reference_edges, feedback_edges)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
-    top.plot(time * 1e9, integral, linewidth=0.8)
+    top.plot(zero_time * 1e9, integral, linewidth=0.8)
     top.set_ylabel("filter C1 node (V)")
     top.set_title("Lock from a phase error")
     bottom.plot(reference_edges * 1e9, errors * 1e12, marker="o", markersize=2)

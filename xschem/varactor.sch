@@ -46,7 +46,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW model=cparasitic C=90f spicepre
 C {lab_pin.sym} 900 70 0 0 {name=l29 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 900 130 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {inversion-mode pmos pair: source, drain and n-well on vctrl, gates AC coupled to the line, so a rising vctrl inverts the channel and lowers the frequency} -300 300 0 0 0.2 0.2 {}
-T {the two halves' odd-order currents cancel at vctrl and their even orders add, so vctrl carries the second harmonic near 8 GHz, which C2 and the well shunt locally; it lies far above the loop bandwidth, so it sets no reference spur. At low frequency vctrl sees the two gate capacitances in series with the coupling caps, and the well} -300 330 0 0 0.2 0.2 {}
+T {the two halves' odd-order currents cancel at vctrl and their even orders add, so vctrl carries the second harmonic: about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot in the whole core (loop bench settling runs, schematic), shunted only by C2 and the well. It lies far above the loop bandwidth and sets no reference spur, but it moves the frequency against a control held on an ideal source, so the loop bench corrects its preset from the core's own frequency. At low frequency vctrl sees the two gate capacitances in series with the coupling caps, and the well} -300 330 0 0 0.2 0.2 {}
 T {gates held near 0.13 V, about 0.2 of the ring DC level from the rhigh divider, which centres the large-signal C-V step in the control window. The divider is about 2.4 kohm at its tap so that the gates settle in about 40 ns; it loads the line with 24 kohm a side} -300 360 0 0 0.2 0.2 {}
 T {gate feeds of about 10k settle the rectified gate level in about 25 ns, for about 3% more tank loss; with 300k that took 0.7 us and drew several uA from vctrl through the loop. Gates swing below vss, which is safe because no junction touches them} -300 390 0 0 0.2 0.2 {}
 T {33 fingers of 1u x 0.7u: the longer channel lowers the overlap share of the minimum capacitance, separate fingers keep the gate resistance low} -300 420 0 0 0.2 0.2 {}
