@@ -19,6 +19,8 @@ BEHAVIOURAL_STEP = 20e-12
 ENDS = ("low", "mid", "high")
 RESET_RELEASE = 30e-9
 SETTLE_WINDOW = 10e-9
+# sixteen periods of the oscillator's second harmonic on vctrl
+RIPPLE_WINDOW = 2e-9
 START_ERROR = 185e-12
 CYCLES = 55
 SHORT_CYCLES = 10
@@ -274,9 +276,14 @@ def edge_record(folder, vdd, cycles, after):
 
 
 def controls_before(time, control, reference_edges):
-    """Control a quarter period before each reference edge, away from the pump's pulses."""
+    """Mean control over a window ending a period's eighth before each reference edge.
+
+    The window keeps clear of the pump's pulses, and averages out the oscillator's second
+    harmonic, which reaches vctrl at tens of millivolts.
+    """
     period = 1 / presets.REFERENCE_HZ
-    return np.interp(reference_edges - period / 4, time, control)
+    return np.array([measure.average(time, control, edge - period / 8 - RIPPLE_WINDOW, edge - period / 8)
+                     for edge in reference_edges])
 
 
 def transistor_run(corner, parameters, code, cycles):
@@ -295,7 +302,8 @@ def transistor_run(corner, parameters, code, cycles):
     time, reference_edges, feedback_edges, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
     measured_at = measure.average(time, control, RESET_RELEASE - SETTLE_WINDOW, RESET_RELEASE)
-    drawn = (parameters.c2_f * (vctrl - np.interp(RESET_RELEASE, time, control))
+    final = measure.average(time, control, RESET_RELEASE - RIPPLE_WINDOW, RESET_RELEASE)
+    drawn = (parameters.c2_f * (vctrl - final)
              + parameters.c1_f * (vctrl - np.interp(RESET_RELEASE, zero_time, zero)))
     lead = drawn / parameters.c2_f
     vctrl = measured_at + (presets.DIVIDE * presets.REFERENCE_HZ - settled) / parameters.kvco_hz_per_v
