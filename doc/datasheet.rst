@@ -5,7 +5,9 @@ welkin-tline generates a 3.90 to 4.10 GHz core clock from a 121.875 to 128.125 M
 
 The loop is a tristate PFD of kit flip-flops with a delay in its reset, a current-steering charge pump with a replica leg, and a second-order filter of rppd and cap_cmim. A constant-gm core biases the recoverers, and a V/R reference built on the filter resistor's rppd sets the pump current, so the loop's Icp times R follows only the supply.
 
-Every figure on this page is from transistor-level schematic simulation in ngspice with the kit's models, and names its run. Nothing here is extracted from a layout yet.
+The control logic ``tline_ctrl`` is synthesisable SystemVerilog clocked by the reference. It sequences start-up, chooses the band by a binary search that counts the divided clock against the reference, and detects lock.
+
+Every figure on this page names its run and says whether it comes from transistor-level schematic simulation in ngspice with the kit's models or from the sampled loop model, whose parameters come from block runs on the schematic at the same corner. Nothing here is extracted from a layout yet.
 
 Operating conditions
 --------------------
@@ -29,7 +31,7 @@ Operating conditions
 Ports of ``tline_core``
 -----------------------
 
-The analog core is ``spice/tline_core.sp``. The control logic that will drive the bank, hold and reset inputs is not built yet, so these pins are the core's own.
+The analog core is ``spice/tline_core.sp``. The whole IP, which wraps the core and the logic's synthesised netlist behind the register port, is not built yet, so these pins are the core's own. ``tline_ctrl`` drives ``b3`` to ``b0`` from ``band``, ``hold``, ``rstb`` from ``div_rstb`` and ``en`` from ``bias_en``.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +67,87 @@ The analog core is ``spice/tline_core.sp``. The control logic that will drive th
      - supply
      -
 
+Control logic
+-------------
+
+``tline_ctrl`` (``rtl/tline_ctrl.sv``) runs on ``ref``. ``rst_n`` is asynchronous and is synchronised to ``ref`` inside. The ``div_clk`` edges are counted by a 10-bit Gray counter in their own domain, reset by ``div_rstb``, and sampled into the ``ref`` domain through two flops every cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``ref``
+     - input
+     - reference clock (declared as the escaped name ``\ref``, because ``ref`` is a SystemVerilog keyword)
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``div_clk``
+     - input
+     - divided clock from the core (``fb``)
+   * - ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - input
+     - register write port, sampled on ``ref``
+   * - ``reg_rdata[7:0]``
+     - output
+     - register read data
+   * - ``band[3:0]``
+     - output
+     - bank code to ``b3`` to ``b0``
+   * - ``hold``, ``div_rstb``, ``bias_en``
+     - output
+     - to the core's ``hold``, ``rstb`` and ``en``; each a flop
+   * - ``lock``, ``cal_fail``
+     - output
+     - lock indicator, and no band found for the target
+
+The sequencer starts in ``RESET`` with code 8, ``hold`` high and the divider in reset, and leaves it once ``rst_n`` is released and ``en`` is set. ``SETTLE`` waits 128 reference cycles for the bias, the oscillator, the dividers and the hold level. ``SEARCH`` sets the bank code MSB first. For each bit it waits 8 cycles, then counts ``div_clk`` edges over 256 cycles, and keeps the bit when the count is above 256 (the band is too fast). The search ends on the slowest band that is still too fast, so ``PICK`` counts the code one above it and keeps the code whose count is nearer 256. When the search ends on code 0, ``PICK`` counts code 0 as well. A tie keeps the lower code. A pick more than 3 counts from 256 raises ``cal_fail`` and stops the sequencer. ``TRACK`` releases ``hold`` and accumulates the difference of reference and ``div_clk`` edges. ``lock`` is set once that difference has moved by at most 1 over 256 cycles and is cleared by a move of 2 or more. With ``auto_relock`` set, a loss of lock raises ``hold`` and returns to ``SETTLE``, and a ``TRACK`` that has not locked within 512 cycles raises ``cal_fail`` and searches again. Without it, a loss of lock returns to ``TRACK`` and a time-out stops the sequencer. With ``manual_band`` set, the sequencer passes from ``SETTLE`` to ``TRACK`` on ``band_manual``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - ``ctrl``
+     - read/write
+     - [0] ``en``, [1] ``auto_relock``, [2] ``manual_band``
+     - 0x03
+   * - 1
+     - ``band_manual``
+     - read/write
+     - [3:0] code
+     - 0x08
+   * - 2
+     - ``status``
+     - read
+     - [0] ``lock``, [1] ``cal_fail``, [4:2] state
+     - 0x00
+   * - 3
+     - ``band``
+     - read
+     - [3:0] code on the bank
+     - 0x08
+   * - 4
+     - ``count``
+     - read
+     - last window count [8:1]
+     - 0x00
+   * - 5 to 7
+     - unused
+     - read 0, writes ignored
+     -
+     - 0x00
+
+The state field reads 0 to 6 for ``RESET``, ``SETTLE``, ``SEARCH``, ``PICK``, ``TRACK``, ``LOCKED`` and ``STOPPED``. The sequencer reads ``ctrl`` and ``band_manual`` only in ``RESET``, so a write during the search takes effect at the next ``RESET``. Clearing ``en`` outside the search returns to ``RESET`` at once, and during the search when the search ends.
+
+The ``logic`` bench (cocotb on Icarus) closes the logic's loops around the sampled model with each corner's measured bands and loop parameters, and the ``reset`` bench runs the RTL through reset in Icarus and counts every output bit that is X or Z. Yosys with ``read_slang`` synthesises the RTL to about 800 cells and 132 flops with no latch.
+
 Leaf cells
 ----------
 
@@ -92,11 +175,11 @@ Leaf cells
    * - ``pfd``
      - two ``sg13g2_dfrbp_1``, ``sg13g2_and2_1`` and a three-inverter reset delay
    * - ``cpump``
-     - current-steering pump, 40 uA (mirror ratio 4), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
+     - current-steering pump, 36 uA at tt (mirror ratio 4 of the 9 uA reference), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
    * - ``lpf``
      - 20 kohm rppd in series with 41 pF, 1.2 pF across
    * - ``bias``
-     - constant-gm core with start-up (25 uA at tt), V/R pump reference (10 uA at tt), vdd/2 divider with a 200 uA follower
+     - constant-gm core with start-up (25 uA at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
 
 Performance
 -----------

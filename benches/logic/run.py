@@ -9,6 +9,8 @@ import shutil
 import sys
 from pathlib import Path
 
+# cocotb seeds Python's random module; fix it so that every run is the same
+SEED = 1
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches/logic"
 
@@ -41,7 +43,7 @@ def simulate(work, testcase, environment):
     sys.path[:0] = [str(BENCH), str(ROOT / "python")]
     environment = {"TLINE_RESULTS": str(results), **environment}
     runner.test(hdl_toplevel="tline_ctrl", test_module="cases", testcase=testcase, build_dir=work / "build",
-                test_dir=work, extra_env=environment, timescale=("1ps", "1fs"))
+                test_dir=work, extra_env=environment, timescale=("1ps", "1fs"), seed=SEED)
     if not results.is_file():
         raise SystemExit(f"error: the {testcase} run wrote no results")
     try:
