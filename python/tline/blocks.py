@@ -30,29 +30,30 @@ def _drive(name, node, vdd, level):
             f"x{name}buf {node} {name}b vdd 0 sg13g2_inv_1")
 
 
+def _supply_and_bias(vdd, hold):
+    """Supply, the bias block with the recoverers' tail gates on vbn, and the hold level."""
+    return (f"vdd vdd 0 {vdd}\n"
+            "xbias vdd vbn ipump vmid vdd 0 bias\n"
+            "xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1\n"
+            f"vhold hold 0 {vdd if hold else 0}")
+
+
 def pump_deck(corner):
     """Pump currents over the control range, up alone and down alone, from the bias block's reference."""
     vdd = corner.vdd
     return f"""* pump currents over the control range
 {corner.includes()}
-vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
-xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-vhold hold 0 0
-vup upin 0 {vdd}
-xupinv upb upin vdd 0 sg13g2_inv_1
-xupbuf up upb vdd 0 sg13g2_inv_1
-vdn dnin 0 0
-xdninv dnb dnin vdd 0 sg13g2_inv_1
-xdnbuf dn dnb vdd 0 sg13g2_inv_1
+{_supply_and_bias(vdd, hold=False)}
+{_drive("up", "up", vdd, True)}
+{_drive("dn", "dn", vdd, False)}
 vctl vctrl 0 {vdd / 2}
 xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
 xlpf vctrl vzero 0 lpf
 .control
 dc vctl 0.2 {vdd - 0.2:.4f} {PUMP_STEP}
 wrdata up.txt i(vctl)
-alter vup dc = 0
-alter vdn dc = {vdd}
+alter vupin dc = 0
+alter vdnin dc = {vdd}
 dc vctl 0.2 {vdd - 0.2:.4f} {PUMP_STEP}
 wrdata down.txt i(vctl)
 .endc
@@ -127,10 +128,7 @@ def filter_deck(corner, vctrl):
     start, stop, points = FILTER_FREQUENCIES
     return f"""* control-pin admittance at {vctrl:.4f} V
 {corner.includes()}
-vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
-xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-vhold hold 0 0
+{_supply_and_bias(vdd, hold=False)}
 vupsrc upb 0 {vdd}
 vupbsrc up 0 0
 vdnsrc dn 0 0
@@ -153,14 +151,9 @@ def hold_deck(corner, start):
     vdd = corner.vdd
     return f"""* hold level from {start} V
 {corner.includes()}
-vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
-xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-vhold hold 0 {vdd}
+{_supply_and_bias(vdd, hold=True)}
 {_drive("up", "up", vdd, False)}
-xupbsrc upb up vdd 0 sg13g2_inv_1
 {_drive("dn", "dn", vdd, False)}
-xdnbsrc dnb dn vdd 0 sg13g2_inv_1
 vline line 0 {vdd / 2}
 xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
 xlpf vctrl vzero 0 lpf
