@@ -290,28 +290,25 @@ def transistor_run(corner, parameters, code, cycles):
     """Settle the core with the divider in reset, place the reference, then close the loop.
 
     As the ring starts, the varactor draws charge from vctrl, which C1 then returns through R over
-    about 40 ns. The settling run measures that charge and the frequency, and the loop run starts
-    with vctrl raised by the charge over C2, so that the filter sits at the lock point once the
-    ring runs.
+    about 40 ns. A first settling run measures that charge and the frequency. A second one starts
+    with the corrected control, and with vctrl raised by the charge over C2 so that the filter sits
+    at the lock point once the ring runs; the loop run starts from exactly its state, so the first
+    divided edge falls where the second run put it.
     """
     vctrl = parameters.lock_vctrl
-    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9))
-    time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
-    window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
-    settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
-    time, reference_edges, feedback_edges, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
-    zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
-    measured_at = measure.average(time, control, RESET_RELEASE - SETTLE_WINDOW, RESET_RELEASE)
-    final = measure.average(time, control, RESET_RELEASE - RIPPLE_WINDOW, RESET_RELEASE)
-    drawn = (parameters.c2_f * (vctrl - final)
-             + parameters.c1_f * (vctrl - np.interp(RESET_RELEASE, zero_time, zero)))
+    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE))
+    settled, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
     lead = drawn / parameters.c2_f
     vctrl = measured_at + (presets.DIVIDE * presets.REFERENCE_HZ - settled) / parameters.kvco_hz_per_v
     print(f"whole core before reset release: {settled / 1e9:.5f} GHz at {measured_at:.4f} V,"
           f" {drawn * 1e15:.1f} fC drawn from the filter; control preset now {vctrl:.4f} V,"
           f" started {lead * 1e3:.1f} mV above it", flush=True)
 
-    # first divided edge after reset release
+    # first divided edge after reset release, from the loop run's own start
+    folder = spice.run(corner, "preset", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9, lead=lead))
+    settled, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
+    print(f"whole core from the preset: {settled / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
+    _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
     delay = buffer_delay(folder, corner.vdd)
@@ -321,6 +318,20 @@ def transistor_run(corner, parameters, code, cycles):
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
     folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop, lead=lead))
     return vctrl, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+
+
+def settled_core(corner, folder, parameters, vctrl):
+    """Frequency and mean control before reset release, and the charge drawn from the filter."""
+    time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
+    window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
+    settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
+    time, _, _, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
+    zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
+    measured_at = measure.average(time, control, RESET_RELEASE - SETTLE_WINDOW, RESET_RELEASE)
+    final = measure.average(time, control, RESET_RELEASE - RIPPLE_WINDOW, RESET_RELEASE)
+    drawn = (parameters.c2_f * (vctrl - final)
+             + parameters.c1_f * (vctrl - np.interp(RESET_RELEASE, zero_time, zero)))
+    return settled, measured_at, drawn
 
 
 def behavioural_run(corner, parameters, cycles):
