@@ -184,7 +184,7 @@ Leaf cells
 Performance
 -----------
 
-The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes 12.3 mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the dividers, the PFD, the pump and the bias take the rest of the total in the README.
+The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes @CORE_TT@ mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the divider chain with its input stage and the seven input-stage dummies (about 1.8 mW together, by the divider block bench), the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take the rest of the @POWER_TT@ mW total.
 
 Plots
 -----
@@ -198,13 +198,122 @@ Plots
 Loop design
 -----------
 
-The pump current and filter were chosen for Icp times Kvco of about 15 to 18 uA·GHz/V. With the measured gain of -398 MHz/V at tt (band 5, ``osc`` bench) and 40 uA, a continuous-time estimate with a half-period sampling delay and about 2 pF on vctrl gives a unity-gain frequency of about 1.6 MHz, a closed-loop bandwidth of 2.0 to 3.3 MHz and at least 56 degrees of phase margin over a ±25% gain spread. The high end passes the 3 MHz limit, so the pump current must come down to the measured gain. These are estimates, not the sampled z-domain model that the specification asks for, which is not built yet.
+The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs on the schematic at the corner that the model describes (``model`` bench):
 
-The filter's C1 is 41 pF rather than the plan's 24 pF. After a phase step the type-II loop undershoots and recovers with the filter zero's time constant, and the larger C1 halves that undershoot, which the lock bound over the last 8 of 55 cycles needs.
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+     - Block run
+   * - band nearest 4.00 GHz
+     - 5
+     - 3
+     - 7
+     - oscillator alone
+   * - Kvco at lock (MHz/V)
+     - -404.9
+     - -360.0
+     - -462.9
+     - oscillator alone at three controls, settled
+   * - Kvco slope (MHz/V²)
+     - -88
+     - -259
+     - 327
+     - same runs
+   * - lock control (V)
+     - 0.684
+     - 0.642
+     - 0.592
+     - same runs
+   * - up and down current (uA)
+     - 36.36, 36.35
+     - 31.06, 31.06
+     - 42.78, 42.88
+     - pump DC sweep, bias block's reference
+   * - worst up and down mismatch, 0.30 V to vdd - 0.30 V (%)
+     - 1.01
+     - 1.63
+     - 1.05
+     - same sweep
+   * - PFD reset overlap (ns)
+     - 0.403
+     - 0.572
+     - 0.293
+     - PFD and pump at zero phase error
+   * - net charge at zero phase error (fC a cycle)
+     - 0.19
+     - 0.34
+     - 0.03
+     - same run
+   * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
+     - 19.92, 40.92, 2.03
+     - 22.38, 44.92, 2.12
+     - 17.73, 36.92, 1.94
+     - AC run of the control pin, 10 kHz to 125 MHz
+   * - divider and PFD delay (ns)
+     - 0.82 + 0.27
+     - 1.16 + 0.38
+     - 0.59 + 0.19
+     - divider at two clock periods; PFD run
+   * - hold time constant (us)
+     - 0.102
+     - 0.108
+     - 0.092
+     - hold from both rails
+
+From these the model gives (``model`` bench, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - closed-loop bandwidth (MHz)
+     - 2.10
+     - 1.79
+     - 2.52
+     - 1.5 to 3.0
+   * - phase margin (deg)
+     - 63.2
+     - 63.5
+     - 62.7
+     - at least 55
+   * - reference spur (dBc)
+     - -70.9
+     - -68.9
+     - -73.1
+     - at most -40
+   * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
+     - 23.7, 23.3
+     - 22.7, 22.5
+     - 22.2, 24.0
+     - at most 40
+   * - lock from reset at 121.875 and 128.125 MHz (us)
+     - 14.51, 13.31
+     - 13.99, 13.31
+     - 13.99, 13.31
+     - at most 20
+
+The pump current was set from the measured gain. At 40 uA the model put the bandwidth at 2.33, 1.98 and 2.79 MHz at tt, ss_hot and ff_cold, which left 7% below the 3 MHz limit at ff_cold. The pump reference resistor was lengthened by a ninth, so Iref is 9 uA at tt and Icp 36 uA, and the bandwidth moved to 2.10, 1.79 and 2.52 MHz, about 19% inside both ends of the window. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
+
+The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (177 uV at tt) modulates the oscillator through Kvco.
+
+The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 24 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
+
+The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the loop bench corrects its preset from the core's own frequency.
 
 Limitations
 -----------
 
-* The control logic, the loop model, the jitter budget and the layouts are not built yet. Their rows stand in ``signoff/pending``.
-* The tap skew and duty with mismatch at ss_hot, the divider at the top band at ss_hot and the varactor's span for temperature drift after calibration are not met. ``signoff/pending`` gives each best figure.
+* The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist, the layouts and the planted faults are not built yet. Their rows stand in ``signoff/pending``.
+* The tap skew and duty with mismatch at ss_hot and the varactor's span for temperature drift after calibration are not met. ``signoff/pending`` gives each best figure. The tap path is to be redesigned as a whole.
+* The schematics carry no estimated wire loads yet, except the varactor's well, so the band edges and the tap and divider speeds are optimistic.
+* The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
+* The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.
 * The ring's inductance is ideal, because the kit has no inductor model, and its resistance has no skin effect, so the third harmonic's resonance in the ring may be sharper than in silicon.

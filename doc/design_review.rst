@@ -16,22 +16,22 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The bank search is one-sided, so at ss_hot with a 125 MHz reference it ends on band 6 at 4.045 GHz, and tracking needs 45 MHz more than the varactor reaches. At tt with 124.0625 MHz it raises ``cal_fail`` for a target inside the bank.
      - critical
      - ``PICK`` counts the neighbour one code up and keeps the count nearer 256. ``cal_fail`` is raised beyond 3 counts, and ``TRACK`` times out after 512 cycles. The varactor spans about three to four band steps at tt (see R1).
-     - Logic bench and ``lock_time`` at every corner. Not built yet: both stand in ``signoff/pending``.
+     - Logic bench: targets at both reference ends on each corner's measured bands, and targets above and below the bank (``cal_fail``). ``lock_time`` at every corner: 14.51, 13.99 and 13.99 us (``model`` bench, RTL around the model).
    * - 2
      - With the first loop values the closed-loop bandwidth reaches 3.04 to 3.26 MHz at the high end of the gain spread.
      - critical
      - Icp times Kvco is held near 15 uA·GHz/V. The pump is 40 uA against a measured gain of -398 to -451 MHz/V at tt, so the product is 16 to 18 uA·GHz/V. With 20 kohm, 41 pF and about 2 pF on vctrl (1.2 pF plus the varactor), a continuous-time estimate with a half-period sampling delay gives 2.0 to 3.3 MHz and at least 56 degrees over a gain spread of ±25%, so the high end still passes 3 MHz. The pump current is to be set from the measured gain once the model is built.
-     - ``loop_bandwidth`` and ``phase_margin`` from the model at every corner. Not built yet: both stand in ``signoff/pending``.
+     - ``loop_bandwidth`` and ``phase_margin`` from the model at every corner, with the Kvco measured at each lock point. The pump is now 36 uA, which gives 2.10, 1.79 and 2.52 MHz and 63.2, 63.5 and 62.7 degrees at tt, ss_hot and ff_cold (``model`` bench).
    * - 3
      - After a 200 ps step the error undershoots and decays over 40 to 54 cycles, so a run of the planned length cannot settle to the first bound.
      - critical
      - The lock rows bound the error over the last 8 of 55 cycles at 40 ps after a start error of at least 150 ps. C1 was raised from 24 pF to 40 pF, which halves the undershoot (25 ps to about 14 ps at nominal gain in an event-driven estimate). The whole loop runs on transistors.
-     - ``lock_typical``, ``lock_start_error``, ``lock_slips`` (the ``loop`` bench). ``lock_correction`` and ``model_agreement`` wait for the model.
+     - ``lock_typical``, ``lock_corners``, ``lock_start_error``, ``lock_slips``, ``lock_correction`` and ``model_agreement`` (the ``loop`` bench).
    * - 4
      - One count in a 64-cycle window is 1.56%, so a loop railed 0.25% off holds ``lock`` while it slips a cycle every 3.2 us.
      - critical
      - Lock follows the accumulated difference of reference and feedback edges since ``TRACK``.
-     - Logic bench (a loop held 0.25% off must not hold ``lock``). Not built yet: listed in ``signoff/pending``.
+     - Logic bench: a loop held 0.25% off drops ``lock`` and never holds it, and relocks with ``auto_relock`` once released.
    * - 5
      - The skew budget used the typical range of eight taps, where the row holds every one of 8 mismatch samples.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The kit flip-flop takes 0.24 to 0.29 ns from RESET_B to Q at typical, so the PFD's reset overlap is at least 0.31 ns and a 5% pump mismatch gives 16 ps of static offset.
      - major
      - Up and down currents are held within 2% over the control window, and the overlap is measured on the pump bench.
-     - The pump bench (``make block BLOCK=pump``) prints the overlap and the mismatch; ``reference_spur`` waits for the model.
+     - The ``model`` bench measures the overlap (0.40, 0.57 and 0.29 ns) and the worst mismatch (1.0, 1.6 and 1.1%) at tt, ss_hot and ff_cold, and ``reference_spur`` holds the spur (-70.9, -68.9 and -73.1 dBc).
    * - R1
      - The band is chosen once, cold, and the die then heats by up to 165 degC. Temperature and supply move the frequency by up to 3%, and band choice leaves up to 0.7%, while the planned varactor reaches only ±1.8% at tt and ±1.3% at ss_hot. The control leaves the pump's compliance and the loop slips.
      - critical
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - When every trial code 8, 4, 2, 1 is too slow, the search ends on code 0, which has no count, and ``PICK`` counts only code 1. A slow part with a 128.125 MHz reference then raises a false ``cal_fail``.
      - major
      - When the search ends on code 0, ``PICK`` counts code 0 as well as code 1 (one more 264-cycle window, 2.2 us, within the 20 us lock time).
-     - Logic bench case. Not built yet: listed in ``signoff/pending``.
+     - Logic bench: searches that end on code 0 keep code 0 or code 1, as the counts say, and lock.
 
 Found in simulation
 -------------------
@@ -81,7 +81,7 @@ The plan's budgets missed two effects that the first transistor runs showed. The
      - The varactor's control pin first drove its gates through about 4 kohm, and each gate carried a 2.4 pF coupling capacitor to the line, so the loop filter saw about 5 pF behind 4 kohm on vctrl. In a continuous-time estimate that cut the phase margin from about 68 to about 45 degrees.
      - critical
      - An inversion-mode PMOS varactor with vctrl on source, drain and well, whose gates are AC-coupled and held at 0.12 V. vctrl sees 0.34 to 0.84 pF (varactor block bench).
-     - ``phase_margin`` from the model, not built yet
+     - ``phase_margin`` from the model, with C2 and the varactor's pin taken from an AC run of the control pin
    * - S3
      - The PMOS varactor's gates are AC-coupled to the line, and the large swing rectifies on their nonlinear capacitance. With 300 kohm gate feeds the rectified level settled over 0.7 us, drawing about 5 uA from vctrl, so the transistor loop at tt drifted to a 430 ps error (``loop`` bench at tt, schematic).
      - critical

@@ -74,6 +74,20 @@ Loop
 * The first loop filter (19 kohm, 24 pF, 1.2 pF) left a 25 ps undershoot 50 cycles after a 150 ps phase step, close to the 40 ps lock bound once the static offset is added. C1 was raised to 41 pF and R to 20 kohm, which roughly halves it.
 * The behavioural oscillator's phase integrator was a current into a capacitor, which had no DC path, so the operating point failed. It is an XSPICE integrator with an initial value.
 
+* With the varactor's gates started settled, the core was released after 30 ns instead of 100 ns, and the loop at ss_hot first ran away from lock (204 to 218 ps over ten cycles). As the ring starts, the varactor draws 45 to 110 fC from vctrl, which C1 returns through R over about 40 ns, so the control was still moving when the reference started. The loop run now starts with vctrl raised by that charge over C2, measured in a first settling run, and a second settling run from exactly the loop run's start places the reference.
+* The preset's correction and the correction-ratio figure first read vctrl at single instants, and vctrl carries the oscillator's second harmonic at 35 to 53 mV peak to peak, so one reading was off by up to 18 mV. Both now average vctrl over 2 ns, sixteen periods of the harmonic.
+* At 40 uA the model put the bandwidth at 2.79 MHz at ff_cold, 7% below the limit. The pump reference was lowered to 9 uA, which gives 36 uA and 2.10, 1.79 and 2.52 MHz at tt, ss_hot and ff_cold.
+
+Logic
+-----
+
+* ``ref`` is a SystemVerilog keyword, so a port of that name does not parse. The port is the escaped name ``\ref``, and the benches look it up under either name.
+* The timescale that the testbench set made Icarus warn about the RTL, which has none. The benches pass ``+timescale+1ps/1fs`` in a command file.
+* cocotb's runner replaces ``PYTHONPATH`` with its own path list, so the logic bench's modules were not found. The runner puts them into ``sys.path`` before the run.
+* A ``TRACK`` time-out that always stopped left the loop in ``cal_fail`` after a held-off fault was released, because the band had been chosen under the fault. With ``auto_relock`` the time-out now searches again.
+* The plant placed divided edges at each cycle's starting frequency, so edges could repeat or be lost when the model's phase was taken over at the cycle's end. The phase is now carried from the last edge placed.
+* On provisional bands, a 123 MHz target sat almost midway between codes 6 and 7 (258.1 and 254.5 counts), and starts with the control at 0 V and at vdd - 0.30 V picked code 6 where a settled start picked 7, because the window's count moved by one with the counter's phase. On the measured bands every start picks the same code. The search's one-count resolution is recorded as a limitation.
+
 Benches
 -------
 

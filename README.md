@@ -17,33 +17,48 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-Every figure below is from transistor-level schematic simulation (xschem netlists, no layout). All of them are from `signoff run signoff/tline.toml` as `.ci/run` runs it on this revision. Nothing is extracted yet, and the loop model is not built yet, so no figure here comes from a model.
+Every figure below names its run and kind. Schematic figures are from transistor-level simulation of the xschem netlists (no layout); model figures are from the sampled z-domain loop model, whose parameters the `model` bench measures on the schematic at the same corner. Each was made by `signoff sim signoff/tline.toml BENCH --corner CORNER` on this revision, one bench at a time, before `.ci/run` ran the same benches through `signoff run`.
 
-| row | limit | tt | ss_hot | ff_cold | run | status |
+| row | limit | tt | ss_hot | ff_cold | run, kind | status |
 |---|---|---|---|---|---|---|
-| band low edge (GHz) | at most 3.90 | 3.430 | 3.344 | 3.484 | `osc` | met |
-| band high edge (GHz) | at least 4.10 | 4.495 | 4.342 | 4.621 | `osc` | met |
-| band overlap (% of step) | at least 20 | 199 | 150 | 256 | `osc` | met |
-| divider range (runs that miss 1/32) | 0 | 0 | 1 | 0 | `osc` | pending: the top band at ss_hot |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 4.8 to 9.3 | 15.5 to 43.0 | 5.0 to 8.9 | `taps` | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 46.6 to 51.1 | 38.4 to 69.5 | 47.6 to 50.7 | `taps` | pending: ss_hot |
-| tap swing (share of node 0) | at least 0.5 | 0.80 | 0.72 | 0.80 | `taps` | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | 12.3 | 10.5 | 14.6 | `taps` | stretch missed |
-| start error (ps) | at least 150 | 172.5 | 188.7 | 207.4 | `loop` | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 22.6 | 15.7 | 12.1 | `loop` | met |
-| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop` | met |
-| total power (mW) | at most 30 at tt | 24.5 | 20.2 | 27.9 | `loop` | met |
-| varactor span for drift after calibration (%) | at least 7.4 | 5.9 | 4.6 | 7.4 | `osc` | pending |
+| band low edge (GHz) | at most 3.90 | 3.431 | 3.338 | 3.485 | `osc`, schematic | met |
+| band high edge (GHz) | at least 4.10 | 4.495 | 4.336 | 4.620 | `osc`, schematic | met |
+| band overlap (% of step) | at least 20 | 198 | 152 | 254 | `osc`, schematic | met |
+| divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, schematic | met |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | @TAPSKEW_TT@ | @TAPSKEW_SS@ | @TAPSKEW_FF@ | `taps`, schematic | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | @DUTY_TT@ | @DUTY_SS@ | @DUTY_FF@ | `taps`, schematic | pending: ss_hot |
+| tap swing (share of node 0) | at least 0.5 | @SWING_TT@ | @SWING_SS@ | @SWING_FF@ | `taps`, schematic | met |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | @CORE_TT@ | @CORE_SS@ | @CORE_FF@ | `taps`, schematic | stretch missed |
+| hold level settling (us) | at most 1.0 (own row) | 0.334 | 0.309 | 0.286 | `hold`, schematic | met |
+| lock from reset (us) | at most 20 | 14.51 | 13.99 | 13.99 | `model`, RTL around the model | met |
+| loop bandwidth (MHz) | 1.5 to 3.0 | 2.10 | 1.79 | 2.52 | `model`, model | met |
+| phase margin (deg) | at least 55 | 63.2 | 63.5 | 62.7 | `model`, model | met |
+| reference spur (dBc) | at most -40 | -70.9 | -68.9 | -73.1 | `model`, pump ripple on the schematic with the model's gain | met |
+| lock error, both start signs (ps) | at most 40 (own row) | 23.7 | 22.7 | 24.0 | `model`, model | met |
+| jitter (ps rms) | at most 1.5 | | | | `model` | pending: not built |
+| start error (ps) | at least 150 | @START_TT@ | @START_SS@ | @START_FF@ | `loop`, schematic | @START_STATUS@ |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | `loop`: @LOCK_RUNS@ | @LOCK_STATUS@ |
+| slipped cycles, last 10 | 0 | @SLIP_TT@ | @SLIP_SS@ | @SLIP_FF@ | `loop`, schematic | @SLIP_STATUS@ |
+| correction over ten cycles, against the model | 0.5 to 2.0 | @CORR_TT@ | @CORR_SS@ | @CORR_FF@ | `loop`, schematic against model | @CORR_STATUS@ |
+| step response against the model (% of step) | at most 20 | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ | `loop`, schematic against model | @STEP_STATUS@ |
+| total power (mW) | at most 30 at tt | @POWER_TT@ | @POWER_SS@ | @POWER_FF@ | `loop`, schematic | met |
+| logic bench failures, cases | 0 failures, at least 6 cases | 0 of 18 | | | `logic`, RTL around the model | met |
+| unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
+| varactor span for drift after calibration (%) | at least 7.4 (own row) | 5.91 | 4.58 | 7.47 | `osc`, schematic | pending |
 
-The lock time, bandwidth, phase margin, jitter, spur, correction and model-agreement rows need the sampled loop model, and the logic rows need the control logic; neither is built yet. `signoff/pending` lists them with every unmet figure above.
+In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner: @WHOLE@
 
-CPU time of each bench at one corner (tt, one ngspice thread a run): `osc` 11.7 minutes in 52 runs at tt, 13.0 at ss_hot and 14.5 at ff_cold (`signoff sim` of each corner; two earlier ff_cold runs took 16.4 and 17.4 on a busier machine), `taps` about 20 seconds a mismatch sample, `loop` about 33 minutes (three 100 ns runs of the oscillator alone, a 114 ns settling run of the whole core, then 545 ns of closed loop). The whole `.ci/run` took 40 minutes of wall time on 8 cores (184 CPU minutes).
+The flow, the jitter estimate, the drawn pair and bank, the whole IP and the faults are not built yet. `signoff/pending` lists them with every unmet figure above.
+
+CPU time of each bench at one corner, one ngspice thread a run: @CPU@
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock at tt](doc/img/lock_tt.png)
 
 The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench at tt, both schematic; `doc/plots.py` draws them.
+
+### Settled starts
 
 The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2.5 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
@@ -52,9 +67,11 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 | `settle_drift_ppm` | 20 ppm | frequency change between the window's halves, worst run |
 | `settle_gate_offset_mv` | 1.0 mV | mean of a gate minus the mean of its bias node, worst gate of any run |
 
-When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`.
+When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`). The loop starts from the preset band and control with the divider in reset, lets the oscillator and the varactor's gates settle for 100 ns, then releases the divider and starts the reference about 185 ps early.
+The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
+
+The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. A second run starts from the corrected control with the filter charged for that draw, releases the divider at 30 ns, and gives the first divided edge; the loop run repeats it exactly with the reference started about 185 ps early.
 
 ## Use
 
@@ -68,10 +85,12 @@ Run the main job, the whole loop on transistors at typical, and redraw its lock 
 
 ```
 make loop CORNER=tt
-python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop/loop.txt
+python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps` and `make loop` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make signoff` runs the whole sign-off, as CI does.
+
+The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
@@ -80,9 +99,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `rtl/` | the control logic `tline_ctrl` |
 | `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, behavioural stand-ins |
-| `benches/` | the `osc`, `taps` and `loop` benches, block benches, corner headers |
-| `python/tline/` | waveform measurements and the bench runner |
-| `tests/` | tests of the measurements |
+| `benches/` | the `osc`, `taps`, `model`, `loop` and `hold` benches, the `logic` and `reset` benches, block benches, corner headers |
+| `python/tline/` | the sampled loop model, block and waveform measurements, the bench runner |
+| `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands and loop parameters for the logic bench |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design failures, plots |
