@@ -306,8 +306,8 @@ def transistor_run(corner, parameters, code, cycles):
 
     # first divided edge after reset release, from the loop run's own start
     folder = spice.run(corner, "preset", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9, lead=lead))
-    settled, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
-    print(f"whole core from the preset: {settled / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
+    start_hz, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
+    print(f"whole core from the preset: {start_hz / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
     _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
@@ -317,7 +317,7 @@ def transistor_run(corner, parameters, code, cycles):
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
     folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop, lead=lead))
-    return vctrl, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+    return vctrl, start_hz, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
 def settled_core(corner, folder, parameters, vctrl):
@@ -334,19 +334,29 @@ def settled_core(corner, folder, parameters, vctrl):
     return settled, measured_at, drawn
 
 
-def behavioural_run(corner, parameters, cycles):
-    """Settling run with the fitted oscillator and dividers, from the same start error."""
+def behavioural_run(corner, parameters, start_hz, cycles):
+    """Settling run with the fitted oscillator and dividers, from the transistor run's start.
+
+    The fitted oscillator starts at the core's own preset frequency, and its first divided edge
+    falls 2 ns plus the divider and PFD delay into the run, before the divided clock's first half
+    period ends, so that the PFD sees no divided edge ahead of the first reference edge.
+    """
     period = 1 / presets.REFERENCE_HZ
-    vctrl = parameters.lock_vctrl
-    frequency = presets.DIVIDE * presets.REFERENCE_HZ
-    fitted = (f"f0={frequency} kvco={parameters.kvco_hz_per_v} kslope={parameters.kvco_slope_hz_per_v2}"
-              f" v0={vctrl} phase0={-frequency * parameters.delay_s}")
-    first_feedback = 4 * period + parameters.delay_s
-    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, vctrl, None, 12e-9, fitted))
-    first_reference = first_feedback - START_ERROR - buffer_delay(probe, corner.vdd)
+    lock_hz = presets.DIVIDE * presets.REFERENCE_HZ
+    start = parameters.lock_vctrl + (start_hz - lock_hz) / parameters.kvco_hz_per_v
+    first_feedback = 2e-9 + parameters.delay_s
+    if first_feedback >= period / 2:
+        raise SystemExit(f"error: divider and PFD delay {parameters.delay_s * 1e9:.2f} ns leaves no quiet start")
+    fitted = (f"f0={lock_hz} kvco={parameters.kvco_hz_per_v} kslope={parameters.kvco_slope_hz_per_v2}"
+              f" v0={parameters.lock_vctrl} phase0={-start_hz * first_feedback}")
+    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, start, None, 2 * period, fitted))
+    _, _, feedback_edges, _, _ = edge_record(probe, corner.vdd, 0, 0.0)
+    if feedback_edges.size == 0:
+        raise SystemExit("error: the fitted oscillator gives no divided edge")
+    first_reference = feedback_edges[0] - START_ERROR - buffer_delay(probe, corner.vdd)
     stop = first_reference + (cycles + 0.5) * period
-    folder = spice.run(corner, "behavioural", core_deck(corner, 0, vctrl, first_reference, stop, fitted))
-    return edge_record(folder, corner.vdd, cycles, period)
+    folder = spice.run(corner, "behavioural", core_deck(corner, 0, start, first_reference, stop, fitted))
+    return edge_record(folder, corner.vdd, cycles, 0.0)
 
 
 def loop_bench(corner):
@@ -359,7 +369,7 @@ def loop_bench(corner):
     cycles = CYCLES if whole else SHORT_CYCLES
 
     # loop on transistors
-    vctrl, (time, reference_edges, feedback_edges, control, current) = transistor_run(
+    vctrl, start_hz, (time, reference_edges, feedback_edges, control, current) = transistor_run(
         corner, parameters, code, cycles)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors on transistors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
@@ -368,9 +378,10 @@ def loop_bench(corner):
     spice.figure("slipped_cycles", measure.slipped_cycles(reference_edges, feedback_edges, *window))
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
     spice.figure("preset_vctrl_v", vctrl)
+    spice.figure("preset_offset_mhz", (start_hz - presets.DIVIDE * presets.REFERENCE_HZ) / 1e6)
 
-    # model from the same start
-    predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1)
+    # model from the same start: the same phase error and the core's own preset frequency
+    predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1, start_hz)
     print("edge errors predicted by the model, ps: "
           + " ".join(f"{error * 1e12:.1f}" for error in predicted_errors[:len(errors)]), flush=True)
     controls = controls_before(time, control, reference_edges[:cycles + 1])
@@ -386,7 +397,7 @@ def loop_bench(corner):
         return
 
     # settling run with the fitted oscillator and dividers
-    time, reference_edges, feedback_edges, _, _ = behavioural_run(corner, parameters, CYCLES)
+    time, reference_edges, feedback_edges, _, _ = behavioural_run(corner, parameters, start_hz, CYCLES)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors, behavioural oscillator, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("settling_start_error_ps", abs(errors[0]) * 1e12)

@@ -23,6 +23,7 @@ from tline.model import (  # noqa: E402
     settling_cycles,
     spur_dbc,
     step_response,
+    step_run,
     two_sign_lock_errors,
     unity_gain_hz,
 )
@@ -126,6 +127,15 @@ def test_late_feedback_speeds_the_oscillator(sign):
     assert sign * errors[1] < sign * errors[0]
     assert all(sign * later < sign * earlier for earlier, later in zip(errors[:20], errors[1:20]))
     assert abs(errors[-1]) < 30 * PS
+
+
+@pytest.mark.parametrize("offset", [1e6, -1e6])
+def test_start_frequency_offset_moves_the_first_edge(offset):
+    # a start 1 MHz slow at 4 GHz puts the next divided edge 32 * 1 MHz / (4 GHz)^2 = 2 ps later
+    errors, controls = step_run(FIRST, 0.0, 3, start_hz=FIRST.lock_hz - offset)
+    assert errors[1] == pytest.approx(2 * PS * offset / 1e6, rel=0.05)
+    assert controls[0] == pytest.approx(FIRST.lock_vctrl + offset / 425e6, rel=1e-9)
+    assert step_run(FIRST, 0.0, 3)[0][1] == pytest.approx(0.0, abs=1e-3 * PS)
 
 
 def test_step_settles_to_zero_without_mismatch():

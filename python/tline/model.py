@@ -421,23 +421,26 @@ def step_response(parameters, start_error_s, cycles):
     return step_run(parameters, start_error_s, cycles)[0]
 
 
-def step_run(parameters, start_error_s, cycles):
+def step_run(parameters, start_error_s, cycles, start_hz=None):
     """Edge errors (s) and the control (V) at the end of each cycle, from a start phase error.
 
-    The loop starts at lock frequency with vctrl and the C1 node at lock_vctrl. The feedback
-    edge reaches the PFD delay_s after the divider's edge, so the divider's edge k falls where
-    the oscillator has run N*k cycles past its first edge. controls[0] is the start and
-    controls[k] the control just before reference edge k.
+    The loop starts with vctrl and the C1 node where the oscillator runs at start_hz (lock
+    frequency by default). The feedback edge reaches the PFD delay_s after the divider's edge, so
+    the divider's edge k falls where the oscillator has run N*k cycles past its first edge.
+    controls[0] is the start and controls[k] the control just before reference edge k.
     """
     p = parameters
     start_error_s = _number(start_error_s, "start_error_s")
     if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive count, got {cycles!r}")
     period = p.period_s
-    loop = Loop(p, oscillator_near_lock(p), p.lock_vctrl, p.lock_vctrl)
+    start = p.lock_vctrl
+    if start_hz is not None:
+        start += (_positive(start_hz, "start_hz") - p.lock_hz) / p.kvco_hz_per_v
+    loop = Loop(p, oscillator_near_lock(p), start, start)
 
     # First divider edge in oscillator cycles from the first reference edge
-    first_edge = (start_error_s - p.delay_s) * p.lock_hz
+    first_edge = (start_error_s - p.delay_s) * loop.frequency
     errors = [start_error_s]
     controls = [loop.vctrl]
     for k in range(1, int(cycles)):
