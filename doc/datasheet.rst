@@ -184,7 +184,7 @@ Leaf cells
 Performance
 -----------
 
-The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes @CORE_TT@ mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the divider chain with its input stage and the seven input-stage dummies (about 1.8 mW together, by the divider block bench), the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take the rest of the @POWER_TT@ mW total.
+The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes 12.3 mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the divider chain with its input stage and the seven input-stage dummies (about 1.8 mW together, by the divider block bench), the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take the rest of the @POWER_TT@ mW total.
 
 Plots
 -----

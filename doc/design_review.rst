@@ -106,7 +106,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - ``vmid`` was an unbuffered divider of two 241 kohm rppd, and in hold C1 charged through R, so the hold level settled over 5.8 us while the search counts from 1.1 us. A 123 MHz target could end in ``cal_fail`` for a band inside the bank.
      - critical
      - ``vmid`` is buffered by a follower in ``bias``, and in hold ``cpump`` switches it onto both ``vctrl`` and the C1 node. The model's hold has the measured time constant.
-     - The project's row ``hold_settling`` (``hold`` bench, at most 1 us): @HOLD@. The logic bench's starts with ``vctrl`` and C1 at 0 V, 0.30 V and vdd - 0.30 V choose the same code as a settled start.
+     - The project's row ``hold_settling`` (``hold`` bench, at most 1 us): 0.334, 0.309 and 0.286 us at tt, ss_hot and ff_cold, and at most 0.634 us at the four crossings (run once outside CI), schematic. The logic bench's starts with ``vctrl`` and C1 at 0 V, 0.30 V and vdd - 0.30 V choose the same code as a settled start.
    * - 9
      - ``osc`` read the frequency at 4 to 10 ns while the varactor's gates settle over 25 to 40 ns, and one tap at ss_hot started late in ``taps``.
      - major
@@ -140,7 +140,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
    * - 15
      - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
      - critical
-     - The model runs both start signs at every corner with the measured pump mismatch and overlap. It gives @BOTHSIGNS@, so neither the damping nor the zero was changed. The offset's cause on the pump bench and a transistor run of the other sign are still to come.
+     - The model runs both start signs at every corner with the measured pump mismatch and overlap. It gives 23.7 and 23.3 ps at tt, 22.7 and 22.5 ps at ss_hot and 22.2 and 24.0 ps at ff_cold for starts of +185 and -185 ps, so neither the damping nor the zero was changed. The offset's cause on the pump bench and a transistor run of the other sign are still to come.
      - The project's row ``model_lock_both_signs`` (``model`` bench)
    * - 16
      - No spine toggles at slow and cold.
@@ -151,7 +151,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - The divider misses the top band at ss_hot and at ss with bcs passives, where clk0 swings only 0.565 to 1.162 V.
      - major
      - A new cell, ``divin``, AC-couples the spine into a self-biased inverter and two more inverters ahead of the first ``div2``, so the chain sees a full-swing clock whatever the spine's level. Every other spine carries the same stage in its dummy load.
-     - ``divider_range`` (``osc``): @DIVIDER@
+     - ``divider_range`` (``osc``): no run misses 1/32 at tt, ss_hot or ff_cold, nor at ss with bcs passives (divider runs of ``osc``, run once outside CI), schematic
    * - 18
      - The pump was not idle in hold when fast and hot: 1.21 uA through ``vctrl`` at ff, 1.14 V and 125 °C with bcs passives.
      - major

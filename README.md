@@ -25,10 +25,10 @@ Every figure below names its run and kind. Schematic figures are from transistor
 | band high edge (GHz) | at least 4.10 | 4.495 | 4.336 | 4.620 | `osc`, schematic | met |
 | band overlap (% of step) | at least 20 | 198 | 152 | 254 | `osc`, schematic | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, schematic | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | @TAPSKEW_TT@ | @TAPSKEW_SS@ | @TAPSKEW_FF@ | `taps`, schematic | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | @DUTY_TT@ | @DUTY_SS@ | @DUTY_FF@ | `taps`, schematic | pending: ss_hot |
-| tap swing (share of node 0) | at least 0.5 | @SWING_TT@ | @SWING_SS@ | @SWING_FF@ | `taps`, schematic | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | @CORE_TT@ | @CORE_SS@ | @CORE_FF@ | `taps`, schematic | stretch missed |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 4.2 to 10.8 | 14.4 to 33.5 | 3.1 to 9.4 | `taps`, schematic | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 46.6 to 50.6 | 36.9 to 64.3 | 47.4 to 50.3 | `taps`, schematic | pending: ss_hot |
+| tap swing (share of node 0) | at least 0.5 | 0.80 | 0.71 | 0.81 | `taps`, schematic | met |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 12.3 | 10.5 | 14.5 | `taps`, schematic | stretch missed |
 | hold level settling (us) | at most 1.0 (own row) | 0.334 | 0.309 | 0.286 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 14.51 | 13.99 | 13.99 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 2.10 | 1.79 | 2.52 | `model`, model | met |
