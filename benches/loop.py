@@ -290,24 +290,35 @@ def transistor_run(corner, parameters, code, cycles):
     """Settle the core with the divider in reset, place the reference, then close the loop.
 
     As the ring starts, the varactor draws charge from vctrl, which C1 then returns through R over
-    about 40 ns. A first settling run measures that charge and the frequency. A second one starts
-    with the corrected control, and with vctrl raised by the charge over C2 so that the filter sits
-    at the lock point once the ring runs; the loop run starts from exactly its state, so the first
-    divided edge falls where the second run put it.
+    about 40 ns. A first settling run measures that charge and the frequency. The next two start
+    with vctrl raised by the charge over C2, so that the filter sits at its preset once the ring
+    runs, and each corrects the preset from the frequency of the one before, because the core runs
+    a few MHz away from the oscillator alone. The loop run starts from exactly the last one's
+    state, so the first divided edge falls where that run put it.
     """
+    target = presets.DIVIDE * presets.REFERENCE_HZ
     vctrl = parameters.lock_vctrl
     folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE))
-    settled, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
+    frequency, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
     lead = drawn / parameters.c2_f
-    vctrl = measured_at + (presets.DIVIDE * presets.REFERENCE_HZ - settled) / parameters.kvco_hz_per_v
-    print(f"whole core before reset release: {settled / 1e9:.5f} GHz at {measured_at:.4f} V,"
-          f" {drawn * 1e15:.1f} fC drawn from the filter; control preset now {vctrl:.4f} V,"
-          f" started {lead * 1e3:.1f} mV above it", flush=True)
+    print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V,"
+          f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {lead * 1e3:.1f} mV above"
+          " their preset", flush=True)
+    vctrl = measured_at + (target - frequency) / parameters.kvco_hz_per_v
+
+    # correct the preset once more from a run that starts as the loop run will
+    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, lead=lead))
+    frequency, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
+    print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
+    corrected = vctrl + (target - frequency) / parameters.kvco_hz_per_v
 
     # first divided edge after reset release, from the loop run's own start
-    folder = spice.run(corner, "preset", core_deck(corner, code, vctrl, None, RESET_RELEASE + 14e-9, lead=lead))
-    start_hz, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
-    print(f"whole core from the preset: {start_hz / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
+    folder = spice.run(corner, "preset", core_deck(corner, code, corrected, None, RESET_RELEASE + 14e-9, lead=lead))
+    start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected)
+    print(f"whole core from {corrected:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
+    if abs(start_at - measured_at) > 2e-3:
+        print(f"gain of the whole core between its last two runs:"
+              f" {(start_hz - frequency) / (start_at - measured_at) / 1e6:.1f} MHz/V", flush=True)
     _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
@@ -316,8 +327,8 @@ def transistor_run(corner, parameters, code, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, vctrl, first_reference, stop, lead=lead))
-    return vctrl, start_hz, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, corrected, first_reference, stop, lead=lead))
+    return corrected, start_hz, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
 def settled_core(corner, folder, parameters, vctrl):
