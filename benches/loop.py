@@ -316,9 +316,19 @@ def transistor_run(corner, parameters, code, cycles):
     folder = spice.run(corner, "preset", core_deck(corner, code, corrected, None, RESET_RELEASE + 14e-9, lead=lead))
     start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected)
     print(f"whole core from {corrected:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
+
+    # last step on the whole core's own gain, without another run
+    # Each MHz left at the start costs the loop tens of ps of phase while C1 moves, so the preset
+    # takes a secant step on the core's last two runs. The oscillator's phase at reset release then
+    # moves by a few ps, which the measured start error includes.
+    gain = parameters.kvco_hz_per_v
     if abs(start_at - measured_at) > 2e-3:
-        print(f"gain of the whole core between its last two runs:"
-              f" {(start_hz - frequency) / (start_at - measured_at) / 1e6:.1f} MHz/V", flush=True)
+        gain = (start_hz - frequency) / (start_at - measured_at)
+        print(f"gain of the whole core between its last two runs: {gain / 1e6:.1f} MHz/V", flush=True)
+    if gain >= 0:
+        raise SystemExit(f"error: the whole core's gain {gain / 1e6:.1f} MHz/V is not negative")
+    final = corrected + (target - start_hz) / gain
+    print(f"control preset {final:.4f} V", flush=True)
     _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
@@ -327,8 +337,8 @@ def transistor_run(corner, parameters, code, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, corrected, first_reference, stop, lead=lead))
-    return corrected, start_hz, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop, lead=lead))
+    return final, target, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
 def settled_core(corner, folder, parameters, vctrl):
@@ -389,7 +399,6 @@ def loop_bench(corner):
     spice.figure("slipped_cycles", measure.slipped_cycles(reference_edges, feedback_edges, *window))
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
     spice.figure("preset_vctrl_v", vctrl)
-    spice.figure("preset_offset_mhz", (start_hz - presets.DIVIDE * presets.REFERENCE_HZ) / 1e6)
 
     # model from the same start: the same phase error and the core's own preset frequency
     predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1, start_hz)

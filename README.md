@@ -71,7 +71,7 @@ When a circuit or corner change moves the gates' settled level, the bench fails 
 
 The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
 
-The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. A second run starts from the corrected control with the filter charged for that draw, releases the divider at 30 ns, and gives the first divided edge; the loop run repeats it exactly with the reference started about 185 ps early.
+The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. Two more runs start with the filter charged for that draw, each from the control that the run before asked for, and the last gives the first divided edge after the divider's release at 30 ns. A secant step on the core's own gain over those two runs sets the final control, because each MHz left at the start costs the loop tens of picoseconds of phase while C1 moves. The loop run then starts the reference about 185 ps ahead of that divided edge.
 
 ## Use
 
