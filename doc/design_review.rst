@@ -136,7 +136,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - The CI critical path passed 60 minutes, and CI needed 184 CPU-minutes, so a loaded or 2-core machine timed out.
      - critical
      - The oscillator benches start settled (``osc`` fell from about 25 to 12 to 15 CPU-minutes a corner), the block runs go side by side on workers, and CI runs the whole transistor loop at tt and the two-run form at ss_hot and ff_cold. The whole loop at every corner is the make target ``loop-whole``.
-     - CI time in the README: @CITIME@
+     - CI time in the README: the clean-clone ``.ci/run`` of this revision took 59 minutes and 220 CPU-minutes on 8 cores with two whole-loop runs sharing the machine; the benches alone add up to about 170 CPU-minutes
    * - 15
      - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
      - critical
@@ -157,3 +157,22 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - major
      - In hold the output switches are parked off and both tails steered into the replica node.
      - ``hold`` bench (``hold_leak_ua``) at every corner and at the four crossings, run once outside CI: at most 0.81 nA.
+
+Found in the final loop runs
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S4
+     - The whole loop on transistors at tt crosses zero at cycle 17 and undershoots to -76 ps after a 190 ps start, and ends at 61.0 ps over the last 8 of 55 cycles. The model crosses at cycle 27 and undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run outside CI, ends at 55.8 and 78.5 ps. The first ten cycles agree with the model within 5 to 15%, and the whole core's gain is 9 to 12% above the oscillator alone's.
+     - critical
+     - None yet. The start now releases the divider 30 ns after the ring starts, with the filter and the varactor's gates preset, where the first loop waited 100 ns. Gates whose settled level in the core differs from the oscillator-alone table would drift over their 30 ns time constant during the first cycles, and are the first suspect.
+     - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench), listed in ``signoff/pending``; ``make loop-whole``
+

@@ -17,7 +17,7 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-Every figure below names its run and kind. Schematic figures are from transistor-level simulation of the xschem netlists (no layout); model figures are from the sampled z-domain loop model, whose parameters the `model` bench measures on the schematic at the same corner. Each was made by `signoff sim signoff/tline.toml BENCH --corner CORNER` on this revision, one bench at a time, before `.ci/run` ran the same benches through `signoff run`.
+Every figure below names its run and kind. Schematic figures are from transistor-level simulation of the xschem netlists (no layout); model figures are from the sampled z-domain loop model, whose parameters the `model` bench measures on the schematic at the same corner. Each is from the `.ci/run` run of this revision's code on a clean clone (`signoff run signoff/tline.toml`), which matched the earlier single-bench runs of `signoff sim signoff/tline.toml BENCH --corner CORNER`.
 
 | row | limit | tt | ss_hot | ff_cold | run, kind | status |
 |---|---|---|---|---|---|---|
@@ -36,21 +36,21 @@ Every figure below names its run and kind. Schematic figures are from transistor
 | reference spur (dBc) | at most -40 | -70.9 | -68.9 | -73.1 | `model`, pump ripple on the schematic with the model's gain | met |
 | lock error, both start signs (ps) | at most 40 (own row) | 23.7 | 22.7 | 24.0 | `model`, model | met |
 | jitter (ps rms) | at most 1.5 | | | | `model` | pending: not built |
-| start error (ps) | at least 150 | @START_TT@ | @START_SS@ | @START_FF@ | `loop`, schematic | @START_STATUS@ |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | @LOCK_TT@ | @LOCK_SS@ | @LOCK_FF@ | `loop`: @LOCK_RUNS@ | @LOCK_STATUS@ |
-| slipped cycles, last 10 | 0 | @SLIP_TT@ | @SLIP_SS@ | @SLIP_FF@ | `loop`, schematic | @SLIP_STATUS@ |
-| correction over ten cycles, against the model | 0.5 to 2.0 | @CORR_TT@ | @CORR_SS@ | @CORR_FF@ | `loop`, schematic against model | @CORR_STATUS@ |
-| step response against the model (% of step) | at most 20 | @STEP_TT@ | @STEP_SS@ | @STEP_FF@ | `loop`, schematic against model | @STEP_STATUS@ |
-| total power (mW) | at most 30 at tt | @POWER_TT@ | @POWER_SS@ | @POWER_FF@ | `loop`, schematic | met |
+| start error (ps) | at least 150 | 189.8 | 187.6 | 199.8 | `loop`, schematic | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 61.0 | 22.7 | 34.0 | `loop`: tt whole loop, schematic; ss_hot and ff_cold fitted-oscillator settling run | pending: tt |
+| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, schematic | met |
+| correction over ten cycles, against the model | 0.5 to 2.0 | 1.09 | 0.98 | 0.98 | `loop`, schematic against model | met |
+| step response against the model (% of step) | at most 20 | 35.0 (55 cycles) | 5.1 (10 cycles) | 14.9 (10 cycles) | `loop`, schematic against model | pending: tt |
+| total power (mW) | at most 30 at tt | 26.5 | 21.9 | 30.2 | `loop`, schematic | met |
 | logic bench failures, cases | 0 failures, at least 6 cases | 0 of 18 | | | `logic`, RTL around the model | met |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
 | varactor span for drift after calibration (%) | at least 7.4 (own row) | 5.91 | 4.58 | 7.47 | `osc`, schematic | pending |
 
-In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner: @WHOLE@
+In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. Run once outside CI on this revision (ss_hot and ff_cold, one `signoff sim` each with `TLINE_WHOLE_LOOP` set, as the target runs them), it gave start errors of 187.6 and 199.8 ps, no slips, corrections of 0.98 against the model, and lock errors of 55.8 ps at ss_hot and 78.5 ps at ff_cold over the last 8 of 55 cycles, against the model's 19.2% and 38.9% step agreement. Like tt, those runs cross zero early and settle near -55 ps, which neither the model nor the fitted-oscillator runs show. The cause is not found yet, so the lock rows at tt and the model agreement stand in `signoff/pending`.
 
 The flow, the jitter estimate, the drawn pair and bank, the whole IP and the faults are not built yet. `signoff/pending` lists them with every unmet figure above.
 
-CPU time of each bench at one corner, one ngspice thread a run: @CPU@
+CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` took 59 minutes of wall time and 220 CPU-minutes on 8 cores, while two whole-loop runs shared the machine, so both figures are high; the benches' CPU times above add up to about 170 CPU-minutes. The `loop` bench is listed first in the configuration so that the longest bench starts first.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
