@@ -77,6 +77,7 @@ Loop
 * With the varactor's gates started settled, the core was released after 30 ns instead of 100 ns, and the loop at ss_hot first ran away from lock (204 to 218 ps over ten cycles). As the ring starts, the varactor draws 45 to 110 fC from vctrl, which C1 returns through R over about 40 ns, so the control was still moving when the reference started. The loop run now starts with vctrl raised by that charge over C2, measured in a first settling run, and a later settling run from the loop run's start places the reference.
 * One correction of the preset from the first settling run left the core 8 MHz slow at ff_cold, and 1.6 MHz fast after a second one. The loop must then move C1 as well as remove the phase error, and the fitted-oscillator run at ff_cold undershot to -66 ps and ended at 58.5 ps. The whole core's gain is 9 to 12% above the oscillator alone's (-441, -392 and -518 MHz/V at tt, ss_hot and ff_cold), so the last step is a secant on the core's own two runs.
 * The preset's correction and the correction-ratio figure first read vctrl at single instants, and vctrl carries the oscillator's second harmonic at 35 to 53 mV peak to peak, so one reading was off by up to 18 mV. Both now average vctrl over 2 ns, sixteen periods of the harmonic.
+* The whole loop on transistors at tt now crosses zero at cycle 17 and undershoots to -76 ps, and ends at 61.0 ps over the last 8 of 55 cycles, against 22.6 ps in the first loop, which waited 100 ns before releasing the divider. The cause is not found and this is not fixed (design review S4).
 * At 40 uA the model put the bandwidth at 2.79 MHz at ff_cold, 7% below the limit. The pump reference was lowered to 9 uA, which gives 36 uA and 2.10, 1.79 and 2.52 MHz at tt, ss_hot and ff_cold.
 
 Logic
