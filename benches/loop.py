@@ -179,7 +179,7 @@ def model_bench(corner):
 
 # Loop bench
 
-def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, lead=0.0):
+def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, offset=0.0):
     """The core; the reference starts at first_reference, or never when it is None.
 
     With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
@@ -238,7 +238,7 @@ vhold hold 0 0
 {reset}
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
-.ic v(vctrl)={vctrl + lead} v(xcore.vzero)={vctrl}
+.ic v(vctrl)={vctrl + offset} v(xcore.vzero)={vctrl}
 {presets.settled_start(corner, code, vctrl, "xcore.xosc")}
 {pfd_clear("xcore.xpfd")}
 .options method=trap
@@ -300,20 +300,20 @@ def transistor_run(corner, parameters, code, cycles):
     vctrl = parameters.lock_vctrl
     folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE))
     frequency, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
-    lead = drawn / parameters.c2_f
+    offset = drawn / parameters.c2_f
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V,"
-          f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {lead * 1e3:.1f} mV above"
+          f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {offset * 1e3:.1f} mV above"
           " their preset", flush=True)
     vctrl = measured_at + (target - frequency) / parameters.kvco_hz_per_v
 
     # correct the preset once more from a run that starts as the loop run will
-    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, lead=lead))
+    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, offset=offset))
     frequency, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
     corrected = vctrl + (target - frequency) / parameters.kvco_hz_per_v
 
     # first divided edge after reset release, from the loop run's own start
-    folder = spice.run(corner, "preset", core_deck(corner, code, corrected, None, RESET_RELEASE + 14e-9, lead=lead))
+    folder = spice.run(corner, "preset", core_deck(corner, code, corrected, None, RESET_RELEASE + 14e-9, offset=offset))
     start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected)
     print(f"whole core from {corrected:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
 
@@ -337,7 +337,7 @@ def transistor_run(corner, parameters, code, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop, lead=lead))
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop, offset=offset))
     return final, target, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
