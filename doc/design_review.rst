@@ -171,7 +171,7 @@ Found in the final loop runs
      - Fix
      - Covered by
    * - S4
-     - The whole loop on transistors at tt crosses zero at cycle 17 and undershoots to -76 ps after a 190 ps start, and ends at 61.0 ps over the last 8 of 55 cycles. The model crosses at cycle 27 and undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run outside CI, ends at 55.8 and 78.5 ps. The first ten cycles agree with the model within 5 to 15%, and the whole core's gain is 9 to 12% above the oscillator alone's.
+     - The whole loop on transistors at tt crosses zero at cycle 17 and undershoots to -76 ps after a 190 ps start, and ends at 61.0 ps over the last 8 of 55 cycles. The model crosses at cycle 27 and undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, undershoots to -56 and -98 ps and ends at 55.8 and 78.5 ps. The first ten cycles agree with the model within 5 to 15%, and the whole core's gain is 9 to 12% above the oscillator alone's.
      - critical
      - None yet. The start now releases the divider 30 ns after the ring starts, with the filter and the varactor's gates preset, where the first loop waited 100 ns. Gates whose settled level in the core differs from the oscillator-alone table would drift over their 30 ns time constant during the first cycles, and are the first suspect.
      - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench), listed in ``signoff/pending``; ``make loop-whole``

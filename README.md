@@ -46,7 +46,7 @@ Every figure below names its run and kind. Schematic figures are from transistor
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
 | varactor span for drift after calibration (%) | at least 7.4 (own row) | 5.91 | 4.58 | 7.47 | `osc`, schematic | pending |
 
-In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. Run once outside CI on this revision (ss_hot and ff_cold, one `signoff sim` each with `TLINE_WHOLE_LOOP` set, as the target runs them), it gave start errors of 187.6 and 199.8 ps, no slips, corrections of 0.98 against the model, and lock errors of 55.8 ps at ss_hot and 78.5 ps at ff_cold over the last 8 of 55 cycles, against the model's 19.2% and 38.9% step agreement. Like tt, those runs cross zero early and settle near -55 ps, which neither the model nor the fitted-oscillator runs show. The cause is not found yet, so the lock rows at tt and the model agreement stand in `signoff/pending`.
+In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. Run once outside CI on this revision (ss_hot and ff_cold, one `signoff sim` each with `TLINE_WHOLE_LOOP` set, as the target runs them), it gave start errors of 187.6 and 199.8 ps, no slips, corrections of 0.98 against the model, lock errors of 55.8 ps at ss_hot and 78.5 ps at ff_cold over the last 8 of 55 cycles, and step agreements with the model of 19.2% and 38.9%. Like tt, those runs cross zero early (cycles 24 and 15) and undershoot to -56 and -98 ps, which neither the model nor the fitted-oscillator runs show. The cause is not found yet, so the lock rows at tt and the model agreement stand in `signoff/pending`.
 
 The flow, the jitter estimate, the drawn pair and bank, the whole IP and the faults are not built yet. `signoff/pending` lists them with every unmet figure above.
 
