@@ -50,13 +50,13 @@ In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `
 
 The flow, the jitter estimate, the drawn pair and bank, the whole IP and the faults are not built yet. `signoff/pending` lists them with every unmet figure above.
 
-CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` took 59 minutes of wall time and 220 CPU-minutes on 8 cores, while two whole-loop runs shared the machine, so both figures are high; the benches' CPU times above add up to about 170 CPU-minutes.
+CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` of this revision's code took 46 minutes of wall time and 197 CPU-minutes on 8 cores, and ended SIGNOFF OPEN with every unmet row in `signoff/pending`.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock at tt](doc/img/lock_tt.png)
 
-The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench at tt, both schematic; `doc/plots.py` draws them.
+The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt in the clean-clone `.ci/run`, both schematic; `doc/plots.py` draws them.
 
 ### Settled starts
 
