@@ -293,8 +293,9 @@ def transistor_run(corner, parameters, code, cycles):
     about 40 ns. A first settling run measures that charge and the frequency. The next two start
     with vctrl raised by the charge over C2, so that the filter sits at its preset once the ring
     runs, and each corrects the preset from the frequency of the one before, because the core runs
-    a few MHz away from the oscillator alone. The loop run starts from exactly the last one's
-    state, so the first divided edge falls where that run put it.
+    a few MHz away from the oscillator alone. The last one places the reference; the loop run
+    starts from its state but for a final secant step on the control, which moves the first
+    divided edge by a few ps.
     """
     target = presets.DIVIDE * presets.REFERENCE_HZ
     vctrl = parameters.lock_vctrl
