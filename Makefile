@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists block test osc taps model loop hold loop-whole logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold loop-whole logic reset signoff plots clean
 
 all: netlists
 
@@ -40,6 +40,16 @@ signoff: netlists
 	signoff run signoff/tline.toml
 
 netlists: $(NETLISTS)
+
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layouts: $(LAYOUTS)
+
+# draw one block: the script writes CELL.gds into the folder it runs in
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(ROOT)/$< < /dev/null
+	@test -s $@
 
 # netlist one leaf
 # Runs go one at a time with undo kept in memory, because parallel xschem runs can cut a netlist short.
