@@ -181,6 +181,11 @@ Leaf cells
    * - ``bias``
      - constant-gm core with start-up (25 uA at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
 
+Estimated wire loads
+~~~~~~~~~~~~~~~~~~~~
+
+Every leaf that is simulated as a schematic carries one estimated wire load on each of its nets except ``vdd`` and ``vss``. The load is a kit ``cparasitic`` to ``vss`` named ``CW_`` and the net's name, so it follows the cap corner. Its value is 0.1 fF per um of the net's estimated length, rounded to 0.1 fF. The length is 3 um for each device terminal on the net (a MOS drain, gate or source, a resistor end or a MIM plate), plus 0.5 um per finger for each terminal of a multi-finger MOS, plus the side of each MIM plate on the net. Each schematic shows the length beside its load. Wiring between blocks, such as the ring's taps and the 150 fF spines, is outside this rule. A drawn block loses its estimated loads, because its extracted netlist replaces them.
+
 Performance
 -----------
 
