@@ -70,7 +70,7 @@ for {set k 0} {$k < 4} {incr k} {
     set xs0 [expr {$x0 + 0.6}]
     set xs1 [expr {$xs0 + $swidth}]
     place sg13_lv_nmos ms$k $xs0 -2.995 w $fingerw l 0.13 nf $nf topc 1 botc 1 \
-        viadrn +45 viasrc -45 viagate 0
+        viadrn +25 viasrc -25 viagate 0
     set cx [expr {$xs1 + 2.5}]
 
     foreach s {1 -1} side {p n} {
@@ -78,12 +78,13 @@ for {set k 0} {$k < 4} {incr k} {
         srect metal1 $s $xs0 2.765 [expr {$cx + 0.8}] 2.965
         srect metal1 $s [expr {$cx - 0.8}] 2.765 [expr {$cx + 0.8}] 3.165
 
-        # plate bus with its stack to metal5
+        # plate bus with its stack to metal5, kept to the outer quarter of the fingers
+        # because plate-to-plate coupling adds straight to the all-off capacitance
         foreach layer {metal2 metal3 metal4} {
-            srect $layer $s $xs0 0.2 $xs1 2.4
+            srect $layer $s $xs0 1.175 $xs1 2.45
         }
         foreach layer {via2 via3 via4} {
-            srect $layer $s [expr {$xs0 + 0.05}] 0.4 [expr {$xs1 - 0.05}] 2.2
+            srect $layer $s [expr {$xs0 + 0.05}] 1.35 [expr {$xs1 - 0.05}] 2.25
         }
 
         # weak pull-down, gate toward the switch
@@ -120,7 +121,7 @@ for {set k 0} {$k < 4} {incr k} {
         srect metal1 $s [expr {$cx + 1.6}] 6.82 [expr {$cx + 1.85}] 7.8
 
         # plate strap on metal5, from the switch to the cap bottom plates
-        srect metal5 $s $xs0 0.2 [expr {$cx - 1.75}] $capy
+        srect metal5 $s $xs0 1.175 [expr {$cx - 1.75}] $capy
 
         # caps: bottom plates joined on metal5
         set ybase [expr {$s > 0 ? $capy : -$capy - $plate}]
@@ -170,6 +171,5 @@ drc catchup
 foreach {rule boxes} [drc listall why] {
     puts "magic drc: [llength $boxes] x $rule at [lindex $boxes 0]"
 }
-save capbank
 gds write capbank
 quit -noprompt
