@@ -159,7 +159,7 @@ Leaf cells
    * - ``xcpair``
      - cross-coupled inverters, NMOS 48 um and PMOS 80 um, trip point within 10 mV of vdd/2 at every corner
    * - ``capbank``
-     - four binary bits of cap_cmim pairs with an NMOS switch and bottom-plate bias each
+     - four binary bits of cap_cmim pairs, each with an NMOS switch of 10.5 um per unit and a weak PMOS pull-up and NMOS pull-down (0.15 um x 2 um) on every bottom plate
    * - ``varactor``
      - 2 x 33 PMOS fingers of 1 um x 0.7 um, gates AC-coupled through 2.4 pF and held near 0.13 V; vctrl on source, drain and well
    * - ``recoverer``
