@@ -1,5 +1,4 @@
 # capbank layout
-# Run from the folder that gets capbank.gds: magic -dnull -noconsole -rcfile <ihp-sg13g2.magicrc> capbank.tcl
 
 load capbank -silent
 snap internal
@@ -59,7 +58,6 @@ set left -3.2
 
 # columns, least significant bit first
 set x0 0.0
-set ends {}
 for {set k 0} {$k < 4} {incr k} {
     set units [expr {1 << $k}]
     set nf [expr {2 * $units}]
