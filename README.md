@@ -48,7 +48,7 @@ Every figure below names its run and kind. Schematic figures are from transistor
 
 In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. Run once outside CI on this revision (ss_hot and ff_cold, one `signoff sim` each with `TLINE_WHOLE_LOOP` set, as the target runs them), it gave start errors of 187.6 and 199.8 ps, no slips, corrections of 0.98 against the model, lock errors of 55.8 ps at ss_hot and 78.5 ps at ff_cold over the last 8 of 55 cycles, and step agreements with the model of 19.2% and 38.9%. Like tt, those runs cross zero early (cycles 24 and 15) and undershoot to -56 and -98 ps, which neither the model nor the fitted-oscillator runs show. The cause is not found yet, so the lock rows at tt and the model agreement stand in `signoff/pending`.
 
-The flow, the jitter estimate, the drawn pair and bank, the whole IP and the faults are not built yet. `signoff/pending` lists them with every unmet figure above.
+The flow, the jitter estimate, the drawn pair, the whole IP and the faults are not built yet. The bank is drawn and signed off on its own, but the loop benches still simulate its schematic. `signoff/pending` lists them with every unmet figure above.
 
 CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` of this revision's code took 46 minutes of wall time and 197 CPU-minutes on 8 cores, and ended SIGNOFF OPEN with every unmet row in `signoff/pending`.
 
@@ -57,6 +57,14 @@ CPU time of each bench at one corner, one ngspice thread a run, from single-benc
 ![Lock at tt](doc/img/lock_tt.png)
 
 The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt in the clean-clone `.ci/run`, both schematic; `doc/plots.py` draws them.
+
+### Drawn bank
+
+![capbank layout](doc/img/capbank.png)
+
+`layout/capbank.tcl` draws the bank in Magic from the kit's device generators, and `layout/plot.py` draws the plot above from its GDS. Each bit is a column of cap_cmim units (1, 2, 4 and 8 a side) above and below its switch, with the plate bias devices beside the switch. The lp and ln top plates are joined on TopMetal1 over the two cap rows, mirrored about the switches. `signoff/capbank.toml` checks DRC, LVS and `bank_quality` on Magic's extracted netlist, and plants a missing via stack that LVS must catch. In its run (`signoff run signoff/capbank.toml`, extracted layout) the bank takes 3822 um² with 153 fF of wiring, and its Q with every bit on is 26.7 at tt, 17.8 at ss_hot and 35.0 at ff_cold against at least 15 (26.8, 17.8 and 35.1 on the schematic).
+
+The fingers' own source and drain strips couple the two plates of each switch, and with the plate wiring they add about 37 fF to the all-off capacitance. The `bank_c` bench (`signoff sim signoff/capbank.toml bank_c --corner CORNER`, no row) gives the bank's differential capacitance on the extracted layout as 76, 78 and 74 fF with every bit off and 384, 420 and 348 fF with every bit on, at tt, ss_hot and ff_cold (39, 40 and 38 fF, and 374, 410 and 338 fF, on the schematic).
 
 ### Settled starts
 
@@ -88,7 +96,7 @@ make loop CORNER=tt
 python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `signoff run signoff/capbank.toml` signs off the drawn bank. `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
@@ -99,6 +107,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | Magic scripts of the drawn blocks, the layout plot script |
 | `rtl/` | the control logic `tline_ctrl` |
 | `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, behavioural stand-ins |
 | `benches/` | the `osc`, `taps`, `model`, `loop` and `hold` benches, the `logic` and `reset` benches, block benches, corner headers |
