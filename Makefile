@@ -13,8 +13,8 @@ NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 all: netlists
 
-# unit tests of the measurement code, after a clean build of every leaf
-test: netlists
+# unit tests of the measurement code, after a clean build of every leaf and drawn block
+test: netlists layouts
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
