@@ -25,8 +25,8 @@ proc half_rect {side layer x1 y1 x2 y2} {
 }
 
 # place one generated device centred at (x, y)
-proc place_device {type name x y fingers half_width} {
-    box [expr {$x - $half_width}]um [expr {$y - 4.59}]um [expr {$x - $half_width}]um [expr {$y - 4.59}]um
+proc place_device {type name x y fingers half_box} {
+    box [expr {$x - $half_box}]um [expr {$y - 4.59}]um [expr {$x - $half_box}]um [expr {$y - 4.59}]um
     magic::gencell sg13g2::$type $name w 8 l 0.13 nf $fingers guard 1 viasrc 0 viadrn 0
 }
 
@@ -34,32 +34,31 @@ proc place_device {type name x y fingers half_width} {
 proc draw_half {side} {
     global finger_pitch pmos_row inner_stripe output_spine gate_spine
     set suffix [expr {$side > 0 ? 2 : 1}]
-    foreach {type fingers guard_width row rail} [list sg13_lv_nmos 8 2.55 0 -5.8 sg13_lv_pmos 14 4.08 $pmos_row [expr {$pmos_row + 5.8}]] {
+    foreach {type fingers half_box row rail} [list sg13_lv_nmos 8 2.55 0 -5.8 sg13_lv_pmos 14 4.08 $pmos_row [expr {$pmos_row + 5.8}]] {
         set half_span [expr {$finger_pitch * $fingers / 2.0}]
         set centre [expr {$inner_stripe + $half_span}]
         set letter [expr {$type eq "sg13_lv_nmos" ? "N" : "P"}]
-        place_device $type M$letter$suffix [expr {$side * $centre}] $row $fingers $guard_width
+        place_device $type M$letter$suffix [expr {$side * $centre}] $row $fingers $half_box
 
         # tie both outer source stripes to the guard ring
-        set ring_inner [expr {$guard_width - 0.08}]
         foreach y {-3.0 0.0 3.0} {
-            half_rect $side metal1 [expr {$centre - $ring_inner - 0.08}] [expr {$row + $y - 0.15}] [expr {$centre - $half_span}] [expr {$row + $y + 0.15}]
-            half_rect $side metal1 [expr {$centre + $half_span}] [expr {$row + $y - 0.15}] [expr {$centre + $ring_inner + 0.08}] [expr {$row + $y + 0.15}]
+            half_rect $side metal1 [expr {$centre - $half_box}] [expr {$row + $y - 0.15}] [expr {$centre - $half_span}] [expr {$row + $y + 0.15}]
+            half_rect $side metal1 [expr {$centre + $half_span}] [expr {$row + $y - 0.15}] [expr {$centre + $half_box}] [expr {$row + $y + 0.15}]
         }
 
         # drain and source bars on metal2, tapping every stripe of their own net
         set last_drain [expr {$inner_stripe + $finger_pitch * ($fingers - 1)}]
         set source_spine [list [expr {$centre + $half_span + 0.4}] [expr {$centre + $half_span + 1.0}]]
-        foreach {offset first} {-3.0 0 -1.5 1 0.0 0 1.5 1 3.0 0} {
+        foreach {offset drain} {-3.0 0 -1.5 1 0.0 0 1.5 1 3.0 0} {
             set y [expr {$row + $offset}]
-            if {$first} {
+            if {$drain} {
                 half_rect $side metal2 [lindex $output_spine 0] [expr {$y - 0.25}] [expr {$last_drain + 0.15}] [expr {$y + 0.25}]
                 half_rect $side via2 [expr {[lindex $output_spine 0] + 0.05}] [expr {$y - 0.2}] [expr {[lindex $output_spine 1] - 0.05}] [expr {$y + 0.2}]
             } else {
                 half_rect $side metal2 [expr {$inner_stripe - 0.15}] [expr {$y - 0.25}] [lindex $source_spine 1] [expr {$y + 0.25}]
                 half_rect $side via2 [expr {[lindex $source_spine 0] + 0.05}] [expr {$y - 0.2}] [expr {[lindex $source_spine 1] - 0.05}] [expr {$y + 0.2}]
             }
-            for {set stripe $first} {$stripe <= $fingers} {incr stripe 2} {
+            for {set stripe $drain} {$stripe <= $fingers} {incr stripe 2} {
                 set x [expr {$inner_stripe + $finger_pitch * $stripe}]
                 half_rect $side via1 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
             }
