@@ -157,7 +157,7 @@ Leaf cells
    * - Cell
      - Contents
    * - ``xcpair``
-     - cross-coupled inverters, NMOS 48 um and PMOS 80 um, trip point within 10 mV of vdd/2 at every corner
+     - cross-coupled inverters, NMOS 64 um and PMOS 112 um in 8 um fingers, trip point 6 to 16 mV below vdd/2 over the corners; drawn in Magic Tcl
    * - ``capbank``
      - four binary bits of cap_cmim pairs with an NMOS switch and bottom-plate bias each
    * - ``varactor``

@@ -75,7 +75,9 @@ while k < 6
   alterparam bit1 = $&bit1
   alterparam bit0 = $&bit0
   reset
-  tran 2.5p 5.6n 0 2.5p
+
+  * Run to 6.4 ns so that nine rises after 3 ns fit at the lowest band (about 3.2 GHz at ss_hot).
+  tran 2.5p 6.4n 0 2.5p
   set cval = "$&code"
   set sval = "$&vs"
   let vd = v(p0) - v(n0)
