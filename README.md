@@ -88,20 +88,21 @@ make loop CORNER=tt
 python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws each block in `layout/` with Magic into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` checks the drawn pair (DRC, LVS and its own row on the extracted netlist). `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | one Magic Tcl script for each drawn block |
 | `rtl/` | the control logic `tline_ctrl` |
 | `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, behavioural stand-ins |
-| `benches/` | the `osc`, `taps`, `model`, `loop` and `hold` benches, the `logic` and `reset` benches, block benches, corner headers |
+| `benches/` | the `osc`, `taps`, `model`, `loop` and `hold` benches, the pair's own `pair` bench, the `logic` and `reset` benches, block benches, corner headers |
 | `python/tline/` | the sampled loop model, block and waveform measurements, the bench runner |
 | `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands and loop parameters for the logic bench |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
