@@ -19,6 +19,19 @@ Oscillator core
 
 * The ``osc`` bench kicked only the line, so the varactor's two coupling capacitors started 0.1 V apart, and the gates' own capacitance to vctrl shifted their charge further. It read the frequency 4 to 10 ns into a decay of about 30 ns, with the gates up to 12 mV (tt) and 9 mV (ss_hot) off their bias level. The gates now start at per-corner levels from a table written from the bench's own measured offsets (``benches/make_gate_levels.py``), and every run checks its gate offset and frequency drift.
 
+Drawn pair and bank
+-------------------
+
+* The pair of 48 um NMOS and 80 um PMOS gave 6.5 mS of negative conductance at ss_hot and a small-signal loop gain of only 0.96 at slow and cold (code 15, control high), so it would not have started there. It is 64 um and 112 um in 8 um fingers (9.4 mS at ss_hot, loop gain 1.4 at slow and cold). Fingers of 8 um give about 4% more gm per femtofarad than 4 um ones at ss_hot.
+* The bank's rhigh plate bias limited its all-off Q to 15 to 18, and its on-state Q was 11.6 at ss_hot. The switches are 1.5 times wider (10.5 um a unit), and each bottom plate is held by a weak MOS pull-up and pull-down of 0.15/2 um gated by the bit (on-state Q 17.8 at ss_hot, all-off Q 80 to 126 on the schematic).
+* The IHP generator draws one gate pad per finger with 0.08 um gaps on Metal1, which gave 80 M1.b errors. The pair's script joins each row of gate pads with a Metal1 bar.
+* The generator's default vias on every source and drain stripe, with interleaved Metal3 combs, gave the pair 50 fF of differential wiring. Metal2 bars that tap the stripes through Via1 give 30 fF.
+* The bank's first plate buses and via stacks ran across the whole switch, 0.4 um apart, so its extracted all-off capacitance was 82 fF against 39 fF on the schematic. The vias now cover only the outer quarter of each finger and the buses start 1.2 um from the centre line (76 fF). The rest is the fingers' own source and drain strips.
+* Magic's cap_cmim generator centres its array, unlike its MOS generators, so the caps landed off their rows with MIM.b errors. Each cap instance is moved to its corner after it is generated.
+* A via painted in Magic gets no metal enclosure, which gave 478 via and Metal2 enclosure errors. Each via is painted with both metals 0.06 um larger around it.
+* A second run of a script in a folder that held an earlier top-level .mag loaded that cell, and the save failed or a device's box came back as a point. The scripts write only the GDS.
+* The drawn pair widened by a third and the drawn bank's 37 fF of added all-off capacitance moved the top band at ss_hot from 4.336 GHz to 4.015 GHz, below the 4.10 GHz edge (scratch runs of the settled oscillator, extracted pair and bank).
+
 Clock recoverer
 ---------------
 
