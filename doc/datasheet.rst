@@ -181,6 +181,10 @@ Leaf cells
    * - ``bias``
      - constant-gm core with start-up (25 uA at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
 
+A leaf that stays a schematic carries an estimated wire load on every net but vdd and vss: one kit ``cparasitic`` to vss named ``CW_`` and the net's name, of 0.1 fF per um of the net's estimated length, rounded to 0.1 fF. The length is 3 um for every device terminal on the net (a MOS drain, gate or source, a bulk that is not tied to a supply, a resistor end, a cap_cmim plate or a standard cell's pin). A MOS of more than one finger (``ng`` times ``m``) adds 0.5 um a finger to each of its terminals, and every cap_cmim plate adds its side. A port counts like any other net, because the block on its far side counts its own terminals. The net and its length stand beside each load in the schematic. The varactor's well capacitance ``CW`` on ``vctrl`` stays in addition to ``CW_vctrl``, because it models the n-well's junction to the substrate, not wiring. The wiring between blocks (the ring's taps and the 150 fF spines) lies outside the rule, and a drawn block loses its estimated loads once its extraction replaces them. ``tests/test_wires.py`` recomputes every load from the netlist that xschem writes.
+
+The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any MOS of the leaves. The kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` compute them from the width and finger count when ``as`` is zero, so the junction capacitances are simulated with those estimates. The standard cells carry their own.
+
 Performance
 -----------
 
@@ -315,7 +319,7 @@ Limitations
 
 * The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist, the layouts and the planted faults are not built yet. Their rows stand in ``signoff/pending``.
 * The tap skew and duty with mismatch at ss_hot and the varactor's span for temperature drift after calibration are not met. ``signoff/pending`` gives each best figure. The tap path is to be redesigned as a whole.
-* The schematics carry no estimated wire loads yet, except the varactor's well, so the band edges and the tap and divider speeds are optimistic.
+* The recoverer, the clock buffer and the bias carry no estimated wire loads yet, and the pair and bank carry none until their extraction, so the band edges and the tap speeds are optimistic.
 * The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
 * The whole loop on transistors undershoots far more than the model predicts and misses the 40 ps lock bound at tt (61.0 ps); see Loop design.
 * The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.

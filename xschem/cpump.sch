@@ -273,3 +273,128 @@ C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
 T {Hold also ties the C1 node to vmid, so C1 does not charge through R. The switch is wide because both devices are barely on at mid rail at ss, 1.14 V and -40 degC.} 2620 -195 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
 T {Pump mirror ratio m: Icp = m x Iref (9 uA at tt), 36 uA, set with the reference resistor from the measured Kvco so that the model puts the bandwidth near 2.1 MHz at tt, 1.8 MHz at ss_hot and 2.5 MHz at ff_cold.} 820 -940 0 0 0.2 0.2 {}
+T {estimated wire loads} -400 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW_am1 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} -400 470 0 0 {name=lw_am1 sig_type=std_logic lab=am1}
+C {lab_pin.sym} -400 530 0 0 {name=lw_am1_vss sig_type=std_logic lab=vss}
+T {am1: 13 um} -385 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 500 0 0 {name=CW_am2 model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} -240 470 0 0 {name=lw_am2 sig_type=std_logic lab=am2}
+C {lab_pin.sym} -240 530 0 0 {name=lw_am2_vss sig_type=std_logic lab=vss}
+T {am2: 13 um} -225 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 500 0 0 {name=CW_dn model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -80 470 0 0 {name=lw_dn sig_type=std_logic lab=dn}
+C {lab_pin.sym} -80 530 0 0 {name=lw_dn_vss sig_type=std_logic lab=vss}
+T {dn: 6 um} -65 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 500 0 0 {name=CW_dnb model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 80 470 0 0 {name=lw_dnb sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 80 530 0 0 {name=lw_dnb_vss sig_type=std_logic lab=vss}
+T {dnb: 6 um} 95 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 500 0 0 {name=CW_dnbg model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 240 470 0 0 {name=lw_dnbg sig_type=std_logic lab=dnbg}
+C {lab_pin.sym} 240 530 0 0 {name=lw_dnbg_vss sig_type=std_logic lab=vss}
+T {dnbg: 12 um} 255 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=CW_dng model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 400 470 0 0 {name=lw_dng sig_type=std_logic lab=dng}
+C {lab_pin.sym} 400 530 0 0 {name=lw_dng_vss sig_type=std_logic lab=vss}
+T {dng: 12 um} 415 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 500 0 0 {name=CW_hold model=cparasitic C=3.6f spiceprefix=X}
+C {lab_pin.sym} 560 470 0 0 {name=lw_hold sig_type=std_logic lab=hold}
+C {lab_pin.sym} 560 530 0 0 {name=lw_hold_vss sig_type=std_logic lab=vss}
+T {hold: 36 um} 575 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 500 0 0 {name=CW_holdb model=cparasitic C=3.6f spiceprefix=X}
+C {lab_pin.sym} 720 470 0 0 {name=lw_holdb sig_type=std_logic lab=holdb}
+C {lab_pin.sym} 720 530 0 0 {name=lw_holdb_vss sig_type=std_logic lab=vss}
+T {holdb: 36 um} 735 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 500 0 0 {name=CW_ipump model=cparasitic C=1.4f spiceprefix=X}
+C {lab_pin.sym} 880 470 0 0 {name=lw_ipump sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 880 530 0 0 {name=lw_ipump_vss sig_type=std_logic lab=vss}
+T {ipump: 14 um} 895 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=CW_ntail model=cparasitic C=1.1f spiceprefix=X}
+C {lab_pin.sym} 1040 470 0 0 {name=lw_ntail sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1040 530 0 0 {name=lw_ntail_vss sig_type=std_logic lab=vss}
+T {ntail: 11 um} 1055 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW_ntl model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=lw_ntl sig_type=std_logic lab=ntl}
+C {lab_pin.sym} 1200 530 0 0 {name=lw_ntl_vss sig_type=std_logic lab=vss}
+T {ntl: 15 um} 1215 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 500 0 0 {name=CW_ptail model=cparasitic C=1.1f spiceprefix=X}
+C {lab_pin.sym} 1360 470 0 0 {name=lw_ptail sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1360 530 0 0 {name=lw_ptail_vss sig_type=std_logic lab=vss}
+T {ptail: 11 um} 1375 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 660 0 0 {name=CW_ptl model=cparasitic C=2.3f spiceprefix=X}
+C {lab_pin.sym} -400 630 0 0 {name=lw_ptl sig_type=std_logic lab=ptl}
+C {lab_pin.sym} -400 690 0 0 {name=lw_ptl_vss sig_type=std_logic lab=vss}
+T {ptl: 23 um} -385 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 660 0 0 {name=CW_up model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -240 630 0 0 {name=lw_up sig_type=std_logic lab=up}
+C {lab_pin.sym} -240 690 0 0 {name=lw_up_vss sig_type=std_logic lab=vss}
+T {up: 6 um} -225 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 660 0 0 {name=CW_upb model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -80 630 0 0 {name=lw_upb sig_type=std_logic lab=upb}
+C {lab_pin.sym} -80 690 0 0 {name=lw_upb_vss sig_type=std_logic lab=vss}
+T {upb: 6 um} -65 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 660 0 0 {name=CW_upbg model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 80 630 0 0 {name=lw_upbg sig_type=std_logic lab=upbg}
+C {lab_pin.sym} 80 690 0 0 {name=lw_upbg_vss sig_type=std_logic lab=vss}
+T {upbg: 12 um} 95 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 660 0 0 {name=CW_upg model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 240 630 0 0 {name=lw_upg sig_type=std_logic lab=upg}
+C {lab_pin.sym} 240 690 0 0 {name=lw_upg_vss sig_type=std_logic lab=vss}
+T {upg: 12 um} 255 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 660 0 0 {name=CW_vbn model=cparasitic C=2.5f spiceprefix=X}
+C {lab_pin.sym} 400 630 0 0 {name=lw_vbn sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 400 690 0 0 {name=lw_vbn_vss sig_type=std_logic lab=vss}
+T {vbn: 25 um} 415 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 660 0 0 {name=CW_vbnp model=cparasitic C=1.4f spiceprefix=X}
+C {lab_pin.sym} 560 630 0 0 {name=lw_vbnp sig_type=std_logic lab=vbnp}
+C {lab_pin.sym} 560 690 0 0 {name=lw_vbnp_vss sig_type=std_logic lab=vss}
+T {vbnp: 14 um} 575 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 660 0 0 {name=CW_vbp model=cparasitic C=2.2f spiceprefix=X}
+C {lab_pin.sym} 720 630 0 0 {name=lw_vbp sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 690 0 0 {name=lw_vbp_vss sig_type=std_logic lab=vss}
+T {vbp: 22 um} 735 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 660 0 0 {name=CW_vbpp model=cparasitic C=1.4f spiceprefix=X}
+C {lab_pin.sym} 880 630 0 0 {name=lw_vbpp sig_type=std_logic lab=vbpp}
+C {lab_pin.sym} 880 690 0 0 {name=lw_vbpp_vss sig_type=std_logic lab=vss}
+T {vbpp: 14 um} 895 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=CW_vcp model=cparasitic C=1.4f spiceprefix=X}
+C {lab_pin.sym} 1040 630 0 0 {name=lw_vcp sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1040 690 0 0 {name=lw_vcp_vss sig_type=std_logic lab=vss}
+T {vcp: 14 um} 1055 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 660 0 0 {name=CW_vctrl model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 630 0 0 {name=lw_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1200 690 0 0 {name=lw_vctrl_vss sig_type=std_logic lab=vss}
+T {vctrl: 20 um} 1215 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 660 0 0 {name=CW_vmid model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1360 630 0 0 {name=lw_vmid sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1360 690 0 0 {name=lw_vmid_vss sig_type=std_logic lab=vss}
+T {vmid: 12 um} 1375 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 820 0 0 {name=CW_vrep model=cparasitic C=4.9f spiceprefix=X}
+C {lab_pin.sym} -400 790 0 0 {name=lw_vrep sig_type=std_logic lab=vrep}
+C {lab_pin.sym} -400 850 0 0 {name=lw_vrep_vss sig_type=std_logic lab=vss}
+T {vrep: 49 um} -385 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 820 0 0 {name=CW_vzero model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -240 790 0 0 {name=lw_vzero sig_type=std_logic lab=vzero}
+C {lab_pin.sym} -240 850 0 0 {name=lw_vzero_vss sig_type=std_logic lab=vss}
+T {vzero: 6 um} -225 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 820 0 0 {name=CW_xn0 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -80 790 0 0 {name=lw_xn0 sig_type=std_logic lab=xn0}
+C {lab_pin.sym} -80 850 0 0 {name=lw_xn0_vss sig_type=std_logic lab=vss}
+T {xn0: 6 um} -65 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 820 0 0 {name=CW_xn1 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 80 790 0 0 {name=lw_xn1 sig_type=std_logic lab=xn1}
+C {lab_pin.sym} 80 850 0 0 {name=lw_xn1_vss sig_type=std_logic lab=vss}
+T {xn1: 6 um} 95 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 820 0 0 {name=CW_xn2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 240 790 0 0 {name=lw_xn2 sig_type=std_logic lab=xn2}
+C {lab_pin.sym} 240 850 0 0 {name=lw_xn2_vss sig_type=std_logic lab=vss}
+T {xn2: 10 um} 255 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 820 0 0 {name=CW_xp0 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 400 790 0 0 {name=lw_xp0 sig_type=std_logic lab=xp0}
+C {lab_pin.sym} 400 850 0 0 {name=lw_xp0_vss sig_type=std_logic lab=vss}
+T {xp0: 6 um} 415 865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 820 0 0 {name=CW_xp2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 560 790 0 0 {name=lw_xp2 sig_type=std_logic lab=xp2}
+C {lab_pin.sym} 560 850 0 0 {name=lw_xp2_vss sig_type=std_logic lab=vss}
+T {xp2: 10 um} 575 865 0 0 0.2 0.2 {}

@@ -71,3 +71,36 @@ C {lab_pin.sym} 920 80 0 0 {name=l_MN6_s lab=vss}
 C {lab_pin.sym} 920 50 0 0 {name=l_MN6_b lab=vss}
 T {buffer keeps the next clock load off fb} 800 160 0 0 0.2 0.2 {}
 T {2:1 for even edges into about 6 fF or a kit flip-flop} 800 185 0 0 0.2 0.2 {}
+T {estimated wire loads} -400 305 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 385 0 0 {name=CW_clk model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} -400 355 0 0 {name=lw_clk sig_type=std_logic lab=clk}
+C {lab_pin.sym} -400 415 0 0 {name=lw_clk_vss sig_type=std_logic lab=vss}
+T {clk: 12 um} -385 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 385 0 0 {name=CW_fb model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} -240 355 0 0 {name=lw_fb sig_type=std_logic lab=fb}
+C {lab_pin.sym} -240 415 0 0 {name=lw_fb_vss sig_type=std_logic lab=vss}
+T {fb: 18 um} -225 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 385 0 0 {name=CW_n1 model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} -80 355 0 0 {name=lw_n1 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -80 415 0 0 {name=lw_n1_vss sig_type=std_logic lab=vss}
+T {n1: 9 um} -65 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 385 0 0 {name=CW_n2 model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 80 355 0 0 {name=lw_n2 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 80 415 0 0 {name=lw_n2_vss sig_type=std_logic lab=vss}
+T {n2: 12 um} 95 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 385 0 0 {name=CW_q model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 240 355 0 0 {name=lw_q sig_type=std_logic lab=q}
+C {lab_pin.sym} 240 415 0 0 {name=lw_q_vss sig_type=std_logic lab=vss}
+T {q: 6 um} 255 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 385 0 0 {name=CW_s1 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 400 355 0 0 {name=lw_s1 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 400 415 0 0 {name=lw_s1_vss sig_type=std_logic lab=vss}
+T {s1: 6 um} 415 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 385 0 0 {name=CW_s2 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 560 355 0 0 {name=lw_s2 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 560 415 0 0 {name=lw_s2_vss sig_type=std_logic lab=vss}
+T {s2: 6 um} 575 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 385 0 0 {name=CW_s3 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 720 355 0 0 {name=lw_s3 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 720 415 0 0 {name=lw_s3_vss sig_type=std_logic lab=vss}
+T {s3: 6 um} 735 430 0 0 0.2 0.2 {}

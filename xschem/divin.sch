@@ -50,3 +50,24 @@ T {three inverters: each gains only about 1.2 to 1.4 at 4.7 GHz at ss_hot, so a 
 T {with 1u stages the clock fell short of full swing there} 60 155 0 0 0.2 0.2 {}
 T {MNC 1u against MPC 3u holds ck high for about 61% of the cycle at 5.25 GHz at ss_hot. At 53% div2a's low output pulse was too short for div2b at 5.25 GHz} 60 180 0 0 0.2 0.2 {}
 T {odd stage count: div2a counts the spine's falling edges} 60 205 0 0 0.2 0.2 {}
+T {estimated wire loads} -400 275 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 355 0 0 {name=CW_ac model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} -400 325 0 0 {name=lw_ac sig_type=std_logic lab=ac}
+C {lab_pin.sym} -400 385 0 0 {name=lw_ac_vss sig_type=std_logic lab=vss}
+T {ac: 18 um} -385 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 355 0 0 {name=CW_in model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} -240 325 0 0 {name=lw_in sig_type=std_logic lab=in}
+C {lab_pin.sym} -240 385 0 0 {name=lw_in_vss sig_type=std_logic lab=vss}
+T {in: 8 um} -225 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 355 0 0 {name=CW_out model=cparasitic C=0.7f spiceprefix=X}
+C {lab_pin.sym} -80 325 0 0 {name=lw_out sig_type=std_logic lab=out}
+C {lab_pin.sym} -80 385 0 0 {name=lw_out_vss sig_type=std_logic lab=vss}
+T {out: 7 um} -65 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 355 0 0 {name=CW_sb model=cparasitic C=1.4f spiceprefix=X}
+C {lab_pin.sym} 80 325 0 0 {name=lw_sb sig_type=std_logic lab=sb}
+C {lab_pin.sym} 80 385 0 0 {name=lw_sb_vss sig_type=std_logic lab=vss}
+T {sb: 14 um} 95 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 355 0 0 {name=CW_sl model=cparasitic C=1.7f spiceprefix=X}
+C {lab_pin.sym} 240 325 0 0 {name=lw_sl sig_type=std_logic lab=sl}
+C {lab_pin.sym} 240 385 0 0 {name=lw_sl_vss sig_type=std_logic lab=vss}
+T {sl: 17 um} 255 400 0 0 0.2 0.2 {}

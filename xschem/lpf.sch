@@ -19,3 +19,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=28.2u l=28.2u m=1
 C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {1.2 pF: ripple pole near 7 MHz, with the varactor control pins in parallel} 340 40 0 0 0.2 0.2 {}
+T {estimated wire loads} -400 260 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 340 0 0 {name=CW_vctrl model=cparasitic C=3.4f spiceprefix=X}
+C {lab_pin.sym} -400 310 0 0 {name=lw_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} -400 370 0 0 {name=lw_vctrl_vss sig_type=std_logic lab=vss}
+T {vctrl: 34.2 um} -385 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 340 0 0 {name=CW_vzero model=cparasitic C=73.4f spiceprefix=X}
+C {lab_pin.sym} -240 310 0 0 {name=lw_vzero sig_type=std_logic lab=vzero}
+C {lab_pin.sym} -240 370 0 0 {name=lw_vzero_vss sig_type=std_logic lab=vss}
+T {vzero: 734 um} -225 385 0 0 0.2 0.2 {}

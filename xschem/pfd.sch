@@ -80,3 +80,76 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 380 0 0 {name=XIDNC VDD=vdd VSS=vss pre
 C {lab_pin.sym} 560 380 0 0 {name=l46 sig_type=std_logic lab=tdn}
 C {lab_pin.sym} 640 380 2 0 {name=l47 sig_type=std_logic lab=dn}
 T {Pass gate sized as inv_1 stands in for one inverter delay, so up and upb (dn and dnb) cross together} 350 -140 0 0 0.2 0.2 {}
+T {estimated wire loads} -400 730 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -400 810 0 0 {name=CW_both model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -400 780 0 0 {name=lw_both sig_type=std_logic lab=both}
+C {lab_pin.sym} -400 840 0 0 {name=lw_both_vss sig_type=std_logic lab=vss}
+T {both: 6 um} -385 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 810 0 0 {name=CW_dly1 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -240 780 0 0 {name=lw_dly1 sig_type=std_logic lab=dly1}
+C {lab_pin.sym} -240 840 0 0 {name=lw_dly1_vss sig_type=std_logic lab=vss}
+T {dly1: 6 um} -225 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 810 0 0 {name=CW_dly2 model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} -80 780 0 0 {name=lw_dly2 sig_type=std_logic lab=dly2}
+C {lab_pin.sym} -80 840 0 0 {name=lw_dly2_vss sig_type=std_logic lab=vss}
+T {dly2: 6 um} -65 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 810 0 0 {name=CW_dn model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 80 780 0 0 {name=lw_dn sig_type=std_logic lab=dn}
+C {lab_pin.sym} 80 840 0 0 {name=lw_dn_vss sig_type=std_logic lab=vss}
+T {dn: 3 um} 95 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 810 0 0 {name=CW_dnb model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 240 780 0 0 {name=lw_dnb sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 240 840 0 0 {name=lw_dnb_vss sig_type=std_logic lab=vss}
+T {dnb: 3 um} 255 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 810 0 0 {name=CW_fb model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 400 780 0 0 {name=lw_fb sig_type=std_logic lab=fb}
+C {lab_pin.sym} 400 840 0 0 {name=lw_fb_vss sig_type=std_logic lab=vss}
+T {fb: 3 um} 415 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 810 0 0 {name=CW_mdn model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 560 780 0 0 {name=lw_mdn sig_type=std_logic lab=mdn}
+C {lab_pin.sym} 560 840 0 0 {name=lw_mdn_vss sig_type=std_logic lab=vss}
+T {mdn: 6 um} 575 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 810 0 0 {name=CW_mup model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 720 780 0 0 {name=lw_mup sig_type=std_logic lab=mup}
+C {lab_pin.sym} 720 840 0 0 {name=lw_mup_vss sig_type=std_logic lab=vss}
+T {mup: 6 um} 735 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 810 0 0 {name=CW_qdn model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 880 780 0 0 {name=lw_qdn sig_type=std_logic lab=qdn}
+C {lab_pin.sym} 880 840 0 0 {name=lw_qdn_vss sig_type=std_logic lab=vss}
+T {qdn: 6 um} 895 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 810 0 0 {name=CW_qdnb model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1040 780 0 0 {name=lw_qdnb sig_type=std_logic lab=qdnb}
+C {lab_pin.sym} 1040 840 0 0 {name=lw_qdnb_vss sig_type=std_logic lab=vss}
+T {qdnb: 12 um} 1055 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 810 0 0 {name=CW_qup model=cparasitic C=0.6f spiceprefix=X}
+C {lab_pin.sym} 1200 780 0 0 {name=lw_qup sig_type=std_logic lab=qup}
+C {lab_pin.sym} 1200 840 0 0 {name=lw_qup_vss sig_type=std_logic lab=vss}
+T {qup: 6 um} 1215 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 810 0 0 {name=CW_qupb model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1360 780 0 0 {name=lw_qupb sig_type=std_logic lab=qupb}
+C {lab_pin.sym} 1360 840 0 0 {name=lw_qupb_vss sig_type=std_logic lab=vss}
+T {qupb: 12 um} 1375 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 970 0 0 {name=CW_ref model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} -400 940 0 0 {name=lw_ref sig_type=std_logic lab=ref}
+C {lab_pin.sym} -400 1000 0 0 {name=lw_ref_vss sig_type=std_logic lab=vss}
+T {ref: 3 um} -385 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 970 0 0 {name=CW_rstb model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} -240 940 0 0 {name=lw_rstb sig_type=std_logic lab=rstb}
+C {lab_pin.sym} -240 1000 0 0 {name=lw_rstb_vss sig_type=std_logic lab=vss}
+T {rstb: 9 um} -225 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -80 970 0 0 {name=CW_tdn model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} -80 940 0 0 {name=lw_tdn sig_type=std_logic lab=tdn}
+C {lab_pin.sym} -80 1000 0 0 {name=lw_tdn_vss sig_type=std_logic lab=vss}
+T {tdn: 9 um} -65 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 80 970 0 0 {name=CW_tup model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 80 940 0 0 {name=lw_tup sig_type=std_logic lab=tup}
+C {lab_pin.sym} 80 1000 0 0 {name=lw_tup_vss sig_type=std_logic lab=vss}
+T {tup: 9 um} 95 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 970 0 0 {name=CW_up model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 240 940 0 0 {name=lw_up sig_type=std_logic lab=up}
+C {lab_pin.sym} 240 1000 0 0 {name=lw_up_vss sig_type=std_logic lab=vss}
+T {up: 3 um} 255 1015 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 970 0 0 {name=CW_upb model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 400 940 0 0 {name=lw_upb sig_type=std_logic lab=upb}
+C {lab_pin.sym} 400 1000 0 0 {name=lw_upb_vss sig_type=std_logic lab=vss}
+T {upb: 3 um} 415 1015 0 0 0.2 0.2 {}

@@ -51,3 +51,28 @@ T {gates held near 0.13 V, about 0.2 of the ring DC level from the rhigh divider
 T {gate feeds of about 10k settle the rectified gate level in about 25 ns, for about 3% more tank loss; with 300k that took 0.7 us and drew several uA from vctrl through the loop. Gates swing below vss, which is safe because no junction touches them} -300 390 0 0 0.2 0.2 {}
 T {33 fingers of 1u x 0.7u: the longer channel lowers the overlap share of the minimum capacitance, separate fingers keep the gate resistance low} -300 420 0 0 0.2 0.2 {}
 T {CW: n-well to substrate, estimated at 150 um2 and 60 um of well edge per side} -300 450 0 0 0.2 0.2 {}
+T {estimated wire loads} -300 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW_gate_n model=cparasitic C=6.6f spiceprefix=X}
+C {lab_pin.sym} -300 570 0 0 {name=lw_gate_n sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} -300 630 0 0 {name=lw_gate_n_vss sig_type=std_logic lab=vss}
+T {gate_n: 65.5 um} -285 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -140 600 0 0 {name=CW_gate_p model=cparasitic C=6.6f spiceprefix=X}
+C {lab_pin.sym} -140 570 0 0 {name=lw_gate_p sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} -140 630 0 0 {name=lw_gate_p_vss sig_type=std_logic lab=vss}
+T {gate_p: 65.5 um} -125 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 20 600 0 0 {name=CW_ln model=cparasitic C=4.6f spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=lw_ln sig_type=std_logic lab=ln}
+C {lab_pin.sym} 20 630 0 0 {name=lw_ln_vss sig_type=std_logic lab=vss}
+T {ln: 46 um} 35 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 180 600 0 0 {name=CW_lp model=cparasitic C=4.6f spiceprefix=X}
+C {lab_pin.sym} 180 570 0 0 {name=lw_lp sig_type=std_logic lab=lp}
+C {lab_pin.sym} 180 630 0 0 {name=lw_lp_vss sig_type=std_logic lab=vss}
+T {lp: 46 um} 195 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 340 600 0 0 {name=CW_vbias model=cparasitic C=3.8f spiceprefix=X}
+C {lab_pin.sym} 340 570 0 0 {name=lw_vbias sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 340 630 0 0 {name=lw_vbias_vss sig_type=std_logic lab=vss}
+T {vbias: 38 um} 355 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CW_vctrl model=cparasitic C=11.7f spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=lw_vctrl sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 500 630 0 0 {name=lw_vctrl_vss sig_type=std_logic lab=vss}
+T {vctrl: 117 um} 515 645 0 0 0.2 0.2 {}
