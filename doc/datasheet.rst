@@ -167,7 +167,7 @@ Leaf cells
    * - ``clkbuf``
      - two inverters, 5/10 um into 14/21 um
    * - ``divin``
-     - 5 um x 5 um cap_cmim coupling into three inverters (1.5/3 um, the last 1/3 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
+     - 5 um x 5 um cap_cmim coupling into three inverters (3/6 um, the last 2/6 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
    * - ``div2``
      - TSPC divide-by-2
    * - ``div8``
