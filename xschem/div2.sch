@@ -64,13 +64,13 @@ C {lab_pin.sym} 880 -50 0 0 {name=l_MP6_g lab=fb}
 C {lab_pin.sym} 920 -20 0 0 {name=l_MP6_d lab=q}
 C {lab_pin.sym} 920 -80 0 0 {name=l_MP6_s lab=vdd}
 C {lab_pin.sym} 920 -50 0 0 {name=l_MP6_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MN6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 50 0 0 {name=MN6 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 50 0 0 {name=l_MN6_g lab=fb}
 C {lab_pin.sym} 920 20 0 0 {name=l_MN6_d lab=q}
 C {lab_pin.sym} 920 80 0 0 {name=l_MN6_s lab=vss}
 C {lab_pin.sym} 920 50 0 0 {name=l_MN6_b lab=vss}
 T {buffer keeps the next clock load off fb} 800 160 0 0 0.2 0.2 {}
-T {2:1 for even edges into the next stage's clk or a kit flip-flop} 800 185 0 0 0.2 0.2 {}
+T {MN6 at 3/4 of MP6 lengthens the low pulse of q, which the next stage needs at 5.25 GHz at ss_hot} 800 185 0 0 0.2 0.2 {}
 T {estimated wire loads} -400 305 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -400 385 0 0 {name=CW_clk model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} -400 355 0 0 {name=lw_clk sig_type=std_logic lab=clk}
