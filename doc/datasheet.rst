@@ -167,7 +167,7 @@ Leaf cells
    * - ``clkbuf``
      - two inverters, 5/10 um into 14/21 um
    * - ``divin``
-     - 5 um x 5 um cap_cmim coupling into three inverters (1.5/3 um, the last 1/3 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
+     - 5 um x 5 um cap_cmim coupling into three inverters (3/6 um, the last 2/6 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
    * - ``div2``
      - TSPC divide-by-2
    * - ``div8``
@@ -184,7 +184,9 @@ Leaf cells
 Estimated wire loads
 ~~~~~~~~~~~~~~~~~~~~
 
-Every leaf that is simulated as a schematic carries one estimated wire load on each of its nets except ``vdd`` and ``vss``. The load is a kit ``cparasitic`` to ``vss`` named ``CW_`` and the net's name, so it follows the cap corner. Its value is 0.1 fF per um of the net's estimated length, rounded to 0.1 fF. The length is 3 um for each device terminal on the net (a MOS drain, gate or source, a resistor end or a MIM plate), plus 0.5 um per finger for each terminal of a multi-finger MOS, plus the side of each MIM plate on the net. Each schematic shows the length beside its load. Wiring between blocks, such as the ring's taps and the 150 fF spines, is outside this rule. A drawn block loses its estimated loads, because its extracted netlist replaces them.
+A leaf that stays a schematic carries an estimated wire load on every net but vdd and vss: one kit ``cparasitic`` to vss named ``CW_`` and the net's name, of 0.1 fF per um of the net's estimated length, rounded to 0.1 fF. The length is 3 um for every device terminal on the net (a MOS drain, gate or source, a bulk that is not tied to a supply, a resistor end, a cap_cmim plate or a standard cell's pin). A MOS of more than one finger (``ng`` times ``m``) adds 0.5 um a finger to each of its terminals, and every cap_cmim plate adds its side. A port counts like any other net, because the block on its far side counts its own terminals. The net and its length stand beside each load in the schematic. The varactor's well capacitance ``CW`` on ``vctrl`` stays in addition to ``CW_vctrl``, because it models the n-well's junction to the substrate, not wiring. The wiring between blocks (the ring's taps and the 150 fF spines) lies outside the rule, and a drawn block loses its estimated loads once its extraction replaces them. ``tests/test_wires.py`` recomputes every load from the netlist that xschem writes.
+
+The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any MOS of the leaves. The kit's ``sg13_lv_nmos`` and ``sg13_lv_pmos`` compute them from the width and finger count when ``as`` is zero, so the junction capacitances are simulated with those estimates. The standard cells carry their own.
 
 Performance
 -----------
@@ -320,7 +322,7 @@ Limitations
 
 * The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist, the layouts and the planted faults are not built yet. Their rows stand in ``signoff/pending``.
 * The tap skew and duty with mismatch at ss_hot and the varactor's span for temperature drift after calibration are not met. ``signoff/pending`` gives each best figure. The tap path is to be redesigned as a whole.
-* The schematics carry no estimated wire loads yet, except the varactor's well, so the band edges and the tap and divider speeds are optimistic.
+* The recoverer, the clock buffer and the bias carry no estimated wire loads yet, and the pair and bank carry none until their extraction, so the band edges and the tap speeds are optimistic.
 * The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
 * The whole loop on transistors undershoots far more than the model predicts and misses the 40 ps lock bound at tt (61.0 ps); see Loop design.
 * The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.
