@@ -13,12 +13,17 @@ WINDOW = 4e-9
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
 # settling criterion of the tap path
-# No DC flows through the couplings' gate feeds or the slicer's feedback resistor once settled, so a
-# mean offset across either is charge still moving. The edge bound is a sixteenth of the skew row.
+# No DC flows through the couplings' gate feeds or the self-biased stages' feedback resistors once
+# settled, so a mean offset across either is charge still moving. The edge bound is a sixteenth of
+# the skew row.
 COUPLING_MV = 2.0
 SLICER_MV = 2.0
 EDGE_DRIFT_PS = 0.5
-BIAS_NODES = ["ap", "an", "gate", "slice", "sharp"]
+
+# self-biased stages as (instance, input, output): two in each recoverer, one in each buffer
+RECOVERER_NODES = ["ap", "an", "gate", "slice", "sharp", "edge", "out"]
+BUFFER_NODES = ["slice", "mid"]
+STAGES = [("xrec", "slice", "sharp"), ("xrec", "edge", "out"), ("xbuf", "slice", "mid")]
 
 
 def deck(corner, code):
@@ -40,19 +45,22 @@ wrdata bias.txt {" ".join(bias_vectors())}
 
 
 def bias_vectors():
-    return [f"v(xo.xrec{index}.{node})" for index in range(8) for node in BIAS_NODES]
+    return ([f"v(xo.xrec{index}.{node})" for index in range(8) for node in RECOVERER_NODES]
+            + [f"v(xo.xbuf{index}.{node})" for index in range(8) for node in BUFFER_NODES])
 
 
 def tap_path_offsets(folder, edges):
-    """Worst coupling and slicer offsets (V) over the eight recoverers, over whole cycles of clk0."""
+    """Worst coupling and self-biased stage offsets (V) over the eight tap paths, over whole ring cycles."""
     time, values = spice.waveforms(folder / "bias.txt", bias_vectors())
     means = dict(zip(bias_vectors(), (measure.cycle_mean(time, value, edges) for value in values)))
     couplings, slicers = {}, {}
     for index in range(8):
-        node = {name: means[f"v(xo.xrec{index}.{name})"] for name in BIAS_NODES}
-        couplings[f"rec{index}.ap"] = node["ap"] - node["gate"]
-        couplings[f"rec{index}.an"] = node["an"] - node["gate"]
-        slicers[f"rec{index}"] = node["slice"] - node["sharp"]
+        gate = means[f"v(xo.xrec{index}.gate)"]
+        couplings[f"rec{index}.ap"] = means[f"v(xo.xrec{index}.ap)"] - gate
+        couplings[f"rec{index}.an"] = means[f"v(xo.xrec{index}.an)"] - gate
+        for instance, stage_in, stage_out in STAGES:
+            prefix = f"v(xo.{instance}{index}"
+            slicers[f"{instance[1:]}{index}.{stage_in}"] = means[f"{prefix}.{stage_in})"] - means[f"{prefix}.{stage_out})"]
     return measure.worst(couplings), measure.worst(slicers)
 
 
@@ -75,13 +83,54 @@ def main():
     code = presets.BAND[corner.name]
     folder = spice.run(corner, "taps", deck(corner, code))
 
-    # edges of the buffered taps
+    # ring cycles in the window, from node 0
+    names = [f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS]
+    time, rings = spice.waveforms(folder / "ring.txt", names)
+    amplitudes = [measure.half_swing(ring) for ring in rings]
+    if amplitudes[0] <= 0:
+        raise SystemExit("error: the ring does not oscillate")
+    ring_edges = measure.crossings(time, rings[0], 0.0, "rise")
+    if ring_edges.size < 3:
+        raise SystemExit(f"error: the ring crosses zero {ring_edges.size} times in the window")
+
+    # spines that toggle on every ring cycle inside the window
+    # One cycle fewer than the ring's whole cycles is asked for, because a spine's first swing
+    # counts only after its first low inside the window.
     time, clocks = spice.waveforms(folder / "clocks.txt", [f"v(clk{index})" for index in range(8)])
+    cycles = ring_edges.size - 2
+    alive = [measure.toggling(time, clock, corner.vdd, cycles) for clock in clocks]
+    dead = [f"clk{index}" for index, toggles in enumerate(alive) if not toggles]
+    print(f"{sum(alive)} of 8 spines toggle rail to rail on {cycles} ring cycles"
+          + (f"; dead: {', '.join(dead)}" if dead else ""), flush=True)
+    spice.figure("toggling_taps", sum(alive))
+
+    # frequency from clk0, or from node 0 when clk0 is dead
     level = corner.vdd / 2
+    if alive[0]:
+        spice.figure("frequency_ghz", measure.frequency(time, clocks[0], level, skip=1) / 1e9)
+    else:
+        spice.figure("frequency_ghz", (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0]) / 1e9)
+
+    # swing at the recoverer inputs against node 0
+    spice.figure("swing_ratio_min", min(amplitudes[1:]) / amplitudes[0])
+    spice.figure("node0_amplitude_v", amplitudes[0])
+
+    # oscillator and recoverers, from their own supply
+    supply_time, (current,) = spice.waveforms(folder / "supply.txt", ["i(vddo_sense)"])
+    spice.figure("core_power_mw",
+                 abs(measure.average(supply_time, current, supply_time[0], supply_time[-1])) * corner.vdd * 1e3)
+    spice.figure("cpu_minutes", spice.simulation_minutes())
+
+    # Leave skew, duty and settling unprinted when a spine is dead, so that their rows fail as missing.
+    if dead:
+        print("skew, duty and settling are not measured, because a spine is dead", flush=True)
+        return
+
+    # edges of the buffered taps
     edges = [measure.crossings(time, clock, level, "rise") for clock in clocks]
 
     # settling of the tap path
-    (coupling_at, coupling), (slicer_at, slicer) = tap_path_offsets(folder, edges[0])
+    (coupling_at, coupling), (slicer_at, slicer) = tap_path_offsets(folder, ring_edges)
     drift_at, drift = edge_drift([edges[0][1:-1]] + edges[1:])
     print(f"worst coupling offset at {coupling_at}, slicer offset at {slicer_at}, edge drift at {drift_at}",
           flush=True)
@@ -95,22 +144,6 @@ def main():
     duties = [measure.duty_cycle(time, clock, level, skip=1) for clock in clocks]
     spice.figure("duty_min_pct", min(duties))
     spice.figure("duty_max_pct", max(duties))
-    spice.figure("frequency_ghz", measure.frequency(time, clocks[0], level, skip=1) / 1e9)
-
-    # swing at the recoverer inputs against node 0
-    names = [f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS]
-    time, rings = spice.waveforms(folder / "ring.txt", names)
-    amplitudes = [measure.half_swing(ring) for ring in rings]
-    if amplitudes[0] <= 0:
-        raise SystemExit("error: the ring does not oscillate")
-    spice.figure("swing_ratio_min", min(amplitudes[1:]) / amplitudes[0])
-    spice.figure("node0_amplitude_v", amplitudes[0])
-
-    # oscillator and recoverers, from their own supply
-    time, (current,) = spice.waveforms(folder / "supply.txt", ["i(vddo_sense)"])
-    spice.figure("core_power_mw", abs(measure.average(time, current, time[0], time[-1])) * corner.vdd * 1e3)
-
-    spice.figure("cpu_minutes", spice.simulation_minutes())
 
     # settling criterion
     misses = [f"{name} {value:.2f} {unit} at {where} (at most {bound})"

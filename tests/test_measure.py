@@ -20,6 +20,7 @@ from tline.measure import (  # noqa: E402
     edge_errors,
     edges_per_period,
     frequency,
+    full_swings,
     half_swing,
     half_window_frequencies,
     least_overlap,
@@ -27,6 +28,7 @@ from tline.measure import (  # noqa: E402
     read_wrdata,
     skew,
     slipped_cycles,
+    toggling,
     tuning_gain,
     worst,
 )
@@ -386,6 +388,57 @@ def test_half_swing_rejects_short_or_garbled_input():
     for value in ([], [0.5], [0.1, float("nan")]):
         with pytest.raises(ValueError):
             half_swing(value)
+
+
+# Rail-to-rail toggling
+
+def test_full_swings_count_one_per_cycle():
+    time, value = square(0.5, cycles=20)
+    assert full_swings(time, value, 0.12, 1.08) == 19
+
+
+def test_full_swings_need_both_bounds():
+    time, value = square(0.5, cycles=20)
+    assert full_swings(time, 0.46 + 0.5 * value, 0.12, 1.08) == 0
+    assert full_swings(time, 0.8 * value, 0.12, 1.08) == 0
+    assert full_swings(time, 0.15 + 0.85 * value, 0.12, 1.08) == 0
+
+
+def test_toggling_spine_against_a_dead_one():
+    time, value = square(0.5, cycles=20)
+    assert toggling(time, value, 1.2, 18)
+    assert not toggling(time, 0.46 + 0.5 * value, 1.2, 18)
+
+    # one swing, then stuck high
+    stuck = np.where(time < 1.5 * PERIOD, value, 1.2)
+    assert full_swings(time, stuck, 0.12, 1.08) == 1
+    assert not toggling(time, stuck, 1.2, 18)
+
+
+def test_toggling_scales_its_bounds_with_vdd():
+    time, value = square(0.5, cycles=20, swing=1.14)
+    assert toggling(time, value, 1.14, 18)
+    assert not toggling(time, value, 1.30, 18)
+
+
+@pytest.mark.parametrize("bounds", [(0.6, 0.6), (1.08, 0.12), (np.nan, 1.08)])
+def test_full_swings_reject_garbled_bounds(bounds):
+    time, value = square(0.5, cycles=4)
+    with pytest.raises(ValueError):
+        full_swings(time, value, *bounds)
+
+
+def test_toggling_rejects_missing_or_garbled_input():
+    time, value = square(0.5, cycles=4)
+    with pytest.raises(ValueError):
+        toggling(time[:-1], value, 1.2, 2)
+    with pytest.raises(ValueError):
+        toggling(time, np.where(time < PERIOD, value, np.nan), 1.2, 2)
+    with pytest.raises(ValueError):
+        toggling([], [], 1.2, 2)
+    for vdd, cycles in ((0.0, 2), (1.2, 0), (1.2, 2.5)):
+        with pytest.raises(ValueError):
+            toggling(time, value, vdd, cycles)
 
 
 # Settling

@@ -10,29 +10,29 @@ C {opin.sym} -400 80 0 0 {name=p2 lab=ipump}
 C {opin.sym} -400 120 0 0 {name=p3 lab=vmid}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=1u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {core mirror, 25 uA a side, L=1u for output resistance} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 w=2u l=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {core mirror, 25 uA a side. L=0.5u keeps vpb light, so the core settles within 20 ns of the supply} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP2 w=1u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=core}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN2 w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l9 sig_type=std_logic lab=vpb}
-C {lab_pin.sym} -20 150 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 150 0 0 {name=l10 sig_type=std_logic lab=core}
 C {lab_pin.sym} 20 180 0 0 {name=l11 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 20 150 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {K = 4} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MN1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 120 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 150 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 120 0 0 {name=l13 sig_type=std_logic lab=core}
+C {lab_pin.sym} 180 150 0 0 {name=l14 sig_type=std_logic lab=core}
 C {lab_pin.sym} 220 180 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 150 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {vbn diode, the recoverer tail unit} 240 190 0 0 0.2 0.2 {}
+T {core diode, the recoverer tail unit} 240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=RC w=1u l=16.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 20 330 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -45,15 +45,15 @@ C {lab_pin.sym} 520 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {weak pull-up, under 1 uA} 540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 150 0 0 {name=MS2 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 120 0 0 {name=l23 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 480 150 0 0 {name=l24 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 480 150 0 0 {name=l24 sig_type=std_logic lab=core}
 C {lab_pin.sym} 520 180 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 150 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 150 0 0 {name=MS3 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 120 0 0 {name=l27 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 680 150 0 0 {name=l28 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 720 180 0 0 {name=l29 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 720 180 0 0 {name=l29 sig_type=std_logic lab=core}
 C {lab_pin.sym} 720 150 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {injects vpb into vbn until the core runs} 740 190 0 0 0.2 0.2 {}
+T {injects vpb into the core until it runs} 740 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MS4 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l31 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 680 300 0 0 {name=l32 sig_type=std_logic lab=enb}
@@ -71,11 +71,11 @@ C {lab_pin.sym} 1020 180 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 150 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {enable inverter} 1040 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=ME1 w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 120 0 0 {name=l43 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1220 120 0 0 {name=l43 sig_type=std_logic lab=core}
 C {lab_pin.sym} 1180 150 0 0 {name=l44 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1220 180 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 150 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {holds vbn at vss when disabled} 1240 190 0 0 0.2 0.2 {}
+T {hold the core and vbn at vss when disabled} 1240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=ME2 w=1u l=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l48 sig_type=std_logic lab=en}
@@ -186,3 +186,90 @@ C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {6 pF damps the follower while the hold switches are open} 3840 190 0 0 0.2 0.2 {}
 T {vmid follower, sources and sinks the hold current} 3300 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP3 w=1u l=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l120 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 20 530 0 0 {name=l121 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 500 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {vbn branch, four core units (100 uA)} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MN3 w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 620 0 0 {name=l123 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 650 0 0 {name=l124 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 680 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 650 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {vbn diode, four tail units} 240 690 0 0 0.2 0.2 {}
+T {The recoverer tails put about 2 pF on vbn. They hang on their own diode outside the core's loop, which would otherwise settle over 120 ns at ss_hot} 240 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=ME4 w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 120 0 0 {name=l127 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 150 0 0 {name=l128 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 180 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 150 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {estimated wire loads: 0.1 fF per um of estimated net length} 1000 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CW_btail model=cparasitic C=1.9f spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l131 sig_type=std_logic lab=btail}
+C {lab_pin.sym} 1000 930 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {btail: 19 um} 1020 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1150 900 0 0 {name=CW_core model=cparasitic C=2.5f spiceprefix=X}
+C {lab_pin.sym} 1150 870 0 0 {name=l133 sig_type=std_logic lab=core}
+C {lab_pin.sym} 1150 930 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {core: 25 um} 1170 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=CW_en model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1300 870 0 0 {name=l135 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1300 930 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {en: 12 um} 1320 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 900 0 0 {name=CW_enb model=cparasitic C=1.8f spiceprefix=X}
+C {lab_pin.sym} 1450 870 0 0 {name=l137 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1450 930 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {enb: 18 um} 1470 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=CW_ipump model=cparasitic C=0.3f spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l139 sig_type=std_logic lab=ipump}
+C {lab_pin.sym} 1600 930 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {ipump: 3 um} 1620 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1750 900 0 0 {name=CW_kick model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1750 870 0 0 {name=l141 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1750 930 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {kick: 12 um} 1770 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 900 0 0 {name=CW_nbuf model=cparasitic C=2.7f spiceprefix=X}
+C {lab_pin.sym} 1900 870 0 0 {name=l143 sig_type=std_logic lab=nbuf}
+C {lab_pin.sym} 1900 930 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {nbuf: 27 um} 1920 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2050 900 0 0 {name=CW_nota model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 2050 870 0 0 {name=l145 sig_type=std_logic lab=nota}
+C {lab_pin.sym} 2050 930 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {nota: 12 um} 2070 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 900 0 0 {name=CW_nsrc model=cparasitic C=0.8f spiceprefix=X}
+C {lab_pin.sym} 2200 870 0 0 {name=l147 sig_type=std_logic lab=nsrc}
+C {lab_pin.sym} 2200 930 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {nsrc: 8 um} 2220 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1100 0 0 {name=CW_ntail model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 1000 1070 0 0 {name=l149 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1000 1130 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {ntail: 9 um} 1020 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1150 1100 0 0 {name=CW_vbn model=cparasitic C=3.4f spiceprefix=X}
+C {lab_pin.sym} 1150 1070 0 0 {name=l151 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1150 1130 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {vbn: 34 um} 1170 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=CW_vdiv model=cparasitic C=1.2f spiceprefix=X}
+C {lab_pin.sym} 1300 1070 0 0 {name=l153 sig_type=std_logic lab=vdiv}
+C {lab_pin.sym} 1300 1130 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {vdiv: 12 um} 1320 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1450 1100 0 0 {name=CW_vgp model=cparasitic C=3.8f spiceprefix=X}
+C {lab_pin.sym} 1450 1070 0 0 {name=l155 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1450 1130 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {vgp: 38 um} 1470 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1100 0 0 {name=CW_vhalf model=cparasitic C=3.2f spiceprefix=X}
+C {lab_pin.sym} 1600 1070 0 0 {name=l157 sig_type=std_logic lab=vhalf}
+C {lab_pin.sym} 1600 1130 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {vhalf: 32 um} 1620 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1750 1100 0 0 {name=CW_vmid model=cparasitic C=8.5f spiceprefix=X}
+C {lab_pin.sym} 1750 1070 0 0 {name=l159 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1750 1130 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {vmid: 85 um} 1770 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1900 1100 0 0 {name=CW_vpb model=cparasitic C=3.7f spiceprefix=X}
+C {lab_pin.sym} 1900 1070 0 0 {name=l161 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1900 1130 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {vpb: 37 um} 1920 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2050 1100 0 0 {name=CW_vx model=cparasitic C=0.9f spiceprefix=X}
+C {lab_pin.sym} 2050 1070 0 0 {name=l163 sig_type=std_logic lab=vx}
+C {lab_pin.sym} 2050 1130 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {vx: 9 um} 2070 1140 0 0 0.2 0.2 {}

@@ -8,25 +8,49 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=5u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 20 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=in}
-C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 30 0 0 {name=l8 sig_type=std_logic lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 w=14u l=0.13u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=out}
-C {lab_pin.sym} 420 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 w=21u l=0.13u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 620 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 30 0 0 {name=l16 sig_type=std_logic lab=out}
-T {first stage} -40 60 0 0 0.2 0.2 {}
-T {spine driver: P/N of 1.5 balances the spine edges at ss_hot, sized for 45 ps edges at tt} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=slice}
+C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -100 -30 0 0 {name=l3 sig_type=std_logic lab=mid}
+C {lab_pin.sym} -100 30 0 0 {name=l4 sig_type=std_logic lab=slice}
+T {input coupling: 150 fF against about 30 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean} -240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=slice}
+C {lab_pin.sym} 20 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 20 30 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 w=18u l=0.13u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=slice}
+C {lab_pin.sym} 220 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 30 0 0 {name=l12 sig_type=std_logic lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 w=24u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l13 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 420 0 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=out}
+C {lab_pin.sym} 420 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP2 w=36u l=0.13u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l17 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 620 0 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 30 0 0 {name=l20 sig_type=std_logic lab=out}
+T {first stage 12u/18u: its current mismatch moves the edge, so it is sized for area and drives the spine driver at fan-out 2.5} -40 120 0 0 0.2 0.2 {}
+T {spine driver 24u/36u: P/N 1.5 like every stage of the tap path, and full swing on 154 fF at 4 GHz at ss, 1.14 V, -40 C} 360 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW_in model=cparasitic C=1.3f spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l21 sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 330 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {in: 13 um} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 150 300 0 0 {name=CW_slice model=cparasitic C=3.0f spiceprefix=X}
+C {lab_pin.sym} 150 270 0 0 {name=l23 sig_type=std_logic lab=slice}
+C {lab_pin.sym} 150 330 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {slice: 29.5 um} 170 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW_mid model=cparasitic C=3.8f spiceprefix=X}
+C {lab_pin.sym} 300 270 0 0 {name=l25 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 300 330 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {mid: 37.5 um} 320 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 300 0 0 {name=CW_out model=cparasitic C=2.1f spiceprefix=X}
+C {lab_pin.sym} 450 270 0 0 {name=l27 sig_type=std_logic lab=out}
+C {lab_pin.sym} 450 330 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {out: 21 um} 470 340 0 0 0.2 0.2 {}
+T {estimated wire loads: 0.1 fF per um of estimated net length} -40 220 0 0 0.2 0.2 {}

@@ -314,6 +314,34 @@ def half_swing(value):
     return 0.5 * (np.max(value) - np.min(value))
 
 
+def full_swings(time, value, low, high):
+    """Count of rising swings from below low to above high, each after a fall below low."""
+    time, value = _waveform(time, value)
+    if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+        raise ValueError(f"swing bounds must be finite with low below high, got {low} and {high}")
+
+    # Walk the samples that leave the band between the bounds
+    state = 0
+    count = 0
+    for sample in value:
+        if sample <= low:
+            state = -1
+        elif sample >= high:
+            if state == -1:
+                count += 1
+            state = 1
+    return count
+
+
+def toggling(time, value, vdd, cycles):
+    """True when value swings from 10% to 90% of vdd on at least cycles rising edges."""
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"vdd must be a positive number, got {vdd}")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive count, got {cycles}")
+    return full_swings(time, value, 0.1 * vdd, 0.9 * vdd) >= cycles
+
+
 # Settling
 
 def half_window_frequencies(time, value, level, start, stop):
