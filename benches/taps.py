@@ -20,10 +20,11 @@ COUPLING_MV = 2.0
 SLICER_MV = 2.0
 EDGE_DRIFT_PS = 0.5
 
-# self-biased stages as (instance, input, output): two in each recoverer, one in each buffer
-RECOVERER_NODES = ["ap", "an", "gate", "slice", "sharp", "edge", "out"]
+# self-biased stages as (input, output): two in each recoverer, one in each buffer
+# The recoverer's output is its port, which is the oscillator's net rec0 to rec7.
+RECOVERER_NODES = ["ap", "an", "gate", "slice", "sharp", "edge"]
 BUFFER_NODES = ["slice", "mid"]
-STAGES = [("xrec", "slice", "sharp"), ("xrec", "edge", "out"), ("xbuf", "slice", "mid")]
+STAGES = [("xrec{}.slice", "xrec{}.sharp"), ("xrec{}.edge", "rec{}"), ("xbuf{}.slice", "xbuf{}.mid")]
 
 
 def deck(corner, code):
@@ -46,6 +47,7 @@ wrdata bias.txt {" ".join(bias_vectors())}
 
 def bias_vectors():
     return ([f"v(xo.xrec{index}.{node})" for index in range(8) for node in RECOVERER_NODES]
+            + [f"v(xo.rec{index})" for index in range(8)]
             + [f"v(xo.xbuf{index}.{node})" for index in range(8) for node in BUFFER_NODES])
 
 
@@ -58,9 +60,9 @@ def tap_path_offsets(folder, edges):
         gate = means[f"v(xo.xrec{index}.gate)"]
         couplings[f"rec{index}.ap"] = means[f"v(xo.xrec{index}.ap)"] - gate
         couplings[f"rec{index}.an"] = means[f"v(xo.xrec{index}.an)"] - gate
-        for instance, stage_in, stage_out in STAGES:
-            prefix = f"v(xo.{instance}{index}"
-            slicers[f"{instance[1:]}{index}.{stage_in}"] = means[f"{prefix}.{stage_in})"] - means[f"{prefix}.{stage_out})"]
+        for stage_in, stage_out in STAGES:
+            node_in, node_out = stage_in.format(index), stage_out.format(index)
+            slicers[node_in] = means[f"v(xo.{node_in})"] - means[f"v(xo.{node_out})"]
     return measure.worst(couplings), measure.worst(slicers)
 
 

@@ -129,10 +129,10 @@ C {lab_pin.sym} 2520 180 0 0 {name=l79 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 2520 150 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MA5 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 0 {name=l81 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 2380 300 0 0 {name=l82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2380 300 0 0 {name=l82 sig_type=std_logic lab=core}
 C {lab_pin.sym} 2420 330 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 300 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {tail from vbn, about 8 uA} 2440 340 0 0 0.2 0.2 {}
+T {tail from the core, about 8 uA} 2440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MR1 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l86 sig_type=std_logic lab=vgp}
@@ -177,7 +177,7 @@ C {lab_pin.sym} 3520 180 0 0 {name=l111 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 3520 150 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 300 0 0 {name=MB5 w=2u l=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 270 0 0 {name=l113 sig_type=std_logic lab=btail}
-C {lab_pin.sym} 3380 300 0 0 {name=l114 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3380 300 0 0 {name=l114 sig_type=std_logic lab=core}
 C {lab_pin.sym} 3420 330 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 300 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {eight recoverer tail units, 200 uA at tt: slews the 45 pF hold load at 4 V/us, and the output resistance is about 0.7 kohm} 3440 340 0 0 0.2 0.2 {}
@@ -186,12 +186,12 @@ C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {6 pF damps the follower while the hold switches are open} 3840 190 0 0 0.2 0.2 {}
 T {vmid follower, sources and sinks the hold current} 3300 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP3 w=1u l=0.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP3 w=1u l=0.5u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l120 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 20 530 0 0 {name=l121 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 500 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {vbn branch, four core units (100 uA)} 40 540 0 0 0.2 0.2 {}
+T {vbn branch, six core units (150 uA): each tail unit carries 1.5 core units, so the tap path still switches at ss, 1.14 V, -40 C, where the core gives 0.6 of its tt current} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MN3 w=2u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 620 0 0 {name=l123 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 650 0 0 {name=l124 sig_type=std_logic lab=vbn}
@@ -209,10 +209,10 @@ C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CW_btail model=cparasitic C=1.9f 
 C {lab_pin.sym} 1000 870 0 0 {name=l131 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 1000 930 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {btail: 19 um} 1020 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 900 0 0 {name=CW_core model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1150 900 0 0 {name=CW_core model=cparasitic C=3.5f spiceprefix=X}
 C {lab_pin.sym} 1150 870 0 0 {name=l133 sig_type=std_logic lab=core}
 C {lab_pin.sym} 1150 930 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {core: 25 um} 1170 940 0 0 0.2 0.2 {}
+T {core: 35 um} 1170 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 900 0 0 {name=CW_en model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 1300 870 0 0 {name=l135 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1300 930 0 0 {name=l136 sig_type=std_logic lab=vss}
@@ -245,10 +245,10 @@ C {sg13g2_pr/cap_cpara.sym} 1000 1100 0 0 {name=CW_ntail model=cparasitic C=0.9f
 C {lab_pin.sym} 1000 1070 0 0 {name=l149 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1000 1130 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {ntail: 9 um} 1020 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1150 1100 0 0 {name=CW_vbn model=cparasitic C=3.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1150 1100 0 0 {name=CW_vbn model=cparasitic C=2.8f spiceprefix=X}
 C {lab_pin.sym} 1150 1070 0 0 {name=l151 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1150 1130 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {vbn: 34 um} 1170 1140 0 0 0.2 0.2 {}
+T {vbn: 28 um} 1170 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 1100 0 0 {name=CW_vdiv model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 1300 1070 0 0 {name=l153 sig_type=std_logic lab=vdiv}
 C {lab_pin.sym} 1300 1130 0 0 {name=l154 sig_type=std_logic lab=vss}
@@ -265,10 +265,10 @@ C {sg13g2_pr/cap_cpara.sym} 1750 1100 0 0 {name=CW_vmid model=cparasitic C=8.5f 
 C {lab_pin.sym} 1750 1070 0 0 {name=l159 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1750 1130 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {vmid: 85 um} 1770 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 1100 0 0 {name=CW_vpb model=cparasitic C=3.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1900 1100 0 0 {name=CW_vpb model=cparasitic C=4.1f spiceprefix=X}
 C {lab_pin.sym} 1900 1070 0 0 {name=l161 sig_type=std_logic lab=vpb}
 C {lab_pin.sym} 1900 1130 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {vpb: 37 um} 1920 1140 0 0 0.2 0.2 {}
+T {vpb: 41 um} 1920 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2050 1100 0 0 {name=CW_vx model=cparasitic C=0.9f spiceprefix=X}
 C {lab_pin.sym} 2050 1070 0 0 {name=l163 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2050 1130 0 0 {name=l164 sig_type=std_logic lab=vss}

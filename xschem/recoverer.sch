@@ -48,7 +48,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l21 sig_type=std_logic lab=an}
 C {lab_pin.sym} 220 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -330 0 0 {name=l23 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 220 -270 0 0 {name=l24 sig_type=std_logic lab=atail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MTA w=2u l=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MTA w=2u l=0.5u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -300 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -330 0 0 {name=l27 sig_type=std_logic lab=atail}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 800 -330 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 -270 0 0 {name=l32 sig_type=std_logic lab=gp}
 T {preamplifier: gain about 1.8 at 4 GHz, so the pair below switches fully on the weakest tap} -40 -240 0 0 0.2 0.2 {}
 T {L=0.13u halves the input capacitance seen by the filter. The offset of this pair adds about 0.6 ps to the delay sigma at ss_hot} -40 -215 0 0 0.2 0.2 {}
-T {tail: bias device m=16, 400 uA nominal} 360 -240 0 0 0.2 0.2 {}
+T {tail: bias device m=12, about 390 uA at tt} 360 -240 0 0 0.2 0.2 {}
 T {loads about 2.1 kohm: output level 0.80 V at tt and 0.67 V at ss_hot, which keeps MT out of triode} 560 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gp}
@@ -95,7 +95,7 @@ C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0
 C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
 T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
-T {tail: bias device m=16, 400 uA nominal. The pair output's slope sets how much the slicer's own mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
+T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
 T {mirror load, 4u to keep the diode pole well above 4 GHz} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
 T {RF self-biases MN3/MP3 at their own trip point and settles with CC within 3 ns} 960 90 0 0 0.2 0.2 {}
@@ -164,14 +164,14 @@ C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CW_gp model=cparasitic C=1.5f spi
 C {lab_pin.sym} 1200 570 0 0 {name=l93 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1200 630 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {gp: 14.5 um} 1220 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW_atail model=cparasitic C=2.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW_atail model=cparasitic C=2.1f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l95 sig_type=std_logic lab=atail}
 C {lab_pin.sym} 0 830 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {atail: 23 um} 20 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_vbn model=cparasitic C=2.2f spiceprefix=X}
+T {atail: 21 um} 20 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_vbn model=cparasitic C=2.0f spiceprefix=X}
 C {lab_pin.sym} 150 770 0 0 {name=l97 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 150 830 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {vbn: 22 um} 170 840 0 0 0.2 0.2 {}
+T {vbn: 20 um} 170 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_diode model=cparasitic C=1.8f spiceprefix=X}
 C {lab_pin.sym} 300 770 0 0 {name=l99 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 300 830 0 0 {name=l100 sig_type=std_logic lab=vss}

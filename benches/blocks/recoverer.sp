@@ -6,8 +6,8 @@ recoverer and clock buffer over tap amplitude, line level and frequency
 
 .param vdd_ss=1.14
 
-* bias from the constant-gm core, 28 uA at ss_hot and 25 uA elsewhere
-.param ibn={vdd < vdd_ss+0.01 ? 28u : 25u}
+* bias from the vbn diode of the bias block, 41 uA a unit at ss_hot and 37.5 uA elsewhere
+.param ibn={vdd < vdd_ss+0.01 ? 41u : 37.5u}
 vsup sup 0 {vdd}
 
 * one tap path
@@ -49,13 +49,15 @@ xweakfast tap params: amp=0.6 freq=4.2e9
 .control
 set failed = 0
 
-* input capacitance at the crossing bias point
+* input conductance and capacitance at the crossing bias point
 ac lin 1 4e9 4e9
 let yinp = (v(xweak.sp)-v(xweak.inp))/40/v(xweak.inp)
 let yinn = (v(xweak.sn)-v(xweak.inn))/40/v(xweak.inn)
+let gin_inp = real(yinp)
+let gin_inn = real(yinn)
 let cin_inp = imag(yinp)/(2*pi*4e9)
 let cin_inn = imag(yinn)/(2*pi*4e9)
-print cin_inp cin_inn
+print gin_inp gin_inn cin_inp cin_inn
 
 * transient, 100 steps a cycle
 * The sources start at full amplitude at t=0, so edges after 3 ns also show that the coupling nodes have settled.

@@ -5,7 +5,7 @@ recoverer and clock buffer on the ring's tap waveforms
 .options method=trap
 
 .param vdd_ss=1.14
-.param ibn={vdd < vdd_ss+0.01 ? 28u : 25u}
+.param ibn={vdd < vdd_ss+0.01 ? 41u : 37.5u}
 vsup sup 0 {vdd}
 
 * one tap path on a fundamental plus third harmonic
