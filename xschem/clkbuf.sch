@@ -11,10 +11,10 @@ C {iopin.sym} -300 -80 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=slice}
-C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=3u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -100 30 0 0 {name=l4 sig_type=std_logic lab=slice}
-T {input coupling: 150 fF against about 30 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean} -240 60 0 0 0.2 0.2 {}
+T {input coupling: 150 fF against about 30 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean. RF is about 9 kohm, to settle within the 10 ns after the ring starts} -240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 0 0 0 {name=l6 sig_type=std_logic lab=vss}

@@ -91,14 +91,14 @@ C {lab_pin.sym} 820 30 0 0 {name=l52 sig_type=std_logic lab=pair}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=slice}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
 T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
 T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
 T {mirror load, 4u to keep the diode pole well above 4 GHz} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
-T {RF self-biases MN3/MP3 at their own trip point and settles with CC within 3 ns} 960 90 0 0 0.2 0.2 {}
+T {RF self-biases MN3/MP3 at their own trip point. About 12 kohm, so that it settles with CC to 2 mV well within the 10 ns after the ring starts, wcs included} 960 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN3 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l57 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 250 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -113,7 +113,7 @@ T {slicer: 6u/9u, because its current mismatch moves the delay. Every inverter o
 C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CC2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 0 {name=l65 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 400 280 0 0 {name=l66 sig_type=std_logic lab=edge}
-C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=RF2 w=0.5u l=8u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=RF2 w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l67 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 280 0 0 {name=l68 sig_type=std_logic lab=edge}
 T {second self-biased stage: the edge is sliced again at its own mean, so no fixed threshold meets the slicer's slow output} 360 310 0 0 0.2 0.2 {}
