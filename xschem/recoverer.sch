@@ -10,13 +10,13 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=vbn}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RI1 w=1u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=RI1 w=1u l=8u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -830 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 -770 0 0 {name=l2 sig_type=std_logic lab=fp}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RI2 w=1u l=12u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=RI2 w=1u l=8u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -830 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 200 -770 0 0 {name=l4 sig_type=std_logic lab=fn}
-T {input filter: 3 kohm into the preamplifier input through CS, one pole near 4 GHz} -40 -740 0 0 0.2 0.2 {}
+T {input filter: 2 kohm into the preamplifier input through CS. It filters the third harmonic less than 3 kohm did, but the weak taps then lose less amplitude, and the delay between tap 1 and tap 4 is 1 ps smaller at ss_hot} -40 -740 0 0 0.2 0.2 {}
 T {The third harmonic moves the line crossing by up to 14 ps on the outer taps. The filter has no capacitor of its own, to keep the loss it puts on the line low} -40 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -600 0 0 {name=CS1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -630 0 0 {name=l5 sig_type=std_logic lab=fp}
@@ -91,14 +91,14 @@ C {lab_pin.sym} 820 30 0 0 {name=l52 sig_type=std_logic lab=pair}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=slice}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
 T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
 T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
 T {mirror load, 4u to keep the diode pole well above 4 GHz} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
-T {RF self-biases MN3/MP3 at their own trip point. About 12 kohm, so that it settles with CC to 2 mV well within the 10 ns after the ring starts, wcs included} 960 90 0 0 0.2 0.2 {}
+T {RF self-biases MN3/MP3 at their own trip point. About 18 kohm, to settle with CC within the 10 ns after the ring starts; a lower value loads the stage and costs its gain at ss, 1.14 V, -40 C} 960 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN3 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l57 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 250 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -113,7 +113,7 @@ T {slicer: 6u/9u, because its current mismatch moves the delay. Every inverter o
 C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CC2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 0 {name=l65 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 400 280 0 0 {name=l66 sig_type=std_logic lab=edge}
-C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=RF2 w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=RF2 w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l67 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 280 0 0 {name=l68 sig_type=std_logic lab=edge}
 T {second self-biased stage: the edge is sliced again at its own mean, so no fixed threshold meets the slicer's slow output} 360 310 0 0 0.2 0.2 {}
