@@ -8,13 +8,13 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -80 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=slice}
-C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=5u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -100 30 0 0 {name=l4 sig_type=std_logic lab=slice}
-T {input coupling: 150 fF against about 20 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean. RF is about 15 kohm, to settle within the 10 ns after the ring starts} -240 60 0 0 0.2 0.2 {}
+T {input coupling: 96 fF against about 25 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean. CB and RF (about 12 kohm) settle to 2 mV within the 10 ns after the ring starts, cold included} -240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 0 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 1420 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l36 sig_type=std_logic lab=out}
 T {spine driver 24u/36u: full swing on 154 fF at 4 GHz at every corner. Every stage of the tap path keeps P/N at 1.5, so each trip point sits where the next stage slices} 1160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW_in model=cparasitic C=1.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW_in model=cparasitic C=1.1f spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l37 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 330 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {in: 13 um} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 300 0 0 {name=CW_slice model=cparasitic C=2.7f spiceprefix=X}
+T {in: 11 um} 20 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 150 300 0 0 {name=CW_slice model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 150 270 0 0 {name=l39 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 150 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {slice: 27 um} 170 340 0 0 0.2 0.2 {}
+T {slice: 25 um} 170 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW_mid model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l41 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 300 330 0 0 {name=l42 sig_type=std_logic lab=vss}
