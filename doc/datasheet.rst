@@ -163,9 +163,9 @@ Leaf cells
    * - ``varactor``
      - 2 x 33 PMOS fingers of 1 um x 0.7 um, gates AC-coupled through 2.4 pF and held near 0.13 V; vctrl on source, drain and well
    * - ``recoverer``
-     - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, AC-coupled self-biased slicer, output inverter
+     - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, then two AC-coupled inverters each held at its own trip point by an rhigh
    * - ``clkbuf``
-     - two inverters, 5/10 um into 14/21 um
+     - AC-coupled self-biased 8/12 um inverter, two inverters of 8/12 um and 12/18 um, and a 24/36 um spine driver
    * - ``divin``
      - 5 um x 5 um cap_cmim coupling into three inverters (1.5/3 um, the last 1/3 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
    * - ``div2``
@@ -179,7 +179,7 @@ Leaf cells
    * - ``lpf``
      - 20 kohm rppd in series with 41 pF, 1.2 pF across
    * - ``bias``
-     - constant-gm core with start-up (25 uA at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
+     - constant-gm core with start-up (25 uA at tt) and a separate vbn diode for the recoverer tails (37.5 uA a unit at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
 
 Performance
 -----------

@@ -69,7 +69,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures from 10 ns to 14 ns and checks that the recoverers' input couplings and slicers have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
+The `taps` bench measures from 10 ns to 14 ns. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
 
 The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. Two more runs start with the filter charged for that draw, each from the control that the run before asked for, and the last gives the first divided edge after the divider's release at 30 ns. A secant step on the core's own gain over those two runs sets the final control, because each MHz left at the start costs the loop tens of picoseconds of phase while C1 moves. The loop run then starts the reference about 185 ps ahead of that divided edge.
 
