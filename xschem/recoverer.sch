@@ -62,7 +62,7 @@ C {lab_pin.sym} 800 -270 0 0 {name=l32 sig_type=std_logic lab=gp}
 T {preamplifier: gain about 1.8 at 4 GHz, so the pair below switches fully on the weakest tap} -40 -240 0 0 0.2 0.2 {}
 T {L=0.13u halves the input capacitance seen by the filter. The offset of this pair adds about 0.6 ps to the delay sigma at ss_hot} -40 -215 0 0 0.2 0.2 {}
 T {tail: bias device m=12, about 390 uA at tt} 360 -240 0 0 0.2 0.2 {}
-T {loads about 2.1 kohm: output level 0.80 V at tt and 0.67 V at ss_hot, which keeps MT out of triode} 560 -240 0 0 0.2 0.2 {}
+T {loads about 2.1 kohm: output level about 0.77 V at tt and 0.65 V at ss_hot. At ss_hot the pair's tail then sits near 0.09 V, so MT runs in triode there} 560 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 0 0 0 {name=l34 sig_type=std_logic lab=vss}
