@@ -96,7 +96,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
 T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
 T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
-T {mirror load, 4u to keep the diode pole well above 4 GHz} 560 110 0 0 0.2 0.2 {}
+T {mirror load, 4u for the 520 uA tail} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
 T {RF self-biases MN3/MP3 at their own trip point. About 18 kohm, to settle with CC within the 10 ns after the ring starts; a lower value loads the stage and costs its gain at ss, 1.14 V, -40 C} 960 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN3 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
