@@ -11,9 +11,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from tline import wires  # noqa: E402
 
 KNOWN = (ROOT / "tests/cases/wires_known.spice").read_text()
-LOADED = ["varactor", "divin", "div2", "div8", "pfd", "cpump", "lpf"]
-# these leaves are being redesigned and take their loads with the new design
-NOT_LOADED_YET = ["recoverer", "clkbuf", "bias"]
+LOADED = ["varactor", "divin", "div2", "div8", "pfd", "cpump", "lpf", "recoverer", "clkbuf", "bias"]
 
 
 def test_known_lengths():
@@ -62,8 +60,3 @@ def test_leaf_follows_the_rule(cell):
     print(f"checking wire loads of {cell}")
     assert wires.check(netlist(cell)) == []
 
-
-@pytest.mark.xfail(reason="no estimated wire loads yet", strict=False)
-@pytest.mark.parametrize("cell", NOT_LOADED_YET)
-def test_leaf_not_loaded_yet(cell):
-    assert wires.check(netlist(cell)) == []
