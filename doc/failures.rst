@@ -47,6 +47,15 @@ Clock recoverer
 
 * With mismatch, the tap delays at ss_hot still moved 2 to 5 ps between 5 and 10 ns. The ``taps`` bench now measures from 10 to 14 ns and checks the edge drift.
 
+The tap path was then redesigned as a whole (design review findings 10 and 16). Before the redesign no spine toggled at ss, 1.14 V, -40 °C with wcs passives, and at ss_hot the 8 mismatch samples gave 14.4 to 33.5 ps of skew and 36.9 to 64.3% duty. After it every spine toggles there, and the samples give 3.1 to 10.5 ps of skew at ss_hot and 48.9 to 53.0% duty (``taps`` bench, schematic, before the pair and bank were drawn).
+
+* The stuck spines at slow and cold came from bias starvation. The constant-gm core gives 13.3 uA per tail unit at ss, 1.14 V, -40 °C against 21.6 uA at tt, and the inverters held at their trip points then barely gain at 4 GHz. A strong-inversion core and an rsil resistor each lowered the current at ss_hot instead. ``vbn`` now comes from its own branch at 1.5 core units (23.9 uA cold), outside the core's loop.
+* The plain inverter after the slicer set most of the delay mismatch. Turning mismatch off one device group at a time gave 4.85 ps for the slicer and output inverter, 1.37 ps for the buffer, 1.0 ps for the mirror and 1.2 ps for the pre-amplifier. A second inverter held at its own trip point, and one 1.5 PMOS/NMOS ratio for every inverter, brought the path's delay sigma at ss_hot to about 1.55 ps (three seeds of 18 weak-tap paths in a scratch deck). Not met: 0.85 ps.
+* An AC coupling ahead of the mirror pair cut its input swing to 0.24 V, and no spine toggled at ss_hot. The pair stays DC-coupled.
+* A buffer coupling of 150 fF with 24 kohm had not settled at 6 ns (sigma 3.7 ps, duty up to 58%), and failed the taps bench's settling bound at 10 ns. It is 96 fF with 12 kohm, and 18 kohm in the recoverer. Shorter feedback resistors cost gain at -40 °C, where the spines reached only 0.07 to 0.94 V. A DC-coupled buffer gave 53.6 to 58.4% duty at ss_hot.
+* The self-biased buffer inverter driving the spine driver directly gained about 1.1 at -40 °C. A light first stage at a fanout of 1 and two plain inverters give a full swing.
+* ``vbn`` took 125 ns to settle at ss_hot after a 10 ns supply ramp, because about 2 pF of tail gates sat inside the core's loop. With its own diode and a lighter core mirror it settles in 23 ns.
+
 Divider
 -------
 
