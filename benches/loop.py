@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from tline import blocks, measure, model, oscillator, presets, spice  # noqa: E402
+from make_gate_levels import corrected  # noqa: E402
 
 WORKERS = 3
 STEP = 5e-12
@@ -28,6 +29,7 @@ LAST = 8
 SLIP_WINDOW = 10
 REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+GATE_VECTORS = ["v(xcore.xosc.xvar.gate_p)", "v(xcore.xosc.xvar.gate_n)", "v(xcore.xosc.xvar.vbias)"]
 # ss_hot and ff_cold take the two-run form in CI, which must stay within its time; the make target
 # loop-whole sets TLINE_WHOLE_LOOP to run the whole loop on transistors at every corner
 WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_LOOP") else ("tt",)
@@ -179,8 +181,10 @@ def model_bench(corner):
 
 # Loop bench
 
-def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, offset=0.0):
+def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, offset=0.0, shift=(0.0, 0.0)):
     """The core; the reference starts at first_reference, or never when it is None.
+
+    vctrl starts offset above vzero, and the varactor's gates shift from their table levels.
 
     With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
     and the PFD, pump, filter and bias stay transistors.
@@ -239,7 +243,7 @@ vhold hold 0 0
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
 xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
 .ic v(vctrl)={vctrl + offset} v(xcore.vzero)={vctrl}
-{presets.settled_start(corner, code, vctrl, "xcore.xosc")}
+{presets.settled_start(corner, code, vctrl, "xcore.xosc", shift)}
 {pfd_clear("xcore.xpfd")}
 .options method=trap
 .control
@@ -248,6 +252,7 @@ wrdata loop.txt {" ".join(LOOP_VECTORS)}
 wrdata probe.txt v(probe_in) v(probe)
 wrdata clock.txt v(clk0)
 wrdata zero.txt v(xcore.vzero)
+wrdata gates.txt {" ".join(GATE_VECTORS)}
 .endc
 .end
 """
@@ -296,11 +301,18 @@ def transistor_run(corner, parameters, code, cycles):
     a few MHz away from the oscillator alone. The last one places the reference; the loop run
     starts from its state but for a final secant step on the control, which moves the first
     divided edge by a few ps.
+
+    vctrl is a filter node here, not a source, so its fall as the ring starts pulls the varactor's
+    gates about 5 mV below the charge that the gate table gives them, and they recover over about
+    50 ns. Each run therefore measures the gates' offset from their bias early on, and the next run
+    moves their start levels by it, as the table's generator does.
     """
     target = presets.DIVIDE * presets.REFERENCE_HZ
     vctrl = parameters.lock_vctrl
-    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE))
+    shift = (0.0, 0.0)
+    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE, shift=shift))
     frequency, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
+    shift = next_shift(corner, code, vctrl, shift, folder)
     offset = drawn / parameters.c2_f
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V,"
           f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {offset * 1e3:.1f} mV above"
@@ -308,15 +320,19 @@ def transistor_run(corner, parameters, code, cycles):
     vctrl = measured_at + (target - frequency) / parameters.kvco_hz_per_v
 
     # correct the preset once more from a run that starts as the loop run will
-    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, offset=offset))
+    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, offset=offset,
+                                                    shift=shift))
     frequency, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
+    shift = next_shift(corner, code, vctrl, shift, folder)
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
-    corrected = vctrl + (target - frequency) / parameters.kvco_hz_per_v
+    corrected_vctrl = vctrl + (target - frequency) / parameters.kvco_hz_per_v
 
     # first divided edge after reset release, from the loop run's own start
-    folder = spice.run(corner, "preset", core_deck(corner, code, corrected, None, RESET_RELEASE + 14e-9, offset=offset))
-    start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected)
-    print(f"whole core from {corrected:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
+    folder = spice.run(corner, "preset", core_deck(corner, code, corrected_vctrl, None, RESET_RELEASE + 14e-9,
+                                                   offset=offset, shift=shift))
+    start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected_vctrl)
+    shift = next_shift(corner, code, corrected_vctrl, shift, folder)
+    print(f"whole core from {corrected_vctrl:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
 
     # last step on the whole core's own gain, without another run
     # Each MHz left at the start costs the loop tens of ps of phase while C1 moves, so the preset
@@ -328,7 +344,7 @@ def transistor_run(corner, parameters, code, cycles):
         print(f"gain of the whole core between its last two runs: {gain / 1e6:.1f} MHz/V", flush=True)
     if gain >= 0:
         raise SystemExit(f"error: the whole core's gain {gain / 1e6:.1f} MHz/V is not negative")
-    final = corrected + (target - start_hz) / gain
+    final = corrected_vctrl + (target - start_hz) / gain
     print(f"control preset {final:.4f} V", flush=True)
     _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
     if feedback_edges.size == 0:
@@ -338,8 +354,34 @@ def transistor_run(corner, parameters, code, cycles):
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop, offset=offset))
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop,
+                                                           offset=offset, shift=shift))
+    offsets = start_gate_offsets(folder, corner.vdd)
+    print("gates off their bias early in the loop run: "
+          + " and ".join(f"{value * 1e3:.2f} mV" for value in offsets), flush=True)
+    spice.figure("start_gate_offset_mv", max(abs(value) for value in offsets) * 1e3)
     return final, target, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+
+
+def start_gate_offsets(folder, vdd):
+    """Offsets of the varactor's gates from their bias over the window that the osc bench reads."""
+    time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
+    gate_time, gates = spice.waveforms(folder / "gates.txt", GATE_VECTORS)
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    rises = rises[(rises >= oscillator.SETTLE) & (rises <= oscillator.SETTLE + oscillator.WINDOW)]
+    return oscillator.gate_offsets(gate_time, *gates, rises)
+
+
+def next_shift(corner, code, vctrl, shift, folder):
+    """Gate start shift for the next run, from the offsets that this run's gates showed."""
+    start = [level + move for level, move in zip(presets.gate_levels(corner.name, code, vctrl), shift)]
+    offsets = start_gate_offsets(folder, corner.vdd)
+    moved = corrected(start, offsets)
+    shift = tuple(level - table for level, table in zip(moved, presets.gate_levels(corner.name, code, vctrl)))
+    print(f"gates {offsets[0] * 1e3:.2f} and {offsets[1] * 1e3:.2f} mV off their bias early in {folder.name},"
+          f" so the next run starts them {shift[0] * 1e3:.2f} and {shift[1] * 1e3:.2f} mV from the table",
+          flush=True)
+    return shift
 
 
 def settled_core(corner, folder, parameters, vctrl):

@@ -69,3 +69,14 @@ def test_settled_start_sets_line_and_gates():
     assert f"v(xosc.n0)={0.6 - presets.KICK / 2}" in lines
     assert f"v(xosc.xvar.gate_p)={gate_p:.5f}" in lines
     assert f"v(xosc.xvar.gate_n)={gate_n:.5f}" in lines
+
+
+def test_settled_start_moves_gates_by_shift():
+    class Corner:
+        name = "tt"
+        vdd = 1.2
+
+    lines = presets.settled_start(Corner(), presets.BAND["tt"], 0.6, name="xosc", shift=(0.004, -0.001))
+    gate_p, gate_n = presets.gate_levels("tt", presets.BAND["tt"], 0.6)
+    assert f"v(xosc.xvar.gate_p)={gate_p + 0.004:.5f}" in lines
+    assert f"v(xosc.xvar.gate_n)={gate_n - 0.001:.5f}" in lines

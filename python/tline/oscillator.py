@@ -33,10 +33,15 @@ def settled_run(folder):
     time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
     frequency = measure.frequency(time, ring, 0.0)
     first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1])
-    rises = measure.crossings(time, ring, 0.0, "rise")
-    gate_p, gate_n, bias = (measure.cycle_mean(time, gate, rises) for gate in gates)
+    offset_p, offset_n = gate_offsets(time, *gates, measure.crossings(time, ring, 0.0, "rise"))
     return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
-            "offset_p": gate_p - bias, "offset_n": gate_n - bias}
+            "offset_p": offset_p, "offset_n": offset_n}
+
+
+def gate_offsets(time, gate_p, gate_n, bias, edges):
+    """Mean offsets of the two gates from their bias node over the whole cycles between edges."""
+    gate_p, gate_n, bias = (measure.cycle_mean(time, value, edges) for value in (gate_p, gate_n, bias))
+    return gate_p - bias, gate_n - bias
 
 
 def unsettled(runs):

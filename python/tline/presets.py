@@ -70,14 +70,15 @@ def gate_levels(corner_name, code, vctrl, path=None):
     return tuple(levels[-1])
 
 
-def settled_start(corner, code, vctrl, name="xo"):
+def settled_start(corner, code, vctrl, name="xo", shift=(0.0, 0.0)):
     """Initial conditions of an oscillator instance: the kick on node 0 and the varactor at its settled charge.
 
     The gates start apart by about the kick, so both coupling capacitors hold their settled charge
-    once the gates' own capacitance to the control is counted.
+    once the gates' own capacitance to the control is counted. shift moves the table's two levels,
+    for a control that is not held by a source.
     """
     vdd = corner.vdd
-    gate_p, gate_n = gate_levels(corner.name, code, vctrl)
+    gate_p, gate_n = (level + move for level, move in zip(gate_levels(corner.name, code, vctrl), shift))
     return "\n".join([
         f".ic v({name}.p0)={vdd / 2 + KICK / 2} v({name}.n0)={vdd / 2 - KICK / 2}",
         f".ic v({name}.xvar.gate_p)={gate_p:.5f} v({name}.xvar.gate_n)={gate_n:.5f}",
