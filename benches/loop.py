@@ -20,6 +20,8 @@ BEHAVIOURAL_STEP = 20e-12
 ENDS = ("low", "mid", "high")
 RESET_RELEASE = 30e-9
 SETTLE_WINDOW = 10e-9
+# the divider's first edge comes 3.7 to 4.8 ns after reset release at the three corners
+FIRST_EDGE_WAIT = 7e-9
 # sixteen periods of the oscillator's second harmonic on vctrl
 RIPPLE_WINDOW = 2e-9
 START_ERROR = 185e-12
@@ -310,9 +312,10 @@ def transistor_run(corner, parameters, code, cycles):
     target = presets.DIVIDE * presets.REFERENCE_HZ
     vctrl = parameters.lock_vctrl
     shift = (0.0, 0.0)
+    minutes = spice.simulation_minutes()
     folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE, shift=shift))
     frequency, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
-    shift = next_shift(corner, code, vctrl, shift, folder)
+    shift, _ = next_shift(corner, code, vctrl, shift, folder)
     offset = drawn / parameters.c2_f
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V,"
           f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {offset * 1e3:.1f} mV above"
@@ -323,23 +326,27 @@ def transistor_run(corner, parameters, code, cycles):
     folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, offset=offset,
                                                     shift=shift))
     frequency, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
-    shift = next_shift(corner, code, vctrl, shift, folder)
+    shift, settled = next_shift(corner, code, vctrl, shift, folder)
     print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
     corrected_vctrl = vctrl + (target - frequency) / parameters.kvco_hz_per_v
 
     # first divided edge after reset release, from the loop run's own start
-    folder = spice.run(corner, "preset", core_deck(corner, code, corrected_vctrl, None, RESET_RELEASE + 14e-9,
-                                                   offset=offset, shift=shift))
+    stop = RESET_RELEASE + FIRST_EDGE_WAIT
+    folder = spice.run(corner, "preset", core_deck(corner, code, corrected_vctrl, None, stop, offset=offset,
+                                                   shift=shift))
     start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected_vctrl)
-    shift = next_shift(corner, code, corrected_vctrl, shift, folder)
+    shift, start_settled = next_shift(corner, code, corrected_vctrl, shift, folder)
     print(f"whole core from {corrected_vctrl:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
+    print(f"settling runs of the whole core: {spice.simulation_minutes() - minutes:.1f} CPU-minutes", flush=True)
 
     # last step on the whole core's own gain, without another run
     # Each MHz left at the start costs the loop tens of ps of phase while C1 moves, so the preset
     # takes a secant step on the core's last two runs. The oscillator's phase at reset release then
-    # moves by a few ps, which the measured start error includes.
+    # moves by a few ps, which the measured start error includes. A run whose gates were still
+    # settling reads the frequency low, so the secant needs both runs settled, else the step takes
+    # the oscillator alone's gain.
     gain = parameters.kvco_hz_per_v
-    if abs(start_at - measured_at) > 2e-3:
+    if settled and start_settled and abs(start_at - measured_at) > 2e-3:
         gain = (start_hz - frequency) / (start_at - measured_at)
         print(f"gain of the whole core between its last two runs: {gain / 1e6:.1f} MHz/V", flush=True)
     if gain >= 0:
@@ -373,7 +380,8 @@ def start_gate_offsets(folder, vdd):
 
 
 def next_shift(corner, code, vctrl, shift, folder):
-    """Gate start shift for the next run, from the offsets that this run's gates showed."""
+    """Gate start shift for the next run, from the offsets that this run's gates showed, and whether
+    both offsets were within the osc bench's settling bound."""
     start = [level + move for level, move in zip(presets.gate_levels(corner.name, code, vctrl), shift)]
     offsets = start_gate_offsets(folder, corner.vdd)
     moved = corrected(start, offsets)
@@ -381,7 +389,8 @@ def next_shift(corner, code, vctrl, shift, folder):
     print(f"gates {offsets[0] * 1e3:.2f} and {offsets[1] * 1e3:.2f} mV off their bias early in {folder.name},"
           f" so the next run starts them {shift[0] * 1e3:.2f} and {shift[1] * 1e3:.2f} mV from the table",
           flush=True)
-    return shift
+    settled = max(abs(value) for value in offsets) * 1e3 <= oscillator.GATE_OFFSET_MV
+    return shift, settled
 
 
 def settled_core(corner, folder, parameters, vctrl):
@@ -457,6 +466,7 @@ def loop_bench(corner):
 
     if whole:
         spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
+        spice.figure("cpu_minutes", spice.simulation_minutes())
         return
 
     # settling run with the fitted oscillator and dividers
@@ -465,6 +475,7 @@ def loop_bench(corner):
     print("edge errors, behavioural oscillator, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("settling_start_error_ps", abs(errors[0]) * 1e12)
     spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
+    spice.figure("cpu_minutes", spice.simulation_minutes())
 
 
 def main():
