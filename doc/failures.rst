@@ -100,8 +100,10 @@ Loop
 * With the varactor's gates started settled, the core was released after 30 ns instead of 100 ns, and the loop at ss_hot first ran away from lock (204 to 218 ps over ten cycles). As the ring starts, the varactor draws 45 to 110 fC from vctrl, which C1 returns through R over about 40 ns, so the control was still moving when the reference started. The loop run now starts with vctrl raised by that charge over C2, measured in a first settling run, and a later settling run from the loop run's start places the reference.
 * One correction of the preset from the first settling run left the core 8 MHz slow at ff_cold, and 1.6 MHz fast after a second one. The loop must then move C1 as well as remove the phase error, and the fitted-oscillator run at ff_cold undershot to -66 ps and ended at 58.5 ps. The whole core's gain is 9 to 12% above the oscillator alone's (-441, -392 and -518 MHz/V at tt, ss_hot and ff_cold), so the last step is a secant on the core's own two runs.
 * The preset's correction and the correction-ratio figure first read vctrl at single instants, and vctrl carries the oscillator's second harmonic at 35 to 53 mV peak to peak, so one reading was off by up to 18 mV. Both now average vctrl over 2 ns, sixteen periods of the harmonic.
-* The whole loop on transistors at tt now crosses zero at cycle 17 and undershoots to -76 ps, and ends at 61.0 ps over the last 8 of 55 cycles, against 22.6 ps in the first loop, which waited 100 ns before releasing the divider. The cause is not found and this is not fixed (design review S4).
 * At 40 uA the model put the bandwidth at 2.79 MHz at ff_cold, 7% below the limit. The pump reference was lowered to 9 uA, which gives 36 uA and 2.10, 1.79 and 2.52 MHz at tt, ss_hot and ff_cold.
+* The whole loop at tt undershot to -76 ps and ended at 61.0 ps once the start was shortened to 30 ns. The bench starts vctrl 43 mV above its preset. In the core vctrl is a filter node, not the ideal source of the oscillator-alone runs behind the gate table, so its fall at ring start pulled the varactor's gates about 5 mV below their settled charge. They recover through their feeds with a time constant of about 50 ns, so the core sped up by 4.4 MHz over 200 ns, 1.6 MHz of it after the loop started. Each whole-core run now measures the gates' offset from their bias 2.5 to 5.5 ns in, and the next run moves their start levels by it (40.0 ps at tt).
+* The final secant step then read -560 MHz/V, because one of its two runs still had its gates 1.2 mV off. The secant is now taken only between runs whose gates are within 1 mV, and otherwise the oscillator-alone gain is used. The whole loop at tt then ended at 37.2 ps with a 13.8% step error, and at ff_cold at 41.2 ps (``loop`` bench, schematic, on the pair, bank and recoverers before they were redrawn and redesigned).
+* Releasing the divider at 20 ns instead of 30 ns gave 44.3 ps at tt, so 30 ns stays.
 
 Logic
 -----
