@@ -2,7 +2,7 @@
 
 from tline import measure, presets, spice
 
-SETTLE = 2.5e-9
+SETTLE = 3.5e-9
 WINDOW = 3e-9
 
 # settling criterion of every tuning run
@@ -10,6 +10,8 @@ WINDOW = 3e-9
 # (1.5 ns apart) means about 400 ppm still to go. Once settled no DC flows through a gate's feed
 # resistor, so its mean equals the bias node's. A 1 mV offset leaves the gates about 1.5 mV from
 # settled, about 0.7 MHz at the steepest measured gain.
+# At ff_cold the plates of the bank's off bits swing past vdd and their pull-ups' junctions pump them
+# down by 15 to 35 mV over tens of ns, so the window starts at 3.5 ns, where that drift is under 15 ppm.
 DRIFT_PPM = 20
 GATE_OFFSET_MV = 1.0
 GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
