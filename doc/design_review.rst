@@ -115,23 +115,23 @@ The plan was brought up to date with the first loop's design changes and reviewe
    * - 10
      - The ss_hot skew and duty misses are steady state, from slow edges at single-ended thresholds.
      - critical
-     - The tap path is redesigned as a whole, so that every threshold sees a fast, full-swing edge.
-     - ``tap_skew``, ``tap_duty_low``, ``tap_duty_high``, listed with their figures; the tap path's redesign
+     - The tap path was redesigned as a whole. The recoverer's slicer is followed by a second inverter held at its own trip point, every inverter has the same P/N ratio, the buffer's first stage is AC-coupled and self-biased, and the tails come from their own ``vbn`` branch. Duty now holds with mismatch at every corner. Skew with mismatch at ss_hot still misses, because each path's delay sigma is about 1.5 ps against the 0.85 ps budgeted and the strong and weak taps differ by about 5 ps.
+     - ``tap_skew`` (listed in ``signoff/pending`` with its figure), ``tap_duty_low``, ``tap_duty_high``
    * - 11
      - The schematics carry no estimated wire loads.
      - critical
-     - Estimated wire loads on every leaf by one stated rule, until extraction replaces them.
-     - The wire-load pass over every leaf, then ``osc``, ``taps`` and ``loop`` at every corner
+     - Every leaf that stays a schematic carries one ``cparasitic`` a net by the rule in the datasheet, and the drawn pair and bank are simulated from their extracted netlists. With the loads the divider missed 5.25 GHz at ss_hot, so ``divin`` and ``div2`` were widened.
+     - ``tests/test_wires.py`` recomputes every load from the netlists; ``osc``, ``taps`` and ``loop`` at every corner
    * - 12
      - The line was simulated only at Q 11, and the pair barely starts it at ss_hot.
      - critical
-     - The ring takes each corner's ``qline`` (11, 10, 12), so every row at ss_hot is judged with Q 10. The pair is resized to its own row.
-     - Every oscillator bench (``qline``); ``pair_negative_conductance`` with the drawn pair
+     - The ring takes each corner's ``qline`` (11, 10, 12), so every row at ss_hot is judged with Q 10. The pair is 64 um NMOS and 112 um PMOS, drawn, and gives 9.4 mS at ss_hot on its extracted layout. Its small-signal loop gain with the line at the corner's Q is 1.6 to 2.8 at ss_hot and 1.4 to 2.7 at slow and cold over the codes and controls, and the oscillator starts from a supply ramp with no kick at both (scratch runs of the oscillator core, extracted pair). The wider pair pulled the bands down, so the line's capacitance went from 125 to 95 fF a section.
+     - Every oscillator bench (``qline``); ``pair_negative_conductance`` in ``signoff/xcpair.toml``, extracted
    * - 13
      - The bank's Q with every bit on is 11.6 at ss_hot.
      - major
-     - The bank is resized to its own row.
-     - ``bank_quality`` with the drawn bank
+     - The switches are 1.5 times wider and the plates are held by weak MOS pull-ups and pull-downs in place of rhigh. The drawn bank's Q with every bit on is 26.7, 17.8 and 35.0 at tt, ss_hot and ff_cold (extracted).
+     - ``bank_quality`` in ``signoff/capbank.toml``, extracted
    * - 14
      - The CI critical path passed 60 minutes, and CI needed 184 CPU-minutes, so a loaded or 2-core machine timed out.
      - critical
@@ -145,8 +145,8 @@ The plan was brought up to date with the first loop's design changes and reviewe
    * - 16
      - No spine toggles at slow and cold.
      - critical
-     - The tap path is redesigned, and slow and cold becomes a row of ``taps``.
-     - The tap path's redesign
+     - The tails come from their own ``vbn`` branch at 1.5 core units, so the self-biased stages gain at -40 °C, and the buffer has a light first stage. Every spine toggles at slow and cold.
+     - The project's row ``taps_slow_cold`` (``taps`` at ss_hot moved to -40 °C)
    * - 17
      - The divider misses the top band at ss_hot and at ss with bcs passives, where clk0 swings only 0.565 to 1.162 V.
      - major
@@ -171,8 +171,7 @@ Found in the final loop runs
      - Fix
      - Covered by
    * - S4
-     - The whole loop on transistors at tt crosses zero at cycle 17 and undershoots to -76 ps after a 190 ps start, and ends at 61.0 ps over the last 8 of 55 cycles. The model crosses at cycle 27 and undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, undershoots to -56 and -98 ps and ends at 55.8 and 78.5 ps. The first ten cycles agree with the model within 5 to 15%, and the whole core's gain is 9 to 12% above the oscillator alone's.
+     - The whole loop on transistors at tt crossed zero at cycle 17 and undershot to -76 ps after a 190 ps start, and ended at 61.0 ps over the last 8 of 55 cycles, where the model undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, ended at 55.8 and 78.5 ps.
      - critical
-     - None yet. The start now releases the divider 30 ns after the ring starts, with the filter and the varactor's gates preset, where the first loop waited 100 ns. Gates whose settled level in the core differs from the oscillator-alone table would drift over their 30 ns time constant during the first cycles, and are the first suspect.
-     - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench), listed in ``signoff/pending``; ``make loop-whole``
-
+     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold.
+     - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench); ``make loop-whole``
