@@ -1,7 +1,7 @@
 welkin-tline datasheet
 ======================
 
-welkin-tline generates a 3.90 to 4.10 GHz core clock from a 121.875 to 128.125 MHz reference in IHP SG13G2 at 1.2 V. The oscillator is a differential transmission-line ring of sixteen pi sections whose ends are joined with a Möbius crossing. A cross-coupled CMOS pair at node 0 sustains it, a 4-bit binary bank of cap_cmim capacitors selects one of 16 bands, and an inversion-mode PMOS varactor tunes within the band. The crossing places a virtual short at node 8, so the ring holds one standing wave, and eight clock recoverers at nodes 1 to 4 and 12 to 15 see the same phase (the inputs of the last four are swapped). Each recoverer drives a clock buffer onto a 150 fF spine. Tap 1's spine also clocks the divide-by-32 chain, and the other seven spines carry an equal dummy load.
+welkin-tline generates a 3.90 to 4.10 GHz core clock from a 121.875 to 128.125 MHz reference in IHP SG13G2 at 1.2 V. The oscillator is a differential transmission-line ring of sixteen pi sections whose ends are joined with a Möbius crossing. A cross-coupled CMOS pair at node 0 sustains it, a 4-bit binary bank of cap_cmim capacitors selects one of 16 bands, and an inversion-mode PMOS varactor tunes within the band. The crossing places a virtual short at node 8, so the ring holds one standing wave, and eight clock recoverers at nodes 1 to 4 and 12 to 15 see the same phase (the inputs of the last four are swapped). Each recoverer drives a clock buffer onto a 150 fF spine. Tap 1's spine also clocks the divide-by-32 chain, and the other seven spines carry a passive dummy of the same load.
 
 The loop is a tristate PFD of kit flip-flops with a delay in its reset, a current-steering charge pump with a replica leg, and a second-order filter of rppd and cap_cmim. A constant-gm core biases the recoverers, and a V/R reference built on the filter resistor's rppd sets the pump current, so the loop's Icp times R follows only the supply.
 
@@ -163,11 +163,11 @@ Leaf cells
    * - ``varactor``
      - 2 x 33 PMOS fingers of 1 um x 0.7 um, gates AC-coupled through 2.4 pF and held near 0.13 V; vctrl on source, drain and well
    * - ``recoverer``
-     - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, then two AC-coupled inverters each held at its own trip point by an rhigh
+     - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, then an AC-coupled 6/9 um inverter held at its own trip point by an rhigh
    * - ``clkbuf``
-     - AC-coupled self-biased 8/12 um inverter, two inverters of 8/12 um and 12/18 um, and a 24/36 um spine driver
+     - AC-coupled 4/6 um inverter held at its own trip point by an rhigh, a 6/9 um inverter and a 16/24 um spine driver
    * - ``divin``
-     - 5 um x 5 um cap_cmim coupling into three inverters (3/6 um, the last 2/6 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level, and each other spine carries one as its dummy load
+     - 5 um x 5 um cap_cmim coupling into three inverters (3/6 um, the last 2/6 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level. Each other spine carries a dummy of its coupling and first gates, held near the trip point by two rhigh, which does not switch
    * - ``div2``
      - TSPC divide-by-2
    * - ``div8``

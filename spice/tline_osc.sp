@@ -1,14 +1,19 @@
 * Moebius ring oscillator with eight clock taps
 
 * divider clock-input load for the seven spines without a divider
-* The divider's own input stage, then gates only for each clock device of div2, so every tap
-* sees the same load, gain and Miller effect included.
+* The divider's input coupling into the gates of its first stage, held near that stage's trip point
+* by two rhigh. Nothing in the dummy switches: a working input stage here burned 0.3 mA a spine at
+* tt, and the passive load moves a spine's edges by less than 1 ps against clk0's at every corner.
 .subckt spine_dummy clk vdd vss
-xin clk ck vdd vss divin
-XMP2 vdd ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMP3 vdd ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMN3 vss ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMN4 vss ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCC clk ac cap_cmim w=5u l=5u m=1
+XRT vdd ac vss rhigh w=0.5u l=16u m=1 b=0
+XRB ac vss vss rhigh w=0.5u l=16u m=1 b=0
+XMPA vdd ac vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMNA vss ac vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+
+* wire loads as in the divider's input stage
+XCW_in clk vss cparasitic C=0.8f
+XCW_ac ac vss cparasitic C=1.8f
 .ends spine_dummy
 
 * vddo feeds the pair, bank and recoverers, vdd the buffers
