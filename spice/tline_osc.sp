@@ -2,8 +2,9 @@
 
 * divider clock-input load for the seven spines without a divider
 * The divider's input coupling into the gates of its first stage, held near that stage's trip point
-* by two rhigh. Nothing in the dummy switches: a working input stage here burned 0.3 mA a spine at
-* tt, and the passive load moves a spine's edges by less than 1 ps against clk0's at every corner.
+* by two rhigh. Nothing in the dummy switches: a working input stage here drew 0.3 mA a spine at tt,
+* and this load draws 11 uA. Against the divider's input stage in a one-tap testbench it delays the
+* spine's edges by 0.3 ps at tt, 0.1 ps at ff_cold and up to 1.1 ps at ss_hot.
 .subckt spine_dummy clk vdd vss
 XCC clk ac cap_cmim w=5u l=5u m=1
 XRT vdd ac vss rhigh w=0.5u l=16u m=1 b=0

@@ -64,12 +64,12 @@ T {L=0.13u halves the input capacitance seen by the filter. The offset of this p
 T {tail: bias device m=12, about 390 uA at tt} 360 -240 0 0 0.2 0.2 {}
 T {loads about 2.1 kohm: output level about 0.77 V at tt and 0.65 V at ss_hot. At ss_hot the pair's tail then sits near 0.09 V, so MT runs in triode there} 560 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gp}
+C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 0 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 20 30 0 0 {name=l36 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l37 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 180 0 0 0 {name=l37 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 220 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l39 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 220 30 0 0 {name=l40 sig_type=std_logic lab=tail}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=slice}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
-T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
+T {input pair, DC-coupled to the preamplifier. Its gates are crossed against the preamplifier's outputs, because five inverters follow it and the spines keep the ring's phase} -40 60 0 0 0.2 0.2 {}
 T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
 T {mirror load, 4u for the 520 uA tail} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
