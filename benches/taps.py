@@ -20,11 +20,11 @@ COUPLING_MV = 2.0
 SLICER_MV = 2.0
 EDGE_DRIFT_PS = 0.5
 
-# self-biased stages as (input, output): the slicer in each recoverer, the first stage of each buffer
-# The slicer's output is the recoverer's port, which is the oscillator's net rec0 to rec7.
-RECOVERER_NODES = ["ap", "an", "gate", "slice"]
+# self-biased stages as (input, output): two in each recoverer, one in each buffer
+# The recoverer's output is its port, which is the oscillator's net rec0 to rec7.
+RECOVERER_NODES = ["ap", "an", "gate", "slice", "sharp", "edge"]
 BUFFER_NODES = ["slice", "mid"]
-STAGES = [("xrec{}.slice", "rec{}"), ("xbuf{}.slice", "xbuf{}.mid")]
+STAGES = [("xrec{}.slice", "xrec{}.sharp"), ("xrec{}.edge", "rec{}"), ("xbuf{}.slice", "xbuf{}.mid")]
 
 
 def deck(corner, code):

@@ -14,7 +14,7 @@ C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=slice}
 C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=RF w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 -30 0 0 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -100 30 0 0 {name=l4 sig_type=std_logic lab=slice}
-T {input coupling: 58 fF against about 13 fF of gate, the same ratio as before the stage was halved. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean. CB and RF (about 12 kohm) settle to 2 mV within the 10 ns after the ring starts, cold included} -240 60 0 0 0.2 0.2 {}
+T {input coupling: 58 fF against about 13 fF of gate. RF self-biases the first stage at its own trip point, so the duty follows the tap's mean. CB and RF (about 12 kohm) settle to 2 mV within the 10 ns after the ring starts, cold included} -240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 0 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 220 0 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 30 0 0 {name=l12 sig_type=std_logic lab=mid}
-T {first stage 4u/6u at fan-out 1.5: biased at its trip point it is a linear amplifier on the slicer's slow edge, and at ss, 1.14 V, -40 C it gains enough at 4 GHz only lightly loaded. It burns class-A current, so it is kept small} -40 120 0 0 0.2 0.2 {}
+T {first stage 4u/6u at fan-out 1: biased at its trip point it is a linear amplifier, and at ss, 1.14 V, -40 C it gains enough at 4 GHz only lightly loaded. It burns class-A current, so it is kept small} -40 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l21 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 820 0 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -30 0 0 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 30 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 w=25u l=0.13u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 w=23u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l33 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1420 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l36 sig_type=std_logic lab=out}
-T {spine driver 16u/25u: full swing on 154 fF at 4 GHz at every corner, 12u/18u is short of it at ss_hot. Most of its current is the spine's own 0.74 mA at tt. P/N is 1.56 here, because at 1.5 the duty sat 2.5% low at ss_hot and at 1.63 2% high at tt. Every stage of the tap path keeps P/N at 1.5, so each trip point sits where the next stage slices} 1160 60 0 0 0.2 0.2 {}
+T {spine driver 16u/23u: full swing on 154 fF at 4 GHz at every corner, 12u/18u is short of it at ss_hot. Most of its current is the spine's own 0.74 mA at tt. P/N is 1.44 here, because at 25u the duty sat 3% high at ss_hot} 1160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW_in model=cparasitic C=0.9f spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l37 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 330 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -63,11 +63,11 @@ T {mid: 20 um} 320 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW_drive model=cparasitic C=2.6f spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l45 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 600 330 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {drive: 26 um} 620 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=CW_out model=cparasitic C=1.7f spiceprefix=X}
+T {drive: 25.5 um} 620 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 750 300 0 0 {name=CW_out model=cparasitic C=1.6f spiceprefix=X}
 C {lab_pin.sym} 750 270 0 0 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 750 330 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {out: 16.5 um} 770 340 0 0 0.2 0.2 {}
+T {out: 16 um} 770 340 0 0 0.2 0.2 {}
 T {estimated wire loads: 0.1 fF per um of estimated net length} -40 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MN3 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l51 sig_type=std_logic lab=gain}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l55 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 620 200 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 170 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 230 0 0 {name=l58 sig_type=std_logic lab=drive}
-T {third stage 6u/9u, drives the spine driver at fan-out 2.7. With two stages between the coupling and the driver, the spine swung past 10% and 90% of vdd by only 9 mV at ss, 1.14 V, -40 C, and its duty moved 5% for 4u more on the driver's PMOS} 360 250 0 0 0.2 0.2 {}
+T {third stage 6u/9u, drives the spine driver at fan-out 2.7. With one stage fewer the spine swung past 10% and 90% of vdd by only 9 mV at ss, 1.14 V, -40 C} 360 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=CW_gain model=cparasitic C=1.8f spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l59 sig_type=std_logic lab=gain}
 C {lab_pin.sym} 900 330 0 0 {name=l60 sig_type=std_logic lab=vss}

@@ -64,12 +64,12 @@ T {L=0.13u halves the input capacitance seen by the filter. The offset of this p
 T {tail: bias device m=12, about 390 uA at tt} 360 -240 0 0 0.2 0.2 {}
 T {loads about 2.1 kohm: output level about 0.77 V at tt and 0.65 V at ss_hot. At ss_hot the pair's tail then sits near 0.09 V, so MT runs in triode there} 560 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gn}
+C {lab_pin.sym} -20 0 0 0 {name=l33 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 0 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l35 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 20 30 0 0 {name=l36 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l37 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 180 0 0 0 {name=l37 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 220 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l39 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 220 30 0 0 {name=l40 sig_type=std_logic lab=tail}
@@ -92,9 +92,9 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spic
 C {lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=slice}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1200 -30 0 0 {name=l55 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 1200 30 0 0 {name=l56 sig_type=std_logic lab=slice}
-T {input pair, DC-coupled to the preamplifier. Its gates are crossed against the preamplifier's outputs, because five inverters follow it and the spines keep the ring's phase} -40 60 0 0 0.2 0.2 {}
+T {input pair, DC-coupled to the preamplifier} -40 60 0 0 0.2 0.2 {}
 T {tail: bias device m=16, about 520 uA at tt. The tail slews the pair output, whose slope sets how much the slicer's mismatch moves the edge} 360 60 0 0 0.2 0.2 {}
 T {mirror load, 4u for the 520 uA tail} 560 110 0 0 0.2 0.2 {}
 T {output coupling: 74 fF, about five times the slicer's gate} 960 60 0 0 0.2 0.2 {}
@@ -102,14 +102,32 @@ T {RF self-biases MN3/MP3 at their own trip point. About 18 kohm, to settle with
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MN3 w=6u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l57 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 20 250 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 220 0 0 {name=l59 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 220 0 0 {name=l59 sig_type=std_logic lab=sharp}
 C {lab_pin.sym} 20 280 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MP3 w=9u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 250 0 0 {name=l61 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 220 250 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 220 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 280 0 0 {name=l64 sig_type=std_logic lab=out}
-T {slicer: 6u/9u, because its current mismatch moves the delay. It drives the buffer's coupling directly, whose own self-biased stage slices the edge again at its mean. Every inverter of the path keeps P/N at 1.5} -40 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 280 0 0 {name=l64 sig_type=std_logic lab=sharp}
+T {slicer: 6u/9u, because its current mismatch moves the delay. Every inverter of the path keeps P/N at 1.5, so each trip point sits where the next stage slices} -40 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=CC2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 220 0 0 {name=l65 sig_type=std_logic lab=sharp}
+C {lab_pin.sym} 400 280 0 0 {name=l66 sig_type=std_logic lab=edge}
+C {sg13g2_pr/rhigh.sym} 600 250 0 0 {name=RF2 w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 220 0 0 {name=l67 sig_type=std_logic lab=out}
+C {lab_pin.sym} 600 280 0 0 {name=l68 sig_type=std_logic lab=edge}
+T {second self-biased stage: the edge is sliced again at its own mean, so no fixed threshold meets the slicer's slow output} 360 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MN4 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 250 0 0 {name=l69 sig_type=std_logic lab=edge}
+C {lab_pin.sym} 820 250 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 220 0 0 {name=l71 sig_type=std_logic lab=out}
+C {lab_pin.sym} 820 280 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MP4 w=12u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 250 0 0 {name=l73 sig_type=std_logic lab=edge}
+C {lab_pin.sym} 1020 250 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 220 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 280 0 0 {name=l76 sig_type=std_logic lab=out}
+T {output stage 8u/12u: drives the buffer's coupling at fan-out 1} 760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW_inp model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l77 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 630 0 0 {name=l78 sig_type=std_logic lab=vss}
@@ -170,8 +188,16 @@ C {sg13g2_pr/cap_cpara.sym} 750 800 0 0 {name=CW_slice model=cparasitic C=2.3f s
 C {lab_pin.sym} 750 770 0 0 {name=l105 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 750 830 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {slice: 22.5 um} 770 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW_out model=cparasitic C=1.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW_sharp model=cparasitic C=2.4f spiceprefix=X}
+C {lab_pin.sym} 900 770 0 0 {name=l107 sig_type=std_logic lab=sharp}
+C {lab_pin.sym} 900 830 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {sharp: 23.5 um} 920 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 800 0 0 {name=CW_edge model=cparasitic C=2.5f spiceprefix=X}
+C {lab_pin.sym} 1050 770 0 0 {name=l109 sig_type=std_logic lab=edge}
+C {lab_pin.sym} 1050 830 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {edge: 25 um} 1070 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW_out model=cparasitic C=1.4f spiceprefix=X}
 C {lab_pin.sym} 1200 770 0 0 {name=l111 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1200 830 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {out: 12.5 um} 1220 840 0 0 0.2 0.2 {}
+T {out: 14 um} 1220 840 0 0 0.2 0.2 {}
 T {estimated wire loads: 0.1 fF per um of estimated net length} -40 520 0 0 0.2 0.2 {}
