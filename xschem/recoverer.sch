@@ -127,7 +127,7 @@ C {lab_pin.sym} 980 250 0 0 {name=l73 sig_type=std_logic lab=edge}
 C {lab_pin.sym} 1020 250 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 220 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 280 0 0 {name=l76 sig_type=std_logic lab=out}
-T {output stage 8u/12u: drives the buffer's coupling at fan-out 2} 760 310 0 0 0.2 0.2 {}
+T {output stage 8u/12u: drives the buffer's coupling at fan-out 1} 760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW_inp model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l77 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 0 630 0 0 {name=l78 sig_type=std_logic lab=vss}
