@@ -1,8 +1,9 @@
 * Moebius transmission-line ring
 
-* 95 fF a section keeps the top band above 4.10 GHz with the drawn pair and bank at node 0
+* 234 pH and 95 fF a section keep the top band's middle above 4.10 GHz at ff_cold, where the drawn
+* pair and bank at full swing add most capacitance
 .subckt tline_ring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vss
-+ params: lsec=244p csec=95f qline=11 fq=4e9
++ params: lsec=234p csec=95f qline=11 fq=4e9
 
 * series loss from the Q at fq and 27 degC
 .param rsec={2*3.14159265*fq*lsec/qline}
