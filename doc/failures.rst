@@ -55,6 +55,9 @@ The tap path was then redesigned as a whole (design review findings 10 and 16). 
 * A buffer coupling of 150 fF with 24 kohm had not settled at 6 ns (sigma 3.7 ps, duty up to 58%), and failed the taps bench's settling bound at 10 ns. It is 96 fF with 12 kohm, and 18 kohm in the recoverer. Shorter feedback resistors cost gain at -40 °C, where the spines reached only 0.07 to 0.94 V. A DC-coupled buffer gave 53.6 to 58.4% duty at ss_hot.
 * The self-biased buffer inverter driving the spine driver directly gained about 1.1 at -40 °C. A light first stage at a fanout of 1 and two plain inverters give a full swing.
 * ``vbn`` took 125 ns to settle at ss_hot after a 10 ns supply ramp, because about 2 pF of tail gates sat inside the core's loop. With its own diode and a lighter core mirror it settles in 23 ns.
+* The redesigned path drew far more than the total power row allows. Its buffer had four stages at a fanout of 1 to 2 (8/12 um up to a 24/36 um driver), and each of the seven spine dummies carried a working divider input stage, so the oscillator with its bias, buffers and dummies drew 42.4 mW at tt (taps deck with its total supply current, schematic). The buffer is now a 58 fF coupling into a 4/6 um self-biased stage, 4/6 and 6/9 um inverters and a 16/23 um driver, and the dummies present the divider input's load without switching (33.2 mW). Not met: the whole core still needs about 34.7 mW against 30 mW, and the smaller buffer stages widened the skew over mismatch at ss_hot from 3.1 to 10.5 ps to 4.9 to 11.8 ps.
+* Ending the recoverer at its slicer saved 1.6 mW but left a DC threshold on a slow edge. At ss_hot with 8 samples the duty fell to 44.9% and the skew reached 17.4 ps, so the second self-biased stage stays.
+* With only two inverters between the buffer's coupling and its driver, the spine at ss, 1.14 V, -40 °C passed the 90% level by 9 mV, and 4 um on the driver's PMOS moved the duty by 5 points. A third inverter restores about 60 mV of margin.
 
 Divider
 -------
