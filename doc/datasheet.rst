@@ -7,7 +7,7 @@ The loop is a tristate PFD of kit flip-flops with a delay in its reset, a curren
 
 The control logic ``tline_ctrl`` is synthesisable SystemVerilog clocked by the reference. It sequences start-up, chooses the band by a binary search that counts the divided clock against the reference, and detects lock.
 
-Every figure on this page names its run and says whether it comes from transistor-level schematic simulation in ngspice with the kit's models or from the sampled loop model, whose parameters come from block runs on the schematic at the same corner. Nothing here is extracted from a layout yet.
+Every figure on this page names its run and says whether it comes from the sampled loop model or from transistor-level simulation in ngspice with the kit's models. The cross-coupled pair and the bank are drawn, and every bench simulates their netlists extracted by Magic, so a transistor figure of the oscillator is schematic for every other leaf and extracted for those two. The model's parameters come from block runs at the same corner.
 
 Operating conditions
 --------------------
@@ -192,6 +192,35 @@ Performance
 -----------
 
 The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes 12.3 mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the divider chain with its input stage and the seven input-stage dummies (about 1.8 mW together, by the divider block bench), the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take the rest of the 26.5 mW total (``loop`` bench at tt, whole core in lock, schematic).
+
+Layout
+------
+
+The pair and the bank are drawn in Magic by one short Tcl script each (``layout/xcpair.tcl``, ``layout/capbank.tcl``) from the kit's device generators, and wired by hand-placed boxes and paths. ``make layouts`` writes their GDS into ``build/layout/``. Each has its own sign-off configuration (``signoff/xcpair.toml``, ``signoff/capbank.toml``), which checks DRC in the kit's KLayout deck, LVS against the schematic, and the block's own row on its extracted netlist at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Wiring (fF)
+     - Own row, extracted (tt, ss_hot, ff_cold)
+   * - ``xcpair``
+     - 562
+     - 102
+     - negative conductance 14.2, 9.4 and 22.0 mS (at least 8)
+   * - ``capbank``
+     - 3822
+     - 153
+     - Q with every bit on 26.7, 17.8 and 35.0 (at least 15)
+
+The areas and wiring capacitances are from ``signoff run`` on each configuration. Area is reported and does not bind. The pair is mirror-symmetric about its centre line except for the two Metal3 bars that cross lp and ln, and its extracted lp and ln capacitances are equal. In the bank each bit is a column of cap_cmim units (1, 2, 4 and 8 a side) above and below its switch, and the lp and ln top plates are joined on TopMetal1. The switches' own source and drain strips couple the two plates of each bit, so the drawn bank's all-off capacitance is 76 fF at tt against 39 fF on its schematic.
+
+.. image:: img/xcpair.png
+
+.. image:: img/capbank.png
+
+``layout/plot.py`` draws both layout plots from the GDS.
 
 Plots
 -----
