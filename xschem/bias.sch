@@ -145,10 +145,10 @@ C {lab_pin.sym} 2980 0 0 0 {name=l90 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 3020 30 0 0 {name=l91 sig_type=std_logic lab=ipump}
 C {lab_pin.sym} 3020 0 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {sources Iref into the pump} 3040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2820 150 0 0 {name=RR w=1u l=259.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2820 150 0 0 {name=RR w=1u l=226u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2820 120 0 0 {name=l93 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2820 180 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {same width as the loop filter resistor} 2860 190 0 0 0.2 0.2 {}
+T {same width as the loop filter resistor; its length sets Iref near 10.3 uA, which centres the bandwidth on the measured gain} 2860 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 300 0 0 {name=CC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 270 0 0 {name=l95 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2700 330 0 0 {name=l96 sig_type=std_logic lab=vdd}
