@@ -564,3 +564,65 @@ def test_parabola_crossing_refuses():
         parabola_crossing([0.6, 0.3, 0.9], line, 4.0e9)
     with pytest.raises(ValueError):
         parabola_crossing(controls, [4.12e9, float("nan"), 3.88e9], 4.0e9)
+
+
+def ring_like(frequency_hz, stop=6e-9, step=2.5e-12):
+    """A fundamental with a third harmonic on a fixed step that does not divide the period."""
+    omega = 2 * np.pi * frequency_hz
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(omega * time) + 0.3 * np.sin(3 * omega * time + 0.7), omega
+
+
+def exact_crossings(omega, edges):
+    """Roots of the ring-like tone near each edge, by bisection to below an attosecond."""
+    def function(t):
+        return np.sin(omega * t) + 0.3 * np.sin(3 * omega * t + 0.7)
+
+    low, high = edges - 5e-12, edges + 5e-12
+    rising = function(high) > function(low)
+    for _ in range(60):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        move_high = above == rising
+        high = np.where(move_high, middle, high)
+        low = np.where(move_high, low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cubic_crossings_beat_linear_on_a_fixed_step(edge):
+    time, value, omega = ring_like(4.127e9)
+    linear = crossings(time, value, 0.0, edge)
+    cubic = crossings(time, value, 0.0, edge, cubic=True)
+    exact = exact_crossings(omega, linear)
+    assert cubic.size == linear.size == exact.size > 20
+    linear_error = np.abs(linear - exact)[1:-1].max()
+    cubic_error = np.abs(cubic - exact)[1:-1].max()
+    print(f"{edge}: linear {linear_error * 1e15:.3f} fs, cubic {cubic_error * 1e15:.4f} fs")
+    assert linear_error > 10 * cubic_error
+    assert cubic_error < 0.2e-15
+
+
+def test_cubic_half_windows_read_no_drift_on_a_fixed_step():
+    time, value, _ = ring_like(4.127e9)
+    linear = drift_ppm(*half_window_frequencies(time, value, 0.0, 2.5e-9, 5.5e-9))
+    cubic = drift_ppm(*half_window_frequencies(time, value, 0.0, 2.5e-9, 5.5e-9, cubic=True))
+    print(f"drift of a steady tone: linear {linear:.2f} ppm, cubic {cubic:.4f} ppm")
+    assert abs(cubic) < 0.5
+    assert abs(cubic) < abs(linear)
+    assert frequency(time, value, 0.0, cubic=True) == approx(4.127e9, rel=1e-7)
+
+
+def test_cubic_chirp_keeps_its_order():
+    for start, stop in ((4.0e9, 4.4e9), (4.4e9, 4.0e9)):
+        time, value = chirp(start, stop)
+        first, second = half_window_frequencies(time, value, 0.0, 0.0, 8e-9, cubic=True)
+        assert first == approx((3 * start + stop) / 4, rel=2e-3)
+        assert second == approx((start + 3 * stop) / 4, rel=2e-3)
+
+
+def test_cubic_crossings_reject_garbled_input():
+    time, value, _ = ring_like(4.0e9)
+    value[40] = np.nan
+    with pytest.raises(ValueError):
+        crossings(time, value, 0.0, "rise", cubic=True)

@@ -123,8 +123,13 @@ def read_wrdata(path):
 
 # Edges
 
-def crossings(time, value, level, edge):
-    """Times (s) where value crosses level on a "rise" or "fall" edge, interpolated linearly."""
+def crossings(time, value, level, edge, cubic=False):
+    """Times (s) where value crosses level on a "rise" or "fall" edge, interpolated linearly.
+
+    With cubic, each time comes from the cubic through the two samples either side of the crossing
+    (linear where the waveform ends there). On a fixed time step a linear crossing's error repeats
+    with the step's phase against the period, which reads as a slow frequency wander of some ppm.
+    """
     time, value = _waveform(time, value)
     if not np.isfinite(level):
         raise ValueError(f"level must be a finite number, got {level}")
@@ -139,12 +144,37 @@ def crossings(time, value, level, edge):
     # Interpolate between the pair
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if not cubic:
+        return linear
+    return np.array([_cubic_crossing(time, value, level, i, guess) for i, guess in zip(index, linear)])
 
 
-def frequency(time, value, level, skip=0):
+def _cubic_crossing(time, value, level, i, guess):
+    """Root of the cubic through samples i-1 to i+2 between samples i and i+1, or the linear guess."""
+    if i < 1 or i + 2 >= time.size:
+        return guess
+    t0, t1 = time[i], time[i + 1]
+    scale = t1 - t0
+    x = (time[i - 1:i + 3] - t0) / scale
+    coefficients = np.polyfit(x, value[i - 1:i + 3] - level, 3)
+    slope = np.polyder(coefficients)
+
+    # Newton from the linear guess, kept inside the pair
+    root = (guess - t0) / scale
+    for _ in range(8):
+        derivative = np.polyval(slope, root)
+        if derivative == 0:
+            return guess
+        root -= np.polyval(coefficients, root) / derivative
+    if not 0.0 <= root <= 1.0 or abs(np.polyval(coefficients, root)) > 1e-9 * np.abs(value).max():
+        return guess
+    return t0 + root * scale
+
+
+def frequency(time, value, level, skip=0, cubic=False):
     """Mean frequency (Hz) from the rising crossings after the first skip."""
-    rises = crossings(time, value, level, "rise")[_skip(skip):]
+    rises = crossings(time, value, level, "rise", cubic)[_skip(skip):]
     if rises.size < 2:
         raise ValueError(f"frequency needs at least 2 rising edges after skip, got {rises.size}")
     return (rises.size - 1) / (rises[-1] - rises[0])
@@ -344,13 +374,13 @@ def toggling(time, value, vdd, cycles):
 
 # Settling
 
-def half_window_frequencies(time, value, level, start, stop):
+def half_window_frequencies(time, value, level, start, stop, cubic=False):
     """Mean frequency (Hz) over the first and the second half of [start, stop], from rising crossings."""
     time, value = _waveform(time, value)
     _window(start, stop)
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window [{start}, {stop}] is outside the waveform [{time[0]}, {time[-1]}]")
-    rises = crossings(time, value, level, "rise")
+    rises = crossings(time, value, level, "rise", cubic)
     middle = (start + stop) / 2
     halves = []
     for first, last in ((start, middle), (middle, stop)):

@@ -2,7 +2,7 @@
 
 from tline import measure, presets, spice
 
-SETTLE = 3.5e-9
+SETTLE = 2.5e-9
 WINDOW = 3e-9
 
 # settling criterion of every tuning run
@@ -10,8 +10,7 @@ WINDOW = 3e-9
 # (1.5 ns apart) means about 400 ppm still to go. Once settled no DC flows through a gate's feed
 # resistor, so its mean equals the bias node's. A 1 mV offset leaves the gates about 1.5 mV from
 # settled, about 0.7 MHz at the steepest measured gain.
-# At ff_cold the plates of the bank's off bits swing past vdd and their pull-ups' junctions pump them
-# down by 15 to 35 mV over tens of ns, so the window starts at 3.5 ns, where that drift is under 15 ppm.
+# Crossings are cubic: linear ones on the fixed step wander by up to 20 ppm over a few ns at ff_cold.
 DRIFT_PPM = 20
 GATE_OFFSET_MV = 1.0
 GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
@@ -33,8 +32,8 @@ wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 def settled_run(folder):
     """Frequency over the window, its drift between the halves, and the gates' offsets from their bias."""
     time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
-    frequency = measure.frequency(time, ring, 0.0)
-    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1])
+    frequency = measure.frequency(time, ring, 0.0, cubic=True)
+    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1], cubic=True)
     offset_p, offset_n = gate_offsets(time, *gates, measure.crossings(time, ring, 0.0, "rise"))
     return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
             "offset_p": offset_p, "offset_n": offset_n}

@@ -68,7 +68,7 @@ The fingers' own source and drain strips couple the two plates of each switch, a
 
 ### Settled starts
 
-The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 3.5 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2.5 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
 | figure | bound | meaning |
 |---|---|---|
