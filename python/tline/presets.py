@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 # band nearest 4.00 GHz at mid control, from the osc bench at each corner
-BAND = {"tt": 2, "ss_hot": 2, "ff_cold": 1}
+BAND = {"tt": 4, "ss_hot": 3, "ff_cold": 2}
 
 # reference for the loop and the taps
 REFERENCE_HZ = 125e6
