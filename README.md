@@ -58,13 +58,9 @@ CPU time of each bench at one corner, one ngspice thread a run, from single-benc
 
 The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt in the clean-clone `.ci/run`, both schematic; `doc/plots.py` draws them.
 
-### Drawn bank
+### Drawn blocks
 
-![capbank layout](doc/img/capbank.png)
-
-`layout/capbank.tcl` draws the bank in Magic from the kit's device generators, and `layout/plot.py` draws the plot above from its GDS. Each bit is a column of cap_cmim units (1, 2, 4 and 8 a side) above and below its switch, with the plate bias devices beside the switch. The lp and ln top plates are joined on TopMetal1 over the two cap rows, mirrored about the switches. `signoff/capbank.toml` checks DRC, LVS and `bank_quality` on Magic's extracted netlist, and plants a missing via stack that LVS must catch. In its run (`signoff run signoff/capbank.toml`, extracted layout) the bank takes 3822 um² with 153 fF of wiring, and its Q with every bit on is 26.7 at tt, 17.8 at ss_hot and 35.0 at ff_cold against at least 15 (26.8, 17.8 and 35.1 on the schematic).
-
-The fingers' own source and drain strips couple the two plates of each switch, and with the plate wiring they add about 37 fF to the all-off capacitance. The `bank_c` bench (`signoff sim signoff/capbank.toml bank_c --corner CORNER`, no row) gives the bank's differential capacitance on the extracted layout as 76, 78 and 74 fF with every bit off and 384, 420 and 348 fF with every bit on, at tt, ss_hot and ff_cold (39, 40 and 38 fF, and 374, 410 and 338 fF, on the schematic).
+The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl script in `layout/`, and every bench of `signoff/tline.toml` simulates their extracted netlists. Each has its own configuration (`signoff/xcpair.toml`, `signoff/capbank.toml`) that checks DRC, LVS and the block's own row on its extracted netlist. `signoff/capbank.toml` also plants a missing via stack in a copy of the bank's script, which LVS must catch. The datasheet gives their areas, rows and plots.
 
 ### Settled starts
 
@@ -79,7 +75,7 @@ When a circuit or corner change moves the gates' settled level, the bench fails 
 
 The `taps` bench measures from 10 ns to 14 ns. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
 
-The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. Two more runs start with the filter charged for that draw, each from the control that the run before asked for, and the last gives the first divided edge after the divider's release at 30 ns. A secant step on the core's own gain over those two runs sets the final control, because each MHz left at the start costs the loop tens of picoseconds of phase while C1 moves. The loop run then starts the reference about 185 ps ahead of that divided edge.
+The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. In the core vctrl is a filter node, so its fall at the ring's start also pulls the varactor's gates off the charge that the oscillator-alone table gives them, and they recover over about 50 ns. Each settling run therefore measures the gates' offset from their bias, and the next run moves their start by it. Two more runs start with the filter charged for the varactor's draw, each from the control that the run before asked for, and the last gives the first divided edge after the divider's release at 30 ns. A secant step on the core's own gain over those two runs sets the final control when both had settled gates, and the oscillator-alone gain otherwise, because each MHz left at the start costs the loop tens of picoseconds of phase while C1 moves. The loop run then starts the reference about 185 ps ahead of that divided edge.
 
 ## Use
 
