@@ -175,11 +175,11 @@ Leaf cells
    * - ``pfd``
      - two ``sg13g2_dfrbp_1``, ``sg13g2_and2_1`` and a three-inverter reset delay
    * - ``cpump``
-     - current-steering pump, 36 uA at tt (mirror ratio 4 of the 9 uA reference), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
+     - current-steering pump, 41.6 uA at tt (mirror ratio 4 of the 10.4 uA reference), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
    * - ``lpf``
      - 20 kohm rppd in series with 41 pF, 1.2 pF across
    * - ``bias``
-     - constant-gm core with start-up (25 uA at tt) and a separate vbn diode for the recoverer tails (37.5 uA a unit at tt), V/R pump reference (9 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
+     - constant-gm core with start-up (25 uA at tt) and a separate vbn diode for the recoverer tails (37.5 uA a unit at tt), V/R pump reference (10.4 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
 
 Estimated wire loads
 ~~~~~~~~~~~~~~~~~~~~

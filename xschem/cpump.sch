@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -180 3 0 {name=l3 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 -120 1 0 {name=l4 sig_type=std_logic lab=xn0}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 sig_type=std_logic lab=ipump}
 C {lab_pin.sym} 20 -150 2 0 {name=l6 sig_type=std_logic lab=vss}
-T {unit 8u/1u at 9 uA, weak inversion for headroom} 40 -195 0 0 0.2 0.2 {}
+T {unit 8u/1u at 10.4 uA, weak inversion for headroom} 40 -195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MNREF w=8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 3 0 {name=l7 sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 20 -20 1 0 {name=l8 sig_type=std_logic lab=vss}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 280 -680 3 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -620 1 0 {name=l20 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 240 -650 0 0 {name=l21 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -650 2 0 {name=l22 sig_type=std_logic lab=vdd}
-T {unit 16u/1u at 9 uA, weak inversion for headroom} 300 -695 0 0 0.2 0.2 {}
+T {unit 16u/1u at 10.4 uA, weak inversion for headroom} 300 -695 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -550 0 0 {name=MPREFC w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -580 3 0 {name=l23 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 280 -520 1 0 {name=l24 sig_type=std_logic lab=vbp}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 2580 -50 0 0 {name=l255 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
 T {Hold also ties the C1 node to vmid, so C1 does not charge through R. The switch is wide because both devices are barely on at mid rail at ss, 1.14 V and -40 degC.} 2620 -195 0 0 0.2 0.2 {}
 C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
-T {Pump mirror ratio m: Icp = m x Iref (9 uA at tt), 36 uA, set with the reference resistor from the measured Kvco so that the model puts the bandwidth near 2.1 MHz at tt, 1.8 MHz at ss_hot and 2.5 MHz at ff_cold.} 820 -940 0 0 0.2 0.2 {}
+T {Pump mirror ratio m: Icp = m x Iref (10.4 uA at tt), 41.6 uA, set with the reference resistor from the measured Kvco so that the model puts the bandwidth near 1.8 MHz at tt and ss_hot and 2.0 MHz at ff_cold.} 820 -940 0 0 0.2 0.2 {}
 T {estimated wire loads} -400 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW_am1 model=cparasitic C=1.3f spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=lw_am1 sig_type=std_logic lab=am1}
