@@ -6,6 +6,9 @@ import json
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from tline.spice import netlist_views  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "python/tline/gate_levels.json"
 
@@ -60,7 +63,7 @@ def main():
             levels = [[corrected(pair, offset) for pair, offset in zip(level_row, offset_row)]
                       for level_row, offset_row in zip(record["levels"], record["offsets"])]
             corners[corner] = {"controls": record["controls"], "levels": levels}
-            sources[corner] = f"bench osc, corner {corner}, schematic"
+            sources[corner] = f"bench osc, corner {corner}, {netlist_views(folder)}"
             worst = max(abs(offset) for row in record["offsets"] for pair in row for offset in pair)
             print(f"{corner}: worst gate offset {worst * 1e3:.2f} mV in {path}", flush=True)
 

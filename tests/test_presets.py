@@ -80,3 +80,22 @@ def test_settled_start_moves_gates_by_shift():
     gate_p, gate_n = presets.gate_levels("tt", presets.BAND["tt"], 0.6)
     assert f"v(xosc.xvar.gate_p)={gate_p + 0.004:.5f}" in lines
     assert f"v(xosc.xvar.gate_n)={gate_n - 0.001:.5f}" in lines
+
+
+def test_netlist_views_name_the_extracted_blocks(tmp_path):
+    from tline.spice import netlist_views
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "bias.schematic.spice").write_text("")
+    assert netlist_views(tmp_path) == "schematic"
+    (folder / "xcpair.spice").write_text("")
+    (folder / "capbank.spice").write_text("")
+    assert netlist_views(tmp_path) == "schematic, with capbank and xcpair extracted"
+    (folder / "div2.rc.spice").write_text("")
+    assert netlist_views(tmp_path).startswith("mixed: ")
+
+
+def test_netlist_views_fail_without_netlists(tmp_path):
+    from tline.spice import netlist_views
+    with pytest.raises(ValueError):
+        netlist_views(tmp_path)

@@ -131,3 +131,18 @@ def ac_admittance(path):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value")
     return table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+
+
+def netlist_views(run):
+    """The view each leaf was simulated from, by the netlist names signoff writes (CELL.VIEW.spice, or
+    CELL.spice for a netlist extracted from its layout)."""
+    names = sorted(path.name for path in (run / "netlists").glob("*.spice"))
+    if not names:
+        raise ValueError(f"{run / 'netlists'} names no leaf netlist")
+    kinds = {name.split(".")[1] for name in names if name.count(".") == 2}
+    extracted = [name.split(".")[0] for name in names if name.count(".") == 1]
+    if kinds - {"schematic"}:
+        return "mixed: " + ", ".join(sorted(kinds | ({"extracted"} if extracted else set())))
+    if extracted:
+        return "schematic, with " + " and ".join(extracted) + " extracted"
+    return "schematic"
