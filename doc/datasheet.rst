@@ -234,7 +234,7 @@ Plots
 Loop design
 -----------
 
-The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs on the schematic at the corner that the model describes (``model`` bench):
+The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs at the corner that the model describes, with the drawn pair and bank extracted (``model`` bench, single-bench runs of this revision):
 
 .. list-table::
    :header-rows: 1
@@ -245,59 +245,59 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - ff_cold
      - Block run
    * - band nearest 4.00 GHz
-     - 5
+     - 4
      - 3
-     - 7
+     - 2
      - oscillator alone
    * - Kvco at lock (MHz/V)
-     - -404.9
-     - -360.0
-     - -462.9
+     - -301.2
+     - -311.5
+     - -323.6
      - oscillator alone at three controls, settled
    * - Kvco slope (MHz/V²)
-     - -88
-     - -259
-     - 327
+     - -120
+     - -247
+     - 19
      - same runs
    * - lock control (V)
-     - 0.684
-     - 0.642
-     - 0.592
+     - 0.578
+     - 0.653
+     - 0.688
      - same runs
    * - up and down current (uA)
-     - 36.36, 36.35
-     - 31.06, 31.06
-     - 42.78, 42.88
+     - 41.55, 41.56
+     - 35.44, 35.39
+     - 49.06, 49.05
      - pump DC sweep, bias block's reference
    * - worst up and down mismatch, 0.30 V to vdd - 0.30 V (%)
-     - 1.01
-     - 1.63
-     - 1.05
+     - 0.90
+     - 1.38
+     - 0.97
      - same sweep
    * - PFD reset overlap (ns)
-     - 0.403
-     - 0.572
-     - 0.293
+     - 0.419
+     - 0.598
+     - 0.303
      - PFD and pump at zero phase error
    * - net charge at zero phase error (fC a cycle)
-     - 0.19
-     - 0.34
-     - 0.03
+     - 0.30
+     - 0.41
+     - 0.12
      - same run
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
-     - 19.92, 40.92, 2.03
-     - 22.38, 44.92, 2.12
-     - 17.73, 36.92, 1.94
+     - 19.92, 41.00, 2.05
+     - 22.38, 45.00, 2.14
+     - 17.73, 36.98, 1.96
      - AC run of the control pin, 10 kHz to 125 MHz
    * - divider and PFD delay (ns)
-     - 0.82 + 0.27
-     - 1.16 + 0.38
-     - 0.59 + 0.19
+     - 0.86 + 0.29
+     - 1.21 + 0.41
+     - 0.61 + 0.21
      - divider at two clock periods; PFD run
    * - hold time constant (us)
      - 0.102
-     - 0.108
-     - 0.092
+     - 0.109
+     - 0.091
      - hold from both rails
 
 From these the model gives (``model`` bench, model):
@@ -311,36 +311,36 @@ From these the model gives (``model`` bench, model):
      - ff_cold
      - Limit
    * - closed-loop bandwidth (MHz)
-     - 2.10
-     - 1.79
-     - 2.52
+     - 1.78
+     - 1.77
+     - 2.00
      - 1.5 to 3.0
    * - phase margin (deg)
-     - 63.2
-     - 63.5
-     - 62.7
+     - 64.2
+     - 63.4
+     - 63.9
      - at least 55
    * - reference spur (dBc)
-     - -70.9
-     - -68.9
-     - -73.1
+     - -72.3
+     - -69.4
+     - -74.8
      - at most -40
    * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
-     - 23.7, 23.3
-     - 22.7, 22.5
-     - 22.2, 24.0
+     - 24.1, 24.4
+     - 23.7, 21.7
+     - 26.1, 26.0
      - at most 40
    * - lock from reset at 121.875 and 128.125 MHz (us)
-     - 14.51, 13.31
      - 13.99, 13.31
      - 13.99, 13.31
+     - 13.99, 15.37
      - at most 20
 
-The pump current was set from the measured gain. At 40 uA the model put the bandwidth at 2.33, 1.98 and 2.79 MHz at tt, ss_hot and ff_cold, which left 7% below the 3 MHz limit at ff_cold. The pump reference resistor was lengthened by a ninth, so Iref is 9 uA at tt and Icp 36 uA, and the bandwidth moved to 2.10, 1.79 and 2.52 MHz, about 19% inside both ends of the window. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
+The pump current is set from the measured gain. The drawn pair and bank and the recoverers' load lowered the gain at the lock point from about -405 to -301 MHz/V at tt, which put the bandwidth at 1.83 MHz at tt and 1.47 MHz at ss_hot with 36 uA. The pump reference resistor was shortened by 13%, so Iref is 10.4 uA at tt and Icp 41.6 uA, and the bandwidth is 1.78, 1.77 and 2.00 MHz. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
 
-The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (177 uV at tt) modulates the oscillator through Kvco.
+The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (201 uV at tt) modulates the oscillator through Kvco.
 
-The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 24 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
+The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
 On transistors the loop corrects faster than the model predicts. Over the first ten cycles after a 185 to 200 ps start the control moves 0.98 to 1.09 times the model's prediction, and the edge errors stay within 5.1% (ss_hot) and 14.9% (ff_cold) of the step (``loop`` bench, schematic against the model). Over 55 cycles at tt, though, the transistor loop crosses zero at cycle 17 and undershoots to -76 ps, where the model crosses at cycle 27 and undershoots to -24 ps, and it ends at 61.0 ps against the 40 ps lock bound. The whole loop on transistors at ss_hot and ff_cold, run once outside CI, undershoots in the same way, to -56 and -98 ps, and ends at 55.8 and 78.5 ps, while the fitted-oscillator settling runs at those corners end at 22.7 and 34.0 ps. The whole core's own gain, from its last two settling runs, is -441, -392 and -518 MHz/V at tt, ss_hot and ff_cold, 9 to 12% above the oscillator alone's, which explains part of the faster start but not the deep undershoot. The cause is not found yet. The lock rows at tt and the model agreement stand in ``signoff/pending``.
 
