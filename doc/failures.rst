@@ -18,6 +18,8 @@ Oscillator core
 * The PMOS varactor's gates were fed through about 300 kohm, so their rectified DC level settled with a 0.7 us time constant. While it settled the varactor drew about 5 uA from vctrl, which the pump had to supply, and the transistor loop at tt drifted to a 430 ps error. The gate feeds are now about 10 kohm (about 25 ns), and the loop bench starts the gates at the settled level that it measures on the oscillator alone.
 
 * The ``osc`` bench kicked only the line, so the varactor's two coupling capacitors started 0.1 V apart, and the gates' own capacitance to vctrl shifted their charge further. It read the frequency 4 to 10 ns into a decay of about 30 ns, with the gates up to 12 mV (tt) and 9 mV (ss_hot) off their bias level. The gates now start at per-corner levels from a table written from the bench's own measured offsets (``benches/make_gate_levels.py``), and every run checks its gate offset and frequency drift.
+* With the drawn pair and bank the top band at ss_hot fell to 4.015 GHz, and at ff_cold, where the pair and the bank's plates see the largest swing, the top band's middle fell to 4.04 GHz, so a 128.125 MHz reference raised ``cal_fail`` in the model bench's lock run (``PICK`` allows 3 counts). Lowering the line's capacitance barely moved ff_cold. The line is now 234 pH and 95 fF a section (244 pH and 125 fF before), which puts the top band's middle at 4.14 GHz at ff_cold and the top edge at 4.30 GHz at ss_hot (``osc`` bench, extracted pair and bank).
+* The tuning runs' drift check failed at ff_cold by up to 27 ppm, in both signs. Crossings interpolated linearly on the fixed 2.5 ps step err by about 10 fs with the step's phase against the period, which repeats every 3 ns and reads as a wander of 15 to 25 ppm between 1.5 ns halves. Crossings from a cubic through four samples leave the bank plates' real drift of about 4 ppm a nanosecond.
 
 Drawn pair and bank
 -------------------
@@ -117,6 +119,7 @@ Logic
 * A ``TRACK`` time-out that always stopped left the loop in ``cal_fail`` after a held-off fault was released, because the band had been chosen under the fault. With ``auto_relock`` the time-out now searches again.
 * The plant placed divided edges at each cycle's starting frequency, so edges could repeat or be lost when the model's phase was taken over at the cycle's end. The phase is now carried from the last edge placed.
 * On provisional bands, a 123 MHz target sat almost midway between codes 6 and 7 (258.1 and 254.5 counts), and starts with the control at 0 V and at vdd - 0.30 V picked code 6 where a settled start picked 7, because the window's count moved by one with the counter's phase. On the measured bands every start picks the same code. The search's one-count resolution is recorded as a limitation.
+* On the bands of the drawn oscillator (4.6% of tuning a band at tt) the logic bench's case of a loop held 0.25% off and released fails. The release falls inside ``PICK``, whose count window straddles it and keeps code 2. Code 2 reaches only 4.006 GHz at the control's upper rail, so the loop rails 0.15% fast, slips about one count in 650 cycles, and holds ``lock`` for about 500 cycles before a slip of two clears it and the search starts again. The lock qualification passes a slip slower than one count in 256 cycles. Not fixed: the case stays a listed miss.
 
 Benches
 -------
