@@ -349,10 +349,10 @@ The oscillator's second harmonic reaches vctrl, because the varactor's two halve
 Limitations
 -----------
 
-* The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist, the layouts and the planted faults are not built yet. Their rows stand in ``signoff/pending``.
-* The tap skew and duty with mismatch at ss_hot and the varactor's span for temperature drift after calibration are not met. ``signoff/pending`` gives each best figure. The tap path is to be redesigned as a whole.
-* The recoverer, the clock buffer and the bias carry no estimated wire loads yet, and the pair and bank carry none until their extraction, so the band edges and the tap speeds are optimistic.
+* The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist and three of the four planted faults are not built yet. Their rows stand in ``signoff/pending``.
+* The tap skew with mismatch at ss_hot (4.98 to 11.83 ps over 8 samples), the whole core's power at tt, the varactor's span for temperature drift after calibration and one logic case are not met. ``signoff/pending`` gives each best figure.
+* The recoverers, buffers and dummy loads draw about 12 mW more at tt than before their redesign for slow and cold, and the oscillator with its recoverers takes 17.0 mW at tt against the 10 mW stretch row.
+* The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A loop railed less than 0.4% off its target can therefore hold ``lock`` for some hundreds of cycles before a slip of two clears it.
 * The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
-* The whole loop on transistors undershoots far more than the model predicts and misses the 40 ps lock bound at tt (61.0 ps); see Loop design.
 * The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.
 * The ring's inductance is ideal, because the kit has no inductor model, and its resistance has no skin effect, so the third harmonic's resonance in the ring may be sharper than in silicon.
