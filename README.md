@@ -17,38 +17,41 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-Every figure below names its run and kind. Schematic figures are from transistor-level simulation of the xschem netlists (no layout); model figures are from the sampled z-domain loop model, whose parameters the `model` bench measures on the schematic at the same corner. Each is from the `.ci/run` run of this revision's code on a clean clone (`signoff run signoff/tline.toml`), which matched the earlier single-bench runs of `signoff sim signoff/tline.toml BENCH --corner CORNER`.
+Every figure below names its run and kind. Transistor figures come from ngspice with the kit's models, on the xschem netlists of every leaf but the cross-coupled pair and the bank, whose netlists Magic extracts from their drawn layouts ("extracted pair and bank" below). Model figures come from the sampled z-domain loop model, whose parameters the `model` bench measures on the same netlists at the same corner. Each figure is from single-bench runs of this revision (`signoff sim signoff/tline.toml BENCH --corner CORNER`), which the clean-clone `.ci/run` repeats.
 
 | row | limit | tt | ss_hot | ff_cold | run, kind | status |
 |---|---|---|---|---|---|---|
-| band low edge (GHz) | at most 3.90 | 3.431 | 3.338 | 3.485 | `osc`, schematic | met |
-| band high edge (GHz) | at least 4.10 | 4.495 | 4.336 | 4.620 | `osc`, schematic | met |
-| band overlap (% of step) | at least 20 | 198 | 152 | 254 | `osc`, schematic | met |
-| divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, schematic | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 4.2 to 10.8 | 14.4 to 33.5 | 3.1 to 9.4 | `taps`, schematic | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 46.6 to 50.6 | 36.9 to 64.3 | 47.4 to 50.3 | `taps`, schematic | pending: ss_hot |
-| tap swing (share of node 0) | at least 0.5 | 0.80 | 0.71 | 0.81 | `taps`, schematic | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | 12.3 | 10.5 | 14.5 | `taps`, schematic | stretch missed |
-| hold level settling (us) | at most 1.0 (own row) | 0.334 | 0.309 | 0.286 | `hold`, schematic | met |
-| lock from reset (us) | at most 20 | 14.51 | 13.99 | 13.99 | `model`, RTL around the model | met |
-| loop bandwidth (MHz) | 1.5 to 3.0 | 2.10 | 1.79 | 2.52 | `model`, model | met |
-| phase margin (deg) | at least 55 | 63.2 | 63.5 | 62.7 | `model`, model | met |
-| reference spur (dBc) | at most -40 | -70.9 | -68.9 | -73.1 | `model`, pump ripple on the schematic with the model's gain | met |
-| lock error, both start signs (ps) | at most 40 (own row) | 23.7 | 22.7 | 24.0 | `model`, model | met |
+| band low edge (GHz) | at most 3.90 | 3.456 | 3.409 | 3.432 | `osc`, extracted pair and bank | met |
+| band high edge (GHz) | at least 4.10 | 4.383 | 4.302 | 4.277 | `osc`, extracted pair and bank | met |
+| band overlap (% of step) | at least 20 | 186 | 138 | 236 | `osc`, extracted pair and bank | met |
+| divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 4.98 to 11.83 | | `taps`, extracted pair and bank | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.8 to 52.4 | 46.4 to 54.3 | 49.1 to 51.6 | `taps`, extracted pair and bank | met |
+| spines toggling at ss, 1.14 V, -40 °C, wcs | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
+| tap swing (share of node 0) | at least 0.5 | 0.69 | 0.64 | 0.73 | `taps`, extracted pair and bank | met |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 17.0 | 13.9 | 20.5 | `taps`, extracted pair and bank | stretch missed |
+| hold level settling (us) | at most 1.0 (own row) | 0.334 | 0.312 | 0.286 | `hold`, schematic | met |
+| lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
+| loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
+| phase margin (deg) | at least 55 | 64.2 | 63.4 | 63.9 | `model`, model | met |
+| reference spur (dBc) | at most -40 | -72.3 | -69.4 | -74.8 | `model`, pump ripple on the schematic with the model's gain | met |
+| lock error, both start signs (ps) | at most 40 (own row) | 24.4 | 23.7 | 26.1 | `model`, model | met |
 | jitter (ps rms) | at most 1.5 | | | | `model` | pending: not built |
-| start error (ps) | at least 150 | 189.8 | 187.6 | 199.8 | `loop`, schematic | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 61.0 | 22.7 | 34.0 | `loop`: tt whole loop, schematic; ss_hot and ff_cold fitted-oscillator settling run | pending: tt |
-| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, schematic | met |
-| correction over ten cycles, against the model | 0.5 to 2.0 | 1.09 | 0.98 | 0.98 | `loop`, schematic against model | met |
-| step response against the model (% of step) | at most 20 | 35.0 (55 cycles) | 5.1 (10 cycles) | 14.9 (10 cycles) | `loop`, schematic against model | pending: tt |
-| total power (mW) | at most 30 at tt | 26.5 | 21.9 | 30.2 | `loop`, schematic | met |
-| logic bench failures, cases | 0 failures, at least 6 cases | 0 of 18 | | | `logic`, RTL around the model | met |
+| start error (ps) | at least 150 | 194.1 | 188.8 | 194.7 | `loop`, extracted pair and bank | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 9.0 | 23.2 | 37.3 | `loop`: tt whole loop; ss_hot and ff_cold fitted-oscillator settling run | met |
+| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, extracted pair and bank | met |
+| correction over ten cycles, against the model | 0.5 to 2.0 | 1.03 | 1.04 | 1.20 | `loop`, extracted pair and bank against the model | met |
+| step response against the model (% of step) | at most 20 | 8.5 (55 cycles) | 1.6 (10 cycles) | 4.4 (10 cycles) | `loop`, extracted pair and bank against the model | met |
+| total power (mW) | at most 30 at tt | 34.7 | 28.5 | 40.3 | `loop`, extracted pair and bank | pending: tt |
+| logic bench failures, cases | 0 failures, at least 6 cases | 1 of 18 | | | `logic`, RTL around the model | pending |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
-| varactor span for drift after calibration (%) | at least 7.4 (own row) | 5.91 | 4.58 | 7.47 | `osc`, schematic | pending |
+| varactor span for drift after calibration (%) | at least 7.4 (own row) | 4.56 | 3.90 | 5.33 | `osc`, extracted pair and bank | pending |
+| pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
+| bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. Run once outside CI on this revision (ss_hot and ff_cold, one `signoff sim` each with `TLINE_WHOLE_LOOP` set, as the target runs them), it gave start errors of 187.6 and 199.8 ps, no slips, corrections of 0.98 against the model, lock errors of 55.8 ps at ss_hot and 78.5 ps at ff_cold over the last 8 of 55 cycles, and step agreements with the model of 19.2% and 38.9%. Like tt, those runs cross zero early (cycles 24 and 15) and undershoot to -56 and -98 ps, which neither the model nor the fitted-oscillator runs show. The cause is not found yet, so the lock rows at tt and the model agreement stand in `signoff/pending`.
+In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner; it was not run on this revision.
 
-The flow, the jitter estimate, the drawn pair, the whole IP and the faults are not built yet. The bank is drawn and signed off on its own, but the loop benches still simulate its schematic. `signoff/pending` lists them with every unmet figure above.
+The tap path was redesigned for every corner, so the duty and the slow and cold case now hold, but it draws more than before, and the whole core at tt is over the 30 mW total power row. The skew over mismatch at ss_hot, the total power, the varactor span and one logic case stand in `signoff/pending` with their figures. The flow, the jitter estimate, the whole IP and three of the four planted faults are not built yet.
 
 CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` of this revision's code took 46 minutes of wall time and 197 CPU-minutes on 8 cores, and ended SIGNOFF OPEN with every unmet row in `signoff/pending`.
 
