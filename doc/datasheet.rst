@@ -191,7 +191,7 @@ The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any
 Performance
 -----------
 
-The results table in the README gives every row of the specification at each corner, with the run that made it. The power at tt splits roughly as follows (``taps`` and ``loop`` benches at tt, schematic): the oscillator with its eight recoverers takes 12.3 mW, of which the pair and ring take about 4 mW and the recoverers' pre-amplifiers about 3.8 mW, and the eight buffers, the divider chain with its input stage and the seven input-stage dummies (about 1.8 mW together, by the divider block bench), the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take the rest of the 26.5 mW total (``loop`` bench at tt, whole core in lock, schematic).
+The results table in the README gives every row of the specification at each corner, with the run that made it. The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW.
 
 Layout
 ------
@@ -342,7 +342,7 @@ The spur comes from the pump's current at zero phase error: its component at the
 
 The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
-On transistors the loop corrects faster than the model predicts. Over the first ten cycles after a 185 to 200 ps start the control moves 0.98 to 1.09 times the model's prediction, and the edge errors stay within 5.1% (ss_hot) and 14.9% (ff_cold) of the step (``loop`` bench, schematic against the model). Over 55 cycles at tt, though, the transistor loop crosses zero at cycle 17 and undershoots to -76 ps, where the model crosses at cycle 27 and undershoots to -24 ps, and it ends at 61.0 ps against the 40 ps lock bound. The whole loop on transistors at ss_hot and ff_cold, run once outside CI, undershoots in the same way, to -56 and -98 ps, and ends at 55.8 and 78.5 ps, while the fitted-oscillator settling runs at those corners end at 22.7 and 34.0 ps. The whole core's own gain, from its last two settling runs, is -441, -392 and -518 MHz/V at tt, ss_hot and ff_cold, 9 to 12% above the oscillator alone's, which explains part of the faster start but not the deep undershoot. The cause is not found yet. The lock rows at tt and the model agreement stand in ``signoff/pending``.
+On transistors the loop follows the model closely. After a 189 to 195 ps start the control moves 1.03 to 1.20 times the model's prediction over the first ten cycles, and the edge errors stay within 8.5% of the step over 55 cycles at tt and within 1.6% (ss_hot) and 4.4% (ff_cold) over ten cycles. The whole loop at tt ends at 9.0 ps over the last 8 of 55 cycles, and the fitted-oscillator settling runs end at 23.2 ps at ss_hot and 37.3 ps at ff_cold (``loop`` bench, extracted pair and bank, single-bench runs of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns. The bench now measures each settling run's gate offset and moves the next run's start by it (design review S4).
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the loop bench corrects its preset from the core's own frequency.
 
