@@ -173,5 +173,5 @@ Found in the final loop runs
    * - S4
      - The whole loop on transistors at tt crossed zero at cycle 17 and undershot to -76 ps after a 190 ps start, and ended at 61.0 ps over the last 8 of 55 cycles, where the model undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, ended at 55.8 and 78.5 ps.
      - critical
-     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold.
+     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold. With the drawn pair and bank and the redesigned tap path the whole loop at tt ends at 9.0 ps with an 8.5% step error (``loop`` bench, single-bench run of this revision).
      - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench); ``make loop-whole``
