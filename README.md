@@ -59,7 +59,7 @@ CPU time of each bench at one corner, one ngspice thread a run, from single-benc
 
 ![Lock at tt](doc/img/lock_tt.png)
 
-The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt in the clean-clone `.ci/run`, both schematic; `doc/plots.py` draws them.
+The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt, both single-bench runs of this revision with the extracted pair and bank; `doc/plots.py` draws them.
 
 ### Drawn blocks
 
