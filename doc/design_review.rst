@@ -136,7 +136,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - The CI critical path passed 60 minutes, and CI needed 184 CPU-minutes, so a loaded or 2-core machine timed out.
      - critical
      - The oscillator benches start settled (``osc`` fell from about 25 to 12 to 15 CPU-minutes a corner), the block runs go side by side on workers, and CI runs the whole transistor loop at tt and the two-run form at ss_hot and ff_cold. The whole loop at every corner is the make target ``loop-whole``.
-     - CI time in the README: the clean-clone ``.ci/run`` of this revision's code took 46 minutes and 197 CPU-minutes on 8 cores
+     - CI time in the README: the clean-clone ``.ci/run`` with the drawn pair and bank took 52 minutes on 8 cores, and its benches printed 183 CPU-minutes
    * - 15
      - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
      - critical

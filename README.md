@@ -53,7 +53,7 @@ In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `
 
 The tap path was redesigned for every corner, so the duty and the slow and cold case now hold, but it draws more than before, and the whole core at tt is over the 30 mW total power row. The skew over mismatch at ss_hot, the total power, the varactor span and one logic case stand in `signoff/pending` with their figures. The flow, the jitter estimate, the whole IP and three of the four planted faults are not built yet.
 
-CPU time of each bench at one corner, one ngspice thread a run, from single-bench runs with other work on the machine: `osc` 18 to 20 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (5.4 a corner with 8 samples and the nominal run), `model` about 4.5 minutes, `loop` about 35 minutes at tt (three 30 to 44 ns settling runs and 470 ns of closed loop) and about 18 minutes in the two-run form, `hold` 2.2 to 2.7 minutes, `logic` 0.4 minutes and `reset` 1 second. The clean-clone `.ci/run` of this revision's code took 46 minutes of wall time and 197 CPU-minutes on 8 cores, and ended SIGNOFF OPEN with every unmet row in `signoff/pending`.
+CPU time of each bench at one corner, one ngspice thread a run, as the benches print it in the clean-clone `.ci/run` of this revision: `osc` about 25 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (about 6 a corner with 8 samples and the nominal run, one more run at ss_hot for slow and cold), `model` about 5 minutes, `loop` about 38 minutes at tt (three settling runs and 470 ns of closed loop) and 16 to 18 minutes in the two-run form, `hold` about 2.5 minutes, `logic` 0.4 minutes and `reset` 1 second. The drawn blocks' configurations take a few minutes together. The benches printed 183 CPU-minutes in all, and the run took 52 minutes of wall time on 8 cores. It ended SIGNOFF PASS for `xcpair` and `capbank` and SIGNOFF OPEN for `tline`, with every unmet row in `signoff/pending`.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
