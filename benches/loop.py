@@ -2,6 +2,7 @@
 # Model and loop benches: block measurements, the sampled model, and the loop on transistors
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -11,10 +12,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import blocks, measure, model, oscillator, presets, spice  # noqa: E402
+from tline import blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
 from make_gate_levels import corrected  # noqa: E402
+from jitter import decks as noise_decks  # noqa: E402
 
-WORKERS = 3
+# TLINE_WORKERS caps the side-by-side block runs on a shared machine
+WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 STEP = 5e-12
 BEHAVIOURAL_STEP = 20e-12
 ENDS = ("low", "mid", "high")
@@ -179,6 +182,124 @@ def model_bench(corner):
     spice.figure("model_lock_error_minus_ps", minus * 1e12)
     spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
     spice.figure("lock_time_us", lock_time(corner, parameters, bands))
+    jitter_estimate(corner, parameters, code)
+
+
+# Jitter estimate
+
+def jitter_estimate(corner, parameters, code):
+    """Output phase noise by source and the integrated jitter, a model estimate.
+
+    The oscillator's sensitivity comes from charge kicks in a transient against the same run
+    without them, and each source's noise from .noise at its bias points, shaped by the model's
+    loop transfer functions.
+    """
+    minutes = spice.simulation_minutes()
+    vdd = corner.vdd
+    vctrl = parameters.lock_vctrl
+    plan = noise_decks.kick_plan(parameters.lock_hz)
+    folders = spice.run_all(corner, {
+        "isf_reference": noise_decks.isf_deck(corner, code, vctrl, plan, 0.0),
+        "isf_kicked": noise_decks.isf_deck(corner, code, vctrl, plan, noise_decks.KICK_CHARGE),
+    }, WORKERS)
+    time, reference = spice.waveforms(folders["isf_reference"] / "isf.txt", noise_decks.ISF_VECTORS)
+    kicked_time, kicked = spice.waveforms(folders["isf_kicked"] / "isf.txt", noise_decks.ISF_VECTORS)
+    if not np.array_equal(time, kicked_time):
+        raise SystemExit("error: the kicked and reference runs do not share their time points")
+
+    # node 0: phase step per charge over the cycle, and the charge at full swing
+    ring_edges = measure.crossings(time, reference[0], 0.0, "rise", cubic=True)
+    kicked_edges = measure.crossings(time, kicked[0], 0.0, "rise", cubic=True)
+    frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    node0 = np.array([t for node, t in plan if node == "xo.p0"])
+    tap = np.array([t for node, t in plan if node == "xo.p1"])
+    steps, phases = jitter.kick_responses(ring_edges, kicked_edges, node0, frequency, noise_decks.SETTLED_EDGES)
+    jumps = np.interp(node0 + noise_decks.KICK_WIDTH, time, kicked[1] - reference[1])
+    capacitance = noise_decks.KICK_CHARGE / float(np.mean(jumps))
+    last = time >= ring_edges[-3]
+    amplitude = (reference[1][last].max() - reference[1][last].min()) / 2
+    q_max = capacitance * amplitude
+    gamma = jitter.fourier_fit(phases, steps / noise_decks.KICK_CHARGE * q_max, 5)
+    print("phase steps of node 0's kicks, mrad at cycle phase (deg): " + ", ".join(
+        f"{step * 1e3:.3f} at {math.degrees(phase):.0f}" for step, phase in zip(steps, phases)), flush=True)
+    print(f"node 0 takes {capacitance * 1e15:.0f} fF against a kick and swings {amplitude:.3f} V, so q_max is"
+          f" {q_max * 1e15:.0f} fC", flush=True)
+
+    # tap: clk0's lasting shift per charge at recoverer 0's input
+    clock_edges = measure.crossings(time, reference[4], vdd / 2, "rise", cubic=True)
+    kicked_clock = measure.crossings(time, kicked[4], vdd / 2, "rise", cubic=True)
+    tap_steps, _ = jitter.kick_responses(clock_edges, kicked_clock, tap, frequency, noise_decks.SETTLED_EDGES)
+    tap_shift = tap_steps / (2 * math.pi * frequency) / noise_decks.KICK_CHARGE
+
+    # device noise at the bias points
+    points, point_phases = noise_decks.bias_points(time, reference[1], reference[2], ring_edges,
+                                                   noise_decks.PAIR_POINTS)
+    common_mode = float(np.mean((reference[1][last] + reference[2][last]) / 2))
+    folders.update(spice.run_all(corner, {
+        "noise_pair": noise_decks.pair_deck(corner, points),
+        "noise_tank": noise_decks.tank_deck(corner, code, vctrl, common_mode),
+        "noise_pump": noise_decks.pump_deck(corner, vctrl),
+        "noise_taps": noise_decks.taps_deck(corner, common_mode),
+        "noise_gate": noise_decks.gate_deck(corner),
+    }, WORKERS))
+
+    # oscillator: the pair over the cycle at both sides, and the tank
+    pair_white, pair_flicker = [], []
+    for index in range(len(points)):
+        frequencies, density = noise_decks.noise_density(folders["noise_pair"] / f"pair_{index}.txt")
+        white, flicker = jitter.white_and_flicker(frequencies, density)
+        pair_white.append(white)
+        pair_flicker.append(flicker)
+    white_term, flicker_term = jitter.cycle_terms(jitter.fourier_value(gamma, point_phases), pair_white, pair_flicker)
+    frequencies, difference = noise_decks.noise_density(folders["noise_tank"] / "tank_difference.txt")
+    _, common = noise_decks.noise_density(folders["noise_tank"] / "tank_common.txt")
+    tank_white, tank_flicker = jitter.stationary_terms(gamma, frequency, frequencies, difference, common)
+    offsets = jitter.offsets()
+    oscillator_noise = jitter.oscillator_phase_noise(
+        offsets, 2 * white_term + tank_white, 2 * flicker_term + tank_flicker, q_max)
+
+    # pump during the reset overlap, and the filter with the pump idle
+    frequencies, pump_on = noise_decks.noise_density(folders["noise_pump"] / "pump_on.txt")
+    _, pump_off = noise_decks.noise_density(folders["noise_pump"] / "pump_off.txt")
+    duty = parameters.overlap_s * parameters.reference_hz
+    pump_noise = jitter.gated_density(frequencies, np.maximum(pump_on - pump_off, 0.0), duty,
+                                      parameters.reference_hz, offsets)
+    filter_noise = np.exp(np.interp(np.log(offsets), np.log(frequencies), np.log(pump_off)))
+
+    # edges: a kit gate's jitter, the divider and PFD path, and the tap path
+    gate_time, (gate_edge,) = spice.waveforms(folders["noise_gate"] / "gate_edges.txt", ["v(c)"])
+    frequencies, gate_density = noise_decks.noise_density(folders["noise_gate"] / "gate_noise.txt")
+    gate_jitter = jitter.edge_jitter(jitter.integrated(frequencies, gate_density),
+                                     noise_decks.slew(gate_time, gate_edge, vdd / 2))
+    divider_jitter = math.sqrt(noise_decks.DIVIDER_PFD_GATES) * gate_jitter
+    frequencies, taps_out, gain = noise_decks.midband_referred(folders["noise_taps"] / "taps_noise.txt")
+    ring_slew = noise_decks.slew(time[last], reference[3][last], 0.0)
+    taps_noise = (jitter.sampled_density(frequencies, taps_out / gain ** 2 / ring_slew ** 2, frequency, offsets)
+                  + jitter.white_timing_density(math.sqrt(noise_decks.TAP_GATES) * gate_jitter, frequency))
+
+    # shape by the loop and integrate
+    shaped = jitter.output_phase_noise(parameters, offsets, {
+        "osc": ("oscillator", oscillator_noise),
+        "pump": ("current", pump_noise),
+        "filter": ("current", filter_noise),
+        "ref": ("reference", jitter.reference_floor()),
+        "divider_pfd": ("feedback", jitter.white_timing_density(divider_jitter, parameters.reference_hz)),
+        "taps": ("output", taps_noise),
+    })
+    total = sum(shaped.values())
+    spice.figure("isf_gamma_rms", jitter.fourier_rms(gamma))
+    spice.figure("isf_gamma_dc", gamma[0])
+    spice.figure("isf_q_max_fc", q_max * 1e15)
+    # a shift in s/C reads the same in fs/fC
+    spice.figure("isf_tap_fs_per_fc", float(np.sqrt(np.mean(tap_shift ** 2))))
+    spice.figure("osc_free_1mhz_dbc_hz", 10 * math.log10(float(np.interp(1e6, offsets, oscillator_noise))))
+    spice.figure("gate_jitter_fs", gate_jitter * 1e15)
+    for name in jitter.SOURCES:
+        spice.figure(f"jitter_{name}_ps", jitter.rms_jitter(offsets, shaped[name], parameters.lock_hz) * 1e12)
+    spice.figure("jitter_rms_ps", jitter.rms_jitter(offsets, total, parameters.lock_hz) * 1e12)
+    spice.figure("jitter_cpu_minutes", spice.simulation_minutes() - minutes)
+    np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([offsets] + [shaped[name] for name in jitter.SOURCES]),
+               header="offset_hz " + " ".join(jitter.SOURCES) + " (output phase noise, rad^2/Hz, model estimate)")
 
 
 # Loop bench

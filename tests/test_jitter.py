@@ -1,0 +1,294 @@
+# Jitter estimate tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+from jitter import decks  # noqa: E402
+from tline import jitter, model  # noqa: E402
+
+F0 = 4e9
+PERIOD = 1 / F0
+
+# first transistor loop at tt, as in the model's tests
+LOOP = model.Parameters(
+    reference_hz=125e6, divide=32, vdd=1.2, vmid=0.6, kvco_hz_per_v=-425e6, kvco_slope_hz_per_v2=0.0,
+    lock_vctrl=0.6, up_a=40e-6, down_a=40e-6, overlap_s=0.0, r_ohm=20e3, c1_f=41e-12, c2_f=1.79e-12,
+    delay_s=0.5e-9, hold_tau_s=0.15e-6, control_low=0.3, control_high=0.9)
+
+
+# Integration
+
+def test_white_phase_noise_integrates_to_its_rms():
+    level = 1e-12
+    offsets = jitter.offsets()
+    expected = math.sqrt(level * (62.5e6 - 10e3)) / (2 * math.pi * F0)
+    assert jitter.rms_jitter(offsets, np.full(offsets.size, level), F0) == pytest.approx(expected, rel=1e-3)
+    assert jitter.rms_jitter(offsets, np.full(offsets.size, 4 * level), F0) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_integral_of_one_over_f_squared():
+    offsets = np.geomspace(1e3, 1e8, 2000)
+    assert jitter.integrated(offsets, 1 / offsets ** 2) == pytest.approx(1e-3 - 1e-8, rel=1e-4)
+
+
+def test_offsets_must_cover_the_band():
+    offsets = np.geomspace(1e5, 62.5e6, 100)
+    with pytest.raises(ValueError, match="do not cover"):
+        jitter.rms_jitter(offsets, np.ones(100), F0)
+
+
+def test_garbled_phase_noise_fails():
+    offsets = jitter.offsets()
+    density = np.ones(offsets.size)
+    density[3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        jitter.rms_jitter(offsets, density, F0)
+    with pytest.raises(ValueError, match="negative"):
+        jitter.rms_jitter(offsets, -density ** 0, F0)
+    with pytest.raises(ValueError, match="must match"):
+        jitter.rms_jitter(offsets, np.ones(offsets.size - 1), F0)
+
+
+# Impulse sensitivity
+
+def kicked_run(steps, phases, settle=0.0):
+    """Reference and kicked edges: each kick advances every later edge by step / (2 pi f0), and the
+    first edge after it by settle more."""
+    reference = np.arange(80) * PERIOD
+    kicks = (4 * np.arange(len(steps)) + 2 + np.asarray(phases) / (2 * math.pi)) * PERIOD
+    kicked = reference.copy()
+    for step, time in zip(steps, kicks):
+        later = reference > time
+        kicked[later] -= step / (2 * math.pi * F0)
+        kicked[np.argmax(later)] -= settle / (2 * math.pi * F0)
+    return reference, kicked, kicks
+
+
+def test_known_steps_and_phases_come_back():
+    steps = [2e-3, -1e-3, 0.5e-3, 0.0]
+    phases = [0.3, 1.7, 3.1, 5.9]
+    measured, measured_phases = jitter.kick_responses(*kicked_run(steps, phases), F0, 4)
+    assert measured == pytest.approx(steps, abs=1e-9)
+    assert measured_phases == pytest.approx(phases, abs=1e-9)
+
+
+def test_an_earlier_edge_is_a_phase_advance():
+    measured, _ = jitter.kick_responses(*kicked_run([1e-3], [1.0]), F0, 4)
+    assert measured[0] > 0
+
+
+def test_the_step_is_read_after_the_first_edges_settle():
+    measured, _ = jitter.kick_responses(*kicked_run([1e-3, 2e-3], [1.0, 2.0], settle=5e-4), F0, 2)
+    assert measured == pytest.approx([1e-3, 2e-3], abs=1e-9)
+
+
+def test_kicks_too_close_fail():
+    reference, kicked, kicks = kicked_run([1e-3, 1e-3], [1.0, 1.0])
+    with pytest.raises(ValueError, match="settled"):
+        jitter.kick_responses(reference, kicked, kicks, F0, 6)
+
+
+def test_edges_that_do_not_pair_fail():
+    reference, kicked, kicks = kicked_run([1e-3], [1.0])
+    with pytest.raises(ValueError, match="do not pair"):
+        jitter.kick_responses(reference, kicked[:-5], kicks, F0, 4)
+    with pytest.raises(ValueError, match="quarter period"):
+        jitter.kick_responses(reference, kicked + PERIOD / 2, kicks, F0, 4)
+
+
+def test_fourier_fit_gives_rms_and_mean():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False) + 0.1
+    values = 0.1 + 0.5 * np.cos(phases) + 0.2 * np.sin(2 * phases)
+    coefficients = jitter.fourier_fit(phases, values, 5)
+    assert coefficients[0] == pytest.approx(0.1)
+    assert jitter.fourier_rms(coefficients) == pytest.approx(math.sqrt(0.01 + 0.125 + 0.02))
+    assert jitter.fourier_value(coefficients, [0.0])[0] == pytest.approx(0.6)
+
+
+def test_fourier_fit_needs_more_points_than_terms():
+    with pytest.raises(ValueError, match="cannot fit"):
+        jitter.fourier_fit(np.arange(10.0), np.ones(10), 5)
+
+
+# Oscillator phase noise
+
+def test_hajimiri_lee_white_level():
+    # Gamma_rms 1, 1e-22 A^2/Hz, q_max 1 pC, at 1 MHz
+    expected = 1e-22 / (2 * 1e-24 * (2 * math.pi * 1e6) ** 2)
+    assert jitter.oscillator_phase_noise([1e6], 1e-22, 0.0, 1e-12)[0] == pytest.approx(expected)
+
+
+def test_flicker_doubles_the_noise_at_its_corner():
+    white = jitter.oscillator_phase_noise([2e5], 1e-22, 0.0, 1e-12)[0]
+    both = jitter.oscillator_phase_noise([2e5], 1e-22, 1e-22 * 2e5, 1e-12)[0]
+    assert both == pytest.approx(2 * white)
+
+
+def test_cycle_terms_of_a_stationary_source():
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    gamma = 0.2 + np.cos(phases)
+    white, flicker = jitter.cycle_terms(gamma, np.full(8, 3.0), np.full(8, 5.0))
+    assert white == pytest.approx(3.0 * (0.04 + 0.5))
+    assert flicker == pytest.approx(5.0 * 0.04)
+
+
+def test_cycle_terms_of_flicker_that_follows_gamma():
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    _, flicker = jitter.cycle_terms(np.cos(phases), np.zeros(8), (1 + np.cos(phases)) ** 2)
+    assert flicker == pytest.approx(0.25)
+    _, flicker = jitter.cycle_terms(np.cos(phases), np.zeros(8), (1 - np.cos(phases)) ** 2)
+    assert flicker == pytest.approx(0.25)
+
+
+def test_stationary_terms_take_odd_harmonics_from_the_difference():
+    frequencies = np.geomspace(1e3, 32e9, 200)
+    difference = np.where(frequencies < 6e9, 2.0, 7.0)
+    common = np.where(frequencies < 6e9, 3.0, 11.0)
+    first = [0.0, 0.5, 0.0] + [0.0] * 8
+    second = [0.0, 0.0, 0.0, 0.0, 0.5] + [0.0] * 6
+    white, flicker = jitter.stationary_terms(first, F0, frequencies, difference, common)
+    assert white == pytest.approx(0.125 * 2.0, rel=1e-6)
+    assert flicker == 0
+    white, _ = jitter.stationary_terms(second, F0, frequencies, difference, common)
+    assert white == pytest.approx(0.125 * 11.0, rel=1e-6)
+    white, _ = jitter.stationary_terms(second, F0, frequencies, common, difference)
+    assert white == pytest.approx(0.125 * 7.0, rel=1e-6)
+
+
+def test_stationary_terms_need_noise_at_every_harmonic():
+    frequencies = np.geomspace(1e3, 10e9, 50)
+    with pytest.raises(ValueError, match="below harmonic"):
+        jitter.stationary_terms([0.0] + [0.1] * 10, F0, frequencies, np.ones(50), np.ones(50))
+
+
+def test_white_and_flicker_fit():
+    frequencies = np.geomspace(1e3, 1e10, 71)
+    white, flicker = jitter.white_and_flicker(frequencies, 2e-22 + 3e-15 / frequencies)
+    assert white == pytest.approx(2e-22, rel=1e-6)
+    assert flicker == pytest.approx(3e-15, rel=1e-6)
+
+
+# Switched and sampled noise
+
+def test_gated_white_noise_keeps_the_duty():
+    frequencies = np.geomspace(1e3, 1e12, 400)
+    density = jitter.gated_density(frequencies, np.full(400, 1e-22), 0.05, 1e8, [1e5, 1e7])
+    assert density == pytest.approx([0.05 * 1e-22] * 2, rel=0.01)
+
+
+def test_gated_slow_noise_keeps_the_duty_squared():
+    frequencies = np.geomspace(1e3, 1e12, 400)
+    slow = 1e-22 * (frequencies < 1e6)
+    density = jitter.gated_density(frequencies, slow, 0.05, 1e8, [1e4, 1e5])
+    assert density == pytest.approx([0.0025 * 1e-22] * 2, rel=0.01)
+
+
+def test_sampled_density_folds_into_half_the_rate():
+    frequencies = np.geomspace(1e3, 1e11, 400)
+    density = jitter.sampled_density(frequencies, np.full(400, 1e-30), F0, [1e6])
+    assert density[0] == pytest.approx(1e-30 * (1 + (1e11 - 2e9) / 2e9), rel=1e-3)
+
+
+def test_sampled_density_refuses_offsets_past_half_the_rate():
+    frequencies = np.geomspace(1e3, 1e11, 400)
+    with pytest.raises(ValueError, match="half the sampling"):
+        jitter.sampled_density(frequencies, np.ones(400), 125e6, [70e6])
+
+
+def test_white_edge_jitter_over_half_the_rate():
+    sigma = 1e-13
+    density = jitter.white_timing_density(sigma, 125e6)
+    assert density * 62.5e6 == pytest.approx(sigma ** 2)
+
+
+def test_edge_jitter_from_noise_and_slew():
+    assert jitter.edge_jitter(1e-6, 1e10) == pytest.approx(1e-13)
+    assert jitter.edge_jitter(1e-6, -1e10) == pytest.approx(1e-13)
+    with pytest.raises(ValueError):
+        jitter.edge_jitter(1e-6, 0.0)
+
+
+# Loop shaping
+
+def test_reference_tracked_times_n_squared_in_band():
+    floor = jitter.reference_floor()
+    assert floor == pytest.approx(1e-15)
+    shaped = jitter.output_phase_noise(LOOP, [1e4], {"ref": ("reference", floor)})
+    assert shaped["ref"][0] == pytest.approx(2 * floor * 32 ** 2, rel=1e-3)
+
+
+def test_oscillator_high_passed():
+    shaped = jitter.output_phase_noise(LOOP, [1e4, 40e6], {"osc": ("oscillator", 1.0)})
+    assert shaped["osc"][0] < 1e-3
+    assert shaped["osc"][1] == pytest.approx(2.0, rel=0.2)
+
+
+def test_pump_current_as_reference_phase():
+    shaped = jitter.output_phase_noise(LOOP, [1e4], {"pump": ("current", 1e-24)})
+    expected = 32 ** 2 * (2 * math.pi / 40e-6) ** 2 * 1e-24
+    assert shaped["pump"][0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_divided_and_output_edges():
+    shaped = jitter.output_phase_noise(LOOP, [1e4], {"fb": ("feedback", 1e-30), "out": ("output", 1e-30)})
+    assert shaped["fb"][0] == pytest.approx(32 ** 2 * (2 * math.pi * 125e6) ** 2 * 1e-30, rel=1e-3)
+    assert shaped["out"][0] == pytest.approx((2 * math.pi * 4e9) ** 2 * 1e-30)
+
+
+def test_unknown_source_kind_fails():
+    with pytest.raises(ValueError, match="unknown kind"):
+        jitter.output_phase_noise(LOOP, [1e4], {"x": ("voltage", 1.0)})
+
+
+# Readers
+
+def test_noise_density_squares_the_spectrum(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 1e3 2e-11\n 1e4 1e-11\n")
+    frequencies, density = decks.noise_density(path)
+    assert frequencies == pytest.approx([1e3, 1e4])
+    assert density == pytest.approx([4e-22, 1e-22])
+
+
+def test_missing_or_garbled_noise_fails(tmp_path):
+    with pytest.raises(OSError):
+        decks.noise_density(tmp_path / "absent.txt")
+    path = tmp_path / "noise.txt"
+    path.write_text(" 1e3 2e-11\n 1e4 lots\n")
+    with pytest.raises(ValueError):
+        decks.noise_density(path)
+    path.write_text(" 1e3 2e-11\n 1e4 -1e-11\n")
+    with pytest.raises(ValueError, match="negative"):
+        decks.noise_density(path)
+
+
+@pytest.mark.parametrize("rows", [[(1e6, 4e-3, 1e-3), (1e8, 2e-3, 1e-4)], [(1e6, 2e-3, 1e-4), (1e8, 4e-3, 1e-3)]])
+def test_midband_gain_is_the_largest(tmp_path, rows):
+    path = tmp_path / "taps.txt"
+    path.write_text("".join(f" {f} {out} {f} {ref}\n" for f, out, ref in rows))
+    _, _, gain = decks.midband_referred(path)
+    assert gain == pytest.approx(20.0)
+
+
+def test_slew_of_a_sine():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    value = 0.5 * np.sin(2 * math.pi * F0 * time + 0.3)
+    assert decks.slew(time, value, 0.0) == pytest.approx(0.5 * 2 * math.pi * F0, rel=1e-3)
+
+
+def test_bias_points_follow_the_cycle():
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    plus = 0.6 + 0.5 * np.sin(2 * math.pi * F0 * time)
+    minus = 0.6 - 0.5 * np.sin(2 * math.pi * F0 * time)
+    edges = np.arange(4) * PERIOD
+    points, phases = decks.bias_points(time, plus, minus, edges, 4)
+    assert phases == pytest.approx([0, math.pi / 2, math.pi, 3 * math.pi / 2])
+    assert points[1] == pytest.approx((1.1, 0.1), abs=1e-4)
+    assert points[3] == pytest.approx((0.1, 1.1), abs=1e-4)
