@@ -207,13 +207,14 @@ def jitter_estimate(corner, parameters, code):
     if not np.array_equal(time, kicked_time):
         raise SystemExit("error: the kicked and reference runs do not share their time points")
 
-    # node 0: phase step per charge over the cycle, and the charge at full swing
+    # read node 0's phase step per charge over the cycle, and its charge at full swing
     ring_edges = measure.crossings(time, reference[0], 0.0, "rise", cubic=True)
     kicked_edges = measure.crossings(time, kicked[0], 0.0, "rise", cubic=True)
     frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
     node0 = np.array([t for node, t in plan if node == "xo.p0"])
     tap = np.array([t for node, t in plan if node == "xo.p1"])
     steps, phases = jitter.kick_responses(ring_edges, kicked_edges, node0, frequency, noise_decks.SETTLED_EDGES)
+    earlier, _ = jitter.kick_responses(ring_edges, kicked_edges, node0, frequency, noise_decks.SETTLED_EDGES - 1)
     jumps = np.interp(node0 + noise_decks.KICK_WIDTH, time, kicked[1] - reference[1])
     capacitance = noise_decks.KICK_CHARGE / float(np.mean(jumps))
     last = time >= ring_edges[-3]
@@ -225,13 +226,13 @@ def jitter_estimate(corner, parameters, code):
     print(f"node 0 takes {capacitance * 1e15:.0f} fF against a kick and swings {amplitude:.3f} V, so q_max is"
           f" {q_max * 1e15:.0f} fC", flush=True)
 
-    # tap: clk0's lasting shift per charge at recoverer 0's input
+    # read clk0's lasting shift per charge at recoverer 0's input
     clock_edges = measure.crossings(time, reference[4], vdd / 2, "rise", cubic=True)
     kicked_clock = measure.crossings(time, kicked[4], vdd / 2, "rise", cubic=True)
     tap_steps, _ = jitter.kick_responses(clock_edges, kicked_clock, tap, frequency, noise_decks.SETTLED_EDGES)
     tap_shift = tap_steps / (2 * math.pi * frequency) / noise_decks.KICK_CHARGE
 
-    # device noise at the bias points
+    # run .noise at the bias points
     points, point_phases = noise_decks.bias_points(time, reference[1], reference[2], ring_edges,
                                                    noise_decks.PAIR_POINTS)
     common_mode = float(np.mean((reference[1][last] + reference[2][last]) / 2))
@@ -243,7 +244,7 @@ def jitter_estimate(corner, parameters, code):
         "noise_gate": noise_decks.gate_deck(corner),
     }, WORKERS))
 
-    # oscillator: the pair over the cycle at both sides, and the tank
+    # weigh the pair over the cycle at both sides, and the tank
     pair_white, pair_flicker = [], []
     for index in range(len(points)):
         frequencies, density = noise_decks.noise_density(folders["noise_pair"] / f"pair_{index}.txt")
@@ -258,7 +259,7 @@ def jitter_estimate(corner, parameters, code):
     oscillator_noise = jitter.oscillator_phase_noise(
         offsets, 2 * white_term + tank_white, 2 * flicker_term + tank_flicker, q_max)
 
-    # pump during the reset overlap, and the filter with the pump idle
+    # gate the pump by the reset overlap, and take the filter with the pump idle
     frequencies, pump_on = noise_decks.noise_density(folders["noise_pump"] / "pump_on.txt")
     _, pump_off = noise_decks.noise_density(folders["noise_pump"] / "pump_off.txt")
     duty = parameters.overlap_s * parameters.reference_hz
@@ -266,7 +267,7 @@ def jitter_estimate(corner, parameters, code):
                                       parameters.reference_hz, offsets)
     filter_noise = np.exp(np.interp(np.log(offsets), np.log(frequencies), np.log(pump_off)))
 
-    # edges: a kit gate's jitter, the divider and PFD path, and the tap path
+    # convert edge noise by the slew: a kit gate, the divider and PFD path, the tap path
     gate_time, (gate_edge,) = spice.waveforms(folders["noise_gate"] / "gate_edges.txt", ["v(c)"])
     frequencies, gate_density = noise_decks.noise_density(folders["noise_gate"] / "gate_noise.txt")
     gate_jitter = jitter.edge_jitter(jitter.integrated(frequencies, gate_density),
@@ -290,6 +291,7 @@ def jitter_estimate(corner, parameters, code):
     spice.figure("isf_gamma_rms", jitter.fourier_rms(gamma))
     spice.figure("isf_gamma_dc", gamma[0])
     spice.figure("isf_q_max_fc", q_max * 1e15)
+    spice.figure("isf_rms_settling_pct", 100 * abs(1 - float(np.sqrt(np.mean(earlier ** 2) / np.mean(steps ** 2)))))
     # a shift in s/C reads the same in fs/fC
     spice.figure("isf_tap_fs_per_fc", float(np.sqrt(np.mean(tap_shift ** 2))))
     spice.figure("osc_free_1mhz_dbc_hz", 10 * math.log10(float(np.interp(1e6, offsets, oscillator_noise))))

@@ -7,12 +7,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tline import measure, spice  # noqa: E402
+from tline import jitter, measure, spice  # noqa: E402
 
 ROW = re.compile(r"^\s*(\d+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*$")
 
@@ -58,21 +59,52 @@ def lock_transient(data, vdd, output):
     print(f"wrote {output}")
 
 
+def phase_noise(data, corner, output):
+    """Output phase noise by source from the model bench's phase_noise.txt."""
+    path = Path(data)
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# offset_hz "):
+        raise SystemExit(f"error: {data} has no header of sources")
+    sources = list(jitter.SOURCES)
+    if lines[0].split()[2:2 + len(sources)] != sources:
+        raise SystemExit(f"error: {data} does not name the sources {', '.join(sources)}")
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != len(sources) + 1:
+        raise SystemExit(f"error: {data} holds {table.shape} values, expected {len(sources) + 1} columns")
+    offsets = table[:, 0]
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
+    for index, name in enumerate(sources, 1):
+        axes.semilogx(offsets, 10 * np.log10(table[:, index] / 2), linewidth=1, label=name.replace("_", " and "))
+    axes.semilogx(offsets, 10 * np.log10(table[:, 1:].sum(axis=1) / 2), color="black", linewidth=1.6, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise at the output (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at {corner} (model estimate)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--osc-log", help="command.log of the osc bench")
     parser.add_argument("--loop-data", help="loop.txt of the loop bench's closed-loop run")
+    parser.add_argument("--phase-noise", help="phase_noise.txt of the model bench")
+    parser.add_argument("--corner", default="ss_hot", help="corner of the phase noise data")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent / "img"))
     arguments = parser.parse_args()
-    if not (arguments.osc_log or arguments.loop_data):
-        parser.error("give --osc-log, --loop-data or both")
+    if not (arguments.osc_log or arguments.loop_data or arguments.phase_noise):
+        parser.error("give --osc-log, --loop-data, --phase-noise or several")
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     if arguments.osc_log:
         tuning_curves(arguments.osc_log, arguments.vdd, out / "tuning_tt.png")
     if arguments.loop_data:
         lock_transient(arguments.loop_data, arguments.vdd, out / "lock_tt.png")
+    if arguments.phase_noise:
+        phase_noise(arguments.phase_noise, arguments.corner, out / "phase_noise.png")
 
 
 if __name__ == "__main__":

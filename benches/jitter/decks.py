@@ -11,10 +11,13 @@ KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
 NODE0_KICKS = 16
 TAP_KICKS = 4
-# A 5 fC kick's phase step at tt is within 0.5% of its final value on the fourth edge after the
-# last edge before it, so the kicks come four cycles apart and a step is read on that edge.
-CYCLES_APART = 4
-SETTLED_EDGES = 4
+# Kicks come three cycles apart, and each phase step is read on the third edge after the last edge
+# before its kick, which keeps the two runs near 2 CPU-minutes. At tt a single step still moves by
+# up to 6% of the largest from the third edge to the fourth, as the line's other modes decay, but
+# the rms over the cycle moves by 0.05% and the mean by 3% of itself. The bench prints how far the
+# rms moves from the second edge to the third.
+CYCLES_APART = 3
+SETTLED_EDGES = 3
 KICK_START = 2.5e-9
 ISF_VECTORS = ["v(xo.p0,xo.n0)", "v(xo.p0)", "v(xo.n0)", "v(xo.p1,xo.n1)", "v(clk0)"]
 
@@ -41,7 +44,7 @@ def kick_plan(frequency_hz):
         if index < NODE0_KICKS:
             node, share = "xo.p0", index / NODE0_KICKS
         else:
-            # one more cycle where the phases restart, so that no two kicks come closer than four cycles
+            # one more cycle where the phases restart, so that no two kicks come closer than CYCLES_APART
             node, share = "xo.p1", 1 + (index - NODE0_KICKS + 0.5) / TAP_KICKS
         plan.append((node, KICK_START + (index * CYCLES_APART + share) * period))
     return plan
