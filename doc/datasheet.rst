@@ -225,7 +225,7 @@ The areas and wiring capacitances are from ``signoff run`` on each configuration
 Plots
 -----
 
-``doc/plots.py`` draws both plots from the benches' output.
+``doc/plots.py`` draws the tuning and lock plots from the benches' output, and the phase noise plot in the jitter section from the ``model`` bench's ``phase_noise.txt``.
 
 .. image:: img/tuning_tt.png
 
@@ -346,10 +346,143 @@ On transistors the loop follows the model closely. After a 189 to 195 ps start t
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the loop bench corrects its preset from the core's own frequency.
 
+Jitter
+------
+
+The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The ``model`` bench makes every run at the corner it reports, after the block runs, and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
+
+The oscillator's impulse sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge at tt scaled the rms step by 2.001, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise run
+     - Shaping
+   * - pair
+     - ``.noise`` of the pair with both sides held at eight points of the cycle, taken from the kick run's own node-0 voltages; the current into the held p side, fitted as white plus flicker
+     - oscillator: Hajimiri and Lee, with Gamma and each point's noise weighed over the cycle, then high-passed by the loop
+   * - line, bank, varactor and recoverer inputs
+     - ``.noise`` of the ring with the bank, varactor and eight recoverers, node 0 held at its mean on both sides; the difference and the sum of the two sides' currents
+     - oscillator: each harmonic of Gamma takes the noise at that harmonic of the output
+   * - pump and its reference
+     - ``.noise`` of the pump, filter, varactor pin and bias block with ``vctrl`` held at the lock point, both sources on and both off; the difference, switched by the PFD's reset overlap
+     - current into ``vctrl``, as a reference phase error, times N² in band
+   * - filter resistor
+     - the same run with both sources off
+     - as the pump
+   * - reference
+     - a -150 dBc/Hz floor
+     - times N² in band
+   * - divider and PFD
+     - ``.noise`` of a kit inverter at its trip point driving a like gate, over the slew of its own edge, for each of the 36 gate transitions from the spine to the PFD's outputs
+     - white at the divided edge, as a reference edge
+   * - recoverer and buffer
+     - ``.noise`` of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus six inverters as above
+     - white at the output, sampled at 4 GHz
+
+The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator sees 1/(1+G), and the taps add their noise at the output unfiltered. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
+
+Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model estimate from the schematic's impulse sensitivity and device noise, with the pair and bank extracted, runs of this revision):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (ps rms)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget
+   * - oscillator: pair, line, bank, varactor and recoverer inputs
+     - 0.215
+     - 0.183
+     - 0.310
+     - 0.15
+   * - pump and its reference
+     - 0.410
+     - 0.590
+     - 0.309
+     - 0.35 with the filter resistor
+   * - filter resistor
+     - 0.247
+     - 0.314
+     - 0.208
+     -
+   * - reference floor, -150 dBc/Hz
+     - 0.086
+     - 0.085
+     - 0.092
+     - 0.10
+   * - divider and PFD
+     - 0.090
+     - 0.147
+     - 0.061
+     - 0.10
+   * - recoverer and buffer
+     - 0.041
+     - 0.066
+     - 0.028
+     - 0.15
+   * - total, root sum of squares
+     - 0.541
+     - 0.716
+     - 0.498
+     - 0.45 (limit 1.5, stretch 1.2)
+
+The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.67 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 2.5 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensitivity and noise figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Gamma at node 0, rms
+     - 0.364
+     - 0.288
+     - 0.439
+   * - Gamma at node 0, mean
+     - 0.0034
+     - 0.0112
+     - -0.0058
+   * - q_max at node 0 (fC)
+     - 895
+     - 672
+     - 1076
+   * - free-running phase noise at 1 MHz (dBc/Hz)
+     - -111.1
+     - -112.6
+     - -107.0
+   * - clk0's shift per charge at recoverer 0's input, rms (fs/fC)
+     - 18.3
+     - 13.0
+     - 21.0
+   * - one kit inverter's edge jitter (fs)
+     - 78
+     - 130
+     - 50
+   * - CPU time of the jitter runs (minutes)
+     - 1.8
+     - 2.3
+     - 2.6
+
+The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+
+.. image:: img/phase_noise.png
+
+The estimate leaves out the following, each for the reason given:
+
+* The varactor and the bank are held at their bias with node 0 at its mean, not over the cycle. Only the pair is weighed over the cycle, because it dominates the oscillator's noise.
+* The n side's sensitivity is the p side's half a cycle later, because the ring and the pair are symmetric. It is not kicked.
+* Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.4% at tt from the second crossing to the third in one run, and by 4.5% at ss_hot and 3.6% at ff_cold.
+* The divider and PFD are 36 transitions of one kit inverter driving a like gate, not their own gates. Each transition's noise at the trip point is integrated over the whole sweep and divided by its edge's slew, which overstates a fast edge's jitter.
+* Supply and substrate noise, the reference buffer and the recoverers' kick-back into the line are not modelled.
+
 Limitations
 -----------
 
-* The jitter estimate, the logic's OpenROAD flow, the whole IP as one netlist and three of the four planted faults are not built yet. Their rows stand in ``signoff/pending``.
+* The logic's OpenROAD flow, the whole IP as one netlist and three of the four planted faults are not built yet. Their rows stand in ``signoff/pending``.
 * The tap skew with mismatch at ss_hot (4.98 to 11.83 ps over 8 samples), the whole core's power at tt, the varactor's span for temperature drift after calibration and one logic case are not met. ``signoff/pending`` gives each best figure.
 * The recoverers, buffers and dummy loads draw about 12 mW more at tt than before their redesign for slow and cold, and the oscillator with its recoverers takes 17.0 mW at tt against the 10 mW stretch row.
 * The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A loop railed less than 0.4% off its target can therefore hold ``lock`` for some hundreds of cycles before a slip of two clears it.
