@@ -463,11 +463,11 @@ The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stre
      - 130
      - 50
    * - CPU time of the jitter runs (minutes)
-     - 1.8
+     - 3.0
      - 2.3
      - 2.6
 
-The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+An identical earlier run at tt took 1.8 CPU-minutes for the jitter runs. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
 .. image:: img/phase_noise.png
 
@@ -475,7 +475,7 @@ The estimate leaves out the following, each for the reason given:
 
 * The varactor and the bank are held at their bias with node 0 at its mean, not over the cycle. Only the pair is weighed over the cycle, because it dominates the oscillator's noise.
 * The n side's sensitivity is the p side's half a cycle later, because the ring and the pair are symmetric. It is not kicked.
-* Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.4% at tt from the second crossing to the third in one run, and by 4.5% at ss_hot and 3.6% at ff_cold.
+* Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.5% at tt, 4.5% at ss_hot and 3.6% at ff_cold from the second crossing to the third.
 * The divider and PFD are 36 transitions of one kit inverter driving a like gate, not their own gates. Each transition's noise at the trip point is integrated over the whole sweep and divided by its edge's slew, which overstates a fast edge's jitter.
 * Supply and substrate noise, the reference buffer and the recoverers' kick-back into the line are not modelled.
 

@@ -264,11 +264,12 @@ def slew(time, value, level):
 
 
 def bias_points(time, plus, minus, edges, count):
-    """(plus, minus) voltages at count phases spread evenly over the last whole cycle."""
+    """(plus, minus) voltages at count phases spread evenly over the last whole cycle, and the phases."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
         raise ValueError("a bias point needs a whole cycle")
     start, stop = edges[-2], edges[-1]
-    times = start + (stop - start) * np.arange(count) / count
-    return [(float(np.interp(t, time, plus)), float(np.interp(t, time, minus))) for t in times], \
-        2 * math.pi * np.arange(count) / count
+    phases = 2 * math.pi * np.arange(count) / count
+    times = start + (stop - start) * phases / (2 * math.pi)
+    points = [(float(np.interp(t, time, plus)), float(np.interp(t, time, minus))) for t in times]
+    return points, phases
