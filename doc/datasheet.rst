@@ -351,22 +351,22 @@ Jitter
 
 The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The ``model`` bench makes every run at the corner it reports, after the block runs, and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
 
-The oscillator's impulse sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge at tt scaled the rms step by 2.001, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
+The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above a third of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - Noise run
+     - ``.noise`` run
      - Shaping
    * - pair
-     - ``.noise`` of the pair with both sides held at eight points of the cycle, taken from the kick run's own node-0 voltages; the current into the held p side, fitted as white plus flicker
+     - current into the p side of the pair, with both sides held at eight points of the cycle taken from the kick run's own node-0 voltages, fitted as white plus flicker
      - oscillator: Hajimiri and Lee, with Gamma and each point's noise weighed over the cycle, then high-passed by the loop
    * - line, bank, varactor and recoverer inputs
-     - ``.noise`` of the ring with the bank, varactor and eight recoverers, node 0 held at its mean on both sides; the difference and the sum of the two sides' currents
+     - difference and sum of the currents into both sides of node 0, held at its mean, from the ring with the bank, varactor and eight recoverers
      - oscillator: each harmonic of Gamma takes the noise at that harmonic of the output
    * - pump and its reference
-     - ``.noise`` of the pump, filter, varactor pin and bias block with ``vctrl`` held at the lock point, both sources on and both off; the difference, switched by the PFD's reset overlap
+     - current into ``vctrl`` held at the lock point from the pump, filter, varactor pin and bias block, with both sources on less both off, switched by the PFD's reset overlap
      - current into ``vctrl``, as a reference phase error, times N² in band
    * - filter resistor
      - the same run with both sources off
@@ -375,10 +375,10 @@ The oscillator's impulse sensitivity comes from one transient of ``tline_osc`` a
      - a -150 dBc/Hz floor
      - times N² in band
    * - divider and PFD
-     - ``.noise`` of a kit inverter at its trip point driving a like gate, over the slew of its own edge, for each of the 36 gate transitions from the spine to the PFD's outputs
+     - noise of a kit inverter at its trip point driving a like gate, over the slew of its own edge, for each of the 36 gate transitions from the spine to the PFD's outputs
      - white at the divided edge, as a reference edge
    * - recoverer and buffer
-     - ``.noise`` of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus six inverters as above
+     - noise of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus six inverters as above
      - white at the output, sampled at 4 GHz
 
 The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator sees 1/(1+G), and the taps add their noise at the output unfiltered. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
