@@ -351,7 +351,7 @@ Jitter
 
 The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The ``model`` bench makes every run at the corner it reports, after the block runs, and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
 
-The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above a third of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
+The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above 30% of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
 
 .. list-table::
    :header-rows: 1
