@@ -12,7 +12,7 @@ KICK_WIDTH = 10e-12
 NODE0_KICKS = 16
 TAP_KICKS = 4
 # Kicks come three cycles apart, and each phase step is read on the third edge after the last edge
-# before its kick, which keeps the two runs near 2 CPU-minutes. At tt a single step still moves by
+# before its kick, which keeps the jitter runs near 3 CPU-minutes a corner. At tt a single step moves by
 # up to 6% of the largest from the third edge to the fourth, as the line's other modes decay, but
 # the rms over the cycle moves by 0.05% and the mean by 3% of itself. The bench prints how far the
 # rms moves from the second edge to the third.
@@ -24,7 +24,7 @@ ISF_VECTORS = ["v(xo.p0,xo.n0)", "v(xo.p0)", "v(xo.n0)", "v(xo.p1,xo.n1)", "v(cl
 # bias points of the pair over one cycle
 PAIR_POINTS = 8
 
-# noise sweeps; the top reaches the fifth harmonic of the oscillation
+# noise sweeps, reaching past the fifth harmonic of the oscillation
 NOISE_SWEEP = "dec 10 1e3 32e9"
 
 # Gate transitions from tap 1's spine to the PFD's outputs, each a kit inverter's worth of
