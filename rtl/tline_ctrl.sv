@@ -277,6 +277,16 @@ module tline_ctrl (
                             candidate       <= 4'd0;
                             candidate_count <= window_count;
                             code            <= 4'd1;
+                        end else if (window_count >= candidate_count) begin
+                            // A slower code that counts no fewer edges means the oscillator did not follow
+                            // the bank during the windows (held by a fault, or released in them), so search again.
+                            fail <= 1'b1;
+                            if (use_auto_relock) begin
+                                code  <= START_CODE;
+                                state <= SETTLE;
+                            end else begin
+                                state <= STOPPED;
+                            end
                         end else begin
                             code    <= pick_code;
                             drift   <= '0;
