@@ -280,8 +280,9 @@ module tline_ctrl (
                         end else if (window_count >= candidate_count) begin
                             // A slower code that counts no fewer edges means the oscillator did not follow
                             // the bank during the windows (held by a fault, or released in them), so search again.
+                            // With en low it stops instead, so that RESET follows as after any search.
                             fail <= 1'b1;
-                            if (use_auto_relock) begin
+                            if (use_auto_relock && ctrl_en) begin
                                 code  <= START_CODE;
                                 state <= SETTLE;
                             end else begin

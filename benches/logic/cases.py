@@ -167,6 +167,36 @@ async def held_off(bench):
     return f"lock dropped {first_drop} cycles into the offset, longest lock {longest} cycles, relock {relock:.2f} us after release"
 
 
+async def bank_ignored(bench):
+    bands, parameters = corner("tt", 125e6)
+    plant = await bench.start(bands, parameters)
+
+    # hold the oscillator on the target whatever the code
+    plant.offset = 0.0
+    seen = await bench.until(lambda sample: sample.state == SEARCH, 400)
+    check(seen is not None, "no search")
+
+    # clear en in the search: RESET must follow once the search has ended
+    await bench.register(plant.write(0, 0x00))
+    seen = await bench.until(lambda sample: not sample.div_rstb, 2000)
+    check(seen is not None, "en low did not reach RESET after the search")
+
+    # search again without auto_relock
+    start = len(plant.samples)
+    await bench.register(plant.write(0, 0x01))
+    seen = await bench.until(lambda sample: sample.cal_fail or sample.lock, 2000)
+    check(seen is not None and seen.cal_fail, "no cal_fail")
+    await bench.cycles(600)
+    after = plant.samples[start:]
+    check(not any(sample.lock for sample in after), "lock asserted")
+    states = {sample.state for sample in after if sample.state is not None}
+    check(not states & {TRACK, LOCKED}, f"tracked a band the oscillator did not follow (states {sorted(states)})")
+    last = plant.samples[-300:]
+    check(all(sample.cal_fail and sample.hold and sample.state in (STOPPED, None) for sample in last),
+          "sequencer did not stop")
+    return f"cal_fail on code {seen.band}, stopped, states {sorted(states)}"
+
+
 async def settled(bench, results):
     bands, parameters = corner("tt", 123e6)
     band, locked, _ = await reach_lock(bench, bands, parameters)
@@ -282,6 +312,7 @@ def listed():
         ("reset in the middle of the search", reset_in_search),
         ("writes to read-only and unused addresses", unused_writes),
         ("ctrl written during the search", ctrl_in_search),
+        ("oscillator held on the target whatever the code, no auto_relock", lambda bench, results: bank_ignored(bench)),
     ]
     return cases
 
