@@ -35,6 +35,11 @@ logic:
 reset:
 	$(PYTHON) benches/reset/run.py --workdir $(BUILD)/reset
 
+# tline_ctrl through the stock OpenROAD flow: leaves the routed and the synthesised netlists in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --workdir $(BUILD)/flow
+
 # whole sign-off
 signoff: netlists
 	signoff run signoff/tline.toml
