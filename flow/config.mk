@@ -6,30 +6,33 @@ export PLATFORM        = ihp-sg13g2
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
+# read the RTL through slang
 export VERILOG_FILES      = $(FLOW_DIR)/../rtl/tline_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/tline_ctrl.sdc
 
-# two Liberty corners, repaired together
+# time and repair at both Liberty corners
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# small core
+# size a small core
+# Utilisation 40 and 50 with density 0.50 and 0.65 routed cleanly too, but took longer in detailed routing.
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
-# clock tree within the fanout limit of 8
+# keep the clock tree within Liberty's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid
+# put the tracks on the cells' grid
 export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # fill without the platform's decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# set the activity for the final power report
 export PRE_FINAL_REPORT_TCL = $(FLOW_DIR)/activity.tcl

@@ -1,4 +1,5 @@
 # Global routing layers
 
+# reserve 30% of every layer, so that detailed routing starts from a spread route
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
