@@ -18,7 +18,6 @@ export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.li
 export HOLD_SLACK_MARGIN = 0.1
 
 # size a small core
-# Utilisation 40 and 50 with density 0.50 and 0.65 routed cleanly too, but took longer in detailed routing.
 export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
