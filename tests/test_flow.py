@@ -144,3 +144,11 @@ def test_short_power_total_fails(run):
     edit(final_report(run), "2.29e-03   7.93e-04   6.32e-07   3.08e-03 100.0%", "2.29e-03   3.08e-03")
     with pytest.raises(flow.FlowError):
         flow.read_results(run)
+
+
+# flow that cannot run
+
+def test_missing_flow_home_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    with pytest.raises(flow.FlowError):
+        flow.run_flow(tmp_path / "work", 1)
