@@ -18,6 +18,7 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "tline_ctrl"
 CORNERS = ("slow", "fast")
 INPUT_ACTIVITY = 0.1
+NETLISTS = {"6_final.v": f"{DESIGN}_final.v", "1_2_yosys.v": f"{DESIGN}_synth.v"}
 
 
 class FlowError(Exception):
@@ -127,6 +128,8 @@ def run_flow(workdir, cores):
     # start clean
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(workdir / kind, ignore_errors=True)
+    for netlist in NETLISTS.values():
+        (workdir / netlist).unlink(missing_ok=True)
     workdir.mkdir(parents=True, exist_ok=True)
 
     # run the stock flow
@@ -146,7 +149,7 @@ def run_flow(workdir, cores):
 
     # keep the netlists for the whole IP
     results = stage_dir(workdir, "results")
-    for source, target in (("6_final.v", f"{DESIGN}_final.v"), ("1_2_yosys.v", f"{DESIGN}_synth.v")):
+    for source, target in NETLISTS.items():
         if not (results / source).is_file():
             raise FlowError(f"the flow wrote no {source}")
         shutil.copyfile(results / source, workdir / target)
