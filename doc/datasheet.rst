@@ -103,7 +103,7 @@ Control logic
      - output
      - lock indicator, and no band found for the target
 
-The sequencer starts in ``RESET`` with code 8, ``hold`` high and the divider in reset, and leaves it once ``rst_n`` is released and ``en`` is set. ``SETTLE`` waits 128 reference cycles for the bias, the oscillator, the dividers and the hold level. ``SEARCH`` sets the bank code MSB first. For each bit it waits 8 cycles, then counts ``div_clk`` edges over 256 cycles, and keeps the bit when the count is above 256 (the band is too fast). The search ends on the slowest band that is still too fast, so ``PICK`` counts the code one above it and keeps the code whose count is nearer 256. When the search ends on code 0, ``PICK`` counts code 0 as well. A tie keeps the lower code. A pick more than 3 counts from 256 raises ``cal_fail`` and stops the sequencer. ``TRACK`` releases ``hold`` and accumulates the difference of reference and ``div_clk`` edges. ``lock`` is set once that difference has moved by at most 1 over 256 cycles and is cleared by a move of 2 or more. With ``auto_relock`` set, a loss of lock raises ``hold`` and returns to ``SETTLE``, and a ``TRACK`` that has not locked within 512 cycles raises ``cal_fail`` and searches again. Without it, a loss of lock returns to ``TRACK`` and a time-out stops the sequencer. With ``manual_band`` set, the sequencer passes from ``SETTLE`` to ``TRACK`` on ``band_manual``.
+The sequencer starts in ``RESET`` with code 8, ``hold`` high and the divider in reset, and leaves it once ``rst_n`` is released and ``en`` is set. ``SETTLE`` waits 128 reference cycles for the bias, the oscillator, the dividers and the hold level. ``SEARCH`` sets the bank code MSB first. For each bit it waits 8 cycles, then counts ``div_clk`` edges over 256 cycles, and keeps the bit when the count is above 256 (the band is too fast). The search ends on the slowest band that is still too fast, so ``PICK`` counts the code one above it and keeps the code whose count is nearer 256. When the search ends on code 0, ``PICK`` counts code 0 as well. A tie keeps the lower code. A pick more than 3 counts from 256 raises ``cal_fail`` and stops the sequencer. When the code one above counts no fewer edges than the code below it, the oscillator did not follow the bank (a slower band can never count more), so ``PICK`` raises ``cal_fail`` and, with ``auto_relock`` and ``en`` set, searches again from ``SETTLE``. Otherwise the sequencer stops. ``TRACK`` releases ``hold`` and accumulates the difference of reference and ``div_clk`` edges. ``lock`` is set once that difference has moved by at most 1 over 256 cycles and is cleared by a move of 2 or more. With ``auto_relock`` set, a loss of lock raises ``hold`` and returns to ``SETTLE``, and a ``TRACK`` that has not locked within 512 cycles raises ``cal_fail`` and searches again. Without it, a loss of lock returns to ``TRACK`` and a time-out stops the sequencer. With ``manual_band`` set, the sequencer passes from ``SETTLE`` to ``TRACK`` on ``band_manual``.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,34 @@ The sequencer starts in ``RESET`` with code 8, ``hold`` high and the divider in 
 
 The state field reads 0 to 6 for ``RESET``, ``SETTLE``, ``SEARCH``, ``PICK``, ``TRACK``, ``LOCKED`` and ``STOPPED``. The sequencer reads ``ctrl`` and ``band_manual`` only in ``RESET``, so a write during the search takes effect at the next ``RESET``. Clearing ``en`` outside the search returns to ``RESET`` at once, and during the search when the search ends.
 
-The ``logic`` bench (cocotb on Icarus) closes the logic's loops around the sampled model with each corner's measured bands and loop parameters, and the ``reset`` bench runs the RTL through reset in Icarus and counts every output bit that is X or Z. Yosys with ``read_slang`` synthesises the RTL to about 800 cells and 132 flops with no latch.
+The ``logic`` bench (cocotb on Icarus) closes the logic's loops around the sampled model with each corner's measured bands and loop parameters, and the ``reset`` bench runs the RTL through reset in Icarus and counts every output bit that is X or Z. Yosys with ``read_slang`` synthesises the RTL to 132 flops with no latch.
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+``tline_ctrl`` is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2). You run it with ``make flow``, which reads ``flow/config.mk`` and ``flow/tline_ctrl.sdc`` and leaves the routed and the synthesised gate-level netlists in ``build/flow/``. Yosys reads the RTL through ``read_slang``. The flow repairs and times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together, with a 5% derate on cells and nets and a hold margin of 0.1 ns. ``ref`` is constrained at 128.125 MHz and ``div_clk`` at 147 MHz (4.7 GHz / 32). The two clocks are declared asynchronous, because the Gray count crosses through two flops and ``div_rstb`` releases a stopped ``div_clk``. The register port and ``rst_n`` carry 0.2 to 2.0 ns of input delay against ``ref``, and every output carries up to 2.0 ns of output delay into 20 fF. The clock tree is built with clusters of 8 sinks, the kit's fanout limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``flow`` bench, routed block, the flow's own extraction)
+     - Value
+   * - Detailed-route violations
+     - 0
+   * - Worst setup slack
+     - 1.182 ns (slow corner)
+   * - Worst hold slack
+     - 0.121 ns (fast corner)
+   * - Cells
+     - 1309, of which 132 flops
+   * - Cell area
+     - 18 607 um²
+   * - Die area
+     - 53 204 um²
+   * - Power
+     - 2.27 mW (slow), 3.47 mW (fast)
+
+Power comes from the flow's final report, with every data input toggling on one reference cycle in ten. Most of it is the flops' clock pins and the two clock trees, so the logic takes about 2.5 mW, not the 0.4 mW of the first power budget.
 
 Leaf cells
 ----------
