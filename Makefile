@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold loop-whole logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold loop-whole crossings logic reset signoff plots clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ loop-whole: netlists
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
+
+# every block's shortest bench at the four crossings, outside CI: two runs at once, summary in build/crossings
+crossings: netlists layouts
+	$(PYTHON) benches/crossings/run.py --out $(BUILD)/crossings
 
 # logic bench and reset test of tline_ctrl
 logic:
