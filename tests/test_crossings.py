@@ -77,6 +77,16 @@ def test_hold_idle_takes_the_worse_side_in_both_orders():
     assert second["pump_hold_idle_ua"] == pytest.approx(0.2)
 
 
+def test_varactor_range_in_both_orders():
+    rising = run.derived({"varactor_cctrl_1meg_v0p3": 0.3e-12, "varactor_cctrl_1meg_v0p6": 0.6e-12,
+                          "varactor_cctrl_1meg_v0p9": 0.9e-12})
+    falling = run.derived({"varactor_cctrl_1meg_v0p3": 0.9e-12, "varactor_cctrl_1meg_v0p6": 0.6e-12,
+                           "varactor_cctrl_1meg_v0p9": 0.3e-12})
+    for values in (rising, falling):
+        assert values["varactor_cmin_pf"] == pytest.approx(0.3)
+        assert values["varactor_cmax_pf"] == pytest.approx(0.9)
+
+
 def test_judge_bounds():
     assert run.judge(8.0, 8.0, None) == "pass"
     assert run.judge(7.9, 8.0, None) == "fail"
@@ -85,24 +95,24 @@ def test_judge_bounds():
     assert run.judge(44.9, 45, 55) == "fail"
     assert run.judge(55.1, 45, 55) == "fail"
     assert run.judge(None, 45, 55) == "no figure"
+    assert run.judge(3.0, None, None) == "shown"
     assert run.judge(float("nan"), 45, 55) == "no figure"
 
 
 def test_figures_of_a_missing_run(tmp_path):
-    out = tmp_path / "taps_slow_cold"
-    out.mkdir()
-    values, view = run.figures(out)
+    (tmp_path / "runs" / "taps_slow_cold").mkdir(parents=True)
+    values, view = run.figures(tmp_path, "taps", "slow_cold")
     assert values == {}
     assert view == "0 run logs"
 
 
 def test_figures_read_a_run_log(tmp_path):
-    out = tmp_path / "divider_ss_bcs"
-    folder = out / "spec" / "divider" / "ss_bcs"
+    folder = tmp_path / "runs" / "divider_ss_bcs" / "spec" / "divider" / "ss_bcs"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("running div_c00_low\ndivide_errors = 1\nfmax_ghz = 4.71\n")
-    (out / "sim.log").write_text("Not a sign-off. Extracted netlists; runs in x\n")
-    values, view = run.figures(out)
+    (tmp_path / "logs").mkdir()
+    (tmp_path / "logs" / "divider_ss_bcs.log").write_text("Not a sign-off. Extracted netlists; runs in x\n")
+    values, view = run.figures(tmp_path, "divider", "ss_bcs")
     assert values == {"divide_errors": 1.0, "fmax_ghz": 4.71}
     assert view == "extracted"
 

@@ -70,6 +70,25 @@ CHECKS = [
     ("bias and filter", "blocks", "bias_check_failures", "bias bench's own checks", None, 0),
 ]
 
+# figures shown beside the checks, with no bound of their own
+INFO = [
+    ("pair", "pair", "ipair_ma"),
+    ("varactor pin", "blocks", "varactor_cmin_pf"),
+    ("varactor pin", "blocks", "varactor_cmax_pf"),
+    ("recoverer and buffer", "taps", "frequency_ghz"),
+    ("recoverer and buffer", "taps", "core_power_mw"),
+    ("dividers", "divider", "f_c00_high_ghz"),
+    ("dividers", "divider", "f_c15_low_ghz"),
+    ("PFD and pump", "blocks", "pfd_overlap_ns"),
+    ("PFD and pump", "blocks", "pump_ratio_0p6"),
+    ("hold path", "hold", "hold_error_mv"),
+    ("bias and filter", "blocks", "bias_startup_vbn_ns"),
+    ("bias and filter", "blocks", "bias_iref_ua"),
+    ("bias and filter", "blocks", "bias_vmid_error_pct"),
+    ("bias and filter", "blocks", "bias_r_kohm"),
+    ("bias and filter", "blocks", "bias_c1_pf"),
+]
+
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.]*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)\s*$")
 
 
@@ -100,11 +119,14 @@ def run(job, out_root):
     """Run one job and return its exit code, CPU minutes and wall minutes."""
     bench, crossing = job
     out = out_root / "runs" / f"{bench}_{crossing}"
-    out.mkdir(parents=True, exist_ok=True)
     arguments = command(bench, crossing, out)
     print(f"start {bench} at {crossing}: {' '.join(arguments)}", flush=True)
+
+    # signoff refuses an output folder that holds files of another writer, so its log goes beside it
+    log_path = out_root / "logs" / f"{bench}_{crossing}.log"
+    log_path.parent.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    with open(out / "sim.log", "w") as log:
+    with open(log_path, "w") as log:
         process = subprocess.Popen(arguments, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
@@ -115,9 +137,10 @@ def run(job, out_root):
     return code, cpu, wall
 
 
-def figures(out):
+def figures(out_root, bench, crossing):
     """Figures printed by the bench's run, and the netlist view that signoff names."""
-    logs = list((out / "spec").glob("*/*/" + LOGS[out.name.split("_")[0]]))
+    out = out_root / "runs" / f"{bench}_{crossing}"
+    logs = list((out / "spec").glob("*/*/" + LOGS[bench]))
     if len(logs) != 1:
         return {}, f"{len(logs)} run logs"
     values = {}
@@ -128,7 +151,8 @@ def figures(out):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
-    sim = (out / "sim.log").read_text(errors="replace") if (out / "sim.log").is_file() else ""
+    log_path = out_root / "logs" / f"{bench}_{crossing}.log"
+    sim = log_path.read_text(errors="replace") if log_path.is_file() else ""
     view = "extracted" if "Extracted netlists" in sim else "schematic" if "Schematic of" in sim else "unknown"
     return values, view
 
@@ -139,6 +163,13 @@ def derived(values):
         values["pump_hold_idle_ua"] = 1e6 * max(abs(values["pump_hold_up"]), abs(values["pump_hold_dn"]))
     if "pfd_q_0" in values and values.get("pfd_icp_slope", 0) > 0:
         values["pfd_static_offset_ps"] = 1e12 * abs(values["pfd_q_0"]) / values["pfd_icp_slope"]
+    capacitances = [values[key] for key in ("varactor_cctrl_1meg_v0p3", "varactor_cctrl_1meg_v0p6",
+                                            "varactor_cctrl_1meg_v0p9") if key in values]
+    if len(capacitances) == 3:
+        values["varactor_cmin_pf"] = 1e12 * min(capacitances)
+        values["varactor_cmax_pf"] = 1e12 * max(capacitances)
+    if "pfd_up_width" in values and "pfd_dn_width" in values:
+        values["pfd_overlap_ns"] = 1e9 * max(values["pfd_up_width"], values["pfd_dn_width"])
     if "hold_leak_ua" in values:
         values["hold_leak_abs_ua"] = abs(values["hold_leak_ua"])
     return values
@@ -147,12 +178,16 @@ def derived(values):
 def judge(value, low, high):
     if value is None or not math.isfinite(value):
         return "no figure"
+    if low is None and high is None:
+        return "shown"
     if (low is not None and value < low) or (high is not None and value > high):
         return "fail"
     return "pass"
 
 
 def bounds_text(low, high):
+    if low is None and high is None:
+        return "-"
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
@@ -189,14 +224,17 @@ def main():
 
     # judge every figure at every crossing
     table = []
-    for block, bench, figure, source, low, high in CHECKS:
+    checks = CHECKS + [(block, bench, figure, "shown", None, None) for block, bench, figure in INFO]
+    blocks = list(dict.fromkeys(check[0] for check in CHECKS))
+    checks.sort(key=lambda check: blocks.index(check[0]))
+    for block, bench, figure, source, low, high in checks:
         if bench not in benches:
             continue
         if source in limits:
             low, high = limits[source]
         for crossing in crossings:
             out = out_root / "runs" / f"{bench}_{crossing}"
-            values, view = figures(out)
+            values, view = figures(out_root, bench, crossing)
             values = derived(values)
             value = values.get(figure)
             table.append({"block": block, "bench": bench, "figure": figure, "crossing": crossing,
@@ -213,7 +251,7 @@ def main():
     # write the block by crossing table
     lines = ["| block | figure | bound | " + " | ".join(crossings) + " |",
              "|---|---|---|" + "---|" * len(crossings)]
-    for block, bench, figure, source, _, _ in CHECKS:
+    for block, bench, figure, source, _, _ in checks:
         if bench not in benches:
             continue
         cells = {entry["crossing"]: entry for entry in table if entry["figure"] == figure}
@@ -221,8 +259,9 @@ def main():
         lines.append(f"| {block} | {figure} ({source}) | {bound} | "
                      + " | ".join(f"{cells[name]['value'] or '-'} {cells[name]['status']}" for name in crossings)
                      + " |")
-    failures = [entry for entry in table if entry["status"] != "pass"]
-    lines += ["", f"{len(table) - len(failures)} of {len(table)} figures within their bounds."]
+    failures = [entry for entry in table if entry["status"] not in ("pass", "shown")]
+    judged = [entry for entry in table if entry["status"] != "shown"]
+    lines += ["", f"{len(judged) - len(failures)} of {len(judged)} judged figures within their bounds."]
     if times:
         cpu = sum(result[1] for result in times.values())
         lines += ["", "| bench | crossing | exit | CPU minutes |", "|---|---|---|---|"]
