@@ -123,3 +123,11 @@ def test_rows_read_the_locked_bounds():
     assert limits["tap_duty_low"][0] == 45
     assert limits["hold_settling"] == (None, 1.0)
     assert limits["divider_range"] == (None, 0)
+
+
+def test_shunt_goes_on_the_options_line_once():
+    divider = load("divider")
+    deck = divider.shunted("* deck\n.options method=trap\n.control\n")
+    assert ".options method=trap rshunt=1e12\n" in deck
+    with pytest.raises(ValueError):
+        divider.shunted("* deck\n.options method=gear\n")

@@ -21,6 +21,18 @@ RUN_HZ = {0: 3.9e9, 15: 3.2e9}
 FREQUENCY_WINDOW = 5e-9
 
 
+def shunted(deck):
+    """The deck with 1 Tohm from every node to ground.
+
+    At ss and -40 degC the TSPC stages' internal nodes are held only by sub-picoamp leakage, and the
+    operating point of the whole chain diverges. The shunt draws about 1 pA a node, far below any
+    current of the chain.
+    """
+    if deck.count(".options method=trap\n") != 1:
+        raise ValueError("the divider deck's options line has changed")
+    return deck.replace(".options method=trap\n", ".options method=trap rshunt=1e12\n")
+
+
 def main():
     process = os.environ.get("SIGNOFF_PROCESS", "")
     if process not in LOCKED:
@@ -34,7 +46,7 @@ def main():
 
     # run one deck at a time
     cases = [(code, end) for code in (0, 15) for end in ("low", "high")]
-    decks = {f"div_c{code:02d}_{end}": osc.divider_deck(corner, code, controls[end], RUN_HZ[code])
+    decks = {f"div_c{code:02d}_{end}": shunted(osc.divider_deck(corner, code, controls[end], RUN_HZ[code]))
              for code, end in cases}
     folders = spice.run_all(corner, decks, 1)
 
