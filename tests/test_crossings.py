@@ -87,6 +87,14 @@ def test_varactor_range_in_both_orders():
         assert values["varactor_cmax_pf"] == pytest.approx(0.9)
 
 
+def test_loop_gain_takes_the_least_of_four_codes():
+    values = run.derived({"start_loopgain_c0": 2.5, "start_loopgain_c7": 1.4, "start_loopgain_c8": 2.0,
+                          "start_loopgain_c15": 1.6})
+    assert values["start_loopgain_min"] == pytest.approx(1.4)
+    # a code that did not print leaves no least gain, so the check finds no figure
+    assert "start_loopgain_min" not in run.derived({"start_loopgain_c0": 2.5, "start_loopgain_c7": 1.4})
+
+
 def test_judge_bounds():
     assert run.judge(8.0, 8.0, None) == "pass"
     assert run.judge(7.9, 8.0, None) == "fail"

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-# Block decks at a crossing: pump, PFD with pump, varactor control pin, bias and filter
+# Block decks at a crossing
 
 import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DECKS = {"pump": "pump.sp", "pfd": "pump_pfd.sp", "varactor": "varactor_ctrl.sp", "bias": "bias.sp"}
+DECKS = {"pump": "pump.sp", "pfd": "pump_pfd.sp", "varactor": "varactor_ctrl.sp", "bias": "bias.sp",
+         "start": "osccore_start.sp"}
 
 # figures each deck must print, so a deck that stops early fails here
 EXPECTED = {
@@ -16,6 +18,7 @@ EXPECTED = {
     "pfd": ["up_width", "dn_width", "q_0", "icp_slope", "failed"],
     "varactor": ["cctrl_1meg_v0p3", "cctrl_1meg_v0p6", "cctrl_1meg_v0p9", "fails"],
     "bias": ["startup_vbn_ns", "vmid_error_pct", "iref_ua", "r_kohm", "c1_pf", "c2_pf"],
+    "start": ["loopgain_c0", "loopgain_c7", "loopgain_c8", "loopgain_c15", "fails"],
 }
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.{}]*)\s*=\s*([-+0-9.eE]+)\s*$")
 OWN_FAILURE = re.compile(r"^\s*(FAIL|fail)\b")
@@ -85,10 +88,15 @@ def main():
             raise SystemExit(f"error: {name} not set; run this bench through signoff")
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     base = Path(os.environ["SIGNOFF_DIR"])
+    names = sys.argv[1:]
+    unknown = [name for name in names if name not in DECKS]
+    if not names or unknown:
+        raise SystemExit(f"error: name the decks to run from {', '.join(DECKS)}"
+                         + (f"; unknown {', '.join(unknown)}" if unknown else ""))
     problems = []
 
-    for name, deck in DECKS.items():
-        code, log = run(name, deck, header, base / name)
+    for name in names:
+        code, log = run(name, DECKS[name], header, base / name)
         try:
             figures, own = parse(log)
         except ValueError as error:

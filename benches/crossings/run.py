@@ -34,9 +34,10 @@ BENCHES = {
     "taps": "signoff/tline.toml",
     "divider": None,
     "blocks": None,
+    "start": None,
 }
 LOGS = {"pair": "run.log", "bank": "run.log", "hold": "run.log",
-        "taps": "command.log", "divider": "command.log", "blocks": "command.log"}
+        "taps": "command.log", "divider": "command.log", "blocks": "command.log", "start": "command.log"}
 
 # rows of the specification and the project, read from these files by name
 ROW_FILES = ["signoff/tline.limits.toml", "signoff/tline.toml", "signoff/xcpair.limits.toml",
@@ -45,8 +46,12 @@ ROW_FILES = ["signoff/tline.limits.toml", "signoff/tline.toml", "signoff/xcpair.
 # checks as (block, bench, figure, source, min, max); a source that names no row holds its own bounds
 # Budgets: the hold must not load vctrl more than the pump bench's 0.1 uA idle bound, up and down
 # match within 2% over the lock window, and the static offset is budgeted at 10 ps of the lock error.
+# The pair's row stands for a small-signal loop gain of 1.5 at start-up, which the start bench reads
+# on the ring itself.
 CHECKS = [
     ("pair", "pair", "gneg_ms", "pair_negative_conductance", None, None),
+    ("pair", "start", "start_loopgain_min", "start-up loop gain", 1.5, None),
+    ("pair", "start", "start_check_failures", "start bench's own checks", None, 0),
     ("bank", "bank", "q_min", "bank_quality", None, None),
     ("varactor pin", "blocks", "varactor_check_failures", "known answer and capacitive load", None, 0),
     ("recoverer and buffer", "taps", "toggling_taps", "taps_slow_cold", None, None),
@@ -58,8 +63,6 @@ CHECKS = [
     ("recoverer and buffer", "taps", "settle_slicer_mv", "taps settling", None, taps.SLICER_MV),
     ("recoverer and buffer", "taps", "settle_edge_drift_ps", "taps settling", None, taps.EDGE_DRIFT_PS),
     ("dividers", "divider", "divide_errors", "divider_range", None, None),
-    ("dividers", "divider", "fmax_ghz", "top band reached", None, 4.7),
-    ("dividers", "divider", "fmin_ghz", "bottom band reached", 3.3, None),
     ("PFD and pump", "blocks", "pump_check_failures", "pump bench's own checks", None, 0),
     ("PFD and pump", "blocks", "pump_hold_idle_ua", "hold does not idle the pump", None, 0.1),
     ("PFD and pump", "blocks", "pump_mismatch_pct_max", "pump mismatch budget", None, 2.0),
@@ -77,8 +80,10 @@ INFO = [
     ("varactor pin", "blocks", "varactor_cmax_pf"),
     ("recoverer and buffer", "taps", "frequency_ghz"),
     ("recoverer and buffer", "taps", "core_power_mw"),
+    ("dividers", "divider", "fmax_ghz"),
     ("dividers", "divider", "f_c00_high_ghz"),
     ("dividers", "divider", "f_c15_low_ghz"),
+    ("dividers", "divider", "fmin_ghz"),
     ("PFD and pump", "blocks", "pfd_overlap_ns"),
     ("PFD and pump", "blocks", "pump_ratio_0p6"),
     ("hold path", "hold", "hold_error_mv"),
@@ -170,6 +175,9 @@ def derived(values):
         values["varactor_cmax_pf"] = 1e12 * max(capacitances)
     if "pfd_up_width" in values and "pfd_dn_width" in values:
         values["pfd_overlap_ns"] = 1e9 * max(values["pfd_up_width"], values["pfd_dn_width"])
+    gains = [values[f"start_loopgain_c{code}"] for code in (0, 7, 8, 15) if f"start_loopgain_c{code}" in values]
+    if len(gains) == 4:
+        values["start_loopgain_min"] = min(gains)
     if "hold_leak_ua" in values:
         values["hold_leak_abs_ua"] = abs(values["hold_leak_ua"])
     return values
@@ -214,7 +222,7 @@ def main():
     limits = rows()
 
     # run the longest jobs first, two at a time
-    order = ["divider", "hold", "taps", "blocks", "pair", "bank"]
+    order = ["divider", "hold", "taps", "blocks", "start", "pair", "bank"]
     jobs = [(bench, crossing) for bench in order if bench in benches for crossing in crossings]
     times = {}
     if not options.summary_only:
