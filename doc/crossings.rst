@@ -51,9 +51,9 @@ Run every bench at every crossing with::
 
    make crossings
 
-The target runs 24 ``signoff sim`` jobs, two at a time with one ngspice thread each, and writes ``build/crossings/summary.md`` (block by crossing) and ``build/crossings/summary.csv``. Each job's run folder is ``build/crossings/runs/BENCH_CROSSING``, and signoff's own log of it is in ``build/crossings/logs``. The target exits non-zero when a figure misses its bound, a figure is missing or a run fails, and the summary says which. ``benches/crossings/run.py --crossings ss_bcs --benches taps`` reruns a part, and ``--summary-only`` rewrites the summary from the runs already there.
+The target runs 28 ``signoff sim`` jobs, two at a time with one ngspice thread each, and writes ``build/crossings/summary.md`` (block by crossing) and ``build/crossings/summary.csv``. Each job's run folder is ``build/crossings/runs/BENCH_CROSSING``, and signoff's own log of it is in ``build/crossings/logs``. The target exits non-zero when a figure misses its bound, a figure is missing or a run fails, and the summary says which. ``benches/crossings/run.py --crossings ss_bcs --benches taps`` reruns a part, and ``--summary-only`` rewrites the summary from the runs already there.
 
-Slow and cold and fast and hot are locked corners moved by ``--at``, so the pair, bank, hold and taps benches run there from their own configurations (``signoff/xcpair.toml``, ``signoff/capbank.toml``, ``signoff/tline.toml``). The passive crossings cannot be reached with ``--at``, so ``benches/crossings/crossings.toml`` holds all four crossings as corners, with the same cells, the drawn pair and bank and the same benches. It does not include the locked limits and has no rows. It also holds the two benches that no sign-off configuration has: the divider runs and the block decks.
+Slow and cold and fast and hot are locked corners moved by ``--at``, so the pair, bank, hold and taps benches run there from their own configurations (``signoff/xcpair.toml``, ``signoff/capbank.toml``, ``signoff/tline.toml``). The passive crossings cannot be reached with ``--at``, so ``benches/crossings/crossings.toml`` holds all four crossings as corners, with the same cells, the drawn pair and bank and the same benches. It does not include the locked limits and has no rows. It also holds the benches that no sign-off configuration has: the divider runs (``divider``), and the block decks (``blocks`` and ``start``).
 
 Every ``signoff sim`` here uses ``--samples 0``, so every figure is for nominal devices. The pair and bank are simulated from their extracted layouts in every bench that holds them, and every other leaf from its schematic.
 
@@ -73,6 +73,10 @@ Each block runs on the shortest existing bench that exercises it.
      - ``pair`` (drawn, extracted)
      - negative conductance at 4 GHz at its trip point
      - row ``pair_negative_conductance``, at least 8 mS
+   * - pair in the ring
+     - block deck ``osccore_start`` (drawn pair and bank, extracted)
+     - small-signal loop gain of ring, pair, bank and varactor at codes 0, 7, 8 and 15, the least of the four
+     - at least 1.5, the start-up margin that the pair's row stands for at ss_hot
    * - bank
      - ``bank`` (drawn, extracted)
      - Q with every bit on
@@ -107,3 +111,161 @@ The divider runs take the oscillator's band and the varactor's gate start levels
 The divider runs add ``rshunt=1e12`` to the deck's options. Without it, the operating point of the whole chain diverges at ss and -40 °C, because the TSPC stages' internal nodes are held only by sub-picoamp leakage. The shunt draws about 1 pA a node.
 
 The block decks run through the crossing configuration's ``blocks`` bench, which gives each deck signoff's corner header and netlist in place of ``benches/corners`` and ``build/xschem``. Otherwise they run as ``make block`` runs them.
+
+Results
+-------
+
+Every figure below comes from one ``make crossings`` on this revision's netlists, with nominal devices. The pair, bank and start-up rows and the taps and divider runs use the extracted pair and bank. The varactor, PFD, pump, hold and bias rows are schematic, because those blocks are not drawn. A figure in bold misses its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14 14 14
+
+   * - Block
+     - Figure (bound)
+     - slow and cold
+     - fast and hot
+     - ff, wcs
+     - ss, bcs
+   * - pair
+     - negative conductance, mS (at least 8)
+     - **5.68**
+     - 18.36
+     - 21.96
+     - 9.44
+   * - pair in the ring
+     - least loop gain of codes 0, 7, 8, 15 (at least 1.5)
+     - 1.92
+     - 4.31
+     - 6.14
+     - 2.39
+   * - bank
+     - Q with every bit on (at least 15)
+     - 23.7
+     - 23.0
+     - 28.8
+     - 21.6
+   * - varactor's control pin
+     - failed checks (0); load at 1 MHz over the control window, pF
+     - 0; 0.36 to 0.96
+     - 0; 0.47 to 0.98
+     - 0; 0.37 to 1.01
+     - 0; 0.36 to 0.92
+   * - recoverer and buffer
+     - spines toggling rail to rail (8)
+     - 8
+     - 8
+     - 8
+     - 8
+   * -
+     - duty, % (45 to 55)
+     - 49.9 to 50.5
+     - 50.1 to 50.2
+     - 50.2 to 50.4
+     - 51.7 to 52.4
+   * -
+     - swing at the recoverer inputs, share of node 0 (at least 0.5)
+     - 0.66
+     - 0.69
+     - 0.81
+     - 0.63
+   * -
+     - skew, nominal, ps (at most 8)
+     - 7.97
+     - 6.71
+     - 4.50
+     - 5.17
+   * -
+     - settling of the tap path (the bench's own bounds)
+     - met
+     - met
+     - **slicer 3.85 mV (2)**
+     - met
+   * - dividers
+     - runs that miss 1/32 (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - tap 1 at code 0, low control, and code 15, high control, GHz
+     - 4.35, 3.43
+     - 4.34, 3.53
+     - 4.42, 3.26
+     - 4.48, 3.64
+   * - PFD and pump
+     - failed checks of both decks (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - current into vctrl in hold with up or down asserted, nA (at most 100)
+     - 0.002
+     - 0.81
+     - 0.014
+     - 0.67
+   * -
+     - up and down mismatch over the window, % (at most 2)
+     - 0.58
+     - 1.94
+     - 1.01
+     - 1.55
+   * -
+     - static offset, ps (at most 10)
+     - **13.6**
+     - 2.3
+     - 2.4
+     - **13.4**
+   * -
+     - reset overlap, ns
+     - 0.59
+     - 0.40
+     - 0.32
+     - 0.61
+   * - hold path
+     - settling from either rail, us (at most 1.0)
+     - 0.639
+     - 0.270
+     - 0.400
+     - 0.271
+   * -
+     - current into vctrl in hold with up asserted, nA (at most 100)
+     - 0.064
+     - 0.73
+     - 0.001
+     - 0.63
+   * - bias and filter
+     - failed checks (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - vbn start-up, ns; pump reference, uA
+     - 87; 8.98
+     - 74; 10.73
+     - 70; 9.99
+     - 84; 10.65
+   * -
+     - R, kohm; C1, pF
+     - 21.8; 45.1
+     - 18.4; 36.9
+     - 21.8; 45.1
+     - 18.4; 36.9
+
+Every block works at every crossing: the ring starts, every spine toggles, and the divider counts every band from 3.26 to 4.48 GHz. The band edges from the divider runs also lie within the band rows at every crossing (top band 4.34 to 4.48 GHz against at least 4.10, bottom band 3.26 to 3.64 GHz against at most 3.90), though these runs do not check the varactor's settling. At ff with wcs passives the bottom band runs at 3.26 GHz, below the 3.3 GHz that the dividers were designed for, and the chain still divides it exactly.
+
+Unmet
+-----
+
+Four figures miss their bounds, in three cases. None is mended, and each is listed in ``signoff/pending`` under ``crossings``.
+
+* The pair's negative conductance at slow and cold is 5.68 mS against the row's 8 mS. At ss, 1.14 V and -40 °C the pair draws only 0.66 mA at its trip point (2.14 mA with ss and bcs at 125 °C). The row stands for a loop gain of 1.5 at start-up, and the loop gain of the whole core there is 1.92 at its weakest code (code 15), because the tank loses only 2.96 mS there (a tank resistance of 337 ohm, start-up deck). The pair is drawn and sets the bands, so it was not widened for this case.
+* The static offset of the PFD and pump is 13.6 ps at slow and cold and 13.4 ps with ss and bcs, against the 10 ps of the lock-error budget. The slow transistors lengthen the reset overlap to 0.59 to 0.61 ns. The same measure gives 7.7 ps at tt, 10.8 ps at ss_hot and 2.3 ps at ff_cold (``make block BLOCK=pump_pfd``, schematic), so the crossings add about 3 ps to what ss_hot already misses. The PFD and pump are being reworked for the static offset, and the crossings must be rerun on that design.
+* The taps run at ff with wcs passives misses its own settling bound: a slicer's mean input-to-output offset is 3.85 mV at 10 ns against 2 mV, so the bench exits with an error after printing its figures. A run of the same bench to 20 ns (a scratch copy with a longer settling time) settles to 0.10 mV, with the same skew (4.50 ps), duty (50.2 to 50.4%) and swing (0.81), so the figures in the table hold. The taps bench's 10 ns start is short at this crossing only.
+
+CPU time
+--------
+
+``make crossings`` took 65.0 CPU-minutes in all, one ngspice thread a run: 50.5 for the divider runs, 11.6 for the hold bench, 1.8 for the taps runs, 0.5 for the block decks, 0.3 for the start-up runs and 0.2 for the pair and bank. Two runs at a time, the first 24 jobs took 52 minutes of wall time on a machine shared with other work, and the four start-up runs, added afterwards and run on their own (``benches/crossings/run.py --benches start``), about one minute more. The target is not part of CI.

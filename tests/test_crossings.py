@@ -114,15 +114,18 @@ def test_figures_of_a_missing_run(tmp_path):
     assert view == "0 run logs"
 
 
+
 def test_figures_read_a_run_log(tmp_path):
     folder = tmp_path / "runs" / "divider_ss_bcs" / "spec" / "divider" / "ss_bcs"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("running div_c00_low\ndivide_errors = 1\nfmax_ghz = 4.71\n")
-    (tmp_path / "logs").mkdir()
-    (tmp_path / "logs" / "divider_ss_bcs.log").write_text("Not a sign-off. Extracted netlists; runs in x\n")
+    netlists = tmp_path / "runs" / "divider_ss_bcs" / "netlists"
+    netlists.mkdir()
+    for name in ("xcpair.spice", "capbank.spice", "div2.schematic.spice"):
+        (netlists / name).write_text("")
     values, view = run.figures(tmp_path, "divider", "ss_bcs")
     assert values == {"divide_errors": 1.0, "fmax_ghz": 4.71}
-    assert view == "extracted"
+    assert view == "schematic, with capbank and xcpair extracted"
 
 
 def test_rows_read_the_locked_bounds():

@@ -15,7 +15,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "python"))
 import taps  # noqa: E402
+from tline import spice  # noqa: E402
 CROSSINGS = "benches/crossings/crossings.toml"
 
 # each crossing as a locked corner moved with --at, or as a corner of the crossing configuration
@@ -156,9 +158,10 @@ def figures(out_root, bench, crossing):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
-    log_path = out_root / "logs" / f"{bench}_{crossing}.log"
-    sim = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    view = "extracted" if "Extracted netlists" in sim else "schematic" if "Schematic of" in sim else "unknown"
+    try:
+        view = spice.netlist_views(out)
+    except ValueError:
+        view = "no netlists"
     return values, view
 
 
@@ -225,10 +228,11 @@ def main():
     order = ["divider", "hold", "taps", "blocks", "start", "pair", "bank"]
     jobs = [(bench, crossing) for bench in order if bench in benches for crossing in crossings]
     times = {}
+    start = time.monotonic()
     if not options.summary_only:
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            results = dict(zip(jobs, pool.map(lambda job: run(job, out_root), jobs)))
-        times = {job: result for job, result in results.items()}
+            times = dict(zip(jobs, pool.map(lambda job: run(job, out_root), jobs)))
+    wall = (time.monotonic() - start) / 60
 
     # judge every figure at every crossing
     table = []
@@ -268,14 +272,20 @@ def main():
                      + " | ".join(f"{cells[name]['value'] or '-'} {cells[name]['status']}" for name in crossings)
                      + " |")
     failures = [entry for entry in table if entry["status"] not in ("pass", "shown")]
+    views = {}
+    for entry in table:
+        views.setdefault(entry["bench"], set()).add(entry["view"])
+    lines += ["", "| bench | netlists |", "|---|---|"]
+    lines += [f"| {bench} | {'; '.join(sorted(names))} |" for bench, names in views.items()]
     judged = [entry for entry in table if entry["status"] != "shown"]
     lines += ["", f"{len(judged) - len(failures)} of {len(judged)} judged figures within their bounds."]
     if times:
         cpu = sum(result[1] for result in times.values())
-        lines += ["", "| bench | crossing | exit | CPU minutes |", "|---|---|---|---|"]
-        lines += [f"| {bench} | {crossing} | {result[0]} | {result[1]:.2f} |"
+        lines += ["", "| bench | crossing | exit | CPU minutes | wall minutes |", "|---|---|---|---|---|"]
+        lines += [f"| {bench} | {crossing} | {result[0]} | {result[1]:.2f} | {result[2]:.2f} |"
                   for (bench, crossing), result in times.items()]
-        lines += ["", f"CPU time of every run: {cpu:.1f} minutes."]
+        lines += ["", f"CPU time of every run: {cpu:.1f} minutes, in {wall:.1f} minutes of wall time"
+                  f" with {options.jobs} runs at once."]
     (out_root / "summary.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
 
