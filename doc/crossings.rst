@@ -106,7 +106,7 @@ Each block runs on the shortest existing bench that exercises it.
      - the deck's own checks: start-up within 1.5 us, off with ``en`` low, restart; R, C1 and C2 of the filter
      - no failed check
 
-The varactor deck reads the control pin at fixed controls of 0.3, 0.6 and 0.9 V, so at 1.14 V its top point lies 0.06 V past the control window. The varactor's tuning is not swept at the crossings, because the ``osc`` bench's sweep of 48 runs is not a short bench. The logic has no crossing run, because its flow already times it at the kit's slow and fast Liberty.
+The varactor deck reads the control pin at fixed controls of 0.3, 0.6 and 0.9 V, so at 1.14 V its top point lies 0.06 V past the control window. The varactor's tuning is not swept at the crossings, because the ``osc`` bench's sweep of 48 runs is not a short bench. The logic has no crossing run here, because its timing belongs to the flow bench, which uses the kit's slow and fast Liberty.
 
 The divider runs take the oscillator's band and the varactor's gate start levels from the locked corner with the same transistors (ss_hot or ff_cold), because a crossing has no table of its own. The taps runs of the passive crossings do the same. The ``osc`` bench's frequency sweep is not run at the crossings, so the band edges there are read from the divider runs' tap 1 over their last 5 ns, without the ``osc`` bench's settling check.
 
