@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold loop-whole crossings logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold loop-whole crossings flow logic reset signoff plots clean
 
 all: netlists
 
@@ -40,7 +40,6 @@ reset:
 	$(PYTHON) benches/reset/run.py --workdir $(BUILD)/reset
 
 # tline_ctrl through the stock OpenROAD flow: leaves the routed and the synthesised netlists in build/flow
-.PHONY: flow
 flow:
 	$(PYTHON) flow/run.py --workdir $(BUILD)/flow
 
