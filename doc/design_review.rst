@@ -146,17 +146,17 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - No spine toggles at slow and cold.
      - critical
      - The tails come from their own ``vbn`` branch at 1.5 core units, so the self-biased stages gain at -40 °C, and the buffer has a light first stage. Every spine toggles at slow and cold.
-     - The project's row ``taps_slow_cold`` (``taps`` at ss_hot moved to -40 °C)
+     - The project's row ``taps_slow_cold`` (``taps`` at ss_hot moved to -40 °C), and ``make crossings``, where every spine toggles at all four crossings
    * - 17
      - The divider misses the top band at ss_hot and at ss with bcs passives, where clk0 swings only 0.565 to 1.162 V.
      - major
      - A new cell, ``divin``, AC-couples the spine into a self-biased inverter and two more inverters ahead of the first ``div2``, so the chain sees a full-swing clock whatever the spine's level. Every other spine carries the same stage in its dummy load.
-     - ``divider_range`` (``osc``): no run misses 1/32 at tt, ss_hot or ff_cold, nor at ss with bcs passives (divider runs of ``osc``, run once outside CI), schematic
+     - ``divider_range`` (``osc``): no run misses 1/32 at tt, ss_hot or ff_cold. ``make crossings`` on this revision's netlists (extracted pair and bank) finds no miss at any of the four crossings, where tap 1 spans 3.26 to 4.48 GHz
    * - 18
      - The pump was not idle in hold when fast and hot: 1.21 uA through ``vctrl`` at ff, 1.14 V and 125 °C with bcs passives.
      - major
      - In hold the output switches are parked off and both tails steered into the replica node.
-     - ``hold`` bench (``hold_leak_ua``) at every corner and at the four crossings, run once outside CI: at most 0.81 nA.
+     - ``hold`` bench (``hold_leak_ua``) at every corner, and the pump bench's hold check at the four crossings (``make crossings``, this revision, schematic): at most 0.81 nA into ``vctrl`` in hold.
 
 Found in the final loop runs
 ----------------------------
