@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold loop-whole logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold loop-whole loop-opposite logic reset signoff plots clean
 
 all: netlists
 
@@ -27,6 +27,13 @@ loop-whole: netlists
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
+
+# the whole loop on transistors at ss_hot from a start error of the other sign, outside CI: about 35 CPU-minutes
+loop-opposite: netlists layouts
+	@mkdir -p $(BUILD)
+	TLINE_WHOLE_LOOP=1 TLINE_NEGATIVE_START=1 signoff sim signoff/tline.toml loop --corner ss_hot \
+	  --out $(BUILD)/loop-opposite/ss_hot > $(BUILD)/loop-opposite-ss_hot.log 2>&1; \
+	  status=$$?; tail -n 12 $(BUILD)/loop-opposite-ss_hot.log; exit $$status
 
 # logic bench and reset test of tline_ctrl
 logic:

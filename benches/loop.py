@@ -25,6 +25,9 @@ FIRST_EDGE_WAIT = 7e-9
 # sixteen periods of the oscillator's second harmonic on vctrl
 RIPPLE_WINDOW = 2e-9
 START_ERROR = 185e-12
+# The reference leads the first divided edge by START_ERROR; TLINE_NEGATIVE_START makes it lag, which
+# starts the loop with the other sign of phase error (the make target loop-opposite)
+START_SIGN = -1 if os.environ.get("TLINE_NEGATIVE_START") else 1
 CYCLES = 55
 SHORT_CYCLES = 10
 LAST = 8
@@ -52,6 +55,8 @@ def block_decks(corner, code, with_bands):
     }
     for index, period in enumerate(blocks.DIVIDER_PERIODS):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
+    if with_bands:
+        decks["offset"] = blocks.offset_deck(corner, vdd / 2)
     oscillators = {}
     for band in sorted({0, code, 15}) if with_bands else [code]:
         for end, vctrl in zip(ENDS, controls_of(corner)):
@@ -120,6 +125,7 @@ def measure_blocks(corner, code, with_bands):
     }
     bands = None
     if with_bands:
+        figures["static_offset_ps"] = blocks.static_offset(corner, folders["offset"]) * 1e12
         codes = sorted({0, code, 15})
         bands = model.Bands(
             codes=tuple(codes), controls=tuple(controls),
@@ -357,7 +363,7 @@ def transistor_run(corner, parameters, code, cycles):
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
     delay = buffer_delay(folder, corner.vdd)
-    first_reference = feedback_edges[0] - START_ERROR - delay
+    first_reference = feedback_edges[0] - START_SIGN * START_ERROR - delay
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
@@ -426,7 +432,7 @@ def behavioural_run(corner, parameters, start_hz, cycles):
     _, _, feedback_edges, _, _ = edge_record(probe, corner.vdd, 0, 0.0)
     if feedback_edges.size == 0:
         raise SystemExit("error: the fitted oscillator gives no divided edge")
-    first_reference = feedback_edges[0] - START_ERROR - buffer_delay(probe, corner.vdd)
+    first_reference = feedback_edges[0] - START_SIGN * START_ERROR - buffer_delay(probe, corner.vdd)
     stop = first_reference + (cycles + 0.5) * period
     folder = spice.run(corner, "behavioural", core_deck(corner, 0, start, first_reference, stop, fitted))
     return edge_record(folder, corner.vdd, cycles, 0.0)

@@ -143,3 +143,68 @@ def test_ac_admittance_reads_and_refuses(tmp_path):
         spice.ac_admittance(path)
     with pytest.raises(FileNotFoundError):
         spice.ac_admittance(tmp_path / "missing.txt")
+
+
+def pump_cycles(errors, extra_down, current=40e-6, overlap=400e-12, vdd=1.2):
+    """Reference, feedback and pump current of a PFD and ideal pump, one cycle a phase error.
+
+    Each cycle's up pulse (sinking) runs from the reference edge and its down pulse (sourcing) from
+    the feedback edge, both until the reset that follows the later edge by the overlap; the down
+    pulse is extra_down longer, so the charge is zero at an error of extra_down.
+    """
+    edge = 20e-12
+    stop = (len(errors) + 1) * PERIOD
+    clocks = {"ref": [(0.0, 0.0)], "fb": [(0.0, 0.0)]}
+    pulses = []
+    for cycle, error in enumerate(errors):
+        reference = (cycle + 1) * PERIOD
+        feedback = reference + error
+        reset = max(reference, feedback) + overlap
+        for name, rise in (("ref", reference), ("fb", feedback)):
+            clocks[name] += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                             (rise + PERIOD / 2 - edge / 2, vdd), (rise + PERIOD / 2 + edge / 2, 0.0)]
+        pulses += [(reference, reset, -current), (feedback, reset + extra_down, current)]
+
+    # each step gets a point on either side of it, so the trapezoid rule is exact
+    steps = np.array([time for start, finish, _ in pulses for time in (start, finish)])
+    grid = np.unique(np.concatenate([np.linspace(0.0, stop, 40001), steps, steps + 1e-18]))
+    pump = np.zeros_like(grid)
+    for start, finish, level in pulses:
+        pump += level * ((grid > start) & (grid <= finish))
+    waves = [np.interp(grid, *zip(*(clocks[name] + [(stop, 0.0)]))) for name in ("ref", "fb")]
+    return grid, waves[0], waves[1], pump
+
+
+def test_static_offset_known_answer_in_both_orders():
+    errors = [-40e-12, -10e-12, 20e-12, 50e-12]
+    for order in (errors, errors[::-1]):
+        time, reference, feedback, current = pump_cycles(order, 7.5e-12)
+        found, charges = blocks.cycle_charges(time, reference, feedback, current, 0.6, PERIOD, 0.5 * PERIOD)
+        assert sorted(found) == pytest.approx(sorted(order), abs=1e-15)
+        # an ideal pump's charge is the current times the down pulse's excess
+        assert charges[np.argmin(np.abs(found - 20e-12))] == pytest.approx(40e-6 * -12.5e-12, rel=1e-3)
+        assert blocks.zero_charge_error(found, charges) == pytest.approx(7.5e-12, abs=0.02e-12)
+
+
+def test_static_offset_sign_follows_the_longer_pulse():
+    time, reference, feedback, current = pump_cycles([-40e-12, -10e-12, 20e-12, 50e-12], -7.5e-12)
+    found, charges = blocks.cycle_charges(time, reference, feedback, current, 0.6, PERIOD, 0.5 * PERIOD)
+    assert blocks.zero_charge_error(found, charges) == pytest.approx(-7.5e-12, abs=0.02e-12)
+
+
+def test_static_offset_refuses_bad_input():
+    # the charge keeps its sign over the errors run
+    with pytest.raises(ValueError):
+        blocks.zero_charge_error([10e-12, 20e-12, 30e-12], [1e-15, 0.5e-15, 0.2e-15])
+    # a pump of the wrong sign: charge rising with the error
+    with pytest.raises(ValueError):
+        blocks.zero_charge_error([-10e-12, 10e-12], [-0.4e-15, 0.4e-15])
+    with pytest.raises(ValueError):
+        blocks.zero_charge_error([-10e-12, float("nan")], [0.4e-15, -0.4e-15])
+    with pytest.raises(ValueError):
+        blocks.zero_charge_error([-10e-12], [0.4e-15])
+    time, reference, feedback, current = pump_cycles([-40e-12, 20e-12], 7.5e-12)
+    with pytest.raises(ValueError):
+        blocks.cycle_charges(time, reference, np.zeros_like(feedback), current, 0.6, PERIOD, 0.5 * PERIOD)
+    with pytest.raises(ValueError):
+        blocks.cycle_charges(time, reference, feedback, current, 0.6, PERIOD, time[-1])

@@ -19,6 +19,10 @@ DIVIDER_STEP = 5e-12
 FILTER_FREQUENCIES = (1e4, 125e6, 10)
 HOLD_RUN = 1.5e-6
 HOLD_STEP = 1e-9
+# The static offset run advances the reference by these steps, one a cycle after a settling cycle,
+# so that the phase error at the PFD's pins steps through zero whatever the reference buffer's delay.
+OFFSET_SHIFTS = (0.0, 30e-12, 60e-12, 90e-12, 120e-12)
+OFFSET_FIRST_CLOCK = 2e-9
 
 
 # Decks
@@ -85,6 +89,51 @@ xlpf vctrl vzero 0 lpf
 .control
 tran {PFD_STEP} {stop} 0 {PFD_STEP}
 wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
+.endc
+.end
+"""
+
+
+def offset_deck(corner, vctrl):
+    """PFD and pump with the loop's own edges: the reference through a kit buffer as the loop bench
+    drives it, the feedback from a flop as the divider's last stage drives it.
+
+    A twin flop makes the reference, and its clock runs OFFSET_SHIFTS ahead cycle by cycle.
+    """
+    vdd = corner.vdd
+    period = 1 / presets.REFERENCE_HZ
+    clock = [f"0 0"]
+    for cycle in range(len(OFFSET_SHIFTS) + 1):
+        shift = OFFSET_SHIFTS[max(cycle - 1, 0)]
+        for half in range(2):
+            rise = OFFSET_FIRST_CLOCK + (2 * cycle + half) * period / 2 - shift
+            clock.append(f"{rise - 25e-12:.6e} 0 {rise + 25e-12:.6e} {vdd}"
+                         f" {rise + period / 4 - 25e-12:.6e} {vdd} {rise + period / 4 + 25e-12:.6e} 0")
+    stop = OFFSET_FIRST_CLOCK + (len(OFFSET_SHIFTS) + 0.9) * period
+    return f"""* PFD and pump at the loop's edges, phase error stepped through zero
+{corner.includes()}
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vhold hold 0 0
+vrstsrc rst_in 0 pwl(0 0 1n 0 1.05n {vdd})
+xrstbuf rstd rst_in vbench 0 sg13g2_buf_2
+vclksrc clk_in 0 pulse(0 {vdd} {OFFSET_FIRST_CLOCK - 25e-12} 50p 50p {period / 4 - 50e-12} {period / 2})
+xclkbuf clk clk_in vbench 0 sg13g2_buf_2
+xfbdiv fb fbn clk fbn rstd vdd 0 sg13g2_dfrbp_1
+vrclksrc rclk_in 0 pwl({" ".join(clock)})
+xrclkbuf rclk rclk_in vbench 0 sg13g2_buf_2
+xrefdiv refq refqn rclk refqn rstd vbench 0 sg13g2_dfrbp_1
+xrefbuf ref refq vbench 0 sg13g2_buf_4
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
+vctl vctrl 0 {vctrl}
+xlpf vctrl vzero 0 lpf
+.options method=trap
+.control
+tran {PFD_STEP} {stop} 0 {PFD_STEP}
+wrdata offset.txt v(ref) v(fb) i(vctl)
 .endc
 .end
 """
@@ -229,6 +278,50 @@ def net_charge(time, current, start, period):
     return measure.average(time, current, start, start + cycles * period) * period
 
 
+def cycle_charges(time, reference, feedback, current, level, period, settle):
+    """Phase error (s, feedback minus reference) and net charge (C) of each reference cycle after settle.
+
+    A cycle runs from a quarter period before its reference edge to three quarters after, and its
+    error is taken to the nearest feedback edge.
+    """
+    time = np.asarray(time, dtype=float)
+    reference_edges = measure.crossings(time, reference, level, "rise")
+    feedback_edges = measure.crossings(time, feedback, level, "rise")
+    if feedback_edges.size == 0:
+        raise ValueError("no feedback edge")
+    errors, charges = [], []
+    for edge in reference_edges[reference_edges > settle]:
+        start, stop = edge - period / 4, edge + 3 * period / 4
+        if stop > time[-1]:
+            break
+        errors.append(feedback_edges[np.argmin(np.abs(feedback_edges - edge))] - edge)
+        charges.append(measure.average(time, current, start, stop) * period)
+    if len(errors) < 2:
+        raise ValueError(f"{len(errors)} whole reference cycles after {settle} s, at least 2 needed")
+    return np.array(errors), np.array(charges)
+
+
+def zero_charge_error(errors, charges):
+    """Phase error (s) at which the net charge a cycle is zero, interpolated between the two cycles
+    nearest in error whose charges differ in sign.
+
+    A late feedback edge lengthens the pump's up pulse, so the charge must fall as the error rises.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 2 or errors.size != charges.size or not np.all(np.isfinite(errors) & np.isfinite(charges)):
+        raise ValueError("the offset needs at least 2 finite cycles of matching error and charge")
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if np.any(np.diff(charges) >= 0):
+        raise ValueError("the net charge does not fall as the feedback edge comes later")
+    change = np.flatnonzero((charges[:-1] > 0) & (charges[1:] <= 0))
+    if change.size == 0:
+        raise ValueError(f"the charge keeps its sign over errors {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps")
+    k = change[0]
+    return float(errors[k] + charges[k] * (errors[k + 1] - errors[k]) / (charges[k] - charges[k + 1]))
+
+
 def ripple_amplitude(harmonic_a, charge_c, period, impedance):
     """Control ripple (V) at the reference rate once the loop's offset pulse cancels the net charge.
 
@@ -344,3 +437,12 @@ def pfd_figures(corner, folder, impedance_of):
     charge = net_charge(time, current, start, period)
     ripple = ripple_amplitude(harmonic, charge, period, impedance_of(1 / period))
     return overlap, delay, charge, ripple
+
+
+def static_offset(corner, folder):
+    """Phase error (s) at the PFD's pins at which the pump's net charge a cycle is zero."""
+    period = 1 / presets.REFERENCE_HZ
+    time, (reference, feedback, current) = spice.waveforms(folder / "offset.txt", ["v(ref)", "v(fb)", "i(vctl)"])
+    errors, charges = cycle_charges(time, reference, feedback, current, corner.vdd / 2, period,
+                                    OFFSET_FIRST_CLOCK + period / 2)
+    return zero_charge_error(errors, charges)
