@@ -55,8 +55,6 @@ def block_decks(corner, code, with_bands):
     }
     for index, period in enumerate(blocks.DIVIDER_PERIODS):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
-    if with_bands:
-        decks["offset"] = blocks.offset_deck(corner, vdd / 2)
     oscillators = {}
     for band in sorted({0, code, 15}) if with_bands else [code]:
         for end, vctrl in zip(ENDS, controls_of(corner)):
@@ -125,7 +123,9 @@ def measure_blocks(corner, code, with_bands):
     }
     bands = None
     if with_bands:
-        figures["static_offset_ps"] = blocks.static_offset(corner, folders["offset"]) * 1e12
+        # measure the static offset at the lock point, after the oscillator runs that place it
+        folder = spice.run(corner, "offset", blocks.offset_deck(corner, lock_vctrl))
+        figures["static_offset_ps"] = blocks.static_offset(corner, folder) * 1e12
         codes = sorted({0, code, 15})
         bands = model.Bands(
             codes=tuple(codes), controls=tuple(controls),

@@ -165,7 +165,7 @@ def pump_cycles(errors, extra_down, current=40e-6, overlap=400e-12, vdd=1.2):
                              (rise + PERIOD / 2 - edge / 2, vdd), (rise + PERIOD / 2 + edge / 2, 0.0)]
         pulses += [(reference, reset, -current), (feedback, reset + extra_down, current)]
 
-    # each step gets a point on either side of it, so the trapezoid rule is exact
+    # put a point either side of each step, so that the trapezoid rule is exact
     steps = np.array([time for start, finish, _ in pulses for time in (start, finish)])
     grid = np.unique(np.concatenate([np.linspace(0.0, stop, 40001), steps, steps + 1e-18]))
     pump = np.zeros_like(grid)

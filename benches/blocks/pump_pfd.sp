@@ -94,6 +94,10 @@ let q_m20 = q_m20 * 8n
 let q_p100 = q_p100 * 8n
 let q_m100 = q_m100 * 8n
 let q_0b = q_0b * 8n
+* take the offset at which the net charge is zero from the slope over +-20 ps
+* Both clocks pass through matched inverters here, so this leaves out the feedback edge of the
+* divider's flop, which the model bench's static offset includes.
+let offset = q_0 * 40p / (q_m20 - q_p20)
 let skew_up = t_up - t_upb
 let skew_dn = t_dn - t_dnb
 let power = -i_vdd * v(vdd)[0]
@@ -124,6 +128,7 @@ echo "q_m20 = $&q_m20"
 echo "q_p100 = $&q_p100"
 echo "q_m100 = $&q_m100"
 echo "icp_slope = $&icp_slope"
+echo "offset = $&offset"
 echo "power = $&power"
 echo "failed = $failed"
 .endc

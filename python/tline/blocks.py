@@ -21,7 +21,7 @@ HOLD_RUN = 1.5e-6
 HOLD_STEP = 1e-9
 # The static offset run advances the reference by these steps, one a cycle after a settling cycle,
 # so that the phase error at the PFD's pins steps through zero whatever the reference buffer's delay.
-OFFSET_SHIFTS = (0.0, 30e-12, 60e-12, 90e-12, 120e-12)
+OFFSET_SHIFTS = (0.0, 50e-12, 100e-12, 150e-12)
 OFFSET_FIRST_CLOCK = 2e-9
 
 
