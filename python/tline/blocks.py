@@ -102,7 +102,7 @@ def offset_deck(corner, vctrl):
     """
     vdd = corner.vdd
     period = 1 / presets.REFERENCE_HZ
-    clock = [f"0 0"]
+    clock = ["0 0"]
     for cycle in range(len(OFFSET_SHIFTS) + 1):
         shift = OFFSET_SHIFTS[max(cycle - 1, 0)]
         for half in range(2):
