@@ -28,7 +28,7 @@ loop-whole: netlists
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
-# the whole loop on transistors at ss_hot from a start error of the other sign, outside CI: about 35 CPU-minutes
+# the whole loop on transistors at ss_hot from a start error of the other sign, outside CI: about 40 CPU-minutes
 loop-opposite: netlists layouts
 	@mkdir -p $(BUILD)
 	TLINE_WHOLE_LOOP=1 TLINE_NEGATIVE_START=1 signoff sim signoff/tline.toml loop --corner ss_hot \
