@@ -28,6 +28,9 @@ FIRST_EDGE_WAIT = 7e-9
 # sixteen periods of the oscillator's second harmonic on vctrl
 RIPPLE_WINDOW = 2e-9
 START_ERROR = 185e-12
+# The reference leads the first divided edge by START_ERROR; TLINE_NEGATIVE_START makes it lag, which
+# starts the loop with the other sign of phase error (the make target loop-opposite)
+START_SIGN = -1 if os.environ.get("TLINE_NEGATIVE_START") else 1
 CYCLES = 55
 SHORT_CYCLES = 10
 LAST = 8
@@ -123,6 +126,9 @@ def measure_blocks(corner, code, with_bands):
     }
     bands = None
     if with_bands:
+        # measure the static offset at the lock point, after the oscillator runs that place it
+        folder = spice.run(corner, "offset", blocks.offset_deck(corner, lock_vctrl))
+        figures["static_offset_ps"] = blocks.static_offset(corner, folder) * 1e12
         codes = sorted({0, code, 15})
         bands = model.Bands(
             codes=tuple(codes), controls=tuple(controls),
@@ -480,7 +486,7 @@ def transistor_run(corner, parameters, code, cycles):
     if feedback_edges.size == 0:
         raise SystemExit("error: no divided edge after reset")
     delay = buffer_delay(folder, corner.vdd)
-    first_reference = feedback_edges[0] - START_ERROR - delay
+    first_reference = feedback_edges[0] - START_SIGN * START_ERROR - delay
     print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
     stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
@@ -549,7 +555,7 @@ def behavioural_run(corner, parameters, start_hz, cycles):
     _, _, feedback_edges, _, _ = edge_record(probe, corner.vdd, 0, 0.0)
     if feedback_edges.size == 0:
         raise SystemExit("error: the fitted oscillator gives no divided edge")
-    first_reference = feedback_edges[0] - START_ERROR - buffer_delay(probe, corner.vdd)
+    first_reference = feedback_edges[0] - START_SIGN * START_ERROR - buffer_delay(probe, corner.vdd)
     stop = first_reference + (cycles + 0.5) * period
     folder = spice.run(corner, "behavioural", core_deck(corner, 0, start, first_reference, stop, fitted))
     return edge_record(folder, corner.vdd, cycles, 0.0)
