@@ -81,7 +81,8 @@ Charge pump and PFD
 * With small mirror devices the down current fell 2% near 0.9 V for lack of headroom. The mirror units are 8u/1u and 16u/1u in weak inversion, with wider switches.
 * The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
 * The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
-* At ss_hot the static offset is 17 ps, three times the tt figure. The likely cause is the switch pairs crossing near mid-rail. This is not fixed.
+* At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +0.7, -1.2 and -1.3 ps (pump bench, schematic). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
+* With slow transistors the offset at the loop's own edges is larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings``, schematic). Not fixed.
 
 Bias and filter
 ---------------
@@ -119,7 +120,15 @@ Logic
 * A ``TRACK`` time-out that always stopped left the loop in ``cal_fail`` after a held-off fault was released, because the band had been chosen under the fault. With ``auto_relock`` the time-out now searches again.
 * The plant placed divided edges at each cycle's starting frequency, so edges could repeat or be lost when the model's phase was taken over at the cycle's end. The phase is now carried from the last edge placed.
 * On provisional bands, a 123 MHz target sat almost midway between codes 6 and 7 (258.1 and 254.5 counts), and starts with the control at 0 V and at vdd - 0.30 V picked code 6 where a settled start picked 7, because the window's count moved by one with the counter's phase. On the measured bands every start picks the same code. The search's one-count resolution is recorded as a limitation.
-* On the bands of the drawn oscillator (4.6% of tuning a band at tt) the logic bench's case of a loop held 0.25% off and released fails. The release falls inside ``PICK``, whose count window straddles it and keeps code 2. Code 2 reaches only 4.006 GHz at the control's upper rail, so the loop rails 0.15% fast, slips about one count in 650 cycles, and holds ``lock`` for about 500 cycles before a slip of two clears it and the search starts again. The lock qualification passes a slip slower than one count in 256 cycles. Not fixed: the case stays a listed miss.
+* On the bands of the drawn oscillator the logic bench's case of a loop held 0.25% off and released failed. While the fault held the oscillator every code counted about 256.6 edges, and the release fell inside ``PICK``: code 2 had been counted under the fault at 257 and code 3 across the release at 258 to 259, a slower band counting more edges. ``PICK`` kept code 2, whose tuning ends 0.15% fast at the control's rail, and lock held for about 500 cycles. A longer qualification could not reject such a slip within the case's relock limit, so ``PICK`` now raises ``cal_fail`` and searches again when the slower code counts no fewer edges than the faster one. In a study that moved the release over 120 times from 2000 to 4380 cycles into the fault (RTL around the model, tt, 125 MHz, run once outside the benches), no false lock remains at +0.25% (61 before), but 27 releases early in a search relock only after a ``TRACK`` time-out, up to 26.2 us later. At -0.25% a lock asserted under the fault can still carry past the release (14 of 120).
+* Without ``en`` in that new condition, a faulty oscillator with ``en`` low searched forever and never reached ``RESET``. The logic bench's case 19 caught it.
+
+Logic flow
+----------
+
+* OpenROAD's ``write_verilog`` writes the port ``\ref`` as a plain ``ref``, a SystemVerilog keyword, so Icarus in SystemVerilog mode rejects the routed netlist. Read it as Verilog-2005.
+* With two corners the flow's total-power metric keeps only the last corner. The ``flow`` bench reads each corner's total from the final report.
+* Detailed routing time moved by about 50% between identical runs on a loaded machine, and doubled with area-oriented mapping, which left one violation for 18 iterations. The flow keeps speed-oriented mapping.
 
 Benches
 -------
