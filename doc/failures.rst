@@ -137,3 +137,8 @@ Benches
 * ``meas integ`` disagreed with a trapezoid sum of the same waveform by up to 0.35 fC, so the pump bench takes charge as mean current times the period.
 * A second ``tran`` after changing a pulse source stopped with "timestep too small". The pump bench uses one transient whose offset changes each cycle.
 * A bench that looked for kit cells by name found the divider's flip-flop in the sign-off's netlist and left out the kit's buffers. The kit cells are now always included after the leaves, and ngspice keeps the first definition.
+* A ``.noise`` run stopped with "input source has no AC value". Each noise deck gives its input source ``ac 1``.
+* After ``noise`` the current plot is the integrated one, so the spectra were not found. The jitter decks select the spectrum plot before writing it.
+* A decade noise sweep stops at its last point below the end, so a sweep to 20 GHz missed the fifth harmonic. The sweep runs to 32 GHz.
+* The first measure of the impulse sensitivity's settling took the largest change of any single kick (21% at tt), but the line's other modes move single steps while the rms stays put. The bench now prints the change of the rms between the second and third crossing after each kick.
+* At ss and -40 °C the divider deck's operating point went to NaN once the second TSPC stage was in, because its inner nodes are held only by leakage. The crossing runs of the divider add ``rshunt=1e12``.
