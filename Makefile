@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold loop-whole logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole drift-sweep logic reset signoff plots clean
 
 all: netlists
 
@@ -18,7 +18,7 @@ test: netlists layouts
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
-osc taps model loop hold: netlists
+osc taps model loop hold drift: netlists
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
 
 # the whole loop on transistors at every corner, outside CI: about 30 CPU-minutes a corner
@@ -27,6 +27,14 @@ loop-whole: netlists
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
+
+# the drift bench with both tuning ends of every band run, outside CI: about 8 CPU-minutes a corner;
+# tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
+drift-sweep: netlists
+	for corner in tt ss_hot ff_cold; do \
+	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
+	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
+	done; tail -n 8 $(BUILD)/drift-sweep-*.log
 
 # logic bench and reset test of tline_ctrl
 logic:

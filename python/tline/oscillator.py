@@ -16,13 +16,17 @@ GATE_OFFSET_MV = 1.0
 GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
 
 
-def frequency_deck(corner, code, vctrl):
+def frequency_deck(corner, code, vctrl, temperature=None, shift=(0.0, 0.0), step=presets.STEP, settle=SETTLE,
+                   window=WINDOW):
+    """Tuning run of the oscillator alone. A temperature moves the corner's own, and corner.vdd
+    sets the supply; shift moves the gates' start from the table's levels."""
+    moved = f"\n.temp {temperature}" if temperature is not None else ""
     return f"""* oscillator frequency, code {code}, control {vctrl} V
-{corner.includes()}
-{presets.oscillator(corner, code, vctrl)}
+{corner.includes()}{moved}
+{presets.oscillator(corner, code, vctrl, shift=shift)}
 .options method=trap
 .control
-tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
+tran {step} {settle + window} {settle} {step}
 wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 .endc
 .end

@@ -27,7 +27,7 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def oscillator(corner, code, vctrl, name="xo"):
+def oscillator(corner, code, vctrl, name="xo", shift=(0.0, 0.0)):
     """Instance lines of tline_osc with its bias, bits and control held."""
     vdd = corner.vdd
     lines = [f"vdd vdd 0 {vdd}", "vddo_sense vdd vddo 0", f"vctl vctrl 0 {vctrl}"]
@@ -37,7 +37,7 @@ def oscillator(corner, code, vctrl, name="xo"):
         "xbias vdd vbn ipump vmid vdd 0 bias",
         "xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
         f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vddo vdd 0 tline_osc",
-        settled_start(corner, code, vctrl, name),
+        settled_start(corner, code, vctrl, name, shift),
     ]
     return "\n".join(lines)
 

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# Drift bench: a band chosen at one end of the temperature range, run at the other
+
+import copy
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from tline import drift, oscillator, presets, spice  # noqa: E402
+
+WORKERS = 2
+TEMPERATURES = (-40, 125)
+SUPPLIES = (1.14, 1.26)
+# Runs take 50 steps a cycle, which read about 0.04% high at tt (against 100 and 200 steps). The
+# error goes as the step squared and is nearly alike for every run, so one run of the first band
+# at 100 steps sets a factor that every frequency is divided by.
+STEP = 5e-12
+CHECK_STEP = 2.5e-12
+SETTLE = 2.5e-9
+WINDOW = 2e-9
+FIRST_CODES = 5
+MAX_ROUNDS = 4
+GATE_SHIFTS = ROOT / "python/tline/drift_gates.json"
+# the make target drift-sweep runs both ends of every band at every temperature and supply, which
+# shows that the ends left out never bind and gives the logic bench its drift cases
+SWEEP = bool(os.environ.get("TLINE_DRIFT_SWEEP"))
+
+
+def condition_name(temperature, vdd):
+    return f"t{temperature:+d}_v{vdd:.2f}"
+
+
+def hold_level_deck(corner, temperature, vdd):
+    return f"""* hold level at {temperature} C and {vdd} V
+{corner.includes()}
+.temp {temperature}
+vdd vdd 0 {vdd}
+xbias vdd vbn ipump vmid vdd 0 bias
+xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+.control
+op
+print v(vmid)
+.endc
+.end
+"""
+
+
+def hold_level(folder):
+    """The hold level from an operating point's printed v(vmid)."""
+    text = (folder / f"{folder.name}.log").read_text()
+    found = re.findall(r"^v\(vmid\)\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{folder.name}: {len(found)} printed values of v(vmid)")
+    value = float(found[0])
+    if not 0.0 < value < 1.5:
+        raise ValueError(f"{folder.name}: hold level {value} V")
+    return value
+
+
+def gate_shift(corner_name, temperature, vdd, vctrl, path=GATE_SHIFTS):
+    """Moves of the two gates' start levels from the corner's own table, for one temperature and
+    supply; linear in control between the table's controls and held at the ends. None where the
+    table has no entry."""
+    try:
+        table = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return None
+    entry = table.get("corners", {}).get(corner_name, {}).get(condition_name(temperature, vdd))
+    if entry is None:
+        return None
+    controls = [float(value) for value in entry["controls"]]
+    shifts = [[float(value) for value in pair] for pair in entry["shifts"]]
+    if len(controls) != len(shifts) or any(b <= a for a, b in zip(controls, controls[1:])):
+        raise ValueError(f"{path}: garbled shifts for {corner_name} {condition_name(temperature, vdd)}")
+    if vctrl <= controls[0]:
+        return tuple(shifts[0])
+    for index in range(1, len(controls)):
+        if vctrl <= controls[index]:
+            share = (vctrl - controls[index - 1]) / (controls[index] - controls[index - 1])
+            return tuple(low + share * (high - low) for low, high in zip(shifts[index - 1], shifts[index]))
+    return tuple(shifts[-1])
+
+
+def end_control(end, vdd):
+    """Control at the low or the high end of the pump's compliance."""
+    return {"low": 0.30, "high": round(vdd - 0.30, 6)}[end]
+
+
+class Bench:
+    """Tuning runs at moved temperatures and supplies, each run once."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.runs = {}
+        self.starts = {}
+        self.unshifted = set()
+        self.factor = None
+        self.check = None
+
+    def deck(self, key, step=STEP):
+        temperature, vdd, code, vctrl = key
+        moved = copy.copy(self.corner)
+        moved.vdd = vdd
+        shift = gate_shift(self.corner.name, temperature, vdd, vctrl)
+        if shift is None:
+            self.unshifted.add(condition_name(temperature, vdd))
+            shift = (0.0, 0.0)
+        levels = presets.gate_levels(self.corner.name, code, vctrl)
+        start = [level + move for level, move in zip(levels, shift)]
+        deck = oscillator.frequency_deck(moved, code, vctrl, temperature, shift, step, SETTLE, WINDOW)
+        return deck, start, shift
+
+    def run(self, wanted, check=None):
+        """Run every (temperature, vdd, code, vctrl) not yet run, and the step check's key once."""
+        decks, keys = {}, {}
+        for key in dict.fromkeys(wanted):
+            if key in self.runs:
+                continue
+            name = run_name(key)
+            decks[name], start, shift = self.deck(key)
+            self.starts[key] = (name, start, shift)
+            keys[name] = key
+        if check is not None:
+            decks["step_check"] = self.deck(check, CHECK_STEP)[0]
+        folders = spice.run_all(self.corner, decks, WORKERS)
+        for name, key in keys.items():
+            self.runs[key] = oscillator.settled_run(folders[name])
+        if check is not None:
+            self.check = oscillator.settled_run(folders["step_check"])
+            coarse, fine = self.runs[check]["frequency"], self.check["frequency"]
+            self.factor = (fine + (fine - coarse) / 3) / coarse
+            print(f"step check at {run_name(check)}: {coarse / 1e9:.6f} GHz at 50 steps a cycle, "
+                  f"{fine / 1e9:.6f} GHz at 100; frequencies divided by {1 / self.factor:.6f}", flush=True)
+
+    def frequency(self, key):
+        return self.runs[key]["frequency"] * self.factor
+
+
+def run_name(key):
+    temperature, vdd, code, vctrl = key
+    return f"f_{condition_name(temperature, vdd)}_c{code:02d}_{vctrl * 1000:.0f}mv"
+
+
+def main():
+    corner = spice.Corner()
+    bench = Bench(corner)
+    conditions = [(temperature, vdd) for vdd in SUPPLIES for temperature in TEMPERATURES]
+    print(f"process and passives of {corner.name}; each deck sets its own temperature and supply", flush=True)
+
+    # hold level at each temperature and supply
+    decks = {f"vmid_{condition_name(*condition)}": hold_level_deck(corner, *condition) for condition in conditions}
+    folders = spice.run_all(corner, decks, WORKERS)
+    hold = {condition: hold_level(folders[f"vmid_{condition_name(*condition)}"]) for condition in conditions}
+    for (temperature, vdd), level in hold.items():
+        print(f"hold level at {temperature:4d} C, {vdd:.2f} V: {level:.4f} V", flush=True)
+
+    # bands at the hold level, widened until they bracket the targets
+    first = presets.BAND[corner.name] - FIRST_CODES // 2
+    codes = {condition: list(range(first, first + FIRST_CODES)) for condition in conditions}
+    check = (*conditions[0], presets.BAND[corner.name], hold[conditions[0]])
+    for _ in range(MAX_ROUNDS):
+        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]],
+                  check if bench.factor is None else None)
+        wider = {}
+        for condition in conditions:
+            low, high = codes[condition][0], codes[condition][-1]
+            add = []
+            if bench.frequency((*condition, low, hold[condition])) < drift.TARGET_HIGH and low > 0:
+                add.append(low - 1)
+            if bench.frequency((*condition, high, hold[condition])) > drift.TARGET_LOW and high < 15:
+                add.append(high + 1)
+            if add:
+                wider[condition] = sorted(codes[condition] + add)
+        if not wider:
+            break
+        codes.update(wider)
+    mids = {condition: {code: bench.frequency((*condition, code, hold[condition])) for code in codes[condition]}
+            for condition in conditions}
+
+    # bands kept at one temperature, to be run at the other
+    cases = []
+    for vdd in SUPPLIES:
+        for chosen, running in ((-40, 125), (125, -40)):
+            cases.append(((chosen, running, vdd), drift.picks(mids[chosen, vdd])))
+
+    # tuning ends at the first and last band kept, or every band in a sweep
+    wanted, measured = [], {}
+    for (chosen, running, vdd), kept in cases:
+        kept_codes = [code for code, _, _ in kept]
+        ends_of = kept_codes if SWEEP else sorted({kept_codes[0], kept_codes[-1]})
+        measured[chosen, running, vdd] = ends_of
+        wanted += [(running, vdd, code, vctrl) for code in kept_codes
+                   for vctrl in ([hold[running, vdd]] + ([end_control(end, vdd) for end in ("low", "high")]
+                                                        if code in ends_of else []))]
+    if SWEEP:
+        wanted += [(*condition, code, end_control(end, condition[1]))
+                   for condition in conditions for code in codes[condition] for end in ("low", "high")]
+    bench.run(wanted)
+
+    print("temp C  vdd V  code  f(low) GHz  f(hold) GHz  f(high) GHz", flush=True)
+    for key in sorted({key[:3] for key in bench.runs}):
+        temperature, vdd, code = key
+        row = [bench.frequency((*key, vctrl)) if (*key, vctrl) in bench.runs else None
+               for vctrl in (0.30, hold[temperature, vdd], end_control("high", vdd))]
+        print(f"{temperature:6d}  {vdd:.2f}  {code:4d}  " + "  ".join(
+            f"{value / 1e9:11.5f}" if value else f"{'':11s}" for value in row), flush=True)
+
+    # margins of each case
+    print("chosen C  run C  vdd V  code  targets GHz        end  f(end) GHz  margin %", flush=True)
+    results = []
+    for (chosen, running, vdd), kept in cases:
+        run_mids = {code: bench.frequency((running, vdd, code, hold[running, vdd])) for code, _, _ in kept}
+        ends = drift.tuning_ends(list(run_mids), run_mids, {
+            code: {end: bench.frequency((running, vdd, code, end_control(end, vdd))) for end in ("low", "high")}
+            for code in measured[chosen, running, vdd]})
+        for margin, code, target, end in drift.margins(kept, ends):
+            bottom, top = next((bottom, top) for kept_code, bottom, top in kept if kept_code == code)
+            source = "run" if code in measured[chosen, running, vdd] else "ratio"
+            print(f"{chosen:8d}  {running:5d}  {vdd:.2f}  {code:4d}  {bottom / 1e9:.4f}-{top / 1e9:.4f}  {end:4s}"
+                  f"  {ends[code][end] / 1e9:10.5f}  {margin:8.3f}  {source}", flush=True)
+            results.append((margin, code, target, end, chosen, running, vdd))
+    margin, code, target, end, chosen, running, vdd = drift.least(results)
+    print(f"least margin: code {code} chosen at {chosen} C, run at {running} C, {vdd:.2f} V, target "
+          f"{target / 1e9:.4f} GHz (reference {target / presets.DIVIDE / 1e6:.3f} MHz), {end} control end", flush=True)
+
+    # bands for the logic bench's cases, and the gates' offsets for the shift table
+    write_bands(corner, hold, bench)
+    write_gates(corner, bench)
+
+    spice.figure("drift_margin_pct", margin)
+    spice.figure("drift_runs", len(bench.runs) + 1)
+    spice.figure("cpu_minutes", spice.simulation_minutes())
+
+    # settling criterion
+    runs = {name: bench.runs[key] for key, (name, _, _) in bench.starts.items()}
+    runs["step_check"] = bench.check
+    misses = oscillator.unsettled(runs)
+    if bench.unshifted:
+        print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
+    if misses:
+        raise SystemExit("error: not settled: " + "; ".join(misses))
+
+
+def write_bands(corner, hold, bench):
+    """Every run's frequency by temperature and supply, for the logic bench's drift cases."""
+    record = {"corner": corner.name, "step_factor": bench.factor, "conditions": []}
+    for (temperature, vdd), level in hold.items():
+        runs = [{"code": key[2], "vctrl": key[3], "frequency": bench.frequency(key)}
+                for key in sorted(bench.runs) if key[:2] == (temperature, vdd)]
+        record["conditions"].append({"temperature": temperature, "vdd": vdd, "hold_level": level, "runs": runs})
+    (corner.folder / "drift_bands.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def write_gates(corner, bench):
+    """Start levels, shifts and measured gate offsets of every run, for the shift table's generator."""
+    record = {"corner": corner.name, "runs": []}
+    for key, run in sorted(bench.runs.items()):
+        temperature, vdd, code, vctrl = key
+        name, levels, shift = bench.starts[key]
+        record["runs"].append({"condition": condition_name(temperature, vdd), "temperature": temperature, "vdd": vdd,
+                               "code": code, "vctrl": vctrl, "levels": levels, "shift": list(shift),
+                               "offsets": [run["offset_p"], run["offset_n"]], "drift_ppm": run["drift_ppm"]})
+    (corner.folder / "drift_gates.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

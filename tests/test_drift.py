@@ -1,0 +1,143 @@
+# Drift after calibration
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from tline import drift  # noqa: E402
+
+import drift as drift_bench  # noqa: E402
+
+MIDS = {2: 4.12e9, 3: 4.06e9, 4: 4.00e9, 5: 3.94e9, 6: 3.88e9}
+
+
+def test_picks_split_the_targets_half_way_between_bands():
+    kept = drift.picks(MIDS)
+    expected = [(2, 4.09e9, 4.10e9), (3, 4.03e9, 4.09e9), (4, 3.97e9, 4.03e9), (5, 3.91e9, 3.97e9),
+                (6, 3.90e9, 3.91e9)]
+    assert [code for code, _, _ in kept] == [code for code, _, _ in expected]
+    for (_, bottom, top), (_, low, high) in zip(kept, expected):
+        assert bottom == pytest.approx(low, rel=1e-12)
+        assert top == pytest.approx(high, rel=1e-12)
+
+
+def test_picks_leave_out_a_band_no_target_reaches():
+    kept = drift.picks({1: 4.20e9, **MIDS})
+    assert [code for code, _, _ in kept] == [2, 3, 4, 5, 6]
+    assert kept[0][2] == pytest.approx(4.10e9)
+
+
+@pytest.mark.parametrize("mids", [
+    {},
+    {3: 4.06e9, 4: 4.00e9, 5: 3.94e9, 6: 3.88e9},
+    {2: 4.12e9, 3: 4.06e9, 4: 4.00e9, 5: 3.94e9},
+    {2: 4.12e9, 4: 4.00e9, 5: 3.94e9, 6: 3.88e9},
+    {2: 4.12e9, 3: 4.00e9, 4: 4.06e9, 5: 3.94e9, 6: 3.88e9},
+    {**MIDS, 4: float("nan")},
+    {**MIDS, 4: "fast"},
+    {**MIDS, 4: -4.0e9},
+])
+def test_picks_reject_tables_that_cannot_decide(mids):
+    with pytest.raises(ValueError):
+        drift.picks(mids)
+
+
+def test_margins_read_each_end_against_its_hardest_target():
+    results = drift.margins([(4, 3.97e9, 4.03e9)], {4: {"low": 4.07e9, "high": 3.90e9}})
+    by_end = {end: (margin, target) for margin, code, target, end in results}
+    assert by_end["low"][0] == pytest.approx(100 * 0.04 / 4.03, rel=1e-9)
+    assert by_end["low"][1] == pytest.approx(4.03e9)
+    assert by_end["high"][0] == pytest.approx(100 * 0.07 / 3.97, rel=1e-9)
+    assert by_end["high"][1] == pytest.approx(3.97e9)
+
+
+def test_margins_go_negative_where_an_end_misses():
+    results = drift.margins([(4, 3.97e9, 4.03e9)], {4: {"low": 4.00e9, "high": 3.99e9}})
+    by_end = {end: margin for margin, code, target, end in results}
+    assert by_end["low"] == pytest.approx(-100 * 0.03 / 4.03, rel=1e-9)
+    assert by_end["high"] == pytest.approx(-100 * 0.02 / 3.97, rel=1e-9)
+
+
+@pytest.mark.parametrize("ends", [
+    {},
+    {4: {}},
+    {4: {"low": 4.07e9}},
+    {4: {"low": 4.07e9, "middle": 4.0e9}},
+    {4: {"low": 3.90e9, "high": 4.07e9}},
+    {4: {"low": None, "high": 3.90e9}},
+])
+def test_margins_reject_missing_or_swapped_ends(ends):
+    with pytest.raises(ValueError):
+        drift.margins([(4, 3.97e9, 4.03e9)], ends)
+
+
+def test_least_takes_the_smallest_in_both_orders():
+    small, large = (-0.2, 3, 4.09e9, "low"), (0.5, 4, 3.97e9, "high")
+    assert drift.least([small, large]) == small
+    assert drift.least([large, small]) == small
+    with pytest.raises(ValueError):
+        drift.least([])
+
+
+def test_tuning_ends_scale_each_mid_by_the_measured_ratios():
+    mids = {3: 4.06e9, 4: 4.00e9, 5: 3.94e9}
+    measured = {3: {"low": 4.06e9 * 1.03, "high": 4.06e9 * 0.97}, 5: {"low": 3.94e9 * 1.01, "high": 3.94e9 * 0.95}}
+    ends = drift.tuning_ends([3, 4, 5], mids, measured)
+    assert ends[4]["low"] == pytest.approx(4.00e9 * 1.02, rel=1e-12)
+    assert ends[4]["high"] == pytest.approx(4.00e9 * 0.96, rel=1e-12)
+    assert ends[3] == measured[3]
+    assert ends[5]["high"] == pytest.approx(3.94e9 * 0.95, rel=1e-12)
+
+
+def test_tuning_ends_hold_the_ratio_beyond_the_measured_codes():
+    mids = {3: 4.06e9, 4: 4.00e9, 5: 3.94e9}
+    ends = drift.tuning_ends([3, 4, 5], mids, {4: {"low": 4.08e9, "high": 3.92e9}})
+    assert ends[3]["low"] == pytest.approx(4.06e9 * 1.02, rel=1e-12)
+    assert ends[5]["high"] == pytest.approx(3.94e9 * 0.98, rel=1e-12)
+
+
+@pytest.mark.parametrize("codes, mids, measured", [
+    ([4], {4: 4.0e9}, {}),
+    ([4, 5], {4: 4.0e9}, {4: {"low": 4.1e9, "high": 3.9e9}}),
+    ([4], {4: 4.0e9}, {5: {"low": 4.1e9, "high": 3.9e9}}),
+    ([4], {4: 4.0e9}, {4: {"low": 4.1e9}}),
+    ([4], {4: 4.0e9}, {4: {"low": float("inf"), "high": 3.9e9}}),
+])
+def test_tuning_ends_reject_missing_or_garbled_runs(codes, mids, measured):
+    with pytest.raises(ValueError):
+        drift.tuning_ends(codes, mids, measured)
+
+
+def test_gate_shift_interpolates_in_control(tmp_path):
+    path = tmp_path / "shifts.json"
+    name = drift_bench.condition_name(-40, 1.14)
+    path.write_text(json.dumps({"corners": {"tt": {name: {"controls": [0.3, 0.6], "shifts": [[0.01, 0.02], [0.03, 0.0]]}}}}))
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.45, path) == pytest.approx((0.02, 0.01))
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.1, path) == pytest.approx((0.01, 0.02))
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.9, path) == pytest.approx((0.03, 0.0))
+    assert drift_bench.gate_shift("tt", 125, 1.14, 0.45, path) is None
+    assert drift_bench.gate_shift("ss_hot", -40, 1.14, 0.45, path) is None
+
+
+def test_gate_shift_rejects_a_garbled_table(tmp_path):
+    path = tmp_path / "shifts.json"
+    name = drift_bench.condition_name(-40, 1.14)
+    path.write_text(json.dumps({"corners": {"tt": {name: {"controls": [0.6, 0.3], "shifts": [[0, 0], [0, 0]]}}}}))
+    with pytest.raises(ValueError):
+        drift_bench.gate_shift("tt", -40, 1.14, 0.45, path)
+
+
+def test_hold_level_reads_one_printed_value(tmp_path):
+    folder = tmp_path / "vmid"
+    folder.mkdir()
+    log = folder / "vmid.log"
+    log.write_text("Circuit: hold\nv(vmid) = 5.717000e-01\n")
+    assert drift_bench.hold_level(folder) == pytest.approx(0.5717)
+    for text in ("Circuit: hold\n", "v(vmid) = 5.7e-01\nv(vmid) = 5.8e-01\n", "v(vmid) = 4.2e+00\n"):
+        log.write_text(text)
+        with pytest.raises(ValueError):
+            drift_bench.hold_level(folder)
