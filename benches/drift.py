@@ -15,9 +15,9 @@ from tline import drift, oscillator, presets, spice  # noqa: E402
 WORKERS = 2
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
-# Runs take 50 steps a cycle, which read about 0.04% high at tt (against 100 and 200 steps). The
-# error goes as the step squared and is nearly alike for every run, so one run of the first band
-# at 100 steps sets a factor that every frequency is divided by.
+# Runs take 50 steps a cycle. The error goes as the step squared (0.031% high at tt against 100
+# steps, 0.008% at 100 against 200) and its size and sign move with process, temperature and
+# supply, so one run at 100 steps at each temperature and supply sets a factor for its runs.
 STEP = 5e-12
 CHECK_STEP = 2.5e-12
 SETTLE = 2.5e-9
@@ -98,8 +98,8 @@ class Bench:
         self.runs = {}
         self.starts = {}
         self.unshifted = set()
-        self.factor = None
-        self.check = None
+        self.factors = {}
+        self.checks = {}
 
     def deck(self, key, step=STEP):
         temperature, vdd, code, vctrl = key
@@ -114,8 +114,8 @@ class Bench:
         deck = oscillator.frequency_deck(moved, code, vctrl, temperature, shift, step, SETTLE, WINDOW)
         return deck, start, shift
 
-    def run(self, wanted, check=None):
-        """Run every (temperature, vdd, code, vctrl) not yet run, and the step check's key once."""
+    def run(self, wanted, checks=()):
+        """Run every (temperature, vdd, code, vctrl) not yet run, and each step check's key again at 100 steps."""
         decks, keys = {}, {}
         for key in dict.fromkeys(wanted):
             if key in self.runs:
@@ -124,20 +124,24 @@ class Bench:
             decks[name], start, shift = self.deck(key)
             self.starts[key] = (name, start, shift)
             keys[name] = key
-        if check is not None:
-            decks["step_check"] = self.deck(check, CHECK_STEP)[0]
+        for check in checks:
+            decks[f"step_{run_name(check)}"] = self.deck(check, CHECK_STEP)[0]
         folders = spice.run_all(self.corner, decks, WORKERS)
         for name, key in keys.items():
             self.runs[key] = oscillator.settled_run(folders[name])
-        if check is not None:
-            self.check = oscillator.settled_run(folders["step_check"])
-            coarse, fine = self.runs[check]["frequency"], self.check["frequency"]
-            self.factor = (fine + (fine - coarse) / 3) / coarse
+
+        # extrapolate each check to a zero step
+        for check in checks:
+            name = f"step_{run_name(check)}"
+            self.checks[name] = oscillator.settled_run(folders[name])
+            coarse, fine = self.runs[check]["frequency"], self.checks[name]["frequency"]
+            self.factors[check[:2]] = (fine + (fine - coarse) / 3) / coarse
             print(f"step check at {run_name(check)}: {coarse / 1e9:.6f} GHz at 50 steps a cycle, "
-                  f"{fine / 1e9:.6f} GHz at 100; frequencies divided by {1 / self.factor:.6f}", flush=True)
+                  f"{fine / 1e9:.6f} GHz at 100; its frequencies divided by {coarse / (fine + (fine - coarse) / 3):.6f}",
+                  flush=True)
 
     def frequency(self, key):
-        return self.runs[key]["frequency"] * self.factor
+        return self.runs[key]["frequency"] * self.factors[key[:2]]
 
 
 def run_name(key):
@@ -161,10 +165,10 @@ def main():
     # bands at the hold level, widened until they bracket the targets
     first = presets.BAND[corner.name] - FIRST_CODES // 2
     codes = {condition: list(range(first, first + FIRST_CODES)) for condition in conditions}
-    check = (*conditions[0], presets.BAND[corner.name], hold[conditions[0]])
-    for _ in range(MAX_ROUNDS):
+    checks = [(*condition, presets.BAND[corner.name], hold[condition]) for condition in conditions]
+    for round_number in range(MAX_ROUNDS):
         bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]],
-                  check if bench.factor is None else None)
+                  checks if round_number == 0 else ())
         wider = {}
         for condition in conditions:
             low, high = codes[condition][0], codes[condition][-1]
@@ -232,12 +236,12 @@ def main():
     write_gates(corner, bench)
 
     spice.figure("drift_margin_pct", margin)
-    spice.figure("drift_runs", len(bench.runs) + 1)
+    spice.figure("drift_runs", len(bench.runs) + len(bench.checks))
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
     # settling criterion
     runs = {name: bench.runs[key] for key, (name, _, _) in bench.starts.items()}
-    runs["step_check"] = bench.check
+    runs.update(bench.checks)
     misses = oscillator.unsettled(runs)
     if bench.unshifted:
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
@@ -247,7 +251,7 @@ def main():
 
 def write_bands(corner, hold, bench):
     """Every run's frequency by temperature and supply, for the logic bench's drift cases."""
-    record = {"corner": corner.name, "step_factor": bench.factor, "conditions": []}
+    record = {"corner": corner.name, "conditions": []}
     for (temperature, vdd), level in hold.items():
         runs = [{"code": key[2], "vctrl": key[3], "frequency": bench.frequency(key)}
                 for key in sorted(bench.runs) if key[:2] == (temperature, vdd)]

@@ -18,6 +18,7 @@ REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOCK_LIMIT_S = 20e-6
 HELD_CYCLES = 1000
 TRACK_LIMIT = 512
+DRIFT_CYCLES = 3000
 STOPPED, TRACK, LOCKED, SEARCH, PICK, SETTLE = 6, 4, 5, 2, 3, 1
 
 
@@ -261,6 +262,54 @@ async def ctrl_in_search(bench, results):
     return f"search kept code {results.get('settled_band')}, manual code {manual} after RESET"
 
 
+class Drift:
+    """Bands that move from one temperature's runs to the other's as share goes from 0 to 1."""
+
+    def __init__(self, start, end):
+        self.start = start
+        self.end = end
+        self.share = 0.0
+
+    def frequency(self, code, vctrl):
+        return (1 - self.share) * self.start.frequency(code, vctrl) + self.share * self.end.frequency(code, vctrl)
+
+
+def drift_bands(table, source):
+    return Bands(tuple(table["codes"]), tuple(table["controls"]), tuple(tuple(row) for row in table["frequencies"]),
+                 source)
+
+
+async def drift(bench, name, index):
+    record = json.loads((CASES / f"drift_{name}.json").read_text())
+    case = record["cases"][index]
+    chosen, running = (drift_bands(case[key], record["source"]) for key in ("chosen", "run"))
+    _, parameters = corner(name, case["reference_hz"])
+    parameters = dataclasses.replace(parameters, vdd=case["vdd"], vmid=case["chosen"]["hold_level"],
+                                     control_high=case["vdd"])
+
+    # choose and lock at the first temperature
+    band, locked, start_vctrl = await reach_lock(bench, chosen, parameters)
+    plant = bench.plant
+
+    # move to the other temperature's bands, then hold there
+    moving = Drift(chosen, running)
+    plant.bands = moving
+    start = len(plant.samples)
+    for cycle in range(1, DRIFT_CYCLES + 1):
+        moving.share = cycle / DRIFT_CYCLES
+        await bench.cycles(1)
+    await bench.cycles(HELD_CYCLES)
+    after = plant.samples[start:]
+    low, high = 0.30, parameters.vdd - 0.30
+    drop = next((index for index, sample in enumerate(after) if not sample.lock), None)
+    check(drop is None, f"code {band}: lock dropped {drop} cycles into the drift, control "
+                        f"{min(sample.vctrl for sample in after):.3f} to {max(sample.vctrl for sample in after):.3f} V")
+    check(all(sample.band == band for sample in after), "band changed during the drift")
+    check(low <= after[-1].vctrl <= high, f"control {after[-1].vctrl:.3f} V outside {low:.2f} to {high:.2f} V")
+    return (f"code {band}, lock after {locked * 1e6:.2f} us, control {start_vctrl:.3f} V at "
+            f"{case['chosen']['temperature']} C and {after[-1].vctrl:.3f} V at {case['run']['temperature']} C")
+
+
 def listed():
     cases = []
     for name in CORNERS:
@@ -283,7 +332,17 @@ def listed():
         ("writes to read-only and unused addresses", unused_writes),
         ("ctrl written during the search", ctrl_in_search),
     ]
+    for name in CORNERS:
+        for index, title in enumerate(drift_titles(name)):
+            cases.append((f"{title} at {name}", lambda bench, results, name=name, index=index: drift(bench, name, index)))
     return cases
+
+
+def drift_titles(name):
+    """A title for each drift case of a corner, from its case file."""
+    record = json.loads((CASES / f"drift_{name}.json").read_text())
+    return [f"band chosen at {case['chosen']['temperature']} C, run at {case['run']['temperature']} C, "
+            f"{case['vdd']:.2f} V, {case['reference_hz'] / 1e6:.3f} MHz" for case in record["cases"]]
 
 
 @cocotb.test()
