@@ -191,15 +191,14 @@ def main():
         for chosen, running in ((-40, 125), (125, -40)):
             cases.append(((chosen, running, vdd), drift.picks(mids[chosen, vdd])))
 
-    # tuning ends at the first and last band kept, or every band in a sweep
+    # tuning ends at the first and last band kept, and in a sweep at every band and control
     wanted, measured = [], {}
     for (chosen, running, vdd), kept in cases:
         kept_codes = [code for code, _, _ in kept]
-        ends_of = kept_codes if SWEEP else sorted({kept_codes[0], kept_codes[-1]})
-        measured[chosen, running, vdd] = ends_of
-        wanted += [(running, vdd, code, vctrl) for code in kept_codes
-                   for vctrl in ([hold[running, vdd]] + ([end_control(end, vdd) for end in ("low", "high")]
-                                                        if code in ends_of else []))]
+        measured[chosen, running, vdd] = sorted({kept_codes[0], kept_codes[-1]})
+        wanted += [(running, vdd, code, hold[running, vdd]) for code in kept_codes]
+        wanted += [(running, vdd, code, end_control(end, vdd))
+                   for code in measured[chosen, running, vdd] for end in ("low", "high")]
     if SWEEP:
         wanted += [(*condition, code, end_control(end, condition[1]))
                    for condition in conditions for code in codes[condition] for end in ("low", "high")]
@@ -213,23 +212,16 @@ def main():
         print(f"{temperature:6d}  {vdd:.2f}  {code:4d}  " + "  ".join(
             f"{value / 1e9:11.5f}" if value else f"{'':11s}" for value in row), flush=True)
 
-    # margins of each case
-    print("chosen C  run C  vdd V  code  targets GHz        end  f(end) GHz  margin %", flush=True)
-    results = []
-    for (chosen, running, vdd), kept in cases:
-        run_mids = {code: bench.frequency((running, vdd, code, hold[running, vdd])) for code, _, _ in kept}
-        ends = drift.tuning_ends(list(run_mids), run_mids, {
-            code: {end: bench.frequency((running, vdd, code, end_control(end, vdd))) for end in ("low", "high")}
-            for code in measured[chosen, running, vdd]})
-        for margin, code, target, end in drift.margins(kept, ends):
-            bottom, top = next((bottom, top) for kept_code, bottom, top in kept if kept_code == code)
-            source = "run" if code in measured[chosen, running, vdd] else "ratio"
-            print(f"{chosen:8d}  {running:5d}  {vdd:.2f}  {code:4d}  {bottom / 1e9:.4f}-{top / 1e9:.4f}  {end:4s}"
-                  f"  {ends[code][end] / 1e9:10.5f}  {margin:8.3f}  {source}", flush=True)
-            results.append((margin, code, target, end, chosen, running, vdd))
-    margin, code, target, end, chosen, running, vdd = drift.least(results)
+    # margins of each case, the inner bands' ends from the outer bands' tuning ratios
+    margin, code, target, end, chosen, running, vdd = case_margins(bench, cases, hold, measured)
     print(f"least margin: code {code} chosen at {chosen} C, run at {running} C, {vdd:.2f} V, target "
           f"{target / 1e9:.4f} GHz (reference {target / presets.DIVIDE / 1e6:.3f} MHz), {end} control end", flush=True)
+    if SWEEP:
+        print("every band's ends from its own runs:", flush=True)
+        direct = case_margins(bench, cases, hold, {case: [code for code, _, _ in kept] for case, kept in cases})
+        print(f"least margin from every band's own runs: {direct[0]:.3f}% (code {direct[1]}, {direct[3]} end, "
+              f"chosen at {direct[4]} C, {direct[6]:.2f} V)", flush=True)
+        spice.figure("drift_margin_direct_pct", direct[0])
 
     # bands for the logic bench's cases, and the gates' offsets for the shift table
     write_bands(corner, hold, bench)
@@ -247,6 +239,25 @@ def main():
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
     if misses:
         raise SystemExit("error: not settled: " + "; ".join(misses))
+
+
+def case_margins(bench, cases, hold, measured):
+    """Print each case's margins and return the least, with each band's tuning ends run where
+    measured names it and scaled from its hold-level run by the measured ratios elsewhere."""
+    print("chosen C  run C  vdd V  code  targets GHz        end  f(end) GHz  margin %  ends", flush=True)
+    results = []
+    for (chosen, running, vdd), kept in cases:
+        run_mids = {code: bench.frequency((running, vdd, code, hold[running, vdd])) for code, _, _ in kept}
+        ends = drift.tuning_ends(list(run_mids), run_mids, {
+            code: {end: bench.frequency((running, vdd, code, end_control(end, vdd))) for end in ("low", "high")}
+            for code in measured[chosen, running, vdd]})
+        for margin, code, target, end in drift.margins(kept, ends):
+            bottom, top = next((bottom, top) for kept_code, bottom, top in kept if kept_code == code)
+            source = "run" if code in measured[chosen, running, vdd] else "ratio"
+            print(f"{chosen:8d}  {running:5d}  {vdd:.2f}  {code:4d}  {bottom / 1e9:.4f}-{top / 1e9:.4f}  {end:4s}"
+                  f"  {ends[code][end] / 1e9:10.5f}  {margin:8.3f}  {source}", flush=True)
+            results.append((margin, code, target, end, chosen, running, vdd))
+    return drift.least(results)
 
 
 def write_bands(corner, hold, bench):

@@ -141,3 +141,62 @@ def test_hold_level_reads_one_printed_value(tmp_path):
         log.write_text(text)
         with pytest.raises(ValueError):
             drift_bench.hold_level(folder)
+
+
+def gates_record(offsets=(0.0, 0.0)):
+    runs = [{"condition": "t-40_v1.14", "temperature": -40, "vdd": 1.14, "code": code, "vctrl": vctrl,
+             "levels": [0.17 + 0.01, 0.08 + 0.01], "shift": [0.01, 0.01], "offsets": list(offsets), "drift_ppm": 0.0}
+            for code in (3, 4) for vctrl in (0.3, 0.57)]
+    return {"corner": "tt", "runs": runs}
+
+
+def test_drift_gate_shifts_keep_a_settled_start():
+    import make_drift_gates
+    shifts = make_drift_gates.shifts(gates_record())
+    assert shifts["t-40_v1.14"]["controls"] == [0.3, 0.57]
+    assert shifts["t-40_v1.14"]["shifts"] == [[0.01, 0.01], [0.01, 0.01]]
+
+
+def test_drift_gate_shifts_move_against_a_common_offset():
+    import make_drift_gates
+    from make_gate_levels import COMMON_SHARE
+    shifts = make_drift_gates.shifts(gates_record((0.002 * COMMON_SHARE, 0.002 * COMMON_SHARE)))
+    for pair in shifts["t-40_v1.14"]["shifts"]:
+        assert pair == pytest.approx([0.008, 0.008], abs=1e-5)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda record: record.pop("runs"),
+    lambda record: record.update(runs=[]),
+    lambda record: record["runs"][0].pop("offsets"),
+    lambda record: record["runs"][0].update(levels=[0.17]),
+    lambda record: record["runs"][0].update(vctrl="mid"),
+])
+def test_drift_gate_records_reject_garbled_files(tmp_path, garble):
+    import make_drift_gates
+    record = gates_record()
+    garble(record)
+    path = tmp_path / "drift_gates.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        make_drift_gates.read_record(path)
+
+
+def supply_bands(shift):
+    """Bands at one supply: chosen cold, run hot slower by shift."""
+    cold = {"codes": [2, 3, 4, 5, 6], "frequencies": [[mid * 1.02, mid, mid * 0.98] for mid in MIDS.values()]}
+    hot = {"codes": [2, 3, 4, 5, 6], "frequencies": [[mid * (1.02 - shift), mid, mid * 0.98] for mid in MIDS.values()]}
+    return cold, hot
+
+
+@pytest.mark.parametrize("order", [(1.14, 1.26), (1.26, 1.14)])
+def test_drift_cases_take_the_harder_supply_in_both_orders(order):
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+    import make_drift_cases
+    bands = {}
+    for vdd, shift in zip(order, (0.001, 0.012)):
+        bands[make_drift_cases.COLD, vdd], bands[make_drift_cases.HOT, vdd] = supply_bands(shift)
+    (margin, code, target, end), vdd = make_drift_cases.hardest(bands, make_drift_cases.COLD, make_drift_cases.HOT)
+    assert vdd == order[1]
+    assert (code, end) == (6, "low")
+    assert margin == pytest.approx(100 * (3.88e9 * 1.008 - 3.91e9) / 3.91e9, rel=1e-9)
