@@ -217,6 +217,7 @@ def main():
     print(f"least margin: code {code} chosen at {chosen} C, run at {running} C, {vdd:.2f} V, target "
           f"{target / 1e9:.4f} GHz (reference {target / presets.DIVIDE / 1e6:.3f} MHz), {end} control end", flush=True)
     if SWEEP:
+        sweep_step_checks(bench, conditions, presets.BAND[corner.name])
         print("every band's ends from its own runs:", flush=True)
         direct = case_margins(bench, cases, hold, {case: [code for code, _, _ in kept] for case, kept in cases})
         print(f"least margin from every band's own runs: {direct[0]:.3f}% (code {direct[1]}, {direct[3]} end, "
@@ -239,6 +240,21 @@ def main():
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
     if misses:
         raise SystemExit("error: not settled: " + "; ".join(misses))
+
+
+def sweep_step_checks(bench, conditions, code):
+    """Step factors at both tuning ends, to show how far the hold level's factor holds along the control."""
+    keys = [(*condition, code, end_control(end, condition[1])) for condition in conditions for end in ("low", "high")]
+    bench.run(keys)
+    decks = {f"step_{run_name(key)}": bench.deck(key, CHECK_STEP)[0] for key in keys}
+    folders = spice.run_all(bench.corner, decks, WORKERS)
+    for key in keys:
+        name = f"step_{run_name(key)}"
+        bench.checks[name] = oscillator.settled_run(folders[name])
+        coarse, fine = bench.runs[key]["frequency"], bench.checks[name]["frequency"]
+        factor = (fine + (fine - coarse) / 3) / coarse
+        print(f"step check at {run_name(key)}: factor {factor:.6f} against {bench.factors[key[:2]]:.6f} at the hold level",
+              flush=True)
 
 
 def case_margins(bench, cases, hold, measured):
