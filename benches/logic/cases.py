@@ -289,6 +289,7 @@ async def drift(bench, name, index):
 
     # choose and lock at the first temperature
     band, locked, start_vctrl = await reach_lock(bench, chosen, parameters)
+    check(band == case["code"], f"kept code {band}, the counts should keep code {case['code']}")
     plant = bench.plant
 
     # move to the other temperature's bands, then hold there
