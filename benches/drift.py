@@ -15,9 +15,10 @@ from tline import drift, oscillator, presets, spice  # noqa: E402
 WORKERS = 2
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
-# Runs take 50 steps a cycle. The error goes as the step squared (0.031% high at tt against 100
-# steps, 0.008% at 100 against 200) and its size and sign move with process, temperature and
-# supply, so one run at 100 steps at each temperature and supply sets a factor for its runs.
+# Runs take 50 steps a cycle. The error goes as the step squared (0.090% and 0.020% at 50 and 100
+# steps against 200 at ff_cold, -40 C and 1.14 V), but its size and sign move with process,
+# temperature, supply and control (-0.08 to +0.28% at ss_hot), so the nearest band to 4.00 GHz is
+# run again at 100 steps at each temperature, supply and control, and sets the factor for its runs.
 STEP = 5e-12
 CHECK_STEP = 2.5e-12
 SETTLE = 2.5e-9
@@ -135,13 +136,18 @@ class Bench:
             name = f"step_{run_name(check)}"
             self.checks[name] = oscillator.settled_run(folders[name])
             coarse, fine = self.runs[check]["frequency"], self.checks[name]["frequency"]
-            self.factors[check[:2]] = (fine + (fine - coarse) / 3) / coarse
+            self.factors[factor_key(check)] = (fine + (fine - coarse) / 3) / coarse
             print(f"step check at {run_name(check)}: {coarse / 1e9:.6f} GHz at 50 steps a cycle, "
                   f"{fine / 1e9:.6f} GHz at 100; its frequencies divided by {coarse / (fine + (fine - coarse) / 3):.6f}",
                   flush=True)
 
     def frequency(self, key):
-        return self.runs[key]["frequency"] * self.factors[key[:2]]
+        return self.runs[key]["frequency"] * self.factors[factor_key(key)]
+
+
+def factor_key(key):
+    temperature, vdd, code, vctrl = key
+    return temperature, vdd, round(vctrl, 4)
 
 
 def run_name(key):
@@ -165,10 +171,11 @@ def main():
     # bands at the hold level, widened until they bracket the targets
     first = presets.BAND[corner.name] - FIRST_CODES // 2
     codes = {condition: list(range(first, first + FIRST_CODES)) for condition in conditions}
-    checks = [(*condition, presets.BAND[corner.name], hold[condition]) for condition in conditions]
+    checks = [(*condition, presets.BAND[corner.name], vctrl) for condition in conditions
+              for vctrl in (end_control("low", condition[1]), hold[condition], end_control("high", condition[1]))]
     for round_number in range(MAX_ROUNDS):
-        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]],
-                  checks if round_number == 0 else ())
+        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]]
+                  + (checks if round_number == 0 else []), checks if round_number == 0 else ())
         wider = {}
         for condition in conditions:
             low, high = codes[condition][0], codes[condition][-1]
@@ -217,7 +224,6 @@ def main():
     print(f"least margin: code {code} chosen at {chosen} C, run at {running} C, {vdd:.2f} V, target "
           f"{target / 1e9:.4f} GHz (reference {target / presets.DIVIDE / 1e6:.3f} MHz), {end} control end", flush=True)
     if SWEEP:
-        sweep_step_checks(bench, conditions, presets.BAND[corner.name])
         print("every band's ends from its own runs:", flush=True)
         direct = case_margins(bench, cases, hold, {case: [code for code, _, _ in kept] for case, kept in cases})
         print(f"least margin from every band's own runs: {direct[0]:.3f}% (code {direct[1]}, {direct[3]} end, "
@@ -240,21 +246,6 @@ def main():
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
     if misses:
         raise SystemExit("error: not settled: " + "; ".join(misses))
-
-
-def sweep_step_checks(bench, conditions, code):
-    """Step factors at both tuning ends, to show how far the hold level's factor holds along the control."""
-    keys = [(*condition, code, end_control(end, condition[1])) for condition in conditions for end in ("low", "high")]
-    bench.run(keys)
-    decks = {f"step_{run_name(key)}": bench.deck(key, CHECK_STEP)[0] for key in keys}
-    folders = spice.run_all(bench.corner, decks, WORKERS)
-    for key in keys:
-        name = f"step_{run_name(key)}"
-        bench.checks[name] = oscillator.settled_run(folders[name])
-        coarse, fine = bench.runs[key]["frequency"], bench.checks[name]["frequency"]
-        factor = (fine + (fine - coarse) / 3) / coarse
-        print(f"step check at {run_name(key)}: factor {factor:.6f} against {bench.factors[key[:2]]:.6f} at the hold level",
-              flush=True)
 
 
 def case_margins(bench, cases, hold, measured):
