@@ -28,7 +28,7 @@ loop-whole: netlists
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
-# the drift bench with both tuning ends of every band run, outside CI: about 8 CPU-minutes a corner;
+# the drift bench with both tuning ends of every band run, outside CI: about 12 CPU-minutes a corner;
 # tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
 drift-sweep: netlists
 	for corner in tt ss_hot ff_cold; do \

@@ -15,7 +15,7 @@ from tline import drift, oscillator, presets, spice  # noqa: E402
 WORKERS = 2
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
-# Runs take 50 steps a cycle. The error goes as the step squared (0.090% and 0.020% at 50 and 100
+# Runs take 50 steps a cycle. The error goes as the step squared (0.109% and 0.020% at 50 and 100
 # steps against 200 at ff_cold, -40 C and 1.14 V), but its size and sign move with process,
 # temperature, supply and control (-0.08 to +0.28% at ss_hot), so the nearest band to 4.00 GHz is
 # run again at 100 steps at each temperature, supply and control, and sets the factor for its runs.
@@ -27,7 +27,7 @@ FIRST_CODES = 5
 MAX_ROUNDS = 4
 GATE_SHIFTS = ROOT / "python/tline/drift_gates.json"
 # the make target drift-sweep runs both ends of every band at every temperature and supply, which
-# shows that the ends left out never bind and gives the logic bench its drift cases
+# shows what the inner bands' ends from tuning ratios cost and gives the logic bench its drift cases
 SWEEP = bool(os.environ.get("TLINE_DRIFT_SWEEP"))
 
 
