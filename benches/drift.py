@@ -62,10 +62,10 @@ def hold_level(folder):
     return value
 
 
-def gate_shift(corner_name, temperature, vdd, vctrl, path=GATE_SHIFTS):
+def gate_shift(corner_name, temperature, vdd, vctrl, code, path=GATE_SHIFTS):
     """Moves of the two gates' start levels from the corner's own table, for one temperature and
-    supply; linear in control between the table's controls and held at the ends. None where the
-    table has no entry."""
+    supply: linear in code about the codes measured, and linear in control between the table's
+    controls and held at the ends. None where the table has no entry."""
     try:
         table = json.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -73,17 +73,22 @@ def gate_shift(corner_name, temperature, vdd, vctrl, path=GATE_SHIFTS):
     entry = table.get("corners", {}).get(corner_name, {}).get(condition_name(temperature, vdd))
     if entry is None:
         return None
-    controls = [float(value) for value in entry["controls"]]
-    shifts = [[float(value) for value in pair] for pair in entry["shifts"]]
-    if len(controls) != len(shifts) or any(b <= a for a, b in zip(controls, controls[1:])):
+    try:
+        controls = [float(value) for value in entry["controls"]]
+        moves = [[float(shift) + float(slope) * (code - float(centre)) for shift, slope in zip(pair, slopes)]
+                 for pair, slopes, centre in zip(entry["shifts"], entry["slopes"], entry["codes"])]
+    except (KeyError, TypeError, ValueError):
+        moves = []
+    if (len(controls) < 1 or len(controls) != len(moves) or any(len(pair) != 2 for pair in moves)
+            or any(b <= a for a, b in zip(controls, controls[1:]))):
         raise ValueError(f"{path}: garbled shifts for {corner_name} {condition_name(temperature, vdd)}")
     if vctrl <= controls[0]:
-        return tuple(shifts[0])
+        return tuple(moves[0])
     for index in range(1, len(controls)):
         if vctrl <= controls[index]:
             share = (vctrl - controls[index - 1]) / (controls[index] - controls[index - 1])
-            return tuple(low + share * (high - low) for low, high in zip(shifts[index - 1], shifts[index]))
-    return tuple(shifts[-1])
+            return tuple(low + share * (high - low) for low, high in zip(moves[index - 1], moves[index]))
+    return tuple(moves[-1])
 
 
 def end_control(end, vdd):
@@ -106,7 +111,7 @@ class Bench:
         temperature, vdd, code, vctrl = key
         moved = copy.copy(self.corner)
         moved.vdd = vdd
-        shift = gate_shift(self.corner.name, temperature, vdd, vctrl)
+        shift = gate_shift(self.corner.name, temperature, vdd, vctrl, code)
         if shift is None:
             self.unshifted.add(condition_name(temperature, vdd))
             shift = (0.0, 0.0)

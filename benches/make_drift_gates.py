@@ -33,21 +33,27 @@ def read_record(path):
 
 
 def shifts(record):
-    """Each condition's shift at each control, moved by the offsets its runs left and averaged over codes."""
+    """Each condition's shift at each control, moved by the offsets its runs left: the mean over the
+    codes run there at the mean code, and its slope in code where two or more codes ran."""
     moved = defaultdict(lambda: defaultdict(list))
     for run in record["runs"]:
         table_levels = [level - shift for level, shift in zip(run["levels"], run["shift"])]
         new_levels = corrected(run["levels"], run["offsets"])
         moved[run["condition"]][round(float(run["vctrl"]), 4)].append(
-            [new - old for new, old in zip(new_levels, table_levels)])
+            (int(run["code"]), [new - old for new, old in zip(new_levels, table_levels)]))
     result = {}
     for condition, by_control in moved.items():
         controls = sorted(by_control)
-        result[condition] = {
-            "controls": controls,
-            "shifts": [[round(sum(pair[side] for pair in by_control[vctrl]) / len(by_control[vctrl]), 5)
-                        for side in (0, 1)] for vctrl in controls],
-        }
+        entry = {"controls": controls, "codes": [], "shifts": [], "slopes": []}
+        for vctrl in controls:
+            runs = by_control[vctrl]
+            mean_code = sum(code for code, _ in runs) / len(runs)
+            spread = sum((code - mean_code) ** 2 for code, _ in runs)
+            entry["codes"].append(round(mean_code, 4))
+            entry["shifts"].append([round(sum(pair[side] for _, pair in runs) / len(runs), 5) for side in (0, 1)])
+            entry["slopes"].append([round(sum((code - mean_code) * pair[side] for code, pair in runs) / spread, 6)
+                                    if spread else 0.0 for side in (0, 1)])
+        result[condition] = entry
     return result
 
 

@@ -112,23 +112,33 @@ def test_tuning_ends_reject_missing_or_garbled_runs(codes, mids, measured):
         drift.tuning_ends(codes, mids, measured)
 
 
-def test_gate_shift_interpolates_in_control(tmp_path):
-    path = tmp_path / "shifts.json"
+def shift_table(path, entry):
     name = drift_bench.condition_name(-40, 1.14)
-    path.write_text(json.dumps({"corners": {"tt": {name: {"controls": [0.3, 0.6], "shifts": [[0.01, 0.02], [0.03, 0.0]]}}}}))
-    assert drift_bench.gate_shift("tt", -40, 1.14, 0.45, path) == pytest.approx((0.02, 0.01))
-    assert drift_bench.gate_shift("tt", -40, 1.14, 0.1, path) == pytest.approx((0.01, 0.02))
-    assert drift_bench.gate_shift("tt", -40, 1.14, 0.9, path) == pytest.approx((0.03, 0.0))
-    assert drift_bench.gate_shift("tt", 125, 1.14, 0.45, path) is None
-    assert drift_bench.gate_shift("ss_hot", -40, 1.14, 0.45, path) is None
+    path.write_text(json.dumps({"corners": {"tt": {name: entry}}}))
+    return path
 
 
-def test_gate_shift_rejects_a_garbled_table(tmp_path):
-    path = tmp_path / "shifts.json"
-    name = drift_bench.condition_name(-40, 1.14)
-    path.write_text(json.dumps({"corners": {"tt": {name: {"controls": [0.6, 0.3], "shifts": [[0, 0], [0, 0]]}}}}))
+def test_gate_shift_interpolates_in_control_and_code(tmp_path):
+    path = shift_table(tmp_path / "shifts.json", {"controls": [0.3, 0.6], "codes": [4, 4],
+                                                  "shifts": [[0.01, 0.02], [0.03, 0.0]],
+                                                  "slopes": [[0.001, 0.0], [0.0, -0.002]]})
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.45, 4, path) == pytest.approx((0.02, 0.01))
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.1, 6, path) == pytest.approx((0.012, 0.02))
+    assert drift_bench.gate_shift("tt", -40, 1.14, 0.9, 2, path) == pytest.approx((0.03, 0.004))
+    assert drift_bench.gate_shift("tt", 125, 1.14, 0.45, 4, path) is None
+    assert drift_bench.gate_shift("ss_hot", -40, 1.14, 0.45, 4, path) is None
+
+
+@pytest.mark.parametrize("entry", [
+    {"controls": [0.6, 0.3], "codes": [4, 4], "shifts": [[0, 0], [0, 0]], "slopes": [[0, 0], [0, 0]]},
+    {"controls": [0.3, 0.6], "codes": [4, 4], "shifts": [[0, 0], [0, 0]]},
+    {"controls": [0.3, 0.6], "codes": [4], "shifts": [[0, 0], [0, 0]], "slopes": [[0, 0], [0, 0]]},
+    {"controls": [0.3, 0.6], "codes": [4, 4], "shifts": [[0, 0], [0]], "slopes": [[0, 0], [0, 0]]},
+])
+def test_gate_shift_rejects_a_garbled_table(tmp_path, entry):
+    path = shift_table(tmp_path / "shifts.json", entry)
     with pytest.raises(ValueError):
-        drift_bench.gate_shift("tt", -40, 1.14, 0.45, path)
+        drift_bench.gate_shift("tt", -40, 1.14, 0.45, 4, path)
 
 
 def test_hold_level_reads_one_printed_value(tmp_path):
@@ -153,8 +163,11 @@ def gates_record(offsets=(0.0, 0.0)):
 def test_drift_gate_shifts_keep_a_settled_start():
     import make_drift_gates
     shifts = make_drift_gates.shifts(gates_record())
-    assert shifts["t-40_v1.14"]["controls"] == [0.3, 0.57]
-    assert shifts["t-40_v1.14"]["shifts"] == [[0.01, 0.01], [0.01, 0.01]]
+    entry = shifts["t-40_v1.14"]
+    assert entry["controls"] == [0.3, 0.57]
+    assert entry["codes"] == [3.5, 3.5]
+    assert entry["shifts"] == [[0.01, 0.01], [0.01, 0.01]]
+    assert entry["slopes"] == [[0.0, 0.0], [0.0, 0.0]]
 
 
 def test_drift_gate_shifts_move_against_a_common_offset():
@@ -163,6 +176,19 @@ def test_drift_gate_shifts_move_against_a_common_offset():
     shifts = make_drift_gates.shifts(gates_record((0.002 * COMMON_SHARE, 0.002 * COMMON_SHARE)))
     for pair in shifts["t-40_v1.14"]["shifts"]:
         assert pair == pytest.approx([0.008, 0.008], abs=1e-5)
+
+
+def test_drift_gate_shifts_take_a_slope_in_code():
+    import make_drift_gates
+    from make_gate_levels import COMMON_SHARE
+    record = gates_record()
+    for run in record["runs"]:
+        offset = (0.001 if run["code"] == 4 else -0.001) * COMMON_SHARE
+        run["offsets"] = [offset, offset]
+    entry = make_drift_gates.shifts(record)["t-40_v1.14"]
+    for pair, slopes in zip(entry["shifts"], entry["slopes"]):
+        assert pair == pytest.approx([0.01, 0.01], abs=1e-5)
+        assert slopes == pytest.approx([-0.002, -0.002], abs=1e-5)
 
 
 @pytest.mark.parametrize("garble", [
