@@ -22,6 +22,9 @@ SUPPLIES = (1.14, 1.26)
 STEP = 5e-12
 CHECK_STEP = 2.5e-12
 SETTLE = 2.5e-9
+# a run still drifting after that runs again with this start, which the weak start of the fast
+# bands at ss and -40 C needs
+LONG_SETTLE = 5e-9
 WINDOW = 2e-9
 FIRST_CODES = 5
 MAX_ROUNDS = 4
@@ -107,7 +110,7 @@ class Bench:
         self.factors = {}
         self.checks = {}
 
-    def deck(self, key, step=STEP):
+    def deck(self, key, step=STEP, settle=SETTLE):
         temperature, vdd, code, vctrl = key
         moved = copy.copy(self.corner)
         moved.vdd = vdd
@@ -117,7 +120,7 @@ class Bench:
             shift = (0.0, 0.0)
         levels = presets.gate_levels(self.corner.name, code, vctrl)
         start = [level + move for level, move in zip(levels, shift)]
-        deck = oscillator.frequency_deck(moved, code, vctrl, temperature, shift, step, SETTLE, WINDOW)
+        deck = oscillator.frequency_deck(moved, code, vctrl, temperature, shift, step, settle, WINDOW)
         return deck, start, shift
 
     def run(self, wanted, checks=()):
@@ -135,6 +138,17 @@ class Bench:
         folders = spice.run_all(self.corner, decks, WORKERS)
         for name, key in keys.items():
             self.runs[key] = oscillator.settled_run(folders[name])
+
+        # run again with a longer start where the frequency still drifts
+        drifting = {f"{name}_long": key for name, key in keys.items()
+                    if abs(self.runs[key]["drift_ppm"]) > oscillator.DRIFT_PPM}
+        if drifting:
+            print(f"longer start for {', '.join(sorted(drifting))}", flush=True)
+            folders = spice.run_all(self.corner, {name: self.deck(key, STEP, LONG_SETTLE)[0]
+                                                  for name, key in drifting.items()}, WORKERS)
+            for name, key in drifting.items():
+                self.runs[key] = oscillator.settled_run(folders[name])
+                self.starts[key] = (name, *self.starts[key][1:])
 
         # extrapolate each check to a zero step
         for check in checks:
