@@ -144,10 +144,10 @@ class Bench:
                     if abs(self.runs[key]["drift_ppm"]) > oscillator.DRIFT_PPM}
         if drifting:
             print(f"longer start for {', '.join(sorted(drifting))}", flush=True)
-            folders = spice.run_all(self.corner, {name: self.deck(key, STEP, LONG_SETTLE)[0]
-                                                  for name, key in drifting.items()}, WORKERS)
+            longer = spice.run_all(self.corner, {name: self.deck(key, STEP, LONG_SETTLE)[0]
+                                                 for name, key in drifting.items()}, WORKERS)
             for name, key in drifting.items():
-                self.runs[key] = oscillator.settled_run(folders[name])
+                self.runs[key] = oscillator.settled_run(longer[name])
                 self.starts[key] = (name, *self.starts[key][1:])
 
         # extrapolate each check to a zero step
