@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold loop-whole loop-opposite crossings flow logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep crossings flow logic reset signoff plots clean
 
 all: netlists
 
@@ -18,7 +18,7 @@ test: netlists layouts
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
-osc taps model loop hold: netlists
+osc taps model loop hold drift: netlists
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
 
 # the whole loop on transistors at every corner, outside CI: about 30 CPU-minutes a corner
@@ -38,6 +38,14 @@ loop-opposite: netlists layouts
 	TLINE_WHOLE_LOOP=1 TLINE_NEGATIVE_START=1 signoff sim signoff/tline.toml loop --corner ss_hot \
 	  --out $(BUILD)/loop-opposite/ss_hot > $(BUILD)/loop-opposite-ss_hot.log 2>&1; \
 	  status=$$?; tail -n 12 $(BUILD)/loop-opposite-ss_hot.log; exit $$status
+
+# the drift bench with both tuning ends of every band run, outside CI: about 12 CPU-minutes a corner;
+# tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
+drift-sweep: netlists
+	for corner in tt ss_hot ff_cold; do \
+	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
+	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
+	done; tail -n 8 $(BUILD)/drift-sweep-*.log
 
 # logic bench and reset test of tline_ctrl
 logic:
