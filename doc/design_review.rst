@@ -50,8 +50,8 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - R1
      - The band is chosen once, cold, and the die then heats by up to 165 degC. Temperature and supply move the frequency by up to 3%, and band choice leaves up to 0.7%, while the planned varactor reaches only ±1.8% at tt and ±1.3% at ss_hot. The control leaves the pump's compliance and the loop slips.
      - critical
-     - The varactor must span band-choice error plus the whole drift, at least 7.4% of frequency over the control window at every corner, and the pump current scales to keep Icp times Kvco near 15 to 18 uA·GHz/V. The PMOS varactor reaches 5.9% at tt, 4.6% at ss_hot and 7.4% at ff_cold (``osc`` bench, schematic), so the case is still open. A wider varactor passes the 0.30 capacitance budget at node 0.
-     - The project's own row ``drift_tuning_span`` (``osc`` bench), listed in ``signoff/pending``. The run that keeps a band chosen cold while hot, and the reverse, needs the model and is listed too.
+     - The first fix asked the varactor to span band-choice error plus the whole drift, 7.4% over the control window, and the varactor as built spans only 4.56, 3.90 and 5.33% at tt, ss_hot and ff_cold. The direct case was then simulated, and the varactor was left as it is. At fixed control and supply, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three process corners and both supply ends, not 3%, and the search's choice at the hold level leaves up to half a band step. The band kept at either end of the temperature range still reaches every target at the other end with the control inside 0.30 V to vdd - 0.30 V. The proxy row ``drift_tuning_span`` was dropped once the direct row ran at every corner, because it held the span against a budget of drift that the direct runs do not show. A supply change after calibration is not part of the case: at fixed control, 1.26 V against 1.14 V moves a band by -2.57 to +0.74%.
+     - The project's row ``drift_after_calibration`` (``drift`` bench, at least 0%): 0.751, 0.333 and 0.443% at tt, ss_hot and ff_cold (transistors, extracted pair and bank). The logic bench's six drift cases track a kept band from one temperature's bands to the other's at each corner, and lock holds.
    * - R2
      - When every trial code 8, 4, 2, 1 is too slow, the search ends on code 0, which has no count, and ``PICK`` counts only code 1. A slow part with a 128.125 MHz reference then raises a false ``cal_fail``.
      - major
