@@ -10,6 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 from tline.oscillator import DRIFT_PPM, GATE_OFFSET_MV, frequency_deck, settled_run  # noqa: E402
 
+# The tuning runs take 50 steps a cycle. Trap then reads a band up to about 0.3% off, far inside the
+# margins of every row here, and the divider runs keep the finer step for the TSPC edges.
+TUNING_STEP = 2 * presets.STEP
 RESET_RELEASE = 2e-9
 DIVIDED_PERIODS = 3.3
 WORKERS = 3
@@ -56,7 +59,7 @@ def main():
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
     # tuning curves
-    decks = {f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl)
+    decks = {f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
              for code in range(16) for end, vctrl in controls.items()}
     folders = spice.run_all(corner, decks, WORKERS)
 
