@@ -28,10 +28,46 @@ Operating conditions
    * - Corners used
      - tt (1.20 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, wcs passives), ff_cold (ff, 1.26 V, -40 °C, bcs passives)
 
+Ports of ``tline_pll``
+----------------------
+
+The whole IP is the subcircuit ``tline_pll`` in ``spice/tline_pll.sp``. It joins the analog core ``tline_core`` and the logic ``tline_ctrl`` as its synthesised netlist of kit cells, which ``make pll`` converts from the flow's routed netlist. Buses are written bit by bit in SPICE (``reg_addr_2`` for ``reg_addr[2]``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V ±5%
+   * - ``ref``
+     - input
+     - reference clock, 121.875 to 128.125 MHz
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low, synchronised to ``ref`` inside
+   * - ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - input
+     - register write port, sampled on ``ref``
+   * - ``reg_rdata[7:0]``
+     - output
+     - register read data
+   * - ``clk[7:0]``
+     - output
+     - eight buffered in-phase taps, each on a 150 fF spine
+   * - ``lock``
+     - output
+     - lock indicator
+   * - ``cal_fail``
+     - output
+     - the band search found no band for the target
+
 Ports of ``tline_core``
 -----------------------
 
-The analog core is ``spice/tline_core.sp``. The whole IP, which wraps the core and the logic's synthesised netlist behind the register port, is not built yet, so these pins are the core's own. ``tline_ctrl`` drives ``b3`` to ``b0`` from ``band``, ``hold``, ``rstb`` from ``div_rstb`` and ``en`` from ``bias_en``.
+The analog core is ``spice/tline_core.sp``. Inside ``tline_pll``, ``tline_ctrl`` drives ``b3`` to ``b0`` from ``band``, ``hold``, ``rstb`` from ``div_rstb`` and ``en`` from ``bias_en``, and counts ``fb``. ``vctrl`` stays inside ``tline_pll``.
 
 .. list-table::
    :header-rows: 1
