@@ -545,10 +545,12 @@ The estimate leaves out the following, each for the reason given:
 Limitations
 -----------
 
-* The logic's OpenROAD flow, the whole IP as one netlist and three of the four planted faults are not built yet. Their rows stand in ``signoff/pending``.
-* The tap skew with mismatch at ss_hot (4.98 to 11.83 ps over 8 samples), the whole core's power at tt, the varactor's span for temperature drift after calibration and one logic case are not met. ``signoff/pending`` gives each best figure.
+* The tap skew with mismatch at ss_hot (4.98 to 11.83 ps over 8 samples) and the whole core's power at tt (34.7 mW against 30 mW, before the logic's 2.5 mW) are not met. ``signoff/pending`` gives each best figure.
 * The recoverers, buffers and dummy loads draw about 12 mW more at tt than before their redesign for slow and cold, and the oscillator with its recoverers takes 17.0 mW at tt against the 10 mW stretch row.
-* The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A loop railed less than 0.4% off its target can therefore hold ``lock`` for some hundreds of cycles before a slip of two clears it.
+* The jitter is a model estimate. The pump and the filter resistor take 0.48 ps at tt and 0.67 ps at ss_hot of it, over the 0.35 ps budgeted, and the oscillator 0.18 to 0.31 ps against 0.15 ps. The varactor and the bank are held at their DC bias in the noise runs, the n side's sensitivity is taken from the p side's, and supply and substrate noise are not modelled.
+* The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A fault that holds the oscillator within 0.4% of its target can be qualified as lock, and a fault that clears during a search can cost one ``TRACK`` time-out and a new search, or stop the sequencer with ``cal_fail`` until ``en`` or ``rst_n`` is cycled.
+* A supply change after calibration is not part of the drift case. At fixed control, 1.26 V against 1.14 V moves a band by -2.57 to +0.74%.
+* At the crossings with slow transistors the static phase offset reaches 13.4 to 13.6 ps, and the pair's negative conductance at slow and cold is 5.68 mS against the 8 mS of its row, though the ring still starts with a loop gain of 1.92 (``make crossings``).
 * The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
 * The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.
 * The ring's inductance is ideal, because the kit has no inductor model, and its resistance has no skin effect, so the third harmonic's resonance in the ring may be sharper than in silicon.
