@@ -347,6 +347,11 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 0.41
      - 0.12
      - same run
+   * - static phase offset at the loop's own edges (ps)
+     - 1.00
+     - -0.95
+     - -1.14
+     - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
      - 19.92, 41.00, 2.05
      - 22.38, 45.00, 2.14
@@ -408,6 +413,11 @@ The reset overlap and a pump mismatch of up to 1.6% leave a static offset that a
 On transistors the loop follows the model closely. After a 189 to 195 ps start the control moves 1.03 to 1.20 times the model's prediction over the first ten cycles, and the edge errors stay within 8.5% of the step over 55 cycles at tt and within 1.6% (ss_hot) and 4.4% (ff_cold) over ten cycles. The whole loop at tt ends at 9.0 ps over the last 8 of 55 cycles, and the fitted-oscillator settling runs end at 23.2 ps at ss_hot and 37.3 ps at ff_cold (``loop`` bench, extracted pair and bank, single-bench runs of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns. The bench now measures each settling run's gate offset and moves the next run's start by it (design review S4).
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the loop bench corrects its preset from the core's own frequency.
+
+Drift after calibration
+-----------------------
+
+The band is chosen once, and the die can then cross the whole junction range. The ``drift`` bench keeps the process and passives of its corner and runs the oscillator at -40 and 125 °C and at 1.14 and 1.26 V. At each temperature and supply it finds the band that the search keeps for every reference from 121.875 to 128.125 MHz (the count nearest 256 at the hold level), then runs that band at the other temperature at both ends of the control window. With the band kept at -40 °C and run at 125 °C, or the reverse, at either supply, the control reaches every target within 0.30 V to vdd - 0.30 V with at least 0.751, 0.333 and 0.443% of frequency to spare at tt, ss_hot and ff_cold (``drift`` bench, extracted pair and bank). At fixed control, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three corners and both supplies. The bench runs at 50 steps a cycle and corrects each run by the step error that it measures on the band nearest 4.00 GHz at 100 steps, at each temperature, supply and control. ``make drift-sweep`` runs both tuning ends of every band instead, outside CI, and reads the margins within 0.023% of the bench's. The logic bench repeats the case on the model: a band kept on one temperature's measured bands keeps its code, tracks and holds ``lock`` while the bands move to the other temperature's over 3000 reference cycles.
 
 Jitter
 ------
@@ -541,6 +551,34 @@ The estimate leaves out the following, each for the reason given:
 * Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.5% at tt, 4.5% at ss_hot and 3.6% at ff_cold from the second crossing to the third.
 * The divider and PFD are 36 transitions of one kit inverter driving a like gate, not their own gates. Each transition's noise at the trip point is integrated over the whole sweep and divided by its edge's slew, which overstates a fast edge's jitter.
 * Supply and substrate noise, the reference buffer and the recoverers' kick-back into the line are not modelled.
+
+Verification
+------------
+
+``signoff run signoff/tline.toml`` judges every row of the specification at every corner it names, and CI runs it on a clean clone. Four planted faults check that it catches a slip, each a patch in ``tests/faults/`` applied to a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``lock_slip_tolerance``
+     - the lock check clears lock only on a move of more than 2 counts
+     - ``logic_bench``: the loop held 0.25% off keeps ``lock``
+   * - ``filter_resistor_short``
+     - the filter resistor drawn 7.76 um long in place of 77.6 um (about 2 kohm)
+     - ``loop_bandwidth``: 0.76, 0.68 and 0.90 MHz at tt, ss_hot and ff_cold (phase margin 13 to 15 degrees)
+   * - ``vmid_tail_one_unit``
+     - the ``vmid`` follower's tail left at one unit in place of eight
+     - ``hold_settling``: 1.77, 1.97 and 1.43 us
+   * - ``bank_open_plate`` (``signoff/capbank.toml``)
+     - bit 3's plate bus without its via stack
+     - LVS of the drawn bank
+
+The fault figures come from ``signoff sim`` runs on patched copies (schematic, extracted pair and bank).
+
+Each block's shortest bench also runs at four crossings outside CI (``make crossings``, :doc:`crossings`): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. Every block works at all four. The misses there are listed under Limitations and in ``signoff/pending``.
 
 Limitations
 -----------
