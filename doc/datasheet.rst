@@ -254,7 +254,7 @@ The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any
 Performance
 -----------
 
-The results table in the README gives every row of the specification at each corner, with the run that made it. The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW.
+The results table in the README gives every row of the specification at each corner, with the run that made it. The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.27 mW at the slow corner and 3.47 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
 
 Layout
 ------
