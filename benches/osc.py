@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 from tline.oscillator import DRIFT_PPM, GATE_OFFSET_MV, frequency_deck, settled_run  # noqa: E402
 
-# The tuning runs take 50 steps a cycle. Trap then reads a band up to about 0.3% off, far inside the
-# margins of every row here, and the divider runs keep the finer step for the TSPC edges.
+# The tuning runs take 50 steps a cycle. Trap then reads the top band up to 0.6% high against 100 steps,
+# far inside the margins of every row here, and the divider runs keep the finer step for the TSPC edges.
 TUNING_STEP = 2 * presets.STEP
 RESET_RELEASE = 2e-9
 DIVIDED_PERIODS = 3.3

@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - 6
      - The planned span of 3.64 to 4.37 GHz leaves 0.1% at the bank's edges after the cap corners, and integration at 50 steps a cycle reads 0.13% low.
      - major
-     - The span is 3.58 to 4.44 GHz at tt, and the ``osc`` bench runs at 100 steps a cycle.
+     - The span is 3.58 to 4.44 GHz at tt, and the ``osc`` bench ran at 100 steps a cycle. As built the bank spans 3.41 to 4.28 GHz at the worst corners against 3.90 and 4.10 GHz, so the bench's tuning runs now take 50 steps a cycle to save CI time: they read the top band 0.4 to 0.6% high and the bottom band within 0.1% of the 100-step runs (single-bench runs at all three corners), well inside both margins.
      - ``band_low_edge``, ``band_high_edge``, ``band_overlap``, ``tap_swing`` (the ``osc`` and ``taps`` benches).
    * - 7
      - The kit flip-flop takes 0.24 to 0.29 ns from RESET_B to Q at typical, so the PFD's reset overlap is at least 0.31 ns and a 5% pump mismatch gives 16 ps of static offset.
@@ -173,5 +173,5 @@ Found in the final loop runs
    * - S4
      - The whole loop on transistors at tt crossed zero at cycle 17 and undershot to -76 ps after a 190 ps start, and ended at 61.0 ps over the last 8 of 55 cycles, where the model undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, ended at 55.8 and 78.5 ps.
      - critical
-     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold. With the drawn pair and bank and the redesigned tap path the whole loop at tt ends at 9.0 ps with an 8.5% step error (``loop`` bench, single-bench run of this revision).
+     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold. With the drawn pair and bank and the redesigned tap path the whole loop at tt ends at 9.0 ps with an 8.5% step error (``loop`` bench, single-bench run of this revision). ``make loop-whole`` on this revision ends at 9.0, 17.1 and 40.3 ps at tt, ss_hot and ff_cold, with step errors of 8.5, 3.7 and 16.3%, so the whole loop at ff_cold misses the 40 ps bound by 0.3 ps while the model gives 26.1 ps there. It stands in ``signoff/pending`` as a figure of its own.
      - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench); ``make loop-whole``
