@@ -60,9 +60,11 @@ def block_decks(corner, code, with_bands):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
     oscillators = {}
     for band in sorted({0, code, 15}) if with_bands else [code]:
+        # the end bands serve only the lock-time run's band table, so they take 50 steps a cycle
+        step = presets.STEP if band == code else 2 * presets.STEP
         for end, vctrl in zip(ENDS, controls_of(corner)):
             name = f"band_{band:02d}_{end}"
-            decks[name] = oscillator.frequency_deck(corner, band, vctrl)
+            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=step)
             oscillators[name] = (band, vctrl)
     return decks, oscillators
 
