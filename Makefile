@@ -28,6 +28,16 @@ loop-whole: netlists
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
+# the whole IP on transistors from reset release, outside CI: about 2 CPU-hours at tt
+# The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.
+.PHONY: pll
+FLOW_NETLIST ?= $(BUILD)/flow/tline_ctrl_final.v
+
+pll: netlists
+	@test -s $(FLOW_NETLIST) || { echo "error: $(FLOW_NETLIST) is missing; make flow writes it"; exit 2; }
+	$(PYTHON) benches/pll/logic_spice.py $(FLOW_NETLIST) $(BUILD)/pll/tline_ctrl.sp
+	$(PYTHON) benches/pll/run.py --corner $(CORNER) --logic $(BUILD)/pll/tline_ctrl.sp --workdir $(BUILD)/run/pll
+
 # logic bench and reset test of tline_ctrl
 logic:
 	$(PYTHON) benches/logic/run.py cases --workdir $(BUILD)/logic
