@@ -185,3 +185,15 @@ def test_summary_fails_on_a_garbled_level():
 def test_waves_need_a_time_scale():
     with pytest.raises(ValueError, match="time"):
         Waves({"v(ref)": np.zeros(3)})
+
+
+def test_summary_of_a_run_still_going_names_what_is_missing():
+    waves, counter = synthetic_run()
+    for name in list(waves.columns):
+        waves.columns[name] = waves.columns[name][waves.time < 30e-9]
+    waves.time = waves.columns["time"]
+    result = summary(waves, VDD, 8e-9, 2e-9, counter, {}, partial=True)
+    assert result["band_code_after_release"] == 8
+    assert result["counter figures"].startswith("not measured yet")
+    with pytest.raises(ValueError):
+        summary(waves, VDD, 8e-9, 2e-9, counter, {})

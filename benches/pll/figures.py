@@ -106,8 +106,8 @@ def toggles(time, value, vdd, stop, window=TOGGLE_WINDOW):
     return int(edges.size), bool(swings)
 
 
-def summary(waves, vdd, period, release, counter, read_times):
-    """Every figure of the run, by name."""
+def state_figures(waves, vdd, period, release):
+    """Bank code, hold, divider reset and bias enable after reset release."""
     time = waves.time
     figures = {}
     start = first_rise(time, waves["v(ref)"], vdd, release)
@@ -127,24 +127,33 @@ def summary(waves, vdd, period, release, counter, read_times):
     # divider reset and bias enable, in reference cycles from the first edge
     for name, vector in (("div_rstb", "v(xpll.rstb)"), ("bias_en", "v(xpll.en)")):
         figures[f"{name}_rise_cycles"] = round((first_rise(time, waves[vector], vdd, release) - start) / period, 3)
+    return figures
 
-    # Gray counter against fb
+
+def counter_figures(waves, vdd, release, counter):
+    """The Gray counter against the fb edges counted here, from the counter's reset release."""
+    time = waves.time
     counter_start = first_rise(time, waves["v(xpll.rstb)"], vdd, release)
     edges, reading, expected, wrong = counter_agreement(time, waves["v(xpll.fb)"], [waves[name] for name in counter],
                                                         vdd, counter_start)
-    figures["fb_rising_edges"] = edges
-    figures["counter_last_reading"] = reading
-    figures["fb_edges_before_last_reading"] = expected
-    figures["counter_readings_wrong"] = wrong
+    return {"fb_rising_edges": edges, "counter_last_reading": reading,
+            "fb_edges_before_last_reading": expected, "counter_readings_wrong": wrong}
 
-    # register reads through reg_rdata
+
+def register_figures(waves, vdd, read_times):
+    """reg_rdata at each read, as hex."""
+    figures = {}
     for name, at in read_times.items():
-        value = word([level(time, waves[f"v(reg_rdata_{bit})"], vdd, at) for bit in range(7, -1, -1)])
+        value = word([level(waves.time, waves[f"v(reg_rdata_{bit})"], vdd, at) for bit in range(7, -1, -1)])
         figures[f"read {name} at {at * 1e9:.1f} ns"] = f"0x{value:02x}"
+    return figures
 
-    # outputs and taps at the end
-    figures["lock_at_end"] = level(time, waves["v(lock)"], vdd, time[-1])
-    figures["cal_fail_at_end"] = level(time, waves["v(cal_fail)"], vdd, time[-1])
+
+def output_figures(waves, vdd, release):
+    """lock, cal_fail and the taps at the end, vctrl's range and the supply power."""
+    time = waves.time
+    figures = {"lock_at_end": level(time, waves["v(lock)"], vdd, time[-1]),
+               "cal_fail_at_end": level(time, waves["v(cal_fail)"], vdd, time[-1])}
     for index in range(8):
         count, swings = toggles(time, waves[f"v(clk_{index})"], vdd, time[-1])
         figures[f"clk_{index}_edges_last_20ns"] = count
@@ -154,4 +163,25 @@ def summary(waves, vdd, period, release, counter, read_times):
     figures["vctrl_max_v"] = round(float(waves["v(xpll.vctrl)"][after].max()), 4)
     current = -measure.average(time, waves["i(vdd)"], time[-1] - TOGGLE_WINDOW, time[-1])
     figures["supply_power_mw_last_20ns"] = round(current * vdd * 1e3, 3)
+    return figures
+
+
+def summary(waves, vdd, period, release, counter, read_times, partial=False):
+    """Every figure of the run, by name.
+
+    With partial, for a run still going, a group that cannot be measured yet is named with its
+    reason instead of failing.
+    """
+    groups = [("state", lambda: state_figures(waves, vdd, period, release)),
+              ("counter", lambda: counter_figures(waves, vdd, release, counter)),
+              ("registers", lambda: register_figures(waves, vdd, read_times)),
+              ("outputs", lambda: output_figures(waves, vdd, release))]
+    figures = {}
+    for name, group in groups:
+        try:
+            figures.update(group())
+        except ValueError as error:
+            if not partial:
+                raise
+            figures[f"{name} figures"] = f"not measured yet: {error}"
     return figures

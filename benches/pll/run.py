@@ -180,7 +180,7 @@ def report(folder, vdd, logic_netlist, partial=False):
         for name in [name for name, at in read_times.items() if at > end]:
             print(f"read {name}: not reached, the waveforms end at {end * 1e9:.1f} ns", flush=True)
             del read_times[name]
-    result = figures.summary(waves, vdd, PERIOD, RESET_RELEASE, counter, read_times)
+    result = figures.summary(waves, vdd, PERIOD, RESET_RELEASE, counter, read_times, partial)
     for name, value in result.items():
         print(f"{name} = {value}", flush=True)
     return result
