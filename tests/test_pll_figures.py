@@ -102,12 +102,12 @@ def test_counter_agreement_ignores_edges_before_start_and_fails_without_edges():
 def test_toggles_counts_edges_and_swing():
     time = np.arange(0, 100e-9, 5e-12)
     clock = square(time, 0.25e-9)
-    count, swings = toggles(time, clock, VDD, time[-1])
-    assert count == 80
-    assert swings
-    small = 0.6 + 0.1 * np.sin(2 * np.pi * 4e9 * time)
-    assert toggles(time, small, VDD, time[-1]) == (80, False)
-    assert toggles(time, np.full_like(time, VDD), VDD, time[-1])[0] == 0
+    assert toggles(time, clock, VDD, time[-1]) == (80, 80)
+    small = 0.6 + 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    assert toggles(time, small, VDD, time[-1]) == (80, 0)
+    assert toggles(time, np.full_like(time, VDD), VDD, time[-1]) == (0, 0)
+    late = np.where(time > 90e-9, clock, 0.0)
+    assert toggles(time, late, VDD, time[-1]) == (40, 40)
 
 
 def synthetic_run(code=8, swap_bits=False, drop=None):
@@ -156,7 +156,7 @@ def test_summary_known_answer():
     assert result["counter_readings_wrong"] == 0
     assert result["read status at 60.0 ns"] == "0x04"
     assert result["read status in reset at 20.0 ns"] == "0x00"
-    assert result["clk_0_full_swing"] and result["clk_0_edges_last_20ns"] == 80
+    assert result["clk_0_full_swings_last_20ns"] == result["clk_0_edges_last_20ns"] == 80
     assert result["clk_5_edges_last_20ns"] == 0
     assert result["supply_power_mw_last_20ns"] == pytest.approx(24.0)
 

@@ -96,14 +96,14 @@ def counter_agreement(time, fb, gray_bits, vdd, start):
 
 
 def toggles(time, value, vdd, stop, window=TOGGLE_WINDOW):
-    """Rising edges through vdd/2 in the window before stop, and whether each cycle swings
-    beyond both logic thresholds."""
+    """Rising edges through vdd/2 in the window before stop, and the rising swings there from
+    below 10% to above 90% of vdd."""
     inside = (time >= stop - window) & (time <= stop)
     if inside.sum() < 2:
         raise ValueError("no samples in the toggle window")
     edges = measure.crossings(time[inside], value[inside], vdd / 2, "rise")
-    swings = (value[inside].min() <= LOW_SHARE * vdd) and (value[inside].max() >= HIGH_SHARE * vdd)
-    return int(edges.size), bool(swings)
+    swings = measure.full_swings(time[inside], value[inside], 0.1 * vdd, 0.9 * vdd)
+    return int(edges.size), int(swings)
 
 
 def state_figures(waves, vdd, period, release):
@@ -157,7 +157,7 @@ def output_figures(waves, vdd, release):
     for index in range(8):
         count, swings = toggles(time, waves[f"v(clk_{index})"], vdd, time[-1])
         figures[f"clk_{index}_edges_last_20ns"] = count
-        figures[f"clk_{index}_full_swing"] = swings
+        figures[f"clk_{index}_full_swings_last_20ns"] = swings
     after = time >= release
     figures["vctrl_min_v"] = round(float(waves["v(xpll.vctrl)"][after].min()), 4)
     figures["vctrl_max_v"] = round(float(waves["v(xpll.vctrl)"][after].max()), 4)

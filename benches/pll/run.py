@@ -191,7 +191,7 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(VDD))
     parser.add_argument("--logic", default=str(ROOT / "build/pll/tline_ctrl.sp"), help="logic SPICE netlist")
     parser.add_argument("--workdir", default=str(ROOT / "build/run/pll"))
-    parser.add_argument("--cycles", type=int, default=12, help="reference cycles after the first edge")
+    parser.add_argument("--cycles", type=int, default=20, help="reference cycles after the first edge")
     parser.add_argument("--step", type=float, default=5e-12)
     parser.add_argument("--measure-only", action="store_true", help="measure an earlier run in workdir")
     parser.add_argument("--partial", action="store_true", help="with --measure-only, a run still going")
