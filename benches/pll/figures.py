@@ -107,7 +107,7 @@ def toggles(time, value, vdd, stop, window=TOGGLE_WINDOW):
 
 
 def state_figures(waves, vdd, period, release):
-    """Bank code, hold, divider reset and bias enable after reset release."""
+    """Bank code and hold after reset release."""
     time = waves.time
     figures = {}
     start = first_rise(time, waves["v(ref)"], vdd, release)
@@ -123,8 +123,14 @@ def state_figures(waves, vdd, period, release):
     figures["hold_after_release"] = holds[0]
     figures["hold_at_end"] = holds[-1]
     figures["hold_changes"] = sum(a != b for a, b in zip(holds, holds[1:]))
+    return figures
 
-    # divider reset and bias enable, in reference cycles from the first edge
+
+def enable_figures(waves, vdd, period, release):
+    """Divider reset release and bias enable, in reference cycles from the first edge."""
+    time = waves.time
+    figures = {}
+    start = first_rise(time, waves["v(ref)"], vdd, release)
     for name, vector in (("div_rstb", "v(xpll.rstb)"), ("bias_en", "v(xpll.en)")):
         figures[f"{name}_rise_cycles"] = round((first_rise(time, waves[vector], vdd, release) - start) / period, 3)
     return figures
@@ -173,6 +179,7 @@ def summary(waves, vdd, period, release, counter, read_times, partial=False):
     reason instead of failing.
     """
     groups = [("state", lambda: state_figures(waves, vdd, period, release)),
+              ("enable", lambda: enable_figures(waves, vdd, period, release)),
               ("counter", lambda: counter_figures(waves, vdd, release, counter)),
               ("registers", lambda: register_figures(waves, vdd, read_times)),
               ("outputs", lambda: output_figures(waves, vdd, release))]
