@@ -28,7 +28,7 @@ loop-whole: netlists
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
-# the whole IP on transistors from reset release, outside CI: about 2 CPU-hours at tt
+# the whole IP on transistors from reset release, outside CI: 2 to 3 CPU-hours at tt
 # The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.
 .PHONY: pll
 FLOW_NETLIST ?= $(BUILD)/flow/tline_ctrl_final.v
