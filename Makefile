@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep crossings flow logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep crossings flow pll logic reset signoff plots clean
 
 all: netlists
 
@@ -46,6 +46,15 @@ drift-sweep: netlists
 	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
 	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
 	done; tail -n 8 $(BUILD)/drift-sweep-*.log
+
+# the whole IP on transistors from reset release, outside CI: 2 to 3 CPU-hours at tt
+# The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.
+FLOW_NETLIST ?= $(BUILD)/flow/tline_ctrl_final.v
+
+pll: netlists
+	@test -s $(FLOW_NETLIST) || { echo "error: $(FLOW_NETLIST) is missing; make flow writes it"; exit 2; }
+	$(PYTHON) benches/pll/logic_spice.py $(FLOW_NETLIST) $(BUILD)/pll/tline_ctrl.sp
+	$(PYTHON) benches/pll/run.py --corner $(CORNER) --logic $(BUILD)/pll/tline_ctrl.sp --workdir $(BUILD)/run/pll
 
 # logic bench and reset test of tline_ctrl
 logic:

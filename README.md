@@ -21,9 +21,9 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 
 | row | limit | tt | ss_hot | ff_cold | run, kind | status |
 |---|---|---|---|---|---|---|
-| band low edge (GHz) | at most 3.90 | 3.456 | 3.409 | 3.432 | `osc`, extracted pair and bank | met |
-| band high edge (GHz) | at least 4.10 | 4.383 | 4.302 | 4.277 | `osc`, extracted pair and bank | met |
-| band overlap (% of step) | at least 20 | 186 | 138 | 236 | `osc`, extracted pair and bank | met |
+| band low edge (GHz) | at most 3.90 | 3.454 | 3.407 | 3.432 | `osc`, extracted pair and bank | met |
+| band high edge (GHz) | at least 4.10 | 4.402 | 4.305 | 4.301 | `osc`, extracted pair and bank | met |
+| band overlap (% of step) | at least 20 | 186 | 139 | 243 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
 | tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 4.98 to 11.83 | | `taps`, extracted pair and bank | pending |
 | tap duty, 8 mismatch samples (%) | 45 to 55 | 48.8 to 52.4 | 46.4 to 54.3 | 49.1 to 51.6 | `taps`, extracted pair and bank | met |
@@ -36,16 +36,19 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | phase margin (deg) | at least 55 | 64.2 | 63.4 | 63.9 | `model`, model | met |
 | reference spur (dBc) | at most -40 | -72.3 | -69.4 | -74.8 | `model`, pump ripple on the schematic with the model's gain | met |
 | lock error, both start signs (ps) | at most 40 (own row) | 24.4 | 23.7 | 26.1 | `model`, model | met |
-| jitter (ps rms) | at most 1.5 | | | | `model` | pending: not built |
+| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.541 | 0.716 | 0.498 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
 | start error (ps) | at least 150 | 194.1 | 188.8 | 194.7 | `loop`, extracted pair and bank | met |
 | lock error, last 8 of 55 cycles (ps) | at most 40 | 9.0 | 23.2 | 37.3 | `loop`: tt whole loop; ss_hot and ff_cold fitted-oscillator settling run | met |
 | slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, extracted pair and bank | met |
 | correction over ten cycles, against the model | 0.5 to 2.0 | 1.03 | 1.04 | 1.20 | `loop`, extracted pair and bank against the model | met |
 | step response against the model (% of step) | at most 20 | 8.5 (55 cycles) | 1.6 (10 cycles) | 4.4 (10 cycles) | `loop`, extracted pair and bank against the model | met |
 | total power (mW) | at most 30 at tt | 34.7 | 28.5 | 40.3 | `loop`, extracted pair and bank | pending: tt |
-| logic bench failures, cases | 0 failures, at least 6 cases | 1 of 18 | | | `logic`, RTL around the model | pending |
+| logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 | | | `logic`, RTL around the model | met |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
-| varactor span for drift after calibration (%) | at least 7.4 (own row) | 4.56 | 3.90 | 5.33 | `osc`, extracted pair and bank | pending |
+| drift after calibration, least margin (%) | at least 0 (own row) | 0.751 | 0.333 | 0.443 | `drift`, extracted pair and bank | met |
+| detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
+| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.182 | | | `flow`, routed block | met |
+| hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.121 | | | `flow`, routed block | met |
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
