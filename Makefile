@@ -50,11 +50,13 @@ drift-sweep: netlists
 # the whole IP on transistors from reset release, outside CI: 2 to 3 CPU-hours at tt
 # The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.
 FLOW_NETLIST ?= $(BUILD)/flow/tline_ctrl_final.v
+PLL_CYCLES   ?= 20
 
 pll: netlists
 	@test -s $(FLOW_NETLIST) || { echo "error: $(FLOW_NETLIST) is missing; make flow writes it"; exit 2; }
 	$(PYTHON) benches/pll/logic_spice.py $(FLOW_NETLIST) $(BUILD)/pll/tline_ctrl.sp
-	$(PYTHON) benches/pll/run.py --corner $(CORNER) --logic $(BUILD)/pll/tline_ctrl.sp --workdir $(BUILD)/run/pll
+	$(PYTHON) benches/pll/run.py --corner $(CORNER) --logic $(BUILD)/pll/tline_ctrl.sp --cycles $(PLL_CYCLES) \
+	  --workdir $(BUILD)/run/pll
 
 # logic bench and reset test of tline_ctrl
 logic:
