@@ -52,17 +52,27 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner; it was not run on this revision.
+In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. On this revision it ends at 9.0, 17.1 and 40.3 ps at tt, ss_hot and ff_cold (step errors 8.5, 3.7 and 16.3%), so the whole loop at ff_cold misses the 40 ps bound by 0.3 ps, and that figure stands in `signoff/pending`. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign (-181 ps): it ends at 33.2 ps with no slip, against 21.3 ps from the model on the same start.
 
-The tap path was redesigned for every corner, so the duty and the slow and cold case now hold, but it draws more than before, and the whole core at tt is over the 30 mW total power row. The skew over mismatch at ss_hot, the total power, the varactor span and one logic case stand in `signoff/pending` with their figures. The flow, the jitter estimate, the whole IP and three of the four planted faults are not built yet.
+The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous.
 
-CPU time of each bench at one corner, one ngspice thread a run, as the benches print it in the clean-clone `.ci/run` of this revision: `osc` about 25 minutes in 56 runs, `taps` about 0.6 minutes a mismatch sample (about 6 a corner with 8 samples and the nominal run, one more run at ss_hot for slow and cold), `model` about 5 minutes, `loop` about 38 minutes at tt (three settling runs and 470 ns of closed loop) and 16 to 18 minutes in the two-run form, `hold` about 2.5 minutes, `logic` 0.4 minutes and `reset` 1 second. The drawn blocks' configurations take a few minutes together. The benches printed 183 CPU-minutes in all, and the run took 52 minutes of wall time on 8 cores. It ended SIGNOFF PASS for `xcpair` and `capbank` and SIGNOFF OPEN for `tline`, with every unmet row in `signoff/pending`.
+The tap skew over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
+
+`tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. PLL_RESULT
+
+Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On this revision every block works at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target takes 65 CPU-minutes.
+
+`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`), the `vmid` follower's tail left at one unit (`hold_settling`), and a missing via stack in the bank's layout (LVS).
+
+CI_PARAGRAPH
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock at tt](doc/img/lock_tt.png)
 
-The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt, both single-bench runs of this revision with the extracted pair and bank; `doc/plots.py` draws them.
+![Phase noise by source at ss_hot](doc/img/phase_noise.png)
+
+The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt, and the phase noise by source is the `model` bench's estimate at ss_hot, the worst corner, all from single-bench runs with the extracted pair and bank; `doc/plots.py` draws them.
 
 ### Drawn blocks
 
@@ -98,11 +108,11 @@ make loop CORNER=tt
 python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make loop-whole` runs the whole loop on transistors at every corner, outside CI. `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on two cores and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem, Magic and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem, Magic, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
 ## Files
 
@@ -111,9 +121,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `xschem/` | leaf schematics |
 | `layout/` | Magic scripts of the drawn blocks, the layout plot script |
 | `rtl/` | the control logic `tline_ctrl` |
-| `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, behavioural stand-ins |
-| `benches/` | the `osc`, `taps`, `model`, `loop` and `hold` benches, the pair's own `pair` bench, the `logic` and `reset` benches, block benches, corner headers |
+| `flow/` | the stock OpenROAD flow's settings, constraints and driver for `tline_ctrl` |
+| `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, the whole IP `tline_pll`, behavioural stand-ins |
+| `benches/` | the `osc`, `drift`, `taps`, `model`, `loop` and `hold` benches, the jitter decks, the pair's and bank's own benches, the `logic` and `reset` benches, the whole IP's run, the crossings, block benches, corner headers |
 | `python/tline/` | the sampled loop model, block and waveform measurements, the bench runner |
-| `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands and loop parameters for the logic bench |
+| `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands, loop parameters and drift cases for the logic bench, and a flow report; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design failures, plots |
