@@ -28,10 +28,16 @@ def test_supplies_go_last_on_cells_and_first_on_the_subcircuit():
     assert count == 2
 
 
-def test_ports_in_another_order_fail():
+def test_ports_in_another_order_take_the_fixed_order():
     swapped = [PORTS[1], PORTS[0], *PORTS[2:]]
+    text, _ = with_supplies(netlist("X0 hold 1 sg13g2_inv_1", ports=swapped), CELLS)
+    assert text.splitlines()[1].split()[4:] == PORTS
+
+
+@pytest.mark.parametrize("ports", [PORTS[1:], [*PORTS, "scan_en"], ["band_4_", *PORTS[1:]], [*PORTS, PORTS[0]]])
+def test_missing_extra_or_renamed_ports_fail(ports):
     with pytest.raises(ValueError, match="ports are"):
-        with_supplies(netlist("X0 hold 1 sg13g2_inv_1", ports=swapped), CELLS)
+        with_supplies(netlist("X0 hold 1 sg13g2_inv_1", ports=ports), CELLS)
 
 
 @pytest.mark.parametrize("line, message", [

@@ -13,7 +13,7 @@ STDCELL_SPICE = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                  / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 SUPPLIES = ("VDD", "VSS")
 
-# tline_pll wires the logic by position, so the port order is fixed here
+# tline_pll wires the logic by position, so the subcircuit takes this port order
 PORTS = (["ref", "rst_n", "div_clk"]
          + [f"reg_addr_{bit}_" for bit in range(3)]
          + [f"reg_wdata_{bit}_" for bit in range(8)]
@@ -89,9 +89,10 @@ def with_supplies(text, cells):
         if words and words[0].upper() == ".SUBCKT":
             if words[1] != "tline_ctrl":
                 raise ValueError(f"unexpected subcircuit {words[1]}")
-            if words[2:] != PORTS:
+            # the routed netlist lists its ports in its own order, and SPICE binds them by position
+            if sorted(words[2:]) != sorted(PORTS) or len(words[2:]) != len(PORTS):
                 raise ValueError(f"tline_ctrl ports are {' '.join(words[2:])}, expected {' '.join(PORTS)}")
-            line = " ".join([".subckt tline_ctrl", "vdd", "vss"] + words[2:])
+            line = " ".join([".subckt tline_ctrl", "vdd", "vss"] + PORTS)
             subckts += 1
         elif words and words[0].upper().startswith("X"):
             cell = words[-1]
