@@ -350,7 +350,7 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
    * - static phase offset at the loop's own edges (ps)
      - 1.00
      - -0.95
-     - -1.14
+     - -1.15
      - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
      - 19.92, 41.00, 2.05
