@@ -81,7 +81,7 @@ Charge pump and PFD
 * With small mirror devices the down current fell 2% near 0.9 V for lack of headroom. The mirror units are 8u/1u and 16u/1u in weak inversion, with wider switches.
 * The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
 * The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
-* At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +0.7, -1.2 and -1.3 ps (pump bench, schematic). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
+* At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.00, -0.95 and -1.15 ps (``model`` bench's offset run, schematic). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
 * With slow transistors the offset at the loop's own edges is larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings``, schematic). Not fixed.
 
 Bias and filter
