@@ -64,7 +64,7 @@ Each block's shortest bench also runs at four crossings, outside CI: slow and co
 
 `signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`), the `vmid` follower's tail left at one unit (`hold_settling`), and a missing via stack in the bank's layout (LVS).
 
-CI_PARAGRAPH
+CPU time of each bench at one corner, one ngspice thread a run, as the benches print it in the clean-clone `.ci/run` of this revision: `osc` about 18 minutes in 52 runs (its tuning runs take 50 steps a cycle), `drift` about 8.5 minutes, `taps` about 0.8 minutes a mismatch sample (about 22 minutes over the three corners and the slow and cold run), `loop` 38 minutes at tt (three settling runs and 470 ns of closed loop) and 16 to 19 minutes in the two-run form, and `flow` 5.2 minutes once. The `model` bench prints only its jitter runs (1.3 to 2.1 minutes a corner); its block and oscillator runs add about 5 minutes a corner, and `hold` takes about 2.5 minutes a corner. The planted faults rerun `logic_bench`, `loop_bandwidth` (the `model` bench at three corners) and `hold_settling` (the `hold` bench at three corners) after the rows, which took 525 s of wall time. Counted so, CI spends about 240 CPU-minutes, over the 200 CPU-minutes that a 2-core machine can finish within its 120 minutes, and the largest parts are the `loop` bench (73 minutes), the `osc` bench (55) and the `model` bench with its fault rerun (about 42). The `tline` sign-off of the clean-clone run took 59 minutes of wall time on 8 cores, with one core taken by a `make pll` run beside it, and ended SIGNOFF OPEN with every failing row in `signoff/pending` and the three planted faults caught. `signoff/capbank.toml` ended SIGNOFF PASS, its planted fault caught. The run's `signoff/xcpair.toml` step stopped with SIGNOFF ERROR, because a stopped earlier run had left files in its output folder, so `signoff/xcpair.toml` was then run alone on a fresh clone with an empty HOME, after `make netlists layouts`, of a revision that differs from the run's only in documentation: SIGNOFF PASS.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
