@@ -254,7 +254,233 @@ The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any
 Performance
 -----------
 
-The results table in the README gives every row of the specification at each corner, with the run that made it. The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.27 mW at the slow corner and 3.47 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
+Every row of the specification at each corner, with the run that made it and its kind (single-bench runs of this revision, which the clean-clone ``.ci/run`` repeats; "extracted pair and bank" means the drawn pair and bank extracted and every other leaf schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - run, kind
+     - status
+   * - band low edge (GHz)
+     - at most 3.90
+     - 3.454
+     - 3.407
+     - 3.432
+     - ``osc``, extracted pair and bank
+     - met
+   * - band high edge (GHz)
+     - at least 4.10
+     - 4.402
+     - 4.305
+     - 4.301
+     - ``osc``, extracted pair and bank
+     - met
+   * - band overlap (% of step)
+     - at least 20
+     - 186
+     - 139
+     - 243
+     - ``osc``, extracted pair and bank
+     - met
+   * - divider range (runs that miss 1/32)
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``osc``, extracted pair and bank
+     - met
+   * - tap skew, 8 mismatch samples (ps)
+     - at most 8 at ss_hot
+     -
+     - 4.98 to 11.83
+     -
+     - ``taps``, extracted pair and bank
+     - pending
+   * - tap duty, 8 mismatch samples (%)
+     - 45 to 55
+     - 48.8 to 52.4
+     - 46.4 to 54.3
+     - 49.1 to 51.6
+     - ``taps``, extracted pair and bank
+     - met
+   * - spines toggling at ss, 1.14 V, -40 °C, wcs
+     - 8 (own row)
+     -
+     - 8
+     -
+     - ``taps`` at ss_hot moved to -40 °C, extracted pair and bank
+     - met
+   * - tap swing (share of node 0)
+     - at least 0.5
+     - 0.69
+     - 0.64
+     - 0.73
+     - ``taps``, extracted pair and bank
+     - met
+   * - oscillator and recoverers (mW)
+     - stretch, at most 10 at tt
+     - 17.0
+     - 13.9
+     - 20.5
+     - ``taps``, extracted pair and bank
+     - stretch missed
+   * - hold level settling (us)
+     - at most 1.0 (own row)
+     - 0.334
+     - 0.312
+     - 0.286
+     - ``hold``, schematic
+     - met
+   * - lock from reset (us)
+     - at most 20
+     - 13.99
+     - 13.99
+     - 15.37
+     - ``model``, RTL around the model
+     - met
+   * - loop bandwidth (MHz)
+     - 1.5 to 3.0
+     - 1.78
+     - 1.77
+     - 2.00
+     - ``model``, model
+     - met
+   * - phase margin (deg)
+     - at least 55
+     - 64.2
+     - 63.4
+     - 63.9
+     - ``model``, model
+     - met
+   * - reference spur (dBc)
+     - at most -40
+     - -72.3
+     - -69.4
+     - -74.8
+     - ``model``, pump ripple on the schematic with the model's gain
+     - met
+   * - lock error, both start signs (ps)
+     - at most 40 (own row)
+     - 24.4
+     - 23.7
+     - 26.1
+     - ``model``, model
+     - met
+   * - jitter, 10 kHz to 62.5 MHz (ps rms)
+     - at most 1.5 (stretch 1.2)
+     - 0.541
+     - 0.716
+     - 0.498
+     - ``model``, estimate from the impulse sensitivity and ``.noise`` on the schematic, extracted pair and bank
+     - met
+   * - start error (ps)
+     - at least 150
+     - 194.1
+     - 188.8
+     - 194.7
+     - ``loop``, extracted pair and bank
+     - met
+   * - lock error, last 8 of 55 cycles (ps)
+     - at most 40
+     - 9.0
+     - 23.2
+     - 37.3
+     - ``loop``: tt whole loop; ss_hot and ff_cold fitted-oscillator settling run
+     - met
+   * - slipped cycles, last 10
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``loop``, extracted pair and bank
+     - met
+   * - correction over ten cycles, against the model
+     - 0.5 to 2.0
+     - 1.03
+     - 1.04
+     - 1.20
+     - ``loop``, extracted pair and bank against the model
+     - met
+   * - step response against the model (% of step)
+     - at most 20
+     - 8.5 (55 cycles)
+     - 1.6 (10 cycles)
+     - 4.4 (10 cycles)
+     - ``loop``, extracted pair and bank against the model
+     - met
+   * - total power (mW)
+     - at most 30 at tt
+     - 34.7
+     - 28.5
+     - 40.3
+     - ``loop``, extracted pair and bank
+     - pending: tt
+   * - logic bench failures, cases
+     - 0 failures, at least 6 cases
+     - 0 of 25
+     -
+     -
+     - ``logic``, RTL around the model
+     - met
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - ``reset``, RTL
+     - met
+   * - drift after calibration, least margin (%)
+     - at least 0 (own row)
+     - 0.751
+     - 0.333
+     - 0.443
+     - ``drift``, extracted pair and bank
+     - met
+   * - detailed-route violations
+     - 0
+     - 0
+     -
+     -
+     - ``flow``, routed block
+     - met
+   * - setup slack, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 1.182
+     -
+     -
+     - ``flow``, routed block
+     - met
+   * - hold slack, slow and fast Liberty, 5% derate (ns)
+     - at least 0
+     - 0.121
+     -
+     -
+     - ``flow``, routed block
+     - met
+   * - pair's negative conductance (mS)
+     - at least 8
+     - 14.2
+     - 9.4
+     - 22.0
+     - ``pair`` in ``signoff/xcpair.toml``, extracted
+     - met
+   * - bank's Q with every bit on
+     - at least 15
+     - 26.7
+     - 17.8
+     - 35.0
+     - ``bank`` in ``signoff/capbank.toml``, extracted
+     - met
+
+
+The ``flow`` rows come from one run that times the slow and fast Liberty together, and the ``logic`` and ``reset`` rows from the RTL, so they stand in the tt column.
+
+ The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.27 mW at the slow corner and 3.47 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
 
 Layout
 ------
