@@ -804,7 +804,7 @@ Verification
 
 The fault figures come from ``signoff sim`` runs on patched copies (schematic, extracted pair and bank).
 
-Each block's shortest bench also runs at four crossings outside CI (``make crossings``, :doc:`crossings`): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. Every block works at all four. The misses there are listed under Limitations and in ``signoff/pending``.
+Each block's shortest bench also runs at four crossings outside CI (``make crossings``, the Crossings page ``doc/crossings.rst``): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. Every block works at all four. The misses there are listed under Limitations and in ``signoff/pending``.
 
 Limitations
 -----------
