@@ -59,14 +59,20 @@ def run(corner, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"running {name} at {corner.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    print(f"ran {name} at {corner.name} in {seconds:.1f} CPU-seconds", flush=True)
+    log = log_path.read_text()
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "timestep too small" in line.lower() or ("failed" in line.lower() and not _stepping(line))]
-    if result.returncode != 0 or bad:
-        raise RuntimeError(f"{name}: ngspice failed at {corner.name}: {' | '.join(bad[:3]) or result.returncode}")
+    if process.returncode != 0 or bad:
+        raise RuntimeError(f"{name}: ngspice failed at {corner.name}: {' | '.join(bad[:3]) or process.returncode}")
     return folder
 
 
