@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import shutil
 import sys
 from pathlib import Path
@@ -74,6 +75,12 @@ def lock_time_us(record):
     return value * 1e6
 
 
+def child_minutes():
+    """CPU minutes of every simulator run this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description="tline_ctrl logic bench")
     parser.add_argument("mode", choices=["cases", "lock-time"])
@@ -94,6 +101,7 @@ def main():
             raise SystemExit(f"error: {error}") from None
         print(f"failures = {failures}")
         print(f"cases = {cases}")
+        print(f"cpu_minutes = {child_minutes():.3g}")
         return
 
     missing = [name for name in ("parameters", "bands", "reference") if getattr(arguments, name) is None]

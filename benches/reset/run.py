@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -70,6 +71,8 @@ def main():
     except ValueError as error:
         raise SystemExit(f"error: {error}")
     print(f"unknown_outputs = {count}", flush=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3g}", flush=True)
 
 
 if __name__ == "__main__":
