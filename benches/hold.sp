@@ -7,8 +7,10 @@ xenbuf en vdd vdd 0 sg13g2_buf_1
 xholdbuf hold vdd vdd 0 sg13g2_buf_1
 
 * toggle up and dn at 125 MHz through kit inverters, as the PFD would during the search
-Vupin upin 0 pulse(0 {vdd} 1n 50p 50p 1n 8n)
-Vdnin dnin 0 pulse(0 {vdd} 5n 50p 50p 1n 8n)
+* The 1 ns pulses come from smooth sources rather than pulse sources, because each corner of a pulse
+* source is a breakpoint that restarts the time step. The run took 1.7 times as long with pulse sources.
+Bupin upin 0 v = {vdd} * 0.5 * (tanh((time - 8n * floor(time / 8n) - 1.025n) / 15p) - tanh((time - 8n * floor(time / 8n) - 2.025n) / 15p))
+Bdnin dnin 0 v = {vdd} * 0.5 * (tanh((time - 8n * floor(time / 8n) - 5.025n) / 15p) - tanh((time - 8n * floor(time / 8n) - 6.025n) / 15p))
 xiup upb upin vdd 0 sg13g2_inv_1
 xiupb up upb vdd 0 sg13g2_inv_1
 xidn dnb dnin vdd 0 sg13g2_inv_1
@@ -31,6 +33,9 @@ xlpfhigh vctrlhigh vzerohigh 0 lpf
 xvarhigh lp ln vctrlhigh 0 varactor
 
 * leakage in hold with up asserted: a third set with vctrl and the C1 node held at its own vmid
+* The set is static, so its leak is taken at the operating point, and the transient runs without it.
+.param leak_set=1
+.if (leak_set == 1)
 Vupon upon 0 {vdd}
 xionb uponb upon vdd 0 sg13g2_inv_1
 xion upon2 uponb vdd 0 sg13g2_inv_1
@@ -42,38 +47,65 @@ xpumpleak upon2 uponb dnoff2 dnoffb hold ipumpleak vctrlleak vzeroleak vmidleak 
 Eleak leaksrc 0 vmidleak 0 1
 Vleak leaksrc vctrlleak 0
 Ezeroleak vzeroleak 0 vmidleak 0 1
+.endif
 
 .ic v(vctrllow)=0 v(vzerolow)=0 v(vctrlhigh)={vdd} v(vzerohigh)={vdd}
 
 .control
 let missing = -1e30
 
-* run both starts side by side with hold high
-tran 0.1n 2.5u 0 1n
-let tstop = 2.5u
-let tfinal = 2.3u
+* take the leak at the operating point, then drop the leak set
+op
+let hold_leak_ua = i(Vleak) * 1e6
+echo "hold_leak_ua = $&hold_leak_ua"
+alterparam leak_set=0
+reset
 
-* take each final hold level over the last 0.2 us
+* run both starts side by side with hold high, to 12 toggle cycles past 1.0 us
+* The level must have settled by 1.0 us, the specification's bound, so the run ends once the final
+* level has been averaged over whole toggle cycles after it.
+tran 0.1n 1.096u 0 0.5n
+let tfinal = 1.0u
+
+* take each final hold level over the 12 cycles after tfinal, and its two halves
 let final_low = missing
 let final_high = missing
+let early_low = missing
+let early_high = missing
+let late_low = missing
+let late_high = missing
+let top_low = missing
+let top_high = missing
+let bottom_low = missing
+let bottom_high = missing
 let vmid_low = missing
 let vmid_high = missing
-let leak = missing
 let half_low = missing
 let half_high = missing
-meas tran final_low avg v(vctrllow) from=2.3u to=2.5u
-meas tran final_high avg v(vctrlhigh) from=2.3u to=2.5u
-meas tran vmid_low avg v(vmidlow) from=2.3u to=2.5u
-meas tran vmid_high avg v(vmidhigh) from=2.3u to=2.5u
-meas tran leak avg i(Vleak) from=2.3u to=2.5u
+meas tran final_low avg v(vctrllow) from=1.0u to=1.096u
+meas tran final_high avg v(vctrlhigh) from=1.0u to=1.096u
+meas tran early_low avg v(vctrllow) from=1.0u to=1.048u
+meas tran early_high avg v(vctrlhigh) from=1.0u to=1.048u
+meas tran late_low avg v(vctrllow) from=1.048u to=1.096u
+meas tran late_high avg v(vctrlhigh) from=1.048u to=1.096u
+meas tran top_low max v(vctrllow) from=1.0u to=1.096u
+meas tran top_high max v(vctrlhigh) from=1.0u to=1.096u
+meas tran bottom_low min v(vctrllow) from=1.0u to=1.096u
+meas tran bottom_high min v(vctrlhigh) from=1.0u to=1.096u
+meas tran vmid_low avg v(vmidlow) from=1.0u to=1.096u
+meas tran vmid_high avg v(vmidhigh) from=1.0u to=1.096u
 meas tran half_low when v(vctrllow)=0.3 rise=1
 meas tran half_high when v(vctrlhigh)=0.9 fall=1
-foreach name final_low final_high vmid_low vmid_high leak half_low half_high
+foreach name final_low final_high early_low early_high late_low late_high top_low top_high bottom_low bottom_high vmid_low vmid_high half_low half_high
   let value = $name
   if value = missing
     echo error: measure $name found no event
     set failed
   end
+end
+if $?failed
+  echo hold bench: FAIL
+  quit 1
 end
 
 * find the last sample more than 1 mV from the final level
@@ -83,21 +115,45 @@ let settle_low = vecmax(time * outside_low)
 let settle_high = vecmax(time * outside_high)
 if vecmax(outside_low) = 0 | vecmax(outside_high) = 0
   echo error: vctrl never left the 1 mV band, so the start was not applied
-  set failed
-end
-if settle_low gt tfinal | settle_high gt tfinal
-  echo error: vctrl did not stay within 1 mV of its final level before the averaging window
-  set failed
+  echo hold bench: FAIL
+  quit 1
 end
 
-* report settling, leakage and the hold level
+* A swing of more than 2 mV after tfinal keeps vctrl out of every 1 mV band about one level, so the
+* level has not settled by tfinal. The bench then prints no settling time, and the row fails.
+let spread_low_mv = (top_low - bottom_low) * 1e3
+let spread_high_mv = (top_high - bottom_high) * 1e3
+if spread_low_mv gt 2 | spread_high_mv gt 2
+  echo "spread_low_mv = $&spread_low_mv"
+  echo "spread_high_mv = $&spread_high_mv"
+  echo hold bench: vctrl still moves by more than 2 mV after 1.0 us and has not settled, so no settling time is given
+  quit 0
+end
+if settle_low gt tfinal | settle_high gt tfinal
+  echo error: vctrl leaves the 1 mV band after 1.0 us by less than 2 mV, so its settling is undecided
+  echo hold bench: FAIL
+  quit 1
+end
+
+* A level that still drifts between the window's halves is not final.
+let drift_mv = abs(late_low - early_low) * 1e3
+if abs(late_high - early_high) * 1e3 gt drift_mv
+  let drift_mv = abs(late_high - early_high) * 1e3
+end
+echo "hold_drift_mv = $&drift_mv"
+if drift_mv gt 0.1
+  echo error: the hold level drifts by more than 0.1 mV between the window's halves
+  echo hold bench: FAIL
+  quit 1
+end
+
+* report settling and the hold level
 let settle_low_us = settle_low * 1e6
 let settle_high_us = settle_high * 1e6
 let settle_us = settle_low_us
 if settle_high_us gt settle_low_us
   let settle_us = settle_high_us
 end
-let hold_leak_ua = leak * 1e6
 let error_low = final_low - v(vdd)[0] / 2
 let error_high = final_high - v(vdd)[0] / 2
 let hold_error_mv = error_low * 1e3
@@ -109,15 +165,9 @@ let vmid_error_mv = (vmid_low - v(vdd)[0] / 2) * 1e3
 echo "settle_low_us = $&settle_low_us"
 echo "settle_high_us = $&settle_high_us"
 echo "settle_us = $&settle_us"
-echo "hold_leak_ua = $&hold_leak_ua"
 echo "hold_error_mv = $&hold_error_mv"
 echo "hold_gap_mv = $&hold_gap_mv"
 echo "vmid_error_mv = $&vmid_error_mv"
-
-if $?failed
-  echo hold bench: FAIL
-  quit 1
-end
 echo hold bench: pass
 quit 0
 .endc

@@ -208,3 +208,80 @@ def test_static_offset_refuses_bad_input():
         blocks.cycle_charges(time, reference, np.zeros_like(feedback), current, 0.6, PERIOD, 0.5 * PERIOD)
     with pytest.raises(ValueError):
         blocks.cycle_charges(time, reference, feedback, current, 0.6, PERIOD, time[-1])
+
+
+def pfd_run(folder, up_width, down_width, delay=300e-12, current=40e-6, vdd=1.2, stop=None):
+    """A pfd.txt of the PFD deck's timing: buffered reference edges, up and down pulses after each,
+    and the pump's current, sinking during up and sourcing during down."""
+    period = 1 / blocks.presets.REFERENCE_HZ
+    stop = stop or blocks.PFD_FIRST_EDGE + (blocks.PFD_SETTLE_CYCLES + 0.75) * period + 0.4e-9
+    edge, buffer = 20e-12, 100e-12
+    time = np.linspace(0.0, stop, 20001)
+    reference, up, down, pump = (np.zeros_like(time) for _ in range(4))
+    start = blocks.PFD_FIRST_EDGE + buffer
+    while start < stop:
+        reference += vdd * np.clip((time - start + edge / 2) / edge, 0, 1) * (time < start + period / 2)
+        for wave, width in ((up, up_width), (down, down_width)):
+            rise = start + delay
+            wave += vdd * (np.clip((time - rise + edge / 2) / edge, 0, 1)
+                           - np.clip((time - rise - width + edge / 2) / edge, 0, 1))
+        pump += np.where((time > start + delay) & (time <= start + delay + up_width), -current, 0.0)
+        pump += np.where((time > start + delay) & (time <= start + delay + down_width), current, 0.0)
+        start += period
+    rows = np.column_stack([column for wave in (reference, up, down, pump) for column in (time, wave)])
+    np.savetxt(folder / "pfd.txt", rows)
+    return folder
+
+
+class Corner:
+    vdd = 1.2
+
+
+def test_pfd_figures_known_answer_in_both_orders(tmp_path):
+    for up_width, down_width in ((420e-12, 445e-12), (445e-12, 420e-12)):
+        folder = pfd_run(tmp_path, up_width, down_width)
+        overlap, delay, charge, ripple = blocks.pfd_figures(Corner(), folder, lambda frequency: 1e3)
+        assert overlap == pytest.approx(420e-12, rel=1e-3)
+        assert delay == pytest.approx(300e-12, abs=0.5e-12)
+        assert charge == pytest.approx(40e-6 * (down_width - up_width), rel=2e-2)
+        assert ripple > 0
+
+
+def test_pfd_figures_refuse_a_short_or_garbled_run(tmp_path):
+    period = 1 / blocks.presets.REFERENCE_HZ
+    folder = pfd_run(tmp_path, 420e-12, 445e-12, stop=blocks.PFD_FIRST_EDGE + (blocks.PFD_SETTLE_CYCLES + 0.5) * period)
+    with pytest.raises(ValueError):
+        blocks.pfd_figures(Corner(), folder, lambda frequency: 1e3)
+    (tmp_path / "pfd.txt").write_text(" 0 0 0 0 0 0\n 1e-9 1 1e-9 1 1e-9 1\n")
+    with pytest.raises(ValueError):
+        blocks.pfd_figures(Corner(), tmp_path, lambda frequency: 1e3)
+    (tmp_path / "pfd.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        blocks.pfd_figures(Corner(), tmp_path, lambda frequency: 1e3)
+
+
+class DeckCorner:
+    vdd = 1.2
+
+    def includes(self, core=False):
+        return "* includes"
+
+
+def tran_stop(deck):
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    return float(words[2])
+
+
+def test_divider_runs_reach_the_latest_divided_edge():
+    # the divided edge comes at most 15.5 clock periods after the release, plus the chain's delay
+    for period in blocks.DIVIDER_PERIODS:
+        stop = tran_stop(blocks.divider_deck(DeckCorner(), period))
+        assert stop >= blocks.DIVIDER_RELEASE + 15.5 * period + 1.5e-9
+
+
+def test_pfd_run_holds_one_whole_cycle_after_settling():
+    period = 1 / blocks.presets.REFERENCE_HZ
+    stop = tran_stop(blocks.pfd_deck(DeckCorner(), 0.6))
+    start = blocks.PFD_FIRST_EDGE + blocks.PFD_SETTLE_CYCLES * period - period / 4
+    # a reference buffer of up to 0.3 ns still leaves the whole cycle inside the run
+    assert start + 0.3e-9 + period <= stop < start + 2 * period

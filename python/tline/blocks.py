@@ -8,21 +8,33 @@ import numpy as np
 from tline import measure, presets, spice
 
 PUMP_STEP = 0.01
-PFD_STEP = 2e-12
-PFD_CYCLES = 6
+# The PFD run settles two reference cycles and measures the third (first edges at 1 ns, stop 23.4 ns,
+# 1333 steps a cycle). The PSP devices give ngspice's truncation-error control nothing to act on, so
+# the step is fixed. At ss_hot the net charge comes out 0.2% higher at 6 ps than at 2 ps.
+PFD_STEP = 6e-12
+PFD_FIRST_EDGE = 1e-9
+PFD_SETTLE_CYCLES = 2
 # The divider's delay is timed at 1 GHz, where the bench's buffer drives the spine to full swing at
 # every corner; each stage's delay is set by its own edges, not by the clock rate.
 DIVIDER_PERIODS = (1.0e-9, 0.96e-9)
 DIVIDER_FIRST_EDGE = 0.5e-9
-DIVIDER_RELEASE = DIVIDER_FIRST_EDGE + 8.5 * DIVIDER_PERIODS[0]
-DIVIDER_STEP = 5e-12
+DIVIDER_RELEASE = DIVIDER_FIRST_EDGE + 2.5 * DIVIDER_PERIODS[0]
+# The divided edge comes 12.5 to 15.5 clock periods after the release, as div4 then stands, plus the
+# chain's delay, so each run stops 18 periods after the release (stop 21 ns, 100 steps a clock period).
+DIVIDER_STEP = 10e-12
+DIVIDER_AFTER_RELEASE = 18
 FILTER_FREQUENCIES = (1e4, 125e6, 10)
 HOLD_RUN = 1.5e-6
 HOLD_STEP = 1e-9
 # The static offset run advances the reference by these steps, one a cycle after a settling cycle,
 # so that the phase error at the PFD's pins steps through zero whatever the reference buffer's delay.
+# At every corner the zero lies between the last two cycles. The cycles before them also settle the
+# pump's bias, and a run without the first of them gave 0.1 ps more at ss_hot (first clock at 2 ns,
+# stop 41.2 ns, 1600 steps a cycle). At tt the offset comes out 0.07 ps higher at 5 ps than at 2 ps,
+# and 0.38 ps higher at 10 ps.
 OFFSET_SHIFTS = (0.0, 50e-12, 100e-12, 150e-12)
 OFFSET_FIRST_CLOCK = 2e-9
+OFFSET_STEP = 5e-12
 
 
 # Decks
@@ -69,7 +81,7 @@ def pfd_deck(corner, vctrl):
     """PFD and pump in lock: reference and feedback rise together, control held at the lock point."""
     vdd = corner.vdd
     period = 1 / presets.REFERENCE_HZ
-    stop = (PFD_CYCLES + 0.5) * period
+    stop = PFD_FIRST_EDGE + (PFD_SETTLE_CYCLES + 0.75) * period + 0.4e-9
     return f"""* PFD and pump at zero phase error
 {corner.includes()}
 vdd vdd 0 {vdd}
@@ -77,8 +89,8 @@ vbench vbench 0 {vdd}
 xbias vdd vbn ipump vmid vdd 0 bias
 xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vhold hold 0 0
-vrefsrc ref_in 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
-vfbsrc fb_in 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})
+vrefsrc ref_in 0 pulse(0 {vdd} {PFD_FIRST_EDGE} 50p 50p {period / 2 - 50e-12} {period})
+vfbsrc fb_in 0 pulse(0 {vdd} {PFD_FIRST_EDGE} 50p 50p {period / 2 - 50e-12} {period})
 xrefbuf ref ref_in vbench 0 sg13g2_buf_4
 xfbbuf fb fb_in vbench 0 sg13g2_buf_4
 xpfd ref fb up upb dn dnb vdd 0 pfd
@@ -87,7 +99,7 @@ vctl vctrl 0 {vctrl}
 xlpf vctrl vzero 0 lpf
 .options method=trap
 .control
-tran {PFD_STEP} {stop} 0 {PFD_STEP}
+tran {PFD_STEP} {stop:.6e} 0 {PFD_STEP}
 wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
 .endc
 .end
@@ -132,7 +144,7 @@ vctl vctrl 0 {vctrl}
 xlpf vctrl vzero 0 lpf
 .options method=trap
 .control
-tran {PFD_STEP} {stop} 0 {PFD_STEP}
+tran {OFFSET_STEP} {stop:.6e} 0 {OFFSET_STEP}
 wrdata offset.txt v(ref) v(fb) i(vctl)
 .endc
 .end
@@ -146,7 +158,7 @@ def divider_deck(corner, period):
     edge falls at DIVIDER_FIRST_EDGE.
     """
     vdd = corner.vdd
-    stop = DIVIDER_RELEASE + 34 * period
+    stop = DIVIDER_RELEASE + DIVIDER_AFTER_RELEASE * period
     return f"""* divider chain delay, clock period {period}
 {corner.includes()}
 vdd vdd 0 {vdd}
@@ -164,7 +176,7 @@ xpfdload ref fb up upb dn dnb vdd 0 pfd
 vref ref 0 0
 .options method=trap
 .control
-tran {DIVIDER_STEP} {stop} 0 {DIVIDER_STEP}
+tran {DIVIDER_STEP} {stop:.6e} 0 {DIVIDER_STEP}
 wrdata divider.txt v(clk) v(fb)
 .endc
 .end
@@ -425,7 +437,7 @@ def pfd_figures(corner, folder, impedance_of):
     time, (reference, up, down, current) = spice.waveforms(
         folder / "pfd.txt", ["v(ref)", "v(up)", "v(dn)", "i(vctl)"])
     level = corner.vdd / 2
-    settle = 2 * period
+    settle = PFD_FIRST_EDGE + (PFD_SETTLE_CYCLES - 0.5) * period
     overlap = float(np.mean(np.minimum(pulse_widths(time, up, level, settle),
                                        pulse_widths(time, down, level, settle))))
     reference_edges = measure.crossings(time, reference, level, "rise")
