@@ -210,6 +210,13 @@ def test_static_offset_refuses_bad_input():
         blocks.cycle_charges(time, reference, feedback, current, 0.6, PERIOD, time[-1])
 
 
+class DeckCorner:
+    vdd = 1.2
+
+    def includes(self, core=False):
+        return "* includes"
+
+
 def pfd_run(folder, up_width, down_width, delay=300e-12, current=40e-6, vdd=1.2, stop=None):
     """A pfd.txt of the PFD deck's timing: buffered reference edges, up and down pulses after each,
     and the pump's current, sinking during up and sourcing during down."""
@@ -233,14 +240,10 @@ def pfd_run(folder, up_width, down_width, delay=300e-12, current=40e-6, vdd=1.2,
     return folder
 
 
-class Corner:
-    vdd = 1.2
-
-
 def test_pfd_figures_known_answer_in_both_orders(tmp_path):
     for up_width, down_width in ((420e-12, 445e-12), (445e-12, 420e-12)):
         folder = pfd_run(tmp_path, up_width, down_width)
-        overlap, delay, charge, ripple = blocks.pfd_figures(Corner(), folder, lambda frequency: 1e3)
+        overlap, delay, charge, ripple = blocks.pfd_figures(DeckCorner(), folder, lambda frequency: 1e3)
         assert overlap == pytest.approx(420e-12, rel=1e-3)
         assert delay == pytest.approx(300e-12, abs=0.5e-12)
         assert charge == pytest.approx(40e-6 * (down_width - up_width), rel=2e-2)
@@ -251,20 +254,13 @@ def test_pfd_figures_refuse_a_short_or_garbled_run(tmp_path):
     period = 1 / blocks.presets.REFERENCE_HZ
     folder = pfd_run(tmp_path, 420e-12, 445e-12, stop=blocks.PFD_FIRST_EDGE + (blocks.PFD_SETTLE_CYCLES + 0.5) * period)
     with pytest.raises(ValueError):
-        blocks.pfd_figures(Corner(), folder, lambda frequency: 1e3)
+        blocks.pfd_figures(DeckCorner(), folder, lambda frequency: 1e3)
     (tmp_path / "pfd.txt").write_text(" 0 0 0 0 0 0\n 1e-9 1 1e-9 1 1e-9 1\n")
     with pytest.raises(ValueError):
-        blocks.pfd_figures(Corner(), tmp_path, lambda frequency: 1e3)
+        blocks.pfd_figures(DeckCorner(), tmp_path, lambda frequency: 1e3)
     (tmp_path / "pfd.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        blocks.pfd_figures(Corner(), tmp_path, lambda frequency: 1e3)
-
-
-class DeckCorner:
-    vdd = 1.2
-
-    def includes(self, core=False):
-        return "* includes"
+        blocks.pfd_figures(DeckCorner(), tmp_path, lambda frequency: 1e3)
 
 
 def tran_stop(deck):
