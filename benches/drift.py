@@ -3,6 +3,7 @@
 
 import copy
 import json
+import math
 import os
 import re
 import sys
@@ -12,22 +13,27 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from tline import drift, oscillator, presets, spice  # noqa: E402
 
-WORKERS = 2
+# TLINE_WORKERS caps the side-by-side runs on a shared machine
+WORKERS = int(os.environ.get("TLINE_WORKERS", "2"))
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
-# Runs take 50 steps a cycle. The error goes as the step squared (0.109% and 0.020% at 50 and 100
-# steps against 200 at ff_cold, -40 C and 1.14 V), but its size and sign move with process,
-# temperature, supply and control (-0.08 to +0.28% at ss_hot), so the nearest band to 4.00 GHz is
-# run again at 100 steps at each temperature, supply and control, and sets the factor for its runs.
-STEP = 5e-12
-CHECK_STEP = 2.5e-12
-SETTLE = 2.5e-9
-# a run still drifting after that runs again with this start, which the weak start of the fast
-# bands at ss and -40 C needs
-LONG_SETTLE = 5e-9
-WINDOW = 2e-9
-FIRST_CODES = 5
-MAX_ROUNDS = 4
+# Tuning runs: 4.5 ps steps keep 50 a cycle up to 4.44 GHz, above the fastest low end (4.31 GHz at
+# ss_hot, -40 C, 1.26 V), and every run is held to that. The error goes as the step squared (0.109%
+# and 0.020% at 50 and 100 steps against 200 at ff_cold, -40 C and 1.14 V), but its size and sign
+# move with temperature, supply and control (-0.08 to +0.28% at ss_hot), so one band at each
+# temperature, supply and control runs again at 100 steps and sets the factor for its runs.
+STEP = 4.5e-12
+CHECK_STEP = STEP / 2
+LEAST_STEPS = 50
+# start 2 ns: every cycle after 1.9 ns is within 50 ppm of the settled period at ss_hot
+SETTLE = 2e-9
+# window 1.75 ns: each half holds three rising edges down to 3.43 GHz
+WINDOW = 1.75e-9
+# a run still drifting after that runs again with this start
+LONG_SETTLE = 4e-9
+# codes about the preset band, widened one a side a round until they bracket the targets
+FIRST_CODES = 4
+MAX_ROUNDS = 8
 GATE_SHIFTS = ROOT / "python/tline/drift_gates.json"
 # the make target drift-sweep runs both ends of every band at every temperature and supply, which
 # shows what the inner bands' ends from tuning ratios cost and gives the logic bench its drift cases
@@ -109,6 +115,7 @@ class Bench:
         self.unshifted = set()
         self.factors = {}
         self.checks = {}
+        self.reruns = 0
 
     def deck(self, key, step=STEP, settle=SETTLE):
         temperature, vdd, code, vctrl = key
@@ -124,7 +131,8 @@ class Bench:
         return deck, start, shift
 
     def run(self, wanted, checks=()):
-        """Run every (temperature, vdd, code, vctrl) not yet run, and each step check's key again at 100 steps."""
+        """Run every (temperature, vdd, code, vctrl) not yet run, and each step check's key, which must be
+        among them, again at 100 steps."""
         decks, keys = {}, {}
         for key in dict.fromkeys(wanted):
             if key in self.runs:
@@ -149,6 +157,7 @@ class Bench:
             for name, key in drifting.items():
                 self.runs[key] = oscillator.settled_run(longer[name])
                 self.starts[key] = (name, *self.starts[key][1:])
+            self.reruns += len(drifting)
 
         # extrapolate each check to a zero step
         for check in checks:
@@ -162,6 +171,23 @@ class Bench:
 
     def frequency(self, key):
         return self.runs[key]["frequency"] * self.factors[factor_key(key)]
+
+    def too_coarse(self):
+        """Every run taken that misses the least steps a cycle, as text."""
+        misses = [steps_miss(name, self.runs[key]["frequency"], STEP, LEAST_STEPS)
+                  for key, (name, _, _) in self.starts.items()]
+        misses += [steps_miss(name, run["frequency"], CHECK_STEP, 2 * LEAST_STEPS) for name, run in self.checks.items()]
+        return [miss for miss in misses if miss]
+
+
+def steps_miss(name, frequency, step, least):
+    """Text when a run of this frequency takes fewer than least steps a cycle, else None."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        return f"{name} has no frequency to count steps a cycle against ({frequency!r})"
+    steps = 1 / (frequency * step)
+    if steps < least:
+        return f"{name} takes {steps:.1f} steps a cycle at {frequency / 1e9:.4f} GHz (at least {least})"
+    return None
 
 
 def factor_key(key):
@@ -188,13 +214,13 @@ def main():
         print(f"hold level at {temperature:4d} C, {vdd:.2f} V: {level:.4f} V", flush=True)
 
     # bands at the hold level, widened until they bracket the targets
-    first = presets.BAND[corner.name] - FIRST_CODES // 2
-    codes = {condition: list(range(first, first + FIRST_CODES)) for condition in conditions}
-    checks = [(*condition, presets.BAND[corner.name], vctrl) for condition in conditions
-              for vctrl in (end_control("low", condition[1]), hold[condition], end_control("high", condition[1]))]
+    band = presets.BAND[corner.name]
+    first = max(0, band - (FIRST_CODES - 1) // 2)
+    codes = {condition: list(range(first, min(16, first + FIRST_CODES))) for condition in conditions}
+    checks = [(*condition, band, hold[condition]) for condition in conditions]
     for round_number in range(MAX_ROUNDS):
-        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]]
-                  + (checks if round_number == 0 else []), checks if round_number == 0 else ())
+        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]],
+                  checks if round_number == 0 else ())
         wider = {}
         for condition in conditions:
             low, high = codes[condition][0], codes[condition][-1]
@@ -218,17 +244,21 @@ def main():
             cases.append(((chosen, running, vdd), drift.picks(mids[chosen, vdd])))
 
     # tuning ends at the first and last band kept, and in a sweep at every band and control
-    wanted, measured = [], {}
+    wanted, measured, checks = [], {}, []
     for (chosen, running, vdd), kept in cases:
         kept_codes = [code for code, _, _ in kept]
         measured[chosen, running, vdd] = sorted({kept_codes[0], kept_codes[-1]})
         wanted += [(running, vdd, code, hold[running, vdd]) for code in kept_codes]
         wanted += [(running, vdd, code, end_control(end, vdd))
                    for code in measured[chosen, running, vdd] for end in ("low", "high")]
+
+        # step checks of the ends on the measured band nearest the preset, whose runs are taken anyway
+        nearest = min(measured[chosen, running, vdd], key=lambda code: (abs(code - band), code))
+        checks += [(running, vdd, nearest, end_control(end, vdd)) for end in ("low", "high")]
     if SWEEP:
         wanted += [(*condition, code, end_control(end, condition[1]))
                    for condition in conditions for code in codes[condition] for end in ("low", "high")]
-    bench.run(wanted)
+    bench.run(wanted, checks)
 
     print("temp C  vdd V  code  f(low) GHz  f(hold) GHz  f(high) GHz", flush=True)
     for key in sorted({key[:3] for key in bench.runs}):
@@ -254,17 +284,17 @@ def main():
     write_gates(corner, bench)
 
     spice.figure("drift_margin_pct", margin)
-    spice.figure("drift_runs", len(bench.runs) + len(bench.checks))
+    spice.figure("drift_runs", len(bench.runs) + len(bench.checks) + bench.reruns)
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
     # settling criterion
     runs = {name: bench.runs[key] for key, (name, _, _) in bench.starts.items()}
     runs.update(bench.checks)
-    misses = oscillator.unsettled(runs)
+    misses = oscillator.unsettled(runs) + bench.too_coarse()
     if bench.unshifted:
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
     if misses:
-        raise SystemExit("error: not settled: " + "; ".join(misses))
+        raise SystemExit("error: not settled or too coarse: " + "; ".join(misses))
 
 
 def case_margins(bench, cases, hold, measured):

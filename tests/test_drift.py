@@ -1,6 +1,7 @@
 # Drift after calibration
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -226,3 +227,79 @@ def test_drift_cases_take_the_harder_supply_in_both_orders(order):
     assert vdd == order[1]
     assert (code, end) == (6, "low")
     assert margin == pytest.approx(100 * (3.88e9 * 1.008 - 3.91e9) / 3.91e9, rel=1e-9)
+
+
+def test_steps_miss_counts_steps_a_cycle():
+    assert drift_bench.steps_miss("run", 4.0e9, 4.5e-12, 50) is None
+    assert "49.4 steps" in drift_bench.steps_miss("run", 4.5e9, 4.5e-12, 50)
+    assert drift_bench.steps_miss("run", 4.0e9, 2.25e-12, 100) is None
+    assert drift_bench.steps_miss("run", 4.0e9, 4.5e-12, 100) is not None
+    for garbled in (float("nan"), 0.0, -4.0e9):
+        assert drift_bench.steps_miss("run", garbled, 4.5e-12, 50) is not None
+
+
+class FakeCorner:
+    """Enough of a signoff corner for the bench to write decks."""
+
+    def __init__(self, folder, name="ss_hot"):
+        self.name, self.vdd, self.folder = name, 1.2, folder
+
+    def includes(self):
+        return "* no includes"
+
+
+def model_frequency(temperature, vdd, code, vctrl):
+    """Settled frequency of a made-up oscillator: faster cold and at low control."""
+    hold = 0.5705 if vdd < 1.2 else 0.6325
+    middle = 4.25e9 - 65e6 * code - (25e6 if temperature > 0 else 0.0) + (10e6 if vdd > 1.2 else 0.0)
+    return middle * (1 - 0.09 * (vctrl - hold))
+
+
+def deck_key(deck):
+    code, vctrl = re.search(r"code (\d+), control (\S+) V", deck).groups()
+    temperature = int(re.search(r"^\.temp (\S+)", deck, re.MULTILINE).group(1))
+    vdd = float(re.search(r"^vdd vdd 0 (\S+)", deck, re.MULTILINE).group(1))
+    step = float(re.search(r"^tran (\S+)", deck, re.MULTILINE).group(1))
+    return (temperature, vdd, int(code), float(vctrl)), step
+
+
+def test_bench_runs_each_key_once_and_removes_the_step_error(tmp_path, monkeypatch, capsys):
+    names = []
+
+    def run_all(corner, decks, workers):
+        names.extend(decks)
+        return {name: deck for name, deck in decks.items()}
+
+    def settled_run(deck):
+        key, step = deck_key(deck)
+        # a step error that goes as the step squared, and differs with temperature and control
+        error = (0.002 if key[0] < 0 else -0.001) * (1 + key[3]) * (step / 5e-12) ** 2
+        return {"frequency": model_frequency(*key) * (1 + error), "drift_ppm": 0.0, "offset_p": 0.0, "offset_n": 0.0}
+
+    monkeypatch.setattr(drift_bench.spice, "Corner", lambda: FakeCorner(tmp_path))
+    monkeypatch.setattr(drift_bench.spice, "run_all", run_all)
+    monkeypatch.setattr(drift_bench.spice, "simulation_minutes", lambda: 0.0)
+    monkeypatch.setattr(drift_bench.oscillator, "settled_run", settled_run)
+    monkeypatch.setattr(drift_bench, "hold_level",
+                        lambda deck: 0.5705 if "vdd vdd 0 1.14" in deck else 0.6325)
+    drift_bench.main()
+    printed = capsys.readouterr().out
+
+    assert len(names) == len(set(names))
+    steps = [name for name in names if name.startswith("step_")]
+    assert len(steps) == 12
+    assert all(name[len("step_"):] in names for name in steps)
+
+    # the least margin from the made-up oscillator's own frequencies
+    expected = []
+    for vdd in drift_bench.SUPPLIES:
+        hold = {temperature: 0.5705 if vdd < 1.2 else 0.6325 for temperature in drift_bench.TEMPERATURES}
+        for chosen, running in ((-40, 125), (125, -40)):
+            kept = drift.picks({code: model_frequency(chosen, vdd, code, hold[chosen]) for code in range(16)
+                                if 3.7e9 < model_frequency(chosen, vdd, code, hold[chosen]) < 4.3e9})
+            ends = {code: {end: model_frequency(running, vdd, code, drift_bench.end_control(end, vdd))
+                           for end in ("low", "high")} for code, _, _ in kept}
+            expected.append(drift.least(drift.margins(kept, ends))[0])
+    figure = float(re.search(r"^drift_margin_pct = (\S+)", printed, re.MULTILINE).group(1))
+    assert figure == pytest.approx(min(expected), abs=2e-4)
+    assert re.search(r"^drift_runs = (\d+)", printed, re.MULTILINE).group(1) == str(len(names) - 4)
