@@ -252,9 +252,11 @@ def main():
         wanted += [(running, vdd, code, end_control(end, vdd))
                    for code in measured[chosen, running, vdd] for end in ("low", "high")]
 
-        # step checks of the ends on the measured band nearest the preset, whose runs are taken anyway
-        nearest = min(measured[chosen, running, vdd], key=lambda code: (abs(code - band), code))
-        checks += [(running, vdd, nearest, end_control(end, vdd)) for end in ("low", "high")]
+        # Check the ends' step error on the preset band, as at the hold level. The error moves with the
+        # band (+0.009% on code 2 against +0.058% on code 6 at ss_hot, 125 C, 1.14 V, low end), and
+        # the middle band sits nearest the inner bands, whose ends come from ratios.
+        checks += [(running, vdd, band, end_control(end, vdd)) for end in ("low", "high")]
+    wanted += checks
     if SWEEP:
         wanted += [(*condition, code, end_control(end, condition[1]))
                    for condition in conditions for code in codes[condition] for end in ("low", "high")]
