@@ -17,21 +17,22 @@ from tline import drift, oscillator, presets, spice  # noqa: E402
 WORKERS = int(os.environ.get("TLINE_WORKERS", "2"))
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
-# Tuning runs: 4.5 ps steps keep 50 a cycle up to 4.44 GHz, above the fastest low end (4.31 GHz at
-# ss_hot, -40 C, 1.26 V), and every run is held to that. The error goes as the step squared (0.109%
-# and 0.020% at 50 and 100 steps against 200 at ff_cold, -40 C and 1.14 V), but its size and sign
-# move with temperature, supply and control (-0.08 to +0.28% at ss_hot), so one band at each
-# temperature, supply and control runs again at 100 steps and sets the factor for its runs.
+# Tuning runs take 4.5 ps steps, 50 a cycle up to 4.44 GHz, above the fastest low end (4.31 GHz at
+# ss_hot, -40 C and 1.26 V), and the bench fails any run that takes fewer. The step error moves with
+# temperature, supply, control and band (-0.08 to +0.28% on the preset band at ss_hot in 5 ps steps,
+# +0.6% on code 1 at -40 C, 1.26 V and the low end), so the preset band runs again at 100 steps at
+# each temperature, supply and control, and the two runs, taken as erring with the step squared,
+# give the factor for every run there.
 STEP = 4.5e-12
 CHECK_STEP = STEP / 2
 LEAST_STEPS = 50
-# start 2 ns: every cycle after 1.9 ns is within 50 ppm of the settled period at ss_hot
+# start 2 ns: in start-up runs at ss_hot every period after 1.9 ns is within 50 ppm of the settled one
 SETTLE = 2e-9
 # window 1.75 ns: each half holds three rising edges down to 3.43 GHz
 WINDOW = 1.75e-9
 # a run still drifting after that runs again with this start
 LONG_SETTLE = 4e-9
-# codes about the preset band, widened one a side a round until they bracket the targets
+# codes about the preset band, widened by one a side each round until they bracket the targets
 FIRST_CODES = 4
 MAX_ROUNDS = 8
 GATE_SHIFTS = ROOT / "python/tline/drift_gates.json"
