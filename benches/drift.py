@@ -257,7 +257,8 @@ def main():
         # sits nearest the inner bands, whose ends come from ratios. Note that the error also moves
         # with the band, which one factor does not follow: on the low end at ff_cold, -40 C and 1.26 V
         # it is 0.35% on code 2 and about 0.08% on code 5 in 5 ps steps (from that band's runs at 5
-        # and 4.5 ps), and at ss_hot, 125 C, 1.14 V it is 0.009% on code 2 and 0.058% on code 6.
+        # and 4.5 ps), and at ss_hot, 125 C and 1.14 V it is 0.009% on code 2 and 0.058% on code 6 in
+        # 4.5 ps steps.
         checks += [(running, vdd, band, end_control(end, vdd)) for end in ("low", "high")]
     wanted += checks
     if SWEEP:
