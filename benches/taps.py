@@ -7,18 +7,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 
-# At ss_hot the tap delays still move by 2 to 5 ps between 5 and 10 ns, and settle to 0.1 ps by 10 ns
-SETTLE = 10e-9
-WINDOW = 4e-9
+# start 9 ns, window 2 ns (8 ring cycles), 4.8 ps steps (50 a cycle up to 4.17 GHz)
+# The tap delays at ss_hot still move by 2 to 5 ps between 5 and 10 ns. The slowest node is the
+# recoverer's second self-biased stage, whose offset falls to about 1 mV by 9 ns at tt and ss_hot.
+SETTLE = 9e-9
+WINDOW = 2e-9
+STEP = 4.8e-12
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
 # settling criterion of the tap path
 # No DC flows through the couplings' gate feeds or the self-biased stages' feedback resistors once
 # settled, so a mean offset across either is charge still moving. The edge bound is a sixteenth of
-# the skew row.
+# the skew row over a 4 ns window, scaled to this window so that it holds the same drift rate.
 COUPLING_MV = 2.0
 SLICER_MV = 2.0
-EDGE_DRIFT_PS = 0.5
+EDGE_DRIFT_PS = 0.5 * WINDOW / 4e-9
 
 # self-biased stages as (input, output): two in each recoverer, one in each buffer
 # The recoverer's output is its port, which is the oscillator's net rec0 to rec7.
@@ -35,7 +38,7 @@ def deck(corner, code):
 {presets.oscillator(corner, code, corner.vdd / 2)}
 .options method=trap
 .control
-tran {presets.STEP} {SETTLE + WINDOW} {SETTLE} {presets.STEP}
+tran {STEP} {SETTLE + WINDOW} {SETTLE} {STEP}
 wrdata clocks.txt {clocks}
 wrdata ring.txt {rings}
 wrdata supply.txt i(vddo_sense)
