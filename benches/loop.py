@@ -18,6 +18,10 @@ from jitter import decks as noise_decks  # noqa: E402
 
 # TLINE_WORKERS caps the side-by-side block runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
+
+# oscillator tuning runs: 50 steps a cycle, read over oscillator.WINDOW from oscillator.SETTLE
+TUNING_STEP = 2 * presets.STEP
+
 STEP = 5e-12
 BEHAVIOURAL_STEP = 20e-12
 ENDS = ("low", "mid", "high")
@@ -60,11 +64,9 @@ def block_decks(corner, code, with_bands):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
     oscillators = {}
     for band in sorted({0, code, 15}) if with_bands else [code]:
-        # the end bands serve only the lock-time run's band table, so they take 50 steps a cycle
-        step = presets.STEP if band == code else 2 * presets.STEP
         for end, vctrl in zip(ENDS, controls_of(corner)):
             name = f"band_{band:02d}_{end}"
-            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=step)
+            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=TUNING_STEP)
             oscillators[name] = (band, vctrl)
     return decks, oscillators
 
@@ -191,6 +193,7 @@ def model_bench(corner):
     spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
     spice.figure("lock_time_us", lock_time(corner, parameters, bands))
     jitter_estimate(corner, parameters, code)
+    spice.figure("cpu_minutes", spice.simulation_minutes())
 
 
 # Jitter estimate

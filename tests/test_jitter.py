@@ -292,3 +292,47 @@ def test_bias_points_follow_the_cycle():
     assert phases == pytest.approx([0, math.pi / 2, math.pi, 3 * math.pi / 2])
     assert points[1] == pytest.approx((1.1, 0.1), abs=1e-4)
     assert points[3] == pytest.approx((0.1, 1.1), abs=1e-4)
+
+
+# Kick plan and twin decks
+
+class Corner:
+    name = "tt"
+    vdd = 1.2
+
+    def includes(self):
+        return ".include models"
+
+
+def test_kicks_keep_their_spacing():
+    plan = decks.kick_plan(F0)
+    times = np.array([time for _, time in plan])
+    assert len(plan) == decks.NODE0_KICKS + decks.TAP_KICKS >= 20
+    assert times[0] == pytest.approx(decks.KICK_START)
+    assert np.min(np.diff(times)) >= decks.CYCLES_APART * PERIOD * (1 - 1e-9)
+
+
+def test_node0_kicks_cover_the_cycle_in_order():
+    plan = decks.kick_plan(F0, start=1e-9, cycles_apart=3)
+    node0 = [time for node, time in plan if node == "xo.p0"]
+    shares = [((time - 1e-9) / PERIOD) % 1 for time in node0]
+    assert shares == pytest.approx(np.arange(decks.NODE0_KICKS) / decks.NODE0_KICKS, abs=1e-9)
+    assert [node for node, _ in plan][decks.NODE0_KICKS:] == ["xo.p1"] * decks.TAP_KICKS
+
+
+def test_twin_decks_differ_only_in_kick_height():
+    plan = decks.kick_plan(F0)
+    reference = decks.isf_deck(Corner(), 4, 0.6, plan, 0.0).splitlines()
+    kicked = decks.isf_deck(Corner(), 4, 0.6, plan, decks.KICK_CHARGE).splitlines()
+    changed = [(a, b) for a, b in zip(reference, kicked) if a != b]
+    assert len(reference) == len(kicked)
+    assert len(changed) == len(plan) + 1
+    height = 2 * decks.KICK_CHARGE / decks.KICK_WIDTH
+    assert all(b == a.replace(f" {0.0:.6e} ", f" {height:.6e} ") for a, b in changed[1:])
+
+
+def test_twin_decks_run_at_the_isf_step_with_a_fixed_step():
+    deck = decks.isf_deck(Corner(), 4, 0.6, decks.kick_plan(F0), 0.0)
+    assert f"tran {decks.ISF_STEP} " in deck and deck.rstrip().endswith(".end")
+    assert "trtol=" in deck
+    assert decks.ISF_STEP <= PERIOD / 50

@@ -12,13 +12,18 @@ KICK_WIDTH = 10e-12
 NODE0_KICKS = 16
 TAP_KICKS = 4
 # Kicks come three cycles apart, and each phase step is read on the third edge after the last edge
-# before its kick, which keeps the jitter runs near 3 CPU-minutes a corner. At tt a single step moves by
-# up to 6% of the largest from the third edge to the fourth, as the line's other modes decay, but
-# the rms over the cycle moves by 0.05% and the mean by 3% of itself. The bench prints how far the
-# rms moves from the second edge to the third.
+# before its kick, because the line's other modes take that long to decay. In the model bench at tt
+# (extracted pair and bank) the rms step moved by 7% from the first edge to the second and by 1.5% from
+# the second to the third, and single steps by up to a fifth. The bench prints how far the rms moves
+# from the second edge to the third.
 CYCLES_APART = 3
 SETTLED_EDGES = 3
-KICK_START = 2.5e-9
+# The ring's swing is within 0.2% of its final value from 0.6 ns. Kicks from 1 ns instead of 2.5 ns moved
+# the rms sensitivity by 0.1% at tt.
+KICK_START = 1.0e-9
+# 50 steps a cycle (5 ps). Against 100 steps at tt the rms sensitivity rose by 1.7%, and with the earlier
+# start as well the jitter fell from 0.541 to 0.539 ps.
+ISF_STEP = 2 * presets.STEP
 ISF_VECTORS = ["v(xo.p0,xo.n0)", "v(xo.p0)", "v(xo.n0)", "v(xo.p1,xo.n1)", "v(clk0)"]
 
 # bias points of the pair over one cycle
@@ -36,7 +41,7 @@ DIVIDER_PFD_GATES = 36
 TAP_GATES = 6
 
 
-def kick_plan(frequency_hz):
+def kick_plan(frequency_hz, start=KICK_START, cycles_apart=CYCLES_APART):
     """(node, time) of each kick: node 0 over sixteen phases of the cycle, then the tap over four."""
     period = 1 / frequency_hz
     plan = []
@@ -44,27 +49,31 @@ def kick_plan(frequency_hz):
         if index < NODE0_KICKS:
             node, share = "xo.p0", index / NODE0_KICKS
         else:
-            # one more cycle where the phases restart, so that no two kicks come closer than CYCLES_APART
+            # one more cycle where the phases restart, so that no two kicks come closer than cycles_apart
             node, share = "xo.p1", 1 + (index - NODE0_KICKS + 0.5) / TAP_KICKS
-        plan.append((node, KICK_START + (index * CYCLES_APART + share) * period))
+        plan.append((node, start + (index * cycles_apart + share) * period))
     return plan
 
 
-def isf_deck(corner, code, vctrl, plan, charge):
+def isf_deck(corner, code, vctrl, plan, charge, step=ISF_STEP, cycles_apart=CYCLES_APART):
     """Settled oscillator with charge kicks into ring nodes; charge 0 keeps every breakpoint."""
     height = 2 * charge / KICK_WIDTH
     sources = []
     for index, (node, time) in enumerate(plan):
         sources.append(f"ikick{index} 0 {node} pwl(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {height:.6e}"
                        f" {time + KICK_WIDTH:.6e} 0)")
-    stop = plan[-1][1] + (CYCLES_APART + 1) / presets.REFERENCE_HZ / presets.DIVIDE
+    stop = plan[-1][1] + (cycles_apart + 1) / presets.REFERENCE_HZ / presets.DIVIDE
+    first = min(time for _, time in plan)
+
+    # A kick must never shorten a step, so that both runs keep the same time points. The trtol option
+    # lifts the truncation error bound, and the fixed step still bounds every step.
     return f"""* oscillator kicked by {charge * 1e15:.1f} fC, code {code}, control {vctrl:.4f} V
 {corner.includes()}
 {presets.oscillator(corner, code, vctrl)}
 {chr(10).join(sources)}
-.options method=trap
+.options method=trap trtol=1000
 .control
-tran {presets.STEP} {stop:.6e} {KICK_START / 2:.6e} {presets.STEP}
+tran {step} {stop:.6e} {first / 2:.6e} {step}
 wrdata isf.txt {" ".join(ISF_VECTORS)}
 .endc
 .end
