@@ -19,8 +19,11 @@ from jitter import decks as noise_decks  # noqa: E402
 # TLINE_WORKERS caps the side-by-side block runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 
-# oscillator tuning runs: 50 steps a cycle, read over oscillator.WINDOW from oscillator.SETTLE
-TUNING_STEP = 2 * presets.STEP
+# Oscillator tuning runs, read over oscillator.WINDOW from oscillator.SETTLE. The lock band's runs take
+# 100 steps a cycle, because they set the gain and the lock point, and at 50 steps the gain moved by 2%
+# at tt and by 6% at ff_cold. The end bands serve only the lock-time run's band table at 50 steps.
+LOCK_BAND_STEP = presets.STEP
+END_BAND_STEP = 2 * presets.STEP
 
 STEP = 5e-12
 BEHAVIOURAL_STEP = 20e-12
@@ -66,7 +69,8 @@ def block_decks(corner, code, with_bands):
     for band in sorted({0, code, 15}) if with_bands else [code]:
         for end, vctrl in zip(ENDS, controls_of(corner)):
             name = f"band_{band:02d}_{end}"
-            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=TUNING_STEP)
+            step = LOCK_BAND_STEP if band == code else END_BAND_STEP
+            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=step)
             oscillators[name] = (band, vctrl)
     return decks, oscillators
 
