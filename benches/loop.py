@@ -2,6 +2,7 @@
 # Model and loop benches: block measurements, the sampled model, and the loop on transistors
 
 import argparse
+import json
 import math
 import os
 import subprocess
@@ -13,18 +14,29 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from tline import blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
+from make_core_starts import RECORD, TABLE, read_start  # noqa: E402
 from make_gate_levels import corrected  # noqa: E402
 from jitter import decks as noise_decks  # noqa: E402
 
 # TLINE_WORKERS caps the side-by-side block runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
+# whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
 BEHAVIOURAL_STEP = 20e-12
 ENDS = ("low", "mid", "high")
-RESET_RELEASE = 30e-9
-SETTLE_WINDOW = 10e-9
+# The divider is released as the osc bench's 3 ns window starts, 2.5 ns into the run, and the start
+# is measured over that window; the reference's first edge comes after it.
+RESET_RELEASE = oscillator.SETTLE
 # the divider's first edge comes 3.7 to 4.8 ns after reset release at the three corners
 FIRST_EDGE_WAIT = 7e-9
+# The transistor loop run holds one reference edge a cycle and ends just after the control is read
+# an eighth of a period ahead of the next edge, which the correction over ten cycles needs last.
+STOP_MARGIN = 50e-12
+# Settling bounds of the whole core's start. 0.5 MHz is about 2 mV of control, and 1 mV left across
+# R moves the control by about as much over the filter's 50 ns, about 0.3 MHz.
+START_FREQUENCY_MHZ = 0.5
+START_FILTER_MV = 1.0
+START_EDGE_PS = 10
 # sixteen periods of the oscillator's second harmonic on vctrl
 RIPPLE_WINDOW = 2e-9
 START_ERROR = 185e-12
@@ -37,10 +49,11 @@ LAST = 8
 SLIP_WINDOW = 10
 REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+RING_VECTOR = "v(xcore.xosc.p0,xcore.xosc.n0)"
 GATE_VECTORS = ["v(xcore.xosc.xvar.gate_p)", "v(xcore.xosc.xvar.gate_n)", "v(xcore.xosc.xvar.vbias)"]
-# ss_hot and ff_cold take the two-run form in CI, which must stay within its time; the make target
+# CI takes the two-run form at every corner, which must stay within its time; the make target
 # loop-whole sets TLINE_WHOLE_LOOP to run the whole loop on transistors at every corner
-WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_LOOP") else ("tt",)
+WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_LOOP") else ()
 
 
 # Block measurements, side by side
@@ -384,6 +397,7 @@ tran {STEP} {stop} 0 {STEP}
 wrdata loop.txt {" ".join(LOOP_VECTORS)}
 wrdata probe.txt v(probe_in) v(probe)
 wrdata clock.txt v(clk0)
+wrdata ring.txt {RING_VECTOR}
 wrdata zero.txt v(xcore.vzero)
 wrdata gates.txt {" ".join(GATE_VECTORS)}
 .endc
@@ -425,80 +439,134 @@ def controls_before(time, control, reference_edges):
 
 
 def transistor_run(corner, parameters, code, cycles):
-    """Settle the core with the divider in reset, place the reference, then close the loop.
+    """Start the core from the table's settled start, place the reference, and close the loop.
 
-    As the ring starts, the varactor draws charge from vctrl, which C1 then returns through R over
-    about 40 ns. A first settling run measures that charge and the frequency. The next two start
-    with vctrl raised by the charge over C2, so that the filter sits at its preset once the ring
-    runs, and each corrects the preset from the frequency of the one before, because the core runs
-    a few MHz away from the oscillator alone. The last one places the reference; the loop run
-    starts from its state but for a final secant step on the control, which moves the first
-    divided edge by a few ps.
+    The table gives the control preset, the filter's extra charge for the varactor's draw as the
+    ring starts, the gates' shift from the gate level table, and the first divided edge after the
+    divider's release. The run measures its own start over the osc bench's window and fails when it
+    was not settled, and records the start that it asks for next either way.
+    """
+    start = read_start(corner.name, code)
+    fresh = start is None
+    if fresh:
+        start = {"code": code, "control": parameters.lock_vctrl, "filter_offset": 0.0, "gate_shift": [0.0, 0.0],
+                 "first_edge": None, "buffer_delay": None}
+    control, offset, shift = start["control"], start["filter_offset"], tuple(start["gate_shift"])
 
-    vctrl is a filter node here, not a source, so its fall as the ring starts pulls the varactor's
-    gates about 5 mV below the charge that the gate table gives them, and they recover over about
-    50 ns. Each run therefore measures the gates' offset from their bias early on, and the next run
-    moves their start levels by it, as the table's generator does.
+    # start only, to build or renew the table
+    if fresh or os.environ.get("TLINE_CORE_START"):
+        stop = RESET_RELEASE + FIRST_EDGE_WAIT
+        folder = spice.run(corner, "start", core_deck(corner, code, control, None, stop, offset=offset, shift=shift))
+        state, misses = check_start(corner, parameters, start, folder)
+        if fresh:
+            raise SystemExit(f"error: no whole-core start for {corner.name} in {TABLE.name};"
+                             f" run benches/make_core_starts.py on this run's folder")
+        if misses:
+            raise SystemExit("error: whole-core start not settled: " + "; ".join(misses))
+        raise SystemExit(0)
+
+    # place the reference ahead of the table's first divided edge
+    period = 1 / presets.REFERENCE_HZ
+    first_reference = start["first_edge"] - START_SIGN * START_ERROR - start["buffer_delay"]
+    if first_reference <= oscillator.SETTLE + oscillator.WINDOW:
+        raise SystemExit(f"error: the first reference edge at {first_reference * 1e9:.3f} ns falls in the start window")
+    stop = first_reference + start["buffer_delay"] + (cycles - 1 / 8) * period + STOP_MARGIN
+    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, control, first_reference, stop,
+                                                           offset=offset, shift=shift))
+    state, misses = check_start(corner, parameters, start, folder)
+    if misses:
+        raise SystemExit("error: whole-core start not settled: " + "; ".join(misses))
+    spice.figure("start_gate_offset_mv", max(abs(value) for value in state["gate_offsets"]) * 1e3)
+    spice.figure("start_frequency_ghz", state["frequency"] / 1e9)
+    return control, state["frequency"], edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+
+
+def start_state(ring_time, ring, control_time, control, zero_time, zero, feedback_edges):
+    """Ring frequency, its drift, control and C1 node over the start window, and the first divided edge.
+
+    The window is the osc bench's, so the core's start is held to the oscillator alone's settling.
+    The frequency is read on node 0, because clk0's delay still moves there while the recoverers'
+    couplings and self-bias settle.
+    """
+    first, last = oscillator.SETTLE, oscillator.SETTLE + oscillator.WINDOW
+    window = (ring_time >= first) & (ring_time <= last)
+    frequency = measure.frequency(ring_time[window], ring[window], 0.0, cubic=True)
+    halves = measure.half_window_frequencies(ring_time, ring, 0.0, first, last, cubic=True)
+    edges = np.asarray(feedback_edges)
+    edges = edges[edges > RESET_RELEASE]
+    if edges.size == 0:
+        raise SystemExit("error: no divided edge after reset release")
+    return {
+        "frequency": frequency,
+        "drift_ppm": measure.drift_ppm(*halves),
+        "control": measure.average(control_time, control, first, last),
+        "final_control": measure.average(control_time, control, last - RIPPLE_WINDOW, last),
+        "zero": float(np.interp(last, zero_time, zero)),
+        "first_edge": float(edges[0]),
+    }
+
+
+def next_start(start, state, gain, c1_f, c2_f, shift):
+    """The start that moves the run's control to the lock frequency and its filter to rest.
+
+    The filter's extra charge grows by what the varactor still drew below the preset, on C2 and on C1.
     """
     target = presets.DIVIDE * presets.REFERENCE_HZ
-    vctrl = parameters.lock_vctrl
-    shift = (0.0, 0.0)
-    minutes = spice.simulation_minutes()
-    folder = spice.run(corner, "settle", core_deck(corner, code, vctrl, None, RESET_RELEASE, shift=shift))
-    frequency, measured_at, drawn = settled_core(corner, folder, parameters, vctrl)
-    shift, _ = next_shift(corner, code, vctrl, shift, folder)
-    offset = drawn / parameters.c2_f
-    print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V,"
-          f" {drawn * 1e15:.1f} fC drawn from the filter, so later runs start {offset * 1e3:.1f} mV above"
-          " their preset", flush=True)
-    vctrl = measured_at + (target - frequency) / parameters.kvco_hz_per_v
+    drawn = (c2_f * (start["control"] - state["final_control"]) + c1_f * (start["control"] - state["zero"]))
+    return {
+        "code": start["code"],
+        "control": round(state["control"] + (target - state["frequency"]) / gain, 5),
+        "filter_offset": round(start["filter_offset"] + drawn / c2_f, 5),
+        "gate_shift": [round(value, 5) for value in shift],
+        "first_edge": state["first_edge"],
+        "buffer_delay": state["buffer_delay"],
+    }
 
-    # correct the preset once more from a run that starts as the loop run will
-    folder = spice.run(corner, "correct", core_deck(corner, code, vctrl, None, RESET_RELEASE, offset=offset,
-                                                    shift=shift))
-    frequency, measured_at, _ = settled_core(corner, folder, parameters, vctrl)
-    shift, settled = next_shift(corner, code, vctrl, shift, folder)
-    print(f"whole core from {vctrl:.4f} V: {frequency / 1e9:.5f} GHz at {measured_at:.4f} V", flush=True)
-    corrected_vctrl = vctrl + (target - frequency) / parameters.kvco_hz_per_v
 
-    # first divided edge after reset release, from the loop run's own start
-    stop = RESET_RELEASE + FIRST_EDGE_WAIT
-    folder = spice.run(corner, "preset", core_deck(corner, code, corrected_vctrl, None, stop, offset=offset,
-                                                   shift=shift))
-    start_hz, start_at, _ = settled_core(corner, folder, parameters, corrected_vctrl)
-    shift, start_settled = next_shift(corner, code, corrected_vctrl, shift, folder)
-    print(f"whole core from {corrected_vctrl:.4f} V: {start_hz / 1e9:.5f} GHz at {start_at:.4f} V", flush=True)
-    print(f"settling runs of the whole core: {spice.simulation_minutes() - minutes:.1f} CPU-minutes", flush=True)
+def check_start(corner, parameters, start, folder):
+    """Measure the run's start, write the start it asks for next, and list every settling miss."""
+    ring_time, (ring,) = spice.waveforms(folder / "ring.txt", [RING_VECTOR])
+    time, _, feedback_edges, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
+    zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
+    state = start_state(ring_time, ring, time, control, zero_time, zero, feedback_edges)
+    state["buffer_delay"] = buffer_delay(folder, corner.vdd)
+    state["gate_offsets"] = start_gate_offsets(folder, corner.vdd)
+    shift = next_shift(corner, start["code"], start["control"], tuple(start["gate_shift"]), folder)
+    following = next_start(start, state, parameters.kvco_hz_per_v, parameters.c1_f, parameters.c2_f, shift)
+    print(f"whole core from {start['control']:.4f} V: {state['frequency'] / 1e9:.5f} GHz at"
+          f" {state['control']:.4f} V, drift {state['drift_ppm']:.1f} ppm, filter"
+          f" {(state['final_control'] - state['zero']) * 1e3:.2f} mV across R, first divided edge"
+          f" {state['first_edge'] * 1e9:.4f} ns, reference buffer {state['buffer_delay'] * 1e12:.1f} ps", flush=True)
+    print(f"next start: control {following['control']:.4f} V, filter offset"
+          f" {following['filter_offset'] * 1e3:.2f} mV", flush=True)
+    record = {"corner": corner.name, "run": folder.name,
+              "measured": {name: value for name, value in state.items() if name != "gate_offsets"},
+              "next": following}
+    (corner.folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    return state, start_misses(start, state)
 
-    # last step on the whole core's own gain, without another run
-    # Each MHz left at the start costs the loop tens of ps of phase while C1 moves, so the preset
-    # takes a secant step on the core's last two runs. The oscillator's phase at reset release then
-    # moves by a few ps, which the measured start error includes. A run whose gates were still
-    # settling reads the frequency low, so the secant needs both runs settled, else the step takes
-    # the oscillator alone's gain.
-    gain = parameters.kvco_hz_per_v
-    if settled and start_settled and abs(start_at - measured_at) > 2e-3:
-        gain = (start_hz - frequency) / (start_at - measured_at)
-        print(f"gain of the whole core between its last two runs: {gain / 1e6:.1f} MHz/V", flush=True)
-    if gain >= 0:
-        raise SystemExit(f"error: the whole core's gain {gain / 1e6:.1f} MHz/V is not negative")
-    final = corrected_vctrl + (target - start_hz) / gain
-    print(f"control preset {final:.4f} V", flush=True)
-    _, _, feedback_edges, _, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
-    if feedback_edges.size == 0:
-        raise SystemExit("error: no divided edge after reset")
-    delay = buffer_delay(folder, corner.vdd)
-    first_reference = feedback_edges[0] - START_SIGN * START_ERROR - delay
-    print(f"first divided edge {feedback_edges[0] * 1e9:.4f} ns, reference buffer {delay * 1e12:.1f} ps", flush=True)
 
-    stop = first_reference + (cycles + 0.5) / presets.REFERENCE_HZ
-    folder = spice.run(corner, f"loop_{cycles}", core_deck(corner, code, final, first_reference, stop,
-                                                           offset=offset, shift=shift))
-    offsets = start_gate_offsets(folder, corner.vdd)
-    print("gates off their bias early in the loop run: "
-          + " and ".join(f"{value * 1e3:.2f} mV" for value in offsets), flush=True)
-    spice.figure("start_gate_offset_mv", max(abs(value) for value in offsets) * 1e3)
-    return final, target, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+def start_misses(start, state):
+    """Every settling bound that a run's start misses, as text."""
+    target = presets.DIVIDE * presets.REFERENCE_HZ
+    misses = []
+    error_mhz = (state["frequency"] - target) / 1e6
+    if abs(error_mhz) > START_FREQUENCY_MHZ:
+        misses.append(f"{error_mhz:+.2f} MHz off the lock frequency (at most {START_FREQUENCY_MHZ})")
+    across = (state["final_control"] - state["zero"]) * 1e3
+    if abs(across) > START_FILTER_MV:
+        misses.append(f"{across:+.2f} mV across the filter's resistor (at most {START_FILTER_MV})")
+    if abs(state["drift_ppm"]) > oscillator.DRIFT_PPM:
+        misses.append(f"drifts {state['drift_ppm']:.1f} ppm between the window's halves (at most {oscillator.DRIFT_PPM})")
+    for side, value in zip(("p", "n"), state["gate_offsets"]):
+        if abs(value) * 1e3 > oscillator.GATE_OFFSET_MV:
+            misses.append(f"gate_{side} {value * 1e3:.2f} mV off its bias level (at most {oscillator.GATE_OFFSET_MV})")
+    if start["first_edge"] is None:
+        misses.append("no first divided edge in the table")
+    elif abs(state["first_edge"] - start["first_edge"]) * 1e12 > START_EDGE_PS:
+        misses.append(f"first divided edge {(state['first_edge'] - start['first_edge']) * 1e12:+.1f} ps from the"
+                      f" table's (at most {START_EDGE_PS})")
+    return misses
 
 
 def start_gate_offsets(folder, vdd):
@@ -511,8 +579,7 @@ def start_gate_offsets(folder, vdd):
 
 
 def next_shift(corner, code, vctrl, shift, folder):
-    """Gate start shift for the next run, from the offsets that this run's gates showed, and whether
-    both offsets were within the osc bench's settling bound."""
+    """Gate start shift for the next run, from the offsets that this run's gates showed."""
     start = [level + move for level, move in zip(presets.gate_levels(corner.name, code, vctrl), shift)]
     offsets = start_gate_offsets(folder, corner.vdd)
     moved = corrected(start, offsets)
@@ -520,22 +587,7 @@ def next_shift(corner, code, vctrl, shift, folder):
     print(f"gates {offsets[0] * 1e3:.2f} and {offsets[1] * 1e3:.2f} mV off their bias early in {folder.name},"
           f" so the next run starts them {shift[0] * 1e3:.2f} and {shift[1] * 1e3:.2f} mV from the table",
           flush=True)
-    settled = max(abs(value) for value in offsets) * 1e3 <= oscillator.GATE_OFFSET_MV
-    return shift, settled
-
-
-def settled_core(corner, folder, parameters, vctrl):
-    """Frequency and mean control before reset release, and the charge drawn from the filter."""
-    time, (clock,) = spice.waveforms(folder / "clock.txt", ["v(clk0)"])
-    window = (time >= RESET_RELEASE - SETTLE_WINDOW) & (time <= RESET_RELEASE)
-    settled = measure.frequency(time[window], clock[window], corner.vdd / 2)
-    time, _, _, control, _ = edge_record(folder, corner.vdd, 0, RESET_RELEASE)
-    zero_time, (zero,) = spice.waveforms(folder / "zero.txt", ["v(xcore.vzero)"])
-    measured_at = measure.average(time, control, RESET_RELEASE - SETTLE_WINDOW, RESET_RELEASE)
-    final = measure.average(time, control, RESET_RELEASE - RIPPLE_WINDOW, RESET_RELEASE)
-    drawn = (parameters.c2_f * (vctrl - final)
-             + parameters.c1_f * (vctrl - np.interp(RESET_RELEASE, zero_time, zero)))
-    return settled, measured_at, drawn
+    return shift
 
 
 def behavioural_run(corner, parameters, start_hz, cycles):
@@ -571,10 +623,12 @@ def loop_bench(corner):
         spice.figure(name, figures[name])
     whole = corner.name in WHOLE_LOOP_CORNERS
     cycles = CYCLES if whole else SHORT_CYCLES
+    minutes = spice.simulation_minutes()
 
     # loop on transistors
     vctrl, start_hz, (time, reference_edges, feedback_edges, control, current) = transistor_run(
         corner, parameters, code, cycles)
+    print(f"figures of run loop_{cycles}, the whole core on transistors over {cycles} reference cycles:", flush=True)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors on transistors, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("start_error_ps", abs(errors[0]) * 1e12)
@@ -583,17 +637,18 @@ def loop_bench(corner):
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
     spice.figure("preset_vctrl_v", vctrl)
 
-    # model from the same start: the same phase error and the core's own preset frequency
+    # model from the same start: the same phase error and the core's own start frequency
     predicted_errors, predicted_controls = model.step_run(parameters, errors[0], cycles + 1, start_hz)
     print("edge errors predicted by the model, ps: "
           + " ".join(f"{error * 1e12:.1f}" for error in predicted_errors[:len(errors)]), flush=True)
-    controls = controls_before(time, control, reference_edges[:cycles + 1])
+    controls = controls_before(time, control, np.append(reference_edges, reference_edges[-1] + period))
     measured_change = controls[SHORT_CYCLES] - controls[0]
     predicted_change = predicted_controls[SHORT_CYCLES] - predicted_controls[0]
     spice.figure("correction_ratio", measured_change / predicted_change)
     compared = min(cycles, len(errors))
     spice.figure("step_error_pct", 100 * np.max(np.abs(np.asarray(predicted_errors[:compared])
                                                        - errors[:compared])) / abs(errors[0]))
+    spice.figure("whole_core_cpu_minutes", spice.simulation_minutes() - minutes)
 
     if whole:
         spice.figure("lock_error_ps", measure.lock_error(reference_edges, feedback_edges, LAST) * 1e12)
@@ -602,6 +657,8 @@ def loop_bench(corner):
 
     # settling run with the fitted oscillator and dividers
     time, reference_edges, feedback_edges, _, _ = behavioural_run(corner, parameters, start_hz, CYCLES)
+    print(f"figures of run behavioural, the fitted oscillator and dividers over {CYCLES} reference cycles:",
+          flush=True)
     errors = measure.edge_errors(reference_edges, feedback_edges)
     print("edge errors, behavioural oscillator, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors), flush=True)
     spice.figure("settling_start_error_ps", abs(errors[0]) * 1e12)
