@@ -148,9 +148,6 @@ def measure_blocks(corner, code, with_bands):
     }
     bands = None
     if with_bands:
-        # measure the static offset at the lock point, after the oscillator runs that place it
-        folder = spice.run(corner, "offset", blocks.offset_deck(corner, lock_vctrl))
-        figures["static_offset_ps"] = blocks.static_offset(corner, folder) * 1e12
         codes = sorted({0, code, 15})
         bands = model.Bands(
             codes=tuple(codes), controls=tuple(controls),
@@ -630,6 +627,11 @@ def loop_bench(corner):
     parameters, figures, _, _ = measure_blocks(corner, code, with_bands=False)
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
         spice.figure(name, figures[name])
+
+    # static offset at the lock point, with the loop's own edges
+    # It bounds the lock error here, and no row of the model needs it, so the model bench leaves it out.
+    folder = spice.run(corner, "offset", blocks.offset_deck(corner, parameters.lock_vctrl))
+    spice.figure("static_offset_ps", blocks.static_offset(corner, folder) * 1e12)
     whole = corner.name in WHOLE_LOOP_CORNERS
     cycles = CYCLES if whole else SHORT_CYCLES
     minutes = spice.simulation_minutes()
