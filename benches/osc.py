@@ -2,26 +2,69 @@
 # Oscillator bench: band edges, overlap and divider range
 
 import json
+import os
 import sys
 from pathlib import Path
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
-from tline.oscillator import DRIFT_PPM, GATE_OFFSET_MV, frequency_deck, settled_run  # noqa: E402
+from tline.oscillator import (DRIFT_PPM, GATE_OFFSET_MV, GATE_VECTORS, SETTLE, WINDOW,  # noqa: E402
+                              frequency_deck, settled_run)
 
-# The tuning runs take 50 steps a cycle. Trap then reads the top band up to 0.6% high against 100 steps,
-# far inside the margins of every row here, and the divider runs keep the finer step for the TSPC edges.
-TUNING_STEP = 2 * presets.STEP
-RESET_RELEASE = 2e-9
-DIVIDED_PERIODS = 3.3
-WORKERS = 3
+# Every tuning run takes at least 50 steps a cycle: 4.5 ps for codes 0 to 7 (up to 4.44 GHz) and
+# 5 ps for the rest (up to 4.0 GHz). The bench fails a run that comes out faster than its step allows.
+FAST_CODES = range(8)
+FAST_STEP = 4.5e-12
+SLOW_STEP = 2 * presets.STEP
+LEAST_STEPS = 50
+
+# The end runs of codes 0 and 15 also carry the divider chain on clk0, so each of these points runs
+# once. The divider's reset is released after the first tap edges. Its input stage is AC coupled and
+# passes every tap edge only after about 3.5 ns at ss_hot, and the ripple divide-by-8 gives its first
+# edge about 16 tap cycles after that. Every divided rising edge leaves the chain in the same state,
+# so one whole divided period (two divided edges) gives the count. Each run lasts long enough for
+# that with the ring at SLOWEST_HZ, below the slowest frequency of each code at any corner.
+DIVIDER_POINTS = [(code, end) for code in (0, 15) for end in ("low", "high")]
+RESET_RELEASE = 0.5e-9
+CHAIN_START = 4e-9
+FIRST_EDGE_CYCLES = 18
+DIVIDED_EDGES = 2
+SLOWEST_HZ = {0: 3.9e9, 15: 3.2e9}
 TARGET_HZ = 4.00e9
 
-def divider_deck(corner, code, vctrl, frequency):
+# TLINE_WORKERS caps the side-by-side runs on a shared machine
+WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
+
+
+def tuning_step(code):
+    return FAST_STEP if code in FAST_CODES else SLOW_STEP
+
+
+def fewest_steps(frequencies):
+    """Name and steps a cycle of the run with the fewest, from a mapping of (code, end) to frequency."""
+    steps = {}
+    for (code, end), frequency in frequencies.items():
+        if not frequency > 0:
+            raise ValueError(f"code {code} at the {end} control has no frequency ({frequency})")
+        steps[f"c{code:02d}_{end}"] = 1 / (frequency * tuning_step(code))
+    if not steps:
+        raise ValueError("no run to count steps a cycle in")
+    name = min(steps, key=steps.get)
+    return name, steps[name]
+
+
+def divider_stop(slowest_hz):
+    """End of a divider run: the chain's start, its first divided edge and one divided period."""
+    stop = CHAIN_START + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
+    return max(stop, SETTLE + WINDOW)
+
+
+def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP):
+    """Tuning run with the divider chain on clk0, read over the same window as every tuning run.
+    The run lasts long enough for the count with the ring at slowest_hz or faster."""
     vdd = corner.vdd
-    stop = RESET_RELEASE + DIVIDED_PERIODS * presets.DIVIDE / frequency
-    return f"""* divider chain on tap 1, code {code}, control {vctrl} V
+    return f"""* oscillator frequency and divider chain on clk0, code {code}, control {vctrl} V
 {corner.includes()}
 {presets.oscillator(corner, code, vctrl)}
 vrst rst_in 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})
@@ -33,7 +76,8 @@ xdiv8 div4 rstb fb vdd 0 div8
 xfbload fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .options method=trap
 .control
-tran {presets.STEP} {stop:.4g} 0 {presets.STEP}
+tran {step} {divider_stop(slowest_hz):.4g} {SETTLE} {step}
+wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 wrdata divider.txt v(clk0) v(fb)
 .endc
 .end
@@ -45,8 +89,8 @@ def divide_ok(folder, vdd):
     clock_edges = measure.crossings(time, clock, vdd / 2, "rise")
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
     feedback_edges = feedback_edges[feedback_edges > RESET_RELEASE]
-    if feedback_edges.size < 3:
-        print(f"  {folder.name}: {feedback_edges.size} divided edges", flush=True)
+    if feedback_edges.size < DIVIDED_EDGES:
+        print(f"  {folder.name}: {feedback_edges.size} divided edges, the count needs {DIVIDED_EDGES}", flush=True)
         return False
     counts = measure.edges_per_period(clock_edges, feedback_edges)
     print(f"  {folder.name}: tap edges between divided edges {counts}", flush=True)
@@ -58,13 +102,20 @@ def main():
     low, high = 0.30, corner.vdd - 0.30
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
-    # tuning curves
-    decks = {f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
-             for code in range(16) for end, vctrl in controls.items()}
+    # tuning curves, the longer divider runs first
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], tuning_step(code))
+             for code, end in DIVIDER_POINTS}
+    decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=tuning_step(code))
+                  for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})
     folders = spice.run_all(corner, decks, WORKERS)
 
-    runs = {(code, end): settled_run(folders[f"f_c{code:02d}_{end}"])
-            for code in range(16) for end in controls}
+    runs = {}
+    for code in range(16):
+        for end in controls:
+            if (code, end) in DIVIDER_POINTS:
+                runs[code, end] = settled_run(folders[f"div_c{code:02d}_{end}"], stop=SETTLE + WINDOW)
+            else:
+                runs[code, end] = settled_run(folders[f"f_c{code:02d}_{end}"])
     table = {key: run["frequency"] for key, run in runs.items()}
     print("code  f(low) GHz  f(mid) GHz  f(high) GHz", flush=True)
     for code in range(16):
@@ -105,25 +156,25 @@ def main():
     spice.figure("kvco_slope_mhz_per_v2", curvature / 1e6)
     spice.figure("tuning_span_pct", 100 * (table[band, "low"] - table[band, "high"]) / table[band, "mid"])
 
-    # divider range, each run three divided periods and a bit past the reset
-    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], table[code, end])
-             for code in (0, 15) for end in ("low", "high")}
-    folders.update(spice.run_all(corner, decks, WORKERS))
-    errors = sum(not divide_ok(folders[f"div_c{code:02d}_{end}"], corner.vdd)
-                 for code in (0, 15) for end in ("low", "high"))
+    # divider range
+    errors = sum(not divide_ok(folders[f"div_c{code:02d}_{end}"], corner.vdd) for code, end in DIVIDER_POINTS)
     spice.figure("divide_errors", errors)
 
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
-    # settling criterion
+    # steps a cycle, settling criterion
     misses = []
+    coarse_run, steps = fewest_steps(table)
+    print(f"fewest steps a cycle {steps:.1f} at {coarse_run}", flush=True)
+    if steps < LEAST_STEPS:
+        misses.append(f"{coarse_run} takes {steps:.1f} steps a cycle (at least {LEAST_STEPS})")
     if abs(drift) > DRIFT_PPM:
-        misses.append(f"frequency drifts {drift:.1f} ppm between the window's halves at {drift_run}"
+        misses.append(f"not settled: frequency drifts {drift:.1f} ppm between the window's halves at {drift_run}"
                       f" (at most {DRIFT_PPM})")
     if abs(offset) > GATE_OFFSET_MV:
-        misses.append(f"gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
+        misses.append(f"not settled: gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
     if misses:
-        raise SystemExit("error: not settled: " + "; ".join(misses))
+        raise SystemExit("error: " + "; ".join(misses))
 
 
 def write_gate_offsets(corner, controls, runs):

@@ -38,3 +38,63 @@ def test_gate_offsets_need_a_whole_cycle():
         oscillator.gate_offsets(time, gate_p, gate_n, bias, edges[:1])
     with pytest.raises(ValueError):
         oscillator.gate_offsets(time[:10], gate_p, gate_n, bias, edges)
+
+
+def write_wrdata(path, time, *values):
+    """A plain wrdata file: time and value columns for each vector."""
+    rows = [" ".join(f"{stamp:.12e} {value[index]:.12e}" for value in values) for index, stamp in enumerate(time)]
+    path.write_text("\n".join(" " + row for row in rows) + "\n")
+
+
+def ring_run(folder, first_hz, second_hz, switch, stop, step=5e-12):
+    """A run whose ring steps from one frequency to another, with both gates on their bias."""
+    time = np.arange(2e-9, stop + step / 2, step)
+    phase = 2 * np.pi * np.where(time < switch, first_hz * (time - switch), second_hz * (time - switch))
+    bias = np.full_like(time, 0.12)
+    write_wrdata(folder / "ring.txt", time, np.sin(phase), bias, bias, bias)
+
+
+def test_settled_run_reads_only_the_window_before_stop(tmp_path):
+    ring_run(tmp_path, 4.0e9, 3.6e9, 4e-9, 9e-9)
+    run = oscillator.settled_run(tmp_path, stop=4e-9)
+    assert run["frequency"] == pytest.approx(4.0e9, rel=2e-6)
+    assert abs(run["drift_ppm"]) < 1.0
+    assert run["offset_p"] == pytest.approx(0.0, abs=1e-9)
+    whole = oscillator.settled_run(tmp_path)
+    assert whole["frequency"] < 3.8e9
+    assert whole["drift_ppm"] < -5e4
+
+
+def test_settled_run_reads_a_late_window_in_both_orders(tmp_path):
+    ring_run(tmp_path, 3.6e9, 4.0e9, 4e-9, 4e-9)
+    assert oscillator.settled_run(tmp_path, stop=4e-9)["frequency"] == pytest.approx(3.6e9, rel=2e-6)
+
+
+def test_settled_run_fails_when_the_run_ends_before_stop(tmp_path):
+    ring_run(tmp_path, 4.0e9, 4.0e9, 3e-9, 4e-9)
+    with pytest.raises(ValueError):
+        oscillator.settled_run(tmp_path, stop=4.5e-9)
+
+
+def test_settled_run_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        oscillator.settled_run(tmp_path)
+    (tmp_path / "ring.txt").write_text(" 0.0 1.0 0.0\n 1.0 1.0 1.0\n")
+    with pytest.raises(ValueError):
+        oscillator.settled_run(tmp_path)
+
+
+def test_settled_run_reads_no_drift_whatever_the_window_ends_on(tmp_path):
+    frequency = 4.3e9
+    drifts = []
+    for stop in np.linspace(4e-9, 4e-9 + 1 / frequency, 50):
+        time = np.arange(2e-9, stop + 1e-15, 5e-12)
+        phase = 2 * np.pi * frequency * time
+        ring = np.sin(phase) + 0.3 * np.sin(3 * phase + 0.7)
+        bias = np.full_like(time, 0.12)
+        write_wrdata(tmp_path / "ring.txt", time, ring, bias, bias, bias)
+        run = oscillator.settled_run(tmp_path)
+        assert run["frequency"] == pytest.approx(frequency, rel=2e-6)
+        drifts.append(run["drift_ppm"])
+    print(f"drift of a steady tone over 50 window ends: {min(drifts):.3f} to {max(drifts):.3f} ppm")
+    assert max(abs(drift) for drift in drifts) < 2.0

@@ -2,12 +2,17 @@
 
 from tline import measure, presets, spice
 
-SETTLE = 2.5e-9
+# Each tuning run reads a 3 ns window from 2 ns after the kick, when the ring's per-cycle frequency is
+# within about 20 ppm of its final value at every corner. The window stays at 3 ns because on 5 ps steps
+# the halves' frequencies wobble by about 5 ppm with the step's phase against the period, which a
+# 2 ns window and its bound of 13.3 ppm leave too little room for at ff_cold, code 0.
+SETTLE = 2e-9
 WINDOW = 3e-9
 
 # settling criterion of every tuning run
 # The gates relax with a time constant near 30 ns, so a 20 ppm change between the window's halves
-# (1.5 ns apart) means about 400 ppm still to go. Once settled no DC flows through a gate's feed
+# (1.5 ns apart) means about 400 ppm still to go. The bound scales with the halves' spacing, so a
+# window of another length needs its own. Once settled no DC flows through a gate's feed
 # resistor, so its mean equals the bias node's. A 1 mV offset leaves the gates about 1.5 mV from
 # settled, about 0.7 MHz at the steepest measured gain.
 # Crossings are cubic: linear ones on the fixed step wander by up to 20 ppm over a few ns at ff_cold.
@@ -33,14 +38,36 @@ wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 """
 
 
-def settled_run(folder):
-    """Frequency over the window, its drift between the halves, and the gates' offsets from their bias."""
+def settled_run(folder, stop=None):
+    """Frequency over the window, its drift between the halves, and the gates' offsets from their bias.
+
+    The window runs from the first sample to the last, or to stop for a run that goes on past it.
+    """
     time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
-    frequency = measure.frequency(time, ring, 0.0, cubic=True)
-    first, second = measure.half_window_frequencies(time, ring, 0.0, time[0], time[-1], cubic=True)
+    if stop is not None:
+        time, ring, *gates = window_cut(stop, time, ring, *gates)
+
+    # Leave out the first and last sample intervals. A crossing there has no sample beyond it, so it
+    # is read linearly, and on 5 ps steps that alone moved a 2 ns window's drift by up to 30 ppm.
+    start, stop = time[1], time[-2]
+    rises = measure.crossings(time, ring, 0.0, "rise", cubic=True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise ValueError(f"{folder}: {rises.size} rising edges in the window, the frequency needs 2")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    first, second = measure.half_window_frequencies(time, ring, 0.0, start, stop, cubic=True)
+
     offset_p, offset_n = gate_offsets(time, *gates, measure.crossings(time, ring, 0.0, "rise"))
     return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
             "offset_p": offset_p, "offset_n": offset_n}
+
+
+def window_cut(stop, time, *values):
+    """The samples up to stop; fails when the run ends before it."""
+    if time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
+    inside = time <= stop * (1 + 1e-9)
+    return [time[inside]] + [value[inside] for value in values]
 
 
 def gate_offsets(time, gate_p, gate_n, bias, edges):
