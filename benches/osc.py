@@ -12,11 +12,10 @@ from tline import measure, presets, spice  # noqa: E402
 from tline.oscillator import (DRIFT_PPM, GATE_OFFSET_MV, GATE_VECTORS, SETTLE, WINDOW,  # noqa: E402
                               frequency_deck, settled_run)
 
-# Every tuning run takes at least 50 steps a cycle: 4.5 ps for codes 0 to 7 (up to 4.44 GHz) and
-# 5 ps for the rest (up to 4.0 GHz). The bench fails a run that comes out faster than its step allows.
-FAST_CODES = range(8)
-FAST_STEP = 4.5e-12
-SLOW_STEP = 2 * presets.STEP
+# Every tuning run takes 4.5 ps steps, at least 50 a cycle up to 4.44 GHz. Every band takes the same
+# step so that adjacent bands carry the same integration error into their overlap. The bench fails a
+# run that comes out faster than the step allows.
+TUNING_STEP = 4.5e-12
 LEAST_STEPS = 50
 
 # The end runs of codes 0 and 15 also carry the divider chain on clk0, so each of these points runs
@@ -37,17 +36,13 @@ TARGET_HZ = 4.00e9
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 
 
-def tuning_step(code):
-    return FAST_STEP if code in FAST_CODES else SLOW_STEP
-
-
 def fewest_steps(frequencies):
     """Name and steps a cycle of the run with the fewest, from a mapping of (code, end) to frequency."""
     steps = {}
     for (code, end), frequency in frequencies.items():
         if not frequency > 0:
             raise ValueError(f"code {code} at the {end} control has no frequency ({frequency})")
-        steps[f"c{code:02d}_{end}"] = 1 / (frequency * tuning_step(code))
+        steps[f"c{code:02d}_{end}"] = 1 / (frequency * TUNING_STEP)
     if not steps:
         raise ValueError("no run to count steps a cycle in")
     name = min(steps, key=steps.get)
@@ -103,9 +98,9 @@ def main():
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
     # tuning curves, the longer divider runs first
-    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], tuning_step(code))
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], TUNING_STEP)
              for code, end in DIVIDER_POINTS}
-    decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=tuning_step(code))
+    decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
                   for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})
     folders = spice.run_all(corner, decks, WORKERS)
 

@@ -71,9 +71,10 @@ class Corner:
         return "* includes"
 
 
-@pytest.mark.parametrize("code, step", [(0, 4.5e-12), (15, 5e-12)])
-def test_divider_deck_reads_the_tuning_window_at_its_step(code, step):
-    deck = osc.divider_deck(Corner(), code, 0.3, osc.SLOWEST_HZ[code], osc.tuning_step(code))
+@pytest.mark.parametrize("code", [0, 15])
+def test_divider_deck_reads_the_tuning_window_at_its_step(code):
+    step = osc.TUNING_STEP
+    deck = osc.divider_deck(Corner(), code, 0.3, osc.SLOWEST_HZ[code], step)
     tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert [float(word) for word in tran[0][1:]] == pytest.approx(
@@ -81,25 +82,23 @@ def test_divider_deck_reads_the_tuning_window_at_its_step(code, step):
     assert "divider.txt v(clk0) v(fb)" in deck
 
 
-def test_tuning_steps_give_50_a_cycle_at_each_codes_top():
-    assert 1 / (4.44e9 * osc.tuning_step(0)) >= 50
-    assert 1 / (4.0e9 * osc.tuning_step(15)) >= 50
-    assert osc.tuning_step(7) < osc.tuning_step(8)
+def test_tuning_step_gives_50_a_cycle_up_to_the_top_band():
+    assert 1 / (4.44e9 * osc.TUNING_STEP) >= osc.LEAST_STEPS
 
 
 @pytest.mark.parametrize("frequencies", [
-    {(0, "low"): 4.20e9, (8, "low"): 3.86e9, (15, "high"): 3.41e9},
-    {(15, "high"): 3.41e9, (8, "low"): 3.86e9, (0, "low"): 4.20e9},
+    {(0, "low"): 4.40e9, (8, "low"): 3.86e9, (15, "high"): 3.41e9},
+    {(15, "high"): 3.41e9, (8, "low"): 3.86e9, (0, "low"): 4.40e9},
 ])
-def test_fewest_steps_picks_the_coarsest_run_in_either_order(frequencies):
+def test_fewest_steps_picks_the_fastest_run_in_either_order(frequencies):
     name, steps = osc.fewest_steps(frequencies)
-    assert name == "c08_low"
-    assert steps == pytest.approx(1 / (3.86e9 * 5e-12))
+    assert name == "c00_low"
+    assert steps == pytest.approx(1 / (4.40e9 * 4.5e-12))
 
 
-def test_fewest_steps_catches_a_fast_band_on_the_slow_step():
-    name, steps = osc.fewest_steps({(0, "low"): 4.40e9, (9, "low"): 4.1e9})
-    assert name == "c09_low"
+def test_fewest_steps_catches_a_band_too_fast_for_the_step():
+    name, steps = osc.fewest_steps({(0, "low"): 4.5e9, (9, "low"): 3.7e9})
+    assert name == "c00_low"
     assert steps < osc.LEAST_STEPS
 
 
