@@ -49,13 +49,13 @@ def settled_run(folder, stop=None):
 
     # Leave out the first and last sample intervals. A crossing there has no sample beyond it, so it
     # is read linearly, and on 5 ps steps that alone moved a 2 ns window's drift by up to 30 ppm.
-    start, stop = time[1], time[-2]
+    inner = (time[1], time[-2])
     rises = measure.crossings(time, ring, 0.0, "rise", cubic=True)
-    rises = rises[(rises >= start) & (rises <= stop)]
+    rises = rises[(rises >= inner[0]) & (rises <= inner[1])]
     if rises.size < 2:
         raise ValueError(f"{folder}: {rises.size} rising edges in the window, the frequency needs 2")
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
-    first, second = measure.half_window_frequencies(time, ring, 0.0, start, stop, cubic=True)
+    first, second = measure.half_window_frequencies(time, ring, 0.0, *inner, cubic=True)
 
     offset_p, offset_n = gate_offsets(time, *gates, measure.crossings(time, ring, 0.0, "rise"))
     return {"frequency": frequency, "drift_ppm": measure.drift_ppm(first, second),
