@@ -24,9 +24,12 @@ LEAST_STEPS = 50
 # edge about 16 tap cycles after that. Every divided rising edge leaves the chain in the same state,
 # so one whole divided period (two divided edges) gives the count. Each run lasts long enough for
 # that with the ring at SLOWEST_HZ, below the slowest frequency of each code at any corner.
+# The chain starts later at ss and -40 degC (first divided edge at 9.9 ns at code 0), so a deck
+# takes LATE_CHAIN_START unless its caller runs only at tt, ss_hot and ff_cold.
 DIVIDER_POINTS = [(code, end) for code in (0, 15) for end in ("low", "high")]
 RESET_RELEASE = 0.5e-9
 CHAIN_START = 4e-9
+LATE_CHAIN_START = 6e-9
 FIRST_EDGE_CYCLES = 18
 DIVIDED_EDGES = 2
 SLOWEST_HZ = {0: 3.9e9, 15: 3.2e9}
@@ -49,13 +52,13 @@ def fewest_steps(frequencies):
     return name, steps[name]
 
 
-def divider_stop(slowest_hz):
+def divider_stop(slowest_hz, chain_start=LATE_CHAIN_START):
     """End of a divider run: the chain's start, its first divided edge and one divided period."""
-    stop = CHAIN_START + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
+    stop = chain_start + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
     return max(stop, SETTLE + WINDOW)
 
 
-def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP):
+def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP, chain_start=LATE_CHAIN_START):
     """Tuning run with the divider chain on clk0, read over the same window as every tuning run.
     The run lasts long enough for the count with the ring at slowest_hz or faster."""
     vdd = corner.vdd
@@ -71,7 +74,7 @@ xdiv8 div4 rstb fb vdd 0 div8
 xfbload fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .options method=trap
 .control
-tran {step} {divider_stop(slowest_hz):.4g} {SETTLE} {step}
+tran {step} {divider_stop(slowest_hz, chain_start):.4g} {SETTLE} {step}
 wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 wrdata divider.txt v(clk0) v(fb)
 .endc
@@ -98,7 +101,7 @@ def main():
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
     # tuning curves, the longer divider runs first
-    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], TUNING_STEP)
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], TUNING_STEP, CHAIN_START)
              for code, end in DIVIDER_POINTS}
     decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
                   for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})

@@ -57,9 +57,10 @@ def test_divide_ok_fails_on_a_missing_or_garbled_file(tmp_path):
 
 def test_divider_runs_last_past_the_window_and_the_count():
     for slowest in osc.SLOWEST_HZ.values():
-        stop = osc.divider_stop(slowest)
+        stop = osc.divider_stop(slowest, osc.CHAIN_START)
         assert stop >= osc.SETTLE + osc.WINDOW
         assert stop >= osc.CHAIN_START + (osc.FIRST_EDGE_CYCLES + 32) / slowest
+        assert osc.divider_stop(slowest) == pytest.approx(stop + osc.LATE_CHAIN_START - osc.CHAIN_START)
     assert osc.divider_stop(3.2e9) > osc.divider_stop(3.9e9)
 
 
@@ -74,11 +75,11 @@ class Corner:
 @pytest.mark.parametrize("code", [0, 15])
 def test_divider_deck_reads_the_tuning_window_at_its_step(code):
     step = osc.TUNING_STEP
-    deck = osc.divider_deck(Corner(), code, 0.3, osc.SLOWEST_HZ[code], step)
+    deck = osc.divider_deck(Corner(), code, 0.3, osc.SLOWEST_HZ[code], step, osc.CHAIN_START)
     tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert [float(word) for word in tran[0][1:]] == pytest.approx(
-        [step, osc.divider_stop(osc.SLOWEST_HZ[code]), osc.SETTLE, step], rel=1e-3)
+        [step, osc.divider_stop(osc.SLOWEST_HZ[code], osc.CHAIN_START), osc.SETTLE, step], rel=1e-3)
     assert "divider.txt v(clk0) v(fb)" in deck
 
 
