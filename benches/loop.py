@@ -25,7 +25,8 @@ WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 # 100 steps a cycle, because they set the gain and the lock point, and at 50 steps the gain moved by 2%
 # at tt and by 6% at ff_cold. The end bands serve only the lock-time run's band table at 50 steps.
 LOCK_BAND_STEP = presets.STEP
-END_BAND_STEP = 2 * presets.STEP
+# 4.5 ps keeps 50 steps a cycle up to 4.44 GHz, above code 0's low end at every corner
+END_BAND_STEP = 4.5e-12
 
 # whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
