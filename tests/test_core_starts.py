@@ -82,7 +82,7 @@ def ring_of(time, first_hz, second_hz, middle):
 
 def state_of(first_hz, second_hz, control=None, edges=(1.2e-9, 6.8e-9, 14.8e-9)):
     time = np.arange(0, 9.5e-9, 1e-12)
-    middle = loop.oscillator.SETTLE + loop.oscillator.WINDOW / 2
+    middle = (loop.START_WINDOW[0] + loop.START_WINDOW[1]) / 2
     control = np.full_like(time, 0.6) if control is None else control(time)
     zero = np.full_like(time, 0.599)
     return loop.start_state(time, ring_of(time, first_hz, second_hz, middle), time, control, time, zero,
@@ -106,9 +106,9 @@ def test_start_state_drift_takes_the_sign_of_the_step():
 
 
 def test_start_state_reads_the_control_over_the_window_and_its_end():
-    end = loop.oscillator.SETTLE + loop.oscillator.WINDOW
+    end = loop.START_WINDOW[1]
     state = state_of(4e9, 4e9, control=lambda time: np.where(time < end - loop.RIPPLE_WINDOW, 0.62, 0.60))
-    share = loop.RIPPLE_WINDOW / loop.oscillator.WINDOW
+    share = loop.RIPPLE_WINDOW / (loop.START_WINDOW[1] - loop.START_WINDOW[0])
     assert state["control"] == pytest.approx(0.62 * (1 - share) + 0.60 * share, abs=1e-4)
     assert state["final_control"] == pytest.approx(0.60, abs=1e-4)
 
