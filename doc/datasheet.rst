@@ -275,16 +275,16 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - band high edge (GHz)
      - at least 4.10
-     - 4.402
-     - 4.305
-     - 4.301
+     - 4.397
+     - 4.304
+     - 4.294
      - ``osc``, extracted pair and bank
      - met
    * - band overlap (% of step)
      - at least 20
      - 186
      - 139
-     - 243
+     - 234
      - ``osc``, extracted pair and bank
      - met
    * - divider range (runs that miss 1/32)
@@ -297,15 +297,15 @@ Every row of the specification at each corner, with the run that made it and its
    * - tap skew, 8 mismatch samples (ps)
      - at most 8 at ss_hot
      -
-     - 4.98 to 11.83
+     - 5.00 to 11.82
      -
      - ``taps``, extracted pair and bank
      - pending
    * - tap duty, 8 mismatch samples (%)
      - 45 to 55
      - 48.8 to 52.4
-     - 46.4 to 54.3
-     - 49.1 to 51.6
+     - 46.3 to 54.4
+     - 49.1 to 51.5
      - ``taps``, extracted pair and bank
      - met
    * - spines toggling at ss, 1.14 V, -40 °C, wcs
@@ -318,8 +318,8 @@ Every row of the specification at each corner, with the run that made it and its
    * - tap swing (share of node 0)
      - at least 0.5
      - 0.69
-     - 0.64
-     - 0.73
+     - 0.65
+     - 0.75
      - ``taps``, extracted pair and bank
      - met
    * - oscillator and recoverers (mW)
@@ -331,9 +331,9 @@ Every row of the specification at each corner, with the run that made it and its
      - stretch missed
    * - hold level settling (us)
      - at most 1.0 (own row)
-     - 0.334
+     - 0.333
      - 0.312
-     - 0.286
+     - 0.285
      - ``hold``, schematic
      - met
    * - lock from reset (us)
@@ -373,52 +373,52 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - jitter, 10 kHz to 62.5 MHz (ps rms)
      - at most 1.5 (stretch 1.2)
-     - 0.541
-     - 0.716
-     - 0.498
+     - 0.539
+     - 0.717
+     - 0.500
      - ``model``, estimate from the impulse sensitivity and ``.noise`` on the schematic, extracted pair and bank
      - met
    * - start error (ps)
      - at least 150
-     - 194.1
-     - 188.8
-     - 194.7
-     - ``loop``, extracted pair and bank
+     - 185.2
+     - 185.5
+     - 185.8
+     - ``loop``, ten cycles of the whole core, extracted pair and bank
      - met
    * - lock error, last 8 of 55 cycles (ps)
      - at most 40
-     - 9.0
-     - 23.2
-     - 37.3
-     - ``loop``: tt whole loop; ss_hot and ff_cold fitted-oscillator settling run
+     - 29.8
+     - 24.6
+     - 36.9
+     - ``loop``, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic
      - met
    * - slipped cycles, last 10
      - 0
      - 0
      - 0
      - 0
-     - ``loop``, extracted pair and bank
+     - ``loop``, ten cycles of the whole core, extracted pair and bank
      - met
    * - correction over ten cycles, against the model
      - 0.5 to 2.0
-     - 1.03
-     - 1.04
-     - 1.20
-     - ``loop``, extracted pair and bank against the model
+     - 0.96
+     - 1.01
+     - 1.14
+     - ``loop``, ten cycles of the whole core, extracted pair and bank against the model
      - met
    * - step response against the model (% of step)
      - at most 20
-     - 8.5 (55 cycles)
-     - 1.6 (10 cycles)
-     - 4.4 (10 cycles)
-     - ``loop``, extracted pair and bank against the model
+     - 4.4
+     - 3.0
+     - 0.4
+     - ``loop``, ten cycles of the whole core against the model, extracted pair and bank
      - met
    * - total power (mW)
      - at most 30 at tt
      - 34.7
-     - 28.5
+     - 28.4
      - 40.3
-     - ``loop``, extracted pair and bank
+     - ``loop``, whole core on transistors over ten cycles, extracted pair and bank
      - pending: tt
    * - logic bench failures, cases
      - 0 failures, at least 6 cases
@@ -436,9 +436,9 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - drift after calibration, least margin (%)
      - at least 0 (own row)
-     - 0.751
+     - 0.755
      - 0.333
-     - 0.443
+     - 0.488
      - ``drift``, extracted pair and bank
      - met
    * - detailed-route violations
@@ -636,9 +636,9 @@ The spur comes from the pump's current at zero phase error: its component at the
 
 The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
-On transistors the loop follows the model closely. After a 189 to 195 ps start the control moves 1.03 to 1.20 times the model's prediction over the first ten cycles, and the edge errors stay within 8.5% of the step over 55 cycles at tt and within 1.6% (ss_hot) and 4.4% (ff_cold) over ten cycles. The whole loop at tt ends at 9.0 ps over the last 8 of 55 cycles, and the fitted-oscillator settling runs end at 23.2 ps at ss_hot and 37.3 ps at ff_cold (``loop`` bench, extracted pair and bank, single-bench runs of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns. The bench now measures each settling run's gate offset and moves the next run's start by it (design review S4).
+On transistors the loop follows the model closely. After a 185 ps start the control moves 0.96 to 1.14 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 4.4% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 29.8, 24.6 and 36.9 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns (design review S4). The whole core now starts from a committed table of the control, the filter's extra charge and the gates' shift, and each run checks its own start. ``make loop-whole`` runs the whole loop on transistors from the same start, outside CI: on this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with step errors of 14.6, 7.6 and 7.2% against the model.
 
-The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the loop bench corrects its preset from the core's own frequency.
+The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs of an earlier revision, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the core's start table holds the core's own preset, checked to 0.5 MHz of 4.000 GHz at every run.
 
 Drift after calibration
 -----------------------
@@ -693,12 +693,12 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model est
      - ff_cold
      - Budget
    * - oscillator: pair, line, bank, varactor and recoverer inputs
-     - 0.215
+     - 0.209
      - 0.183
-     - 0.310
+     - 0.313
      - 0.15
    * - pump and its reference
-     - 0.410
+     - 0.411
      - 0.590
      - 0.309
      - 0.35 with the filter resistor
@@ -720,12 +720,12 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model est
    * - recoverer and buffer
      - 0.041
      - 0.066
-     - 0.028
+     - 0.026
      - 0.15
    * - total, root sum of squares
-     - 0.541
-     - 0.716
-     - 0.498
+     - 0.539
+     - 0.717
+     - 0.500
      - 0.45 (limit 1.5, stretch 1.2)
 
 The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.67 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 2.5 MHz.
@@ -738,35 +738,35 @@ The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stre
      - ss_hot
      - ff_cold
    * - Gamma at node 0, rms
-     - 0.364
-     - 0.288
-     - 0.439
+     - 0.370
+     - 0.291
+     - 0.468
    * - Gamma at node 0, mean
      - 0.0034
-     - 0.0112
-     - -0.0058
+     - 0.0117
+     - -0.0027
    * - q_max at node 0 (fC)
-     - 895
-     - 672
-     - 1076
+     - 898
+     - 676
+     - 1080
    * - free-running phase noise at 1 MHz (dBc/Hz)
-     - -111.1
+     - -111.3
      - -112.6
      - -107.0
    * - clk0's shift per charge at recoverer 0's input, rms (fs/fC)
-     - 18.3
-     - 13.0
-     - 21.0
+     - 19.1
+     - 11.7
+     - 21.2
    * - one kit inverter's edge jitter (fs)
      - 78
      - 130
      - 50
    * - CPU time of the jitter runs (minutes)
-     - 3.0
-     - 2.3
-     - 2.6
+     - 1.8
+     - 1.6
+     - 2.0
 
-An identical earlier run at tt took 1.8 CPU-minutes for the jitter runs. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+The figures are from the clean-clone CI run of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of runs beside seven other benches. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
 .. image:: img/phase_noise.png
 

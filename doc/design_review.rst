@@ -140,8 +140,8 @@ The plan was brought up to date with the first loop's design changes and reviewe
    * - 15
      - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
      - critical
-     - The model runs both start signs at every corner with the measured pump mismatch and overlap: 24.1 and 24.4 ps at tt, 23.7 and 21.7 ps at ss_hot, 26.1 and 26.0 ps at ff_cold for starts of +185 and -185 ps, so the damping and the zero were kept. On the pump bench at each corner's lock point the PFD and pump with matched clock edges leave 6.4, 6.5 and 2.4 ps, almost all from the steering pairs, whose gates cross near mid-rail with both switches of each pair off at every handover. Mismatch over the overlap gives at most 0.8 ps and leakage at most 0.3 ps. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer, which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.00, -0.95 and -1.15 ps (``model`` bench), and it was not mended. The whole loop at ss_hot from a -181 ps start ends at 33.2 ps with no slip, against 21.3 ps from the model on the same start; a model start 0.35 MHz below lock reproduces the transistor errors within 5.2 ps, which points to the bench's preset rather than the loop.
-     - ``static_offset_ps`` (``model`` bench, schematic); ``model_lock_both_signs``; ``make loop-opposite`` (run once outside CI, extracted pair and bank)
+     - The model runs both start signs at every corner with the measured pump mismatch and overlap: 24.1 and 24.4 ps at tt, 23.7 and 21.7 ps at ss_hot, 26.1 and 26.0 ps at ff_cold for starts of +185 and -185 ps, so the damping and the zero were kept. On the pump bench at each corner's lock point the PFD and pump with matched clock edges leave 6.4, 6.5 and 2.4 ps, almost all from the steering pairs, whose gates cross near mid-rail with both switches of each pair off at every handover. Mismatch over the overlap gives at most 0.8 ps and leakage at most 0.3 ps. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer, which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.07, -0.94 and -1.05 ps (``loop`` bench), and it was not mended. The whole loop at ss_hot from a -181 ps start ends at 33.2 ps with no slip, against 21.3 ps from the model on the same start; a model start 0.35 MHz below lock reproduces the transistor errors within 5.2 ps, which points to the bench's preset rather than the loop.
+     - ``static_offset_ps`` (``loop`` bench, schematic); ``model_lock_both_signs``; ``make loop-opposite`` (run once outside CI, extracted pair and bank)
    * - 16
      - No spine toggles at slow and cold.
      - critical
@@ -173,5 +173,23 @@ Found in the final loop runs
    * - S4
      - The whole loop on transistors at tt crossed zero at cycle 17 and undershot to -76 ps after a 190 ps start, and ended at 61.0 ps over the last 8 of 55 cycles, where the model undershoots to -24 ps. The whole loop at ss_hot and ff_cold, run once outside CI, ended at 55.8 and 78.5 ps.
      - critical
-     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold. With the drawn pair and bank and the redesigned tap path the whole loop at tt ends at 9.0 ps with an 8.5% step error (``loop`` bench, single-bench run of this revision). ``make loop-whole`` on this revision ends at 9.0, 17.1 and 40.3 ps at tt, ss_hot and ff_cold, with step errors of 8.5, 3.7 and 16.3%, so the whole loop at ff_cold misses the 40 ps bound by 0.3 ps while the model gives 26.1 ps there. It stands in ``signoff/pending`` as a figure of its own.
+     - The start was wrong, not the loop. The bench starts vctrl above its preset, and in the core vctrl is a filter node, so its fall at ring start pulled the varactor's gates about 5 mV off the charge that the oscillator-alone table gives them. They recover over about 50 ns, so the core sped up by 1.6 MHz after the loop had started. Each whole-core run now measures the gates' offset and the next run moves their start by it, and the final secant step is taken only between settled runs. On the earlier pair, bank and tap path this gave 37.2 ps and a 13.8% step error at tt, and 41.2 ps for the whole loop at ff_cold. With the drawn pair and bank and the redesigned tap path the whole loop at tt ends at 9.0 ps with an 8.5% step error (``loop`` bench, single-bench run of this revision). ``make loop-whole`` on that revision ended at 9.0, 17.1 and 40.3 ps at tt, ss_hot and ff_cold, with step errors of 8.5, 3.7 and 16.3%, so the whole loop at ff_cold missed the 40 ps bound by 0.3 ps while the model gives 26.1 ps there. With the start table of finding 27 the whole loop ends at 1.3, 11.0 and 34.8 ps, and the ff_cold case left ``signoff/pending``.
      - ``lock_typical``, ``lock_corners``, ``model_agreement`` (the ``loop`` bench); ``make loop-whole``
+
+Found in the built design
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - CI did not fit a slower host or a 2-core machine. A clean-clone ``.ci/run`` on an 8-core host of the slower kind spent 488 CPU-minutes and 1 h 55 min of wall time against CI's 120 minutes: the whole 55-cycle loop at tt alone took about 60 CPU-minutes, ``osc`` 33 to 36 a corner and ``drift`` 20 to 21.
+     - critical
+     - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. The ``osc`` bench's divider chain rides on the four end tuning runs, and every tuning run takes a 2 ns start and a 3 ns window at 4.5 ps. The block runs, the hold bench and the taps bench run only the cycles that their figures read. The static offset run moved to the ``loop`` bench, because no row of the model needs it. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision spent 232 CPU-minutes and 47 minutes of wall time, with no bench above 22 CPU-minutes at one corner. The benches still print 226 CPU-minutes in all, about twice the budget of 120, so the budget stays open in ``signoff/pending``.
+     - CPU minutes of each bench in the README, printed by ``.ci/run``

@@ -81,7 +81,7 @@ Charge pump and PFD
 * With small mirror devices the down current fell 2% near 0.9 V for lack of headroom. The mirror units are 8u/1u and 16u/1u in weak inversion, with wider switches.
 * The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
 * The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
-* At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.00, -0.95 and -1.15 ps (``model`` bench's offset run, schematic). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
+* At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.07, -0.94 and -1.05 ps (``loop`` bench's offset run, schematic, clean-clone CI run; +1.00, -0.95 and -1.15 ps at the earlier 2 ps step). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
 * With slow transistors the offset at the loop's own edges is larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings``, schematic). Not fixed.
 
 Bias and filter
@@ -146,3 +146,12 @@ Benches
 * A 1.5 ns start left the drift bench's -40 °C runs drifting 20 to 50 ppm between the window's halves. The start is 2.5 ns, as in the oscillator bench, and a run that still drifts is run again from a 5 ns start (code 1 at ss_hot, -40 °C, 1.14 V: 32 to 36 ppm, then 0.8 ppm).
 * The drift bench runs at 50 steps a cycle, and one step-error factor for each corner, or for each temperature and supply, left up to 0.16% of error at the tuning ends, half the least margin. The bench now runs the band nearest 4.00 GHz at 100 steps at each temperature, supply and control, and corrects its runs by the factor found there.
 * At a target exactly half way between two bands the logic's whole-number counts kept the faster band, where the drift bench's ideal counts keep the nearer. The logic bench's drift cases sit 1.25 counts inside their band, and the search's one-count resolution stays a limitation.
+
+CI time
+-------
+
+* The first clean-clone CI on the slower host spent 488 CPU-minutes and 1 h 55 min of wall time. Every bench ran its block and oscillator runs at a fixed small step over long quiet stretches, the loop bench ran the whole 55-cycle loop at tt, and signoff's eight jobs each started up to three ngspice runs, so 24 runs shared 8 cores and each step cost up to 1.5 times more than on a quiet machine. Each bench now runs what its figures need, and CI runs one ngspice run a job.
+* A larger maximum step did not shorten the block runs, because ngspice's truncation-error control does not react to the kit's PSP transistors. The step stays at the maximum everywhere but right after a source's edge, and a larger step costs more Newton iterations and moves the figures. The PFD, divider and hold runs were cut to the cycles they measure instead.
+* A settled start of the tap path, with ``.ic`` on 47 coupled and self-biased nodes from a table, did not settle. The couplings came within 0.9 mV, but the self-biased stages' gain turned a few mV of start error into 9 to 11 mV of offset at tt, and at ss_hot some starts left every spine dead in the window. Mismatch moves each sample's settled levels by 2 to 15 mV from nominal, so one table cannot start the samples settled. The taps bench keeps a 9 ns start from the operating point.
+* At 5 ps the osc bench's top band (4.40 GHz) and the model bench's end bands had only 45 steps a cycle. Both now take 4.5 ps, 50 steps a cycle up to 4.44 GHz, and the osc bench fails any run below 50.
+* The drift bench corrects its 50-step runs by one factor for each temperature, supply and control, taken on the preset band. Runs on other bands at 5 and 4.5 ps show that the step error differs between bands by up to 0.6% (ss_hot, -40 °C, 1.26 V, low end, band 1 against band 3), the size of the margins. The printed margin is therefore good to about ±0.05% on the inner bands and ±0.3% on the outer bands at -40 °C and 1.26 V. Taking the 100-step checks on the two bands whose ends are run, and interpolating the factor between them, would add about 4 CPU-minutes a corner, and it is not built yet.

@@ -13,8 +13,8 @@ from tline import measure, spice  # noqa: E402
 # band and gate start levels of the locked corner with the same transistors, as in the taps run
 LOCKED = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 
-# Each run lasts 3.3 divided periods at these frequencies, below the slowest the code can run at
-# any crossing, so a faster ring only adds divided periods.
+# Each run lasts until one divided period after the chain's late start at these frequencies,
+# below the slowest the code can run at any crossing, so a faster ring only adds divided edges.
 RUN_HZ = {0: 3.9e9, 15: 3.2e9}
 
 # clk0's frequency is read over its last 5 ns, after the divider's release

@@ -17,42 +17,42 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 
 ## Results
 
-Every figure below names its run and kind. Transistor figures come from ngspice with the kit's models, on the xschem netlists of every leaf but the cross-coupled pair and the bank, whose netlists Magic extracts from their drawn layouts ("extracted pair and bank" below). Model figures come from the sampled z-domain loop model, whose parameters the `model` bench measures on the same netlists at the same corner. Each figure is from single-bench runs of this revision (`signoff sim signoff/tline.toml BENCH --corner CORNER`), which the clean-clone `.ci/run` repeats.
+Every figure below names its run and kind. Transistor figures come from ngspice with the kit's models, on the xschem netlists of every leaf but the cross-coupled pair and the bank, whose netlists Magic extracts from their drawn layouts ("extracted pair and bank" below). Model figures come from the sampled z-domain loop model, whose parameters the `model` bench measures on the same netlists at the same corner. Each figure is from the clean-clone `.ci/run` of this revision.
 
 | row | limit | tt | ss_hot | ff_cold | run, kind | status |
 |---|---|---|---|---|---|---|
 | band low edge (GHz) | at most 3.90 | 3.454 | 3.407 | 3.432 | `osc`, extracted pair and bank | met |
-| band high edge (GHz) | at least 4.10 | 4.402 | 4.305 | 4.301 | `osc`, extracted pair and bank | met |
-| band overlap (% of step) | at least 20 | 186 | 139 | 243 | `osc`, extracted pair and bank | met |
+| band high edge (GHz) | at least 4.10 | 4.397 | 4.304 | 4.294 | `osc`, extracted pair and bank | met |
+| band overlap (% of step) | at least 20 | 186 | 139 | 234 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 4.98 to 11.83 | | `taps`, extracted pair and bank | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.8 to 52.4 | 46.4 to 54.3 | 49.1 to 51.6 | `taps`, extracted pair and bank | met |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 5.00 to 11.82 | | `taps`, extracted pair and bank | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.8 to 52.4 | 46.3 to 54.4 | 49.1 to 51.5 | `taps`, extracted pair and bank | met |
 | spines toggling at ss, 1.14 V, -40 °C, wcs | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
-| tap swing (share of node 0) | at least 0.5 | 0.69 | 0.64 | 0.73 | `taps`, extracted pair and bank | met |
+| tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.75 | `taps`, extracted pair and bank | met |
 | oscillator and recoverers (mW) | stretch, at most 10 at tt | 17.0 | 13.9 | 20.5 | `taps`, extracted pair and bank | stretch missed |
-| hold level settling (us) | at most 1.0 (own row) | 0.334 | 0.312 | 0.286 | `hold`, schematic | met |
+| hold level settling (us) | at most 1.0 (own row) | 0.333 | 0.312 | 0.285 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
 | phase margin (deg) | at least 55 | 64.2 | 63.4 | 63.9 | `model`, model | met |
 | reference spur (dBc) | at most -40 | -72.3 | -69.4 | -74.8 | `model`, pump ripple on the schematic with the model's gain | met |
 | lock error, both start signs (ps) | at most 40 (own row) | 24.4 | 23.7 | 26.1 | `model`, model | met |
-| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.541 | 0.716 | 0.498 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
-| start error (ps) | at least 150 | 194.1 | 188.8 | 194.7 | `loop`, extracted pair and bank | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 9.0 | 23.2 | 37.3 | `loop`: tt whole loop; ss_hot and ff_cold fitted-oscillator settling run | met |
-| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, extracted pair and bank | met |
-| correction over ten cycles, against the model | 0.5 to 2.0 | 1.03 | 1.04 | 1.20 | `loop`, extracted pair and bank against the model | met |
-| step response against the model (% of step) | at most 20 | 8.5 (55 cycles) | 1.6 (10 cycles) | 4.4 (10 cycles) | `loop`, extracted pair and bank against the model | met |
-| total power (mW) | at most 30 at tt | 34.7 | 28.5 | 40.3 | `loop`, extracted pair and bank | pending: tt |
+| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.539 | 0.717 | 0.500 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
+| start error (ps) | at least 150 | 185.2 | 185.5 | 185.8 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 29.8 | 24.6 | 36.9 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
+| slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
+| correction over ten cycles, against the model | 0.5 to 2.0 | 0.96 | 1.01 | 1.14 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
+| step response against the model (% of step) | at most 20 | 4.4 | 3.0 | 0.4 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
+| total power (mW) | at most 30 at tt | 34.7 | 28.4 | 40.3 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
 | logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 | | | `logic`, RTL around the model | met |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
-| drift after calibration, least margin (%) | at least 0 (own row) | 0.751 | 0.333 | 0.443 | `drift`, extracted pair and bank | met |
+| drift after calibration, least margin (%) | at least 0 (own row) | 0.755 | 0.333 | 0.488 | `drift`, extracted pair and bank | met |
 | detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
 | setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.182 | | | `flow`, routed block | met |
 | hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.121 | | | `flow`, routed block | met |
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-In CI the whole loop runs on transistors at tt only. At ss_hot and ff_cold the `loop` bench takes the specification's two-run form: a settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors), which gives the lock error, and ten reference cycles of the whole core on transistors, started with the same phase error, which give the start error, the slip count, the correction and the step comparison. `make loop-whole` runs the whole loop on transistors at every corner. On this revision it ends at 9.0, 17.1 and 40.3 ps at tt, ss_hot and ff_cold (step errors 8.5, 3.7 and 16.3%), so the whole loop at ff_cold misses the 40 ps bound by 0.3 ps, and that figure stands in `signoff/pending`. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign (-181 ps): it ends at 33.2 ps with no slip, against 21.3 ps from the model on the same start.
+The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 45 CPU-minutes a corner. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 14.6, 7.6 and 7.2% against the model over 55 cycles, and its whole-core runs took 38, 33 and 41 CPU-minutes (run at low priority beside the clean-clone CI run). The whole loop at ff_cold, which ended at 40.3 ps from the earlier start of three settling runs and a secant step, now meets the 40 ps bound. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous.
 
@@ -60,11 +60,35 @@ The tap skew over mismatch at ss_hot and the whole core's power at tt are not me
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On this revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
-Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On this revision every block works at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target takes 65 CPU-minutes.
+Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`), the `vmid` follower's tail left at one unit (`hold_settling`), and a missing via stack in the bank's layout (LVS).
+`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, because every figure of the model comes from that one bench, so the bench holds only runs that a row of the model needs, and the static offset run sits in the `loop` bench.
 
-CPU time of each bench at one corner, one ngspice thread a run, as the benches print it in the clean-clone `.ci/run` of this revision: `osc` about 18 minutes in 52 runs (its tuning runs take 50 steps a cycle), `drift` about 8.5 minutes, `taps` about 0.8 minutes a mismatch sample (about 22 minutes over the three corners and the slow and cold run), `loop` 38 minutes at tt (three settling runs and 470 ns of closed loop) and 16 to 19 minutes in the two-run form, and `flow` 5.2 minutes once. The `model` bench prints only its jitter runs (1.3 to 2.1 minutes a corner); its block and oscillator runs add about 5 minutes a corner, and `hold` takes about 2.5 minutes a corner. The planted faults rerun `logic_bench`, `loop_bandwidth` (the `model` bench at three corners) and `hold_settling` (the `hold` bench at three corners) after the rows, which took 525 s of wall time. Counted so, CI spends about 240 CPU-minutes, over the 200 CPU-minutes that a 2-core machine can finish within its 120 minutes, and the largest parts are the `loop` bench (73 minutes), the `osc` bench (55) and the `model` bench with its fault rerun (about 42). The `tline` sign-off of the clean-clone run took 59 minutes of wall time on 8 cores, with one core taken by a `make pll` run beside it, and ended SIGNOFF OPEN with every failing row in `signoff/pending` and the three planted faults caught. `signoff/capbank.toml` ended SIGNOFF PASS, its planted fault caught. The run's `signoff/xcpair.toml` step stopped with SIGNOFF ERROR, because a stopped earlier run had left files in its output folder, so `signoff/xcpair.toml` was then run alone on a fresh clone with an empty HOME, after `make netlists layouts`, of a revision that differs from the run's only in documentation: SIGNOFF PASS.
+CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the slower of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
+
+| bench | tt | ss_hot | ff_cold | in all | runs at one corner |
+|---|---|---|---|---|---|
+| `osc` | 20.3 | 19.6 | 21.9 | 61.8 | 44 tuning runs of 5 ns and 4 with the divider chain on clk0, 4.5 ps |
+| `drift` | 17.7 | 16.5 | 16.5 | 50.7 | 57 to 61 runs of 3.75 ns at 50 steps a cycle or more, with 12 step checks at 100 |
+| `loop` | 16.1 | 15.1 | 17.4 | 48.6 | block runs, static offset, ten cycles of the whole core (8.0 to 9.7) and the 55-cycle settling run (about 2.8) |
+| `model` | 7.0 | 6.5 | 6.9 | 20.4 | block and oscillator runs, lock-time runs and jitter runs (1.6 to 2.0) |
+| `taps` | 0.66 a run | | | 18.1 | 28 runs of 11 ns at 4.8 ps |
+| `flow` | | | | 11.1 | the stock flow on two cores |
+| `logic`, `reset` | | | | 1.2 | |
+| planted faults | | | | 14.6 | the `model` bench at three corners under `filter_resistor_short` (13.8) and the `logic` bench (0.8) |
+| all benches | | | | 226.4 | |
+
+The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 232 CPU-minutes (its shell's `times`) and 47 minutes of wall time (2842 s), against 488 CPU-minutes and 1 h 55 min for the earlier revision's run on a host of the same kind. It ended SIGNOFF OPEN for `tline` (28 of 30 rows, `tap_skew` and `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 22 CPU-minutes at one corner, but the total is still about twice the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The largest parts are the `osc` bench's 48 runs, the `drift` bench, whose margin of a few tenths of a percent needs its 100-step checks, and the ten-cycle whole-core run that the two-run form sets (8 to 10 CPU-minutes a corner). A run costs up to 1.45 times as much beside seven others as on a quiet machine: the `model` bench took 6.5 to 7.0 CPU-minutes a corner among the rows and 4.4 to 4.8 in its fault rerun.
+
+The cuts moved these figures by more than their printed precision, each against the earlier revision's single-bench runs:
+
+* The band high edge fell by 5, 1 and 7 MHz and the band overlap at ff_cold from 243 to 234%, because the tuning runs take 4.5 ps for 5 ps. A smaller step reads the fast bands lower and nearer the truth (code 0's low end at ff_cold reads 4.294 GHz at 4.5 ps and 4.277 GHz at 2.5 ps).
+* The tap swing reads 0.65 and 0.75 for 0.64 and 0.73 at ss_hot and ff_cold, from the taps bench's 4.8 ps step. Skew moves by +0.03 to +0.12 ps and duty by at most 0.03 points.
+* The hold level settles 1.5 ns sooner at tt and ff_cold, because the bench's up and dn toggles have smooth edges and a 0.5 ns step. The hold leak is now the operating point's DC current, where the old figure carried the toggling sets' coupling through shared buffers.
+* The jitter reads 0.539 and 0.500 ps for 0.541 and 0.498 at tt and ff_cold, from the sensitivity runs' 5 ps step and their kicks from 1 ns.
+* The static offset reads +1.07, -0.94 and -1.05 ps for +1.00, -0.95 and -1.15 ps, from the offset run's 5 ps step.
+* The lock error at tt comes from the settling run with the fitted oscillator (29.8 ps) in place of the whole loop (9.0 ps), the start errors are 185 ps because no final secant step moves the phase, and the correction and step error come from the new start (divider released at 2.5 ns from the start table with the filter at rest).
+* The drift margin at ff_cold reads 0.488% for 0.443%, because the 4.5 ps step shrinks the difference between the preset band's step factor and that of the band that sets the margin (design failures, CI time).
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -72,7 +96,7 @@ CPU time of each bench at one corner, one ngspice thread a run, as the benches p
 
 ![Phase noise by source at ss_hot](doc/img/phase_noise.png)
 
-The tuning curves are from the `osc` bench at tt and the lock transient from the `loop` bench's whole-core run at tt, and the phase noise by source is the `model` bench's estimate at ss_hot, the worst corner, all from single-bench runs with the extracted pair and bank; `doc/plots.py` draws them.
+The tuning curves are from the `osc` bench at tt and the phase noise by source is the `model` bench's estimate at ss_hot, the worst corner, both from the clean-clone CI run of this revision, and the lock transient is the whole loop at tt from `make loop-whole` on this revision, all with the extracted pair and bank; `doc/plots.py` draws them.
 
 ### Drawn blocks
 
@@ -80,7 +104,7 @@ The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl sc
 
 ### Settled starts
 
-The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2.5 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. Its reset is released at 0.5 ns, its AC-coupled input passes every tap edge after about 3.5 ns at ss_hot, and it is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
 | figure | bound | meaning |
 |---|---|---|
@@ -89,9 +113,19 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder, and `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures from 10 ns to 14 ns. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.5 ps between the window's halves (`settle_edge_drift_ps`).
+The `taps` bench measures from 9 ns to 11 ns at a 4.8 ps step (50 steps a cycle up to 4.17 GHz). It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
-The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls (and at codes 0 and 15 for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop then starts from the preset band and control with the divider in reset. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), so a first settling run measures that charge and the core's own frequency. In the core vctrl is a filter node, so its fall at the ring's start also pulls the varactor's gates off the charge that the oscillator-alone table gives them, and they recover over about 50 ns. Each settling run therefore measures the gates' offset from their bias, and the next run moves their start by it. Two more runs start with the filter charged for the varactor's draw, each from the control that the run before asked for, and the last gives the first divided edge after the divider's release at 30 ns. A secant step on the core's own gain over those two runs sets the final control when both had settled gates, and the oscillator-alone gain otherwise, because each MHz left at the start costs the loop tens of picoseconds of phase while C1 moves. The loop run then starts the reference about 185 ps ahead of that divided edge.
+The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point (and at codes 0 and 15 at 4.5 ps for the model's bands), the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay and the hold level's settling. The loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row of the model needs. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
+
+| start figure | bound |
+|---|---|
+| ring frequency on node 0 | within 0.5 MHz of 4.000 GHz |
+| frequency change between the window's halves | 20 ppm |
+| voltage across the filter resistor | 1 mV |
+| each varactor gate against its bias node | 1 mV |
+| first divided edge against the table | 10 ps |
+
+When a circuit change moves the start, run the bench at that corner with `TLINE_CORE_START=1`, which runs the start alone (9.5 ns), then `benches/make_core_starts.py` on that run's folder, and repeat until the start passes (two to five passes).
 
 ## Use
 
@@ -101,11 +135,12 @@ Build every netlist and run the tests:
 make test
 ```
 
-Run the main job, the whole loop on transistors at typical, and redraw its lock plot:
+Run the loop bench at typical, then the whole loop on transistors at every corner, and redraw the lock plot from the typical run:
 
 ```
 make loop CORNER=tt
-python3 doc/plots.py --loop-data build/signoff/tline.sim.loop/spec/loop/tt/loop_55/loop.txt
+make loop-whole
+python3 doc/plots.py --loop-data build/loop-whole/tt/spec/loop/tt/loop_55/loop.txt
 ```
 
 `make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on two cores and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
