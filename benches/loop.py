@@ -538,7 +538,8 @@ def check_start(corner, parameters, start, folder):
     state = start_state(ring_time, ring, time, control, zero_time, zero, feedback_edges)
     state["buffer_delay"] = buffer_delay(folder, corner.vdd)
     state["gate_offsets"] = start_gate_offsets(folder, corner.vdd)
-    shift = next_shift(corner, start["code"], start["control"], tuple(start["gate_shift"]), folder)
+    shift = next_shift(corner, start["code"], start["control"], tuple(start["gate_shift"]), state["gate_offsets"],
+                       folder)
     following = next_start(start, state, parameters.kvco_hz_per_v, parameters.c1_f, parameters.c2_f, shift)
     print(f"whole core from {start['control']:.4f} V: {state['frequency'] / 1e9:.5f} GHz at"
           f" {state['control']:.4f} V, drift {state['drift_ppm']:.1f} ppm, filter"
@@ -585,12 +586,12 @@ def start_gate_offsets(folder, vdd):
     return oscillator.gate_offsets(gate_time, *gates, rises)
 
 
-def next_shift(corner, code, vctrl, shift, folder):
+def next_shift(corner, code, vctrl, shift, offsets, folder):
     """Gate start shift for the next run, from the offsets that this run's gates showed."""
-    start = [level + move for level, move in zip(presets.gate_levels(corner.name, code, vctrl), shift)]
-    offsets = start_gate_offsets(folder, corner.vdd)
+    table = presets.gate_levels(corner.name, code, vctrl)
+    start = [level + move for level, move in zip(table, shift)]
     moved = corrected(start, offsets)
-    shift = tuple(level - table for level, table in zip(moved, presets.gate_levels(corner.name, code, vctrl)))
+    shift = tuple(level - level_in_table for level, level_in_table in zip(moved, table))
     print(f"gates {offsets[0] * 1e3:.2f} and {offsets[1] * 1e3:.2f} mV off their bias early in {folder.name},"
           f" so the next run starts them {shift[0] * 1e3:.2f} and {shift[1] * 1e3:.2f} mV from the table",
           flush=True)
