@@ -18,11 +18,11 @@ test: netlists layouts
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
-osc taps model loop hold drift: netlists
+osc taps model loop hold drift: netlists layouts
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
 
 # the whole loop on transistors at every corner, outside CI: about 37 to 45 CPU-minutes a corner
-loop-whole: netlists
+loop-whole: netlists layouts
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
@@ -41,7 +41,7 @@ loop-opposite: netlists layouts
 
 # the drift bench with both tuning ends of every band run, outside CI: about 12 CPU-minutes a corner;
 # tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
-drift-sweep: netlists
+drift-sweep: netlists layouts
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
 	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
@@ -70,14 +70,21 @@ flow:
 	$(PYTHON) flow/run.py --workdir $(BUILD)/flow
 
 # whole sign-off
-signoff: netlists
+signoff: netlists layouts
 	signoff run signoff/tline.toml
 
 netlists: $(NETLISTS)
 
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+JOINED  := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.joined.spice,$(wildcard layout/*.tcl))
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(JOINED)
+
+# the netlist that signoff/tline.toml simulates for a drawn block: Magic's extraction through signoff's
+# own extract command, with parallel fingers joined into one device each (layout/join_fingers.py)
+$(BUILD)/extracted/%.joined.spice: $(BUILD)/layout/%.gds layout/join_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/join_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # draw one block: the script writes CELL.gds into the folder it runs in
 $(BUILD)/layout/%.gds: layout/%.tcl
