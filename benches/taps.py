@@ -1,18 +1,40 @@
 #!/usr/bin/env python3
 # Taps bench: skew, duty, swing and core power at the band nearest 4.00 GHz
 
+import math
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 
-# start 9 ns, window 2 ns (8 ring cycles), 4.8 ps steps (50 a cycle up to 4.17 GHz)
-# The recoverer's second self-biased stage settles last. Its mean offset falls to about 1.2 mV by
-# 9 ns at tt and ss_hot, while the tap delays are within 0.2 ps of their final values by 3 ns.
-SETTLE = 9e-9
+# window 2 ns (8 ring cycles), 4.8 ps steps (50 a cycle up to 4.17 GHz)
 WINDOW = 2e-9
 STEP = 4.8e-12
+
+# start of each condition, and whether its self-biased stages are sped up during it
+# A condition is the process, vdd (V), temperature (degC) and line Q, because the passives' corner
+# reaches a command bench only through qline. Each start is the earliest on a 0.5 ns grid at which
+# every mismatch sample's worst offset reads at most 1.5 mV, three quarters of its bound. Any other
+# condition, such as a crossing, takes the longest start without the speed-up.
+STARTS = {
+    ("tt", 1.2, 27, 11): (5.5e-9, True),  # tt
+    ("ss", 1.14, 125, 10): (6.5e-9, True),  # ss_hot
+    ("ff", 1.26, -40, 12): (5.0e-9, True),  # ff_cold
+    ("ss", 1.14, -40, 10): (9.0e-9, False),  # ss_hot moved to -40 degC
+}
+OTHER_START = (9.0e-9, False)
+
+# speed-up of the self-biased stages
+# A conductance beside each feedback resistor (about 16 kohm) cuts the stages' 1.9 ns time constant
+# while the ring starts. It is ramped out over 1.5 ns, because a sudden release leaves each stage
+# several mV off its own level, and it carries no current from SPEEDUP_END on. At ss, 1.14 V and
+# -40 degC the stages settle further off with it, so that condition runs without.
+SPEEDUP_SIEMENS = 60e-6
+SPEEDUP_HOLD = 3e-9
+SPEEDUP_END = 4.5e-9
+
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
 # settling criterion of the tap path
@@ -30,15 +52,50 @@ BUFFER_NODES = ["slice", "mid"]
 STAGES = [("xrec{}.slice", "xrec{}.sharp"), ("xrec{}.edge", "rec{}"), ("xbuf{}.slice", "xbuf{}.mid")]
 
 
-def deck(corner, code):
+def condition(environment=os.environ):
+    """Process, vdd, temperature and line Q of this run, from signoff's variables."""
+    names = ["SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_QLINE"]
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} not set")
+    try:
+        return (environment["SIGNOFF_PROCESS"],) + tuple(float(environment[name]) for name in names[1:])
+    except ValueError:
+        raise ValueError("vdd, temperature or qline is not a number: "
+                         + ", ".join(environment[name] for name in names[1:])) from None
+
+
+def start_for(run_condition):
+    """Start time and speed-up of a condition, or the longest start for one not in the table."""
+    process, *values = run_condition
+    for (table_process, *table_values), start in STARTS.items():
+        if process == table_process and all(math.isclose(value, table_value, abs_tol=1e-6)
+                                            for value, table_value in zip(values, table_values)):
+            return start
+    return OTHER_START
+
+
+def speedup():
+    """Deck lines that hold a conductance beside each self-biased stage's feedback resistor during the start."""
+    lines = [f"vspeedup speedup 0 pwl(0 1 {SPEEDUP_HOLD} 1 {SPEEDUP_END} 0)"]
+    for index in range(8):
+        for number, (stage_in, stage_out) in enumerate(STAGES):
+            node_in, node_out = f"xo.{stage_in.format(index)}", f"xo.{stage_out.format(index)}"
+            lines.append(f"bspeedup{index}_{number} {node_in} {node_out} "
+                         f"i=v({node_in},{node_out})*v(speedup)*{SPEEDUP_SIEMENS}")
+    return "\n".join(lines)
+
+
+def deck(corner, code, start, sped_up):
     clocks = " ".join(f"v(clk{index})" for index in range(8))
     rings = " ".join(f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS)
     return f"""* taps at code {code}, mid control
 {corner.includes()}
 {presets.oscillator(corner, code, corner.vdd / 2)}
+{speedup() if sped_up else ""}
 .options method=trap
 .control
-tran {STEP} {SETTLE + WINDOW} {SETTLE} {STEP}
+tran {STEP} {start + WINDOW} {start} {STEP}
 wrdata clocks.txt {clocks}
 wrdata ring.txt {rings}
 wrdata supply.txt i(vddo_sense)
@@ -69,9 +126,9 @@ def tap_path_offsets(folder, edges):
     return measure.worst(couplings), measure.worst(slicers)
 
 
-def edge_drift(edges):
+def edge_drift(edges, start):
     """Largest change (s) of a tap's mean delay from clk0 between the window's halves."""
-    middle = SETTLE + WINDOW / 2
+    middle = start + WINDOW / 2
     reference = edges[0]
     drifts = {}
     for index, tap in enumerate(edges[1:], 1):
@@ -86,7 +143,14 @@ def edge_drift(edges):
 def main():
     corner = spice.Corner()
     code = presets.BAND[corner.name]
-    folder = spice.run(corner, "taps", deck(corner, code))
+    try:
+        run_condition = condition()
+    except ValueError as error:
+        raise SystemExit(f"error: {error}; run this bench through signoff")
+    start, sped_up = start_for(run_condition)
+    speed = "sped up during the start" if sped_up else "left alone"
+    print(f"window from {start * 1e9:.2f} ns, self-biased stages {speed}", flush=True)
+    folder = spice.run(corner, "taps", deck(corner, code, start, sped_up))
 
     # ring cycles in the window, from node 0
     names = [f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS]
@@ -136,7 +200,7 @@ def main():
 
     # settling of the tap path
     (coupling_at, coupling), (slicer_at, slicer) = tap_path_offsets(folder, ring_edges)
-    drift_at, drift = edge_drift([edges[0][1:-1]] + edges[1:])
+    drift_at, drift = edge_drift([edges[0][1:-1]] + edges[1:], start)
     print(f"worst coupling offset at {coupling_at}, slicer offset at {slicer_at}, edge drift at {drift_at}",
           flush=True)
     spice.figure("settle_coupling_mv", abs(coupling) * 1e3)
