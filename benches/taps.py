@@ -27,10 +27,11 @@ STARTS = {
 OTHER_START = (9.0e-9, False)
 
 # speed-up of the self-biased stages
-# A conductance beside each feedback resistor (about 16 kohm) cuts the stages' 1.9 ns time constant
-# while the ring starts. It is ramped out over 1.5 ns, because a sudden release leaves each stage
-# several mV off its own level, and it carries no current from SPEEDUP_END on. At ss, 1.14 V and
-# -40 degC the stages settle further off with it, so that condition runs without.
+# A 60 uS conductance beside each stage's feedback resistor speeds its settling (a time constant of
+# about 1.9 ns at tt without it) while the ring starts. It is ramped out over 1.5 ns, because a quick
+# release leaves the stages off their own levels, and it carries no current from SPEEDUP_END on.
+# At ss, 1.14 V and -40 degC the stages still read about 3 mV at 7 ns with it, so that condition
+# keeps the plain start.
 SPEEDUP_SIEMENS = 60e-6
 SPEEDUP_HOLD = 3e-9
 SPEEDUP_END = 4.5e-9
