@@ -22,6 +22,11 @@ export CORE_UTILIZATION  = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
+# leave a free site beside every cell
+# Pin access searches each run of abutting cells as one group, which took half of its time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # keep the clock tree within Liberty's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
