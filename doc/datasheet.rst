@@ -187,7 +187,7 @@ The ``logic`` bench (cocotb on Icarus) closes the logic's loops around the sampl
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-``tline_ctrl`` is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2). You run it with ``make flow``, which reads ``flow/config.mk`` and ``flow/tline_ctrl.sdc`` and leaves the routed and the synthesised gate-level netlists in ``build/flow/``. Yosys reads the RTL through ``read_slang``. The flow repairs and times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together, with a 5% derate on cells and nets and a hold margin of 0.1 ns. ``ref`` is constrained at 128.125 MHz and ``div_clk`` at 147 MHz (4.7 GHz / 32). The two clocks are declared asynchronous, because the Gray count crosses through two flops and ``div_rstb`` releases a stopped ``div_clk``. The register port and ``rst_n`` carry 0.2 to 2.0 ns of input delay against ``ref``, and every output carries up to 2.0 ns of output delay into 20 fF. The clock tree is built with clusters of 8 sinks, the kit's fanout limit.
+``tline_ctrl`` is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2). You run it with ``make flow``, which reads ``flow/config.mk`` and ``flow/tline_ctrl.sdc`` and leaves the routed and the synthesised gate-level netlists in ``build/flow/``. Yosys reads the RTL through ``read_slang``. The flow repairs and times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together, with a 5% derate on cells and nets and a hold margin of 0.1 ns. ``ref`` is constrained at 128.125 MHz and ``div_clk`` at 147 MHz (4.7 GHz / 32). The two clocks are declared asynchronous, because the Gray count crosses through two flops and ``div_rstb`` releases a stopped ``div_clk``. The register port and ``rst_n`` carry 0.2 to 2.0 ns of input delay against ``ref``, and every output carries up to 2.0 ns of output delay into 20 fF. The clock tree is built with clusters of 8 sinks, the kit's fanout limit. Global routing keeps 95% of Metal2 and 80% of Metal3 free, because every kit cell's pins sit on Metal1 under the Metal2 tracks, and placement leaves a free site beside each cell, so that detailed routing ends without violations in three iterations.
 
 .. list-table::
    :header-rows: 1
@@ -197,17 +197,17 @@ Logic implementation
    * - Detailed-route violations
      - 0
    * - Worst setup slack
-     - 1.182 ns (slow corner)
+     - 1.086 ns (slow corner)
    * - Worst hold slack
      - 0.121 ns (fast corner)
    * - Cells
-     - 1309, of which 132 flops
+     - 1315, of which 132 flops
    * - Cell area
-     - 18 607 um²
+     - 18 659 um²
    * - Die area
      - 53 204 um²
    * - Power
-     - 2.27 mW (slow), 3.47 mW (fast)
+     - 2.26 mW (slow), 3.46 mW (fast)
 
 Power comes from the flow's final report, with every data input toggling on one reference cycle in ten. Most of it is the flops' clock pins and the two clock trees, so the logic takes about 2.5 mW, not the 0.4 mW of the first power budget.
 
@@ -450,7 +450,7 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - setup slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 1.182
+     - 1.086
      -
      -
      - ``flow``, routed block
@@ -480,7 +480,7 @@ Every row of the specification at each corner, with the run that made it and its
 
 The ``flow`` rows come from one run that times the slow and fast Liberty together, and the ``logic`` and ``reset`` rows from the RTL, so they stand in the tt column.
 
- The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.27 mW at the slow corner and 3.47 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
+ The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.26 mW at the slow corner and 3.46 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
 
 Layout
 ------

@@ -47,7 +47,7 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
 | drift after calibration, least margin (%) | at least 0 (own row) | 0.755 | 0.333 | 0.488 | `drift`, extracted pair and bank | met |
 | detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
-| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.182 | | | `flow`, routed block | met |
+| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.086 | | | `flow`, routed block | met |
 | hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.121 | | | `flow`, routed block | met |
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
@@ -58,7 +58,7 @@ The jitter is a model estimate: the oscillator's impulse sensitivity from charge
 
 The tap skew over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
 
-`tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On this revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
+`tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
@@ -143,7 +143,7 @@ make loop-whole
 python3 doc/plots.py --loop-data build/loop-whole/tt/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on two cores and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 4 minutes on two cores and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
