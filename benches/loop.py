@@ -30,7 +30,13 @@ END_BAND_STEP = 4.5e-12
 
 # whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
-BEHAVIOURAL_STEP = 20e-12
+# The settling run takes 30 ps, about 14 steps across the pump's reset overlap, and runs 55.5
+# reference cycles from the first reference edge. At tt its lock error reads 29.0 ps against 29.8 ps
+# at 20 ps, and its last errors still settle smoothly, where at 40 ps they jump by up to 1.3 ps from
+# one cycle to the next. Its probe run ends a quarter nanosecond after half a reference period, by
+# which the first divided edge must have come.
+BEHAVIOURAL_STEP = 30e-12
+PROBE_MARGIN = 0.25e-9
 ENDS = ("low", "mid", "high")
 # The divider is released 2.5 ns into the run, and the start is measured over the 3 ns after it;
 # the reference's first edge comes later. The core start table was made with this window.
@@ -77,9 +83,8 @@ def block_decks(corner, code, with_bands):
         "pfd": blocks.pfd_deck(corner, vdd / 2),
         "hold_low": blocks.hold_deck(corner, 0.0),
         "hold_high": blocks.hold_deck(corner, vdd),
+        "divider": blocks.divider_deck(corner),
     }
-    for index, period in enumerate(blocks.DIVIDER_PERIODS):
-        decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
     oscillators = {}
     for band in sorted({0, code, 15}) if with_bands else [code]:
         for end, vctrl in zip(ENDS, controls_of(corner)):
@@ -125,12 +130,9 @@ def measure_blocks(corner, code, with_bands):
     r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders["filter"] / "filter.txt"))
     overlap, pfd_delay, charge, ripple = blocks.pfd_figures(
         corner, folders["pfd"], lambda f: blocks.filter_impedance(r_ohm, c1_f, c2_f, f))
-    divided = []
-    for index in range(len(blocks.DIVIDER_PERIODS)):
-        time, (_, feedback) = spice.waveforms(folders[f"divider_{index}"] / "divider.txt", ["v(clk)", "v(fb)"])
-        divided.append(measure.crossings(time, feedback, vdd / 2, "rise"))
-    divider_delay = blocks.trigger_delay(divided[0], divided[1], blocks.DIVIDER_PERIODS, blocks.DIVIDER_FIRST_EDGE,
-                                         blocks.DIVIDER_RELEASE)
+    time, chain = spice.waveforms(folders["divider"] / "divider.txt", [f"v({node})" for node in blocks.DIVIDER_NODES])
+    divider_delay = blocks.chain_delay(time, chain, vdd / 2, blocks.DIVIDER_PERIOD, blocks.DIVIDER_FIRST_EDGE,
+                                       blocks.DIVIDER_RELEASE)
     hold_tau, hold_settle, vmid = hold_figures(folders)
 
     parameters = model.Parameters(
@@ -333,13 +335,15 @@ def jitter_estimate(corner, parameters, code):
 
 # Loop bench
 
-def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, offset=0.0, shift=(0.0, 0.0)):
+def core_deck(corner, code, vctrl, first_reference, stop, behavioural=None, offset=0.0, shift=(0.0, 0.0),
+              probe=True):
     """The core; the reference starts at first_reference, or never when it is None.
 
     vctrl starts offset above vzero, and the varactor's gates shift from their table levels.
 
     With behavioural set, a fitted phase integrator stands in for the oscillator and dividers,
-    and the PFD, pump, filter and bias stay transistors.
+    and the PFD, pump, filter and bias stay transistors. Without probe, the behavioural deck leaves
+    out the copy of the reference buffer.
     """
     vdd = corner.vdd
     period = 1 / presets.REFERENCE_HZ
@@ -353,12 +357,15 @@ vbench vbench 0 {vdd}
 ven en 0 {vdd}
 * reference through a kit buffer
 {reference}
-xrefbuf ref ref_in vbench 0 sg13g2_buf_4
+xrefbuf ref ref_in vbench 0 sg13g2_buf_4"""
+    if probe:
+        common += f"""
 * reference buffer delay, on a copy that loads nothing
 vprobe probe_in 0 pulse(0 {vdd} 1n 50p 50p 2n 8n)
 xprobebuf probe probe_in vbench 0 sg13g2_buf_4
 xprobeload probe_load probe vbench 0 sg13g2_buf_4"""
     if behavioural is not None:
+        probe_record = "\nwrdata probe.txt v(probe_in) v(probe)" if probe else ""
         return f"""* behavioural oscillator and dividers, transistor PFD, pump, filter and bias
 {corner.includes()}
 .include {ROOT / 'spice/behavioural.sp'}
@@ -377,8 +384,7 @@ xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 .options method=trap
 .control
 tran {BEHAVIOURAL_STEP} {stop} 0 {BEHAVIOURAL_STEP}
-wrdata loop.txt {" ".join(LOOP_VECTORS)}
-wrdata probe.txt v(probe_in) v(probe)
+wrdata loop.txt {" ".join(LOOP_VECTORS)}{probe_record}
 .endc
 .end
 """
@@ -613,13 +619,16 @@ def behavioural_run(corner, parameters, start_hz, cycles):
         raise SystemExit(f"error: divider and PFD delay {parameters.delay_s * 1e9:.2f} ns leaves no quiet start")
     fitted = (f"f0={lock_hz} kvco={parameters.kvco_hz_per_v} kslope={parameters.kvco_slope_hz_per_v2}"
               f" v0={parameters.lock_vctrl} phase0={-start_hz * first_feedback}")
-    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, start, None, 2 * period, fitted))
+    # find the first divided edge and the buffer delay, which both come before half a period
+    probe = spice.run(corner, "behavioural_probe", core_deck(corner, 0, start, None, period / 2 + PROBE_MARGIN,
+                                                             fitted))
     _, _, feedback_edges, _, _ = edge_record(probe, corner.vdd, 0, 0.0)
     if feedback_edges.size == 0:
         raise SystemExit("error: the fitted oscillator gives no divided edge")
     first_reference = feedback_edges[0] - START_SIGN * START_ERROR - buffer_delay(probe, corner.vdd)
     stop = first_reference + (cycles + 0.5) * period
-    folder = spice.run(corner, "behavioural", core_deck(corner, 0, start, first_reference, stop, fitted))
+    folder = spice.run(corner, "behavioural", core_deck(corner, 0, start, first_reference, stop, fitted,
+                                                       probe=False))
     return edge_record(folder, corner.vdd, cycles, 0.0)
 
 

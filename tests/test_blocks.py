@@ -104,20 +104,68 @@ def test_fit_filter_refuses_bad_input():
         blocks.fit_filter(frequencies, -admittance(20e3, 41e-12, 1.8e-12, frequencies))
 
 
-def test_trigger_delay_known_answer():
-    delay, count, periods, offset = 0.79e-9, 16, (1.0e-9, 0.96e-9), 0.5e-9
-    first = [offset + count * periods[0] + delay, offset + (count + 32) * periods[0] + delay]
-    other = [offset + count * periods[1] + delay]
-    assert blocks.trigger_delay(first, other, periods, offset, 1e-9) == pytest.approx(delay, rel=1e-9)
-    # the edge before the start is not the divided edge that counts
-    assert blocks.trigger_delay([0.9e-9] + first, other, periods, offset, 1e-9) == pytest.approx(delay, rel=1e-9)
-    # runs that disagree on the count or the delay must fail
+def ramps(time, toggles, first_level, vdd=1.2, edge=20e-12):
+    """A logic waveform that starts at first_level and toggles at each time given, on 20 ps ramps."""
+    value = np.full_like(time, first_level * vdd)
+    level = first_level
+    for toggle in toggles:
+        step = np.clip((time - toggle + edge / 2) / edge, 0, 1) * vdd
+        value += step if level == 0 else -step
+        level = 1 - level
+    return value
+
+
+def divider_chain(delays, period=1.0e-9, first_edge=0.5e-9, stop=20e-9):
+    """Clock, inverting input stage, two toggles on rising inputs and a last stage that rises once,
+    on the 1 ns grid of the divider deck, with the given delay of each stage from the source."""
+    time = np.linspace(0.0, stop, 40001)
+    buffer, inverter, first_toggle, second_toggle, last = delays
+    clock = first_edge + buffer + np.arange(0, 2 * stop / period) * period / 2
+    clock = clock[clock < stop]
+    falls = clock[::2]
+    ck0 = clock + inverter
+    div2 = (falls + inverter + first_toggle)
+    div4 = div2[::2] + second_toggle
+    # the last stage rises once, on the second rising edge of div4 after 3 ns
+    rising = div4[::2]
+    fb_edge = rising[rising > 3e-9][1] + last
+    nodes = [ramps(time, clock, 1), ramps(time, ck0, 0),
+             ramps(time, div2, 0), ramps(time, div4, 0), ramps(time, [fb_edge], 0)]
+    return time, nodes, fb_edge
+
+
+def test_chain_delay_known_answer_beyond_one_period():
+    delays = (0.1e-9, 0.08e-9, 0.09e-9, 0.11e-9, 0.85e-9)
+    time, nodes, fb_edge = divider_chain(delays)
+    print("divided edge at", fb_edge)
+    delay = blocks.chain_delay(time, nodes, 0.6, 1.0e-9, 0.5e-9, 3e-9)
+    # the whole chain takes 1.23 ns, more than a clock period
+    assert delay == pytest.approx(sum(delays), abs=1e-12)
+    short = (0.1e-9, 0.08e-9, 0.09e-9, 0.11e-9, 0.2e-9)
+    time, nodes, _ = divider_chain(short)
+    assert blocks.chain_delay(time, nodes, 0.6, 1.0e-9, 0.5e-9, 3e-9) == pytest.approx(sum(short), abs=1e-12)
+
+
+def test_chain_delay_refuses_a_rising_clock_edge_and_a_short_run():
+    delays = (0.1e-9, 0.08e-9, 0.09e-9, 0.11e-9, 0.85e-9)
+    time, nodes, fb_edge = divider_chain(delays)
     with pytest.raises(ValueError):
-        blocks.trigger_delay(first, [other[0] + 20e-12], periods, offset, 1e-9)
+        blocks.chain_delay(time, [1.2 - nodes[0]] + nodes[1:], 0.6, 1.0e-9, 0.5e-9, 3e-9)
     with pytest.raises(ValueError):
-        blocks.trigger_delay(first, [other[0] + 0.5e-9], periods, offset, 1e-9)
+        blocks.chain_delay(time, nodes, 0.6, 1.0e-9, 0.5e-9, fb_edge + 1e-12)
     with pytest.raises(ValueError):
-        blocks.trigger_delay([], other, periods, offset, 1e-9)
+        blocks.chain_delay(time, [nodes[0], np.zeros_like(time), nodes[4]], 0.6, 1.0e-9, 0.5e-9, 3e-9)
+    with pytest.raises(ValueError):
+        blocks.chain_delay(time, [nodes[4]], 0.6, 1.0e-9, 0.5e-9, 3e-9)
+    with pytest.raises(ValueError):
+        blocks.chain_delay(time[:-1], nodes, 0.6, 1.0e-9, 0.5e-9, 3e-9)
+
+
+def test_chain_delay_refuses_a_clock_off_the_source_grid():
+    # a spine buffer slower than half a period puts the clock edge off the source's grid
+    time, nodes, _ = divider_chain((0.6e-9, 0.08e-9, 0.09e-9, 0.11e-9, 0.5e-9))
+    with pytest.raises(ValueError):
+        blocks.chain_delay(time, nodes, 0.6, 1.0e-9, 0.5e-9, 3e-9)
 
 
 def test_settling_time_known_answer():
@@ -268,11 +316,11 @@ def tran_stop(deck):
     return float(words[2])
 
 
-def test_divider_runs_reach_the_latest_divided_edge():
+def test_divider_run_reaches_the_latest_divided_edge():
     # the divided edge comes at most 15.5 clock periods after the release, plus the chain's delay
-    for period in blocks.DIVIDER_PERIODS:
-        stop = tran_stop(blocks.divider_deck(DeckCorner(), period))
-        assert stop >= blocks.DIVIDER_RELEASE + 15.5 * period + 1.5e-9
+    deck = blocks.divider_deck(DeckCorner())
+    assert tran_stop(deck) >= blocks.DIVIDER_RELEASE + 15.5 * blocks.DIVIDER_PERIOD + 1.5e-9
+    assert "wrdata divider.txt " + " ".join(f"v({node})" for node in blocks.DIVIDER_NODES) in deck
 
 
 def test_pfd_run_holds_one_whole_cycle_after_settling():

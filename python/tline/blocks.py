@@ -8,33 +8,41 @@ import numpy as np
 from tline import measure, presets, spice
 
 PUMP_STEP = 0.01
-# The PFD run settles two reference cycles and measures the third (first edges at 1 ns, stop 23.4 ns,
+# The PFD run settles one reference cycle and measures the second (first edges at 1 ns, stop 15.4 ns,
 # 1333 steps a cycle). The PSP devices give ngspice's truncation-error control nothing to act on, so
-# the step is fixed. At ss_hot the net charge comes out 0.2% higher at 6 ps than at 2 ps.
+# the step is fixed. At ss_hot the net charge comes out 0.2% higher at 6 ps than at 2 ps. At tt a
+# second settling cycle moves the net charge by 1.2% and the ripple by 0.4%, and no other figure.
 PFD_STEP = 6e-12
 PFD_FIRST_EDGE = 1e-9
-PFD_SETTLE_CYCLES = 2
+PFD_SETTLE_CYCLES = 1
 # The divider's delay is timed at 1 GHz, where the bench's buffer drives the spine to full swing at
 # every corner; each stage's delay is set by its own edges, not by the clock rate.
-DIVIDER_PERIODS = (1.0e-9, 0.96e-9)
+DIVIDER_PERIOD = 1.0e-9
 DIVIDER_FIRST_EDGE = 0.5e-9
-DIVIDER_RELEASE = DIVIDER_FIRST_EDGE + 2.5 * DIVIDER_PERIODS[0]
+DIVIDER_RELEASE = DIVIDER_FIRST_EDGE + 2.5 * DIVIDER_PERIOD
 # The divided edge comes 12.5 to 15.5 clock periods after the release, as div4 then stands, plus the
-# chain's delay, so each run stops 18 periods after the release (stop 21 ns, 100 steps a clock period).
+# chain's delay of up to 1.3 ns, so the run stops 17 periods after the release (stop 20 ns, 100 steps
+# a clock period).
 DIVIDER_STEP = 10e-12
-DIVIDER_AFTER_RELEASE = 18
+DIVIDER_AFTER_RELEASE = 17
+# chain nodes from the spine to the divided clock, each the next stage's input
+DIVIDER_NODES = ("clk", "ck0", "div2", "div4", "fb")
 FILTER_FREQUENCIES = (1e4, 125e6, 10)
 HOLD_RUN = 1.5e-6
 HOLD_STEP = 1e-9
+# The PFD and divider decks go straight from Newton's method to source stepping. Gmin stepping fails
+# on their flip-flops at tt and took a fifth of a divider run, and source stepping reaches the same
+# operating point at every corner.
+FLIP_FLOP_OPTIONS = "method=trap gminsteps=0"
 # The static offset run advances the reference by these steps, one a cycle after a settling cycle,
 # so that the phase error at the PFD's pins steps through zero whatever the reference buffer's delay.
-# At every corner the zero lies between the last two cycles. The cycles before them also settle the
-# pump's bias, and a run without the first of them gave 0.1 ps more at ss_hot (first clock at 2 ns,
-# stop 41.2 ns, 1600 steps a cycle). At tt the offset comes out 0.07 ps higher at 5 ps than at 2 ps,
-# and 0.38 ps higher at 10 ps.
-OFFSET_SHIFTS = (0.0, 50e-12, 100e-12, 150e-12)
+# The zero lies between the first two cycles at tt and ff_cold and between the last two at ss_hot
+# (first clock at 2 ns, stop 33.2 ns, 1143 steps a cycle). The cycles before the zero's also settle
+# the pump's bias. At tt the offset reads 1.07 ps with an earlier cycle at no shift and a 5 ps step,
+# 1.12 ps without that cycle, and 1.16 ps without it at 7 ps.
+OFFSET_SHIFTS = (50e-12, 100e-12, 150e-12)
 OFFSET_FIRST_CLOCK = 2e-9
-OFFSET_STEP = 5e-12
+OFFSET_STEP = 7e-12
 
 
 # Decks
@@ -97,7 +105,7 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
 vctl vctrl 0 {vctrl}
 xlpf vctrl vzero 0 lpf
-.options method=trap
+.options {FLIP_FLOP_OPTIONS}
 .control
 tran {PFD_STEP} {stop:.6e} 0 {PFD_STEP}
 wrdata pfd.txt v(ref) v(up) v(dn) i(vctl)
@@ -151,13 +159,14 @@ wrdata offset.txt v(ref) v(fb) i(vctl)
 """
 
 
-def divider_deck(corner, period):
-    """Divider chain on a spine driven like tap 1, clock period as given, reset released between edges.
+def divider_deck(corner):
+    """Divider chain on a spine driven like tap 1, reset released between edges.
 
     The input stage inverts, so the chain counts the spine's falling edges, and the clock's first
     edge falls at DIVIDER_FIRST_EDGE.
     """
     vdd = corner.vdd
+    period = DIVIDER_PERIOD
     stop = DIVIDER_RELEASE + DIVIDER_AFTER_RELEASE * period
     return f"""* divider chain delay, clock period {period}
 {corner.includes()}
@@ -174,10 +183,10 @@ xdiv2b div2 div4 vdd 0 div2
 xdiv8 div4 rstb fb vdd 0 div8
 xpfdload ref fb up upb dn dnb vdd 0 pfd
 vref ref 0 0
-.options method=trap
+.options {FLIP_FLOP_OPTIONS}
 .control
 tran {DIVIDER_STEP} {stop:.6e} 0 {DIVIDER_STEP}
-wrdata divider.txt v(clk) v(fb)
+wrdata divider.txt {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .endc
 .end
 """
@@ -376,25 +385,34 @@ def fit_filter(frequencies, admittances):
     return float(r), float(c1), float(c2)
 
 
-def trigger_delay(fb_edges, fb_edges_other, periods, first_edge, start):
-    """Delay (s) from the clock edge that triggers a divided edge, from two runs at two clock periods.
+def chain_delay(time, nodes, level, period, first_edge, start):
+    """Delay (s) of the first divided edge after start from the clock edge that set it off.
 
-    Clock edges fall at first_edge + k T in both runs and the reset releases after the same count of
-    edges, so the first divided edge after start comes from the same edge count k in both: k = dt / dT.
+    nodes holds the chain's voltages from the clock to the divided output, each the next stage's
+    input. Walking back from the divided edge, each stage was set off by its input's latest
+    transition before its own edge, which holds while every stage is faster than half its input's
+    period. The walk must end on a falling clock edge, and the clock's source edges fall at
+    first_edge + k period, so the delay includes the spine's buffer.
     """
-    first = _first_after(fb_edges, start) - first_edge
-    other = _first_after(fb_edges_other, start) - first_edge
-    ratio = (first - other) / (periods[0] - periods[1])
-    count = round(ratio)
-    if abs(ratio - count) > 0.25:
-        raise ValueError(f"the two runs give {ratio:.2f} clock edges, not a whole count")
-    if count < 1:
-        raise ValueError(f"edge count {count} from the two runs is not positive")
-    delay = first - count * periods[0]
-    delay_other = other - count * periods[1]
-    if abs(delay - delay_other) > 0.1 * min(periods):
-        raise ValueError(f"the two runs disagree: {delay:.4g} and {delay_other:.4g} s")
-    return float((delay + delay_other) / 2)
+    if len(nodes) < 2:
+        raise ValueError("the chain needs a clock and an output")
+    divided = measure.crossings(time, nodes[-1], level, "rise")
+    moment = _first_after(divided, start)
+    edge = moment
+    for node in reversed(nodes[:-1]):
+        rises = measure.crossings(time, node, level, "rise")
+        falls = measure.crossings(time, node, level, "fall")
+        rises, falls = rises[rises < moment], falls[falls < moment]
+        if rises.size == 0 and falls.size == 0:
+            raise ValueError(f"a stage input has no transition before {moment:.4g} s")
+        falling = falls.size > 0 and (rises.size == 0 or falls[-1] > rises[-1])
+        moment = falls[-1] if falling else rises[-1]
+    if not falling:
+        raise ValueError(f"the divided edge at {edge:.4g} s traces back to a rising clock edge")
+    count = round((moment - first_edge) / period)
+    if not 0 <= moment - first_edge - count * period < period / 2:
+        raise ValueError(f"the clock edge at {moment:.4g} s lies off the source's edges")
+    return float(edge - first_edge - count * period)
 
 
 def _first_after(edges, start):
