@@ -31,7 +31,7 @@ END_BAND_STEP = 4.5e-12
 # whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
 # The settling run takes 30 ps, about 14 steps across the pump's reset overlap, and runs 55.5
-# reference cycles from the first reference edge. At tt its lock error reads 29.0 ps against 29.8 ps
+# reference cycles from the first reference edge. At tt its lock error reads 29.1 ps against 29.8 ps
 # at 20 ps, and its last errors still settle smoothly, where at 40 ps they jump by up to 1.3 ps from
 # one cycle to the next. Its probe run ends a quarter nanosecond after half a reference period, by
 # which the first divided edge must have come.
