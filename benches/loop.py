@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
+from tline import band_table, blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
 from make_core_starts import RECORD, TABLE, read_start  # noqa: E402
 from make_gate_levels import corrected  # noqa: E402
 from jitter import decks as noise_decks  # noqa: E402
@@ -23,10 +23,8 @@ WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 
 # Oscillator tuning runs, read over oscillator.WINDOW from oscillator.SETTLE. The lock band's runs take
 # 100 steps a cycle, because they set the gain and the lock point, and at 50 steps the gain moved by 2%
-# at tt and by 6% at ff_cold. The end bands serve only the lock-time run's band table at 50 steps.
-LOCK_BAND_STEP = presets.STEP
-# 4.5 ps keeps 50 steps a cycle up to 4.44 GHz, above code 0's low end at every corner
-END_BAND_STEP = 4.5e-12
+# at tt and by 6% at ff_cold.
+LOCK_BAND_STEP = presets.STEP  # 2 ns start, 3 ns window, 100 steps a cycle near 4 GHz
 
 # whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
@@ -67,8 +65,8 @@ WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_
 
 # Block measurements, side by side
 
-def block_decks(corner, code, with_bands):
-    """Decks of every block run. The oscillator runs sit on the gate level table's controls,
+def block_decks(corner, code):
+    """Decks of every block run. The lock band's runs sit on the gate level table's controls,
     so that each starts settled."""
     vdd = corner.vdd
     decks = {
@@ -81,12 +79,10 @@ def block_decks(corner, code, with_bands):
     for index, period in enumerate(blocks.DIVIDER_PERIODS):
         decks[f"divider_{index}"] = blocks.divider_deck(corner, period)
     oscillators = {}
-    for band in sorted({0, code, 15}) if with_bands else [code]:
-        for end, vctrl in zip(ENDS, controls_of(corner)):
-            name = f"band_{band:02d}_{end}"
-            step = LOCK_BAND_STEP if band == code else END_BAND_STEP
-            decks[name] = oscillator.frequency_deck(corner, band, vctrl, step=step)
-            oscillators[name] = (band, vctrl)
+    for end, vctrl in zip(ENDS, controls_of(corner)):
+        name = f"band_{code:02d}_{end}"
+        decks[name] = oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
+        oscillators[name] = (code, vctrl)
     return decks, oscillators
 
 
@@ -95,9 +91,15 @@ def controls_of(corner):
 
 
 def measure_blocks(corner, code, with_bands):
-    """Loop parameters at this corner from block runs, and the bands when asked for."""
+    """Loop parameters at this corner from block runs, and the committed bands when asked for."""
     vdd = corner.vdd
-    decks, oscillators = block_decks(corner, code, with_bands)
+
+    # Take every band of the lock-time run from the osc bench's table, the lock band too. The lock-time
+    # runs lock at the reference ends, away from the lock band, and the search compares bands that
+    # must share one step's integration error.
+    bands = band_table.read(corner.name) if with_bands else None
+
+    decks, oscillators = block_decks(corner, code)
     folders = spice.run_all(corner, decks, WORKERS)
     runs = {name: oscillator.settled_run(folders[name]) for name in oscillators}
     misses = oscillator.unsettled(runs)
@@ -147,13 +149,6 @@ def measure_blocks(corner, code, with_bands):
         "divider_delay_ns": divider_delay * 1e9, "pfd_delay_ns": pfd_delay * 1e9,
         "hold_tau_us": hold_tau * 1e6, "hold_settle_us": hold_settle * 1e6,
     }
-    bands = None
-    if with_bands:
-        codes = sorted({0, code, 15})
-        bands = model.Bands(
-            codes=tuple(codes), controls=tuple(controls),
-            frequencies=tuple(tuple(frequencies[f"band_{band:02d}_{end}"] for end in ENDS) for band in codes),
-            source=f"model bench at {corner.name}, settled oscillator runs on the schematic")
     return parameters, figures, bands, ripple
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tline import measure, presets, spice  # noqa: E402
+from tline import band_table, measure, presets, spice  # noqa: E402
 from tline.oscillator import (DRIFT_PPM, GATE_OFFSET_MV, GATE_VECTORS, SETTLE, WINDOW,  # noqa: E402
                               frequency_deck, settled_run)
 
@@ -19,21 +19,28 @@ TUNING_STEP = 4.5e-12
 LEAST_STEPS = 50
 
 # The end runs of codes 0 and 15 also carry the divider chain on clk0, so each of these points runs
-# once. The divider's reset is released after the first tap edges. Its input stage is AC coupled and
-# passes every tap edge only after about 3.5 ns at ss_hot, and the ripple divide-by-8 gives its first
-# edge about 16 tap cycles after that. Every divided rising edge leaves the chain in the same state,
-# so one whole divided period (two divided edges) gives the count. Each run lasts long enough for
-# that with the ring at SLOWEST_HZ, below the slowest frequency of each code at any corner.
+# once. The divider's reset is released at 0.5 ns, as clk0 first swings. Its input stage is AC coupled
+# and drops tap edges until 1.9 ns at ss_hot, code 0. CHAIN_START is the first divided edge less 18 tap
+# cycles, the later of the code's two runs, plus 0.2 ns and rounded up to 0.1 ns. Every divided rising
+# edge leaves the chain in the same state, so one whole divided period (two divided edges) gives the
+# count, and each run stops about a tap cycle after it, with the ring at its own frequency from the
+# band table.
+# An .ic on the input stage's coupling node does not start the chain sooner. At ss_hot the first clk0
+# cycle stays high for 0.6 ns and pulls the node 0.1 V low whatever its start, and at tt a start
+# near the stage's trip point leaves ngspice with no operating point.
 # The chain starts later at ss and -40 degC (first divided edge at 9.9 ns at code 0), so a deck
 # takes LATE_CHAIN_START unless its caller runs only at tt, ss_hot and ff_cold.
 DIVIDER_POINTS = [(code, end) for code in (0, 15) for end in ("low", "high")]
 RESET_RELEASE = 0.5e-9
-CHAIN_START = 4e-9
+# first divided edge less 18 tap cycles: 0.79 and 0.47 ns at tt, 2.80 and 1.14 ns at ss_hot, 0.29 and 0.20 ns at ff_cold
+CHAIN_START = {"tt": {0: 1.0e-9, 15: 0.7e-9}, "ss_hot": {0: 3.0e-9, 15: 1.4e-9}, "ff_cold": {0: 0.5e-9, 15: 0.4e-9}}
 LATE_CHAIN_START = 6e-9
 FIRST_EDGE_CYCLES = 18
 DIVIDED_EDGES = 2
-SLOWEST_HZ = {0: 3.9e9, 15: 3.2e9}
 TARGET_HZ = 4.00e9
+
+# A stale band table fails the bench. Reruns of one deck agree to the digit, and 50 ppm is 0.2 MHz.
+BAND_TABLE_PPM = 50
 
 # TLINE_WORKERS caps the side-by-side runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
@@ -53,7 +60,8 @@ def fewest_steps(frequencies):
 
 
 def divider_stop(slowest_hz, chain_start=LATE_CHAIN_START):
-    """End of a divider run: the chain's start, its first divided edge and one divided period."""
+    """End of a divider run: the chain's start, its first divided edge and one divided period,
+    with the ring at slowest_hz."""
     stop = chain_start + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
     return max(stop, SETTLE + WINDOW)
 
@@ -91,7 +99,9 @@ def divide_ok(folder, vdd):
         print(f"  {folder.name}: {feedback_edges.size} divided edges, the count needs {DIVIDED_EDGES}", flush=True)
         return False
     counts = measure.edges_per_period(clock_edges, feedback_edges)
-    print(f"  {folder.name}: tap edges between divided edges {counts}", flush=True)
+    spare = time[-1] - feedback_edges[DIVIDED_EDGES - 1]
+    print(f"  {folder.name}: tap edges between divided edges {counts}, run ends {spare * 1e12:.0f} ps"
+          f" after divided edge {DIVIDED_EDGES}", flush=True)
     return all(count == presets.DIVIDE for count in counts)
 
 
@@ -100,8 +110,11 @@ def main():
     low, high = 0.30, corner.vdd - 0.30
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
-    # tuning curves, the longer divider runs first
-    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], SLOWEST_HZ[code], TUNING_STEP, CHAIN_START)
+    # Tuning runs: 2 ns start, 3 ns window, 4.5 ps steps (50 a cycle up to 4.44 GHz). The divider runs
+    # go on to one divided period after the chain's start, at the frequency the band table gives.
+    bands = band_table.read(corner.name)
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], bands.frequency(code, controls[end]),
+                                                    TUNING_STEP, CHAIN_START[corner.name][code])
              for code, end in DIVIDER_POINTS}
     decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
                   for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})
@@ -132,10 +145,13 @@ def main():
     spice.figure("settle_gate_offset_mv", abs(offset))
     write_gate_offsets(corner, controls, runs)
 
-    # band table for the model
-    bands = {"codes": list(range(16)), "controls": [round(vctrl, 6) for vctrl in controls.values()],
-             "frequencies": [[table[code, end] for end in controls] for code in range(16)]}
-    (corner.folder / "bands.json").write_text(json.dumps(bands, indent=1) + "\n")
+    # bands for the table generator, and against the committed table
+    record = {"codes": list(range(16)), "controls": [round(vctrl, 6) for vctrl in controls.values()],
+              "frequencies": [[table[code, end] for end in controls] for code in range(16)]}
+    (corner.folder / "bands.json").write_text(json.dumps(record, indent=1) + "\n")
+    stale_run, stale = band_table.largest_difference_ppm(bands, controls, table)
+    print(f"largest difference from the band table at {stale_run}", flush=True)
+    spice.figure("band_table_ppm", abs(stale))
 
     # edges and overlap
     curves = [[table[code, end] for end in controls] for code in range(16)]
@@ -171,6 +187,9 @@ def main():
                       f" (at most {DRIFT_PPM})")
     if abs(offset) > GATE_OFFSET_MV:
         misses.append(f"not settled: gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
+    if abs(stale) > BAND_TABLE_PPM:
+        misses.append(f"band table stale: {stale_run} is {stale:.1f} ppm off it (at most {BAND_TABLE_PPM});"
+                      " run benches/make_bands.py on this run's folder")
     if misses:
         raise SystemExit("error: " + "; ".join(misses))
 

@@ -55,13 +55,16 @@ def test_divide_ok_fails_on_a_missing_or_garbled_file(tmp_path):
         osc.divide_ok(tmp_path, VDD)
 
 
-def test_divider_runs_last_past_the_window_and_the_count():
-    for slowest in osc.SLOWEST_HZ.values():
-        stop = osc.divider_stop(slowest, osc.CHAIN_START)
+@pytest.mark.parametrize("corner, code", [(corner, code) for corner in ("tt", "ss_hot", "ff_cold") for code in (0, 15)])
+def test_divider_runs_last_past_the_window_and_the_count(corner, code):
+    chain_start = osc.CHAIN_START[corner][code]
+    assert 0 < chain_start < osc.LATE_CHAIN_START
+    for frequency in (3.4e9, 4.4e9):
+        stop = osc.divider_stop(frequency, chain_start)
         assert stop >= osc.SETTLE + osc.WINDOW
-        assert stop >= osc.CHAIN_START + (osc.FIRST_EDGE_CYCLES + 32) / slowest
-        assert osc.divider_stop(slowest) == pytest.approx(stop + osc.LATE_CHAIN_START - osc.CHAIN_START)
-    assert osc.divider_stop(3.2e9) > osc.divider_stop(3.9e9)
+        assert stop == pytest.approx(chain_start + (osc.FIRST_EDGE_CYCLES + 32) / frequency)
+        assert osc.divider_stop(frequency) == pytest.approx(stop + osc.LATE_CHAIN_START - chain_start)
+    assert osc.divider_stop(3.4e9, chain_start) > osc.divider_stop(4.4e9, chain_start)
 
 
 class Corner:
@@ -72,14 +75,14 @@ class Corner:
         return "* includes"
 
 
-@pytest.mark.parametrize("code", [0, 15])
-def test_divider_deck_reads_the_tuning_window_at_its_step(code):
+@pytest.mark.parametrize("code, frequency", [(0, 4.397e9), (15, 3.454e9)])
+def test_divider_deck_reads_the_tuning_window_at_its_step(code, frequency):
     step = osc.TUNING_STEP
-    deck = osc.divider_deck(Corner(), code, 0.3, osc.SLOWEST_HZ[code], step, osc.CHAIN_START)
+    deck = osc.divider_deck(Corner(), code, 0.3, frequency, step, osc.CHAIN_START["tt"][code])
     tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
     assert [float(word) for word in tran[0][1:]] == pytest.approx(
-        [step, osc.divider_stop(osc.SLOWEST_HZ[code], osc.CHAIN_START), osc.SETTLE, step], rel=1e-3)
+        [step, osc.divider_stop(frequency, osc.CHAIN_START["tt"][code]), osc.SETTLE, step], rel=1e-3)
     assert "divider.txt v(clk0) v(fb)" in deck
 
 
