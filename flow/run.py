@@ -164,7 +164,8 @@ def default_workdir():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", type=Path, default=default_workdir())
-    parser.add_argument("--cores", type=int, default=2)
+    # one core: a second thread gained 1.1 minutes of wall time for 0.6 CPU-minutes more
+    parser.add_argument("--cores", type=int, default=1)
     parser.add_argument("--read-only", action="store_true", help="read a finished run")
     args = parser.parse_args()
 
