@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep crossings flow pll logic reset signoff plots clean
+.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep drift-steps crossings flow pll logic reset signoff plots clean
 
 all: netlists
 
@@ -46,6 +46,16 @@ drift-sweep: netlists layouts
 	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
 	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
 	done; tail -n 8 $(BUILD)/drift-sweep-*.log
+
+# the drift bench's step factors, outside CI: every key the bench runs at 50 and at 100 steps a cycle,
+# about 18 CPU-minutes a corner; rerun after any change to the oscillator, its bias, the gate shifts
+# or the bench's keys
+drift-steps: netlists layouts
+	for corner in tt ss_hot ff_cold; do \
+	  TLINE_DRIFT_STEPS=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-steps/$$corner \
+	    > $(BUILD)/drift-steps-$$corner.log 2>&1 || exit 1; \
+	done; tail -n 4 $(BUILD)/drift-steps-*.log
+	$(PYTHON) benches/make_drift_steps.py $(BUILD)/drift-steps/tt $(BUILD)/drift-steps/ss_hot $(BUILD)/drift-steps/ff_cold
 
 # the whole IP on transistors from reset release, outside CI: 2 to 3 CPU-hours at tt
 # The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.

@@ -19,12 +19,12 @@ TEMPERATURES = (-40, 125)
 SUPPLIES = (1.14, 1.26)
 # Tuning runs take 4.5 ps steps, 50 a cycle up to 4.44 GHz, above the fastest low end (4.31 GHz at
 # ss_hot, -40 C and 1.26 V), and the bench fails any run that takes fewer. The step error moves with
-# temperature, supply, control and band (-0.08 to +0.28% on the preset band at ss_hot in 5 ps steps,
-# +0.6% on code 1 at -40 C, 1.26 V and the low end), so the preset band runs again at 100 steps at
-# each temperature, supply and control, and the two runs, taken as erring with the step squared,
-# give the factor for every run there.
+# temperature, supply, control and band (-0.61 to +0.11%, and up to 0.52% between two bands at one
+# temperature, supply and control), the size of the margins. Every run is therefore corrected by its
+# own factor from the step table, which make drift-steps writes from each key run at both steps.
 STEP = 4.5e-12
-CHECK_STEP = STEP / 2
+# fine step 2.25 ps, 100 a cycle, for the table's runs and the bench's one check of it
+FINE_STEP = STEP / 2
 LEAST_STEPS = 50
 # start 2 ns: in start-up runs at ss_hot every period after 1.9 ns is within 50 ppm of the settled one
 SETTLE = 2e-9
@@ -32,12 +32,17 @@ SETTLE = 2e-9
 WINDOW = 1.75e-9
 # a run still drifting after that runs again with this start
 LONG_SETTLE = 4e-9
-# codes about the preset band, widened by one a side each round until they bracket the targets
-FIRST_CODES = 4
-MAX_ROUNDS = 8
+# codes from the preset band alone, widened by one a side each round until they bracket the targets,
+# so no band beyond the nearest bracketing one runs
+MAX_ROUNDS = 10
 GATE_SHIFTS = ROOT / "python/tline/drift_gates.json"
+STEP_FACTORS = ROOT / "python/tline/drift_steps.json"
+STEPS_TARGET = "make drift-steps"
+# TLINE_DRIFT_STEPS runs every key at both steps and writes what benches/make_drift_steps.py needs
+STEPS = bool(os.environ.get("TLINE_DRIFT_STEPS"))
 # the make target drift-sweep runs both ends of every band at every temperature and supply, which
-# shows what the inner bands' ends from tuning ratios cost and gives the logic bench its drift cases
+# shows what the inner bands' ends from tuning ratios cost and gives the logic bench its drift cases;
+# its keys that the step table lacks run at both steps
 SWEEP = bool(os.environ.get("TLINE_DRIFT_SWEEP"))
 
 
@@ -106,17 +111,67 @@ def end_control(end, vdd):
     return {"low": 0.30, "high": round(vdd - 0.30, 6)}[end]
 
 
-class Bench:
-    """Tuning runs at moved temperatures and supplies, each run once."""
+def factor_key(key):
+    temperature, vdd, code, vctrl = key
+    return int(temperature), round(float(vdd), 4), int(code), round(float(vctrl), 4)
 
-    def __init__(self, corner):
+
+def step_table(corner_name, path=None):
+    """The step table's entries for one corner, by factor key. An empty mapping where the table or the
+    corner is missing; fails on a garbled table."""
+    path = path or STEP_FACTORS
+    try:
+        table = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return {}
+    result = {}
+    for condition, entries in table.get("corners", {}).get(corner_name, {}).items():
+        try:
+            for entry in entries:
+                key = factor_key((entry["temperature"], entry["vdd"], entry["code"], entry["vctrl"]))
+                factor = float(entry["factor"])
+                if condition_name(key[0], key[1]) != condition or not 0.9 < factor < 1.1 or key in result:
+                    raise ValueError
+                result[key] = {"coarse": float(entry["coarse"]), "fine": float(entry["fine"]), "factor": factor}
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: garbled step factors for {corner_name} {condition}") from None
+    return result
+
+
+def check_key(table, keys):
+    """The key with the largest step error in the table, of those given."""
+    known = [key for key in keys if factor_key(key) in table]
+    if not known:
+        raise ValueError("no key with a step factor to check")
+    return max(known, key=lambda key: abs(table[factor_key(key)]["factor"] - 1))
+
+
+def check_bound(table, key):
+    """Largest allowed change of the check's step error against the table: a tenth of the spread of
+    the table's step errors over the codes at the check's temperature, supply and control."""
+    key = factor_key(key)
+    errors = [entry["factor"] - 1 for other, entry in table.items() if other[:2] == key[:2] and other[3] == key[3]]
+    if len(errors) < 2:
+        raise ValueError(f"{run_name(key)}: the step table holds {len(errors)} codes at that temperature, supply "
+                         "and control, and the bound needs two")
+    return (max(errors) - min(errors)) / 10
+
+
+class Bench:
+    """Tuning runs at moved temperatures and supplies, each run once at 50 steps a cycle, and at 100
+    where its step factor is measured."""
+
+    def __init__(self, corner, table, own=False):
         self.corner = corner
+        self.table = table
+        self.own = own
         self.runs = {}
+        self.fine = {}
         self.starts = {}
         self.unshifted = set()
         self.factors = {}
-        self.checks = {}
         self.reruns = 0
+        self.check = None
 
     def deck(self, key, step=STEP, settle=SETTLE):
         temperature, vdd, code, vctrl = key
@@ -131,54 +186,91 @@ class Bench:
         deck = oscillator.frequency_deck(moved, code, vctrl, temperature, shift, step, settle, WINDOW)
         return deck, start, shift
 
-    def run(self, wanted, checks=()):
-        """Run every (temperature, vdd, code, vctrl) not yet run, and each step check's key, which must be
-        among them, again at 100 steps."""
-        decks, keys = {}, {}
-        for key in dict.fromkeys(wanted):
-            if key in self.runs:
-                continue
+    def measured_here(self, key):
+        """Whether this key's step factor comes from its own run at 100 steps."""
+        return self.own or (SWEEP and factor_key(key) not in self.table)
+
+    def run(self, wanted, check=None):
+        """Run every (temperature, vdd, code, vctrl) not yet run, at 100 steps too where its factor is
+        measured here, and the check's key, which must be among them or run already, at 100 steps."""
+        new = [key for key in dict.fromkeys(wanted) if key not in self.runs]
+        missing = [run_name(key) for key in new if not self.measured_here(key) and factor_key(key) not in self.table]
+        if missing:
+            raise SystemExit(f"error: no step factor for {', '.join(missing)} at {self.corner.name} in "
+                             f"{STEP_FACTORS.name}; run {STEPS_TARGET}")
+        fine = [key for key in new if self.measured_here(key)] + ([check] if check else [])
+        decks, names = {}, {}
+        for key in new:
             name = run_name(key)
             decks[name], start, shift = self.deck(key)
             self.starts[key] = (name, start, shift)
-            keys[name] = key
-        for check in checks:
-            decks[f"step_{run_name(check)}"] = self.deck(check, CHECK_STEP)[0]
+            names[name] = (key, STEP)
+        for key in fine:
+            decks[f"step_{run_name(key)}"] = self.deck(key, FINE_STEP)[0]
+            names[f"step_{run_name(key)}"] = (key, FINE_STEP)
         folders = spice.run_all(self.corner, decks, WORKERS)
-        for name, key in keys.items():
-            self.runs[key] = oscillator.settled_run(folders[name])
+        results = {name: oscillator.settled_run(folders[name]) for name in names}
 
         # run again with a longer start where the frequency still drifts
-        drifting = {f"{name}_long": key for name, key in keys.items()
-                    if abs(self.runs[key]["drift_ppm"]) > oscillator.DRIFT_PPM}
+        drifting = {f"{name}_long": name for name, run in results.items() if abs(run["drift_ppm"]) > oscillator.DRIFT_PPM}
         if drifting:
             print(f"longer start for {', '.join(sorted(drifting))}", flush=True)
-            longer = spice.run_all(self.corner, {name: self.deck(key, STEP, LONG_SETTLE)[0]
-                                                 for name, key in drifting.items()}, WORKERS)
-            for name, key in drifting.items():
-                self.runs[key] = oscillator.settled_run(longer[name])
-                self.starts[key] = (name, *self.starts[key][1:])
+            longer = spice.run_all(self.corner, {long: self.deck(*names[name], LONG_SETTLE)[0]
+                                                 for long, name in drifting.items()}, WORKERS)
+            for long, name in drifting.items():
+                results[name] = oscillator.settled_run(longer[long])
+                if names[name][1] == STEP:
+                    key = names[name][0]
+                    self.starts[key] = (long, *self.starts[key][1:])
             self.reruns += len(drifting)
 
-        # extrapolate each check to a zero step
-        for check in checks:
-            name = f"step_{run_name(check)}"
-            self.checks[name] = oscillator.settled_run(folders[name])
-            coarse, fine = self.runs[check]["frequency"], self.checks[name]["frequency"]
-            self.factors[factor_key(check)] = (fine + (fine - coarse) / 3) / coarse
+        for name, (key, step) in names.items():
+            (self.runs if step == STEP else self.fine)[key] = results[name]
+
+        # each key's factor, its own or the table's
+        for key in new:
+            if self.measured_here(key):
+                self.factors[key] = drift.step_factor(self.runs[key]["frequency"], self.fine[key]["frequency"])
+            else:
+                self.factors[key] = self.table[factor_key(key)]["factor"]
+        if check:
+            self.check = check
+            coarse, fine = self.runs[check]["frequency"], self.fine[check]["frequency"]
             print(f"step check at {run_name(check)}: {coarse / 1e9:.6f} GHz at 50 steps a cycle, "
-                  f"{fine / 1e9:.6f} GHz at 100; its frequencies divided by {coarse / (fine + (fine - coarse) / 3):.6f}",
-                  flush=True)
+                  f"{fine / 1e9:.6f} GHz at 100; its factor {drift.step_factor(coarse, fine):.6f}, "
+                  f"the table's {self.table[factor_key(check)]['factor']:.6f}", flush=True)
 
     def frequency(self, key):
-        return self.runs[key]["frequency"] * self.factors[factor_key(key)]
+        return self.runs[key]["frequency"] * self.factors[key]
+
+    def check_miss(self):
+        """Text when the check's factor strays from the table's by more than the bound, else None."""
+        if self.check is None:
+            return None
+        key = self.check
+        entry = self.table[factor_key(key)]
+        measured = drift.step_factor(self.runs[key]["frequency"], self.fine[key]["frequency"])
+        bound = check_bound(self.table, key)
+        change = measured - entry["factor"]
+        print(f"step check's factor against the table: {100 * change:+.4f}% (at most {100 * bound:.4f}%)", flush=True)
+        spice.figure("drift_check_change_pct", 100 * change)
+        if abs(change) > bound:
+            return (f"{run_name(key)}'s step factor {measured:.6f} is {100 * change:+.4f}% off the table's "
+                    f"{entry['factor']:.6f} (at most {100 * bound:.4f}%): the step table is stale, run {STEPS_TARGET}")
+        return None
 
     def too_coarse(self):
         """Every run taken that misses the least steps a cycle, as text."""
         misses = [steps_miss(name, self.runs[key]["frequency"], STEP, LEAST_STEPS)
                   for key, (name, _, _) in self.starts.items()]
-        misses += [steps_miss(name, run["frequency"], CHECK_STEP, 2 * LEAST_STEPS) for name, run in self.checks.items()]
+        misses += [steps_miss(f"step_{run_name(key)}", run["frequency"], FINE_STEP, 2 * LEAST_STEPS)
+                   for key, run in self.fine.items()]
         return [miss for miss in misses if miss]
+
+    def settling_runs(self):
+        runs = {name: self.runs[key] for key, (name, _, _) in self.starts.items()}
+        runs.update({f"step_{run_name(key)}": run for key, run in self.fine.items()})
+        return runs
 
 
 def steps_miss(name, frequency, step, least):
@@ -191,11 +283,6 @@ def steps_miss(name, frequency, step, least):
     return None
 
 
-def factor_key(key):
-    temperature, vdd, code, vctrl = key
-    return temperature, vdd, round(vctrl, 4)
-
-
 def run_name(key):
     temperature, vdd, code, vctrl = key
     return f"f_{condition_name(temperature, vdd)}_c{code:02d}_{vctrl * 1000:.0f}mv"
@@ -203,7 +290,7 @@ def run_name(key):
 
 def main():
     corner = spice.Corner()
-    bench = Bench(corner)
+    bench = Bench(corner, {} if STEPS else step_table(corner.name), own=STEPS)
     conditions = [(temperature, vdd) for vdd in SUPPLIES for temperature in TEMPERATURES]
     print(f"process and passives of {corner.name}; each deck sets its own temperature and supply", flush=True)
 
@@ -216,12 +303,9 @@ def main():
 
     # bands at the hold level, widened until they bracket the targets
     band = presets.BAND[corner.name]
-    first = max(0, band - (FIRST_CODES - 1) // 2)
-    codes = {condition: list(range(first, min(16, first + FIRST_CODES))) for condition in conditions}
-    checks = [(*condition, band, hold[condition]) for condition in conditions]
-    for round_number in range(MAX_ROUNDS):
-        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]],
-                  checks if round_number == 0 else ())
+    codes = {condition: [band] for condition in conditions}
+    for _ in range(MAX_ROUNDS):
+        bench.run([(*condition, code, hold[condition]) for condition in conditions for code in codes[condition]])
         wider = {}
         for condition in conditions:
             low, high = codes[condition][0], codes[condition][-1]
@@ -245,26 +329,22 @@ def main():
             cases.append(((chosen, running, vdd), drift.picks(mids[chosen, vdd])))
 
     # tuning ends at the first and last band kept, and in a sweep at every band and control
-    wanted, measured, checks = [], {}, []
+    wanted, measured = [], {}
     for (chosen, running, vdd), kept in cases:
         kept_codes = [code for code, _, _ in kept]
         measured[chosen, running, vdd] = sorted({kept_codes[0], kept_codes[-1]})
         wanted += [(running, vdd, code, hold[running, vdd]) for code in kept_codes]
         wanted += [(running, vdd, code, end_control(end, vdd))
                    for code in measured[chosen, running, vdd] for end in ("low", "high")]
-
-        # Check the ends' step error on the preset band, as at the hold level, because the middle band
-        # sits nearest the inner bands, whose ends come from ratios. Note that the error also moves
-        # with the band, which one factor does not follow: on the low end at ff_cold, -40 C and 1.26 V
-        # it is 0.35% on code 2 and about 0.08% on code 5 in 5 ps steps (from that band's runs at 5
-        # and 4.5 ps), and at ss_hot, 125 C and 1.14 V it is 0.009% on code 2 and 0.058% on code 6 in
-        # 4.5 ps steps.
-        checks += [(running, vdd, band, end_control(end, vdd)) for end in ("low", "high")]
-    wanted += checks
     if SWEEP:
         wanted += [(*condition, code, end_control(end, condition[1]))
                    for condition in conditions for code in codes[condition] for end in ("low", "high")]
-    bench.run(wanted, checks)
+
+    # Check the table at 100 steps on the key with the largest step error, where a stale factor moves
+    # the most. That is a fast band at the low control, cold and at 1.26 V, among the ends that set
+    # the margins of the bands chosen hot.
+    check = None if STEPS else check_key(bench.table, list(bench.runs) + wanted)
+    bench.run(wanted, check)
 
     print("temp C  vdd V  code  f(low) GHz  f(hold) GHz  f(high) GHz", flush=True)
     for key in sorted({key[:3] for key in bench.runs}):
@@ -288,19 +368,21 @@ def main():
     # bands for the logic bench's cases, and the gates' offsets for the shift table
     write_bands(corner, hold, bench)
     write_gates(corner, bench)
+    write_steps(corner, bench)
 
     spice.figure("drift_margin_pct", margin)
-    spice.figure("drift_runs", len(bench.runs) + len(bench.checks) + bench.reruns)
+    spice.figure("drift_runs", len(bench.runs) + len(bench.fine) + bench.reruns)
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
-    # settling criterion
-    runs = {name: bench.runs[key] for key, (name, _, _) in bench.starts.items()}
-    runs.update(bench.checks)
-    misses = oscillator.unsettled(runs) + bench.too_coarse()
+    # settling criterion and the table's check
+    misses = oscillator.unsettled(bench.settling_runs()) + bench.too_coarse()
+    stale = bench.check_miss()
+    if stale:
+        misses.append(stale)
     if bench.unshifted:
         print(f"note: no gate shifts for {', '.join(sorted(bench.unshifted))} in {GATE_SHIFTS.name}", flush=True)
     if misses:
-        raise SystemExit("error: not settled or too coarse: " + "; ".join(misses))
+        raise SystemExit("error: not settled, too coarse or stale: " + "; ".join(misses))
 
 
 def case_margins(bench, cases, hold, measured):
@@ -342,6 +424,18 @@ def write_gates(corner, bench):
                                "code": code, "vctrl": vctrl, "levels": levels, "shift": list(shift),
                                "offsets": [run["offset_p"], run["offset_n"]], "drift_ppm": run["drift_ppm"]})
     (corner.folder / "drift_gates.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+
+def write_steps(corner, bench):
+    """Every key run at both steps, its frequency at each, for the step table's generator."""
+    record = {"corner": corner.name, "every_key": bench.own, "coarse_step": STEP, "fine_step": FINE_STEP,
+              "runs": []}
+    for key in sorted(bench.fine):
+        temperature, vdd, code, vctrl = key
+        record["runs"].append({"temperature": temperature, "vdd": vdd, "code": code, "vctrl": vctrl,
+                               "coarse": bench.runs[key]["frequency"], "fine": bench.fine[key]["frequency"]})
+    (corner.folder / "drift_steps.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 if __name__ == "__main__":

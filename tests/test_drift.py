@@ -263,8 +263,18 @@ def deck_key(deck):
     return (temperature, vdd, int(code), float(vctrl)), step
 
 
-def test_bench_runs_each_key_once_and_removes_the_step_error(tmp_path, monkeypatch, capsys):
+def step_error(key, step):
+    """A step error that goes as the step squared and differs with temperature, control and band."""
+    temperature, vdd, code, vctrl = key
+    return (0.002 if temperature < 0 else -0.001) * (1 + vctrl) * (1 + 0.1 * code) * (step / 5e-12) ** 2
+
+
+def fake_bench(tmp_path, monkeypatch, steps, table=None, moved=None):
+    """The bench on the made-up oscillator; returns the deck names run and the printed text. moved
+    adds to the step error of one key at the fine step."""
     names = []
+    folder = tmp_path / ("steps" if steps else "ci")
+    folder.mkdir(exist_ok=True)
 
     def run_all(corner, decks, workers):
         names.extend(decks)
@@ -272,34 +282,180 @@ def test_bench_runs_each_key_once_and_removes_the_step_error(tmp_path, monkeypat
 
     def settled_run(deck):
         key, step = deck_key(deck)
-        # a step error that goes as the step squared, and differs with temperature and control
-        error = (0.002 if key[0] < 0 else -0.001) * (1 + key[3]) * (step / 5e-12) ** 2
+        error = step_error(key, step)
+        if moved and key == moved[0] and step < drift_bench.STEP:
+            error += moved[1]
         return {"frequency": model_frequency(*key) * (1 + error), "drift_ppm": 0.0, "offset_p": 0.0, "offset_n": 0.0}
 
-    monkeypatch.setattr(drift_bench.spice, "Corner", lambda: FakeCorner(tmp_path))
+    monkeypatch.setattr(drift_bench.spice, "Corner", lambda: FakeCorner(folder))
     monkeypatch.setattr(drift_bench.spice, "run_all", run_all)
     monkeypatch.setattr(drift_bench.spice, "simulation_minutes", lambda: 0.0)
     monkeypatch.setattr(drift_bench.oscillator, "settled_run", settled_run)
-    monkeypatch.setattr(drift_bench, "hold_level",
-                        lambda deck: 0.5705 if "vdd vdd 0 1.14" in deck else 0.6325)
-    drift_bench.main()
-    printed = capsys.readouterr().out
+    monkeypatch.setattr(drift_bench, "hold_level", lambda deck: 0.5705 if "vdd vdd 0 1.14" in deck else 0.6325)
+    monkeypatch.setattr(drift_bench, "STEPS", steps)
+    monkeypatch.setattr(drift_bench, "STEP_FACTORS", table or tmp_path / "no_table.json")
+    return names, folder
 
-    assert len(names) == len(set(names))
-    steps = [name for name in names if name.startswith("step_")]
-    assert len(steps) == 12
-    assert all(name[len("step_"):] in names for name in steps)
 
-    # the least margin from the made-up oscillator's own frequencies
+def model_margin():
+    """The least margin from the made-up oscillator's own frequencies."""
     expected = []
     for vdd in drift_bench.SUPPLIES:
-        hold = {temperature: 0.5705 if vdd < 1.2 else 0.6325 for temperature in drift_bench.TEMPERATURES}
+        hold = 0.5705 if vdd < 1.2 else 0.6325
         for chosen, running in ((-40, 125), (125, -40)):
-            kept = drift.picks({code: model_frequency(chosen, vdd, code, hold[chosen]) for code in range(16)
-                                if 3.7e9 < model_frequency(chosen, vdd, code, hold[chosen]) < 4.3e9})
+            kept = drift.picks({code: model_frequency(chosen, vdd, code, hold) for code in range(16)
+                                if 3.7e9 < model_frequency(chosen, vdd, code, hold) < 4.3e9})
             ends = {code: {end: model_frequency(running, vdd, code, drift_bench.end_control(end, vdd))
                            for end in ("low", "high")} for code, _, _ in kept}
             expected.append(drift.least(drift.margins(kept, ends))[0])
-    figure = float(re.search(r"^drift_margin_pct = (\S+)", printed, re.MULTILINE).group(1))
-    assert figure == pytest.approx(min(expected), abs=2e-4)
-    assert re.search(r"^drift_runs = (\d+)", printed, re.MULTILINE).group(1) == str(len(names) - 4)
+    return min(expected)
+
+
+def printed(text, name):
+    return float(re.search(rf"^{name} = (\S+)", text, re.MULTILINE).group(1))
+
+
+def step_table_from(folder, tmp_path):
+    """The step table that the generator writes from a steps run's record."""
+    import make_drift_steps
+    record = make_drift_steps.read_record(folder / "drift_steps.json")
+    path = tmp_path / "drift_steps.json"
+    path.write_text(json.dumps({"corners": {record["corner"]: make_drift_steps.factors(record)}}))
+    return path
+
+
+def test_steps_run_takes_every_key_at_both_steps(tmp_path, monkeypatch, capsys):
+    names, folder = fake_bench(tmp_path, monkeypatch, steps=True)
+    drift_bench.main()
+    text = capsys.readouterr().out
+    print("steps run:", len(names), "decks")
+
+    assert len(names) == len(set(names))
+    coarse = [name for name in names if name.startswith("f_")]
+    fine = [name for name in names if name.startswith("step_")]
+    assert sorted(fine) == sorted(f"step_{name}" for name in coarse)
+    assert printed(text, "drift_margin_pct") == pytest.approx(model_margin(), abs=1e-6)
+    assert printed(text, "drift_runs") == len(coarse) + len(fine)
+    record = json.loads((folder / "drift_steps.json").read_text())
+    assert record["every_key"] is True and len(record["runs"]) == len(coarse)
+
+
+def test_ci_run_takes_the_table_and_checks_its_largest_error(tmp_path, monkeypatch, capsys):
+    names, folder = fake_bench(tmp_path, monkeypatch, steps=True)
+    drift_bench.main()
+    table = step_table_from(folder, tmp_path)
+    capsys.readouterr()
+    names, _ = fake_bench(tmp_path, monkeypatch, steps=False, table=table)
+    drift_bench.main()
+    text = capsys.readouterr().out
+    print("CI run:", len(names), "decks")
+
+    assert len(names) == len(set(names))
+    fine = [name for name in names if name.startswith("step_")]
+    assert len(fine) == 1
+    keys = [deck_key_of(name) for name in names if name.startswith("f_")]
+    worst = max(keys, key=lambda key: abs(step_error(key, drift_bench.STEP)))
+    assert fine == [f"step_{drift_bench.run_name(worst)}"]
+    assert printed(text, "drift_margin_pct") == pytest.approx(model_margin(), abs=1e-6)
+    assert printed(text, "drift_runs") == len(names) - 4
+    assert printed(text, "drift_check_change_pct") == pytest.approx(0.0, abs=1e-9)
+
+
+def deck_key_of(name):
+    """The key of a coarse run's name, with the control to the millivolt."""
+    temperature, vdd, code, millivolts = re.fullmatch(r"f_t([-+]\d+)_v(\S+)_c(\d+)_(\d+)mv", name).groups()
+    return int(temperature), float(vdd), int(code), int(millivolts) / 1000
+
+
+def test_ci_run_fails_on_a_stale_table(tmp_path, monkeypatch, capsys):
+    names, folder = fake_bench(tmp_path, monkeypatch, steps=True)
+    drift_bench.main()
+    table = step_table_from(folder, tmp_path)
+    names, _ = fake_bench(tmp_path, monkeypatch, steps=False, table=table)
+    drift_bench.main()
+    check = next(name for name in names if name.startswith("step_"))
+    key = next(key for key in drift_bench.step_table("ss_hot", table) if f"step_{drift_bench.run_name(key)}" == check)
+    bound = drift_bench.check_bound(drift_bench.step_table("ss_hot", table), key)
+    capsys.readouterr()
+
+    # move the fine run's frequency, which moves the factor by four thirds of that
+    for sign in (1, -1):
+        fake_bench(tmp_path, monkeypatch, steps=False, table=table, moved=(key, sign * 1.5 * bound))
+        with pytest.raises(SystemExit, match="stale, run make drift-steps"):
+            drift_bench.main()
+    capsys.readouterr()
+    fake_bench(tmp_path, monkeypatch, steps=False, table=table, moved=(key, 0.5 * bound))
+    drift_bench.main()
+    assert abs(printed(capsys.readouterr().out, "drift_check_change_pct")) < 100 * bound
+
+
+def test_ci_run_fails_naming_the_target_without_a_factor(tmp_path, monkeypatch):
+    names, folder = fake_bench(tmp_path, monkeypatch, steps=True)
+    drift_bench.main()
+    table = step_table_from(folder, tmp_path)
+    record = json.loads(table.read_text())
+    entries = record["corners"]["ss_hot"]["t+125_v1.26"]
+    record["corners"]["ss_hot"]["t+125_v1.26"] = [entry for entry in entries if entry["vctrl"] > 0.5]
+    table.write_text(json.dumps(record))
+    names, _ = fake_bench(tmp_path, monkeypatch, steps=False, table=table)
+    with pytest.raises(SystemExit, match="no step factor for f_t\\+125_v1.26_c.*run make drift-steps"):
+        drift_bench.main()
+    assert not [name for name in names if name.startswith("f_t+125_v1.26") and name.endswith("_300mv")]
+
+
+def table_entry(code, vctrl, factor, temperature=-40, vdd=1.26):
+    return {"temperature": temperature, "vdd": vdd, "code": code, "vctrl": vctrl,
+            "coarse": 4.0e9, "fine": 4.0e9, "factor": factor}
+
+
+def test_step_table_reads_each_key_and_rejects_a_garbled_one(tmp_path):
+    path = tmp_path / "steps.json"
+    assert drift_bench.step_table("tt", path) == {}
+    good = [table_entry(2, 0.3, 1.004), table_entry(5, 0.3, 1.001)]
+    path.write_text(json.dumps({"corners": {"tt": {"t-40_v1.26": good}}}))
+    table = drift_bench.step_table("tt", path)
+    assert table[(-40, 1.26, 2, 0.3)]["factor"] == 1.004
+    assert drift_bench.step_table("ss_hot", path) == {}
+    for garbled in ([table_entry(2, 0.3, 1.004), table_entry(2, 0.3, 1.001)],
+                    [table_entry(2, 0.3, 1.004, temperature=125)],
+                    [table_entry(2, 0.3, "fast")],
+                    [table_entry(2, 0.3, 4.0)],
+                    [{"code": 2, "vctrl": 0.3, "factor": 1.0}]):
+        path.write_text(json.dumps({"corners": {"tt": {"t-40_v1.26": garbled}}}))
+        with pytest.raises(ValueError):
+            drift_bench.step_table("tt", path)
+
+
+def test_check_takes_the_largest_error_in_both_orders_and_signs():
+    table = {(-40, 1.26, 2, 0.3): {"factor": 1.004}, (-40, 1.26, 5, 0.3): {"factor": 0.995},
+             (125, 1.14, 3, 0.3): {"factor": 1.001}}
+    keys = [(-40, 1.26, 2, 0.3), (-40, 1.26, 5, 0.3), (125, 1.14, 3, 0.3)]
+    assert drift_bench.check_key(table, keys) == (-40, 1.26, 5, 0.3)
+    assert drift_bench.check_key(table, keys[::-1]) == (-40, 1.26, 5, 0.3)
+    table[-40, 1.26, 5, 0.3]["factor"] = 0.997
+    assert drift_bench.check_key(table, keys) == (-40, 1.26, 2, 0.3)
+    assert drift_bench.check_key(table, keys[::-1]) == (-40, 1.26, 2, 0.3)
+    with pytest.raises(ValueError):
+        drift_bench.check_key(table, [(125, 1.26, 3, 0.3)])
+
+
+def test_check_bound_is_a_tenth_of_the_spread_over_codes():
+    table = {(-40, 1.26, 2, 0.3): {"factor": 1.004}, (-40, 1.26, 5, 0.3): {"factor": 0.998},
+             (-40, 1.26, 5, 0.96): {"factor": 1.02}, (125, 1.26, 3, 0.3): {"factor": 0.95}}
+    assert drift_bench.check_bound(table, (-40, 1.26, 2, 0.3)) == pytest.approx(0.0006, rel=1e-9)
+    with pytest.raises(ValueError):
+        drift_bench.check_bound(table, (-40, 1.26, 5, 0.96))
+
+
+def test_step_factor_removes_an_error_that_goes_as_the_step_squared():
+    true, error = 4.0e9, 0.003
+    coarse, fine = true * (1 + 4 * error), true * (1 + error)
+    assert coarse * drift.step_factor(coarse, fine) == pytest.approx(true, rel=1e-12)
+    assert coarse * drift.step_factor(coarse, true * (1 + 2 * error)) == pytest.approx(true * (1 + 4 * error / 3), rel=1e-12)
+    assert coarse * drift.step_factor(fine, coarse) != pytest.approx(true, rel=1e-3)
+
+
+@pytest.mark.parametrize("coarse, fine", [(None, 4.0e9), (4.0e9, float("nan")), (0.0, 4.0e9), (4.0e9, -4.0e9)])
+def test_step_factor_rejects_a_missing_frequency(coarse, fine):
+    with pytest.raises(ValueError):
+        drift.step_factor(coarse, fine)

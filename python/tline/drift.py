@@ -17,6 +17,14 @@ def _frequency(value, name):
     return value
 
 
+def step_factor(coarse, fine):
+    """Factor that takes a frequency read at one time step to its value at zero step, from the same
+    run at half the step, the error going as the step squared."""
+    coarse = _frequency(coarse, "frequency at the coarse step")
+    fine = _frequency(fine, "frequency at the fine step")
+    return (fine + (fine - coarse) / 3) / coarse
+
+
 def picks(mids, low=TARGET_LOW, high=TARGET_HIGH):
     """Each code the search keeps for some target in [low, high], with its interval of targets.
 
