@@ -48,7 +48,7 @@ drift-sweep: netlists layouts
 	done; tail -n 8 $(BUILD)/drift-sweep-*.log
 
 # the drift bench's step factors, outside CI: every key the bench runs at 50 and at 100 steps a cycle,
-# about 18 CPU-minutes a corner; rerun after any change to the oscillator, its bias, the gate shifts
+# about 20 CPU-minutes a corner; rerun after any change to the oscillator, its bias, the gate shifts
 # or the bench's keys
 drift-steps: netlists layouts
 	for corner in tt ss_hot ff_cold; do \
