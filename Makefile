@@ -39,7 +39,8 @@ loop-opposite: netlists layouts
 	  --out $(BUILD)/loop-opposite/ss_hot > $(BUILD)/loop-opposite-ss_hot.log 2>&1; \
 	  status=$$?; tail -n 12 $(BUILD)/loop-opposite-ss_hot.log; exit $$status
 
-# the drift bench with both tuning ends of every band run, outside CI: about 12 CPU-minutes a corner;
+# the drift bench with both tuning ends of every band run, outside CI; the ends that the step table
+# lacks run at both steps, about 24 CPU-minutes a corner from the step runs' costs;
 # tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
 drift-sweep: netlists layouts
 	for corner in tt ss_hot ff_cold; do \

@@ -459,3 +459,23 @@ def test_step_factor_removes_an_error_that_goes_as_the_step_squared():
 def test_step_factor_rejects_a_missing_frequency(coarse, fine):
     with pytest.raises(ValueError):
         drift.step_factor(coarse, fine)
+
+
+def test_sweep_runs_the_keys_beyond_the_table_at_both_steps(tmp_path, monkeypatch, capsys):
+    names, folder = fake_bench(tmp_path, monkeypatch, steps=True)
+    drift_bench.main()
+    table = step_table_from(folder, tmp_path)
+    names, _ = fake_bench(tmp_path, monkeypatch, steps=False, table=table)
+    monkeypatch.setattr(drift_bench, "SWEEP", True)
+    drift_bench.main()
+    text = capsys.readouterr().out
+    known = {drift_bench.run_name(key) for key in drift_bench.step_table("ss_hot", table)}
+    print("sweep run:", len(names), "decks,", len(known), "keys in the table")
+
+    assert len(names) == len(set(names))
+    coarse = [name for name in names if name.startswith("f_")]
+    fine = {name[len("step_"):] for name in names if name.startswith("step_")}
+    beyond = {name for name in coarse if name not in known}
+    assert beyond and fine - beyond and len(fine - beyond) == 1
+    assert beyond <= fine
+    assert printed(text, "drift_margin_direct_pct") == pytest.approx(model_margin(), abs=1e-6)
