@@ -634,11 +634,12 @@ def loop_bench(corner):
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
         spice.figure(name, figures[name])
 
-    # static offset at the lock point, with the loop's own edges
-    # It bounds the lock error here, and no row of the model needs it, so the model bench leaves it out.
-    folder = spice.run(corner, "offset", blocks.offset_deck(corner, parameters.lock_vctrl))
-    spice.figure("static_offset_ps", blocks.static_offset(corner, folder) * 1e12)
+    # static offset at the lock point, with the loop's own edges, beside the whole loop
+    # No row needs it, so the two-run form in CI leaves it out and make loop-whole prints it.
     whole = corner.name in WHOLE_LOOP_CORNERS
+    if whole:
+        folder = spice.run(corner, "offset", blocks.offset_deck(corner, parameters.lock_vctrl))
+        spice.figure("static_offset_ps", blocks.static_offset(corner, folder) * 1e12)
     cycles = CYCLES if whole else SHORT_CYCLES
     minutes = spice.simulation_minutes()
 
