@@ -587,7 +587,7 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 0.86 + 0.29
      - 1.21 + 0.41
      - 0.61 + 0.21
-     - divider at two clock periods; PFD run
+     - divider from one run at 1 GHz, traced back through the chain's nodes; PFD run
    * - hold time constant (us)
      - 0.102
      - 0.109
@@ -643,7 +643,7 @@ The oscillator's second harmonic reaches vctrl, because the varactor's two halve
 Drift after calibration
 -----------------------
 
-The band is chosen once, and the die can then cross the whole junction range. The ``drift`` bench keeps the process and passives of its corner and runs the oscillator at -40 and 125 °C and at 1.14 and 1.26 V. At each temperature and supply it finds the band that the search keeps for every reference from 121.875 to 128.125 MHz (the count nearest 256 at the hold level), then runs that band at the other temperature at both ends of the control window. With the band kept at -40 °C and run at 125 °C, or the reverse, at either supply, the control reaches every target within 0.30 V to vdd - 0.30 V with at least 0.751, 0.333 and 0.443% of frequency to spare at tt, ss_hot and ff_cold (``drift`` bench, extracted pair and bank). At fixed control, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three corners and both supplies. The bench runs at 50 steps a cycle and corrects each run by the step error that it measures on the band nearest 4.00 GHz at 100 steps, at each temperature, supply and control. ``make drift-sweep`` runs both tuning ends of every band instead, outside CI, and reads the margins within 0.023% of the bench's. The logic bench repeats the case on the model: a band kept on one temperature's measured bands keeps its code, tracks and holds ``lock`` while the bands move to the other temperature's over 3000 reference cycles.
+The band is chosen once, and the die can then cross the whole junction range. The ``drift`` bench keeps the process and passives of its corner and runs the oscillator at -40 and 125 °C and at 1.14 and 1.26 V. At each temperature and supply it finds the band that the search keeps for every reference from 121.875 to 128.125 MHz (the count nearest 256 at the hold level), then runs that band at the other temperature at both ends of the control window. With the band kept at -40 °C and run at 125 °C, or the reverse, at either supply, the control reaches every target within 0.30 V to vdd - 0.30 V with at least @DRIFT_TT@, @DRIFT_SS@ and @DRIFT_FF@% of frequency to spare at tt, ss_hot and ff_cold (``drift`` bench in the clean-clone CI run, extracted pair and bank). At fixed control, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three corners and both supplies. The bench runs at 50 steps a cycle and corrects each run by its own step error from a committed table of every key run at 50 and 100 steps (``make drift-steps``), and it checks the table at 100 steps on the key with the largest step error. On an earlier revision, whose bench took one step factor a temperature, supply and control from the band nearest 4.00 GHz, ``make drift-sweep`` ran both tuning ends of every band instead, outside CI, and read the margins within 0.023% of the bench's; it was not run again. The logic bench repeats the case on the model: a band kept on one temperature's measured bands keeps its code, tracks and holds ``lock`` while the bands move to the other temperature's over 3000 reference cycles.
 
 Jitter
 ------

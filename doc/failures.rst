@@ -70,7 +70,7 @@ Divider
 * With a 53% clock, the first ``div2`` ran at 78% duty with a low of only 0.19 V, and the second divided by 3 at 5.25 GHz at ss_hot. The output inverter's NMOS was thinned to 1u, which holds the clock high about 61% of the cycle.
 * With the estimated wire loads the first ``div2`` divided 5.25 GHz by about 3 at ss_hot, because ``fb`` rose through the 1u output PMOS too late to turn the first node over in the clock's 72 ps low phase. Scaling every width by 1.5 or 1.75 moved the clock's edges and duty and still failed. Every MOS of ``div2`` and ``divin`` was doubled, and the output NMOS of ``div2`` went from 1u to 1.5u so that the second stage sees the first one's low pulse (0.22 V before). The chain divides 5.0 and 5.25 GHz at every corner and fails at 5.5 GHz at ss_hot, so its margin above the bench's 5.25 GHz is under 5%.
 * The divider block bench counted edges in a fixed window, and the input stage's latency pushed an edge out of it at 5.25 GHz. The window now starts at the first output edge.
-* The model bench first timed the chain's delay at 4 GHz from a kit buffer, which reached only 0.83 V on the spine at ss_hot, and two runs at two clock periods disagreed on the edge count at ff_cold. The delay is now timed at 1 GHz, with the clock's first falling edge and the reset release at the same edge count in both runs.
+* The model bench first timed the chain's delay at 4 GHz from a kit buffer, which reached only 0.83 V on the spine at ss_hot, and two runs at two clock periods disagreed on the edge count at ff_cold. The delay is now timed at 1 GHz from one run, traced back through the chain's nodes to the falling clock edge that set off the divided edge.
 
 Charge pump and PFD
 -------------------
