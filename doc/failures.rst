@@ -152,6 +152,9 @@ CI time
 
 * The first clean-clone CI on the slower host spent 488 CPU-minutes and 1 h 55 min of wall time. Every bench ran its block and oscillator runs at a fixed small step over long quiet stretches, the loop bench ran the whole 55-cycle loop at tt, and signoff's eight jobs each started up to three ngspice runs, so 24 runs shared 8 cores and each step cost up to 1.5 times more than on a quiet machine. Each bench now runs what its figures need, and CI runs one ngspice run a job.
 * A larger maximum step did not shorten the block runs, because ngspice's truncation-error control does not react to the kit's PSP transistors. The step stays at the maximum everywhere but right after a source's edge, and a larger step costs more Newton iterations and moves the figures. The PFD, divider and hold runs were cut to the cycles they measure instead.
-* A settled start of the tap path, with ``.ic`` on 47 coupled and self-biased nodes from a table, did not settle. The couplings came within 0.9 mV, but the self-biased stages' gain turned a few mV of start error into 9 to 11 mV of offset at tt, and at ss_hot some starts left every spine dead in the window. Mismatch moves each sample's settled levels by 2 to 15 mV from nominal, so one table cannot start the samples settled. The taps bench keeps a 9 ns start from the operating point.
+* A settled start of the tap path, with ``.ic`` on 47 coupled and self-biased nodes from a table, did not settle. The couplings came within 0.9 mV, but the self-biased stages' gain turned a few mV of start error into 9 to 11 mV of offset at tt, and at ss_hot some starts left every spine dead in the window. Mismatch moves each sample's settled levels by 2 to 15 mV from nominal, so one table cannot start the samples settled. The taps bench starts from the operating point, and a conductance beside each self-biased stage's feedback resistor, ramped out before the window, lets it measure from 5.0 to 6.5 ns at the three corners; ss_hot at -40 °C keeps a 9 ns start, because the stages still read about 3 mV at 7 ns there.
 * At 5 ps the osc bench's top band (4.40 GHz) and the model bench's end bands had only 45 steps a cycle. Both now take 4.5 ps, 50 steps a cycle up to 4.44 GHz, and the osc bench fails any run below 50.
-* The drift bench corrects its 50-step runs by one factor for each temperature, supply and control, taken on the preset band. Runs on other bands at 5 and 4.5 ps show that the step error differs between bands by up to 0.6% (ss_hot, -40 °C, 1.26 V, low end, band 1 against band 3), the size of the margins. The printed margin is therefore good to about ±0.05% on the inner bands and ±0.3% on the outer bands at -40 °C and 1.26 V. Taking the 100-step checks on the two bands whose ends are run, and interpolating the factor between them, would add about 4 CPU-minutes a corner, and it is not built yet.
+* The drift bench corrected its 50-step runs by one factor for each temperature, supply and control, taken on the preset band, but the step error differs between bands. At one temperature, supply and control the step errors differ by up to 0.52% (ss_hot, -40 °C, 1.26 V, low end: -0.61% on code 1, -0.09% on code 5), the size of the margins. Every run now takes its own factor from a committed step table (``make drift-steps``), which moved the least margin at ff_cold from 0.488 to 0.626%, and the twelve 100-step checks left CI for one check of the table.
+* An ``.ic`` on the divider's coupling node did not start the chain sooner. At ss_hot clk0's first cycle stays high for about 0.6 ns and pulls the node about 0.1 V low whatever its start, and at tt a start near the stage's trip point left ngspice without an operating point. The divider runs keep the reset release at 0.5 ns and end one divided period after each code's measured chain start instead.
+* The PFD and divider decks spent about a fifth of their time in gmin stepping, which fails on the kit's flip-flops at tt before source stepping finds the operating point. They now skip it (``gminsteps=0``), with the same operating point and delays at every corner.
+* Joining the drawn pair's and bank's fingers left fewer devices to draw mismatch for, so every mismatch sample of the ``taps`` bench is a new draw. On the new draws at ss_hot, one spine of sample 3 peaks at 1.0258 V, 0.2 mV under 90% of vdd, so the bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6% against 55%. Magic's netlists drew 46.3 to 54.4%. The tap path's margins are that thin (design review finding 28), and both duty rows stand in ``signoff/pending`` until the tap path is redesigned.
