@@ -141,7 +141,7 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - The static phase offset takes half the lock bound, and a start of the other sign would end near +48 ps at ss_hot.
      - critical
      - The model runs both start signs at every corner with the measured pump mismatch and overlap: 24.1 and 24.4 ps at tt, 23.7 and 21.7 ps at ss_hot, 26.1 and 26.0 ps at ff_cold for starts of +185 and -185 ps, so the damping and the zero were kept. On the pump bench at each corner's lock point the PFD and pump with matched clock edges leave 6.4, 6.5 and 2.4 ps, almost all from the steering pairs, whose gates cross near mid-rail with both switches of each pair off at every handover. Mismatch over the overlap gives at most 0.8 ps and leakage at most 0.3 ps. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer, which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.07, -0.94 and -1.05 ps (``loop`` bench), and it was not mended. The whole loop at ss_hot from a -181 ps start ends at 33.2 ps with no slip, against 21.3 ps from the model on the same start; a model start 0.35 MHz below lock reproduces the transistor errors within 5.2 ps, which points to the bench's preset rather than the loop.
-     - ``static_offset_ps`` (``loop`` bench, schematic); ``model_lock_both_signs``; ``make loop-opposite`` (run once outside CI, extracted pair and bank)
+     - ``static_offset_ps`` (``loop`` bench under ``make loop-whole``, outside CI, schematic); ``model_lock_both_signs``; ``make loop-opposite`` (run once outside CI, extracted pair and bank)
    * - 16
      - No spine toggles at slow and cold.
      - critical
