@@ -297,17 +297,17 @@ Every row of the specification at each corner, with the run that made it and its
    * - tap skew, 8 mismatch samples (ps)
      - at most 8 at ss_hot
      -
-     - 5.00 to 11.82
+     - 8.98 to 12.05, sample 3 unmeasured
      -
      - ``taps``, extracted pair and bank
      - pending
    * - tap duty, 8 mismatch samples (%)
      - 45 to 55
-     - 48.8 to 52.4
-     - 46.3 to 54.4
-     - 49.1 to 51.5
+     - 48.7 to 52.9
+     - 46.0 to 55.6, sample 3 unmeasured
+     - 49.1 to 51.9
      - ``taps``, extracted pair and bank
-     - met
+     - pending: ss_hot
    * - spines toggling at ss, 1.14 V, -40 °C, wcs
      - 8 (own row)
      -
@@ -359,9 +359,9 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - reference spur (dBc)
      - at most -40
-     - -72.3
+     - -72.2
      - -69.4
-     - -74.8
+     - -74.7
      - ``model``, pump ripple on the schematic with the model's gain
      - met
    * - lock error, both start signs (ps)
@@ -387,9 +387,9 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - lock error, last 8 of 55 cycles (ps)
      - at most 40
-     - 29.8
-     - 24.6
-     - 36.9
+     - 29.1
+     - 24.8
+     - 35.8
      - ``loop``, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic
      - met
    * - slipped cycles, last 10
@@ -436,9 +436,9 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - drift after calibration, least margin (%)
      - at least 0 (own row)
-     - 0.755
-     - 0.333
-     - 0.488
+     - 0.762
+     - 0.334
+     - 0.626
      - ``drift``, extracted pair and bank
      - met
    * - detailed-route violations
@@ -570,8 +570,8 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - PFD and pump at zero phase error
    * - net charge at zero phase error (fC a cycle)
      - 0.30
-     - 0.41
-     - 0.12
+     - 0.42
+     - 0.13
      - same run
    * - static phase offset at the loop's own edges (ps)
      - 1.00
@@ -586,7 +586,7 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
    * - divider and PFD delay (ns)
      - 0.86 + 0.29
      - 1.21 + 0.41
-     - 0.61 + 0.21
+     - 0.62 + 0.21
      - divider from one run at 1 GHz, traced back through the chain's nodes; PFD run
    * - hold time constant (us)
      - 0.102
@@ -615,9 +615,9 @@ From these the model gives (``model`` bench, model):
      - 63.9
      - at least 55
    * - reference spur (dBc)
-     - -72.3
+     - -72.2
      - -69.4
-     - -74.8
+     - -74.7
      - at most -40
    * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
      - 24.1, 24.4

@@ -25,8 +25,8 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | band high edge (GHz) | at least 4.10 | 4.397 | 4.304 | 4.294 | `osc`, extracted pair and bank | met |
 | band overlap (% of step) | at least 20 | 186 | 139 | 234 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 5.00 to 11.82 | | `taps`, extracted pair and bank | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.8 to 52.4 | 46.3 to 54.4 | 49.1 to 51.5 | `taps`, extracted pair and bank | met |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 8.98 to 12.05, sample 3 unmeasured | | `taps`, extracted pair and bank | pending |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.7 to 52.9 | 46.0 to 55.6, sample 3 unmeasured | 49.1 to 51.9 | `taps`, extracted pair and bank | pending: ss_hot |
 | spines toggling at ss, 1.14 V, -40 °C, wcs | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
 | tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.75 | `taps`, extracted pair and bank | met |
 | oscillator and recoverers (mW) | stretch, at most 10 at tt | 17.0 | 13.9 | 20.5 | `taps`, extracted pair and bank | stretch missed |
@@ -34,18 +34,18 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
 | phase margin (deg) | at least 55 | 64.2 | 63.4 | 63.9 | `model`, model | met |
-| reference spur (dBc) | at most -40 | -72.3 | -69.4 | -74.8 | `model`, pump ripple on the schematic with the model's gain | met |
+| reference spur (dBc) | at most -40 | -72.2 | -69.4 | -74.7 | `model`, pump ripple on the schematic with the model's gain | met |
 | lock error, both start signs (ps) | at most 40 (own row) | 24.4 | 23.7 | 26.1 | `model`, model | met |
 | jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.539 | 0.717 | 0.500 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
 | start error (ps) | at least 150 | 185.2 | 185.5 | 185.8 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 29.8 | 24.6 | 36.9 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 29.1 | 24.8 | 35.8 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
 | slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
 | correction over ten cycles, against the model | 0.5 to 2.0 | 0.96 | 1.01 | 1.14 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
 | step response against the model (% of step) | at most 20 | 4.4 | 3.0 | 0.4 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
 | total power (mW) | at most 30 at tt | 34.7 | 28.4 | 40.3 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
 | logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 | | | `logic`, RTL around the model | met |
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
-| drift after calibration, least margin (%) | at least 0 (own row) | 0.755 | 0.333 | 0.488 | `drift`, extracted pair and bank | met |
+| drift after calibration, least margin (%) | at least 0 (own row) | 0.762 | 0.334 | 0.626 | `drift`, extracted pair and bank | met |
 | detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
 | setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.086 | | | `flow`, routed block | met |
 | hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.121 | | | `flow`, routed block | met |
@@ -56,7 +56,7 @@ The `loop` bench takes the specification's two-run form at every corner, tt incl
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous.
 
-The tap skew over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
+The tap skew and duty over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. At ss_hot one spine of mismatch sample 3 peaks 0.2 mV under 90% of vdd, so the `taps` bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6%. These draws are new since the pair's and bank's fingers are joined (Drawn blocks), and the same seeds on Magic's netlists gave 46.3 to 54.4% duty and 5.00 to 11.82 ps of skew. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
