@@ -574,10 +574,10 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 0.13
      - same run
    * - static phase offset at the loop's own edges (ps)
-     - 1.00
-     - -0.95
-     - -1.15
-     - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop
+     - 1.16
+     - -0.81
+     - -0.97
+     - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop (``make loop-whole``)
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
      - 19.92, 41.00, 2.05
      - 22.38, 45.00, 2.14
@@ -636,7 +636,7 @@ The spur comes from the pump's current at zero phase error: its component at the
 
 The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
-On transistors the loop follows the model closely. After a 185 ps start the control moves 0.96 to 1.14 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 4.4% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 29.8, 24.6 and 36.9 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns (design review S4). The whole core now starts from a committed table of the control, the filter's extra charge and the gates' shift, and each run checks its own start. ``make loop-whole`` runs the whole loop on transistors from the same start, outside CI: on this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with step errors of 14.6, 7.6 and 7.2% against the model.
+On transistors the loop follows the model closely. After a 185 ps start the control moves 0.96 to 1.14 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 4.4% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 29.1, 24.8 and 35.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns (design review S4). The whole core now starts from a committed table of the control, the filter's extra charge and the gates' shift, and each run checks its own start. ``make loop-whole`` runs the whole loop on transistors from the same start, outside CI: on this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with step errors of 14.6, 7.6 and 7.2% against the model.
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs of an earlier revision, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the core's start table holds the core's own preset, checked to 0.5 MHz of 4.000 GHz at every run.
 
