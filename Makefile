@@ -9,31 +9,31 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep drift-steps crossings flow pll logic reset signoff plots clean
+.PHONY: all netlists layouts extracted block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep drift-steps crossings flow pll logic reset signoff plots clean
 
 all: netlists
 
 # unit tests of the measurement code, after a clean build of every leaf and drawn block
-test: netlists layouts
+test: netlists layouts extracted
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, through the sign-off's own corner set-up
-osc taps model loop hold drift: netlists layouts
+osc taps model loop hold drift: netlists layouts extracted
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
 
 # the whole loop on transistors at every corner, outside CI: about 37 to 45 CPU-minutes a corner
-loop-whole: netlists layouts
+loop-whole: netlists layouts extracted
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
 	    > $(BUILD)/loop-whole-$$corner.log 2>&1 & \
 	done; wait; tail -n 12 $(BUILD)/loop-whole-*.log
 
 # every block's shortest bench at the four crossings, outside CI: two runs at once, summary in build/crossings
-crossings: netlists layouts
+crossings: netlists layouts extracted
 	$(PYTHON) benches/crossings/run.py --out $(BUILD)/crossings
 
 # the whole loop on transistors at ss_hot from a start error of the other sign, outside CI: about 40 CPU-minutes
-loop-opposite: netlists layouts
+loop-opposite: netlists layouts extracted
 	@mkdir -p $(BUILD)
 	TLINE_WHOLE_LOOP=1 TLINE_NEGATIVE_START=1 signoff sim signoff/tline.toml loop --corner ss_hot \
 	  --out $(BUILD)/loop-opposite/ss_hot > $(BUILD)/loop-opposite-ss_hot.log 2>&1; \
@@ -42,7 +42,7 @@ loop-opposite: netlists layouts
 # the drift bench with both tuning ends of every band run, outside CI; the ends that the step table
 # lacks run at both steps, about 24 CPU-minutes a corner from the step runs' costs;
 # tests/cases/make_drift_cases.py writes the logic bench's drift cases from its output
-drift-sweep: netlists layouts
+drift-sweep: netlists layouts extracted
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_DRIFT_SWEEP=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-sweep/$$corner \
 	    > $(BUILD)/drift-sweep-$$corner.log 2>&1 || exit 1; \
@@ -51,7 +51,7 @@ drift-sweep: netlists layouts
 # the drift bench's step factors, outside CI: every key the bench runs at 50 and at 100 steps a cycle,
 # about 20 CPU-minutes a corner; rerun after any change to the oscillator, its bias, the gate shifts
 # or the bench's keys
-drift-steps: netlists layouts
+drift-steps: netlists layouts extracted
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_DRIFT_STEPS=1 signoff sim signoff/tline.toml drift --corner $$corner --out $(BUILD)/drift-steps/$$corner \
 	    > $(BUILD)/drift-steps-$$corner.log 2>&1 || exit 1; \
@@ -81,7 +81,7 @@ flow:
 	$(PYTHON) flow/run.py --workdir $(BUILD)/flow
 
 # whole sign-off
-signoff: netlists layouts
+signoff: netlists layouts extracted
 	signoff run signoff/tline.toml
 
 netlists: $(NETLISTS)
@@ -89,7 +89,9 @@ netlists: $(NETLISTS)
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 JOINED  := $(patsubst layout/%.tcl,$(BUILD)/extracted/%.joined.spice,$(wildcard layout/*.tcl))
 
-layouts: $(LAYOUTS) $(JOINED)
+layouts: $(LAYOUTS)
+
+extracted: $(JOINED)
 
 # the netlist that signoff/tline.toml simulates for a drawn block: Magic's extraction through signoff's
 # own extract command, with parallel fingers joined into one device each (layout/join_fingers.py)

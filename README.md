@@ -100,7 +100,7 @@ The tuning curves are from the `osc` bench at tt and the phase noise by source i
 
 ### Drawn blocks
 
-The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl script in `layout/`, and every bench of `signoff/tline.toml` simulates their extracted netlists. Magic extracts each finger of a drawn transistor and each MIM unit as its own device, 44 in the pair and 76 in the bank. `make layouts` takes Magic's extraction through `signoff extract` and `layout/join_fingers.py` joins the fingers of one model and size between the same nets into one device with `m` (4 in the pair, 28 in the bank), with the fingers' mean diffusion areas and perimeters and every capacitance kept. `signoff/tline.toml` names these joined netlists as the cells' own extraction (`extracted`), and signoff matches them against the schematics. A drift bench run at tt, 125 °C and 1.14 V took 12.1 CPU-seconds with Magic's netlists and 7.8 with the joined ones, and its frequency moved by 0.005 ppm. The kit's mismatch model scales a device's threshold spread by its area times `m`, so a joined device keeps the spread of its fingers taken together, while its 4 nm width offset is drawn once for all its fingers. The joined pair and bank draw fewer random values, so every mismatch sample of the `taps` bench is a new draw. Each block has its own configuration (`signoff/xcpair.toml`, `signoff/capbank.toml`) that checks DRC, LVS and the block's own row on Magic's extracted netlist. `signoff/capbank.toml` also plants a missing via stack in a copy of the bank's script, which LVS must catch. The datasheet gives their areas, rows and plots.
+The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl script in `layout/`, and every bench of `signoff/tline.toml` simulates their extracted netlists. Magic extracts each finger of a drawn transistor and each MIM unit as its own device, 44 in the pair and 76 in the bank. `make extracted` takes Magic's extraction through `signoff extract` and `layout/join_fingers.py` joins the fingers of one model and size between the same nets into one device with `m` (4 in the pair, 28 in the bank), with the fingers' mean diffusion areas and perimeters and every capacitance kept. `signoff/tline.toml` names these joined netlists as the cells' own extraction (`extracted`), and signoff matches them against the schematics. A drift bench run at tt, 125 °C and 1.14 V took 12.1 CPU-seconds with Magic's netlists and 7.8 with the joined ones, and its frequency moved by 0.005 ppm. The kit's mismatch model scales a device's threshold spread by its area times `m`, so a joined device keeps the spread of its fingers taken together, while its 4 nm width offset is drawn once for all its fingers. The joined pair and bank draw fewer random values, so every mismatch sample of the `taps` bench is a new draw. Each block has its own configuration (`signoff/xcpair.toml`, `signoff/capbank.toml`) that checks DRC, LVS and the block's own row on Magic's extracted netlist. `signoff/capbank.toml` also plants a missing via stack in a copy of the bank's script, which LVS must catch. The datasheet gives their areas, rows and plots.
 
 ### Settled starts
 
@@ -145,7 +145,7 @@ make loop-whole
 python3 doc/plots.py --loop-data build/loop-whole/tt/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on one core and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make drift-steps` the drift bench's step table, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, and `make test` does so before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on one core and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make drift-steps` the drift bench's step table, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, `make extracted` writes their joined netlists into `build/extracted/`, and `make test` does both before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
