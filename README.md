@@ -62,33 +62,33 @@ The tap skew and duty over mismatch at ss_hot and the whole core's power at tt a
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, because every figure of the model comes from that one bench, so the bench holds only runs that a row of the model needs, and the static offset run sits in the `loop` bench.
+`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, because every figure of the model comes from that one bench, so the bench holds only runs that a row of the model needs: its lock-time run takes its bands from the committed band table, and the static offset run is made only under `make loop-whole`.
 
 CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the slower of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
 
 | bench | tt | ss_hot | ff_cold | in all | runs at one corner |
 |---|---|---|---|---|---|
-| `osc` | 20.3 | 19.6 | 21.9 | 61.8 | 44 tuning runs of 5 ns and 4 with the divider chain on clk0, 4.5 ps |
-| `drift` | 17.7 | 16.5 | 16.5 | 50.7 | 57 to 61 runs of 3.75 ns at 50 steps a cycle or more, with 12 step checks at 100 |
-| `loop` | 16.1 | 15.1 | 17.4 | 48.6 | block runs, static offset, ten cycles of the whole core (8.0 to 9.7) and the 55-cycle settling run (about 2.8) |
-| `model` | 7.0 | 6.5 | 6.9 | 20.4 | block and oscillator runs, lock-time runs and jitter runs (1.6 to 2.0) |
-| `taps` | 0.66 a run | | | 18.1 | 28 runs of 11 ns at 4.8 ps |
-| `flow` | | | | 11.1 | the stock flow on two cores |
-| `logic`, `reset` | | | | 1.2 | |
-| planted faults | | | | 14.6 | the `model` bench at three corners under `filter_resistor_short` (13.8) and the `logic` bench (0.8) |
-| all benches | | | | 226.4 | |
+| `osc` | 16.9 | 16.8 | 18.2 | 51.9 | 44 tuning runs of 5 ns and 4 with the divider chain on clk0 (one divided period after the chain starts), 4.5 ps |
+| `drift` | 9.5 | 8.5 | 9.3 | 27.3 | 38 to 42 runs of 3.75 ns at 50 steps a cycle or more, with one check of the step table at 100 |
+| `loop` | 12.8 | 11.9 | 14.1 | 38.7 | block runs, ten cycles of the whole core (7.7 to 9.4 CPU-minutes a corner) and the 55-cycle settling run at 30 ps |
+| `model` | 3.9 | 3.8 | 4.0 | 11.7 | block runs at the lock band, lock-time runs and jitter runs |
+| `taps` | 0.35 to 0.53 a run | | | 10.8 | 28 runs of a 2 ns window after a 5.0 to 9 ns start, 4.8 ps |
+| `flow` | | | | 5.8 | the stock flow on one core |
+| `logic`, `reset` | | | | 1.4 | |
+| planted faults | | | | 14.6 | the `model` bench at three corners under `filter_resistor_short` (13.1) and the `logic` bench (1.4) |
+| all benches | | | | 162.2 | |
 
-The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 232 CPU-minutes (its shell's `times`) and 47 minutes of wall time (2842 s), against 488 CPU-minutes and 1 h 55 min for the earlier revision's run on a host of the same kind. It ended SIGNOFF OPEN for `tline` (28 of 30 rows, `tap_skew` and `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 22 CPU-minutes at one corner, but the total is still about twice the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The largest parts are the `osc` bench's 48 runs, the `drift` bench, whose margin of a few tenths of a percent needs its 100-step checks, and the ten-cycle whole-core run that the two-run form sets (8 to 10 CPU-minutes a corner). A run costs up to 1.45 times as much beside seven others as on a quiet machine: the `model` bench took 6.5 to 7.0 CPU-minutes a corner among the rows and 4.4 to 4.8 in its fault rerun.
+The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 170 CPU-minutes (its shell's `times`) and 34 minutes of wall time (2067 s). A clean-clone run of the commit before, whose benches are the same, printed 146.5 CPU-minutes half an hour earlier, which shows how much the host's load moves the count; it failed the bank's planted fault, whose build also ran the extraction, and the Makefile now keeps the extraction under its own target. The revision before these cuts printed 226 to 245 CPU-minutes and took 47 to 54 minutes, and the one before that 488 CPU-minutes and 1 h 55 min, on hosts of the same kind. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 18.2 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The largest parts are the `osc` bench's 48 runs (the four divider runs about a quarter of it), the ten-cycle whole-core run that the two-run form sets (7.7 to 9.4 CPU-minutes a corner), the `drift` bench, and the `model` bench, which the `loop_bandwidth` fault runs a second time. A run costs about 1.25 times as much beside seven others as alone on a quiet machine, and the same beside three.
 
-The cuts moved these figures by more than their printed precision, each against the earlier revision's single-bench runs:
+This revision's cuts, each with the figures that it moved by more than their printed precision:
 
-* The band high edge fell by 5, 1 and 7 MHz and the band overlap at ff_cold from 243 to 234%, because the tuning runs take 4.5 ps for 5 ps. A smaller step reads the fast bands lower and nearer the truth (code 0's low end at ff_cold reads 4.294 GHz at 4.5 ps and 4.277 GHz at 2.5 ps).
-* The tap swing reads 0.65 and 0.75 for 0.64 and 0.73 at ss_hot and ff_cold, from the taps bench's 4.8 ps step. Skew moves by +0.03 to +0.12 ps and duty by at most 0.03 points.
-* The hold level settles 1.5 ns sooner at tt and ff_cold, because the bench's up and dn toggles have smooth edges and a 0.5 ns step. The hold leak is now the operating point's DC current, where the old figure carried the toggling sets' coupling through shared buffers.
-* The jitter reads 0.539 and 0.500 ps for 0.541 and 0.498 at tt and ff_cold, from the sensitivity runs' 5 ps step and their kicks from 1 ns.
-* The static offset reads +1.07, -0.94 and -1.05 ps for +1.00, -0.95 and -1.15 ps, from the offset run's 5 ps step.
-* The lock error at tt comes from the settling run with the fitted oscillator (29.8 ps) in place of the whole loop (9.0 ps), the start errors are 185 ps because no final secant step moves the phase, and the correction and step error come from the new start (divider released at 2.5 ns from the start table with the filter at rest).
-* The drift margin at ff_cold reads 0.488% for 0.443%, because the 4.5 ps step shrinks the difference between the preset band's step factor and that of the band that sets the margin (design failures, CI time).
+* The drawn pair's and bank's fingers are joined in the netlists that every bench simulates (Drawn blocks), which takes about a third off every oscillator run. Frequencies move by less than 0.01 ppm and the `osc` figures read the same to their last digit. The mismatch samples of the `taps` bench are new draws, on which the duty at ss_hot misses (above).
+* The `drift` bench takes each run's step factor from its committed table and checks the table once at 100 steps, in place of twelve 100-step runs a corner. The least margins read 0.762, 0.334 and 0.626% for 0.755, 0.333 and 0.488%, because each band now has its own factor. At ff_cold the preset band's factor had read the boundary between codes 3 and 4 at -40 °C 0.135% low.
+* The `osc` bench's divider runs end one divided period after each code's measured chain start, and the model bench's lock-time run takes every band from the committed band table instead of six runs of its own. No `osc` or `model` figure moved.
+* The divider's delay comes from one run, traced back through the chain, the PFD run settles one cycle, gmin stepping is skipped in both decks, and the settling run takes 30 ps steps without the reference buffer's probe copy. The lock error of the settling run reads 29.1, 24.8 and 35.8 ps for 29.8, 24.6 and 36.9 ps, and its start error moves by +1.4, -2.1 and +0.5 ps, because the larger step shifts the PFD's and pump's timing by up to about 0.8 ps either way. The spur at tt reads -72.2 dBc for -72.3 (the PFD's net charge +1.2%), and the divider delay at ff_cold prints 0.62 ns for 0.61.
+* The static offset run is made only under `make loop-whole`, because no row needs it. It reads +1.16, -0.81 and -0.97 ps for +1.07, -0.94 and -1.05, from three 50 ps shifts at 7 ps for four at 5 ps.
+* The `taps` bench starts its window at 5.0 to 6.5 ns with the self-biased stages sped up during the start (Settled starts). Duty at ss_hot reads 0.05 to 0.11 points lower than from 9 ns, and skew moves by -0.09 to +0.03 ps.
+* The flow keeps Metal2 and Metal3 mostly free for the kit cells' pin access and leaves a free site beside every cell, so detailed routing ends in three short iterations, and it runs on one core. Setup slack reads 1.086 ns for 1.182, the cells 1315 for 1309 (18 659 for 18 607 um²), and the power 2.26 and 3.46 mW for 2.27 and 3.47, because the routed wire is 13% longer and the flow's repair adds five buffers and a delay cell.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
