@@ -115,7 +115,7 @@ When a circuit or corner change moves the gates' settled level, the bench fails 
 
 The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 5.5 ns at tt, 6.5 ns at ss_hot and 5.0 ns at ff_cold, and from 9 ns at ss_hot moved to -40 °C and at any other condition. At the three corners a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
-The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys.
+The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
 The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge) and the hold level's settling. The lock-time run takes every band from the committed band table. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
 
