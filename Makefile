@@ -21,7 +21,7 @@ test: netlists layouts extracted
 osc taps model loop hold drift: netlists layouts extracted
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
 
-# the whole loop on transistors at every corner, outside CI: about 37 to 45 CPU-minutes a corner
+# the whole loop on transistors at every corner, outside CI: about 42 to 51 CPU-minutes a corner
 loop-whole: netlists layouts extracted
 	for corner in tt ss_hot ff_cold; do \
 	  TLINE_WHOLE_LOOP=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/loop-whole/$$corner \
