@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 from tline import drift, oscillator, presets, spice  # noqa: E402
+from tline.drift import condition_name  # noqa: E402
 
 # TLINE_WORKERS caps the side-by-side runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "2"))
@@ -46,8 +47,6 @@ STEPS = bool(os.environ.get("TLINE_DRIFT_STEPS"))
 SWEEP = bool(os.environ.get("TLINE_DRIFT_SWEEP"))
 
 
-def condition_name(temperature, vdd):
-    return f"t{temperature:+d}_v{vdd:.2f}"
 
 
 def hold_level_deck(corner, temperature, vdd):
@@ -112,8 +111,7 @@ def end_control(end, vdd):
 
 
 def factor_key(key):
-    temperature, vdd, code, vctrl = key
-    return int(temperature), round(float(vdd), 4), int(code), round(float(vctrl), 4)
+    return drift.step_key(*key)
 
 
 def step_table(corner_name, path=None):
@@ -424,7 +422,6 @@ def write_gates(corner, bench):
                                "code": code, "vctrl": vctrl, "levels": levels, "shift": list(shift),
                                "offsets": [run["offset_p"], run["offset_n"]], "drift_ppm": run["drift_ppm"]})
     (corner.folder / "drift_gates.json").write_text(json.dumps(record, indent=1) + "\n")
-
 
 
 def write_steps(corner, bench):

@@ -18,10 +18,6 @@ COARSE_STEP = 4.5e-12
 FINE_STEP = 2.25e-12
 
 
-def condition_name(temperature, vdd):
-    return f"t{temperature:+d}_v{vdd:.2f}"
-
-
 def read_record(path):
     """One drift run's keys at both steps; fails on a garbled file or a run that did not take every
     key at both steps."""
@@ -36,7 +32,7 @@ def read_record(path):
     seen = set()
     for run in record["runs"]:
         try:
-            key = (int(run["temperature"]), round(float(run["vdd"]), 4), int(run["code"]), round(float(run["vctrl"]), 4))
+            key = drift.step_key(run["temperature"], run["vdd"], run["code"], run["vctrl"])
             ok = all(math.isfinite(float(run[name])) and float(run[name]) > 0 for name in ("coarse", "fine", "vctrl"))
         except (KeyError, TypeError, ValueError):
             ok = False
@@ -51,7 +47,7 @@ def factors(record):
     result = defaultdict(list)
     for run in sorted(record["runs"], key=lambda run: (run["temperature"], run["vdd"], run["code"], run["vctrl"])):
         temperature, vdd = int(run["temperature"]), float(run["vdd"])
-        result[condition_name(temperature, vdd)].append({
+        result[drift.condition_name(temperature, vdd)].append({
             "temperature": temperature, "vdd": vdd, "code": int(run["code"]), "vctrl": float(run["vctrl"]),
             "coarse": float(run["coarse"]), "fine": float(run["fine"]),
             "factor": drift.step_factor(run["coarse"], run["fine"])})

@@ -17,6 +17,16 @@ def _frequency(value, name):
     return value
 
 
+def condition_name(temperature, vdd):
+    """Name of a temperature and supply in the drift bench's runs and tables."""
+    return f"t{temperature:+d}_v{vdd:.2f}"
+
+
+def step_key(temperature, vdd, code, vctrl):
+    """Key of one run in the step table, rounded so that the bench and the table's generator agree."""
+    return int(temperature), round(float(vdd), 4), int(code), round(float(vctrl), 4)
+
+
 def step_factor(coarse, fine):
     """Factor that takes a frequency read at one time step to its value at zero step, from the same
     run at half the step, the error going as the step squared."""
