@@ -13,13 +13,17 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import band_table, blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
+from tline import band_table, block_table, blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
 from make_core_starts import RECORD, TABLE, read_start  # noqa: E402
 from make_gate_levels import corrected  # noqa: E402
 from jitter import decks as noise_decks  # noqa: E402
 
 # TLINE_WORKERS caps the side-by-side block runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
+
+# TLINE_BLOCK_TABLE makes the loop bench run the lock band, block and ISF decks alone and write
+# blocks.json, from which benches/make_block_table.py writes the block table (make block-table)
+TABLE_RUN = bool(os.environ.get("TLINE_BLOCK_TABLE"))
 
 # Oscillator tuning runs, read over oscillator.WINDOW from oscillator.SETTLE. The lock band's runs take
 # 100 steps a cycle, because they set the gain and the lock point, and at 50 steps the gain moved by 2%
@@ -71,11 +75,10 @@ WHOLE_LOOP_CORNERS = ("tt", "ss_hot", "ff_cold") if os.environ.get("TLINE_WHOLE_
 
 # Block measurements, side by side
 
-def block_decks(corner, code):
-    """Decks of every block run. The lock band's runs sit on the gate level table's controls,
-    so that each starts settled."""
+def block_decks(corner):
+    """Decks of the pump, filter, PFD, hold and divider runs."""
     vdd = corner.vdd
-    decks = {
+    return {
         "pump": blocks.pump_deck(corner),
         "filter": blocks.filter_deck(corner, vdd / 2),
         "pfd": blocks.pfd_deck(corner, vdd / 2),
@@ -83,38 +86,40 @@ def block_decks(corner, code):
         "hold_high": blocks.hold_deck(corner, vdd),
         "divider": blocks.divider_deck(corner),
     }
-    oscillators = {}
-    for end, vctrl in zip(ENDS, controls_of(corner)):
-        name = f"band_{code:02d}_{end}"
-        decks[name] = oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
-        oscillators[name] = (code, vctrl)
-    return decks, oscillators
+
+
+def band_decks(corner, code):
+    """The lock band's runs, on the gate level table's controls so that each starts settled."""
+    return {f"band_{code:02d}_{end}": oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
+            for end, vctrl in zip(ENDS, controls_of(corner))}
+
+
+def isf_decks(corner, code, vctrl):
+    """The reference and kicked runs of the impulse sensitivity, at the lock point."""
+    plan = noise_decks.kick_plan(presets.DIVIDE * presets.REFERENCE_HZ)
+    return {
+        "isf_reference": noise_decks.isf_deck(corner, code, vctrl, plan, 0.0),
+        "isf_kicked": noise_decks.isf_deck(corner, code, vctrl, plan, noise_decks.KICK_CHARGE),
+    }
 
 
 def controls_of(corner):
     return (0.30, corner.vdd / 2, corner.vdd - 0.30)
 
 
-def measure_blocks(corner, code, with_bands):
-    """Loop parameters at this corner from block runs, and the committed bands when asked for."""
-    vdd = corner.vdd
-
-    # Take every band of the lock-time run from the osc bench's table, the lock band too. The lock-time
-    # runs lock at the reference ends, away from the lock band, and the search compares bands that
-    # must share one step's integration error.
-    bands = band_table.read(corner.name) if with_bands else None
-
-    decks, oscillators = block_decks(corner, code)
-    folders = spice.run_all(corner, decks, WORKERS)
-    runs = {name: oscillator.settled_run(folders[name]) for name in oscillators}
+def lock_band_frequencies(folders, code):
+    """The lock band's three frequencies, once every run has settled."""
+    runs = {f"band_{code:02d}_{end}": oscillator.settled_run(folders[f"band_{code:02d}_{end}"]) for end in ENDS}
     misses = oscillator.unsettled(runs)
     if misses:
         raise SystemExit("error: oscillator not settled: " + "; ".join(misses))
-    frequencies = {name: run["frequency"] for name, run in runs.items()}
+    return [runs[f"band_{code:02d}_{end}"]["frequency"] for end in ENDS]
 
-    # lock point, gain and its slope from a parabola through the band's three runs
+
+def lock_point(corner, code, frequencies):
+    """Lock point, gain and its slope from a parabola through the band's three frequencies."""
     controls = np.array(controls_of(corner))
-    points = np.array([frequencies[f"band_{code:02d}_{end}"] for end in ENDS])
+    points = np.array(frequencies)
     target = presets.DIVIDE * presets.REFERENCE_HZ
     lock_vctrl = measure.parabola_crossing(controls, points, target)
     curve = np.polyfit(controls, points, 2)
@@ -126,24 +131,46 @@ def measure_blocks(corner, code, with_bands):
         f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(controls, points))
         + f"; lock at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope {kvco_slope / 1e6:.1f} MHz/V2",
         flush=True)
+    return lock_vctrl, kvco, kvco_slope
 
-    # pump, filter, PFD, divider and hold
-    up_a, down_a, mismatch = blocks.pump_currents(corner, folders["pump"], lock_vctrl)
-    r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders["filter"] / "filter.txt"))
-    overlap, pfd_delay, charge, ripple = blocks.pfd_figures(
-        corner, folders["pfd"], lambda f: blocks.filter_impedance(r_ohm, c1_f, c2_f, f))
+
+def block_figures(corner, folders):
+    """Divider delay, PFD and hold figures of the block runs, laid out as the block table holds them."""
+    overlap, delay, charge, harmonic = blocks.pfd_lock_figures(corner, folders["pfd"])
     time, chain = spice.waveforms(folders["divider"] / "divider.txt", [f"v({node})" for node in blocks.DIVIDER_NODES])
-    divider_delay = blocks.chain_delay(time, chain, vdd / 2, blocks.DIVIDER_PERIOD, blocks.DIVIDER_FIRST_EDGE,
+    divider_delay = blocks.chain_delay(time, chain, corner.vdd / 2, blocks.DIVIDER_PERIOD, blocks.DIVIDER_FIRST_EDGE,
                                        blocks.DIVIDER_RELEASE)
     hold_tau, hold_settle, vmid = hold_figures(folders)
+    return {
+        "divider_delay_s": float(divider_delay),
+        "pfd": {"overlap_s": float(overlap), "delay_s": float(delay), "charge_c": float(charge),
+                "harmonic_a": [float(harmonic.real), float(harmonic.imag)]},
+        "hold": {"tau_s": float(hold_tau), "settle_s": float(hold_settle), "vmid_v": float(vmid)},
+    }
+
+
+def loop_parameters(corner, lock, folders, figures, source):
+    """Loop parameters from the lock point, the live pump and filter runs, and the divider, PFD and
+    hold figures, which come from the block table or from the bench's own runs."""
+    vdd = corner.vdd
+    lock_vctrl, kvco, kvco_slope = lock
+    up_a, down_a, mismatch = blocks.pump_currents(corner, folders["pump"], lock_vctrl)
+    r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders["filter"] / "filter.txt"))
+    pfd, hold = figures["pfd"], figures["hold"]
+    overlap, pfd_delay, charge = pfd["overlap_s"], pfd["delay_s"], pfd["charge_c"]
+    period = 1 / presets.REFERENCE_HZ
+    ripple = blocks.ripple_amplitude(complex(*pfd["harmonic_a"]), charge, period,
+                                     blocks.filter_impedance(r_ohm, c1_f, c2_f, 1 / period))
+    divider_delay = figures["divider_delay_s"]
+    hold_tau, hold_settle, vmid = hold["tau_s"], hold["settle_s"], hold["vmid_v"]
 
     parameters = model.Parameters(
         reference_hz=presets.REFERENCE_HZ, divide=presets.DIVIDE, vdd=vdd, vmid=vmid,
         kvco_hz_per_v=kvco, kvco_slope_hz_per_v2=kvco_slope, lock_vctrl=lock_vctrl,
         up_a=up_a, down_a=down_a, overlap_s=overlap, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
         delay_s=divider_delay + pfd_delay, hold_tau_s=hold_tau,
-        source=f"model bench at {corner.name}, block runs on the schematic")
-    figures = {
+        source=source)
+    printed = {
         "kvco_mhz_per_v": kvco / 1e6, "kvco_slope_mhz_per_v2": kvco_slope / 1e6, "lock_vctrl_v": lock_vctrl,
         "up_ua": up_a * 1e6, "down_ua": down_a * 1e6, "pump_mismatch_pct": mismatch,
         "overlap_ns": overlap * 1e9, "net_charge_fc": charge * 1e15, "ripple_uv": ripple * 1e6,
@@ -151,7 +178,7 @@ def measure_blocks(corner, code, with_bands):
         "divider_delay_ns": divider_delay * 1e9, "pfd_delay_ns": pfd_delay * 1e9,
         "hold_tau_us": hold_tau * 1e6, "hold_settle_us": hold_settle * 1e6,
     }
-    return parameters, figures, bands, ripple
+    return parameters, printed, ripple
 
 
 def hold_figures(folders):
@@ -164,6 +191,43 @@ def hold_figures(folders):
         taus.append(blocks.settling_time(time, control, final, abs(control[0] - final) / np.e))
         levels.append(final)
     return max(taus), max(settles), float(np.mean(levels))
+
+
+# Block table
+
+def table_entry(corner, code):
+    """This corner's block table entry, checked against the band table it was made against."""
+    try:
+        entry = block_table.read(corner.name)
+    except ValueError as error:
+        raise SystemExit(f"error: {error}; run make block-table")
+    if entry["code"] != code or not np.allclose(entry["controls"], controls_of(corner), rtol=0, atol=1e-9):
+        raise SystemExit(f"error: the block table holds band {entry['code']} at {entry['controls']} V for"
+                         f" {corner.name}, the bench runs band {code}; run make block-table")
+    try:
+        bands = band_table.read(corner.name)
+    except ValueError as error:
+        raise SystemExit(f"error: {error}")
+    changes = block_table.band_table_changes(entry, bands)
+    if changes:
+        raise SystemExit("error: the band table has changed since the block table was made: "
+                         + "; ".join(changes) + "; run make block-table")
+    return entry
+
+
+def table_run(corner):
+    """The lock band, block and ISF runs that benches/make_block_table.py reads (make block-table)."""
+    code = presets.BAND[corner.name]
+    folders = spice.run_all(corner, {**band_decks(corner, code), **block_decks(corner)}, WORKERS)
+    frequencies = lock_band_frequencies(folders, code)
+    lock_vctrl, _, _ = lock_point(corner, code, frequencies)
+    folders.update(spice.run_all(corner, isf_decks(corner, code, lock_vctrl), WORKERS))
+    entry = {"code": code, "controls": list(controls_of(corner)), "lock_band_hz": [float(f) for f in frequencies],
+             **block_figures(corner, folders), "isf": isf_figures(corner, folders)}
+    block_table.check_entry(entry, with_band_table=False)
+    (corner.folder / "blocks.json").write_text(json.dumps({"corner": corner.name, "entry": entry}, indent=1) + "\n")
+    print(f"wrote {corner.folder / 'blocks.json'}", flush=True)
+    spice.figure("cpu_minutes", spice.simulation_minutes())
 
 
 # Model bench
@@ -192,7 +256,23 @@ def lock_time(corner, parameters, bands):
 
 def model_bench(corner):
     code = presets.BAND[corner.name]
-    parameters, figures, bands, ripple = measure_blocks(corner, code, with_bands=True)
+
+    # Take the lock band, divider, PFD, hold and ISF figures from the block table, which the loop
+    # bench checks against its own runs. Only the pump and the filter run here, with the jitter's
+    # .noise decks, so that a change to either moves the model.
+    entry = table_entry(corner, code)
+    print(f"block figures from the {entry['source']}", flush=True)
+
+    # Take every band of the lock-time run from the osc bench's table, the lock band too. The lock-time
+    # runs lock at the reference ends, away from the lock band, and the search compares bands that
+    # must share one step's integration error.
+    bands = band_table.read(corner.name)
+
+    decks = block_decks(corner)
+    folders = spice.run_all(corner, {name: decks[name] for name in ("pump", "filter")}, WORKERS)
+    lock = lock_point(corner, code, entry["lock_band_hz"])
+    parameters, figures, ripple = loop_parameters(
+        corner, lock, folders, entry, f"model bench at {corner.name}, {entry['source']} and pump and filter runs")
     for name, value in figures.items():
         spice.figure(name, value)
     spice.figure("bandwidth_mhz", model.bandwidth_hz(parameters) / 1e6)
@@ -205,27 +285,21 @@ def model_bench(corner):
     spice.figure("model_lock_error_minus_ps", minus * 1e12)
     spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
     spice.figure("lock_time_us", lock_time(corner, parameters, bands))
-    jitter_estimate(corner, parameters, code)
+    jitter_estimate(corner, parameters, code, entry["isf"])
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
 
 # Jitter estimate
 
-def jitter_estimate(corner, parameters, code):
-    """Output phase noise by source and the integrated jitter, a model estimate.
+def isf_figures(corner, folders):
+    """What the jitter estimate takes from the reference and kicked runs, laid out as the block table
+    holds it.
 
-    The oscillator's sensitivity comes from charge kicks in a transient against the same run
-    without them, and each source's noise from .noise at its bias points, shaped by the model's
-    loop transfer functions.
+    Node 0's phase step per charge comes from charge kicks over the cycle against the same run
+    without them, and clk0's lasting shift from the kicks at recoverer 0's input.
     """
-    minutes = spice.simulation_minutes()
     vdd = corner.vdd
-    vctrl = parameters.lock_vctrl
-    plan = noise_decks.kick_plan(parameters.lock_hz)
-    folders = spice.run_all(corner, {
-        "isf_reference": noise_decks.isf_deck(corner, code, vctrl, plan, 0.0),
-        "isf_kicked": noise_decks.isf_deck(corner, code, vctrl, plan, noise_decks.KICK_CHARGE),
-    }, WORKERS)
+    plan = noise_decks.kick_plan(presets.DIVIDE * presets.REFERENCE_HZ)
     time, reference = spice.waveforms(folders["isf_reference"] / "isf.txt", noise_decks.ISF_VECTORS)
     kicked_time, kicked = spice.waveforms(folders["isf_kicked"] / "isf.txt", noise_decks.ISF_VECTORS)
     if not np.array_equal(time, kicked_time):
@@ -243,12 +317,6 @@ def jitter_estimate(corner, parameters, code):
     capacitance = noise_decks.KICK_CHARGE / float(np.mean(jumps))
     last = time >= ring_edges[-3]
     amplitude = (reference[1][last].max() - reference[1][last].min()) / 2
-    q_max = capacitance * amplitude
-    gamma = jitter.fourier_fit(phases, steps / noise_decks.KICK_CHARGE * q_max, 5)
-    print("phase steps of node 0's kicks, mrad at cycle phase (deg): " + ", ".join(
-        f"{step * 1e3:.3f} at {math.degrees(phase):.0f}" for step, phase in zip(steps, phases)), flush=True)
-    print(f"node 0 takes {capacitance * 1e15:.0f} fF against a kick and swings {amplitude:.3f} V, so q_max is"
-          f" {q_max * 1e15:.0f} fC", flush=True)
 
     # read clk0's lasting shift per charge at recoverer 0's input
     clock_edges = measure.crossings(time, reference[4], vdd / 2, "rise", cubic=True)
@@ -256,17 +324,57 @@ def jitter_estimate(corner, parameters, code):
     tap_steps, _ = jitter.kick_responses(clock_edges, kicked_clock, tap, frequency, noise_decks.SETTLED_EDGES)
     tap_shift = tap_steps / (2 * math.pi * frequency) / noise_decks.KICK_CHARGE
 
-    # run .noise at the bias points
+    # bias points of the .noise decks, and the ring's slew
     points, point_phases = noise_decks.bias_points(time, reference[1], reference[2], ring_edges,
                                                    noise_decks.PAIR_POINTS)
     common_mode = float(np.mean((reference[1][last] + reference[2][last]) / 2))
-    folders.update(spice.run_all(corner, {
+    ring_slew = noise_decks.slew(time[last], reference[3][last], 0.0)
+    return {
+        "frequency_hz": float(frequency),
+        "steps_rad": [float(value) for value in steps],
+        "phases_rad": [float(value) for value in phases],
+        "earlier_rad": [float(value) for value in earlier],
+        "capacitance_f": float(capacitance),
+        "amplitude_v": float(amplitude),
+        "tap_shift_s_per_c": [float(value) for value in tap_shift],
+        "bias_points_v": [[float(plus), float(minus)] for plus, minus in points],
+        "point_phases_rad": [float(value) for value in point_phases],
+        "common_mode_v": common_mode,
+        "ring_slew_v_per_s": float(ring_slew),
+    }
+
+
+def jitter_estimate(corner, parameters, code, isf):
+    """Output phase noise by source and the integrated jitter, a model estimate.
+
+    The oscillator's sensitivity comes from the ISF figures, and each source's noise from .noise at
+    its bias points, shaped by the model's loop transfer functions.
+    """
+    minutes = spice.simulation_minutes()
+    vdd = corner.vdd
+    vctrl = parameters.lock_vctrl
+    frequency = isf["frequency_hz"]
+    steps, phases, earlier = (np.array(isf[name]) for name in ("steps_rad", "phases_rad", "earlier_rad"))
+    capacitance, amplitude = isf["capacitance_f"], isf["amplitude_v"]
+    q_max = capacitance * amplitude
+    gamma = jitter.fourier_fit(phases, steps / noise_decks.KICK_CHARGE * q_max, 5)
+    tap_shift = np.array(isf["tap_shift_s_per_c"])
+    points = [tuple(point) for point in isf["bias_points_v"]]
+    point_phases = np.array(isf["point_phases_rad"])
+    common_mode = isf["common_mode_v"]
+    print("phase steps of node 0's kicks, mrad at cycle phase (deg): " + ", ".join(
+        f"{step * 1e3:.3f} at {math.degrees(phase):.0f}" for step, phase in zip(steps, phases)), flush=True)
+    print(f"node 0 takes {capacitance * 1e15:.0f} fF against a kick and swings {amplitude:.3f} V, so q_max is"
+          f" {q_max * 1e15:.0f} fC", flush=True)
+
+    # run .noise at the bias points
+    folders = spice.run_all(corner, {
         "noise_pair": noise_decks.pair_deck(corner, points),
         "noise_tank": noise_decks.tank_deck(corner, code, vctrl, common_mode),
         "noise_pump": noise_decks.pump_deck(corner, vctrl),
         "noise_taps": noise_decks.taps_deck(corner, common_mode),
         "noise_gate": noise_decks.gate_deck(corner),
-    }, WORKERS))
+    }, WORKERS)
 
     # weigh the pair over the cycle at both sides, and the tank
     pair_white, pair_flicker = [], []
@@ -298,7 +406,7 @@ def jitter_estimate(corner, parameters, code):
                                      noise_decks.slew(gate_time, gate_edge, vdd / 2))
     divider_jitter = math.sqrt(noise_decks.DIVIDER_PFD_GATES) * gate_jitter
     frequencies, taps_out, gain = noise_decks.midband_referred(folders["noise_taps"] / "taps_noise.txt")
-    ring_slew = noise_decks.slew(time[last], reference[3][last], 0.0)
+    ring_slew = isf["ring_slew_v_per_s"]
     taps_noise = (jitter.sampled_density(frequencies, taps_out / gain ** 2 / ring_slew ** 2, frequency, offsets)
                   + jitter.white_timing_density(math.sqrt(noise_decks.TAP_GATES) * gate_jitter, frequency))
 
@@ -630,7 +738,22 @@ def behavioural_run(corner, parameters, start_hz, cycles):
 def loop_bench(corner):
     code = presets.BAND[corner.name]
     period = 1 / presets.REFERENCE_HZ
-    parameters, figures, _, _ = measure_blocks(corner, code, with_bands=False)
+
+    # Take the lock band from the block table, then run every other block and the ISF runs at its
+    # lock point, and hold them to the table. The table's lock band was made against the band table,
+    # which the osc bench holds to its own runs.
+    entry = table_entry(corner, code)
+    lock = lock_point(corner, code, entry["lock_band_hz"])
+    folders = spice.run_all(corner, {**block_decks(corner), **isf_decks(corner, code, lock[0])}, WORKERS)
+    measured = {**block_figures(corner, folders), "isf": isf_figures(corner, folders)}
+    name, departure = block_table.largest_departure_ppm(entry, measured)
+    print(f"block runs against the {entry['source']}: largest departure {departure:+.3g} ppm at {name}", flush=True)
+    spice.figure("block_table_ppm", abs(departure))
+    if not abs(departure) <= block_table.DEPARTURE_PPM:
+        raise SystemExit(f"error: {name} departs from the block table by {departure:+.3g} ppm (at most"
+                         f" {block_table.DEPARTURE_PPM}); run make block-table")
+    parameters, figures, _ = loop_parameters(corner, lock, folders, measured,
+                                             f"loop bench at {corner.name}, lock band from the {entry['source']}")
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
         spice.figure(name, figures[name])
 
@@ -691,6 +814,8 @@ def main():
     corner = spice.Corner()
     if arguments.bench == "model":
         model_bench(corner)
+    elif TABLE_RUN:
+        table_run(corner)
     else:
         loop_bench(corner)
 

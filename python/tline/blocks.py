@@ -451,6 +451,14 @@ def pump_currents(corner, folder, vctrl):
 
 def pfd_figures(corner, folder, impedance_of):
     """Reset overlap, PFD delay, net charge and ripple current from the lock-point run."""
+    overlap, delay, charge, harmonic = pfd_lock_figures(corner, folder)
+    period = 1 / presets.REFERENCE_HZ
+    return overlap, delay, charge, ripple_amplitude(harmonic, charge, period, impedance_of(1 / period))
+
+
+def pfd_lock_figures(corner, folder):
+    """Reset overlap, PFD delay, net charge and the pump current's reference harmonic from the
+    lock-point run, which with the filter's impedance give the ripple."""
     period = 1 / presets.REFERENCE_HZ
     time, (reference, up, down, current) = spice.waveforms(
         folder / "pfd.txt", ["v(ref)", "v(up)", "v(dn)", "i(vctl)"])
@@ -465,8 +473,7 @@ def pfd_figures(corner, folder, impedance_of):
     start -= period / 4
     harmonic = reference_harmonic(time, current, start, period)
     charge = net_charge(time, current, start, period)
-    ripple = ripple_amplitude(harmonic, charge, period, impedance_of(1 / period))
-    return overlap, delay, charge, ripple
+    return overlap, delay, charge, harmonic
 
 
 def static_offset(corner, folder):
