@@ -201,6 +201,15 @@ def table_entry(corner, code):
         entry = block_table.read(corner.name)
     except ValueError as error:
         raise SystemExit(f"error: {error}; run make block-table")
+    # A corner moved with --at has no entry of its own
+    try:
+        here = block_table.conditions(corner.header.read_text())
+    except ValueError as error:
+        raise SystemExit(f"error: {corner.header}: {error}")
+    if here != {name: entry[name] for name in here}:
+        raise SystemExit(f"error: the block table holds {corner.name} at {entry['temp_c']:g} C and {entry['vdd_v']:g} V,"
+                         f" this run is at {here['temp_c']:g} C and {here['vdd_v']:g} V; the model and loop benches run"
+                         f" only at the corners' own conditions")
     if entry["code"] != code or not np.allclose(entry["controls"], controls_of(corner), rtol=0, atol=1e-9):
         raise SystemExit(f"error: the block table holds band {entry['code']} at {entry['controls']} V for"
                          f" {corner.name}, the bench runs band {code}; run make block-table")
@@ -224,7 +233,7 @@ def table_run(corner):
     folders.update(spice.run_all(corner, isf_decks(corner, code, lock_vctrl), WORKERS))
     entry = {"code": code, "controls": list(controls_of(corner)), "lock_band_hz": [float(f) for f in frequencies],
              **block_figures(corner, folders), "isf": isf_figures(corner, folders)}
-    block_table.check_entry(entry, with_band_table=False)
+    block_table.check_entry(entry, with_run=False)
     (corner.folder / "blocks.json").write_text(json.dumps({"corner": corner.name, "entry": entry}, indent=1) + "\n")
     print(f"wrote {corner.folder / 'blocks.json'}", flush=True)
     spice.figure("cpu_minutes", spice.simulation_minutes())

@@ -30,7 +30,11 @@ def read_run(path):
         raise ValueError(f"{path}: names corner {named!r} in a folder of {corner}")
     if "band_table_hz" in entry:
         raise ValueError(f"{path}: already holds band table values, so not a run's own record")
-    block_table.check_entry(entry, str(path), with_band_table=False)
+    block_table.check_entry(entry, str(path), with_run=False)
+    header = path.with_name("header.spice")
+    if not header.is_file():
+        raise ValueError(f"{path}: no header.spice beside it, so not a whole loop run")
+    entry.update(block_table.conditions(header.read_text()))
     return corner, entry
 
 
@@ -70,7 +74,7 @@ def main():
             block_table.check_entry(entry, str(path))
             corners[corner] = entry
             sources[corner] = (f"bench loop with TLINE_BLOCK_TABLE, corner {corner}, run {folder.resolve()},"
-                               f" revision {commit}, {netlist_views(folder)}")
+                               f" table written at revision {commit}, {netlist_views(folder)}")
             print(f"{corner}: band {entry['code']} at {entry['lock_band_hz'][1] / 1e9:.5f} GHz mid,"
                   f" divider {entry['divider_delay_s'] * 1e9:.4f} ns, ISF at {entry['isf']['frequency_hz'] / 1e9:.5f}"
                   f" GHz from {path}", flush=True)

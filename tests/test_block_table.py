@@ -17,14 +17,19 @@ import loop  # noqa: E402
 import make_block_table  # noqa: E402
 from tline import band_table, block_table  # noqa: E402
 
-TT = SimpleNamespace(name="tt", vdd=1.2)
+HEADER = "* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param qline=11\n"
+
+
+def corner_of(tmp_path, header=HEADER):
+    (tmp_path / "header.spice").write_text(header)
+    return SimpleNamespace(name="tt", vdd=1.2, header=tmp_path / "header.spice")
 
 
 def committed_band(corner="tt", code=4):
     return block_table.band_table_row(band_table.read(corner), code, [0.3, 0.6, 0.9])
 
 
-def entry(with_band_table=True):
+def entry(committed=True):
     """One corner's figures, near those of band 4 at tt."""
     record = {
         "code": 4,
@@ -47,8 +52,8 @@ def entry(with_band_table=True):
             "ring_slew_v_per_s": 1.6e10,
         },
     }
-    if with_band_table:
-        record["band_table_hz"] = committed_band()
+    if committed:
+        record.update(band_table_hz=committed_band(), temp_c=27.0, vdd_v=1.2)
     return record
 
 
@@ -71,6 +76,7 @@ def test_read_gives_the_entry_with_its_source(tmp_path):
     lambda table: table["corners"].pop("tt"),
     lambda table: table["sources"].pop("tt"),
     lambda table: table["corners"]["tt"].pop("band_table_hz"),
+    lambda table: table["corners"]["tt"].pop("temp_c"),
     lambda table: table["corners"]["tt"].update(code=16),
     lambda table: table["corners"]["tt"].update(lock_band_hz=[4.08e9, 3.99e9]),
     lambda table: table["corners"]["tt"].update(divider_delay_s="0.86n"),
@@ -162,28 +168,48 @@ def test_departure_rejects_missing_or_garbled_figures(measured):
 
 def test_bench_fails_naming_the_target_on_a_stale_or_missing_table(tmp_path, monkeypatch):
     print("reading the block table as the benches do", flush=True)
+    corner = corner_of(tmp_path)
     monkeypatch.setattr(block_table, "TABLE", write_table(tmp_path / "table.json"))
-    assert loop.table_entry(TT, 4)["code"] == 4
+    assert loop.table_entry(corner, 4)["code"] == 4
     stale = entry()
     stale["band_table_hz"][0] *= 1 + 1e-9
     monkeypatch.setattr(block_table, "TABLE", write_table(tmp_path / "stale.json", value=stale))
     with pytest.raises(SystemExit, match="make block-table"):
-        loop.table_entry(TT, 4)
+        loop.table_entry(corner, 4)
     with pytest.raises(SystemExit, match="make block-table"):
-        loop.table_entry(TT, 5)
+        loop.table_entry(corner, 5)
     monkeypatch.setattr(block_table, "TABLE", write_table(tmp_path / "other.json", corners=("ss_hot",)))
     with pytest.raises(SystemExit, match="make block-table"):
-        loop.table_entry(TT, 4)
+        loop.table_entry(corner, 4)
 
 
-def loop_run(root, corner, named=None, with_band_table=False):
+@pytest.mark.parametrize("header", [HEADER.replace(".temp 27", ".temp -40"), HEADER.replace("vdd=1.2", "vdd=1.14"),
+                                    HEADER.replace(".temp 27\n", "")])
+def test_bench_fails_at_a_moved_corner(tmp_path, monkeypatch, header):
+    monkeypatch.setattr(block_table, "TABLE", write_table(tmp_path / "table.json"))
+    with pytest.raises(SystemExit):
+        loop.table_entry(corner_of(tmp_path, header), 4)
+
+
+def test_conditions_of_a_header():
+    assert block_table.conditions(HEADER) == {"temp_c": 27.0, "vdd_v": 1.2}
+    assert block_table.conditions(".TEMP -40\n.param vdd=1.14\n") == {"temp_c": -40.0, "vdd_v": 1.14}
+    with pytest.raises(ValueError):
+        block_table.conditions(".temp 27\n")
+    with pytest.raises(ValueError):
+        block_table.conditions(".temp hot\n.param vdd=1.2\n")
+
+
+def loop_run(root, corner, named=None, committed=False, header=HEADER):
     """A loop run folder as signoff sim leaves it with TLINE_BLOCK_TABLE set."""
     (root / "netlists").mkdir(parents=True, exist_ok=True)
     (root / "netlists/varactor.schematic.spice").write_text("* varactor\n")
     folder = root / "spec/loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"corner": named or corner, "entry": entry(with_band_table)}
+    record = {"corner": named or corner, "entry": entry(committed)}
     (folder / "blocks.json").write_text(json.dumps(record))
+    if header:
+        (folder / "header.spice").write_text(header)
     return root
 
 
@@ -197,15 +223,18 @@ def test_generator_writes_the_band_table_values_and_the_source(tmp_path, monkeyp
     assert list(written["corners"]) == ["tt"]
     assert written["generated"].startswith("by benches/make_block_table.py from loop runs")
     assert written["sources"]["tt"].startswith("bench loop with TLINE_BLOCK_TABLE, corner tt, run ")
-    assert "revision " in written["sources"]["tt"]
+    assert "table written at revision " in written["sources"]["tt"]
     assert written["corners"]["tt"]["band_table_hz"] == committed_band()
+    assert (written["corners"]["tt"]["temp_c"], written["corners"]["tt"]["vdd_v"]) == (27.0, 1.2)
     assert block_table.read("tt", table)["divider_delay_s"] == 0.856e-9
 
 
 @pytest.mark.parametrize("run", [
     lambda root: loop_run(root, "tt", named="ff_cold"),
     lambda root: loop_run(root, "nominal"),
-    lambda root: loop_run(root, "tt", with_band_table=True),
+    lambda root: loop_run(root, "tt", committed=True),
+    lambda root: loop_run(root, "tt", header=None),
+    lambda root: loop_run(root, "tt", header=HEADER.replace(".temp 27", "")),
 ])
 def test_generator_rejects_mislabelled_runs(tmp_path, monkeypatch, run):
     monkeypatch.setattr(make_block_table, "TABLE", tmp_path / "block_table.json")

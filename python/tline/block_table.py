@@ -22,6 +22,21 @@ LISTS = {
 }
 
 
+def conditions(header):
+    """Temperature (C) and supply (V) of a corner header's .temp and vdd lines."""
+    found = {}
+    for line in header.splitlines():
+        words = line.lower().split()
+        if len(words) == 2 and words[0] == ".temp":
+            found["temp_c"] = words[1]
+        elif len(words) == 2 and words[0] == ".param" and words[1].startswith("vdd="):
+            found["vdd_v"] = words[1][4:]
+    try:
+        return {name: float(found[name]) for name in ("temp_c", "vdd_v")}
+    except (KeyError, ValueError):
+        raise ValueError(f"the corner header gives no number for .temp or vdd ({found})") from None
+
+
 def _number(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"{name} is not a finite number ({value!r})")
@@ -36,7 +51,7 @@ def _numbers(values, name, length=None):
     return [_number(value, f"{name}[{index}]") for index, value in enumerate(values)]
 
 
-def check_entry(entry, name="entry", with_band_table=True):
+def check_entry(entry, name="entry", with_run=True):
     """Every field of one corner's entry, checked for kind and length; fails on the first wrong one."""
     if not isinstance(entry, dict):
         raise ValueError(f"{name} is not an object")
@@ -44,9 +59,12 @@ def check_entry(entry, name="entry", with_band_table=True):
         code = entry["code"]
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
             raise ValueError(f"{name}.code {code!r} is not a band code")
+        if with_run:
+            _number(entry["temp_c"], f"{name}.temp_c")
+            _number(entry["vdd_v"], f"{name}.vdd_v")
         _numbers(entry["controls"], f"{name}.controls", 3)
         _numbers(entry["lock_band_hz"], f"{name}.lock_band_hz", 3)
-        if with_band_table:
+        if with_run:
             _numbers(entry["band_table_hz"], f"{name}.band_table_hz", 3)
         _number(entry["divider_delay_s"], f"{name}.divider_delay_s")
         for group in ("pfd", "hold", "isf"):
