@@ -7,7 +7,7 @@ from pathlib import Path
 # the lock band, divider, PFD, hold and ISF figures of the loop bench's block runs at each corner
 TABLE = Path(__file__).with_name("block_table.json")
 
-# The loop bench fails when a live figure departs from the table by more than this share of the
+# The loop bench fails when a live figure departs from the table by more than this many ppm of the
 # entry's largest value. Reruns of one deck give the same figures to every printed digit.
 DEPARTURE_PPM = 10
 
