@@ -7,7 +7,7 @@ The loop is a tristate PFD of kit flip-flops with a delay in its reset, a curren
 
 The control logic ``tline_ctrl`` is synthesisable SystemVerilog clocked by the reference. It sequences start-up, chooses the band by a binary search that counts the divided clock against the reference, and detects lock.
 
-Every figure on this page names its run and says whether it comes from the sampled loop model or from transistor-level simulation in ngspice with the kit's models. The cross-coupled pair and the bank are drawn, and every bench simulates their netlists extracted by Magic, so a transistor figure of the oscillator is schematic for every other leaf and extracted for those two. The model's parameters come from block runs at the same corner.
+Every figure on this page names its run and says whether it comes from the sampled loop model or from transistor-level simulation in ngspice with the kit's models. The cross-coupled pair and the bank are drawn, and every bench simulates their netlists extracted by Magic, so a transistor figure of the oscillator is schematic for every other leaf and extracted for those two. The model's parameters come from block runs at the same corner: the pump and the filter run in the ``model`` bench itself, and the rest come from the committed block table, which the ``loop`` bench reruns and checks in every CI run.
 
 Operating conditions
 --------------------
@@ -523,7 +523,7 @@ Plots
 Loop design
 -----------
 
-The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs at the corner that the model describes, with the drawn pair and bank extracted (``model`` bench, single-bench runs of this revision):
+The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs at the corner that the model describes, with the drawn pair and bank extracted (``model`` bench, single-bench runs of this revision; the pump and filter live, the rest from the block table that ``make block-table`` writes from the ``loop`` bench's decks):
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +648,7 @@ The band is chosen once, and the die can then cross the whole junction range. Th
 Jitter
 ------
 
-The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The ``model`` bench makes every run at the corner it reports, after the block runs, and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
+The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The impulse sensitivity comes from the block table, whose runs the ``loop`` bench repeats and checks in every CI run, and the ``model`` bench makes the ``.noise`` runs at the corner it reports and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
 
 The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above 30% of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
 

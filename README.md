@@ -62,7 +62,7 @@ The tap skew and duty over mismatch at ss_hot and the whole core's power at tt a
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, because every figure of the model comes from that one bench, so the bench holds only runs that a row of the model needs: its lock-time run takes its bands from the committed band table, and the static offset run is made only under `make loop-whole`.
+`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, so that bench runs only the pump, the filter, the `.noise` decks and the lock-time runs, and takes its oscillator and other block figures from the committed block and band tables, which the `loop` and `osc` benches check in every CI run. The static offset run is made only under `make loop-whole`.
 
 CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the slower of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
 
@@ -117,7 +117,7 @@ The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle 
 
 The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
-The `model` and `loop` benches share one script, `benches/loop.py`. Both first run the block measurements side by side: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge) and the hold level's settling. The lock-time run takes every band from the committed band table. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
+The `model` and `loop` benches share one script, `benches/loop.py`, and one set of block measurements: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge), the hold level's settling and the oscillator's impulse sensitivity at the lock point. The `model` bench runs the pump, the filter, the `.noise` decks and the lock-time runs itself, and takes the rest from `python/tline/block_table.json`, so a planted fault that reruns it costs 0.3 CPU-minutes a corner. The table holds the lock band's three runs, the divider delay, the PFD's net charge and its current at the reference frequency (so the spur still follows the live filter), the hold figures and the impulse sensitivity. `make block-table` writes it from the `loop` bench's own block and sensitivity decks at every corner (`benches/make_block_table.py`, about 4 CPU-minutes a corner). The `loop` bench takes the lock band from the table, reruns the divider, PFD, hold and both sensitivity runs, and fails when any of their figures departs from the table's by more than 10 ppm of that entry's largest value. Both benches fail when `python/tline/band_table.json` no longer holds the lock band's frequencies that the block table was made against, and the `osc` bench fails when its own runs leave the band table by more than 50 ppm, so a changed oscillator stops CI until both tables are made again. Both also stop at a corner moved with `--at`, whose figures the table does not hold. The lock-time run takes every band from the committed band table. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
 
 | start figure | bound |
 |---|---|
