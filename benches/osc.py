@@ -9,14 +9,20 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import band_table, measure, presets, spice  # noqa: E402
-from tline.oscillator import (DRIFT_PPM, GATE_OFFSET_MV, GATE_VECTORS, SETTLE, WINDOW,  # noqa: E402
-                              frequency_deck, settled_run)
+from tline.oscillator import (GATE_OFFSET_MV, GATE_VECTORS, SETTLE, drift_bound, frequency_deck,  # noqa: E402
+                              settled_run)
 
 # Every tuning run takes 4.5 ps steps, at least 50 a cycle up to 4.44 GHz. Every band takes the same
 # step so that adjacent bands carry the same integration error into their overlap. The bench fails a
 # run that comes out faster than the step allows.
 TUNING_STEP = 4.5e-12
 LEAST_STEPS = 50
+
+# Tuning runs read 2.5 ns from the 2 ns start, half a nanosecond short of the loop bench's lock-band
+# runs, against a drift bound scaled to the halves' spacing (16.7 ppm). The worst run read 15.0 ppm
+# at ff_cold; a 2 ns window read 18.0 ppm there against 13.3.
+TUNING_WINDOW = 2.5e-9
+DRIFT_PPM = drift_bound(TUNING_WINDOW)
 
 # The end runs of codes 0 and 15 also carry the divider chain on clk0, so each of these points runs
 # once. The divider's reset is released at 0.5 ns, as clk0 first swings. Its input stage is AC coupled
@@ -63,7 +69,7 @@ def divider_stop(slowest_hz, chain_start=LATE_CHAIN_START):
     """End of a divider run: the chain's start, its first divided edge and one divided period,
     with the ring at slowest_hz."""
     stop = chain_start + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
-    return max(stop, SETTLE + WINDOW)
+    return max(stop, SETTLE + TUNING_WINDOW)
 
 
 def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP, chain_start=LATE_CHAIN_START):
@@ -110,13 +116,13 @@ def main():
     low, high = 0.30, corner.vdd - 0.30
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
-    # Tuning runs: 2 ns start, 3 ns window, 4.5 ps steps (50 a cycle up to 4.44 GHz). The divider runs
+    # Tuning runs: 2 ns start, 2.5 ns window, 4.5 ps steps (50 a cycle up to 4.44 GHz). The divider runs
     # go on to one divided period after the chain's start, at the frequency the band table gives.
     bands = band_table.read(corner.name)
     decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], bands.frequency(code, controls[end]),
                                                     TUNING_STEP, CHAIN_START[corner.name][code])
              for code, end in DIVIDER_POINTS}
-    decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP)
+    decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP, window=TUNING_WINDOW)
                   for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})
     folders = spice.run_all(corner, decks, WORKERS)
 
@@ -124,7 +130,7 @@ def main():
     for code in range(16):
         for end in controls:
             if (code, end) in DIVIDER_POINTS:
-                runs[code, end] = settled_run(folders[f"div_c{code:02d}_{end}"], stop=SETTLE + WINDOW)
+                runs[code, end] = settled_run(folders[f"div_c{code:02d}_{end}"], stop=SETTLE + TUNING_WINDOW)
             else:
                 runs[code, end] = settled_run(folders[f"f_c{code:02d}_{end}"])
     table = {key: run["frequency"] for key, run in runs.items()}
@@ -184,7 +190,7 @@ def main():
         misses.append(f"{coarse_run} takes {steps:.1f} steps a cycle (at least {LEAST_STEPS})")
     if abs(drift) > DRIFT_PPM:
         misses.append(f"not settled: frequency drifts {drift:.1f} ppm between the window's halves at {drift_run}"
-                      f" (at most {DRIFT_PPM})")
+                      f" (at most {DRIFT_PPM:.1f})")
     if abs(offset) > GATE_OFFSET_MV:
         misses.append(f"not settled: gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
     if abs(stale) > BAND_TABLE_PPM:

@@ -61,7 +61,7 @@ def test_divider_runs_last_past_the_window_and_the_count(corner, code):
     assert 0 < chain_start < osc.LATE_CHAIN_START
     for frequency in (3.4e9, 4.4e9):
         stop = osc.divider_stop(frequency, chain_start)
-        assert stop >= osc.SETTLE + osc.WINDOW
+        assert stop >= osc.SETTLE + osc.TUNING_WINDOW
         assert stop == pytest.approx(chain_start + (osc.FIRST_EDGE_CYCLES + 32) / frequency)
         assert osc.divider_stop(frequency) == pytest.approx(stop + osc.LATE_CHAIN_START - chain_start)
     assert osc.divider_stop(3.4e9, chain_start) > osc.divider_stop(4.4e9, chain_start)

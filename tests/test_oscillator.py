@@ -98,3 +98,14 @@ def test_settled_run_reads_no_drift_whatever_the_window_ends_on(tmp_path):
         drifts.append(run["drift_ppm"])
     print(f"drift of a steady tone over 50 window ends: {min(drifts):.3f} to {max(drifts):.3f} ppm")
     assert max(abs(drift) for drift in drifts) < 2.0
+
+
+@pytest.mark.parametrize("window, bound", [(3e-9, 20.0), (2.5e-9, 50 / 3), (1.5e-9, 10.0)])
+def test_drift_bound_keeps_the_drift_rate(window, bound):
+    assert oscillator.drift_bound(window) == pytest.approx(bound)
+
+
+@pytest.mark.parametrize("window", [0.0, -2.5e-9, float("nan")])
+def test_drift_bound_rejects_a_garbled_window(window):
+    with pytest.raises(ValueError):
+        oscillator.drift_bound(window)

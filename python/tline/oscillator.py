@@ -21,6 +21,13 @@ GATE_OFFSET_MV = 1.0
 GATE_VECTORS = ["v(xo.xvar.gate_p)", "v(xo.xvar.gate_n)", "v(xo.xvar.vbias)"]
 
 
+def drift_bound(window):
+    """Drift bound in ppm for a window of another length, at the same drift rate as DRIFT_PPM over WINDOW."""
+    if not window > 0:
+        raise ValueError(f"a window of {window} s has no drift bound")
+    return DRIFT_PPM * window / WINDOW
+
+
 def frequency_deck(corner, code, vctrl, temperature=None, shift=(0.0, 0.0), step=presets.STEP, settle=SETTLE,
                    window=WINDOW):
     """Tuning run of the oscillator alone. A temperature moves the corner's own, and corner.vdd
