@@ -25,21 +25,30 @@ TUNING_WINDOW = 2.5e-9
 DRIFT_PPM = drift_bound(TUNING_WINDOW)
 
 # The end runs of codes 0 and 15 also carry the divider chain on clk0, so each of these points runs
-# once. The divider's reset is released at 0.5 ns, as clk0 first swings. Its input stage is AC coupled
-# and drops tap edges until 1.9 ns at ss_hot, code 0. CHAIN_START is the first divided edge less 18 tap
-# cycles, the later of the code's two runs, plus 0.2 ns and rounded up to 0.1 ns. Every divided rising
-# edge leaves the chain in the same state, so one whole divided period (two divided edges) gives the
-# count, and each run stops about a tap cycle after it, with the ring at its own frequency from the
-# band table.
+# once. Every divided rising edge leaves the chain in the same state, so one whole divided period (two
+# divided edges) gives the count. The chain starts in the state it holds a few ck0 rising edges before
+# a divided edge, with the counter's reset held off, so the first divided edge comes a few tap cycles
+# after the input stage passes its first edge instead of 18 after a reset.
+# The input stage is AC coupled, and while its coupling node settles the chain misses tap edges. A
+# miss inside the counted period reads 33. At ss_hot, code 0, misses come until about 2.1 ns, after the
+# chain's first counted edge, so EDGES_LEFT is 5 there and the divided edge is set off by the third
+# counted edge after the last miss (fourth at the low control). Elsewhere every miss comes before the
+# first counted edge and EDGES_LEFT is 2.
+# FIRST_DIVIDED_EDGE is the later first divided edge of the code's two runs, plus 0.2 ns and rounded up
+# to 0.1 ns, and each run stops one divided period after it, with the ring at its own frequency from
+# the band table.
 # An .ic on the input stage's coupling node does not start the chain sooner. At ss_hot the first clk0
 # cycle stays high for 0.6 ns and pulls the node 0.1 V low whatever its start, and at tt a start
 # near the stage's trip point leaves ngspice with no operating point.
-# The chain starts later at ss and -40 degC (first divided edge at 9.9 ns at code 0), so a deck
-# takes LATE_CHAIN_START unless its caller runs only at tt, ss_hot and ff_cold.
 DIVIDER_POINTS = [(code, end) for code in (0, 15) for end in ("low", "high")]
+EDGES_LEFT = {"tt": {0: 2, 15: 2}, "ss_hot": {0: 5, 15: 2}, "ff_cold": {0: 2, 15: 2}}
+# first divided edge: 1.75 and 1.62 ns at tt, 4.19 and 2.30 ns at ss_hot, 1.27 and 1.35 ns at ff_cold
+FIRST_DIVIDED_EDGE = {"tt": {0: 2.0e-9, 15: 1.9e-9}, "ss_hot": {0: 4.4e-9, 15: 2.5e-9},
+                      "ff_cold": {0: 1.5e-9, 15: 1.6e-9}}
+# Other callers start from the reset, released at 0.5 ns as clk0 first swings. The chain starts later
+# at ss and -40 degC (first divided edge at 9.9 ns at code 0), so LATE_CHAIN_START stands for the first
+# divided edge less 18 tap cycles there.
 RESET_RELEASE = 0.5e-9
-# first divided edge less 18 tap cycles: 0.79 and 0.47 ns at tt, 2.80 and 1.14 ns at ss_hot, 0.29 and 0.20 ns at ff_cold
-CHAIN_START = {"tt": {0: 1.0e-9, 15: 0.7e-9}, "ss_hot": {0: 3.0e-9, 15: 1.4e-9}, "ff_cold": {0: 0.5e-9, 15: 0.4e-9}}
 LATE_CHAIN_START = 6e-9
 FIRST_EDGE_CYCLES = 18
 DIVIDED_EDGES = 2
@@ -65,21 +74,60 @@ def fewest_steps(frequencies):
     return name, steps[name]
 
 
-def divider_stop(slowest_hz, chain_start=LATE_CHAIN_START):
-    """End of a divider run: the chain's start, its first divided edge and one divided period,
-    with the ring at slowest_hz."""
-    stop = chain_start + (FIRST_EDGE_CYCLES + (DIVIDED_EDGES - 1) * presets.DIVIDE) / slowest_hz
+def divider_stop(slowest_hz, first_edge=None):
+    """End of a divider run: its first divided edge and one divided period, with the ring at slowest_hz.
+    Without first_edge the chain starts from the reset, as late as at ss and -40 degC."""
+    if first_edge is None:
+        first_edge = LATE_CHAIN_START + FIRST_EDGE_CYCLES / slowest_hz
+    stop = first_edge + (DIVIDED_EDGES - 1) * presets.DIVIDE / slowest_hz
     return max(stop, SETTLE + TUNING_WINDOW)
 
 
-def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP, chain_start=LATE_CHAIN_START):
+def chain_levels(edges_left):
+    """Logic level of each storage node of the chain, edges_left ck0 rising edges before a divided edge.
+
+    ck0 sits high at the operating point, so both TSPC stages start in their evaluate or hold phase as
+    their clock gives it. In the kit's flip-flop net5 is the slave's node (Q) and net6 the master's.
+    """
+    if not 1 <= edges_left <= presets.DIVIDE:
+        raise ValueError(f"{edges_left} edges before a divided edge, the chain counts 1 to {presets.DIVIDE}")
+    passed = presets.DIVIDE - edges_left
+    first = 1 - passed % 2
+    second = 1 - (passed // 2) % 2
+    count = (4 + passed // 4) % 8
+    flops = [(count >> bit) & 1 for bit in range(3)]
+    levels = {}
+
+    # TSPC stages: clock high holds n1 low and n2 at q, clock low precharges n2
+    for stage, output, clock in (("xdiv2a", first, 1), ("xdiv2b", second, first)):
+        levels[f"{stage}.fb"] = 1 - output
+        levels[f"{stage}.n1"] = 0 if clock else output
+        levels[f"{stage}.n2"] = output if clock else 1
+
+    # ripple flops: each toggles on its clock's rise, and its master follows D (= Q_N) while the clock is low
+    clocks = [second, 1 - flops[0], 1 - flops[1]]
+    for index, (level, clock) in enumerate(zip(flops, clocks)):
+        levels[f"xdiv8.x{index + 1}.net5"] = level
+        levels[f"xdiv8.x{index + 1}.net6"] = 1 - level if clock else level
+    return levels
+
+
+def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP, edges_left=None, first_edge=None):
     """Tuning run with the divider chain on clk0, read over the same window as every tuning run.
+    The chain starts edges_left ck0 edges before a divided edge, or from the reset without it.
     The run lasts long enough for the count with the ring at slowest_hz or faster."""
     vdd = corner.vdd
+    if (edges_left is None) != (first_edge is None):
+        raise ValueError("a preset chain needs both its edges left and its first divided edge")
+    if edges_left is None:
+        start = f"vrst rst_in 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})"
+    else:
+        levels = " ".join(f"v({node})={level * vdd:.4g}" for node, level in chain_levels(edges_left).items())
+        start = f"vrst rst_in 0 {vdd}\n.ic {levels}"
     return f"""* oscillator frequency and divider chain on clk0, code {code}, control {vctrl} V
 {corner.includes()}
 {presets.oscillator(corner, code, vctrl)}
-vrst rst_in 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})
+{start}
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_2
 xdivin clk0 ck0 vdd 0 divin
 xdiv2a ck0 div2 vdd 0 div2
@@ -88,7 +136,7 @@ xdiv8 div4 rstb fb vdd 0 div8
 xfbload fbq fbqn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 .options method=trap
 .control
-tran {step} {divider_stop(slowest_hz, chain_start):.4g} {SETTLE} {step}
+tran {step} {divider_stop(slowest_hz, first_edge):.4g} 0 {step}
 wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 wrdata divider.txt v(clk0) v(fb)
 .endc
@@ -100,14 +148,20 @@ def divide_ok(folder, vdd):
     time, (clock, feedback) = spice.waveforms(folder / "divider.txt", ["v(clk0)", "v(fb)"])
     clock_edges = measure.crossings(time, clock, vdd / 2, "rise")
     feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")
-    feedback_edges = feedback_edges[feedback_edges > RESET_RELEASE]
+    if clock_edges.size == 0:
+        print(f"  {folder.name}: clk0 never rises", flush=True)
+        return False
+
+    # count only divided edges that tap edges set off
+    feedback_edges = feedback_edges[feedback_edges > max(clock_edges[0], RESET_RELEASE)]
     if feedback_edges.size < DIVIDED_EDGES:
         print(f"  {folder.name}: {feedback_edges.size} divided edges, the count needs {DIVIDED_EDGES}", flush=True)
         return False
     counts = measure.edges_per_period(clock_edges, feedback_edges)
     spare = time[-1] - feedback_edges[DIVIDED_EDGES - 1]
-    print(f"  {folder.name}: tap edges between divided edges {counts}, run ends {spare * 1e12:.0f} ps"
-          f" after divided edge {DIVIDED_EDGES}", flush=True)
+    print(f"  {folder.name}: tap edges between divided edges {counts}, first divided edge at"
+          f" {feedback_edges[0] * 1e9:.3f} ns, run ends {spare * 1e12:.0f} ps after divided edge {DIVIDED_EDGES}",
+          flush=True)
     return all(count == presets.DIVIDE for count in counts)
 
 
@@ -117,10 +171,11 @@ def main():
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
     # Tuning runs: 2 ns start, 2.5 ns window, 4.5 ps steps (50 a cycle up to 4.44 GHz). The divider runs
-    # go on to one divided period after the chain's start, at the frequency the band table gives.
+    # go on to one divided period after their first divided edge, at the frequency the band table gives.
     bands = band_table.read(corner.name)
     decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], bands.frequency(code, controls[end]),
-                                                    TUNING_STEP, CHAIN_START[corner.name][code])
+                                                    TUNING_STEP, EDGES_LEFT[corner.name][code],
+                                                    FIRST_DIVIDED_EDGE[corner.name][code])
              for code, end in DIVIDER_POINTS}
     decks.update({f"f_c{code:02d}_{end}": frequency_deck(corner, code, vctrl, step=TUNING_STEP, window=TUNING_WINDOW)
                   for code in range(16) for end, vctrl in controls.items() if (code, end) not in DIVIDER_POINTS})
@@ -130,7 +185,7 @@ def main():
     for code in range(16):
         for end in controls:
             if (code, end) in DIVIDER_POINTS:
-                runs[code, end] = settled_run(folders[f"div_c{code:02d}_{end}"], stop=SETTLE + TUNING_WINDOW)
+                runs[code, end] = settled_run(folders[f"div_c{code:02d}_{end}"], SETTLE, SETTLE + TUNING_WINDOW)
             else:
                 runs[code, end] = settled_run(folders[f"f_c{code:02d}_{end}"])
     table = {key: run["frequency"] for key, run in runs.items()}

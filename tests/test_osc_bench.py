@@ -55,16 +55,78 @@ def test_divide_ok_fails_on_a_missing_or_garbled_file(tmp_path):
         osc.divide_ok(tmp_path, VDD)
 
 
+def test_divide_ok_skips_a_divided_edge_before_the_first_tap_edge(tmp_path):
+    divider_run(tmp_path, 32, 2)
+    rows = (tmp_path / "divider.txt").read_text().splitlines()
+    time = np.array([float(row.split()[0]) for row in rows])
+    early = time < osc.SETTLE + 60e-12
+    (tmp_path / "divider.txt").write_text("\n".join(
+        f" {stamp:.12e} 0.0 {stamp:.12e} {VDD if stamp > osc.SETTLE + 20e-12 else 0.0}" if inside else row
+        for stamp, inside, row in zip(time, early, rows)) + "\n")
+    assert osc.divide_ok(tmp_path, VDD)
+    (tmp_path / "divider.txt").write_text("\n".join(f" {stamp:.12e} 0.0 {stamp:.12e} 0.0" for stamp in time) + "\n")
+    assert not osc.divide_ok(tmp_path, VDD)
+
+
 @pytest.mark.parametrize("corner, code", [(corner, code) for corner in ("tt", "ss_hot", "ff_cold") for code in (0, 15)])
 def test_divider_runs_last_past_the_window_and_the_count(corner, code):
-    chain_start = osc.CHAIN_START[corner][code]
-    assert 0 < chain_start < osc.LATE_CHAIN_START
+    first_edge = osc.FIRST_DIVIDED_EDGE[corner][code]
+    assert 1 <= osc.EDGES_LEFT[corner][code] <= 8
+    assert 0 < first_edge < osc.LATE_CHAIN_START
     for frequency in (3.4e9, 4.4e9):
-        stop = osc.divider_stop(frequency, chain_start)
+        stop = osc.divider_stop(frequency, first_edge)
         assert stop >= osc.SETTLE + osc.TUNING_WINDOW
-        assert stop == pytest.approx(chain_start + (osc.FIRST_EDGE_CYCLES + 32) / frequency)
-        assert osc.divider_stop(frequency) == pytest.approx(stop + osc.LATE_CHAIN_START - chain_start)
-    assert osc.divider_stop(3.4e9, chain_start) > osc.divider_stop(4.4e9, chain_start)
+        assert stop == pytest.approx(max(first_edge + 32 / frequency, osc.SETTLE + osc.TUNING_WINDOW))
+        assert osc.divider_stop(frequency) == pytest.approx(osc.LATE_CHAIN_START + 50 / frequency)
+    assert osc.divider_stop(3.4e9, first_edge) > osc.divider_stop(4.4e9, first_edge)
+
+
+def chain_state(levels):
+    """Outputs of both TSPC stages and the three flops from the chain's start levels."""
+    return [1 - levels["xdiv2a.fb"], 1 - levels["xdiv2b.fb"]] + [levels[f"xdiv8.x{index}.net5"] for index in (1, 2, 3)]
+
+
+def edges_to_divided_edge(state):
+    """ck0 rising edges until the ripple chain's output rises, from its five outputs."""
+    state = list(state)
+    for edge in range(1, 65):
+        # each stage toggles on its clock's rise: ck0, div2, div4, then each flop on the one before falling
+        before = list(state)
+        state[0] ^= 1
+        if state[0] > before[0]:
+            state[1] ^= 1
+        if state[1] > before[1]:
+            state[2] ^= 1
+        if state[2] < before[2]:
+            state[3] ^= 1
+        if state[3] < before[3]:
+            state[4] ^= 1
+        if state[4] > before[4]:
+            return edge
+    raise AssertionError("no divided edge in 64 ck0 edges")
+
+
+@pytest.mark.parametrize("edges_left", [1, 2, 3, 4, 5, 8, 17, 31, 32])
+def test_chain_levels_put_the_divided_edge_where_asked(edges_left):
+    levels = osc.chain_levels(edges_left)
+    assert set(levels.values()) <= {0, 1}
+    assert edges_to_divided_edge(chain_state(levels)) == edges_left
+
+
+def test_chain_levels_one_edge_before_a_divided_edge():
+    levels = osc.chain_levels(1)
+    assert chain_state(levels) == [0, 0, 1, 1, 0]
+    # ck0 high: the first stage holds n1 low and n2 at its output; div2 low: the second precharges n2
+    assert (levels["xdiv2a.n1"], levels["xdiv2a.n2"]) == (0, 0)
+    assert (levels["xdiv2b.n1"], levels["xdiv2b.n2"]) == (0, 1)
+    # every flop's clock is low, so each master already holds its next state
+    assert [levels[f"xdiv8.x{index}.net6"] for index in (1, 2, 3)] == [1, 1, 0]
+
+
+@pytest.mark.parametrize("edges_left", [0, 33, -1])
+def test_chain_levels_reject_a_count_outside_the_chain(edges_left):
+    with pytest.raises(ValueError):
+        osc.chain_levels(edges_left)
 
 
 class Corner:
@@ -75,15 +137,37 @@ class Corner:
         return "* includes"
 
 
-@pytest.mark.parametrize("code, frequency", [(0, 4.397e9), (15, 3.454e9)])
-def test_divider_deck_reads_the_tuning_window_at_its_step(code, frequency):
-    step = osc.TUNING_STEP
-    deck = osc.divider_deck(Corner(), code, 0.3, frequency, step, osc.CHAIN_START["tt"][code])
+def tran_words(deck):
     tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
-    assert [float(word) for word in tran[0][1:]] == pytest.approx(
-        [step, osc.divider_stop(frequency, osc.CHAIN_START["tt"][code]), osc.SETTLE, step], rel=1e-3)
+    return [float(word) for word in tran[0][1:]]
+
+
+@pytest.mark.parametrize("code, frequency", [(0, 4.397e9), (15, 3.454e9)])
+def test_divider_deck_starts_the_chain_preset_and_out_of_reset(code, frequency):
+    step = osc.TUNING_STEP
+    first_edge = osc.FIRST_DIVIDED_EDGE["tt"][code]
+    deck = osc.divider_deck(Corner(), code, 0.3, frequency, step, osc.EDGES_LEFT["tt"][code], first_edge)
+    assert tran_words(deck) == pytest.approx([step, osc.divider_stop(frequency, first_edge), 0, step], rel=1e-3)
+    assert f"vrst rst_in 0 {VDD}" in deck.splitlines()
+    assert "pwl" not in deck
+    preset = [line for line in deck.splitlines() if line.startswith(".ic v(xdiv2a.")]
+    assert len(preset) == 1 and "v(xdiv8.x3.net5)=0" in preset[0] and f"v(xdiv8.x1.net5)={VDD:.4g}" in preset[0]
     assert "divider.txt v(clk0) v(fb)" in deck
+
+
+def test_divider_deck_without_a_preset_starts_from_the_reset():
+    deck = osc.divider_deck(Corner(), 0, 0.3, 3.9e9)
+    assert f"pwl(0 0 {osc.RESET_RELEASE}" in deck
+    assert ".ic v(xdiv" not in deck
+    assert tran_words(deck)[1] == pytest.approx(osc.divider_stop(3.9e9), rel=1e-3)
+
+
+def test_divider_deck_needs_both_halves_of_a_preset():
+    with pytest.raises(ValueError):
+        osc.divider_deck(Corner(), 0, 0.3, 3.9e9, osc.TUNING_STEP, edges_left=2)
+    with pytest.raises(ValueError):
+        osc.divider_deck(Corner(), 0, 0.3, 3.9e9, osc.TUNING_STEP, first_edge=2e-9)
 
 
 def test_tuning_step_gives_50_a_cycle_up_to_the_top_band():

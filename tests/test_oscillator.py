@@ -70,6 +70,24 @@ def test_settled_run_reads_a_late_window_in_both_orders(tmp_path):
     assert oscillator.settled_run(tmp_path, stop=4e-9)["frequency"] == pytest.approx(3.6e9, rel=2e-6)
 
 
+def test_settled_run_reads_only_the_window_from_start_to_stop(tmp_path):
+    time = np.arange(0.0, 9e-9, 5e-12)
+    phase = 2 * np.pi * np.where(time < 2e-9, 3.6e9 * (time - 2e-9), np.where(time < 4.5e-9, 4.0e9 * (time - 2e-9),
+                                 4.0e9 * 2.5e-9 + 3.6e9 * (time - 4.5e-9)))
+    bias = np.full_like(time, 0.12)
+    write_wrdata(tmp_path / "ring.txt", time, np.sin(phase), bias, bias, bias)
+    run = oscillator.settled_run(tmp_path, 2e-9, 4.5e-9)
+    assert run["frequency"] == pytest.approx(4.0e9, rel=2e-6)
+    assert abs(run["drift_ppm"]) < 1.0
+    assert oscillator.settled_run(tmp_path, stop=4.5e-9)["drift_ppm"] > 5e4
+
+
+def test_settled_run_fails_when_the_run_starts_after_start(tmp_path):
+    ring_run(tmp_path, 4.0e9, 4.0e9, 3e-9, 6e-9)
+    with pytest.raises(ValueError):
+        oscillator.settled_run(tmp_path, 1.5e-9, 4.5e-9)
+
+
 def test_settled_run_fails_when_the_run_ends_before_stop(tmp_path):
     ring_run(tmp_path, 4.0e9, 4.0e9, 3e-9, 4e-9)
     with pytest.raises(ValueError):

@@ -1,5 +1,7 @@
 # Settled oscillator runs
 
+import numpy as np
+
 from tline import measure, presets, spice
 
 # Each tuning run reads a 3 ns window from 2 ns after the kick, when the ring's per-cycle frequency is
@@ -45,14 +47,15 @@ wrdata ring.txt v(xo.p0,xo.n0) {" ".join(GATE_VECTORS)}
 """
 
 
-def settled_run(folder, stop=None):
+def settled_run(folder, start=None, stop=None):
     """Frequency over the window, its drift between the halves, and the gates' offsets from their bias.
 
-    The window runs from the first sample to the last, or to stop for a run that goes on past it.
+    The window runs from the first sample to the last, or from start and to stop for a run that
+    was written from earlier or goes on past it.
     """
     time, (ring, *gates) = spice.waveforms(folder / "ring.txt", ["v(xo.p0,xo.n0)"] + GATE_VECTORS)
-    if stop is not None:
-        time, ring, *gates = window_cut(stop, time, ring, *gates)
+    if start is not None or stop is not None:
+        time, ring, *gates = window_cut(start, stop, time, ring, *gates)
 
     # Leave out the first and last sample intervals. A crossing there has no sample beyond it, so it
     # is read linearly, and on 5 ps steps that alone moved a 2 ns window's drift by up to 30 ppm.
@@ -69,11 +72,18 @@ def settled_run(folder, stop=None):
             "offset_p": offset_p, "offset_n": offset_n}
 
 
-def window_cut(stop, time, *values):
-    """The samples up to stop; fails when the run ends before it."""
-    if time[-1] < stop * (1 - 1e-9):
-        raise ValueError(f"the run ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
-    inside = time <= stop * (1 + 1e-9)
+def window_cut(start, stop, time, *values):
+    """The samples from start and up to stop, either of them None for the run's own end; fails when
+    the run starts after start or ends before stop."""
+    inside = np.ones(time.size, dtype=bool)
+    if start is not None:
+        if time[0] > start * (1 + 1e-9):
+            raise ValueError(f"the run starts at {time[0]:.4g} s, after the window's start at {start:.4g} s")
+        inside &= time >= start * (1 - 1e-9)
+    if stop is not None:
+        if time[-1] < stop * (1 - 1e-9):
+            raise ValueError(f"the run ends at {time[-1]:.4g} s, before the window's end at {stop:.4g} s")
+        inside &= time <= stop * (1 + 1e-9)
     return [time[inside]] + [value[inside] for value in values]
 
 
