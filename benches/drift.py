@@ -31,6 +31,8 @@ LEAST_STEPS = 50
 SETTLE = 2e-9
 # window 1.75 ns: each half holds three rising edges down to 3.43 GHz
 WINDOW = 1.75e-9
+# drift bound scaled to the window's halves (11.7 ppm), the same drift rate as the osc bench's
+DRIFT_PPM = oscillator.drift_bound(WINDOW)
 # a run still drifting after that runs again with this start
 LONG_SETTLE = 4e-9
 # codes from the preset band alone, widened by one a side each round until they bracket the targets,
@@ -210,7 +212,7 @@ class Bench:
         results = {name: oscillator.settled_run(folders[name]) for name in names}
 
         # run again with a longer start where the frequency still drifts
-        drifting = {f"{name}_long": name for name, run in results.items() if abs(run["drift_ppm"]) > oscillator.DRIFT_PPM}
+        drifting = {f"{name}_long": name for name, run in results.items() if abs(run["drift_ppm"]) > DRIFT_PPM}
         if drifting:
             print(f"longer start for {', '.join(sorted(drifting))}", flush=True)
             longer = spice.run_all(self.corner, {long: self.deck(*names[name], LONG_SETTLE)[0]
@@ -373,7 +375,7 @@ def main():
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
     # settling criterion and the table's check
-    misses = oscillator.unsettled(bench.settling_runs()) + bench.too_coarse()
+    misses = oscillator.unsettled(bench.settling_runs(), DRIFT_PPM) + bench.too_coarse()
     stale = bench.check_miss()
     if stale:
         misses.append(stale)

@@ -144,6 +144,7 @@ Benches
 * At ss and -40 °C the divider deck's operating point went to NaN once the second TSPC stage was in, because its inner nodes are held only by leakage. The crossing runs of the divider add ``rshunt=1e12``.
 * The oscillator bench's gate start levels hold only at each corner's own temperature and supply. The varactor's bias follows the ring's DC level, so at -40 and 125 °C and at 1.14 and 1.26 V the drift bench's gates started 2 to 10 mV off and the runs had not settled. ``benches/make_drift_gates.py`` writes a shift table, linear in code and control, from the drift bench's own offsets. An average over the codes alone left 1.4 mV at ss_hot, -40 °C, 1.26 V and the low control.
 * A 1.5 ns start left the drift bench's -40 °C runs drifting 20 to 50 ppm between the window's halves. The start is 2.5 ns, as in the oscillator bench, and a run that still drifts is run again from a 5 ns start (code 1 at ss_hot, -40 °C, 1.14 V: 32 to 36 ppm, then 0.8 ppm).
+* The drift bench held its 1.75 ns window to the 20 ppm drift bound set for a 3 ns window, though the bound is a drift rate and scales with the spacing of the window's halves, so its runs could leave about 690 ppm still to settle where the osc bench leaves 400. It now takes the scaled bound, 11.7 ppm. Eight runs over the three corners drifted 12 to 24 ppm (all at -40 °C) and now run again from the longer start, and no margin moved.
 * The drift bench runs at 50 steps a cycle, and one step-error factor for each corner, or for each temperature and supply, left up to 0.16% of error at the tuning ends, half the least margin. The bench now runs the band nearest 4.00 GHz at 100 steps at each temperature, supply and control, and corrects its runs by the factor found there.
 * At a target exactly half way between two bands the logic's whole-number counts kept the faster band, where the drift bench's ideal counts keep the nearer. The logic bench's drift cases sit 1.25 counts inside their band, and the search's one-count resolution stays a limitation.
 

@@ -127,3 +127,17 @@ def test_drift_bound_keeps_the_drift_rate(window, bound):
 def test_drift_bound_rejects_a_garbled_window(window):
     with pytest.raises(ValueError):
         oscillator.drift_bound(window)
+
+
+@pytest.mark.parametrize("drift, bound, misses", [(15.0, 20.0, 0), (15.0, 11.7, 1), (-15.0, 11.7, 1), (11.0, 11.7, 0)])
+def test_unsettled_holds_each_run_to_the_given_bound(drift, bound, misses):
+    runs = {"f_c05_mid": {"drift_ppm": drift, "offset_p": 0.0, "offset_n": 0.0}}
+    found = oscillator.unsettled(runs, bound)
+    assert len(found) == misses
+    assert all("f_c05_mid" in miss for miss in found)
+
+
+def test_unsettled_keeps_the_three_nanosecond_bound_by_default():
+    runs = {"a": {"drift_ppm": 19.0, "offset_p": 0.0, "offset_n": 0.0},
+            "b": {"drift_ppm": 21.0, "offset_p": 0.0, "offset_n": 0.0}}
+    assert [miss.split()[0] for miss in oscillator.unsettled(runs)] == ["b"]

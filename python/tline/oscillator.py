@@ -93,12 +93,14 @@ def gate_offsets(time, gate_p, gate_n, bias, edges):
     return gate_p - bias, gate_n - bias
 
 
-def unsettled(runs):
-    """Each run of a name-to-settled_run mapping that misses the settling criterion, as text."""
+def unsettled(runs, drift_ppm=DRIFT_PPM):
+    """Each run of a name-to-settled_run mapping that misses the settling criterion, as text.
+    drift_ppm is the bound for the runs' own window (drift_bound)."""
     misses = []
     for name, run in runs.items():
-        if abs(run["drift_ppm"]) > DRIFT_PPM:
-            misses.append(f"{name} drifts {run['drift_ppm']:.1f} ppm between the window's halves (at most {DRIFT_PPM})")
+        if abs(run["drift_ppm"]) > drift_ppm:
+            misses.append(f"{name} drifts {run['drift_ppm']:.1f} ppm between the window's halves"
+                          f" (at most {drift_ppm:.1f})")
         for side in ("p", "n"):
             if abs(run[f"offset_{side}"]) * 1e3 > GATE_OFFSET_MV:
                 misses.append(f"{name} gate_{side} is {run[f'offset_{side}'] * 1e3:.2f} mV off its bias level"

@@ -104,18 +104,18 @@ The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl sc
 
 ### Settled starts
 
-The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 3 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. Its reset is released at 0.5 ns, and its AC-coupled input drops tap edges until 1.9 ns at ss_hot, code 0. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state, and each divider run ends one divided period after its code's chain start at the frequency of the committed band table. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 2.5 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. Each divider run therefore starts the chain preset a few tap edges before a divided edge, with `.ic` on the TSPC stages' nodes and each flip-flop's master and slave and the reset held off: two edges before everywhere but at ss_hot, code 0, where the first stage misses tap edges until about 2.1 ns and the preset is five edges before. Only divided edges after clk0's first rise are counted, so each counted edge is one the chain made itself, and the run ends one divided period after the corner's measured first divided edge at the frequency of the committed band table. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
 | figure | bound | meaning |
 |---|---|---|
-| `settle_drift_ppm` | 20 ppm | frequency change between the window's halves, worst run |
+| `settle_drift_ppm` | 16.7 ppm | frequency change between the window's halves, worst run (20 ppm over a 3 ns window, scaled to the halves' spacing) |
 | `settle_gate_offset_mv` | 1.0 mV | mean of a gate minus the mean of its bias node, worst gate of any run |
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `benches/make_bands.py` turns the runs of the three corners into `python/tline/band_table.json`, from which the model bench's lock-time run takes every band, and the `osc` bench fails when one of its 48 frequencies differs from that table by more than 50 ppm (`band_table_ppm`). `tests/cases/make_corners.py` copies `bands.json` into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
 The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 5.5 ns at tt, 6.5 ns at ss_hot and 5.0 ns at ff_cold, and from 9 ns at ss_hot moved to -40 °C and at any other condition. At the three corners a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
-The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
+The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window, drift between the halves at most 11.7 ppm, the osc bench's drift rate) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
 The `model` and `loop` benches share one script, `benches/loop.py`, and one set of block measurements: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge), the hold level's settling and the oscillator's impulse sensitivity at the lock point. The `model` bench runs the pump, the filter, the `.noise` decks and the lock-time runs itself, and takes the rest from `python/tline/block_table.json`, so a planted fault that reruns it costs 0.3 CPU-minutes a corner. The table holds the lock band's three runs, the divider delay, the PFD's net charge and its current at the reference frequency (so the spur still follows the live filter), the hold figures and the impulse sensitivity. `make block-table` writes it from the `loop` bench's own block and sensitivity decks at every corner (`benches/make_block_table.py`, about 4 CPU-minutes a corner). The `loop` bench takes the lock band from the table, reruns the divider, PFD, hold and both sensitivity runs, and fails when any of their figures departs from the table's by more than 10 ppm of that entry's largest value. Both benches fail when `python/tline/band_table.json` no longer holds the lock band's frequencies that the block table was made against, and the `osc` bench fails when its own runs leave the band table by more than 50 ppm, so a changed oscillator stops CI until both tables are made again. Both also stop at a corner moved with `--at`, whose figures the table does not hold. The lock-time run takes every band from the committed band table. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
 
