@@ -191,5 +191,5 @@ Found in the built design
    * - 27
      - CI did not fit a slower host or a 2-core machine. A clean-clone ``.ci/run`` on an 8-core host of the slower kind spent 488 CPU-minutes and 1 h 55 min of wall time against CI's 120 minutes: the whole 55-cycle loop at tt alone took about 60 CPU-minutes, ``osc`` 33 to 36 a corner and ``drift`` 20 to 21.
      - critical
-     - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. Every bench simulates the drawn pair and bank with their parallel fingers joined, a third less per oscillator run. The ``osc`` bench's divider chain rides on the four end tuning runs and stops one divided period after its chain starts, every tuning run takes a 2 ns start and a 3 ns window at 4.5 ps, and the model bench's lock-time run takes its bands from the ``osc`` bench's committed table. The ``drift`` bench takes each run's step factor from a committed table that it checks once at 100 steps. The block runs, the hold bench and the taps bench run only the cycles that their figures read, the taps bench speeds its self-biased stages during the start, and the static offset run is made only under ``make loop-whole``. The flow routes in three short iterations on one core. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision took 34 minutes of wall time, with no bench above 18.2 CPU-minutes at one corner, but its benches print 162 CPU-minutes in all (146.5 in a run of the same benches half an hour earlier), over the budget of 120, so the budget stays open in ``signoff/pending``.
+     - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. Every bench simulates the drawn pair and bank with their parallel fingers joined, a third less per oscillator run. The ``osc`` bench's divider chain rides on the four end tuning runs, starts preset a few tap edges before a divided edge and stops one divided period after it, every tuning run takes a 2 ns start and a 2.5 ns window at 4.5 ps, and the model bench's lock-time run takes its bands from the ``osc`` bench's committed table. The ``model`` bench takes its block figures and the impulse sensitivity from a committed block table that the ``loop`` bench checks against its own runs, so the planted fault that reruns the ``model`` bench costs 0.8 CPU-minutes. The ``drift`` bench takes each run's step factor from a committed table that it checks once at 100 steps. The block runs, the hold bench and the taps bench run only the cycles that their figures read, the taps bench speeds its self-biased stages during the start, and the static offset run is made only under ``make loop-whole``. The flow routes in three short iterations on one core. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision took 25 minutes of wall time, with no bench above 14.7 CPU-minutes at one corner, but its benches print 128.5 CPU-minutes in all (162 and 146.5 on the revision before), over the budget of 120, so the budget stays open in ``signoff/pending`` after three recorded attempts (design failures, CI time).
      - CPU minutes of each bench in the README, printed by ``.ci/run``

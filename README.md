@@ -68,19 +68,25 @@ CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` o
 
 | bench | tt | ss_hot | ff_cold | in all | runs at one corner |
 |---|---|---|---|---|---|
-| `osc` | 16.9 | 16.8 | 18.2 | 51.9 | 44 tuning runs of 5 ns and 4 with the divider chain on clk0 (one divided period after the chain starts), 4.5 ps |
-| `drift` | 9.5 | 8.5 | 9.3 | 27.3 | 38 to 42 runs of 3.75 ns at 50 steps a cycle or more, with one check of the step table at 100 |
-| `loop` | 12.8 | 11.9 | 14.1 | 38.7 | block runs, ten cycles of the whole core (7.7 to 9.4 CPU-minutes a corner) and the 55-cycle settling run at 30 ps |
-| `model` | 3.9 | 3.8 | 4.0 | 11.7 | block runs at the lock band, lock-time runs and jitter runs |
-| `taps` | 0.35 to 0.53 a run | | | 10.8 | 28 runs of a 2 ns window after a 5.0 to 9 ns start, 4.8 ps |
+| `osc` | 13.9 | 13.9 | 14.7 | 42.4 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
+| `drift` | 10.0 | 8.3 | 8.4 | 26.7 | 40 to 45 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
+| `loop` | 13.2 | 12.3 | 13.6 | 39.1 | divider, PFD, hold and both impulse-sensitivity runs against the block table, ten cycles of the whole core (8.0 to 9.2 CPU-minutes a corner) and the 55-cycle settling run at 30 ps |
+| `model` | 0.29 | 0.27 | 0.27 | 0.8 | pump, filter, `.noise` decks and the lock-time runs |
+| `taps` | 0.34 to 0.41 a run | | | 10.3 | 28 runs of a 2 ns window after a 5.0 to 9 ns start, 4.8 ps |
 | `flow` | | | | 5.8 | the stock flow on one core |
 | `logic`, `reset` | | | | 1.4 | |
-| planted faults | | | | 14.6 | the `model` bench at three corners under `filter_resistor_short` (13.1) and the `logic` bench (1.4) |
-| all benches | | | | 162.2 | |
+| planted faults | | | | 2.0 | the `model` bench at three corners under `filter_resistor_short` (0.8) and the `logic` bench (1.2) |
+| all benches | | | | 128.5 | |
 
-The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 170 CPU-minutes (its shell's `times`) and 34 minutes of wall time (2067 s). A clean-clone run of the commit before, whose benches are the same, printed 146.5 CPU-minutes half an hour earlier, which shows how much the host's load moves the count; it failed the bank's planted fault, whose build also ran the extraction, and the Makefile now keeps the extraction under its own target. The revision before these cuts printed 226 to 245 CPU-minutes and took 47 to 54 minutes, and the one before that 488 CPU-minutes and 1 h 55 min, on hosts of the same kind. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 18.2 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The largest parts are the `osc` bench's 48 runs (the four divider runs about a quarter of it), the ten-cycle whole-core run that the two-run form sets (7.7 to 9.4 CPU-minutes a corner), the `drift` bench, and the `model` bench, which the `loop_bandwidth` fault runs a second time. A run costs about 1.25 times as much beside seven others as alone on a quiet machine, and the same beside three.
+The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 133.5 CPU-minutes of user time and 25 minutes of wall time (1500 s), and the three planted faults of `tline` took 75 s. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 14.7 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The revision before printed 162.2 CPU-minutes in its clean-clone run (146.5 on the same benches half an hour earlier, which shows how much the host's load moves the count), the one before that 226 to 245, and the first 488 CPU-minutes in 1 h 55 min, on hosts of the same kind. The largest parts now are the `osc` bench's 48 runs, the ten-cycle whole-core run that the two-run form sets (26 CPU-minutes over the three corners), the `drift` bench and the `taps` bench's 28 runs. The count also depends on how many runs share the host: after this run, one tuning run took 12.2 CPU-seconds alone, 11.9 beside one or three copies and 14.0 beside seven, and a few minutes later 13.0 alone, 14.7 beside five and 15.0 beside seven.
 
-This revision's cuts, each with the figures that it moved by more than their printed precision:
+The cuts since the revision that printed 162.2 CPU-minutes, each with the figures that it moved by more than their printed precision:
+
+* The `model` bench takes the lock band, the divider, PFD and hold figures and the impulse sensitivity from the committed block table, and the `loop` bench checks the table against its own runs (Settled starts). The `model` bench fell from about 3.9 to 0.3 CPU-minutes a corner, and so did the planted fault that reruns it. No figure of either bench moved.
+* The `osc` bench's tuning runs read a 2.5 ns window against a drift bound scaled to it (16.7 ppm), and its divider runs start the chain preset a few tap edges before a divided edge (Settled starts). Frequencies move by up to 2.2 ppm from the shorter window and up to 1.8 ppm at the four divider points, so the highest band edge reads 4.39706, 4.30378 and 4.29398 GHz for 4.39704, 4.30377 and 4.29398, the least overlap at ss_hot and ff_cold 138.53 and 234.44% for 138.52 and 234.43, and the lock band's gain slope at ff_cold 12.081 MHz/V² for 12.057. The worst drift reads 8.04, 7.10 and 14.98 ppm for 8.85, 7.79 and 15.43 and the worst gate offset 0.246, 0.456 and 0.415 mV for 0.218, 0.355 and 0.400, because the window ends 0.5 ns earlier while the gates still relax. The four divider runs took 231 CPU-seconds at tt for 308.
+* The `drift` bench holds its 1.75 ns window to the drift bound scaled to it (11.7 ppm) instead of the 20 ppm set for 3 ns. Eight runs over the three corners now run again from the longer start, and no margin moved.
+
+The cuts of the revision before:
 
 * The drawn pair's and bank's fingers are joined in the netlists that every bench simulates (Drawn blocks), which takes about a third off every oscillator run. Frequencies move by less than 0.01 ppm and the `osc` figures read the same to their last digit. The mismatch samples of the `taps` bench are new draws, on which the duty at ss_hot misses (above).
 * The `drift` bench takes each run's step factor from its committed table and checks the table once at 100 steps, in place of twelve 100-step runs a corner. The least margins read 0.762, 0.334 and 0.626% for 0.755, 0.333 and 0.488%, because each band now has its own factor. At ff_cold the preset band's factor had read the boundary between codes 3 and 4 at -40 °C 0.135% low.
