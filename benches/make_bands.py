@@ -7,11 +7,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from tline import tables  # noqa: E402
 from tline.band_table import TABLE  # noqa: E402
 from tline.model import Bands  # noqa: E402
 from tline.spice import netlist_views  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = tables.CORNERS
 
 
 def read_run(path):
@@ -53,15 +54,8 @@ def main():
             print(f"{corner}: code 0 low {rows[0][0] / 1e9:.5f} GHz, code 15 high {rows[15][-1] / 1e9:.5f} GHz"
                   f" from {path}", flush=True)
 
-    # write the corners in a fixed order
-    order = [name for name in CORNERS if name in corners]
-    table = {
-        "generated": "by benches/make_bands.py from osc runs; do not edit",
-        "sources": {name: sources[name] for name in order},
-        "corners": {name: corners[name] for name in order},
-    }
-    TABLE.write_text(json.dumps(table, indent=1) + "\n")
-    print(f"wrote {TABLE}", flush=True)
+    tables.write(TABLE, "by benches/make_bands.py from osc runs; do not edit",
+                 sources, corners)
 
 
 if __name__ == "__main__":

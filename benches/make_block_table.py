@@ -9,11 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import band_table, block_table  # noqa: E402
+from tline import band_table, block_table, tables  # noqa: E402
 from tline.block_table import TABLE  # noqa: E402
 from tline.spice import netlist_views  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = tables.CORNERS
 
 
 def read_run(path):
@@ -79,15 +79,8 @@ def main():
                   f" divider {entry['divider_delay_s'] * 1e9:.4f} ns, ISF at {entry['isf']['frequency_hz'] / 1e9:.5f}"
                   f" GHz from {path}", flush=True)
 
-    # write the corners in a fixed order
-    order = [name for name in CORNERS if name in corners]
-    table = {
-        "generated": "by benches/make_block_table.py from loop runs with TLINE_BLOCK_TABLE set; do not edit",
-        "sources": {name: sources[name] for name in order},
-        "corners": {name: corners[name] for name in order},
-    }
-    TABLE.write_text(json.dumps(table, indent=1) + "\n")
-    print(f"wrote {TABLE}", flush=True)
+    tables.write(TABLE, "by benches/make_block_table.py from loop runs with TLINE_BLOCK_TABLE set; do not edit",
+                 sources, corners)
 
 
 if __name__ == "__main__":

@@ -171,3 +171,14 @@ def test_generator_fails_on_one_corner_twice(tmp_path, monkeypatch):
                                       str(osc_run(tmp_path / "b", "tt"))])
     with pytest.raises(SystemExit):
         make_bands.main()
+
+
+def test_tables_write_keeps_the_corners_in_order_and_says_how_it_was_made(tmp_path):
+    from tline import tables
+    path = tmp_path / "table.json"
+    tables.write(path, "by a generator; do not edit", {"ff_cold": "run b", "tt": "run a"},
+                 {"ff_cold": {"code": 2}, "tt": {"code": 4}})
+    written = json.loads(path.read_text())
+    assert written["generated"] == "by a generator; do not edit"
+    assert list(written["corners"]) == ["tt", "ff_cold"]
+    assert written["sources"] == {"tt": "run a", "ff_cold": "run b"}
