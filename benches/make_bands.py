@@ -35,24 +35,13 @@ def main():
     parser.add_argument("runs", nargs="+", type=Path, help="signoff sim output folders of the osc bench")
     arguments = parser.parse_args()
 
-    table = json.loads(TABLE.read_text()) if TABLE.exists() else {}
-    corners = dict(table.get("corners", {}))
-    sources = dict(table.get("sources", {}))
-    read = set()
-    for folder in arguments.runs:
-        paths = sorted(folder.glob("**/osc/*/bands.json"))
-        if not paths:
-            raise SystemExit(f"error: no osc bands.json under {folder}")
-        for path in paths:
-            corner, entry = read_run(path)
-            if corner in read:
-                raise SystemExit(f"error: two runs of {corner} among {', '.join(map(str, arguments.runs))}")
-            read.add(corner)
-            corners[corner] = entry
-            sources[corner] = f"bench osc, corner {corner}, {netlist_views(folder)}"
-            rows = entry["frequencies"]
-            print(f"{corner}: code 0 low {rows[0][0] / 1e9:.5f} GHz, code 15 high {rows[15][-1] / 1e9:.5f} GHz"
-                  f" from {path}", flush=True)
+    corners, sources = tables.existing(TABLE)
+    for folder, path, corner, entry in tables.runs(arguments.runs, "**/osc/*/bands.json", "osc bands.json", read_run):
+        corners[corner] = entry
+        sources[corner] = f"bench osc, corner {corner}, {netlist_views(folder)}"
+        rows = entry["frequencies"]
+        print(f"{corner}: code 0 low {rows[0][0] / 1e9:.5f} GHz, code 15 high {rows[15][-1] / 1e9:.5f} GHz"
+              f" from {path}", flush=True)
 
     tables.write(TABLE, "by benches/make_bands.py from osc runs; do not edit",
                  sources, corners)

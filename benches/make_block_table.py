@@ -53,31 +53,21 @@ def main():
                         help="signoff sim output folders of the loop bench run with TLINE_BLOCK_TABLE set")
     arguments = parser.parse_args()
 
-    table = json.loads(TABLE.read_text()) if TABLE.exists() else {}
-    corners = dict(table.get("corners", {}))
-    sources = dict(table.get("sources", {}))
+    corners, sources = tables.existing(TABLE)
     commit = revision()
-    read = set()
-    for folder in arguments.runs:
-        paths = sorted(folder.glob("**/loop/*/blocks.json"))
-        if not paths:
-            raise SystemExit(f"error: no loop blocks.json under {folder}")
-        for path in paths:
-            corner, entry = read_run(path)
-            if corner in read:
-                raise SystemExit(f"error: two runs of {corner} among {', '.join(map(str, arguments.runs))}")
-            read.add(corner)
+    for folder, path, corner, entry in tables.runs(arguments.runs, "**/loop/*/blocks.json", "loop blocks.json",
+                                                   read_run):
 
-            # record the band table's own frequencies of the lock band, which the benches hold it to
-            entry["band_table_hz"] = block_table.band_table_row(band_table.read(corner), entry["code"],
-                                                                entry["controls"])
-            block_table.check_entry(entry, str(path))
-            corners[corner] = entry
-            sources[corner] = (f"bench loop with TLINE_BLOCK_TABLE, corner {corner}, run {folder.resolve()},"
-                               f" table written at revision {commit}, {netlist_views(folder)}")
-            print(f"{corner}: band {entry['code']} at {entry['lock_band_hz'][1] / 1e9:.5f} GHz mid,"
-                  f" divider {entry['divider_delay_s'] * 1e9:.4f} ns, ISF at {entry['isf']['frequency_hz'] / 1e9:.5f}"
-                  f" GHz from {path}", flush=True)
+        # record the band table's own frequencies of the lock band, which the benches hold it to
+        entry["band_table_hz"] = block_table.band_table_row(band_table.read(corner), entry["code"],
+                                                            entry["controls"])
+        block_table.check_entry(entry, str(path))
+        corners[corner] = entry
+        sources[corner] = (f"bench loop with TLINE_BLOCK_TABLE, corner {corner}, run {folder.resolve()},"
+                           f" table written at revision {commit}, {netlist_views(folder)}")
+        print(f"{corner}: band {entry['code']} at {entry['lock_band_hz'][1] / 1e9:.5f} GHz mid,"
+              f" divider {entry['divider_delay_s'] * 1e9:.4f} ns, ISF at {entry['isf']['frequency_hz'] / 1e9:.5f}"
+              f" GHz from {path}", flush=True)
 
     tables.write(TABLE, "by benches/make_block_table.py from loop runs with TLINE_BLOCK_TABLE set; do not edit",
                  sources, corners)
