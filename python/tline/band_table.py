@@ -36,6 +36,14 @@ def read(corner_name, path=None):
         raise ValueError(f"{path}: {corner_name}: {error}") from None
 
 
+def control_index(bands, vctrl):
+    """Index of one of the table's own controls; fails unless exactly one matches vctrl."""
+    matches = [index for index, value in enumerate(bands.controls) if math.isclose(value, vctrl, abs_tol=1e-6)]
+    if len(matches) != 1:
+        raise ValueError(f"the band table has no control at {vctrl} V; it holds {list(bands.controls)}")
+    return matches[0]
+
+
 def largest_difference_ppm(bands, controls, frequencies):
     """Name and signed difference (ppm of the table's value) of the measured frequency farthest from the table.
 
@@ -44,16 +52,14 @@ def largest_difference_ppm(bands, controls, frequencies):
     """
     differences = {}
     for end, vctrl in controls.items():
-        matches = [index for index, value in enumerate(bands.controls) if math.isclose(value, vctrl, abs_tol=1e-6)]
-        if len(matches) != 1:
-            raise ValueError(f"the table has no control at {vctrl} V ({end}); it holds {list(bands.controls)}")
+        column = control_index(bands, vctrl)
         for code in bands.codes:
             if (code, end) not in frequencies:
                 raise ValueError(f"no measured frequency for code {code} at the {end} control")
             measured = float(frequencies[code, end])
             if not measured > 0 or not math.isfinite(measured):
                 raise ValueError(f"code {code} at the {end} control has no frequency ({measured})")
-            listed = bands.frequencies[bands.codes.index(code)][matches[0]]
+            listed = bands.frequencies[bands.codes.index(code)][column]
             differences[f"c{code:02d}_{end}"] = 1e6 * (measured - listed) / listed
     if len(differences) != len(frequencies):
         raise ValueError(f"{len(frequencies)} measured frequencies against {len(differences)} in the table")

@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+from tline import band_table
+
 # the lock band, divider, PFD, hold and ISF figures of the loop bench's block runs at each corner
 TABLE = Path(__file__).with_name("block_table.json")
 
@@ -114,13 +116,7 @@ def band_table_row(bands, code, controls):
     if code not in bands.codes:
         raise ValueError(f"the band table has no code {code}")
     row = bands.frequencies[bands.codes.index(code)]
-    values = []
-    for vctrl in controls:
-        matches = [index for index, value in enumerate(bands.controls) if math.isclose(value, vctrl, abs_tol=1e-6)]
-        if len(matches) != 1:
-            raise ValueError(f"the band table has no control at {vctrl} V; it holds {list(bands.controls)}")
-        values.append(float(row[matches[0]]))
-    return values
+    return [float(row[band_table.control_index(bands, vctrl)]) for vctrl in controls]
 
 
 def band_table_changes(entry, bands):
