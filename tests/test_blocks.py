@@ -289,9 +289,11 @@ def pfd_run(folder, up_width, down_width, delay=300e-12, current=40e-6, vdd=1.2,
 
 
 def test_pfd_figures_known_answer_in_both_orders(tmp_path):
+    period = 1 / blocks.presets.REFERENCE_HZ
     for up_width, down_width in ((420e-12, 445e-12), (445e-12, 420e-12)):
         folder = pfd_run(tmp_path, up_width, down_width)
-        overlap, delay, charge, ripple = blocks.pfd_figures(DeckCorner(), folder, lambda frequency: 1e3)
+        overlap, delay, charge, harmonic = blocks.pfd_lock_figures(DeckCorner(), folder)
+        ripple = blocks.ripple_amplitude(harmonic, charge, period, 1e3)
         assert overlap == pytest.approx(420e-12, rel=1e-3)
         assert delay == pytest.approx(300e-12, abs=0.5e-12)
         assert charge == pytest.approx(40e-6 * (down_width - up_width), rel=2e-2)
@@ -302,13 +304,13 @@ def test_pfd_figures_refuse_a_short_or_garbled_run(tmp_path):
     period = 1 / blocks.presets.REFERENCE_HZ
     folder = pfd_run(tmp_path, 420e-12, 445e-12, stop=blocks.PFD_FIRST_EDGE + (blocks.PFD_SETTLE_CYCLES + 0.5) * period)
     with pytest.raises(ValueError):
-        blocks.pfd_figures(DeckCorner(), folder, lambda frequency: 1e3)
+        blocks.pfd_lock_figures(DeckCorner(), folder)
     (tmp_path / "pfd.txt").write_text(" 0 0 0 0 0 0\n 1e-9 1 1e-9 1 1e-9 1\n")
     with pytest.raises(ValueError):
-        blocks.pfd_figures(DeckCorner(), tmp_path, lambda frequency: 1e3)
+        blocks.pfd_lock_figures(DeckCorner(), tmp_path)
     (tmp_path / "pfd.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        blocks.pfd_figures(DeckCorner(), tmp_path, lambda frequency: 1e3)
+        blocks.pfd_lock_figures(DeckCorner(), tmp_path)
 
 
 def tran_stop(deck):

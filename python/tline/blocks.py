@@ -449,13 +449,6 @@ def pump_currents(corner, folder, vctrl):
     return up_a, down_a, mismatch
 
 
-def pfd_figures(corner, folder, impedance_of):
-    """Reset overlap, PFD delay, net charge and ripple current from the lock-point run."""
-    overlap, delay, charge, harmonic = pfd_lock_figures(corner, folder)
-    period = 1 / presets.REFERENCE_HZ
-    return overlap, delay, charge, ripple_amplitude(harmonic, charge, period, impedance_of(1 / period))
-
-
 def pfd_lock_figures(corner, folder):
     """Reset overlap, PFD delay, net charge and the pump current's reference harmonic from the
     lock-point run, which with the filter's impedance give the ripple."""
