@@ -78,7 +78,7 @@ CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` o
 | planted faults | | | | 2.0 | the `model` bench at three corners under `filter_resistor_short` (0.8) and the `logic` bench (1.2) |
 | all benches | | | | 128.5 | |
 
-The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 133.5 CPU-minutes of user time and 25 minutes of wall time (1500 s), and the three planted faults of `tline` took 75 s. A second clean-clone run, of this revision's last commit (its benches the same, with the table generators' shared writer and these documents added), printed 126.2 CPU-minutes (osc 41.7, loop 37.7, drift 26.4, taps 10.5, flow 5.6, planted faults 2.1) in 24 min 52 s, with the same verdicts. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 14.7 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The revision before printed 162.2 CPU-minutes in its clean-clone run (146.5 on the same benches half an hour earlier, which shows how much the host's load moves the count), the one before that 226 to 245, and the first 488 CPU-minutes in 1 h 55 min, on hosts of the same kind. The largest parts now are the `osc` bench's 48 runs, the ten-cycle whole-core run that the two-run form sets (26 CPU-minutes over the three corners), the `drift` bench and the `taps` bench's 28 runs. The count also depends on how many runs share the host: after this run, one tuning run took 12.2 CPU-seconds alone, 11.9 beside one or three copies and 14.0 beside seven, and a few minutes later 13.0 alone, 14.7 beside five and 15.0 beside seven.
+The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 133.5 CPU-minutes of user time and 25 minutes of wall time (1500 s), and the three planted faults of `tline` took 75 s. A second clean-clone run, of this revision's last commit (its benches the same, with the table generators' shared writer and these documents added), printed 126.2 CPU-minutes (osc 41.7, loop 37.7, drift 26.4, taps 10.5, flow 5.6, planted faults 2.1) in 24 min 52 s, with the same verdicts. A third, of the commit that drops an unused PFD helper and shares the band table's control lookup (the benches' decks the same), printed 104.8 CPU-minutes (osc 33.9, loop 32.4, drift 21.1, taps 9.1, flow 4.8, logic and reset 1.2, model 0.7, planted faults 1.6; at most 11.4 at one corner) in 20 minutes of wall time and 109 CPU-minutes of user time, with the same verdicts, an hour later. The same work thus printed 105 to 128.5 CPU-minutes on one host within two hours, so the budget is met only when the host is quiet, and it stays open. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 14.7 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The revision before printed 162.2 CPU-minutes in its clean-clone run (146.5 on the same benches half an hour earlier, which shows how much the host's load moves the count), the one before that 226 to 245, and the first 488 CPU-minutes in 1 h 55 min, on hosts of the same kind. The largest parts now are the `osc` bench's 48 runs, the ten-cycle whole-core run that the two-run form sets (26 CPU-minutes over the three corners), the `drift` bench and the `taps` bench's 28 runs. The count also depends on how many runs share the host: after this run, one tuning run took 12.2 CPU-seconds alone, 11.9 beside one or three copies and 14.0 beside seven, and a few minutes later 13.0 alone, 14.7 beside five and 15.0 beside seven.
 
 The cuts since the revision that printed 162.2 CPU-minutes, each with the figures that it moved by more than their printed precision:
 
