@@ -66,6 +66,11 @@ LAST = 8
 SLIP_WINDOW = 10
 REFERENCE_ENDS = (121.875e6, 128.125e6)
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
+
+# supply groups of tline_core, each through its own sense source in the whole-core deck
+CORE_SUPPLIES = {"ring": "vddo", "recoverers": "vddr", "buffers": "vddb", "spines": "vdds", "dividers": "vddd",
+                 "pump": "vddp", "bias": "vddi"}
+CORE_SUPPLY_VECTORS = [f"i(v{supply}_sense)" for supply in CORE_SUPPLIES.values()]
 RING_VECTOR = "v(xcore.xosc.p0,xcore.xosc.n0)"
 GATE_VECTORS = ["v(xcore.xosc.xvar.gate_p)", "v(xcore.xosc.xvar.gate_n)", "v(xcore.xosc.xvar.vbias)"]
 # CI takes the two-run form at every corner, which must stay within its time; the make target
@@ -504,6 +509,7 @@ wrdata loop.txt {" ".join(LOOP_VECTORS)}{probe_record}
     bits = presets.bits(code)
     band = " ".join(f"b{bit}" for bit in (3, 2, 1, 0))
     levels = "\n".join(f"vb{bit} b{bit} 0 {vdd if value else 0}" for bit, value in zip((3, 2, 1, 0), bits))
+    supplies = "\n".join(f"v{supply}_sense vdd {supply} 0" for supply in CORE_SUPPLIES.values())
     return f"""* whole core, code {code}, control preset {vctrl:.4f} V
 {corner.includes(core=True)}
 {common}
@@ -511,7 +517,8 @@ wrdata loop.txt {" ".join(LOOP_VECTORS)}{probe_record}
 vhold hold 0 0
 {reset}
 xrstbuf rstb rst_in vbench 0 sg13g2_buf_2
-xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl vdd 0 tline_core
+{supplies}
+xcore ref {band} hold rstb en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 fb vctrl {' '.join(CORE_SUPPLIES.values())} 0 tline_core
 .ic v(vctrl)={vctrl + offset} v(xcore.vzero)={vctrl}
 {presets.settled_start(corner, code, vctrl, "xcore.xosc", shift)}
 {pfd_clear("xcore.xpfd")}
@@ -521,6 +528,7 @@ tran {STEP} {stop} 0 {STEP}
 wrdata loop.txt {" ".join(LOOP_VECTORS)}
 wrdata probe.txt v(probe_in) v(probe)
 wrdata clock.txt v(clk0)
+wrdata supply.txt {" ".join(CORE_SUPPLY_VECTORS)}
 wrdata ring.txt {RING_VECTOR}
 wrdata zero.txt v(xcore.vzero)
 wrdata gates.txt {" ".join(GATE_VECTORS)}
@@ -785,6 +793,9 @@ def loop_bench(corner):
     window = (reference_edges[-SLIP_WINDOW] - period / 4, reference_edges[-1] + period / 4)
     spice.figure("slipped_cycles", measure.slipped_cycles(reference_edges, feedback_edges, *window))
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
+    supply_time, currents = spice.waveforms(corner.folder / f"loop_{cycles}" / "supply.txt", CORE_SUPPLY_VECTORS)
+    for group, group_current in zip(CORE_SUPPLIES, currents):
+        spice.figure(f"power_{group}_mw", measure.average(supply_time, group_current, *window) * corner.vdd * 1e3)
     spice.figure("preset_vctrl_v", vctrl)
 
     # model from the same start: the same phase error and the core's own start frequency

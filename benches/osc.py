@@ -129,7 +129,6 @@ def divider_deck(corner, code, vctrl, slowest_hz, step=presets.STEP, edges_left=
 {presets.oscillator(corner, code, vctrl)}
 {start}
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_2
-xdivin clk0 ck0 vdd 0 divin
 xdiv2a ck0 div2 vdd 0 div2
 xdiv2b div2 div4 vdd 0 div2
 xdiv8 div4 rstb fb vdd 0 div8

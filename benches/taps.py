@@ -38,6 +38,11 @@ SPEEDUP_END = 4.5e-9
 
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
+# supply groups of the deck, by sense source
+GROUPS = {"ring": "vddo", "recoverers": "vddr", "buffers": "vddb", "spines": "vdds", "divider": "vddd",
+          "bias": "vddi"}
+SUPPLY_VECTORS = [f"i({supply}_sense)" for supply in GROUPS.values()]
+
 # settling criterion of the tap path
 # No DC flows through the couplings' gate feeds or the self-biased stages' feedback resistors once
 # settled, so a mean offset across either is charge still moving. The edge bound is a sixteenth of
@@ -99,7 +104,7 @@ def deck(corner, code, start, sped_up):
 tran {STEP} {start + WINDOW} {start} {STEP}
 wrdata clocks.txt {clocks}
 wrdata ring.txt {rings}
-wrdata supply.txt i(vddo_sense)
+wrdata supply.txt {" ".join(SUPPLY_VECTORS)}
 wrdata bias.txt {" ".join(bias_vectors())}
 .endc
 .end
@@ -185,10 +190,13 @@ def main():
     spice.figure("swing_ratio_min", min(amplitudes[1:]) / amplitudes[0])
     spice.figure("node0_amplitude_v", amplitudes[0])
 
-    # oscillator and recoverers, from their own supply
-    supply_time, (current,) = spice.waveforms(folder / "supply.txt", ["i(vddo_sense)"])
-    spice.figure("core_power_mw",
-                 abs(measure.average(supply_time, current, supply_time[0], supply_time[-1])) * corner.vdd * 1e3)
+    # power of each group from its own supply, over whole ring cycles
+    supply_time, currents = spice.waveforms(folder / "supply.txt", SUPPLY_VECTORS)
+    powers = {group: measure.average(supply_time, current, ring_edges[0], ring_edges[-1]) * corner.vdd * 1e3
+              for group, current in zip(GROUPS, currents)}
+    for group, power in powers.items():
+        spice.figure(f"power_{group}_mw", power)
+    spice.figure("core_power_mw", powers["ring"] + powers["recoverers"])
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
     # Leave skew, duty and settling unprinted when a spine is dead, so that their rows fail as missing.

@@ -17,8 +17,11 @@ XCW_in clk vss cparasitic C=0.8f
 XCW_ac ac vss cparasitic C=1.8f
 .ends spine_dummy
 
-* vddo feeds the pair, bank and recoverers, vdd the buffers
-.subckt tline_osc b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vddo vdd vss
+* one supply pin a group, so that a deck can measure each group's power
+* vddo: pair and bank, vddr: recoverers, vddb: buffers' inner stages and spine dummies,
+* vdds: spine drivers, vddd: the divider's input stage
+.subckt tline_osc b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 ck0
++ vddo vddr vddb vdds vddd vss
 
 * ring and node-0 tank
 xring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
@@ -28,24 +31,24 @@ xbank p0 n0 b3 b2 b1 b0 vddo vss capbank
 xvar p0 n0 vctrl vss varactor
 
 * recoverers, inputs swapped past the virtual short at node 8
-xrec0 p1 n1 vbn rec0 vddo vss recoverer
-xrec1 p2 n2 vbn rec1 vddo vss recoverer
-xrec2 p3 n3 vbn rec2 vddo vss recoverer
-xrec3 p4 n4 vbn rec3 vddo vss recoverer
-xrec4 n12 p12 vbn rec4 vddo vss recoverer
-xrec5 n13 p13 vbn rec5 vddo vss recoverer
-xrec6 n14 p14 vbn rec6 vddo vss recoverer
-xrec7 n15 p15 vbn rec7 vddo vss recoverer
+xrec0 p1 n1 vbn rec0 vddr vss recoverer
+xrec1 p2 n2 vbn rec1 vddr vss recoverer
+xrec2 p3 n3 vbn rec2 vddr vss recoverer
+xrec3 p4 n4 vbn rec3 vddr vss recoverer
+xrec4 n12 p12 vbn rec4 vddr vss recoverer
+xrec5 n13 p13 vbn rec5 vddr vss recoverer
+xrec6 n14 p14 vbn rec6 vddr vss recoverer
+xrec7 n15 p15 vbn rec7 vddr vss recoverer
 
 * buffers and 150 fF spines
-xbuf0 rec0 clk0 vdd vss clkbuf
-xbuf1 rec1 clk1 vdd vss clkbuf
-xbuf2 rec2 clk2 vdd vss clkbuf
-xbuf3 rec3 clk3 vdd vss clkbuf
-xbuf4 rec4 clk4 vdd vss clkbuf
-xbuf5 rec5 clk5 vdd vss clkbuf
-xbuf6 rec6 clk6 vdd vss clkbuf
-xbuf7 rec7 clk7 vdd vss clkbuf
+xbuf0 rec0 clk0 vddb vdds vss clkbuf
+xbuf1 rec1 clk1 vddb vdds vss clkbuf
+xbuf2 rec2 clk2 vddb vdds vss clkbuf
+xbuf3 rec3 clk3 vddb vdds vss clkbuf
+xbuf4 rec4 clk4 vddb vdds vss clkbuf
+xbuf5 rec5 clk5 vddb vdds vss clkbuf
+xbuf6 rec6 clk6 vddb vdds vss clkbuf
+xbuf7 rec7 clk7 vddb vdds vss clkbuf
 xspine0 clk0 vss cparasitic c=150f
 xspine1 clk1 vss cparasitic c=150f
 xspine2 clk2 vss cparasitic c=150f
@@ -55,12 +58,13 @@ xspine5 clk5 vss cparasitic c=150f
 xspine6 clk6 vss cparasitic c=150f
 xspine7 clk7 vss cparasitic c=150f
 
-* clk0 carries the divider, the rest its dummy
-xdummy1 clk1 vdd vss spine_dummy
-xdummy2 clk2 vdd vss spine_dummy
-xdummy3 clk3 vdd vss spine_dummy
-xdummy4 clk4 vdd vss spine_dummy
-xdummy5 clk5 vdd vss spine_dummy
-xdummy6 clk6 vdd vss spine_dummy
-xdummy7 clk7 vdd vss spine_dummy
+* clk0 carries the divider's input stage, the rest its dummy
+xdivin clk0 ck0 vddd vss divin
+xdummy1 clk1 vddb vss spine_dummy
+xdummy2 clk2 vddb vss spine_dummy
+xdummy3 clk3 vddb vss spine_dummy
+xdummy4 clk4 vddb vss spine_dummy
+xdummy5 clk5 vddb vss spine_dummy
+xdummy6 clk6 vddb vss spine_dummy
+xdummy7 clk7 vddb vss spine_dummy
 .ends tline_osc

@@ -8,7 +8,8 @@
 + clk_7 clk_6 clk_5 clk_4 clk_3 clk_2 clk_1 clk_0 lock cal_fail
 
 * analog core
-xcore ref b3 b2 b1 b0 hold rstb en clk_0 clk_1 clk_2 clk_3 clk_4 clk_5 clk_6 clk_7 fb vctrl vdd vss tline_core
+xcore ref b3 b2 b1 b0 hold rstb en clk_0 clk_1 clk_2 clk_3 clk_4 clk_5 clk_6 clk_7 fb vctrl
++ vdd vdd vdd vdd vdd vdd vdd vss tline_core
 
 * logic, clocked by ref, counting fb
 xctrl vdd vss ref rst_n fb reg_addr_0 reg_addr_1 reg_addr_2

@@ -7,7 +7,8 @@ E {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 -80 0 0 {name=p4 lab=vss}
+C {iopin.sym} -300 -80 0 0 {name=p5 lab=vdds}
+C {iopin.sym} -300 -40 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l2 sig_type=std_logic lab=slice}
@@ -44,8 +45,8 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 30 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MP4 w=23u l=0.13u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l33 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 1420 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1420 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 0 0 0 {name=l34 sig_type=std_logic lab=vdds}
+C {lab_pin.sym} 1420 -30 0 0 {name=l35 sig_type=std_logic lab=vdds}
 C {lab_pin.sym} 1420 30 0 0 {name=l36 sig_type=std_logic lab=out}
 T {spine driver 16u/23u: full swing on 154 fF at 4 GHz at every corner, 12u/18u is short of it at ss_hot. Most of its current is the spine's own 0.74 mA at tt. P/N is 1.44 here, because at 25u the duty sat 3% high at ss_hot} 1160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW_in model=cparasitic C=0.9f spiceprefix=X}

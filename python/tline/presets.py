@@ -16,6 +16,10 @@ STEP = 2.5e-12
 # start-up kick on the ring, differential
 KICK = 0.1
 
+# supply pins of tline_osc, each fed through its own sense source
+# pair and bank, recoverers, buffers' inner stages, spine drivers, divider input stage
+OSCILLATOR_SUPPLIES = ("vddo", "vddr", "vddb", "vdds", "vddd")
+
 # settled varactor gate levels, from the osc bench
 GATE_LEVELS = Path(__file__).with_name("gate_levels.json")
 
@@ -30,13 +34,16 @@ def bits(code):
 def oscillator(corner, code, vctrl, name="xo", shift=(0.0, 0.0)):
     """Instance lines of tline_osc with its bias, bits and control held."""
     vdd = corner.vdd
-    lines = [f"vdd vdd 0 {vdd}", "vddo_sense vdd vddo 0", f"vctl vctrl 0 {vctrl}"]
+    lines = [f"vdd vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}"]
+    lines += [f"{supply}_sense vdd {supply} 0" for supply in OSCILLATOR_SUPPLIES]
     for bit, value in zip((3, 2, 1, 0), bits(code)):
         lines.append(f"vb{bit} b{bit} 0 {vdd if value else 0}")
     lines += [
-        "xbias vdd vbn ipump vmid vdd 0 bias",
+        "vddi_sense vdd vddi 0",
+        "xbias vdd vbn ipump vmid vddi 0 bias",
         "xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
-        f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 vddo vdd 0 tline_osc",
+        f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 ck0 "
+        + " ".join(OSCILLATOR_SUPPLIES) + " 0 tline_osc",
         settled_start(corner, code, vctrl, name, shift),
     ]
     return "\n".join(lines)

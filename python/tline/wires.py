@@ -7,7 +7,7 @@ from collections import defaultdict
 FF_PER_UM = 0.1
 TERMINAL_UM = 3.0
 FINGER_UM = 0.5
-SUPPLIES = {"vdd", "vss", "0"}
+SUPPLIES = {"vdd", "vdds", "vss", "0"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
