@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts extracted block test osc taps model loop hold drift loop-whole loop-opposite drift-sweep drift-steps block-table crossings flow pll logic reset signoff plots clean
+.PHONY: all netlists layouts extracted block test osc taps model loop hold drift taps-draws loop-whole loop-opposite drift-sweep drift-steps block-table crossings flow pll logic reset signoff plots clean
 
 all: netlists
 
@@ -20,6 +20,15 @@ test: netlists layouts extracted
 # one bench at one corner, through the sign-off's own corner set-up
 osc taps model loop hold drift: netlists layouts extracted
 	signoff sim signoff/tline.toml $@ --corner $(CORNER)
+
+# two more mismatch draws of the taps bench at ss_hot, outside CI: 8 samples a seed, summary in the logs
+TAPS_SEEDS ?= 5 6
+
+taps-draws: netlists layouts extracted
+	for seed in $(TAPS_SEEDS); do \
+	  signoff sim signoff/tline.toml taps --corner ss_hot --seed $$seed --out $(BUILD)/taps-draws/seed$$seed \
+	    > $(BUILD)/taps-draws-seed$$seed.log 2>&1 || exit 1; \
+	done; grep -h "^taps ss_hot" $(BUILD)/taps-draws-seed*.log
 
 # the whole loop on transistors at every corner, outside CI: about 42 to 51 CPU-minutes a corner
 loop-whole: netlists layouts extracted
