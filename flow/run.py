@@ -12,6 +12,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import locked_power  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
@@ -19,6 +22,7 @@ DESIGN = "tline_ctrl"
 CORNERS = ("slow", "fast")
 INPUT_ACTIVITY = 0.1
 NETLISTS = {"6_final.v": f"{DESIGN}_final.v", "1_2_yosys.v": f"{DESIGN}_synth.v"}
+LOCKED_FOLDER = "locked_power"
 
 
 class FlowError(Exception):
@@ -126,7 +130,7 @@ def run_flow(workdir, cores):
     workdir = Path(workdir).resolve()
 
     # start clean
-    for kind in ("logs", "objects", "reports", "results"):
+    for kind in ("logs", "objects", "reports", "results", LOCKED_FOLDER):
         shutil.rmtree(workdir / kind, ignore_errors=True)
     for netlist in NETLISTS.values():
         (workdir / netlist).unlink(missing_ok=True)
@@ -170,11 +174,19 @@ def main():
     args = parser.parse_args()
 
     started = time.monotonic()
+    locked_folder = Path(args.workdir) / LOCKED_FOLDER
     try:
         if not args.read_only:
             run_flow(args.workdir, args.cores)
         figures = read_results(args.workdir)
-    except FlowError as error:
+
+        # take the logic's power in LOCKED from a gate-level run of the routed netlist
+        if not args.read_only:
+            print("running the routed netlist into LOCKED for its power at the typical Liberty", flush=True)
+            figures.update(locked_power.measure(locked_folder, stage_dir(args.workdir, "results")))
+        else:
+            figures.update(locked_power.read_measurement(locked_folder))
+    except (FlowError, locked_power.PowerError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 
@@ -182,9 +194,14 @@ def main():
     print(f"slack is the worst over the {' and '.join(CORNERS)} Liberty corners with a 5% derate")
     print(f"power_mw is the {figures['power_corner']} corner's, with every data input toggling on "
           f"{INPUT_ACTIVITY:g} of ref cycles")
+    print(f"logic_power_mw is the typical Liberty's (1.20 V, 25 C) in LOCKED, with the activity of "
+          f"{figures['logic_power_window_us']:.1f} us of a gate-level run of the routed netlist after lock at "
+          f"cycle {figures['logic_power_lock_cycle']}, {figures['logic_power_annotated_pct']:.1f}% of its pins "
+          f"annotated")
     formats = {"route_violations": "d", "setup_slack_ns": ".3f", "hold_slack_ns": ".3f",
                "core_area_um2": ".0f", "die_area_um2": ".0f", "cell_count": "d",
-               "power_mw": ".3f", "power_slow_mw": ".3f", "power_fast_mw": ".3f"}
+               "power_mw": ".3f", "power_slow_mw": ".3f", "power_fast_mw": ".3f",
+               "logic_power_mw": ".3f", "logic_power_annotated_pct": ".1f"}
     for name, form in formats.items():
         print(f"{name} = {figures[name]:{form}}")
     if not args.read_only:
