@@ -147,10 +147,14 @@ module tline_ctrl (
     logic        searching;
 
     // window count, saturated to 9 bits
+    // Outside SEARCH and PICK nothing reads the count, so the sampled count is masked off there
+    // and the subtractor and the pick's comparisons hold still instead of toggling every cycle.
+    logic       counting;
     logic [9:0] window_span;
     logic [8:0] window_count;
 
-    assign window_span  = div_seen - window_start;
+    assign counting     = (state == SEARCH) || (state == PICK);
+    assign window_span  = (div_seen & {10{counting}}) - window_start;
     assign window_count = window_span[9] ? 9'h1ff : window_span[8:0];
 
     function automatic logic [8:0] distance(input logic [8:0] count);
@@ -195,7 +199,9 @@ module tline_ctrl (
             code  <= START_CODE;
             fail  <= 1'b0;
         end else begin
-            timer <= timer + 10'd1;
+            // hold the timer in LOCKED, where nothing reads it; leaving LOCKED clears it
+            if (state != LOCKED)
+                timer <= timer + 10'd1;
             drift <= drift_next;
 
             case (state)
