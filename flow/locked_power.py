@@ -17,6 +17,7 @@ LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 # the flow's ref clock, 128.2 MHz, just above the reference's upper end
 REF_PERIOD_PS = 7800
 WINDOW_CYCLES = 2048
+SLIP_LIMIT = 16
 MINIMUM_ANNOTATED = 0.98
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
@@ -83,6 +84,20 @@ def read_run(text, window_cycles=WINDOW_CYCLES):
     if numbers["window_end_ps"] <= numbers["window_start_ps"]:
         raise PowerError("the window ends before it starts")
     return numbers
+
+
+def read_slip(text, limit=SLIP_LIMIT):
+    """Reference cycles from two swallowed divided edges to lock's fall; fails when lock held."""
+    lock = re.findall(r"^lock = (\S+)$", text, re.MULTILINE)
+    cycles = re.findall(r"^slip_cycles = (\d+)$", text, re.MULTILINE)
+    after = re.findall(r"^lock_after_slip = (\S+)$", text, re.MULTILINE)
+    if len(lock) != 1 or len(cycles) != 1 or len(after) != 1:
+        raise PowerError("the slip run printed no single lock, slip_cycles and lock_after_slip line")
+    if lock[0] != "1":
+        raise PowerError("the slip run never locked")
+    if after[0] != "0" or int(cycles[0]) >= limit:
+        raise PowerError(f"lock held {cycles[0]} cycles after a slip of two divided edges")
+    return int(cycles[0])
 
 
 def vcd_span(path):
@@ -180,7 +195,7 @@ def run_tool(command, folder, log_name):
 
 
 def simulate(folder, netlist, kit):
-    """Run the routed netlist to lock and dump a window inside LOCKED."""
+    """Run the routed netlist to lock and dump a window inside LOCKED, then again through a slip."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise PowerError(f"{tool} is not installed")
@@ -194,6 +209,7 @@ def simulate(folder, netlist, kit):
               f"-Ptb_locked.WINDOW_CYCLES={WINDOW_CYCLES}", TESTBENCH, netlist, "cells.v", kit["primitives"]],
              folder, "compile.log")
     run_tool(["vvp", "-n", "locked.vvp"], folder, "run.log")
+    run_tool(["vvp", "-n", "locked.vvp", "+slip"], folder, "slip.log")
 
 
 def analyse(folder, results, kit):
@@ -222,17 +238,18 @@ def analyse(folder, results, kit):
 def read_measurement(folder):
     """The figures of a finished measurement, from its own log, dump and reports."""
     folder = Path(folder)
-    paths = {name: folder / name for name in ("run.log", "annotation.rpt", "power.json")}
+    paths = {name: folder / name for name in ("run.log", "slip.log", "annotation.rpt", "power.json")}
     for path in paths.values():
         if not path.is_file():
             raise PowerError(f"missing {path}")
     run = read_run(paths["run.log"].read_text())
+    slip = read_slip(paths["slip.log"].read_text())
     check_span(vcd_span(folder / "locked.vcd"), run)
     share = annotated_share(read_annotation(paths["annotation.rpt"].read_text()))
     power = read_power(paths["power.json"].read_text())
     return {"logic_power_mw": power * 1e3, "logic_power_annotated_pct": share * 100,
-            "logic_power_lock_cycle": run["lock_cycle"], "logic_power_window_us": run["window_cycles"] *
-            REF_PERIOD_PS * 1e-6}
+            "logic_power_lock_cycle": run["lock_cycle"], "logic_slip_cycles": slip,
+            "logic_power_window_us": run["window_cycles"] * REF_PERIOD_PS * 1e-6}
 
 
 def measure(folder, results):

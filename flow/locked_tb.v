@@ -9,6 +9,7 @@ module tb_locked;
     parameter LOCK_LIMIT    = 4000;
     parameter WAIT_CYCLES   = 64;
     parameter WINDOW_CYCLES = 2048;
+    parameter SLIP_LIMIT    = 16;
     parameter VCD_FILE      = "locked.vcd";
 
     // The netlist's port is named ref, a keyword in SystemVerilog, so this file and the netlist
@@ -25,6 +26,7 @@ module tb_locked;
 
     integer cycle;
     integer locked_cycles;
+    integer swallow = 0;
 
     tline_ctrl dut (
         .ref(ref_clock), .rst_n(rst_n), .div_clk(div_clk), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -38,7 +40,7 @@ module tb_locked;
     // While hold is high the oscillator runs 32 times faster than the reference by 1% a code below
     // code 9.5. Once the loop runs it sits at exactly 32 times the reference, and the divided edges
     // trail the reference's by a quarter period, so that the zero-delay netlist has no race at the
-    // sampling flops.
+    // sampling flops. A slip swallows divided edges.
     always begin
         div_clk = 1'b0;
         wait (div_rstb === 1'b1);
@@ -46,7 +48,11 @@ module tb_locked;
             if (hold !== 1'b0) begin
                 #(REF_PERIOD / 2.0 / (1.0 + BAND_STEP * (BAND_CENTRE - band))) div_clk = !div_clk;
             end else begin
-                @(posedge ref_clock) #(REF_PERIOD / 4) div_clk = 1'b1;
+                @(posedge ref_clock) #(REF_PERIOD / 4);
+                if (swallow > 0)
+                    swallow = swallow - 1;
+                else
+                    div_clk = 1'b1;
                 @(negedge ref_clock) #(REF_PERIOD / 4) div_clk = 1'b0;
             end
         end
@@ -71,16 +77,30 @@ module tb_locked;
             $finish;
         end
 
-        // dump a window inside LOCKED, between reference edges
         repeat (WAIT_CYCLES) @(posedge ref_clock);
-        #(REF_PERIOD / 4);
+
+        // swallow two divided edges: lock must fall
+        if ($test$plusargs("slip")) begin
+            swallow = 2;
+            cycle = 0;
+            while (lock === 1'b1 && cycle < SLIP_LIMIT) begin
+                @(posedge ref_clock);
+                cycle = cycle + 1;
+            end
+            $display("slip_cycles = %0d", cycle);
+            $display("lock_after_slip = %b", lock);
+            $finish;
+        end
+
+        // dump a window inside LOCKED, clear of the reference's and the divided edges
+        #(REF_PERIOD / 8);
         $display("window_start_ps = %0t", $time);
         $dumpfile(VCD_FILE);
         $dumpvars(2, dut);
         locked_cycles = 0;
         repeat (WINDOW_CYCLES) begin
             @(posedge ref_clock);
-            #(REF_PERIOD / 4);
+            #(REF_PERIOD / 8);
             if (lock === 1'b1 && cal_fail === 1'b0 && hold === 1'b0)
                 locked_cycles = locked_cycles + 1;
         end

@@ -197,7 +197,8 @@ def main():
     print(f"logic_power_mw is the typical Liberty's (1.20 V, 25 C) in LOCKED, with the activity of "
           f"{figures['logic_power_window_us']:.1f} us of a gate-level run of the routed netlist after lock at "
           f"cycle {figures['logic_power_lock_cycle']}, {figures['logic_power_annotated_pct']:.1f}% of its pins "
-          f"annotated")
+          f"annotated; in a second run a slip of two divided edges cleared lock after "
+          f"{figures['logic_slip_cycles']} reference cycles")
     formats = {"route_violations": "d", "setup_slack_ns": ".3f", "hold_slack_ns": ".3f",
                "core_area_um2": ".0f", "die_area_um2": ".0f", "cell_count": "d",
                "power_mw": ".3f", "power_slow_mw": ".3f", "power_fast_mw": ".3f",
