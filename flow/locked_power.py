@@ -206,7 +206,8 @@ def simulate(folder, netlist, kit):
     # compile and run
     (folder / "locked.vcd").unlink(missing_ok=True)
     run_tool(["iverilog", "-g2005", "-o", "locked.vvp", f"-Ptb_locked.REF_PERIOD={REF_PERIOD_PS}",
-              f"-Ptb_locked.WINDOW_CYCLES={WINDOW_CYCLES}", TESTBENCH, netlist, "cells.v", kit["primitives"]],
+              f"-Ptb_locked.WINDOW_CYCLES={WINDOW_CYCLES}", f"-Ptb_locked.SLIP_LIMIT={SLIP_LIMIT}", TESTBENCH,
+              netlist, "cells.v", kit["primitives"]],
              folder, "compile.log")
     run_tool(["vvp", "-n", "locked.vvp"], folder, "run.log")
     run_tool(["vvp", "-n", "locked.vvp", "+slip"], folder, "slip.log")
@@ -227,8 +228,8 @@ def analyse(folder, results, kit):
     for name in ("annotation.rpt", "unannotated.rpt", "power.json"):
         (folder / name).unlink(missing_ok=True)
     print("  running sta", SCRIPT.name, flush=True)
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
+    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "sta.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
