@@ -47,16 +47,17 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
 | drift after calibration, least margin (%) | at least 0 (own row) | 0.762 | 0.334 | 0.626 | `drift`, extracted pair and bank | met |
 | detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
-| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.086 | | | `flow`, routed block | met |
-| hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.121 | | | `flow`, routed block | met |
+| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.955 | | | `flow`, routed block, one `signoff sim` run after the logic's gating, not yet a clean-clone run | met |
+| hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.123 | | | `flow`, routed block, one `signoff sim` run after the logic's gating, not yet a clean-clone run | met |
+| logic power in `LOCKED`, typical Liberty (mW) | at most 2.5 (own row) | 1.813 | | | `flow`, routed block on Icarus with the kit's cell models, OpenSTA at 1.20 V and 25 °C; one `signoff sim` run, not yet a clean-clone run | met |
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
 The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner (`make loop-whole` on this revision). A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 14.6, 7.6 and 7.2% against the model over 55 cycles, and its whole-core runs took 42, 37 and 44 CPU-minutes (the three corners side by side, 46 minutes of wall time). The same runs give the PFD and pump's static offset at the loop's own edges, +1.16, -0.81 and -0.97 ps. The whole loop at ff_cold, which ended at 40.3 ps from the earlier start of three settling runs and a secant step, now meets the 40 ps bound. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
 
-The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous.
+The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
-The tap skew and duty over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. At ss_hot one spine of mismatch sample 3 peaks 0.2 mV under 90% of vdd, so the `taps` bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6%. These draws are new since the pair's and bank's fingers are joined (Drawn blocks), and the same seeds on Magic's netlists gave 46.3 to 54.4% duty and 5.00 to 11.82 ps of skew. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
+The tap skew and duty over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. At ss_hot one spine of mismatch sample 3 peaks 0.2 mV under 90% of vdd, so the `taps` bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6%. These draws are new since the pair's and bank's fingers are joined (Drawn blocks), and the same seeds on Magic's netlists gave 46.3 to 54.4% duty and 5.00 to 11.82 ps of skew. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out.
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
@@ -155,7 +156,7 @@ python3 doc/plots.py --loop-data build/loop-whole/tt/spec/loop/tt/loop_55/loop.t
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem, Magic, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, xschem, Magic, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, OpenSTA (`sta`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/tline.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its best figure and reason, and CI prints that list.
 
 ## Files
 
@@ -168,6 +169,6 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `spice/` | hand-written levels: the ring, the oscillator with its taps, the analog core, the whole IP `tline_pll`, behavioural stand-ins |
 | `benches/` | the `osc`, `drift`, `taps`, `model`, `loop` and `hold` benches, the jitter decks, the pair's and bank's own benches, the `logic` and `reset` benches, the whole IP's run, the crossings, block benches, corner headers |
 | `python/tline/` | the sampled loop model, block and waveform measurements, the bench runner |
-| `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands, loop parameters and drift cases for the logic bench, and a flow report; `tests/faults/` the planted faults |
+| `tests/` | tests of the model and the measurements; `tests/cases/` holds the corners' bands, loop parameters and drift cases for the logic bench, a flow report and a locked-power run; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design failures, plots |
