@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline import measure, presets, spice  # noqa: E402
 
@@ -38,6 +40,12 @@ SPEEDUP_END = 4.5e-9
 
 TAPS = [1, 2, 3, 4, 12, 13, 14, 15]
 
+# sign of each tap's line against its recoverer's inputs, which are swapped past the virtual short
+TAP_SIGNS = [1, 1, 1, 1, -1, -1, -1, -1]
+
+# saturation voltage of each recoverer's tail, from the PSP model's own operating point
+TAIL_DEVICE = "n.xo.xrec{}.xmt.nsg13_lv_nmos"
+
 # supply groups of the deck, by sense source
 GROUPS = {"ring": "vddo", "recoverers": "vddr", "buffers": "vddb", "spines": "vdds", "divider": "vddd",
           "bias": "vddi"}
@@ -51,11 +59,11 @@ COUPLING_MV = 2.0
 SLICER_MV = 2.0
 EDGE_DRIFT_PS = 0.5 * WINDOW / 4e-9
 
-# self-biased stages as (input, output): two in each recoverer, one in each buffer
+# self-biased stages as (input, output): the recoverer's slicer and the buffer's pre-driver
 # The recoverer's output is its port, which is the oscillator's net rec0 to rec7.
-RECOVERER_NODES = ["ap", "an", "gate", "slice", "sharp", "edge"]
-BUFFER_NODES = ["slice", "mid"]
-STAGES = [("xrec{}.slice", "xrec{}.sharp"), ("xrec{}.edge", "rec{}"), ("xbuf{}.slice", "xbuf{}.mid")]
+RECOVERER_NODES = ["ap", "an", "gate", "slice"]
+BUFFER_NODES = ["slice", "drive"]
+STAGES = [("xrec{}.slice", "rec{}"), ("xbuf{}.slice", "xbuf{}.drive")]
 
 
 def condition(environment=os.environ):
@@ -92,20 +100,29 @@ def speedup():
     return "\n".join(lines)
 
 
+def tail_vectors():
+    """Drain voltage and model saturation voltage of each recoverer's tail."""
+    return [vector for index in range(8)
+            for vector in (f"v(xo.xrec{index}.tail)", f"@{TAIL_DEVICE.format(index)}[vdss]")]
+
+
 def deck(corner, code, start, sped_up):
     clocks = " ".join(f"v(clk{index})" for index in range(8))
     rings = " ".join(f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS)
+    saturation = " ".join(f"@{TAIL_DEVICE.format(index)}[vdss]" for index in range(8))
     return f"""* taps at code {code}, mid control
 {corner.includes()}
 {presets.oscillator(corner, code, corner.vdd / 2)}
 {speedup() if sped_up else ""}
 .options method=trap
+.save all {saturation}
 .control
 tran {STEP} {start + WINDOW} {start} {STEP}
 wrdata clocks.txt {clocks}
 wrdata ring.txt {rings}
 wrdata supply.txt {" ".join(SUPPLY_VECTORS)}
 wrdata bias.txt {" ".join(bias_vectors())}
+wrdata tails.txt {" ".join(tail_vectors())}
 .endc
 .end
 """
@@ -132,6 +149,52 @@ def tap_path_offsets(folder, edges):
     return measure.worst(couplings), measure.worst(slicers)
 
 
+def spine_peak(clocks, vdd):
+    """Least peak of any spine over the window, as a share of vdd in %."""
+    if not clocks:
+        raise ValueError("no spine to take a peak of")
+    peaks = []
+    for index, clock in enumerate(clocks):
+        clock = np.asarray(clock, dtype=float)
+        if clock.size < 2 or not np.all(np.isfinite(clock)):
+            raise ValueError(f"clk{index}: needs at least 2 finite samples")
+        peaks.append(clock.max())
+    return 100 * min(peaks) / vdd
+
+
+def tail_margin(time, drains, saturations, edges):
+    """Least cycle mean of Vds - Vdsat (V) over the tails, and the tail that sets it."""
+    if len(drains) != len(saturations) or not drains:
+        raise ValueError(f"{len(drains)} tail drains against {len(saturations)} saturation voltages")
+    margins = {f"xrec{index}.xmt": measure.cycle_mean(time, np.asarray(drain) - np.asarray(saturation), edges)
+               for index, (drain, saturation) in enumerate(zip(drains, saturations))}
+    bad = [name for name, margin in margins.items() if not np.isfinite(margin)]
+    if bad:
+        raise ValueError(f"non-finite tail margin for {', '.join(bad)}")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def latency(line_edges, spine_edges):
+    """Mean delay (s) from each rising line crossing to the spine's next rising edge.
+
+    The delay is taken within one line period, because a settled window cannot tell a path longer
+    than a period from a shorter one; every path here is shorter than a period at every corner.
+    """
+    line = np.asarray(line_edges, dtype=float)
+    spine = np.asarray(spine_edges, dtype=float)
+    if line.size < 2 or spine.size < 1:
+        raise ValueError(f"latency needs 2 line crossings and a spine edge, got {line.size} and {spine.size}")
+    delays = []
+    for edge in spine:
+        before = line[line < edge]
+        if before.size and before.size < line.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise ValueError("no spine edge falls between two line crossings")
+    return float(np.mean(delays))
+
+
 def edge_drift(edges, start):
     """Largest change (s) of a tap's mean delay from clk0 between the window's halves."""
     middle = start + WINDOW / 2
@@ -146,7 +209,10 @@ def edge_drift(edges, start):
     return measure.worst(drifts)
 
 
-def main():
+def main(arguments=sys.argv[1:]):
+    if arguments not in ([], ["nominal"]):
+        raise SystemExit(f"usage: taps.py [nominal], not {' '.join(arguments)}")
+    nominal = arguments == ["nominal"]
     corner = spice.Corner()
     code = presets.BAND[corner.name]
     try:
@@ -160,11 +226,11 @@ def main():
 
     # ring cycles in the window, from node 0
     names = [f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS]
-    time, rings = spice.waveforms(folder / "ring.txt", names)
+    time_ring, rings = spice.waveforms(folder / "ring.txt", names)
     amplitudes = [measure.half_swing(ring) for ring in rings]
     if amplitudes[0] <= 0:
         raise SystemExit("error: the ring does not oscillate")
-    ring_edges = measure.crossings(time, rings[0], 0.0, "rise")
+    ring_edges = measure.crossings(time_ring, rings[0], 0.0, "rise")
     if ring_edges.size < 3:
         raise SystemExit(f"error: the ring crosses zero {ring_edges.size} times in the window")
 
@@ -199,6 +265,13 @@ def main():
     spice.figure("core_power_mw", powers["ring"] + powers["recoverers"])
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
+    # least spine peak and least tail saturation margin
+    spice.figure("spine_peak_min_pct", spine_peak(clocks, corner.vdd))
+    tail_time, tail_values = spice.waveforms(folder / "tails.txt", tail_vectors())
+    tail_at, margin = tail_margin(tail_time, tail_values[0::2], tail_values[1::2], ring_edges)
+    print(f"least tail margin at {tail_at}", flush=True)
+    spice.figure("tail_margin_mv", margin * 1e3)
+
     # Leave skew, duty and settling unprinted when a spine is dead, so that their rows fail as missing.
     if dead:
         print("skew, duty and settling are not measured, because a spine is dead", flush=True)
@@ -216,9 +289,16 @@ def main():
     spice.figure("settle_slicer_mv", abs(slicer) * 1e3)
     spice.figure("settle_edge_drift_ps", abs(drift) * 1e12)
 
+    # latency from each tap's line crossing to its spine, mean of the eight
+    delays = [latency(measure.crossings(time_ring, sign * ring, 0.0, "rise"), spine)
+              for sign, ring, spine in zip(TAP_SIGNS, rings[1:], edges)]
+    print("latency by tap: " + ", ".join(f"clk{index} {delay * 1e12:.1f} ps" for index, delay in enumerate(delays))
+          + " (line crossing to spine, within one period)", flush=True)
+    spice.figure("latency_ps", float(np.mean(delays)) * 1e12)
+
     # drop the reference's first and last edge so that every tap has a partner
     edges[0] = edges[0][1:-1]
-    spice.figure("skew_ps", measure.skew(edges) * 1e12)
+    spice.figure("skew_nominal_ps" if nominal else "skew_ps", measure.skew(edges) * 1e12)
     duties = [measure.duty_cycle(time, clock, level, skip=1) for clock in clocks]
     spice.figure("duty_min_pct", min(duties))
     spice.figure("duty_max_pct", max(duties))

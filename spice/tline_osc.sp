@@ -31,14 +31,16 @@ xbank p0 n0 b3 b2 b1 b0 vddo vss capbank
 xvar p0 n0 vctrl vss varactor
 
 * recoverers, inputs swapped past the virtual short at node 8
-xrec0 p1 n1 vbn rec0 vddr vss recoverer
-xrec1 p2 n2 vbn rec1 vddr vss recoverer
-xrec2 p3 n3 vbn rec2 vddr vss recoverer
-xrec3 p4 n4 vbn rec3 vddr vss recoverer
-xrec4 n12 p12 vbn rec4 vddr vss recoverer
-xrec5 n13 p13 vbn rec5 vddr vss recoverer
-xrec6 n14 p14 vbn rec6 vddr vss recoverer
-xrec7 n15 p15 vbn rec7 vddr vss recoverer
+* Each position has its own input network: the strong taps near node 0 get a longer resistor and a
+* smaller coupling cap, which delays them as much as the third harmonic advances the weak taps.
+xrec0 p1 n1 vbn rec0 vddr vss recoverer rin_l=7u cin_w=5u
+xrec1 p2 n2 vbn rec1 vddr vss recoverer rin_l=6u cin_w=5.5u
+xrec2 p3 n3 vbn rec2 vddr vss recoverer rin_l=5u cin_w=6.5u
+xrec3 p4 n4 vbn rec3 vddr vss recoverer rin_l=4u cin_w=7u
+xrec4 n12 p12 vbn rec4 vddr vss recoverer rin_l=4u cin_w=7u
+xrec5 n13 p13 vbn rec5 vddr vss recoverer rin_l=5u cin_w=6.5u
+xrec6 n14 p14 vbn rec6 vddr vss recoverer rin_l=6u cin_w=5.5u
+xrec7 n15 p15 vbn rec7 vddr vss recoverer rin_l=7u cin_w=5u
 
 * buffers and 150 fF spines
 xbuf0 rec0 clk0 vddb vdds vss clkbuf

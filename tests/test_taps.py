@@ -1,4 +1,4 @@
-# Taps bench start and edge drift tests
+# Taps bench tests
 
 import re
 import sys
@@ -89,7 +89,7 @@ def test_sped_up_deck_holds_a_source_across_each_stage():
     assert len(sources) == 8 * len(taps.STAGES)
     assert all(node_in == left and node_out == right for node_in, node_out, left, right, _ in sources)
     assert {float(siemens) for *_, siemens in sources} == {taps.SPEEDUP_SIEMENS}
-    assert ("xo.xrec5.edge", "xo.rec5") in {(node_in, node_out) for node_in, node_out, *_ in sources}
+    assert ("xo.xrec5.slice", "xo.rec5") in {(node_in, node_out) for node_in, node_out, *_ in sources}
     assert f"pwl(0 1 {taps.SPEEDUP_HOLD} 1 {taps.SPEEDUP_END} 0)" in deck
 
 
@@ -131,3 +131,109 @@ def test_edge_drift_fails_with_a_half_too_short():
     edges = [edges[:5] for edges in trains([(2 * PS, 0.0)])]
     with pytest.raises(ValueError, match="too few"):
         taps.edge_drift(edges, START)
+
+
+def test_deck_saves_each_tail_saturation_voltage():
+    deck = taps.deck(Corner(), 4, 5e-9, True)
+    save = next(line for line in deck.splitlines() if line.startswith(".save"))
+    assert save.split()[1] == "all"
+    for index in range(8):
+        assert f"@n.xo.xrec{index}.xmt.nsg13_lv_nmos[vdss]" in save
+        assert f"v(xo.xrec{index}.tail)" in deck
+
+
+# spine peak
+
+def spines(peaks, samples=49):
+    phase = np.linspace(0, 4 * np.pi, samples)
+    return [0.5 * peak * (1 - np.cos(phase)) for peak in peaks]
+
+
+def test_spine_peak_is_a_share_of_vdd():
+    print("spine peaks 1.14 and 1.10 V at vdd 1.14 V")
+    assert taps.spine_peak(spines([1.14, 1.10]), 1.14) == pytest.approx(100 * 1.10 / 1.14)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spine_peak_picks_the_least_in_either_order(order):
+    assert taps.spine_peak(spines([1.2, 1.02, 1.17][::order]), 1.2) == pytest.approx(85.0)
+
+
+@pytest.mark.parametrize("clocks", [[], [np.array([0.5])], [np.array([0.1, np.nan, 1.1])]])
+def test_spine_peak_fails_on_missing_or_garbled_spines(clocks):
+    with pytest.raises(ValueError):
+        taps.spine_peak(clocks, 1.2)
+
+
+# tail margin
+
+TAIL_TIME = np.linspace(0, 1e-9, 101)
+TAIL_EDGES = np.array([0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9])
+
+
+def ripple(level):
+    return level + 0.05 * np.sin(2 * np.pi * 4e9 * TAIL_TIME)
+
+
+def test_tail_margin_is_the_cycle_mean_of_vds_less_vdsat():
+    print("drain 0.30 V over a saturation voltage of 0.22 V with a ripple")
+    name, margin = taps.tail_margin(TAIL_TIME, [ripple(0.30)], [np.full_like(TAIL_TIME, 0.22)], TAIL_EDGES)
+    assert name == "xrec0.xmt" and margin == pytest.approx(0.08, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tail_margin_picks_the_least_in_either_order(order):
+    drains = [ripple(0.35), ripple(0.21)][::order]
+    saturations = [np.full_like(TAIL_TIME, 0.25)] * 2
+    name, margin = taps.tail_margin(TAIL_TIME, drains, saturations, TAIL_EDGES)
+    assert margin == pytest.approx(-0.04, abs=1e-4)
+    assert name == ("xrec1.xmt" if order == 1 else "xrec0.xmt")
+
+
+def test_tail_margin_keeps_the_sign_of_a_tail_in_triode():
+    name, margin = taps.tail_margin(TAIL_TIME, [ripple(0.18)], [np.full_like(TAIL_TIME, 0.25)], TAIL_EDGES)
+    assert margin == pytest.approx(-0.07, abs=1e-4)
+
+
+def test_tail_margin_fails_on_missing_or_garbled_tails():
+    with pytest.raises(ValueError):
+        taps.tail_margin(TAIL_TIME, [ripple(0.3)], [], TAIL_EDGES)
+    with pytest.raises(ValueError):
+        taps.tail_margin(TAIL_TIME, [], [], TAIL_EDGES)
+    broken = ripple(0.3)
+    broken[40] = np.nan
+    with pytest.raises(ValueError):
+        taps.tail_margin(TAIL_TIME, [broken], [np.full_like(TAIL_TIME, 0.2)], TAIL_EDGES)
+
+
+# latency
+
+LINE = START + np.arange(8) * PERIOD
+
+
+def test_latency_reads_line_crossing_to_spine():
+    print("spine edges 200 ps after each line crossing")
+    assert taps.latency(LINE, LINE + 200 * PS) == pytest.approx(200 * PS)
+
+
+def test_latency_is_not_the_spine_edge_before_the_crossing():
+    assert taps.latency(LINE, LINE[1:] - 50 * PS) == pytest.approx(200 * PS)
+
+
+def test_latency_skips_spine_edges_outside_the_crossings():
+    spine = np.concatenate([[LINE[0] - 30 * PS], LINE + 120 * PS])
+    assert taps.latency(LINE, spine) == pytest.approx(120 * PS)
+
+
+@pytest.mark.parametrize("line, spine", [(LINE[:1], LINE + 100 * PS), (LINE, np.array([])),
+                                         (LINE, LINE[:1] - 10 * PS)])
+def test_latency_fails_without_edges_to_pair(line, spine):
+    with pytest.raises(ValueError):
+        taps.latency(line, spine)
+
+
+# modes
+
+def test_an_unknown_mode_fails():
+    with pytest.raises(SystemExit, match="usage"):
+        taps.main(["nominals"])

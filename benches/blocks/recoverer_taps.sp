@@ -4,15 +4,15 @@ recoverer and clock buffer on the ring's tap waveforms
 .include clkbuf.spice
 .options method=trap
 
-.param vdd_ss=1.14
-.param ibn={vdd < vdd_ss+0.01 ? 41u : 37.5u}
+* Each tail unit carries 25 uA at every corner, as the bias block's V/R reference sets it.
+.param ibn=25u
 vsup sup 0 {vdd}
 
 * one tap path on a fundamental plus third harmonic
 * a1 is the differential fundamental in V peak, r3 the third harmonic as a share of it,
 * ph the third harmonic's phase against three times the fundamental's, in degrees.
 * vref carries the fundamental alone, so its rising zero crossing is the reference.
-.subckt tap params: a1=1 r3=0 ph=0 freq=4e9 vcm=0.6
+.subckt tap params: a1=1 r3=0 ph=0 freq=4e9 vcm=0.6 rin_l=8u cin_w=5u
 vrec vrec 0 {vdd}
 vbuf vbuf 0 {vdd}
 
@@ -34,25 +34,26 @@ vref ref 0 dc 0 sin(0 1 {freq} 0 0 90)
 * The line is about 44 ohm, so each input is driven through 40 ohm.
 rp sp inp 40
 rn sn inn 40
-xrec inp inn vbn clk vrec 0 recoverer
-xbuf clk spine vbuf 0 clkbuf
+xrec inp inn vbn clk vrec 0 recoverer rin_l={rin_l} cin_w={cin_w}
+xbuf clk spine vbuf vbuf 0 clkbuf
 cspine spine 0 150f
 cdiv spine 0 4f
 .ends
 
-* tap nodes 1 to 4 at tt, at 4.0, 3.9 and 4.1 GHz
-xm1 tap params: a1=1.120 r3=0.030 ph=-272
-xm2 tap params: a1=1.008 r3=0.144 ph=-290
-xm3 tap params: a1=0.874 r3=0.265 ph=-292
-xm4 tap params: a1=0.722 r3=0.378 ph=-292
-xl1 tap params: a1=1.120 r3=0.030 ph=-272 freq=3.9e9
-xl2 tap params: a1=1.008 r3=0.144 ph=-290 freq=3.9e9
-xl3 tap params: a1=0.874 r3=0.265 ph=-292 freq=3.9e9
-xl4 tap params: a1=0.722 r3=0.378 ph=-292 freq=3.9e9
-xh1 tap params: a1=1.120 r3=0.030 ph=-272 freq=4.1e9
-xh2 tap params: a1=1.008 r3=0.144 ph=-290 freq=4.1e9
-xh3 tap params: a1=0.874 r3=0.265 ph=-292 freq=4.1e9
-xh4 tap params: a1=0.722 r3=0.378 ph=-292 freq=4.1e9
+* tap nodes 1 to 4 at tt, at 4.0, 3.9 and 4.1 GHz, each with its position's input network
+.param rin1=7u cin1=5u rin2=6u cin2=5.5u rin3=5u cin3=6.5u rin4=4u cin4=7u
+xm1 tap params: a1=1.120 r3=0.030 ph=-272 rin_l={rin1} cin_w={cin1}
+xm2 tap params: a1=1.008 r3=0.144 ph=-290 rin_l={rin2} cin_w={cin2}
+xm3 tap params: a1=0.874 r3=0.265 ph=-292 rin_l={rin3} cin_w={cin3}
+xm4 tap params: a1=0.722 r3=0.378 ph=-292 rin_l={rin4} cin_w={cin4}
+xl1 tap params: a1=1.120 r3=0.030 ph=-272 freq=3.9e9 rin_l={rin1} cin_w={cin1}
+xl2 tap params: a1=1.008 r3=0.144 ph=-290 freq=3.9e9 rin_l={rin2} cin_w={cin2}
+xl3 tap params: a1=0.874 r3=0.265 ph=-292 freq=3.9e9 rin_l={rin3} cin_w={cin3}
+xl4 tap params: a1=0.722 r3=0.378 ph=-292 freq=3.9e9 rin_l={rin4} cin_w={cin4}
+xh1 tap params: a1=1.120 r3=0.030 ph=-272 freq=4.1e9 rin_l={rin1} cin_w={cin1}
+xh2 tap params: a1=1.008 r3=0.144 ph=-290 freq=4.1e9 rin_l={rin2} cin_w={cin2}
+xh3 tap params: a1=0.874 r3=0.265 ph=-292 freq=4.1e9 rin_l={rin3} cin_w={cin3}
+xh4 tap params: a1=0.722 r3=0.378 ph=-292 freq=4.1e9 rin_l={rin4} cin_w={cin4}
 
 .control
 set failed = 0
