@@ -24,7 +24,7 @@ STARTS = {
     ("tt", 1.2, 27, 11): (5.5e-9, True),  # tt
     ("ss", 1.14, 125, 10): (6.5e-9, True),  # ss_hot
     ("ff", 1.26, -40, 12): (5.0e-9, True),  # ff_cold
-    ("ss", 1.14, -40, 10): (9.0e-9, False),  # ss_hot moved to -40 degC
+    ("ss", 1.14, -40, 10): (7.5e-9, True),  # ss_hot moved to -40 degC
 }
 OTHER_START = (9.0e-9, False)
 

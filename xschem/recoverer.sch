@@ -45,7 +45,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l21 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 220 0 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l23 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 220 30 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT w=2u l=0.5u ng=1 m=24 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT w=2u l=0.5u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 sig_type=std_logic lab=tail}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 820 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l36 sig_type=std_logic lab=pair}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l37 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1000 30 0 0 {name=l38 sig_type=std_logic lab=slice}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
@@ -80,10 +80,10 @@ T {input network, set per tap position on the instance: rin_l sets the series rp
 T {The RC also removes the third harmonic that node 4 carries before the decision} -40 -710 0 0 0.2 0.2 {}
 T {gate bias 0.77 vdd through 12 kohm, which settles the largest coupling within the window at ss_hot} 360 -540 0 0 0.2 0.2 {}
 T {pair 8u: fully switched by the weakest tap through its network. No pre-amplifier, and a small drain keeps the mirror output fast} -40 60 0 0 0.2 0.2 {}
-T {tail m=24 units of 25 uA, 600 uA: the mirror output must slew rail to rail at 4 GHz at ss_hot} 360 60 0 0 0.2 0.2 {}
+T {tail m=28 units of 25 uA, 700 uA: the mirror output must slew rail to rail at 4 GHz at ss_hot, with the spines still full at slow and cold when the bias runs 16% low} 360 60 0 0 0.2 0.2 {}
 T {mirror 10u: holds the diode near 0.45 V at ss_hot so the pair stays saturated} 560 110 0 0 0.2 0.2 {}
 T {MN1 takes the inn side, so that the slicer's one inversion leaves out in phase with the tap} 560 140 0 0 0.2 0.2 {}
-T {output coupling 54 fF against the slicer's gate. RF about 18 kohm holds the slicer at its own trip point} 960 60 0 0 0.2 0.2 {}
+T {output coupling 74 fF against the slicer's gate. RF about 18 kohm holds the slicer at its own trip point} 960 60 0 0 0.2 0.2 {}
 T {slicer 8u/12u: self-biased, so its threshold follows the pair output's mean. It drives the buffer's 150 fF coupling directly} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW_inp model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l49 sig_type=std_logic lab=inp}
@@ -113,26 +113,26 @@ C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW_gate model=cparasitic C=1.2f sp
 C {lab_pin.sym} 900 570 0 0 {name=l61 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 900 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {gate: 12 um} 920 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CW_vbn model=cparasitic C=1.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CW_vbn model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 1050 570 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1050 630 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {vbn: 15 um} 1070 640 0 0 0.2 0.2 {}
+T {vbn: 17 um} 1070 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW_diode model=cparasitic C=2.2f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l65 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 0 830 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {diode: 21.5 um} 20 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_pair model=cparasitic C=2.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_pair model=cparasitic C=2.1f spiceprefix=X}
 C {lab_pin.sym} 150 770 0 0 {name=l67 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 150 830 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {pair: 19.5 um} 170 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_tail model=cparasitic C=2.5f spiceprefix=X}
+T {pair: 20.5 um} 170 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_tail model=cparasitic C=2.7f spiceprefix=X}
 C {lab_pin.sym} 300 770 0 0 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 830 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {tail: 25 um} 320 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW_slice model=cparasitic C=2.3f spiceprefix=X}
+T {tail: 27 um} 320 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW_slice model=cparasitic C=2.4f spiceprefix=X}
 C {lab_pin.sym} 450 770 0 0 {name=l71 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 450 830 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {slice: 23 um} 470 840 0 0 0.2 0.2 {}
+T {slice: 24 um} 470 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW_out model=cparasitic C=1.4f spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 830 0 0 {name=l74 sig_type=std_logic lab=vss}
