@@ -32,8 +32,8 @@ OTHER_START = (9.0e-9, False)
 # A 60 uS conductance beside each stage's feedback resistor speeds its settling (a time constant of
 # about 1.9 ns at tt without it) while the ring starts. It is ramped out over 1.5 ns, because a quick
 # release leaves the stages off their own levels, and it carries no current from SPEEDUP_END on.
-# At ss, 1.14 V and -40 degC the stages still read about 3 mV at 7 ns with it, so that condition
-# keeps the plain start.
+# At ss, 1.14 V and -40 degC a window from 7 ns ended in a time-step failure in one mismatch sample,
+# so that condition starts at 7.5 ns.
 SPEEDUP_SIEMENS = 60e-6
 SPEEDUP_HOLD = 3e-9
 SPEEDUP_END = 4.5e-9

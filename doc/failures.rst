@@ -61,6 +61,13 @@ The tap path was then redesigned as a whole (design review findings 10 and 16). 
 * Ending the recoverer at its slicer saved 1.6 mW but left a DC threshold on a slow edge. At ss_hot with 8 samples the duty fell to 44.9% and the skew reached 17.4 ps, so the second self-biased stage stays.
 * With only two inverters between the buffer's coupling and its driver, the spine at ss, 1.14 V, -40 °C passed the 90% level by 9 mV, and 4 um on the driver's PMOS moved the duty by 5 points. A third inverter restores about 60 mV of margin.
 
+* The tap path was redesigned for latency, because its 353 ps at ss_hot turned each device's length offset into 2.25 ps of delay sigma (design review finding 39). A first cut dropped the pre-amplifier and kept two self-biased stages in the recoverer and two plain inverters in the buffer, with a 3u mirror. The mirror's diode sat at 0.35 V at ss_hot, so the pair ran in triode and no spine passed 92% of vdd. A 10u mirror and a tail of 20 to 28 units restored the swing.
+* With a self-biased stage feeding a DC-coupled pre-driver, the block bench's delay sigma at ss_hot was 2.67 ps. Turning mismatch on one group at a time gave 1.47 ps for the second self-biased stage and 1.08 ps for the pre-driver, because the pre-driver's threshold met a slow edge at the stage's own level. The pre-driver is now AC-coupled and held at its own trip point, and the recoverer's second stage was dropped (1.04 and 1.27 ps at the weak and strong drive, 40 seeds).
+* With 24 tail units the spines at ss, 1.14 V, -40 °C held in seven of eight mismatch samples, but in the sample whose constant-gm bias ran about 16% low one spine stayed above 10% of vdd and the least peak was 95.7%. The tail is 28 units and the slicer's coupling 74 fF (least peak 97.5%).
+* The pre-driver's 150 fF coupling with a 16 kohm self-bias still read 2.2 to 3.4 mV across the resistor at slow and cold, against the taps bench's 2 mV bound. The resistor is 9 kohm, and that condition takes the sped-up start from 7.5 ns (at most 1.6 mV).
+* The recoverers' tails do not keep 50 mV of saturation margin. Against the PSP model's own saturation voltage (0.255 V for a tail unit at 25 uA at ss_hot) the tail node sits near 0.18 V, a margin of about -70 mV at 25 uA a unit, -200 mV with the present bias block's 41 uA at ss_hot, and -60 to +6 mV at slow and cold. A gate bias of 0.88 vdd with a 16u pair and a 20u mirror gave +87 mV on the block bench, but the spine's least peak fell to 92.5% over 40 seeds and the delay sigma rose to 1.5 ps. Not met: the stack of mirror diode, pair and tail does not fit 1.14 V at the model's saturation voltage with the spine swing kept, and the rows stand in the pending list.
+* The recoverers and the buffers' inner stages draw about 1.8 mW a path at tt with 25 uA a unit (1.07 mW in the recoverer and 0.75 mW in the pre-driver, block bench at ss_hot sizes), against the 1.25 mW that 10 mW for eight paths allows. Most of it is the 700 uA tail, which the slow and cold swing needs, and the pre-driver's charge into the 66 um spine driver. Not met.
+
 Divider
 -------
 

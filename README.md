@@ -25,11 +25,14 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | band high edge (GHz) | at least 4.10 | 4.397 | 4.304 | 4.294 | `osc`, extracted pair and bank | met |
 | band overlap (% of step) | at least 20 | 186 | 139 | 234 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | | 8.98 to 12.05, sample 3 unmeasured | | `taps`, extracted pair and bank | pending |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 48.7 to 52.9 | 46.0 to 55.6, sample 3 unmeasured | 49.1 to 51.9 | `taps`, extracted pair and bank | pending: ss_hot |
-| spines toggling at ss, 1.14 V, -40 °C, wcs | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
-| tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.75 | `taps`, extracted pair and bank | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | 17.0 | 13.9 | 20.5 | `taps`, extracted pair and bank | stretch missed |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 2.95 to 5.29 | 2.54 to 5.01 | 2.13 to 4.70 | `taps`, extracted pair and bank, present bias (Tap path) | met |
+| tap skew without mismatch (ps) | at most 1.5 (own row) | 0.49 | 1.01 | 0.52 | `taps_nominal`, extracted pair and bank, present bias (Tap path) | met |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 50.37 to 51.89 | 49.63 to 52.14 | 50.41 to 51.69 | `taps`, extracted pair and bank, present bias (Tap path) | met |
+| spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank, present bias | met |
+| least spine peak, 8 mismatch samples (% of vdd) | at least 97 (own row) | | 98.79; 97.48 at -40 °C | | `taps`, extracted pair and bank, present bias (Tap path) | met |
+| least tail saturation margin, 8 mismatch samples (mV) | at least 50 (own row) | | -200.5; -59.7 at -40 °C | | `taps`, extracted pair and bank, present bias (Tap path) | pending |
+| tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.76 | `taps`, extracted pair and bank | met |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 15.6 | 12.5 | 19.1 | `taps`, extracted pair and bank, present bias | stretch missed |
 | hold level settling (us) | at most 1.0 (own row) | 0.333 | 0.312 | 0.285 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
@@ -56,7 +59,22 @@ The `loop` bench takes the specification's two-run form at every corner, tt incl
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous.
 
-The tap skew and duty over mismatch at ss_hot and the whole core's power at tt are not met and stand in `signoff/pending` with their figures. At ss_hot one spine of mismatch sample 3 peaks 0.2 mV under 90% of vdd, so the `taps` bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6%. These draws are new since the pair's and bank's fingers are joined (Drawn blocks), and the same seeds on Magic's netlists gave 46.3 to 54.4% duty and 5.00 to 11.82 ps of skew. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
+The whole core's power at tt and the recoverers' tail margin are not met and stand in `signoff/pending` with their figures. The logic adds about 2.5 mW to the power (`flow` bench), which the `loop` bench's core deck leaves out.
+
+### Tap path
+
+Each recoverer is a differential pair with a current-mirror load and one self-biased slicer inverter, and each buffer is a self-biased pre-driver and the spine driver, so the path from the tap to its spine holds the pair and three inverters. You set each tap position's input network on its instance in `spice/tline_osc.sp`, as in the table below. The strong taps near node 0 get a longer series resistor and a smaller coupling cap, which delays them by as much as the third harmonic advances the weak taps. Nothing is trimmed.
+
+| tap nodes | `rin_l` (rppd, 1 um wide) | `cin_w` (cap_cmim side) |
+|---|---|---|
+| 1 and 15 | 7 um | 5 um |
+| 2 and 14 | 6 um | 5.5 um |
+| 3 and 13 | 5 um | 6.5 um |
+| 4 and 12 | 4 um | 7 um |
+
+Every tail unit of the recoverer is sized for 25 uA at every corner, which the bias block's planned V/R reference gives. The tap figures in the results table were made with the present constant-gm bias block, whose units carry about 37.5 uA at tt, 41 uA at ss_hot and 0.6 of the tt current at -40 °C. They come from `signoff sim` runs of the `taps` and `taps_nominal` benches on this revision, not from the clean-clone CI run. The `taps` bench's latency from each tap's line crossing to its spine is 146, 188 and 113 ps at tt, ss_hot and ff_cold without mismatch. The `recoverer_taps` block bench at ss_hot with 25 uA a unit (one tap path, 40 mismatch seeds, scratch decks at `reltol=1e-4`) gives a delay sigma of 1.04 ps at a weak tap's drive (0.62 V) and 1.27 ps at a strong tap's (0.98 V), a duty sigma of 0.41 and 0.54 points, and a latency of 187 and 197 ps. The skew budget's 1.4 ps a path is met, and the twin's 1.2 ps is not yet met at the strong drive. Without mismatch the `taps_nominal` bench gives 1.07 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 1.02 ps at ff, 1.14 V, 125 °C with bcs passives.
+
+The recoverers and the buffers' inner stages draw about 1.8 mW a path at tt with 25 uA a unit (block bench), against the 1.25 mW a path that a 10 mW budget for eight paths allows, and the spine drivers with their spines draw 10.2 mW at tt against the spines' own 7.1 mW of C·V²·f. The tails sit near 0.18 V at ss_hot, under the PSP model's saturation voltage of 0.255 V for a unit at 25 uA, so the tail margin rows are unmet (design failures, Clock recoverer).
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
@@ -119,7 +137,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `benches/make_bands.py` turns the runs of the three corners into `python/tline/band_table.json`, from which the model bench's lock-time run takes every band, and the `osc` bench fails when one of its 48 frequencies differs from that table by more than 50 ppm (`band_table_ppm`). `tests/cases/make_corners.py` copies `bands.json` into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 5.5 ns at tt, 6.5 ns at ss_hot and 5.0 ns at ff_cold, and from 9 ns at ss_hot moved to -40 °C and at any other condition. At the three corners a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
+The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 5.5 ns at tt, 6.5 ns at ss_hot and 5.0 ns at ff_cold, from 7.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At the three corners and at ss_hot moved to -40 °C a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least cycle mean of Vds less the PSP model's own `vdss` over the recoverers' tails (`tail_margin_mv`), and the mean delay of the eight taps from each tap's rising line crossing to its spine's rising vdd/2 crossing, taken within one ring period (`latency_ps`). `python3 benches/taps.py nominal` runs the same deck and prints the skew as `skew_nominal_ps`, and the `taps_nominal` bench runs it without mismatch. Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
 The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window, drift between the halves at most 11.7 ppm, the osc bench's drift rate) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
