@@ -56,7 +56,7 @@ def hold_level_deck(corner, temperature, vdd):
 {corner.includes()}
 .temp {temperature}
 vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd 0 vbn ipump vmid vdd 0 bias
 xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 .control
 op

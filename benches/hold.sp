@@ -21,13 +21,13 @@ Vlp lp 0 {0.49 * vdd}
 Vln ln 0 {0.49 * vdd}
 
 * start from vss: bias, pump, filter and varactor
-xbiaslow en vbnlow ipumplow vmidlow vdd 0 bias
+xbiaslow en hold vbnlow ipumplow vmidlow vdd 0 bias
 xpumplow up upb dn dnb hold ipumplow vctrllow vzerolow vmidlow vdd 0 cpump
 xlpflow vctrllow vzerolow 0 lpf
 xvarlow lp ln vctrllow 0 varactor
 
 * start from vdd: the same blocks
-xbiashigh en vbnhigh ipumphigh vmidhigh vdd 0 bias
+xbiashigh en hold vbnhigh ipumphigh vmidhigh vdd 0 bias
 xpumphigh up upb dn dnb hold ipumphigh vctrlhigh vzerohigh vmidhigh vdd 0 cpump
 xlpfhigh vctrlhigh vzerohigh 0 lpf
 xvarhigh lp ln vctrlhigh 0 varactor
@@ -42,7 +42,7 @@ xion upon2 uponb vdd 0 sg13g2_inv_1
 Vdnoff dnoff 0 0
 xioffb dnoffb dnoff vdd 0 sg13g2_inv_1
 xioff dnoff2 dnoffb vdd 0 sg13g2_inv_1
-xbiasleak en vbnleak ipumpleak vmidleak vdd 0 bias
+xbiasleak en hold vbnleak ipumpleak vmidleak vdd 0 bias
 xpumpleak upon2 uponb dnoff2 dnoffb hold ipumpleak vctrlleak vzeroleak vmidleak vdd 0 cpump
 Eleak leaksrc 0 vmidleak 0 1
 Vleak leaksrc vctrlleak 0
@@ -64,8 +64,17 @@ reset
 * run both starts side by side with hold high, to 12 toggle cycles past 1.0 us
 * The level must have settled by 1.0 us, the specification's bound, so the run ends once the final
 * level has been averaged over whole toggle cycles after it.
-tran 0.1n 1.096u 0 0.5n
+* Keep the maximum step at 0.25 ns. With steps of 0.4 to 0.6 ns the varactor's NQS nodes can leave
+* their solution in one step and stop the run with a time step too small, at any corner.
+tran 0.1n 1.096u 0 0.25n
 let tfinal = 1.0u
+
+* fail a run that stopped early, whose measures would read its last sample
+if time[length(time) - 1] lt 1.0959u
+  echo error: the transient stopped before 1.096 us
+  echo hold bench: FAIL
+  quit 1
+end
 
 * take each final hold level over the 12 cycles after tfinal, and its two halves
 let final_low = missing

@@ -494,7 +494,7 @@ xpump up upb dn dnb hold ipump vctrl vzero vmid vdd 0 cpump
 xlpf vctrl vzero 0 lpf
 vline line 0 {vdd / 2}
 xvar line line vctrl 0 varactor
-xbias en vbn ipump vmid vdd 0 bias
+xbias en hold vbn ipump vmid vdd 0 bias
 xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 .ic v(vctrl)={vctrl} v(vzero)={vctrl}
 {pfd_clear("xpfd")}

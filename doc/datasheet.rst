@@ -3,7 +3,7 @@ welkin-tline datasheet
 
 welkin-tline generates a 3.90 to 4.10 GHz core clock from a 121.875 to 128.125 MHz reference in IHP SG13G2 at 1.2 V. The oscillator is a differential transmission-line ring of sixteen pi sections whose ends are joined with a Möbius crossing. A cross-coupled CMOS pair at node 0 sustains it, a 4-bit binary bank of cap_cmim capacitors selects one of 16 bands, and an inversion-mode PMOS varactor tunes within the band. The crossing places a virtual short at node 8, so the ring holds one standing wave, and eight clock recoverers at nodes 1 to 4 and 12 to 15 see the same phase (the inputs of the last four are swapped). Each recoverer drives a clock buffer onto a 150 fF spine. Tap 1's spine also clocks the divide-by-32 chain, and the other seven spines carry a passive dummy of the same load.
 
-The loop is a tristate PFD of kit flip-flops with a delay in its reset, a current-steering charge pump with a replica leg, and a second-order filter of rppd and cap_cmim. A constant-gm core biases the recoverers, and a V/R reference built on the filter resistor's rppd sets the pump current, so the loop's Icp times R follows only the supply.
+The loop is a tristate PFD of kit flip-flops with a delay in its reset, a current-steering charge pump with a replica leg, and a second-order filter of rppd and cap_cmim. A diode's voltage over an rppd biases the recoverer tails at 25 uA a unit over the corners, and a V/R reference built on the filter resistor's rppd sets the pump current, so the loop's Icp times R follows only the supply.
 
 The control logic ``tline_ctrl`` is synthesisable SystemVerilog clocked by the reference. It sequences start-up, chooses the band by a binary search that counts the divided clock against the reference, and detects lock.
 
@@ -242,7 +242,7 @@ Leaf cells
    * - ``lpf``
      - 20 kohm rppd in series with 41 pF, 1.2 pF across
    * - ``bias``
-     - constant-gm core with start-up (25 uA at tt) and a separate vbn diode for the recoverer tails (37.5 uA a unit at tt), V/R pump reference (10.4 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower
+     - constant-gm core with start-up (25 uA at tt) for the amplifiers' tails, tail reference of a diode's voltage over an rppd mirrored onto a vbn diode of two tail units (25 uA a unit), V/R pump reference (10.3 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower that runs only in hold
 
 Estimated wire loads
 ~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +480,7 @@ Every row of the specification at each corner, with the run that made it and its
 
 The ``flow`` rows come from one run that times the slow and fast Liberty together, and the ``logic`` and ``reset`` rows from the RTL, so they stand in the tt column.
 
- The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias with its 0.2 mW ``vmid`` follower take about 2 mW. The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.26 mW at the slow corner and 3.46 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
+ The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias take about 2 mW. The bias's own figures in that total predate its tail reference and its follower's hold switch, which bring it from 0.50 to 0.23 mW at tt outside hold (bias bench, schematic). The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.26 mW at the slow corner and 3.46 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
 
 Layout
 ------

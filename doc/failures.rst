@@ -94,6 +94,10 @@ Bias and filter
 
 * A PMOS-input reference amplifier at vdd/4 left its input pair without headroom on paper. The reference was moved to vdd/2 with an NMOS pair.
 * Lengthening the core's PMOS to 2 um did not cut the constant-gm current's supply sensitivity (about ±3.5%). L = 1 um was kept.
+* The constant-gm core gave each recoverer tail unit 37.5 uA at tt, 41.3 uA at ss_hot and 23.9 uA at slow and cold (bias bench, schematic), so slow and cold set the tails' size and tt burnt the rest. The tail bias now comes from its own reference.
+* A share of vdd over an rppd, as the pump's reference, gave the tail unit 21.0 uA at ss_hot and 29.7 uA at ff_cold against 25.0 uA at tt (bias bench, schematic, 128 units on vbn). The rppd's sheet resistance moves by ±10% with the passives' corner, and vdd moves by ±5% the same way. The reference voltage is now the gate voltage of an NMOS diode near its zero-temperature-coefficient current, which rises and falls with the process corner about as much as the rppd does.
+* With that diode fed from vdd through an rppd alone, the unit read -9.6% at ss_hot and +9.2% at ff_cold, because the diode's current followed vdd and the rppd. The reference's own mirror now feeds it 25 uA, and a 5 uA rppd feed only starts it, which gives -6.3% and +5.1%.
+* With the new bias the ``hold`` bench stopped at ff_cold at 0.22 us with a time step too small. The varactor's PSP NQS nodes left their solution within one step. The unchanged design did the same at ff_cold with a maximum step of 0.4 or 0.6 ns in place of 0.5 ns, and the planted fault did it at tt, so the deck had never been safe. The bench now steps at most 0.25 ns, at which the design and the fault ran clean at all three corners.
 
 Loop
 ----

@@ -20,5 +20,5 @@ xpump up upb dn dnb hold ipump vctrl vzero vmid vddp vss cpump
 xlpf vctrl vzero vss lpf
 
 * bias
-xbias en vbn ipump vmid vddi vss bias
+xbias en hold vbn ipump vmid vddi vss bias
 .ends tline_core

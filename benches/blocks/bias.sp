@@ -8,14 +8,16 @@ bias and loop filter bench
 vsup vdd 0 dc {vdd} pwl(0 0 20n 0 120n {vdd})
 vlogic vlog 0 dc {vdd} pwl(0 0 20n 0 120n {vdd})
 
-* enable from a kit buffer, low from 2 us to 3 us
+* enable from a kit buffer, low from 2 us to 3 us, and hold low
 venin enin 0 pulse({vdd} 0 2u 50p 50p 1u 10u)
 xenbuf en enin vlog 0 sg13g2_buf_1
+vholdin holdin 0 0
+xholdbuf hold holdin vlog 0 sg13g2_buf_1
 
-xbias en vbn ipump vmid vdd 0 bias
+xbias en hold vbn ipump vmid vdd 0 bias
 
-* eight recoverer tails (40 fF of gate each) and the vbn wire
-xtails ntails vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=40
+* 128 recoverer tail units (about 2 pF of gate) and the vbn wire
+xtails ntails vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=128
 vtails ntails 0 0.3
 xwire vbn 0 cparasitic C=100f
 
@@ -37,6 +39,10 @@ let missing = -1e30
 
 * run the start-up, disable and restart
 tran 0.5n 4.5u 0 2n
+if time[length(time) - 1] lt 4.4999u
+  echo fail: the transient stopped before 4.5 us
+  set failed
+end
 let vbn_on = missing
 let ib_on = missing
 let iref_on = missing
@@ -62,6 +68,8 @@ meas tran t_iref when i(vpump)=$&iref_90 rise=1
 meas tran t_vbn_again when v(vbn)=$&vbn_90 rise=2
 meas tran t_iref_again when i(vpump)=$&iref_90 rise=2
 meas tran vbn_peak max v(vbn) from=0 to=1.9u
+let vbn_peak_again = missing
+meas tran vbn_peak_again max v(vbn) from=3u to=4.4u
 meas tran iref_peak max i(vpump) from=3u to=4.4u
 meas tran vbn_off find v(vbn) at=2.9u
 meas tran ib_off avg i(vrep) from=2.5u to=2.95u
@@ -69,7 +77,7 @@ meas tran iref_off avg i(vpump) from=2.5u to=2.95u
 meas tran isup_off avg i(vsup) from=2.5u to=2.95u
 meas tran vbn_final find v(vbn) at=4.4u
 meas tran iref_final find i(vpump) at=4.4u
-foreach name vbn_on ib_on iref_on t_vbn t_iref t_vbn_again t_iref_again vbn_peak iref_peak vbn_off ib_off iref_off isup_off vbn_final iref_final
+foreach name vbn_on ib_on iref_on t_vbn t_iref t_vbn_again t_iref_again vbn_peak vbn_peak_again iref_peak vbn_off ib_off iref_off isup_off vbn_final iref_final
   let value = $name
   if value = missing
     echo fail: measure $name found no event
@@ -81,6 +89,14 @@ let startup_iref_ns = (t_iref - 20n) * 1e9
 let restart_vbn_ns = (t_vbn_again - 3u) * 1e9
 let restart_iref_ns = (t_iref_again - 3u) * 1e9
 let vbn_overshoot_pct = (vbn_peak / vbn_on - 1) * 100
+let vbn_restart_overshoot_pct = (vbn_peak_again / vbn_final - 1) * 100
+
+* find the last sample more than 1% from the settled vbn, after the supply ramp and after the restart
+let outside_on = (abs(v(vbn) - vbn_on) gt 0.01 * vbn_on) * (time lt 1.9u)
+let outside_again = (abs(v(vbn) - vbn_final) gt 0.01 * vbn_final) * (time gt 3u) * (time lt 4.4u)
+let settle_vbn_ns = (vecmax(time * outside_on) - 20n) * 1e9
+let restart_settle_vbn_ns = (vecmax(time * outside_again) - 3u) * 1e9
+print settle_vbn_ns restart_settle_vbn_ns vbn_restart_overshoot_pct
 let iref_overshoot_pct = (iref_peak / iref_on - 1) * 100
 let vbn_off_mv = vbn_off * 1e3
 let ib_off_na = ib_off * 1e9
@@ -100,18 +116,36 @@ if vbn_off > 0.05
   echo fail: vbn not pulled to vss with en low
   set failed
 end
+if settle_vbn_ns > 1000 | restart_settle_vbn_ns > 1000
+  echo fail: vbn is not within 1% of its level 1 us after the enable
+  set failed
+end
+if vbn_overshoot_pct > 1 | vbn_restart_overshoot_pct > 1
+  echo fail: vbn overshoots its level by more than 1%
+  set failed
+end
 
-* find the operating point
+* find the operating point with hold low
 op
+let unit_ua = -i(vtails) / 128 * 1e6
 let ib_ua = i(vrep) * 1e6
 let iref_ua = i(vpump) * 1e6
-let vmid = v(vmid)
-let vmid_error_pct = (v(vmid) / v(vdd) - 0.5) * 100
 let vbn = v(vbn)
 let power_uw = -i(vsup) * v(vdd) * 1e6
 let supply = v(vdd)
 let kick = v(xbias.kick)
-print supply ib_ua iref_ua vmid vmid_error_pct vbn power_uw kick
+print supply unit_ua ib_ua iref_ua vbn power_uw kick
+
+* find it again with hold high, where the follower runs
+alter vholdin dc = $&op1.supply
+op
+let vmid = v(vmid)
+let vmid_error_pct = (v(vmid) / v(vdd) - 0.5) * 100
+let power_hold_uw = -i(vsup) * v(vdd) * 1e6
+let follower_ua = (power_hold_uw - op1.power_uw) / op1.supply
+let unit_hold_ua = -i(vtails) / 128 * 1e6
+print vmid vmid_error_pct power_hold_uw follower_ua unit_hold_ua
+alter vholdin dc = 0
 
 * sweep the supply over its range
 dc vsup 1.14 1.26 0.01

@@ -28,7 +28,7 @@ Xvar p0 n0 vctrl 0 varactor
 Iall n0 p0 dc 0 ac 1
 
 * recoverers at the taps, with their bias
-Xbias vdd vbn ipump vmid vdd 0 bias
+Xbias vdd 0 vbn ipump vmid vdd 0 bias
 XPL ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 Xrec0 p1 n1 vbn rec0 vdd 0 recoverer
 Xrec1 p2 n2 vbn rec1 vdd 0 recoverer

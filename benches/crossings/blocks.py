@@ -17,7 +17,7 @@ EXPECTED = {
     "pump": ["mismatch_pct_max", "hold_up", "hold_dn", "ratio_0p6", "failed"],
     "pfd": ["up_width", "dn_width", "q_0", "icp_slope", "failed"],
     "varactor": ["cctrl_1meg_v0p3", "cctrl_1meg_v0p6", "cctrl_1meg_v0p9", "fails"],
-    "bias": ["startup_vbn_ns", "vmid_error_pct", "iref_ua", "r_kohm", "c1_pf", "c2_pf"],
+    "bias": ["startup_vbn_ns", "restart_settle_vbn_ns", "unit_ua", "vmid_error_pct", "iref_ua", "r_kohm", "c1_pf", "c2_pf"],
     "start": ["loopgain_c0", "loopgain_c7", "loopgain_c8", "loopgain_c15", "fails"],
 }
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.{}]*)\s*=\s*([-+0-9.eE]+)\s*$")

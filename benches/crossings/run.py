@@ -90,6 +90,8 @@ INFO = [
     ("PFD and pump", "blocks", "pump_ratio_0p6"),
     ("hold path", "hold", "hold_error_mv"),
     ("bias and filter", "blocks", "bias_startup_vbn_ns"),
+    ("bias and filter", "blocks", "bias_unit_ua"),
+    ("bias and filter", "blocks", "bias_restart_settle_vbn_ns"),
     ("bias and filter", "blocks", "bias_iref_ua"),
     ("bias and filter", "blocks", "bias_vmid_error_pct"),
     ("bias and filter", "blocks", "bias_r_kohm"),

@@ -130,7 +130,7 @@ def tank_deck(corner, code, vctrl, common_mode):
 vdd vdd 0 {vdd}
 vctl vctrl 0 {vctrl:.5f}
 {levels}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd 0 vbn ipump vmid vdd 0 bias
 xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vp p0 0 dc {common_mode:.5f} ac 1
 vn n0 0 dc {common_mode:.5f}
@@ -158,7 +158,7 @@ def pump_deck(corner, vctrl):
     return f"""* pump and filter noise at {vctrl:.4f} V
 {corner.includes()}
 vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd hold vbn ipump vmid vdd 0 bias
 xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vhold hold 0 0
 vupin upin 0 {vdd}
@@ -188,7 +188,7 @@ def taps_deck(corner, common_mode):
     return f"""* recoverer noise at its crossing
 {corner.includes()}
 vdd vdd 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd 0 vbn ipump vmid vdd 0 bias
 xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vcm cm 0 {common_mode:.5f}
 vin inp cm dc 0 ac 1

@@ -57,7 +57,7 @@ def _drive(name, node, vdd, level):
 def _supply_and_bias(vdd, hold):
     """Supply, the bias block with the recoverers' tail gates on vbn, and the hold level."""
     return (f"vdd vdd 0 {vdd}\n"
-            "xbias vdd vbn ipump vmid vdd 0 bias\n"
+            "xbias vdd hold vbn ipump vmid vdd 0 bias\n"
             "xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1\n"
             f"vhold hold 0 {vdd if hold else 0}")
 
@@ -94,7 +94,7 @@ def pfd_deck(corner, vctrl):
 {corner.includes()}
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd hold vbn ipump vmid vdd 0 bias
 xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vhold hold 0 0
 vrefsrc ref_in 0 pulse(0 {vdd} {PFD_FIRST_EDGE} 50p 50p {period / 2 - 50e-12} {period})
@@ -134,7 +134,7 @@ def offset_deck(corner, vctrl):
 {corner.includes()}
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-xbias vdd vbn ipump vmid vdd 0 bias
+xbias vdd hold vbn ipump vmid vdd 0 bias
 xbnload 0 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vhold hold 0 0
 vrstsrc rst_in 0 pwl(0 0 1n 0 1.05n {vdd})

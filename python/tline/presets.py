@@ -40,7 +40,7 @@ def oscillator(corner, code, vctrl, name="xo", shift=(0.0, 0.0)):
         lines.append(f"vb{bit} b{bit} 0 {vdd if value else 0}")
     lines += [
         "vddi_sense vdd vddi 0",
-        "xbias vdd vbn ipump vmid vddi 0 bias",
+        "xbias vdd 0 vbn ipump vmid vddi 0 bias",
         "xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
         f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 ck0 "
         + " ".join(OSCILLATOR_SUPPLIES) + " 0 tline_osc",
