@@ -21,10 +21,10 @@ STEP = 4.8e-12
 # every mismatch sample's worst offset reads at most 1.5 mV, three quarters of its bound. Any other
 # condition, such as a crossing, takes the longest start without the speed-up.
 STARTS = {
-    ("tt", 1.2, 27, 11): (5.5e-9, True),  # tt
+    ("tt", 1.2, 27, 11): (4.5e-9, True),  # tt
     ("ss", 1.14, 125, 10): (6.5e-9, True),  # ss_hot
-    ("ff", 1.26, -40, 12): (5.0e-9, True),  # ff_cold
-    ("ss", 1.14, -40, 10): (7.5e-9, True),  # ss_hot moved to -40 degC
+    ("ff", 1.26, -40, 12): (4.5e-9, True),  # ff_cold
+    ("ss", 1.14, -40, 10): (8.5e-9, True),  # ss_hot moved to -40 degC
 }
 OTHER_START = (9.0e-9, False)
 
@@ -32,8 +32,8 @@ OTHER_START = (9.0e-9, False)
 # A 60 uS conductance beside each stage's feedback resistor speeds its settling (a time constant of
 # about 1.9 ns at tt without it) while the ring starts. It is ramped out over 1.5 ns, because a quick
 # release leaves the stages off their own levels, and it carries no current from SPEEDUP_END on.
-# At ss, 1.14 V and -40 degC a window from 7 ns ended in a time-step failure in one mismatch sample,
-# so that condition starts at 7.5 ns.
+# No window starts before SPEEDUP_END. At ss, 1.14 V and -40 degC the recoverer's 108 fF slicer
+# coupling still reads up to 1.7 mV from 8 ns, so that condition starts at 8.5 ns.
 SPEEDUP_SIEMENS = 60e-6
 SPEEDUP_HOLD = 3e-9
 SPEEDUP_END = 4.5e-9

@@ -187,12 +187,12 @@ C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {6 pF damps the follower while the hold switches are open} 3840 190 0 0 0.2 0.2 {}
 T {vmid follower, sources and sinks the hold current, on only in hold} 3300 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MN3 w=2u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MN3 w=8u l=0.5u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 620 0 0 {name=l123 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 650 0 0 {name=l124 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 220 680 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 650 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {vbn diode, two tail units at about 27 uA each from MT2, so a tail unit with its drain at 0.3 V carries 25 uA} 240 690 0 0 0.2 0.2 {}
+T {vbn diode, two tail units (8u/0.5u, two fingers) at about 27 uA each from MT2. A tail unit with its drain at 0.3 V carries 26.2 uA at tt, 24.9 uA at ss_hot and 27.4 uA at ff_cold} 240 690 0 0 0.2 0.2 {}
 T {The recoverer tails put about 2 pF on vbn. They hang on this diode outside the reference's loop, which would otherwise ring with them} 240 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=ME4 w=1u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 0 {name=l127 sig_type=std_logic lab=vbn}
@@ -370,10 +370,10 @@ C {sg13g2_pr/cap_cpara.sym} 1900 1100 0 0 {name=CW_ttail model=cparasitic C=0.9f
 C {lab_pin.sym} 1900 1070 0 0 {name=l161 sig_type=std_logic lab=ttail}
 C {lab_pin.sym} 1900 1130 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {ttail: 9 um} 1920 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2050 1100 0 0 {name=CW_vbn model=cparasitic C=1.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2050 1100 0 0 {name=CW_vbn model=cparasitic C=1.8f spiceprefix=X}
 C {lab_pin.sym} 2050 1070 0 0 {name=l163 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2050 1130 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {vbn: 16 um} 2070 1140 0 0 0.2 0.2 {}
+T {vbn: 18 um} 2070 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 1100 0 0 {name=CW_vdiv model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 2200 1070 0 0 {name=l165 sig_type=std_logic lab=vdiv}
 C {lab_pin.sym} 2200 1130 0 0 {name=l166 sig_type=std_logic lab=vss}

@@ -29,38 +29,38 @@ C {lab_pin.sym} 400 -570 0 0 {name=l10 sig_type=std_logic lab=gate}
 C {sg13g2_pr/rhigh.sym} 600 -600 0 0 {name=RG2 w=0.5u l=4u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l11 sig_type=std_logic lab=an}
 C {lab_pin.sym} 600 -570 0 0 {name=l12 sig_type=std_logic lab=gate}
-C {sg13g2_pr/rhigh.sym} 800 -600 0 0 {name=RT w=0.5u l=9u model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 800 -600 0 0 {name=RT w=0.5u l=5u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -630 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 -570 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB w=0.5u l=29.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l15 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1000 -570 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=an}
 C {lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 20 30 0 0 {name=l20 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MN2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l21 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 220 0 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -30 0 0 {name=l23 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 220 30 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT w=2u l=0.5u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MT w=8u l=0.5u ng=2 m=26 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 0 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1 w=20u l=0.13u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l29 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 620 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l32 sig_type=std_logic lab=diode}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 w=10u l=0.13u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 w=20u l=0.13u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 820 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l36 sig_type=std_logic lab=pair}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l37 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 1000 30 0 0 {name=l38 sig_type=std_logic lab=slice}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RF w=0.5u l=6u model=rhigh body=vss b=0 m=1 spiceprefix=X}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 220 220 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 280 0 0 {name=l48 sig_type=std_logic lab=out}
 T {input network, set per tap position on the instance: rin_l sets the series rppd and cin_w the side of the coupling cap. The strong taps get a longer resistor and a smaller cap, so every position reaches the pair with the same amplitude and delay} -40 -740 0 0 0.2 0.2 {}
 T {The RC also removes the third harmonic that node 4 carries before the decision} -40 -710 0 0 0.2 0.2 {}
-T {gate bias 0.77 vdd through 12 kohm, which settles the largest coupling within the window at ss_hot} 360 -540 0 0 0.2 0.2 {}
-T {pair 8u: fully switched by the weakest tap through its network. No pre-amplifier, and a small drain keeps the mirror output fast} -40 60 0 0 0.2 0.2 {}
-T {tail m=28 units of 25 uA, 700 uA: the mirror output must slew rail to rail at 4 GHz at ss_hot, with the spines still full at slow and cold when the bias runs 16% low} 360 60 0 0 0.2 0.2 {}
-T {mirror 10u: holds the diode near 0.45 V at ss_hot so the pair stays saturated} 560 110 0 0 0.2 0.2 {}
+T {gate bias 0.86 vdd: lifts the tail node to about 0.27 V at ss_hot, 50 mV and more above the tail's saturation voltage in every sample. The shorter RT also settles the couplings sooner} 360 -540 0 0 0.2 0.2 {}
+T {pair 10u: fully switched by the weakest tap through its network, with less gate drive than 8u needs, so the tail node sits higher. No pre-amplifier} -40 60 0 0 0.2 0.2 {}
+T {tail m=26 units of 25 uA, 650 uA: the mirror output must still slew rail to rail at 4 GHz at ss_hot and at slow and cold. The unit is 8u/0.5u in two fingers, whose saturation voltage is 0.18 V at ss_hot against 0.255 V for a 2u unit. The bias's vbn diode is built of the same unit} 360 60 0 0 0.2 0.2 {}
+T {mirror 20u: holds the diode near 0.50 V at ss_hot, so the pair keeps its drain above the raised gate bias less a threshold} 560 110 0 0 0.2 0.2 {}
 T {MN1 takes the inn side, so that the slicer's one inversion leaves out in phase with the tap} 560 140 0 0 0.2 0.2 {}
-T {output coupling 74 fF against the slicer's gate. RF about 18 kohm holds the slicer at its own trip point} 960 60 0 0 0.2 0.2 {}
+T {output coupling 108 fF against the slicer's gate, so the slicer sees more of the pair's swing at 650 uA. RF about 18 kohm holds the slicer at its own trip point and settles by 8.5 ns at slow and cold} 960 60 0 0 0.2 0.2 {}
 T {slicer 8u/12u: self-biased, so its threshold follows the pair output's mean. It drives the buffer's 150 fF coupling directly} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW_inp model=cparasitic C=0.3f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l49 sig_type=std_logic lab=inp}
@@ -101,38 +101,38 @@ C {sg13g2_pr/cap_cpara.sym} 450 600 0 0 {name=CW_fn model=cparasitic C=1.1f spic
 C {lab_pin.sym} 450 570 0 0 {name=l55 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 450 630 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {fn: 11 um} 470 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW_ap model=cparasitic C=1.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW_ap model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l57 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 600 630 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ap: 16 um} 620 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 600 0 0 {name=CW_an model=cparasitic C=1.6f spiceprefix=X}
+T {ap: 16.5 um} 620 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 750 600 0 0 {name=CW_an model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 750 570 0 0 {name=l59 sig_type=std_logic lab=an}
 C {lab_pin.sym} 750 630 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {an: 16 um} 770 640 0 0 0.2 0.2 {}
+T {an: 16.5 um} 770 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW_gate model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l61 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 900 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {gate: 12 um} 920 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CW_vbn model=cparasitic C=1.7f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CW_vbn model=cparasitic C=2.9f spiceprefix=X}
 C {lab_pin.sym} 1050 570 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1050 630 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {vbn: 17 um} 1070 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW_diode model=cparasitic C=2.2f spiceprefix=X}
+T {vbn: 29 um} 1070 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW_diode model=cparasitic C=3.0f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l65 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 0 830 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {diode: 21.5 um} 20 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_pair model=cparasitic C=2.1f spiceprefix=X}
+T {diode: 29.5 um} 20 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW_pair model=cparasitic C=2.5f spiceprefix=X}
 C {lab_pin.sym} 150 770 0 0 {name=l67 sig_type=std_logic lab=pair}
 C {lab_pin.sym} 150 830 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {pair: 20.5 um} 170 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_tail model=cparasitic C=2.7f spiceprefix=X}
+T {pair: 25 um} 170 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW_tail model=cparasitic C=4.0f spiceprefix=X}
 C {lab_pin.sym} 300 770 0 0 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 830 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {tail: 27 um} 320 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW_slice model=cparasitic C=2.4f spiceprefix=X}
+T {tail: 40 um} 320 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW_slice model=cparasitic C=2.6f spiceprefix=X}
 C {lab_pin.sym} 450 770 0 0 {name=l71 sig_type=std_logic lab=slice}
 C {lab_pin.sym} 450 830 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {slice: 24 um} 470 840 0 0 0.2 0.2 {}
+T {slice: 25.5 um} 470 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW_out model=cparasitic C=1.4f spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 830 0 0 {name=l74 sig_type=std_logic lab=vss}

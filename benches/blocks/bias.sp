@@ -16,15 +16,15 @@ xholdbuf hold holdin vlog 0 sg13g2_buf_1
 
 xbias en hold vbn ipump vmid vdd 0 bias
 
-* 128 recoverer tail units (about 2 pF of gate) and the vbn wire
-xtails ntails vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=128
+* the eight recoverers' 208 tail units (about 8 pF of gate) and the vbn wire
+xtails ntails vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=208
 vtails ntails 0 0.3
 xwire vbn 0 cparasitic C=100f
 
 * replica of the vbn diode for Ib, drain held at vbn
 erep nrep 0 vbn 0 1
 vrep nrep nrepd 0
-xrep nrepd vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xrep nrepd vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 
 * pump input, a diode-connected nmos
 vpump ipump npump 0
@@ -127,7 +127,7 @@ end
 
 * find the operating point with hold low
 op
-let unit_ua = -i(vtails) / 128 * 1e6
+let unit_ua = -i(vtails) / 208 * 1e6
 let ib_ua = i(vrep) * 1e6
 let iref_ua = i(vpump) * 1e6
 let vbn = v(vbn)
@@ -143,7 +143,7 @@ let vmid = v(vmid)
 let vmid_error_pct = (v(vmid) / v(vdd) - 0.5) * 100
 let power_hold_uw = -i(vsup) * v(vdd) * 1e6
 let follower_ua = (power_hold_uw - op1.power_uw) / op1.supply
-let unit_hold_ua = -i(vtails) / 128 * 1e6
+let unit_hold_ua = -i(vtails) / 208 * 1e6
 print vmid vmid_error_pct power_hold_uw follower_ua unit_hold_ua
 alter vholdin dc = 0
 

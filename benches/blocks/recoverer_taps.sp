@@ -19,7 +19,7 @@ vbuf vbuf 0 {vdd}
 * The bias diode stands for the shared bias block, so it carries no mismatch.
 vbias biassup 0 {vdd}
 ibias biassup vbn {ibn}
-xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 mm_ok=0
+xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1 mm_ok=0
 
 vsp1 sp1 0 dc {vcm} ac 0.5 sin({vcm} {a1/2} {freq} 0 0 90)
 vsp3 spx sp1 dc 0 sin(0 {a1*r3/2} {3*freq} 0 0 {ph+90})
