@@ -226,9 +226,9 @@ Leaf cells
    * - ``varactor``
      - 2 x 33 PMOS fingers of 1 um x 0.7 um, gates AC-coupled through 2.4 pF and held near 0.13 V; vctrl on source, drain and well
    * - ``recoverer``
-     - rppd input filter, resistor-loaded pre-amplifier, NMOS pair with PMOS mirror, then two AC-coupled inverters each held at its own trip point by an rhigh
+     - rppd and cap_cmim input network set per tap position, 10 um NMOS pair with a 20 um PMOS mirror and a tail of 26 units of 8/0.5 um, and an 8/12 um slicer AC-coupled through 108 fF and held at its own trip point by an rhigh
    * - ``clkbuf``
-     - AC-coupled 4/6 um inverter held at its own trip point by an rhigh, inverters of 4/6 um and 6/9 um, and a 16/23 um spine driver
+     - 150 fF coupling into a 12/18 um pre-driver held at its own trip point by an rhigh, and a 24/42 um spine driver
    * - ``divin``
      - 5 um x 5 um cap_cmim coupling into three inverters (3/6 um, the last 2/6 um), the first self-biased by a 24 kohm rhigh; it restores a full-swing clock from tap 1's spine whatever its level. Each other spine carries a dummy of its coupling and first gates, held near the trip point by two rhigh, which does not switch
    * - ``div2``

@@ -65,8 +65,14 @@ The tap path was then redesigned as a whole (design review findings 10 and 16). 
 * With a self-biased stage feeding a DC-coupled pre-driver, the block bench's delay sigma at ss_hot was 2.67 ps. Turning mismatch on one group at a time gave 1.47 ps for the second self-biased stage and 1.08 ps for the pre-driver, because the pre-driver's threshold met a slow edge at the stage's own level. The pre-driver is now AC-coupled and held at its own trip point, and the recoverer's second stage was dropped (1.04 and 1.27 ps at the weak and strong drive, 40 seeds).
 * With 24 tail units the spines at ss, 1.14 V, -40 °C held in seven of eight mismatch samples, but in the sample whose constant-gm bias ran about 16% low one spine stayed above 10% of vdd and the least peak was 95.7%. The tail is 28 units and the slicer's coupling 74 fF (least peak 97.5%).
 * The pre-driver's 150 fF coupling with a 16 kohm self-bias still read 2.2 to 3.4 mV across the resistor at slow and cold, against the taps bench's 2 mV bound. The resistor is 9 kohm, and that condition takes the sped-up start from 7.5 ns (at most 1.6 mV).
-* The recoverers' tails do not keep 50 mV of saturation margin. Against the PSP model's own saturation voltage (0.255 V for a tail unit at 25 uA at ss_hot) the tail node sits near 0.18 V, a margin of about -70 mV at 25 uA a unit, -200 mV with the present bias block's 41 uA at ss_hot, and -60 to +6 mV at slow and cold. A gate bias of 0.88 vdd with a 16u pair and a 20u mirror gave +87 mV on the block bench, but the spine's least peak fell to 92.5% over 40 seeds and the delay sigma rose to 1.5 ps. Not met: the stack of mirror diode, pair and tail does not fit 1.14 V at the model's saturation voltage with the spine swing kept, and the rows stand in the pending list.
+* The recoverers' tails did not keep 50 mV of saturation margin. Against the PSP model's own saturation voltage (0.255 V for a 2u/0.5u tail unit at 25 uA at ss_hot) the tail node sat near 0.18 V, a margin of about -70 mV at 25 uA a unit, -200 mV with the constant-gm bias's 41 uA at ss_hot, and -60 to +6 mV at slow and cold. A gate bias of 0.88 vdd with a 16u pair and a 20u mirror gave +87 mV on the block bench, but the spine's least peak fell to 92.5% over 40 seeds and the delay sigma rose to 1.5 ps. The tail unit is now 8u/0.5u in two fingers, whose saturation voltage is 0.181 V at ss_hot and 0.114 V at slow and cold, and the bias's vbn diode is built of the same unit. The tail is 26 units, the pair 10u, the mirror 20u and the gate bias 0.86 vdd, which lifts the tail node to about 0.27 V at ss_hot. The least margin is 68.6 mV at ss_hot and 100.9 mV at slow and cold over 8 mismatch samples (``taps`` bench, extracted pair and bank, the bias block's tail reference).
 * The recoverers and the buffers' inner stages draw about 1.8 mW a path at tt with 25 uA a unit (1.07 mW in the recoverer and 0.75 mW in the pre-driver, block bench at ss_hot sizes), against the 1.25 mW that 10 mW for eight paths allows. Most of it is the 700 uA tail, which the slow and cold swing needs, and the pre-driver's charge into the 66 um spine driver. Not met.
+* The 8u tail unit alone, with the 28-unit tail, the 8u pair and the 0.77 vdd gate bias, left -30 mV at ss_hot on the block bench. A wider pair and a higher gate bias each raised the tail node by 20 to 35 mV, but with 20 tail units the pair then ran closer to triode against its mirror diode, and the spine's low level at slow and cold rose from 8 to 18% of vdd. The 20u mirror lifts the diode to about 0.50 V at ss_hot and gave the pair its headroom back.
+* A lighter slicer coupling (46 fF) with 20 tail units was tried so that less current would slew the pair's output. The slicer then saw less of the swing, and the spine at slow and cold stayed 17 to 27% of vdd above ground on the block bench. The coupling is 108 fF.
+* With 16 to 20 tail units, each 0.06 mW a path less per 2 units at tt, the spine at slow and cold kept 8 to 38% of vdd at its low level on the block bench, whatever the pair, mirror and gate bias. The tail stays at 26 units.
+* A smaller pre-driver (10u/15u) and spine driver (20u/36u) saved 1.4 mW in all at tt, but the least spine peak at ss_hot fell to 96.7% (3 of 8 samples under 97%) and 2 of 8 samples at slow and cold read up to 2.06 mV across the pre-driver's feedback resistor (``taps`` bench). The buffer keeps 12u/18u and 24u/42u. Smaller spine drivers trade the peak at ss_hot against the low level at slow and cold through their P/N ratio, and no ratio met both below 24u/42u.
+* The 108 fF slicer coupling settles more slowly than the 74 fF one. At slow and cold the worst slicer read 1.72 mV from 8 ns against the 1.5 mV that sets the start, so that condition starts at 8.5 ns (at most 1.38 mV). At tt and ff_cold the stages settle by the end of the speed-up, and both start at 4.5 ns.
+* The whole core's power is still not met. The tap path as built draws about 3.2 mW a path at tt (tail 0.82, slicer 0.37, pre-driver 0.77, spine driver with its spine 1.27, ``taps`` bench), and the spine alone takes 0.89 mW. The spine driver that keeps the peak at ss_hot sets the pre-driver's load, and the tail that keeps the low level at slow and cold sets the recoverer's, so neither can be cut in this topology. Not met: 25.8 mW for the recoverers, buffers and spine drivers at tt against the 19.5 mW budgeted.
 
 Divider
 -------

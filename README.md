@@ -25,14 +25,14 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | band high edge (GHz) | at least 4.10 | 4.397 | 4.304 | 4.294 | `osc`, extracted pair and bank | met |
 | band overlap (% of step) | at least 20 | 186 | 139 | 234 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 2.95 to 5.29 | 2.54 to 5.01 | 2.13 to 4.70 | `taps`, extracted pair and bank, present bias (Tap path) | met |
-| tap skew without mismatch (ps) | at most 1.5 (own row) | 0.49 | 1.01 | 0.52 | `taps_nominal`, extracted pair and bank, present bias (Tap path) | met |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 50.37 to 51.89 | 49.63 to 52.14 | 50.41 to 51.69 | `taps`, extracted pair and bank, present bias (Tap path) | met |
-| spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank, present bias | met |
-| least spine peak, 8 mismatch samples (% of vdd) | at least 97 (own row) | | 98.79; 97.48 at -40 °C | | `taps`, extracted pair and bank, present bias (Tap path) | met |
-| least tail saturation margin, 8 mismatch samples (mV) | at least 50 (own row) | | -200.5; -59.7 at -40 °C | | `taps`, extracted pair and bank, present bias (Tap path) | pending |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 2.68 to 5.34 | 2.39 to 4.82 | 2.61 to 4.94 | `taps`, extracted pair and bank (Tap path) | met |
+| tap skew without mismatch (ps) | at most 1.5 (own row) | 0.31 | 0.45 | 0.46 | `taps_nominal`, extracted pair and bank (Tap path) | met |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 50.07 to 51.27 | 49.70 to 52.02 | 50.20 to 51.19 | `taps`, extracted pair and bank (Tap path) | met |
+| spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
+| least spine peak, 8 mismatch samples (% of vdd) | at least 97 (own row) | | 97.62; 98.50 at -40 °C | | `taps`, extracted pair and bank (Tap path) | met |
+| least tail saturation margin, 8 mismatch samples (mV) | at least 50 (own row) | | 68.6; 100.9 at -40 °C | | `taps`, extracted pair and bank (Tap path) | met |
 | tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.76 | `taps`, extracted pair and bank | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | 15.6 | 12.5 | 19.1 | `taps`, extracted pair and bank, present bias | stretch missed |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 14.6 | 12.1 | 17.8 | `taps`, extracted pair and bank (Tap path) | stretch missed |
 | hold level settling (us) | at most 1.0 (own row) | 0.333 | 0.312 | 0.285 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
@@ -60,7 +60,7 @@ The `loop` bench takes the specification's two-run form at every corner, tt incl
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
-The whole core's power at tt and the recoverers' tail margin are not met and stand in `signoff/pending` with their figures. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out.
+The whole core's power at tt is not met and stands in `signoff/pending` with its figures. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out.
 
 ### Tap path
 
@@ -73,9 +73,13 @@ Each recoverer is a differential pair with a current-mirror load and one self-bi
 | 3 and 13 | 5 um | 6.5 um |
 | 4 and 12 | 4 um | 7 um |
 
-Every tail unit of the recoverer is sized for 25 uA at every corner, which the bias block's planned V/R reference gives. The tap figures in the results table were made with the present constant-gm bias block, whose units carry about 37.5 uA at tt, 41 uA at ss_hot and 0.6 of the tt current at -40 °C. They come from `signoff sim` runs of the `taps` and `taps_nominal` benches on this revision, not from the clean-clone CI run. The `taps` bench's latency from each tap's line crossing to its spine is 146, 188 and 113 ps at tt, ss_hot and ff_cold without mismatch. The `recoverer_taps` block bench at ss_hot with 25 uA a unit (one tap path, 40 mismatch seeds, scratch decks at `reltol=1e-4`) gives a delay sigma of 1.04 ps at a weak tap's drive (0.62 V) and 1.27 ps at a strong tap's (0.98 V), a duty sigma of 0.41 and 0.54 points, and a latency of 187 and 197 ps. The skew budget's 1.4 ps a path is met, and the twin's 1.2 ps is not yet met at the strong drive. Without mismatch the `taps_nominal` bench gives 1.07 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 1.02 ps at ff, 1.14 V, 125 °C with bcs passives.
+Each recoverer's tail is 26 units of 8u/0.5u in two fingers, and the bias block's vbn diode is built of the same unit, so every unit carries about 25 uA at every corner (26.2 uA at tt, 24.9 uA at ss_hot and 27.4 uA at ff_cold with its drain at 0.3 V, bias bench, schematic). The 8 um unit saturates at 0.181 V at ss_hot, against 0.255 V for a 2 um unit. With a 10u pair, a 20u mirror and a gate bias of 0.86 vdd, the tail node sits near 0.27 V at ss_hot, and every tail keeps at least 68.6 mV above the model's saturation voltage there and 100.9 mV at slow and cold. The pair's output reaches the slicer through 108 fF. The buffer is a 150 fF coupling into a self-biased 12u/18u pre-driver and a 24u/42u spine driver.
 
-The recoverers and the buffers' inner stages draw about 1.8 mW a path at tt with 25 uA a unit (block bench), against the 1.25 mW a path that a 10 mW budget for eight paths allows, and the spine drivers with their spines draw 10.2 mW at tt against the spines' own 7.1 mW of C·V²·f. The tails sit near 0.18 V at ss_hot, under the PSP model's saturation voltage of 0.255 V for a unit at 25 uA, so the tail margin rows are unmet (design failures, Clock recoverer).
+The tap figures in the results table come from `signoff sim` runs of the `taps` and `taps_nominal` benches on this revision, with the bias block's tail reference, not from the clean-clone CI run. The `taps` bench's latency from each tap's line crossing to its spine is 161, 200 and 127 ps at tt, ss_hot and ff_cold without mismatch. At ss_hot moved to -40 °C its 8 mismatch samples give 1.98 to 4.98 ps of skew and 49.39 to 51.73% duty. Without mismatch the `taps_nominal` bench gives 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives. The wider pair loads each tap a little more, so the ring at tt runs at 3.9904 GHz against 3.9936 GHz with the former 8u pair (`taps` bench, nominal sample). The committed band and block tables predate that shift.
+
+On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, read from 8 to 10 ns) the delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V), with a latency of 193 and 204 ps. The first 40 seeds give 1.17 and 1.19 ps, and the same decks give 1.11 and 1.04 ps for the former sizes, so the difference is about the spread of the estimate itself. The skew budget's 1.4 ps a path is met, and the twin's 1.2 ps is met only at its limit at the weak drive. The block bench itself (`make block BLOCK=recoverer_taps CORNER=ss_hot`) reads 198.4 to 198.7 ps of delay and at most 0.46 ps between tap positions. Its duty of 54.0 to 54.2% is read from 3 ns, before the slicer's coupling has settled.
+
+The recoverers, buffers and spine drivers draw 25.8 mW at tt (`taps` bench: recoverers 9.55, buffers' inner stages and spine dummies 6.12, spine drivers with their spines 10.15), against the 19.5 mW budgeted. The spines alone take 7.1 mW. The spine driver that holds the peak at ss_hot and the tail that holds the low level at slow and cold set most of the rest, so the total power row stays unmet (design failures, Clock recoverer).
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
@@ -138,7 +142,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `benches/make_bands.py` turns the runs of the three corners into `python/tline/band_table.json`, from which the model bench's lock-time run takes every band, and the `osc` bench fails when one of its 48 frequencies differs from that table by more than 50 ppm (`band_table_ppm`). `tests/cases/make_corners.py` copies `bands.json` into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 5.5 ns at tt, 6.5 ns at ss_hot and 5.0 ns at ff_cold, from 7.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At the three corners and at ss_hot moved to -40 °C a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least cycle mean of Vds less the PSP model's own `vdss` over the recoverers' tails (`tail_margin_mv`), and the mean delay of the eight taps from each tap's rising line crossing to its spine's rising vdd/2 crossing, taken within one ring period (`latency_ps`). `python3 benches/taps.py nominal` runs the same deck and prints the skew as `skew_nominal_ps`, and the `taps_nominal` bench runs it without mismatch. Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
+The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 4.5 ns at tt and ff_cold and 6.5 ns at ss_hot, from 8.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At the three corners and at ss_hot moved to -40 °C a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least cycle mean of Vds less the PSP model's own `vdss` over the recoverers' tails (`tail_margin_mv`), and the mean delay of the eight taps from each tap's rising line crossing to its spine's rising vdd/2 crossing, taken within one ring period (`latency_ps`). `python3 benches/taps.py nominal` runs the same deck and prints the skew as `skew_nominal_ps`, and the `taps_nominal` bench runs it without mismatch. Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
 The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window, drift between the halves at most 11.7 ppm, the osc bench's drift rate) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
