@@ -73,7 +73,7 @@ Each recoverer is a differential pair with a current-mirror load and one self-bi
 | 3 and 13 | 5 um | 6.5 um |
 | 4 and 12 | 4 um | 7 um |
 
-Each recoverer's tail is 26 units of 8u/0.5u in two fingers, and the bias block's vbn diode is built of the same unit, so every unit carries about 25 uA at every corner (26.2 uA at tt, 24.9 uA at ss_hot and 27.4 uA at ff_cold with its drain at 0.3 V, bias bench, schematic). The 8 um unit saturates at 0.181 V at ss_hot, against 0.255 V for a 2 um unit. With a 10u pair, a 20u mirror and a gate bias of 0.86 vdd, the tail node sits near 0.27 V at ss_hot, and every tail keeps at least 68.6 mV above the model's saturation voltage there and 100.9 mV at slow and cold. The pair's output reaches the slicer through 108 fF. The buffer is a 150 fF coupling into a self-biased 12u/18u pre-driver and a 24u/42u spine driver.
+Each recoverer's tail is 26 units of 8u/0.5u in two fingers, and the bias block's vbn diode is built of the same unit, so every unit carries 26.2 uA at tt, 24.9 uA at ss_hot and 27.4 uA at ff_cold with its drain at 0.3 V (bias bench, schematic). The 2 um unit carried 25.1, 23.5 and 26.4 uA on the same bench, because it lost more current at a 0.3 V drain, and the reference was centred on it. The 8 um unit saturates at 0.181 V at ss_hot, against 0.255 V for a 2 um unit. With a 10u pair, a 20u mirror and a gate bias of 0.86 vdd, the tail node sits near 0.27 V at ss_hot, and every tail keeps at least 68.6 mV above the model's saturation voltage there and 100.9 mV at slow and cold. The pair's output reaches the slicer through 108 fF. The buffer is a 150 fF coupling into a self-biased 12u/18u pre-driver and a 24u/42u spine driver.
 
 The tap figures in the results table come from `signoff sim` runs of the `taps` and `taps_nominal` benches on this revision, with the bias block's tail reference, not from the clean-clone CI run. The `taps` bench's latency from each tap's line crossing to its spine is 161, 200 and 127 ps at tt, ss_hot and ff_cold without mismatch. At ss_hot moved to -40 °C its 8 mismatch samples give 1.98 to 4.98 ps of skew and 49.39 to 51.73% duty. Two further draws at ss_hot (`--seed 5` and `--seed 6`, 8 samples each, with their samples at -40 °C) give at most 4.18 ps of skew, 49.48 to 53.21% duty, a least spine peak of 97.68% (98.98% at -40 °C) and a least tail margin of 69.1 mV (101.4 mV at -40 °C). Without mismatch the `taps_nominal` bench gives 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives. The wider pair loads each tap a little more, so the ring at tt runs at 3.9904 GHz against 3.9936 GHz with the former 8u pair (`taps` bench, nominal sample). The committed band and block tables predate that shift.
 
