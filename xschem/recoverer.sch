@@ -34,6 +34,10 @@ C {lab_pin.sym} 800 -630 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 -570 0 0 {name=l14 sig_type=std_logic lab=gate}
 C {sg13g2_pr/rhigh.sym} 1000 -600 0 0 {name=RB w=0.5u l=29.7u model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l15 sig_type=std_logic lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=CBYP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -630 0 0 {name=l90 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1200 -570 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {bypass 0.38 pF: the line's mean falls about 18 mV as the ring starts, and without it the gate node followed through the couplings and relaxed over several ns, which moved the pair's input capacitance and the ring's frequency by up to 19 ppm across a tuning window at ss_hot} 1160 -540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -570 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=an}
@@ -109,10 +113,10 @@ C {sg13g2_pr/cap_cpara.sym} 750 600 0 0 {name=CW_an model=cparasitic C=1.7f spic
 C {lab_pin.sym} 750 570 0 0 {name=l59 sig_type=std_logic lab=an}
 C {lab_pin.sym} 750 630 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {an: 16.5 um} 770 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW_gate model=cparasitic C=1.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=CW_gate model=cparasitic C=3.1f spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l61 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 900 630 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {gate: 12 um} 920 640 0 0 0.2 0.2 {}
+T {gate: 31 um} 920 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1050 600 0 0 {name=CW_vbn model=cparasitic C=2.9f spiceprefix=X}
 C {lab_pin.sym} 1050 570 0 0 {name=l63 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1050 630 0 0 {name=l64 sig_type=std_logic lab=vss}
