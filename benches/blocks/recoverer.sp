@@ -6,8 +6,8 @@ recoverer and clock buffer over tap amplitude, line level and frequency
 
 .param vdd_ss=1.14
 
-* bias from the vbn diode of the bias block, 41 uA a unit at ss_hot and 37.5 uA elsewhere
-.param ibn={vdd < vdd_ss+0.01 ? 41u : 37.5u}
+* bias from the vbn diode of the bias block, 25 uA a tail unit at every corner
+.param ibn=25u
 vsup sup 0 {vdd}
 
 * one tap path
@@ -20,14 +20,14 @@ vbuf vbuf 0 {vdd}
 * Give every tap its own bias diode, so that tail kickback on vbn does not couple the taps.
 vbias biassup 0 {vdd}
 ibias biassup vbn {ibn}
-xbias vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xbias vbn vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 m=1
 vsp sp 0 dc {vcm} ac 1 sin({vcm} {amp/2} {freq})
 vsn sn 0 dc {vcm} ac 1 180 sin({vcm} {-amp/2} {freq})
 voffset spo sp {offset}
 rp spo inp 40
 rn sn inn 40
 xrec inp inn vbn clk vrec 0 recoverer
-xbuf clk spine vbuf 0 clkbuf
+xbuf clk spine vbuf vbuf 0 clkbuf
 cspine spine 0 150f
 cdiv spine 0 4f
 .ends
