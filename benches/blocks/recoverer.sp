@@ -4,8 +4,6 @@ recoverer and clock buffer over tap amplitude, line level and frequency
 .include clkbuf.spice
 .options method=trap
 
-.param vdd_ss=1.14
-
 * bias from the vbn diode of the bias block, 25 uA a tail unit at every corner
 .param ibn=25u
 vsup sup 0 {vdd}
