@@ -42,9 +42,9 @@ DRIFT_PPM = drift_bound(TUNING_WINDOW)
 # near the stage's trip point leaves ngspice with no operating point.
 DIVIDER_POINTS = [(code, end) for code in (0, 15) for end in ("low", "high")]
 EDGES_LEFT = {"tt": {0: 2, 15: 2}, "ss_hot": {0: 5, 15: 2}, "ff_cold": {0: 2, 15: 2}}
-# first divided edge: 1.75 and 1.62 ns at tt, 4.19 and 2.30 ns at ss_hot, 1.27 and 1.35 ns at ff_cold
-FIRST_DIVIDED_EDGE = {"tt": {0: 2.0e-9, 15: 1.9e-9}, "ss_hot": {0: 4.4e-9, 15: 2.5e-9},
-                      "ff_cold": {0: 1.5e-9, 15: 1.6e-9}}
+# first divided edge: 1.40 and 1.50 ns at tt, 4.52 and 2.13 ns at ss_hot, 1.17 and 1.26 ns at ff_cold
+FIRST_DIVIDED_EDGE = {"tt": {0: 1.6e-9, 15: 1.8e-9}, "ss_hot": {0: 4.8e-9, 15: 2.4e-9},
+                      "ff_cold": {0: 1.4e-9, 15: 1.5e-9}}
 # Other callers start from the reset, released at 0.5 ns as clk0 first swings. The chain starts later
 # at ss and -40 degC (first divided edge at 9.9 ns at code 0), so LATE_CHAIN_START stands for the first
 # divided edge less 18 tap cycles there.
