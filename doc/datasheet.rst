@@ -99,7 +99,10 @@ The analog core is ``spice/tline_core.sp``. Inside ``tline_pll``, ``tline_ctrl``
    * - ``vctrl``
      - inout
      - control voltage, for test
-   * - ``vdd``, ``vss``
+   * - ``vddo``, ``vddr``, ``vddb``, ``vdds``, ``vddd``, ``vddp``, ``vddi``
+     - supply
+     - one supply pin a group, all tied to ``vdd`` in ``tline_pll``: pair and bank, recoverers, buffers' inner stages and spine dummies, spine drivers, dividers, PFD and pump, bias
+   * - ``vss``
      - supply
      -
 
@@ -226,7 +229,7 @@ Leaf cells
    * - ``varactor``
      - 2 x 33 PMOS fingers of 1 um x 0.7 um, gates AC-coupled through 2.4 pF and held near 0.13 V; vctrl on source, drain and well
    * - ``recoverer``
-     - rppd and cap_cmim input network set per tap position, 10 um NMOS pair with a 20 um PMOS mirror and a tail of 26 units of 8/0.5 um, and an 8/12 um slicer AC-coupled through 108 fF and held at its own trip point by an rhigh
+     - rppd and cap_cmim input network set per tap position, 10 um NMOS pair with a 20 um PMOS mirror and a tail of 26 units of 8/0.5 um, and an 8/12 um slicer AC-coupled through 108 fF and held at its own trip point by an rhigh; the couplings' gate bias (0.86 vdd) carries a 0.38 pF bypass
    * - ``clkbuf``
      - 150 fF coupling into a 12/18 um pre-driver held at its own trip point by an rhigh, and a 24/42 um spine driver
    * - ``divin``
