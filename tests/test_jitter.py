@@ -336,3 +336,40 @@ def test_twin_decks_run_at_the_isf_step_with_a_fixed_step():
     assert f"tran {decks.ISF_STEP} " in deck and deck.rstrip().endswith(".end")
     assert "trtol=" in deck
     assert decks.ISF_STEP <= PERIOD / 50
+
+
+# input networks of the tank deck's recoverers
+
+def test_tap_networks_follow_the_oscillator_netlist():
+    networks = decks.tap_networks()
+    assert sorted(networks) == list(range(8))
+    assert networks[0] == networks[7] and networks[3] == networks[4]
+    assert networks[0] != networks[3]
+    assert all("rin_l=" in network and "cin_w=" in network for network in networks.values())
+
+
+def test_tap_networks_read_a_known_netlist(tmp_path):
+    lines = [f"xrec{index} p n vbn rec{index} vddr vss recoverer rin_l={7 - index}u cin_w=5u" for index in range(8)]
+    path = tmp_path / "osc.sp"
+    path.write_text("* known\n" + "\n".join(reversed(lines)) + "\n")
+    networks = decks.tap_networks(path)
+    assert networks[0] == "rin_l=7u cin_w=5u"
+    assert networks[7] == "rin_l=0u cin_w=5u"
+
+
+def test_tap_networks_fail_on_a_missing_network(tmp_path):
+    lines = [f"xrec{index} p n vbn rec{index} vddr vss recoverer rin_l=7u" for index in range(8)]
+    lines[5] = "xrec5 p n vbn rec5 vddr vss recoverer"
+    path = tmp_path / "osc.sp"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="no input network on xrec5"):
+        decks.tap_networks(path)
+
+
+def test_tap_networks_fail_on_a_missing_recoverer_or_file(tmp_path):
+    path = tmp_path / "osc.sp"
+    path.write_text("\n".join(f"xrec{index} p n vbn r vddr vss recoverer rin_l=7u" for index in range(7)) + "\n")
+    with pytest.raises(ValueError, match="expected 0 to 7"):
+        decks.tap_networks(path)
+    with pytest.raises(ValueError, match="is missing"):
+        decks.tap_networks(tmp_path / "none.sp")

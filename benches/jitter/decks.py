@@ -1,10 +1,14 @@
 # Decks and readers of the jitter estimate
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 from tline import measure, presets, spice
+
+OSCILLATOR = spice.ROOT / "spice/tline_osc.sp"
 
 # kicks of the impulse sensitivity run
 KICK_CHARGE = 5e-15
@@ -37,8 +41,8 @@ NOISE_SWEEP = "dec 10 1e3 32e9"
 # divider 5 each (clock buffers, slave, output), and in the PFD a flip-flop and its output
 # path for each of ref and fb, 7 each.
 DIVIDER_PFD_GATES = 36
-# inverters after the recoverer's pair stage: slicer, edge inverter and the buffer's four
-TAP_GATES = 6
+# inverters after the recoverer's pair stage: slicer, the buffer's pre-driver and spine driver
+TAP_GATES = 3
 
 
 def kick_plan(frequency_hz, start=KICK_START, cycles_apart=CYCLES_APART):
@@ -112,6 +116,25 @@ hsense sense 0 vlp 1
 """
 
 
+def tap_networks(path=OSCILLATOR):
+    """Each recoverer's input network parameters, as its instance in tline_osc sets them."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing") from None
+    networks = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"xrec\d", words[0]) and "recoverer" in words:
+            settings = words[words.index("recoverer") + 1:]
+            if not settings or not all(re.fullmatch(r"\w+=\S+", word) for word in settings):
+                raise ValueError(f"{path}: no input network on {words[0]}")
+            networks[int(words[0][4:])] = " ".join(settings)
+    if sorted(networks) != list(range(8)):
+        raise ValueError(f"{path}: recoverers {sorted(networks)} found, expected 0 to 7")
+    return networks
+
+
 def tank_deck(corner, code, vctrl, common_mode):
     """Noise currents into node 0 from the line, bank, varactor and recoverer inputs, both sides held.
 
@@ -122,7 +145,8 @@ def tank_deck(corner, code, vctrl, common_mode):
     levels = "\n".join(f"vb{bit} b{bit} 0 {vdd if value else 0}" for bit, value in zip((3, 2, 1, 0), bits))
     taps = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("p4", "n4"),
             ("n12", "p12"), ("n13", "p13"), ("n14", "p14"), ("n15", "p15")]
-    recoverers = "\n".join(f"xrec{index} {plus} {minus} vbn rec{index} vdd 0 recoverer"
+    networks = tap_networks()
+    recoverers = "\n".join(f"xrec{index} {plus} {minus} vbn rec{index} vdd 0 recoverer {networks[index]}"
                            for index, (plus, minus) in enumerate(taps))
     ring = " ".join(f"p{node}" for node in range(16)) + " " + " ".join(f"n{node}" for node in range(16))
     return f"""* tank noise at node 0, code {code}, control {vctrl:.4f} V
@@ -193,7 +217,7 @@ xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vcm cm 0 {common_mode:.5f}
 vin inp cm dc 0 ac 1
 xrec inp cm vbn rec vdd 0 recoverer
-xbuf rec clk vdd 0 clkbuf
+xbuf rec clk vdd vdd 0 clkbuf
 xspine clk 0 cparasitic c=150f
 xdummy clk vdd 0 spine_dummy
 .options sparse
