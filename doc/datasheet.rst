@@ -200,19 +200,21 @@ Logic implementation
    * - Detailed-route violations
      - 0
    * - Worst setup slack
-     - 1.086 ns (slow corner)
+     - 0.955 ns (slow corner)
    * - Worst hold slack
-     - 0.121 ns (fast corner)
+     - 0.123 ns (fast corner)
    * - Cells
-     - 1315, of which 132 flops
+     - 1227, of which 132 flops
    * - Cell area
-     - 18 659 um²
+     - 17 870 um²
    * - Die area
-     - 53 204 um²
-   * - Power
-     - 2.26 mW (slow), 3.46 mW (fast)
+     - 50 614 um²
+   * - Power, every data input toggling on one reference cycle in ten
+     - 2.36 mW (slow), 3.60 mW (fast)
+   * - Power in ``LOCKED`` at the typical Liberty (1.20 V, 25 °C)
+     - 1.813 mW, 100% of the pins annotated
 
-Power comes from the flow's final report, with every data input toggling on one reference cycle in ten. Most of it is the flops' clock pins and the two clock trees, so the logic takes about 2.5 mW, not the 0.4 mW of the first power budget.
+The first power figures come from the flow's final report, with every data input toggling on one reference cycle in ten. The ``flow`` bench then runs the routed netlist on Icarus with the kit's cell models from reset through the search into ``LOCKED``, and OpenSTA reads the activity of 2048 reference cycles inside ``LOCKED`` at the typical Liberty, which gives ``logic_power_mw`` (row ``logic_power``, at most 2.5 mW). The window counter and the timer, which nothing reads in ``LOCKED``, hold still there. Most of what is left is the flops' clock pins and the two clock trees. A second run swallows two divided edges in ``LOCKED`` and must see ``lock`` fall, which it does after 5 reference cycles.
 
 Leaf cells
 ----------
@@ -257,7 +259,7 @@ The netlists that xschem writes carry no ``as``, ``ad``, ``ps`` or ``pd`` on any
 Performance
 -----------
 
-Every row of the specification at each corner, with the run that made it and its kind (single-bench runs of this revision, which the clean-clone ``.ci/run`` repeats; "extracted pair and bank" means the drawn pair and bank extracted and every other leaf schematic):
+Every row of the specification and the project at each corner, with the run that made it and its kind (the clean-clone ``.ci/run`` of this revision; "extracted pair and bank" means the drawn pair and bank extracted and every other leaf schematic):
 
 .. list-table::
    :header-rows: 1
@@ -271,23 +273,23 @@ Every row of the specification at each corner, with the run that made it and its
      - status
    * - band low edge (GHz)
      - at most 3.90
-     - 3.454
-     - 3.407
-     - 3.432
+     - 3.451
+     - 3.404
+     - 3.429
      - ``osc``, extracted pair and bank
      - met
    * - band high edge (GHz)
      - at least 4.10
-     - 4.397
-     - 4.304
-     - 4.294
+     - 4.391
+     - 4.296
+     - 4.300
      - ``osc``, extracted pair and bank
      - met
    * - band overlap (% of step)
      - at least 20
-     - 186
+     - 187
      - 139
-     - 234
+     - 237
      - ``osc``, extracted pair and bank
      - met
    * - divider range (runs that miss 1/32)
@@ -299,37 +301,58 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - tap skew, 8 mismatch samples (ps)
      - at most 8 at ss_hot
-     -
-     - 8.98 to 12.05, sample 3 unmeasured
-     -
+     - 1.79 to 5.09
+     - 1.55 to 4.87
+     - 1.43 to 4.64
      - ``taps``, extracted pair and bank
-     - pending
+     - met
+   * - tap skew without mismatch (ps)
+     - at most 1.5 (own row)
+     - 0.32
+     - 0.45
+     - 0.45
+     - ``taps_nominal``, extracted pair and bank
+     - met
    * - tap duty, 8 mismatch samples (%)
      - 45 to 55
-     - 48.7 to 52.9
-     - 46.0 to 55.6, sample 3 unmeasured
-     - 49.1 to 51.9
+     - 50.05 to 51.13
+     - 49.47 to 51.75
+     - 50.12 to 50.94
      - ``taps``, extracted pair and bank
-     - pending: ss_hot
-   * - spines toggling at ss, 1.14 V, -40 °C, wcs
+     - met
+   * - spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples
      - 8 (own row)
      -
-     - 8
+     - 8 in every sample
      -
      - ``taps`` at ss_hot moved to -40 °C, extracted pair and bank
+     - met
+   * - least spine peak, 8 mismatch samples (% of vdd)
+     - at least 97 at ss_hot and at -40 °C (own rows)
+     - 103.5
+     - 97.76; 99.10 at -40 °C
+     - 103.5
+     - ``taps``, extracted pair and bank
+     - met
+   * - least tail saturation margin, 8 mismatch samples (mV)
+     - at least 50 at ss_hot and at -40 °C (own rows)
+     - 168
+     - 68.2; 101.1 at -40 °C
+     - 261
+     - ``taps``, extracted pair and bank
      - met
    * - tap swing (share of node 0)
      - at least 0.5
      - 0.69
      - 0.65
-     - 0.75
+     - 0.76
      - ``taps``, extracted pair and bank
      - met
    * - oscillator and recoverers (mW)
      - stretch, at most 10 at tt
-     - 17.0
-     - 13.9
-     - 20.5
+     - 14.6
+     - 12.1
+     - 17.7
      - ``taps``, extracted pair and bank
      - stretch missed
    * - hold level settling (us)
@@ -348,51 +371,51 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - loop bandwidth (MHz)
      - 1.5 to 3.0
-     - 1.78
      - 1.77
-     - 2.00
+     - 1.74
+     - 2.05
      - ``model``, model
      - met
    * - phase margin (deg)
      - at least 55
      - 64.2
-     - 63.4
-     - 63.9
+     - 63.5
+     - 63.8
      - ``model``, model
      - met
    * - reference spur (dBc)
      - at most -40
-     - -72.2
-     - -69.4
-     - -74.7
+     - -72.3
+     - -69.5
+     - -74.6
      - ``model``, pump ripple on the schematic with the model's gain
      - met
    * - lock error, both start signs (ps)
      - at most 40 (own row)
-     - 24.4
-     - 23.7
-     - 26.1
+     - 24.5
+     - 23.4
+     - 25.9
      - ``model``, model
      - met
    * - jitter, 10 kHz to 62.5 MHz (ps rms)
      - at most 1.5 (stretch 1.2)
-     - 0.539
-     - 0.717
-     - 0.500
+     - 0.540
+     - 0.710
+     - 0.502
      - ``model``, estimate from the impulse sensitivity and ``.noise`` on the schematic, extracted pair and bank
      - met
    * - start error (ps)
      - at least 150
-     - 185.2
-     - 185.5
-     - 185.8
+     - 187.3
+     - 186.6
+     - 184.8
      - ``loop``, ten cycles of the whole core, extracted pair and bank
      - met
    * - lock error, last 8 of 55 cycles (ps)
      - at most 40
-     - 29.1
-     - 24.8
-     - 35.8
+     - 19.4
+     - 20.7
+     - 38.4
      - ``loop``, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic
      - met
    * - slipped cycles, last 10
@@ -404,25 +427,32 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - correction over ten cycles, against the model
      - 0.5 to 2.0
-     - 0.96
-     - 1.01
-     - 1.14
+     - 0.99
+     - 0.99
+     - 1.03
      - ``loop``, ten cycles of the whole core, extracted pair and bank against the model
      - met
    * - step response against the model (% of step)
      - at most 20
-     - 4.4
-     - 3.0
-     - 0.4
+     - 2.3
+     - 3.7
+     - 1.8
      - ``loop``, ten cycles of the whole core against the model, extracted pair and bank
      - met
-   * - total power (mW)
+   * - total power of the core (mW)
      - at most 30 at tt
-     - 34.7
-     - 28.4
-     - 40.3
+     - 32.1
+     - 26.3
+     - 37.3
      - ``loop``, whole core on transistors over ten cycles, extracted pair and bank
      - pending: tt
+   * - logic power in ``LOCKED``, typical Liberty (mW)
+     - at most 2.5 (own row)
+     - 1.813
+     -
+     -
+     - ``flow``, routed block on Icarus with the kit's cell models, OpenSTA at 1.20 V and 25 °C
+     - met
    * - logic bench failures, cases
      - 0 failures, at least 6 cases
      - 0 of 25
@@ -439,9 +469,9 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - drift after calibration, least margin (%)
      - at least 0 (own row)
-     - 0.762
-     - 0.334
-     - 0.626
+     - 1.054
+     - 0.686
+     - 0.391
      - ``drift``, extracted pair and bank
      - met
    * - detailed-route violations
@@ -453,14 +483,14 @@ Every row of the specification at each corner, with the run that made it and its
      - met
    * - setup slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 1.086
+     - 0.955
      -
      -
      - ``flow``, routed block
      - met
    * - hold slack, slow and fast Liberty, 5% derate (ns)
      - at least 0
-     - 0.121
+     - 0.123
      -
      -
      - ``flow``, routed block
@@ -480,10 +510,62 @@ Every row of the specification at each corner, with the run that made it and its
      - ``bank`` in ``signoff/capbank.toml``, extracted
      - met
 
-
 The ``flow`` rows come from one run that times the slow and fast Liberty together, and the ``logic`` and ``reset`` rows from the RTL, so they stand in the tt column.
 
- The whole core draws 34.7 mW at tt in lock (``loop`` bench, extracted pair and bank), over the 30 mW row. The oscillator with its eight recoverers takes 17.0 mW of it (``taps`` bench), of which the pair and ring take about 5 mW and the recoverers' pre-amplifiers about 3.9 mW. The eight buffers take most of the rest, and their 150 fF spines alone need about 7 mW at 4 GHz. The divider chain with its input stage, the seven passive dummy loads, the PFD, the pump and the bias take about 2 mW. The bias's own figures in that total predate its tail reference and its follower's hold switch, which bring it from 0.50 to 0.23 mW at tt outside hold (bias bench, schematic). The logic is not in the ``loop`` bench's core. The flow's final report puts it at 2.26 mW at the slow corner and 3.46 mW at the fast one (``flow`` bench, routed block), so the whole IP draws about 37 mW at tt.
+Power by group
+~~~~~~~~~~~~~~
+
+Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feeds each through its own sense source in its ten-cycle run of the whole core, so the groups add up to the core's total in lock. The logic's figure comes from the ``flow`` bench, which runs the routed netlist into ``LOCKED`` on Icarus and reads its power at the kit's typical Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (tt, in lock)
+     - Supply pin
+     - mW
+     - Run, kind
+   * - pair and ring, bank
+     - ``vddo``
+     - 5.02
+     - ``loop``, extracted pair and bank
+   * - eight recoverers
+     - ``vddr``
+     - 9.46
+     - ``loop``, schematic
+   * - eight buffers' pre-drivers and the seven spine dummies
+     - ``vddb``
+     - 6.12
+     - ``loop``, schematic
+   * - eight spine drivers with their 150 fF spines
+     - ``vdds``
+     - 10.19
+     - ``loop``, schematic
+   * - divider input stage, two ``div2`` and ``div8``
+     - ``vddd``
+     - 0.81
+     - ``loop``, schematic
+   * - PFD and pump
+     - ``vddp``
+     - 0.31
+     - ``loop``, schematic
+   * - bias, ``vmid`` follower off outside hold
+     - ``vddi``
+     - 0.23
+     - ``loop``, schematic
+   * - core (row ``total_power``, at most 30)
+     -
+     - 32.14
+     - ``loop``
+   * - logic in ``LOCKED``
+     -
+     - 1.81
+     - ``flow``, routed block, typical Liberty
+   * - whole IP
+     -
+     - 33.95
+     -
+
+The core misses its 30 mW row. The spines alone need about 7.1 mW at 4 GHz, and the spine drivers that keep every spine's peak at 97% of vdd at ss_hot add their own drain charge. The tails that keep the spine's low level at slow and cold set the recoverers' share. ``signoff/pending`` gives the attempts.
 
 Layout
 ------
@@ -680,7 +762,7 @@ The oscillator's phase noise follows the impulse sensitivity function of Hajimir
      - noise of a kit inverter at its trip point driving a like gate, over the slew of its own edge, for each of the 36 gate transitions from the spine to the PFD's outputs
      - white at the divided edge, as a reference edge
    * - recoverer and buffer
-     - noise of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus six inverters as above
+     - noise of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus three inverters as above
      - white at the output, sampled at 4 GHz
 
 The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator sees 1/(1+G), and the taps add their noise at the output unfiltered. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
@@ -696,42 +778,42 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model est
      - ff_cold
      - Budget
    * - oscillator: pair, line, bank, varactor and recoverer inputs
-     - 0.209
-     - 0.183
+     - 0.214
+     - 0.185
      - 0.313
      - 0.15
    * - pump and its reference
-     - 0.411
-     - 0.590
-     - 0.309
+     - 0.410
+     - 0.585
+     - 0.312
      - 0.35 with the filter resistor
    * - filter resistor
      - 0.247
-     - 0.314
-     - 0.208
+     - 0.312
+     - 0.210
      -
    * - reference floor, -150 dBc/Hz
      - 0.086
-     - 0.085
-     - 0.092
+     - 0.084
+     - 0.093
      - 0.10
    * - divider and PFD
      - 0.090
-     - 0.147
-     - 0.061
+     - 0.146
+     - 0.062
      - 0.10
    * - recoverer and buffer
-     - 0.041
-     - 0.066
-     - 0.026
+     - 0.029
+     - 0.046
+     - 0.019
      - 0.15
    * - total, root sum of squares
-     - 0.539
-     - 0.717
-     - 0.500
+     - 0.540
+     - 0.710
+     - 0.502
      - 0.45 (limit 1.5, stretch 1.2)
 
-The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.67 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 2.5 MHz.
+The worst corner is ss_hot at 0.71 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.66 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 2.5 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -741,33 +823,33 @@ The worst corner is ss_hot at 0.72 ps, within the 1.5 ps row and the 1.2 ps stre
      - ss_hot
      - ff_cold
    * - Gamma at node 0, rms
-     - 0.370
+     - 0.371
      - 0.291
-     - 0.468
+     - 0.470
    * - Gamma at node 0, mean
-     - 0.0034
-     - 0.0117
-     - -0.0027
+     - 0.0027
+     - 0.0108
+     - -0.0028
    * - q_max at node 0 (fC)
-     - 898
-     - 676
-     - 1080
+     - 897
+     - 675
+     - 1078
    * - free-running phase noise at 1 MHz (dBc/Hz)
-     - -111.3
-     - -112.6
-     - -107.0
+     - -111.1
+     - -112.5
+     - -106.9
    * - clk0's shift per charge at recoverer 0's input, rms (fs/fC)
-     - 19.1
-     - 11.7
-     - 21.2
+     - 18.1
+     - 14.1
+     - 21.5
    * - one kit inverter's edge jitter (fs)
      - 78
      - 130
      - 50
-   * - CPU time of the jitter runs (minutes)
-     - 1.8
-     - 1.6
-     - 2.0
+   * - CPU time of the ``model`` bench's noise runs (minutes)
+     - 0.05
+     - 0.05
+     - 0.04
 
 The figures are from the clean-clone CI run of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of runs beside seven other benches. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
@@ -812,8 +894,8 @@ Each block's shortest bench also runs at four crossings outside CI (``make cross
 Limitations
 -----------
 
-* The tap skew with mismatch at ss_hot (4.98 to 11.83 ps over 8 samples) and the whole core's power at tt (34.7 mW against 30 mW, before the logic's 2.5 mW) are not met. ``signoff/pending`` gives each best figure.
-* The recoverers, buffers and dummy loads draw about 12 mW more at tt than before their redesign for slow and cold, and the oscillator with its recoverers takes 17.0 mW at tt against the 10 mW stretch row.
+* The whole core's power at tt (32.1 mW against 30 mW, before the logic's 1.81 mW) is not met, and ``signoff/pending`` gives its attempts. The oscillator with its recoverers takes 14.6 mW at tt against the 10 mW stretch row.
+* The least spine peak over mismatch at ss_hot is 97.2 to 97.8% of vdd on the three draws run (``taps`` bench and ``make taps-draws``), close to its 97% row.
 * The jitter is a model estimate. The pump and the filter resistor take 0.48 ps at tt and 0.67 ps at ss_hot of it, over the 0.35 ps budgeted, and the oscillator 0.18 to 0.31 ps against 0.15 ps. The varactor and the bank are held at their DC bias in the noise runs, the n side's sensitivity is taken from the p side's, and supply and substrate noise are not modelled.
 * The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A fault that holds the oscillator within 0.4% of its target can be qualified as lock, and a fault that clears during a search can cost one ``TRACK`` time-out and a new search, or stop the sequencer with ``cal_fail`` until ``en`` or ``rst_n`` is cycled.
 * A supply change after calibration is not part of the drift case. At fixed control, 1.26 V against 1.14 V moves a band by -2.57 to +0.74%.

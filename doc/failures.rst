@@ -73,6 +73,8 @@ The tap path was then redesigned as a whole (design review findings 10 and 16). 
 * A smaller pre-driver (10u/15u) and spine driver (20u/36u) saved 1.4 mW in all at tt, but the least spine peak at ss_hot fell to 96.7% (3 of 8 samples under 97%) and 2 of 8 samples at slow and cold read up to 2.06 mV across the pre-driver's feedback resistor (``taps`` bench). The buffer keeps 12u/18u and 24u/42u. Smaller spine drivers trade the peak at ss_hot against the low level at slow and cold through their P/N ratio, and no ratio met both below 24u/42u.
 * The 108 fF slicer coupling settles more slowly than the 74 fF one. At slow and cold the worst slicer read 1.72 mV from 8 ns against the 1.5 mV that sets the start, so that condition starts at 8.5 ns (at most 1.38 mV). At tt and ff_cold the stages settle by the end of the speed-up, and both start at 4.5 ns.
 * The whole core's power is still not met. The tap path as built draws about 3.2 mW a path at tt (tail 0.82, slicer 0.37, pre-driver 0.77, spine driver with its spine 1.27, ``taps`` bench), and the spine alone takes 0.89 mW. The spine driver that keeps the peak at ss_hot sets the pre-driver's load, and the tail that keeps the low level at slow and cold sets the recoverer's, so neither can be cut in this topology. Not met: 25.8 mW for the recoverers, buffers and spine drivers at tt against the 19.5 mW budgeted.
+* With the redesigned path the ``osc`` bench's tuning runs drifted by up to 38.5 ppm at tt and 19.3 ppm at ss_hot between the halves of their window, against 16.7 ppm. The line's mean falls about 18 mV as the ring starts, the couplings carry that step onto the pair's gates and the node ``gate``, and the larger couplings then relaxed through their bias resistors over several nanoseconds, which moved the pair's input capacitance and the ring's frequency. A divider 2.5 times stiffer alone gave -14.8 ppm, and an RG of a quarter with a divider ten times stiffer gave -1.3 ppm but would draw about 1 mW more. A 0.38 pF bypass on ``gate`` holds the common node, so only the couplings' own RG time constant is left. The worst drift is now 4.9, 10.3 and 10.8 ppm at tt, ss_hot and ff_cold (``osc`` bench).
+* The tail unit of 8u on the bias block's reference carries 26.2 uA at tt against the 25 uA that it was centred on with the 2u unit (bias bench), which costs about 0.3 mW in the tails at tt. The reference was not retuned.
 
 Divider
 -------

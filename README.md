@@ -20,39 +20,39 @@ welkin-tline is a 4 GHz clock generator IP in IHP SG13G2 (1.2 V thin-oxide CMOS)
 Every figure below names its run and kind. Transistor figures come from ngspice with the kit's models, on the xschem netlists of every leaf but the cross-coupled pair and the bank, whose netlists Magic extracts from their drawn layouts ("extracted pair and bank" below). Model figures come from the sampled z-domain loop model, whose parameters the `model` bench measures on the same netlists at the same corner. Each figure is from the clean-clone `.ci/run` of this revision.
 
 | row | limit | tt | ss_hot | ff_cold | run, kind | status |
-|---|---|---|---|---|---|---|
-| band low edge (GHz) | at most 3.90 | 3.454 | 3.407 | 3.432 | `osc`, extracted pair and bank | met |
-| band high edge (GHz) | at least 4.10 | 4.397 | 4.304 | 4.294 | `osc`, extracted pair and bank | met |
-| band overlap (% of step) | at least 20 | 186 | 139 | 234 | `osc`, extracted pair and bank | met |
+| --- | --- | --- | --- | --- | --- | --- |
+| band low edge (GHz) | at most 3.90 | 3.451 | 3.404 | 3.429 | `osc`, extracted pair and bank | met |
+| band high edge (GHz) | at least 4.10 | 4.391 | 4.296 | 4.300 | `osc`, extracted pair and bank | met |
+| band overlap (% of step) | at least 20 | 187 | 139 | 237 | `osc`, extracted pair and bank | met |
 | divider range (runs that miss 1/32) | 0 | 0 | 0 | 0 | `osc`, extracted pair and bank | met |
-| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 2.68 to 5.34 | 2.39 to 4.82 | 2.61 to 4.94 | `taps`, extracted pair and bank (Tap path) | met |
-| tap skew without mismatch (ps) | at most 1.5 (own row) | 0.31 | 0.45 | 0.46 | `taps_nominal`, extracted pair and bank (Tap path) | met |
-| tap duty, 8 mismatch samples (%) | 45 to 55 | 50.07 to 51.27 | 49.70 to 52.02 | 50.20 to 51.19 | `taps`, extracted pair and bank (Tap path) | met |
-| spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples | 8 (own row) | | 8 | | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
-| least spine peak, 8 mismatch samples (% of vdd) | at least 97 (own row) | | 97.62; 98.50 at -40 °C | | `taps`, extracted pair and bank (Tap path) | met |
-| least tail saturation margin, 8 mismatch samples (mV) | at least 50 (own row) | | 68.6; 100.9 at -40 °C | | `taps`, extracted pair and bank (Tap path) | met |
+| tap skew, 8 mismatch samples (ps) | at most 8 at ss_hot | 1.79 to 5.09 | 1.55 to 4.87 | 1.43 to 4.64 | `taps`, extracted pair and bank | met |
+| tap skew without mismatch (ps) | at most 1.5 (own row) | 0.32 | 0.45 | 0.45 | `taps_nominal`, extracted pair and bank | met |
+| tap duty, 8 mismatch samples (%) | 45 to 55 | 50.05 to 51.13 | 49.47 to 51.75 | 50.12 to 50.94 | `taps`, extracted pair and bank | met |
+| spines toggling at ss, 1.14 V, -40 °C, wcs, 8 mismatch samples | 8 (own row) |  | 8 in every sample |  | `taps` at ss_hot moved to -40 °C, extracted pair and bank | met |
+| least spine peak, 8 mismatch samples (% of vdd) | at least 97 at ss_hot and at -40 °C (own rows) | 103.5 | 97.76; 99.10 at -40 °C | 103.5 | `taps`, extracted pair and bank | met |
+| least tail saturation margin, 8 mismatch samples (mV) | at least 50 at ss_hot and at -40 °C (own rows) | 168 | 68.2; 101.1 at -40 °C | 261 | `taps`, extracted pair and bank | met |
 | tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.76 | `taps`, extracted pair and bank | met |
-| oscillator and recoverers (mW) | stretch, at most 10 at tt | 14.6 | 12.1 | 17.8 | `taps`, extracted pair and bank (Tap path) | stretch missed |
+| oscillator and recoverers (mW) | stretch, at most 10 at tt | 14.6 | 12.1 | 17.7 | `taps`, extracted pair and bank | stretch missed |
 | hold level settling (us) | at most 1.0 (own row) | 0.333 | 0.312 | 0.285 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
-| loop bandwidth (MHz) | 1.5 to 3.0 | 1.78 | 1.77 | 2.00 | `model`, model | met |
-| phase margin (deg) | at least 55 | 64.2 | 63.4 | 63.9 | `model`, model | met |
-| reference spur (dBc) | at most -40 | -72.2 | -69.4 | -74.7 | `model`, pump ripple on the schematic with the model's gain | met |
-| lock error, both start signs (ps) | at most 40 (own row) | 24.4 | 23.7 | 26.1 | `model`, model | met |
-| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.539 | 0.717 | 0.500 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
-| start error (ps) | at least 150 | 185.2 | 185.5 | 185.8 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 29.1 | 24.8 | 35.8 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
+| loop bandwidth (MHz) | 1.5 to 3.0 | 1.77 | 1.74 | 2.05 | `model`, model | met |
+| phase margin (deg) | at least 55 | 64.2 | 63.5 | 63.8 | `model`, model | met |
+| reference spur (dBc) | at most -40 | -72.3 | -69.5 | -74.6 | `model`, pump ripple on the schematic with the model's gain | met |
+| lock error, both start signs (ps) | at most 40 (own row) | 24.5 | 23.4 | 25.9 | `model`, model | met |
+| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.540 | 0.710 | 0.502 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
+| start error (ps) | at least 150 | 187.3 | 186.6 | 184.8 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 19.4 | 20.7 | 38.4 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
 | slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
-| correction over ten cycles, against the model | 0.5 to 2.0 | 0.96 | 1.01 | 1.14 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
-| step response against the model (% of step) | at most 20 | 4.4 | 3.0 | 0.4 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
-| total power (mW) | at most 30 at tt | 34.7 | 28.4 | 40.3 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
-| logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 | | | `logic`, RTL around the model | met |
-| unknown outputs after reset | 0 | 0 | | | `reset`, RTL | met |
-| drift after calibration, least margin (%) | at least 0 (own row) | 0.762 | 0.334 | 0.626 | `drift`, extracted pair and bank | met |
-| detailed-route violations | 0 | 0 | | | `flow`, routed block | met |
-| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.955 | | | `flow`, routed block, one `signoff sim` run after the logic's gating, not yet a clean-clone run | met |
-| hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.123 | | | `flow`, routed block, one `signoff sim` run after the logic's gating, not yet a clean-clone run | met |
-| logic power in `LOCKED`, typical Liberty (mW) | at most 2.5 (own row) | 1.813 | | | `flow`, routed block on Icarus with the kit's cell models, OpenSTA at 1.20 V and 25 °C; one `signoff sim` run, not yet a clean-clone run | met |
+| correction over ten cycles, against the model | 0.5 to 2.0 | 0.99 | 0.99 | 1.03 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
+| step response against the model (% of step) | at most 20 | 2.3 | 3.7 | 1.8 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
+| total power of the core (mW) | at most 30 at tt | 32.1 | 26.3 | 37.3 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
+| logic power in `LOCKED`, typical Liberty (mW) | at most 2.5 (own row) | 1.813 |  |  | `flow`, routed block on Icarus with the kit's cell models, OpenSTA at 1.20 V and 25 °C | met |
+| logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 |  |  | `logic`, RTL around the model | met |
+| unknown outputs after reset | 0 | 0 |  |  | `reset`, RTL | met |
+| drift after calibration, least margin (%) | at least 0 (own row) | 1.054 | 0.686 | 0.391 | `drift`, extracted pair and bank | met |
+| detailed-route violations | 0 | 0 |  |  | `flow`, routed block | met |
+| setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.955 |  |  | `flow`, routed block | met |
+| hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.123 |  |  | `flow`, routed block | met |
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
@@ -60,11 +60,13 @@ The `loop` bench takes the specification's two-run form at every corner, tt incl
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
-The whole core's power at tt is not met and stands in `signoff/pending` with its figures. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out.
+The whole core's power at tt is not met and stands in `signoff/pending` with its figure and three recorded attempts. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out, so the whole IP draws 33.9 mW at tt.
 
 ### Tap path
 
-Each recoverer is a differential pair with a current-mirror load and one self-biased slicer inverter, and each buffer is a self-biased pre-driver and the spine driver, so the path from the tap to its spine holds the pair and three inverters. You set each tap position's input network on its instance in `spice/tline_osc.sp`, as in the table below. The strong taps near node 0 get a longer series resistor and a smaller coupling cap, which delays them by as much as the third harmonic advances the weak taps. Nothing is trimmed.
+Each recoverer is a differential pair with a current-mirror load and one self-biased slicer inverter, and each buffer is a self-biased pre-driver and the spine driver, so the path from the tap to its spine holds the pair and three inverters. Every inverter before the spine driver is AC-coupled and held at its own trip point, so no fixed threshold meets a slow edge. The path's latency from the tap's line crossing to its spine is 161, 200 and 126 ps at tt, ss_hot and ff_cold (`taps` bench, no mismatch), against 353 ps at ss_hot for the path that it replaces, because the kit draws each device's length offset once per instance and the delay spread follows the latency (design review, finding 39).
+
+You set each tap position's input network on its instance in `spice/tline_osc.sp`, as in the table below. The strong taps near node 0 get a longer series resistor and a smaller coupling cap, which delays them by as much as the third harmonic advances the weak taps. Nothing is trimmed.
 
 | tap nodes | `rin_l` (rppd, 1 um wide) | `cin_w` (cap_cmim side) |
 |---|---|---|
@@ -73,13 +75,11 @@ Each recoverer is a differential pair with a current-mirror load and one self-bi
 | 3 and 13 | 5 um | 6.5 um |
 | 4 and 12 | 4 um | 7 um |
 
-Each recoverer's tail is 26 units of 8u/0.5u in two fingers, and the bias block's vbn diode is built of the same unit, so every unit carries 26.2 uA at tt, 24.9 uA at ss_hot and 27.4 uA at ff_cold with its drain at 0.3 V (bias bench, schematic). The 2 um unit carried 25.1, 23.5 and 26.4 uA on the same bench, because it lost more current at a 0.3 V drain, and the reference was centred on it. The 8 um unit saturates at 0.181 V at ss_hot, against 0.255 V for a 2 um unit. With a 10u pair, a 20u mirror and a gate bias of 0.86 vdd, the tail node sits near 0.27 V at ss_hot, and every tail keeps at least 68.6 mV above the model's saturation voltage there and 100.9 mV at slow and cold. The pair's output reaches the slicer through 108 fF. The buffer is a 150 fF coupling into a self-biased 12u/18u pre-driver and a 24u/42u spine driver.
+The couplings' gate bias (0.86 vdd) carries a 0.38 pF bypass, which keeps the line's start-up step off the pairs' gates, so the ring's frequency settles within the `osc` and `drift` benches' windows. Each recoverer's tail is 26 units of 8/0.5 um, and the bias block's `vbn` diode is built of the same unit. The tail reference is a diode's voltage forced over an rppd, which gives each unit 23.5 to 26.4 uA over the corners and crossings (bias bench, schematic, 2/0.5 um unit) where the constant-gm core gave 0.6 of its tt current at slow and cold. The 8/0.5 um unit saturates at 0.181 V at ss_hot against 0.255 V for a 2/0.5 um unit, and with a 10 um pair, a 20 um mirror and the 0.86 vdd gate bias every tail keeps at least 68 mV of saturation margin at ss_hot.
 
-The tap figures in the results table come from `signoff sim` runs of the `taps` and `taps_nominal` benches on this revision, with the bias block's tail reference, not from the clean-clone CI run. The `taps` bench's latency from each tap's line crossing to its spine is 161, 200 and 127 ps at tt, ss_hot and ff_cold without mismatch. At ss_hot moved to -40 °C its 8 mismatch samples give 1.98 to 4.98 ps of skew and 49.39 to 51.73% duty. Two further draws at ss_hot (`--seed 5` and `--seed 6`, 8 samples each, with their samples at -40 °C) give at most 4.18 ps of skew, 49.48 to 53.21% duty, a least spine peak of 97.68% (98.98% at -40 °C) and a least tail margin of 69.1 mV (101.4 mV at -40 °C). Without mismatch the `taps_nominal` bench gives 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives. The wider pair loads each tap a little more, so the ring at tt runs at 3.9904 GHz against 3.9936 GHz with the former 8u pair (`taps` bench, nominal sample). The committed band and block tables predate that shift.
+`make taps-draws` runs the `taps` bench at ss_hot on two more mismatch draws (`--seed 5` and `--seed 6`, 8 samples each, with their 8 samples at -40 °C), outside CI. On this revision they give 2.07 to 6.65 ps of skew, 49.13 to 52.84% duty, a least spine peak of 97.20% at ss_hot (97.80% at -40 °C) and a least tail margin of 64.1 mV (94.7 mV at -40 °C), so every row holds on both draws. The spine peak of 97.20% (seed 6, sample 3) is the thinnest margin. On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, before the couplings' bypass was added) the path's delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V). The skew budget's 1.4 ps a path is met, and the two interlocked rings' 1.2 ps only at its limit. Without mismatch the `taps_nominal` bench gave 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives (`signoff sim` before the couplings' bypass was added).
 
-On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, read from 8 to 10 ns) the delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V), with a latency of 193 and 204 ps. The first 40 seeds give 1.17 and 1.19 ps, and the same decks give 1.11 and 1.04 ps for the former sizes, so the difference is about the spread of the estimate itself. The skew budget's 1.4 ps a path is met, and the twin's 1.2 ps is met only at its limit at the weak drive. The block bench itself (`make block BLOCK=recoverer_taps CORNER=ss_hot`) reads 198.4 to 198.7 ps of delay and at most 0.46 ps between tap positions. Its duty of 54.0 to 54.2% is read from 3 ns, before the slicer's coupling has settled.
-
-The recoverers, buffers and spine drivers draw 25.8 mW at tt (`taps` bench: recoverers 9.55, buffers' inner stages and spine dummies 6.12, spine drivers with their spines 10.15), against the 19.5 mW budgeted. The spines alone take 7.1 mW. The spine driver that holds the peak at ss_hot and the tail that holds the low level at slow and cold set most of the rest, so the total power row stays unmet (design failures, Clock recoverer).
+The core draws 32.1 mW at tt in lock (`loop` bench), against 34.7 mW before this tap path and bias. The datasheet gives its power by group, each group measured on its own supply pin. The spines alone take 7.1 mW. The spine driver that keeps every spine's peak at 97% of vdd at ss_hot and the tail that keeps the spine's low level at slow and cold set most of the rest, and every cut tried lost one of them (design failures, Clock recoverer).
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
@@ -87,37 +87,22 @@ Each block's shortest bench also runs at four crossings, outside CI: slow and co
 
 `signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, so that bench runs only the pump, the filter, the `.noise` decks and the lock-time runs, and takes its oscillator and other block figures from the committed block and band tables, which the `loop` and `osc` benches check in every CI run. The static offset run is made only under `make loop-whole`.
 
-CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the slower of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
+CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the faster of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
 
 | bench | tt | ss_hot | ff_cold | in all | runs at one corner |
 |---|---|---|---|---|---|
-| `osc` | 13.9 | 13.9 | 14.7 | 42.4 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
-| `drift` | 10.0 | 8.3 | 8.4 | 26.7 | 40 to 45 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
-| `loop` | 13.2 | 12.3 | 13.6 | 39.1 | divider, PFD, hold and both impulse-sensitivity runs against the block table, ten cycles of the whole core (8.0 to 9.2 CPU-minutes a corner) and the 55-cycle settling run at 30 ps |
-| `model` | 0.29 | 0.27 | 0.27 | 0.8 | pump, filter, `.noise` decks and the lock-time runs |
-| `taps` | 0.34 to 0.41 a run | | | 10.3 | 28 runs of a 2 ns window after a 5.0 to 9 ns start, 4.8 ps |
-| `flow` | | | | 5.8 | the stock flow on one core |
-| `logic`, `reset` | | | | 1.4 | |
-| planted faults | | | | 2.0 | the `model` bench at three corners under `filter_resistor_short` (0.8) and the `logic` bench (1.2) |
-| all benches | | | | 128.5 | |
+| `osc` | 4.85 | 4.90 | 4.89 | 14.6 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
+| `loop` | 5.30 | 4.98 | 5.61 | 15.9 | divider, PFD, hold and both impulse-sensitivity runs against the block table, ten cycles of the whole core and the 55-cycle settling run at 30 ps |
+| `drift` | 2.63 | 2.76 | 2.64 | 8.0 | 37 to 43 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
+| `taps` | 0.11 to 0.17 a run | | | 4.5 | 35 runs of a 2 ns window after a 4.5 to 8.5 ns start, 4.8 ps: 8 mismatch samples at each corner and at ss_hot moved to -40 °C, and one without mismatch at each corner |
+| `taps_nominal` | 0.11 | 0.11 | 0.10 | 0.3 | the `taps` deck without mismatch |
+| `model` | 0.14 | 0.13 | 0.13 | 0.4 | pump, filter, `.noise` decks and the lock-time runs |
+| `flow` | | | | 2.6 | the stock flow on one core, and the routed netlist into `LOCKED` on Icarus for the logic's power |
+| `logic`, `reset` | | | | 0.7 | |
+| planted faults | | | | 0.9 | the `model` bench at three corners under `filter_resistor_short` (0.3) and the `logic` bench (0.5) |
+| all benches | | | | 47.9 | |
 
-The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time; single-bench runs of the `hold` bench took 39 to 46 CPU-seconds a corner, and the `hold_settling` fault reruns it at three corners. The whole `.ci/run` spent 133.5 CPU-minutes of user time and 25 minutes of wall time (1500 s), and the three planted faults of `tline` took 75 s. A second clean-clone run, of this revision's last commit (its benches the same, with the table generators' shared writer and these documents added), printed 126.2 CPU-minutes (osc 41.7, loop 37.7, drift 26.4, taps 10.5, flow 5.6, planted faults 2.1) in 24 min 52 s, with the same verdicts. A third, of the commit that drops an unused PFD helper and shares the band table's control lookup (the benches' decks the same), printed 104.8 CPU-minutes (osc 33.9, loop 32.4, drift 21.1, taps 9.1, flow 4.8, logic and reset 1.2, model 0.7, planted faults 1.6; at most 11.4 at one corner) in 20 minutes of wall time and 109 CPU-minutes of user time, with the same verdicts, an hour later. The same work thus printed 105 to 128.5 CPU-minutes on one host within two hours, so the budget is met only when the host is quiet, and it stays open. It ended SIGNOFF OPEN for `tline` (26 of 30 rows; `tap_skew`, `tap_duty_low`, `tap_duty_high` and `total_power` listed; the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. No bench takes more than 14.7 CPU-minutes at one corner, but the total is still over the 120 CPU-minutes that a 2-core machine at half load allows, and that budget stands in `signoff/pending`. The revision before printed 162.2 CPU-minutes in its clean-clone run (146.5 on the same benches half an hour earlier, which shows how much the host's load moves the count), the one before that 226 to 245, and the first 488 CPU-minutes in 1 h 55 min, on hosts of the same kind. The largest parts now are the `osc` bench's 48 runs, the ten-cycle whole-core run that the two-run form sets (26 CPU-minutes over the three corners), the `drift` bench and the `taps` bench's 28 runs. The count also depends on how many runs share the host: after this run, one tuning run took 12.2 CPU-seconds alone, 11.9 beside one or three copies and 14.0 beside seven, and a few minutes later 13.0 alone, 14.7 beside five and 15.0 beside seven.
-
-The cuts since the revision that printed 162.2 CPU-minutes, each with the figures that it moved by more than their printed precision:
-
-* The `model` bench takes the lock band, the divider, PFD and hold figures and the impulse sensitivity from the committed block table, and the `loop` bench checks the table against its own runs (Settled starts). The `model` bench fell from about 3.9 to 0.3 CPU-minutes a corner, and so did the planted fault that reruns it. No figure of either bench moved.
-* The `osc` bench's tuning runs read a 2.5 ns window against a drift bound scaled to it (16.7 ppm), and its divider runs start the chain preset a few tap edges before a divided edge (Settled starts). Frequencies move by up to 2.2 ppm from the shorter window and up to 1.8 ppm at the four divider points, so the highest band edge reads 4.39706, 4.30378 and 4.29398 GHz for 4.39704, 4.30377 and 4.29398, the least overlap at ss_hot and ff_cold 138.53 and 234.44% for 138.52 and 234.43, and the lock band's gain slope at ff_cold 12.081 MHz/V² for 12.057. The worst drift reads 8.04, 7.10 and 14.98 ppm for 8.85, 7.79 and 15.43 and the worst gate offset 0.246, 0.456 and 0.415 mV for 0.218, 0.355 and 0.400, because the window ends 0.5 ns earlier while the gates still relax. The four divider runs took 231 CPU-seconds at tt for 308.
-* The `drift` bench holds its 1.75 ns window to the drift bound scaled to it (11.7 ppm) instead of the 20 ppm set for 3 ns. Eight runs over the three corners now run again from the longer start, and no margin moved.
-
-The cuts of the revision before:
-
-* The drawn pair's and bank's fingers are joined in the netlists that every bench simulates (Drawn blocks), which takes about a third off every oscillator run. Frequencies move by less than 0.01 ppm and the `osc` figures read the same to their last digit. The mismatch samples of the `taps` bench are new draws, on which the duty at ss_hot misses (above).
-* The `drift` bench takes each run's step factor from its committed table and checks the table once at 100 steps, in place of twelve 100-step runs a corner. The least margins read 0.762, 0.334 and 0.626% for 0.755, 0.333 and 0.488%, because each band now has its own factor. At ff_cold the preset band's factor had read the boundary between codes 3 and 4 at -40 °C 0.135% low.
-* The `osc` bench's divider runs end one divided period after each code's measured chain start, and the model bench's lock-time run takes every band from the committed band table instead of six runs of its own. No `osc` or `model` figure moved.
-* The divider's delay comes from one run, traced back through the chain, the PFD run settles one cycle, gmin stepping is skipped in both decks, and the settling run takes 30 ps steps without the reference buffer's probe copy. The lock error of the settling run reads 29.1, 24.8 and 35.8 ps for 29.8, 24.6 and 36.9 ps, and its start error moves by +1.4, -2.1 and +0.5 ps, because the larger step shifts the PFD's and pump's timing by up to about 0.8 ps either way. The spur at tt reads -72.2 dBc for -72.3 (the PFD's net charge +1.2%), and the divider delay at ff_cold prints 0.62 ns for 0.61.
-* The static offset run is made only under `make loop-whole`, because no row needs it. It reads +1.16, -0.81 and -0.97 ps for +1.07, -0.94 and -1.05, from three 50 ps shifts at 7 ps for four at 5 ps.
-* The `taps` bench starts its window at 5.0 to 6.5 ns with the self-biased stages sped up during the start (Settled starts). Duty at ss_hot reads 0.05 to 0.11 points lower than from 9 ns, and skew moves by -0.09 to +0.03 ps.
-* The flow keeps Metal2 and Metal3 mostly free for the kit cells' pin access and leaves a free site beside every cell, so detailed routing ends in three short iterations, and it runs on one core. Setup slack reads 1.086 ns for 1.182, the cells 1315 for 1309 (18 659 for 18 607 um²), and the power 2.26 and 3.46 mW for 2.27 and 3.47, because the routed wire is 13% longer and the flow's repair adds five buffers and a delay cell.
+The whole `.ci/run` took 8 min 7 s of wall time and 51.6 CPU-minutes of user time, and the three planted faults of `tline` took 49 s. It ended SIGNOFF OPEN for `tline` (35 of 36 rows of the specification and the project met, `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. Hosts of this kind differ by about 3× in speed: the revision before this tap path printed 104.8 to 128.5 CPU-minutes on the slower kind and 42.3 on this one, so this revision is expected near 120 to 145 CPU-minutes on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 5.6 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -142,7 +127,7 @@ The `osc` bench starts every run with the varactor's gates at their settled char
 
 When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `benches/make_bands.py` turns the runs of the three corners into `python/tline/band_table.json`, from which the model bench's lock-time run takes every band, and the `osc` bench fails when one of its 48 frequencies differs from that table by more than 50 ppm (`band_table_ppm`). `tests/cases/make_corners.py` copies `bands.json` into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
 
-The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 4.5 ns at tt and ff_cold and 6.5 ns at ss_hot, from 8.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At the three corners and at ss_hot moved to -40 °C a 60 uS conductance beside each self-biased stage's feedback resistor speeds its settling while the ring starts; it is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages of each recoverer and buffer have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves, the same drift rate as 0.5 ps over the earlier 4 ns window (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least cycle mean of Vds less the PSP model's own `vdss` over the recoverers' tails (`tail_margin_mv`), and the mean delay of the eight taps from each tap's rising line crossing to its spine's rising vdd/2 crossing, taken within one ring period (`latency_ps`). `python3 benches/taps.py nominal` runs the same deck and prints the skew as `skew_nominal_ps`, and the `taps_nominal` bench runs it without mismatch. Against a 2.5 ps step over 10 to 14 ns on the same nominal runs, the 4.8 ps step moves skew by +0.03 to +0.12 ps, swing by up to +0.016 and duty by at most 0.03 points. Against the earlier 9 ns start the duty at ss_hot reads 0.05 to 0.11 points lower and skew moves by -0.09 to +0.03 ps, because duty still drifts slowly after the settling checks pass. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
+The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 4.5 ns at tt and ff_cold, 6.5 ns at ss_hot and 8.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At those four conditions a 60 uS conductance beside each self-biased stage's feedback resistor (the recoverer's slicer and the buffer's pre-driver) speeds its settling while the ring starts. It is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least saturation margin of the recoverers' tails (`tail_margin_mv`, the tail's drain voltage less the PSP model's own `vdss`, over whole ring cycles), the mean latency from each tap's line crossing to its spine (`latency_ps`) and the power of each supply group. Run as `python3 benches/taps.py nominal` (the `taps_nominal` bench, which signoff runs without mismatch) it prints the skew as `skew_nominal_ps`. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
 The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window, drift between the halves at most 11.7 ppm, the osc bench's drift rate) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
