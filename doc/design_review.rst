@@ -193,3 +193,58 @@ Found in the built design
      - critical
      - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. Every bench simulates the drawn pair and bank with their parallel fingers joined, a third less per oscillator run. The ``osc`` bench's divider chain rides on the four end tuning runs, starts preset a few tap edges before a divided edge and stops one divided period after it, every tuning run takes a 2 ns start and a 2.5 ns window at 4.5 ps, and the model bench's lock-time run takes its bands from the ``osc`` bench's committed table. The ``model`` bench takes its block figures and the impulse sensitivity from a committed block table that the ``loop`` bench checks against its own runs, so the planted fault that reruns the ``model`` bench costs 0.8 CPU-minutes. The ``drift`` bench takes each run's step factor from a committed table that it checks once at 100 steps. The block runs, the hold bench and the taps bench run only the cycles that their figures read, the taps bench speeds its self-biased stages during the start, and the static offset run is made only under ``make loop-whole``. The flow routes in three short iterations on one core. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision took 25 minutes of wall time, with no bench above 14.7 CPU-minutes at one corner, but its benches print 128.5 CPU-minutes in all (162 and 146.5 on the revision before), over the budget of 120, so the budget stays open in ``signoff/pending`` after three recorded attempts (design failures, CI time).
      - CPU minutes of each bench in the README, printed by ``.ci/run``
+
+Found in the review of the built design
+---------------------------------------
+
+The built design was reviewed again from its netlists and its clean-clone CI run, and the tap path's spread was measured over 40 mismatch seeds on one tap path. These findings were mended by the tap path and bias of this revision. The runs named below are the clean-clone ``.ci/run`` of this revision unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Strong and weak taps shared one input network. At ss_hot nodes 1 to 4 carry about 0.92, 0.82, 0.71 and 0.58 of node 0's amplitude, and the partly limiting path turned that spread into 4.4 to 5.7 ps of nominal skew.
+     - critical
+     - One recoverer cell whose input network is set on each instance in ``tline_osc`` (``rin_l`` and ``cin_w``). The strong taps get a longer series rppd and a smaller coupling, which delays them by as much as the third harmonic advances the weak taps. Nothing is trimmed.
+     - ``skew_nominal`` (``taps_nominal`` bench, no mismatch): 0.32, 0.45 and 0.45 ps at tt, ss_hot and ff_cold. Outside CI (``signoff sim``, the tap path before the couplings' bypass) 0.45 ps at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives.
+   * - 20
+     - The recoverer's second tail ran in triode at ss_hot (its node near 0.09 V), so its current followed the pre-amplifier's common mode.
+     - major
+     - The pre-amplifier is gone. The tail unit is 8/0.5 um, whose saturation voltage at 25 uA is 0.181 V at ss_hot against 0.255 V for the 2/0.5 um unit, and the bias's ``vbn`` diode is built of the same unit. A 10 um pair, a 20 um mirror and a gate bias of 0.86 vdd lift the tail node to about 0.27 V at ss_hot.
+     - ``tail_margin`` and ``tail_margin_slow_cold`` (``taps`` bench, 8 samples, the drain voltage less the PSP model's own saturation voltage over whole cycles): at least 68.2 mV at ss_hot and 101.1 mV at slow and cold.
+   * - 21
+     - ``clk0``, the reference of every skew figure, carried no divider load in the oscillator decks, so it ran about 12 fF lighter than the other spines.
+     - major
+     - The divider's input stage ``divin`` sits on ``clk0`` inside ``tline_osc``, and the seven other spines carry its passive dummy, so every oscillator deck carries the chip's loads.
+     - ``taps``, ``osc``, ``drift`` and ``loop`` benches, which all instantiate ``tline_osc``.
+   * - 22
+     - The power was spent where the binding row does not look: 34.7 mW for the core at tt, of which the recoverers took 12.0 mW and the buffers with their spines 15.9 mW, with the tails sized for slow and cold, where the constant-gm core gave 0.6 of its tt current.
+     - critical
+     - The tails take their current from their own reference, a diode's voltage over an rppd (23.5 to 26.4 uA a unit over the corners and crossings, bias bench), the ``vmid`` follower runs only in hold, the pre-amplifier and two inverter stages are gone, and the logic's idle timer and window count are held in ``LOCKED``. Each group of ``tline_core`` has its own supply pin, so the ``loop`` bench measures every group's power in lock.
+     - ``total_power`` (``loop`` bench): 32.1 mW at tt, still over 30 mW and listed with three attempts in ``signoff/pending``. ``logic_power`` (``flow`` bench): 1.81 mW in ``LOCKED`` at the typical Liberty. The datasheet gives the table by group.
+   * - 28
+     - The spines peaked at only 91 to 96% of vdd at ss_hot, and on a further mismatch draw one spine failed the rail-to-rail count.
+     - major
+     - A self-biased 12/18 um pre-driver behind a 150 fF coupling drives a 24/42 um spine driver on its own supply pin.
+     - ``spine_peak`` and ``spine_peak_slow_cold`` (``taps`` bench, 8 samples): at least 97.76% at ss_hot and 99.10% at slow and cold.
+   * - 30
+     - A met row was moved to the pending list. On the draws made after the drawn fingers were joined, one sample at ss_hot read 55.61% duty and another had a dead spine, so the duty never had margin.
+     - critical
+     - The tap path was redesigned with margin for a fresh draw, and the duty rows are met again at every corner.
+     - ``tap_duty_low`` and ``tap_duty_high`` (``taps`` bench, 8 samples): 50.05 to 51.13% at tt, 49.47 to 51.75% at ss_hot and 50.12 to 50.94% at ff_cold. ``make taps-draws`` (seeds 5 and 6 at ss_hot, 8 samples each, with their samples at -40 °C): 49.13 to 52.84% duty, 2.07 to 6.65 ps of skew and a least spine peak of 97.20%.
+   * - 31
+     - At slow and cold two of eight mismatch samples failed the ``taps`` bench's own settling bound, and the crossings carried the largest nominal skew (8.13 ps at slow and cold).
+     - major
+     - The self-biased stages settle within the window at slow and cold with mismatch (start at 8.5 ns with the start-up speed-up), the slow-and-cold rows run with 8 mismatch samples, and the per-position input networks hold the nominal skew at the crossings.
+     - ``taps_slow_cold``, ``spine_peak_slow_cold`` and ``tail_margin_slow_cold`` with 8 samples, each run checking its own settling. Nominal skew at the crossings as in finding 19.
+   * - 39
+     - The buffer's latency, not the recoverer's offsets, set the spread: the path took 353 ps at ss_hot, and the kit's per-instance length offset over that latency gave a delay sigma of 2.25 ps against the 1.4 ps that the skew budget allows.
+     - critical
+     - The path is the pair and three inverters (the recoverer's slicer, the buffer's pre-driver and the spine driver), each inverter before the driver AC-coupled and held at its own trip point.
+     - ``latency_ps`` (``taps`` bench, no mismatch): 161, 200 and 126 ps at tt, ss_hot and ff_cold. On the ``recoverer_taps`` block bench at ss_hot (one path at 25 uA a unit, 80 seeds, scratch decks at ``reltol=1e-4``, the tap path before the couplings' bypass) the delay sigma is 1.20 ps at a weak tap's drive and 1.12 ps at a strong tap's. ``tap_skew`` (``taps`` bench, 8 samples): 1.55 to 4.87 ps at ss_hot.
