@@ -212,7 +212,7 @@ The built design was reviewed again from its netlists and its clean-clone CI run
      - Strong and weak taps shared one input network. At ss_hot nodes 1 to 4 carry about 0.92, 0.82, 0.71 and 0.58 of node 0's amplitude, and the partly limiting path turned that spread into 4.4 to 5.7 ps of nominal skew.
      - critical
      - One recoverer cell whose input network is set on each instance in ``tline_osc`` (``rin_l`` and ``cin_w``). The strong taps get a longer series rppd and a smaller coupling, which delays them by as much as the third harmonic advances the weak taps. Nothing is trimmed.
-     - ``skew_nominal`` (``taps_nominal`` bench, no mismatch): 0.32, 0.45 and 0.45 ps at tt, ss_hot and ff_cold. Outside CI (``signoff sim``, the tap path before the couplings' bypass) 0.45 ps at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives.
+     - ``skew_nominal`` (``taps_nominal`` bench, no mismatch): 0.32, 0.45 and 0.45 ps at tt, ss_hot and ff_cold. Outside CI (``signoff sim`` of this revision with ``--at``) 0.45 ps at ss, 1.14 V, -40 °C with wcs passives and 0.90 ps at ff, 1.14 V, 125 °C with bcs passives.
    * - 20
      - The recoverer's second tail ran in triode at ss_hot (its node near 0.09 V), so its current followed the pre-amplifier's common mode.
      - major

@@ -77,7 +77,7 @@ You set each tap position's input network on its instance in `spice/tline_osc.sp
 
 The couplings' gate bias (0.86 vdd) carries a 0.38 pF bypass, which keeps the line's start-up step off the pairs' gates, so the ring's frequency settles within the `osc` and `drift` benches' windows. Each recoverer's tail is 26 units of 8/0.5 um, and the bias block's `vbn` diode is built of the same unit. The tail reference is a diode's voltage forced over an rppd, which gives each unit 23.5 to 26.4 uA over the corners and crossings (bias bench, schematic, 2/0.5 um unit) where the constant-gm core gave 0.6 of its tt current at slow and cold. The 8/0.5 um unit saturates at 0.181 V at ss_hot against 0.255 V for a 2/0.5 um unit, and with a 10 um pair, a 20 um mirror and the 0.86 vdd gate bias every tail keeps at least 68 mV of saturation margin at ss_hot.
 
-`make taps-draws` runs the `taps` bench at ss_hot on two more mismatch draws (`--seed 5` and `--seed 6`, 8 samples each, with their 8 samples at -40 °C), outside CI. On this revision they give 2.07 to 6.65 ps of skew, 49.13 to 52.84% duty, a least spine peak of 97.20% at ss_hot (97.80% at -40 °C) and a least tail margin of 64.1 mV (94.7 mV at -40 °C), so every row holds on both draws. The spine peak of 97.20% (seed 6, sample 3) is the thinnest margin. On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, before the couplings' bypass was added) the path's delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V). The skew budget's 1.4 ps a path is met, and the two interlocked rings' 1.2 ps only at its limit. Without mismatch the `taps_nominal` bench gave 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.89 ps at ff, 1.14 V, 125 °C with bcs passives (`signoff sim` before the couplings' bypass was added).
+`make taps-draws` runs the `taps` bench at ss_hot on two more mismatch draws (`--seed 5` and `--seed 6`, 8 samples each, with their 8 samples at -40 °C), outside CI. On this revision they give 2.07 to 6.65 ps of skew, 49.13 to 52.84% duty, a least spine peak of 97.20% at ss_hot (97.80% at -40 °C) and a least tail margin of 64.1 mV (94.7 mV at -40 °C), so every row holds on both draws. The spine peak of 97.20% (seed 6, sample 3) is the thinnest margin. On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, before the couplings' bypass was added) the path's delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V). The skew budget's 1.4 ps a path is met, and the two interlocked rings' 1.2 ps only at its limit. Without mismatch the `taps_nominal` bench gives 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.90 ps at ff, 1.14 V, 125 °C with bcs passives (`signoff sim` of this revision with `--at`, outside CI).
 
 The core draws 32.1 mW at tt in lock (`loop` bench), against 34.7 mW before this tap path and bias. The datasheet gives its power by group, each group measured on its own supply pin. The spines alone take 7.1 mW. The spine driver that keeps every spine's peak at 97% of vdd at ss_hot and the tail that keeps the spine's low level at slow and cold set most of the rest, and every cut tried lost one of them (design failures, Clock recoverer).
 
