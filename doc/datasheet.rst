@@ -624,19 +624,19 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 2
      - oscillator alone
    * - Kvco at lock (MHz/V)
-     - -301.2
-     - -311.5
-     - -323.6
+     - -300.8
+     - -306.7
+     - -330.4
      - oscillator alone at three controls, settled
    * - Kvco slope (MHz/V²)
-     - -120
+     - -119
      - -247
      - 19
      - same runs
    * - lock control (V)
-     - 0.578
-     - 0.653
-     - 0.688
+     - 0.566
+     - 0.636
+     - 0.687
      - same runs
    * - up and down current (uA)
      - 41.55, 41.56
@@ -659,9 +659,9 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 0.13
      - same run
    * - static phase offset at the loop's own edges (ps)
-     - 1.16
-     - -0.81
-     - -0.97
+     - 0.89
+     - 0.92
+     - -0.88
      - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop (``make loop-whole``)
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
      - 19.92, 41.00, 2.05
@@ -690,24 +690,24 @@ From these the model gives (``model`` bench, model):
      - ff_cold
      - Limit
    * - closed-loop bandwidth (MHz)
-     - 1.78
      - 1.77
-     - 2.00
+     - 1.74
+     - 2.05
      - 1.5 to 3.0
    * - phase margin (deg)
      - 64.2
-     - 63.4
-     - 63.9
+     - 63.5
+     - 63.8
      - at least 55
    * - reference spur (dBc)
-     - -72.2
-     - -69.4
-     - -74.7
+     - -72.3
+     - -69.5
+     - -74.6
      - at most -40
    * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
-     - 24.1, 24.4
-     - 23.7, 21.7
-     - 26.1, 26.0
+     - 24.0, 24.5
+     - 23.4, 21.9
+     - 25.9, 25.8
      - at most 40
    * - lock from reset at 121.875 and 128.125 MHz (us)
      - 13.99, 13.31
@@ -715,13 +715,13 @@ From these the model gives (``model`` bench, model):
      - 13.99, 15.37
      - at most 20
 
-The pump current is set from the measured gain. The drawn pair and bank and the recoverers' load lowered the gain at the lock point from about -405 to -301 MHz/V at tt, which put the bandwidth at 1.83 MHz at tt and 1.47 MHz at ss_hot with 36 uA. The pump reference resistor was shortened by 13%, so Iref is 10.4 uA at tt and Icp 41.6 uA, and the bandwidth is 1.78, 1.77 and 2.00 MHz. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
+The pump current is set from the measured gain. The drawn pair and bank and the recoverers' load lowered the gain at the lock point from about -405 to -301 MHz/V at tt, which put the bandwidth at 1.83 MHz at tt and 1.47 MHz at ss_hot with 36 uA. The pump reference resistor was shortened by 13%, so Iref is 10.4 uA at tt and Icp 41.6 uA, and the bandwidth is 1.77, 1.74 and 2.05 MHz. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
 
-The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (201 uV at tt) modulates the oscillator through Kvco.
+The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (202 uV at tt) modulates the oscillator through Kvco.
 
 The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
-On transistors the loop follows the model closely. After a 185 ps start the control moves 0.96 to 1.14 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 4.4% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 29.1, 24.8 and 35.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge and the core sped up over the first 200 ns (design review S4). The whole core now starts from a committed table of the control, the filter's extra charge and the gates' shift, and each run checks its own start. ``make loop-whole`` runs the whole loop on transistors from the same start, outside CI: on this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with step errors of 14.6, 7.6 and 7.2% against the model.
+On transistors the loop follows the model closely. After a 185 ps start the control moves 0.99 to 1.03 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 3.7% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 19.4, 20.7 and 38.4 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). The whole loop on transistors ends at 1.8, 2.0 and 16.0 ps, with step errors of 8.8, 10.9 and 8.3% against the model over 55 cycles and no slip (``make loop-whole`` on this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge, and each whole-core run now starts from the committed start table and checks that start.
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs of an earlier revision, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the core's start table holds the core's own preset, checked to 0.5 MHz of 4.000 GHz at every run.
 

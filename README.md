@@ -56,7 +56,7 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner (`make loop-whole` on this revision). A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 1.3, 11.0 and 34.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 14.6, 7.6 and 7.2% against the model over 55 cycles, and its whole-core runs took 42, 37 and 44 CPU-minutes (the three corners side by side, 46 minutes of wall time). The same runs give the PFD and pump's static offset at the loop's own edges, +1.16, -0.81 and -0.97 ps. The whole loop at ff_cold, which ended at 40.3 ps from the earlier start of three settling runs and a secant step, now meets the 40 ps bound. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
+The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner on the slower host kind. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 1.8, 2.0 and 16.0 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 8.8, 10.9 and 8.3% against the model over 55 cycles, and its whole-core runs took 16.4, 14.5 and 17.7 CPU-minutes on the faster host kind (the three corners side by side). The same runs give the PFD and pump's static offset at the loop's own edges, +0.89, +0.92 and -0.88 ps. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
