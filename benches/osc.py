@@ -30,7 +30,7 @@ DRIFT_PPM = drift_bound(TUNING_WINDOW)
 # a divided edge, with the counter's reset held off, so the first divided edge comes a few tap cycles
 # after the input stage passes its first edge instead of 18 after a reset.
 # The input stage is AC coupled, and while its coupling node settles the chain misses tap edges. A
-# miss inside the counted period reads 33. At ss_hot, code 0, misses come until about 2.1 ns, after the
+# miss inside the counted period reads 33. At ss_hot, code 0, misses come until about 1.9 ns, after the
 # chain's first counted edge, so EDGES_LEFT is 5 there and the divided edge is set off by the third
 # counted edge after the last miss (fourth at the low control). Elsewhere every miss comes before the
 # first counted edge and EDGES_LEFT is 2.

@@ -118,7 +118,7 @@ The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl sc
 
 ### Settled starts
 
-The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 2.5 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. Each divider run therefore starts the chain preset a few tap edges before a divided edge, with `.ic` on the TSPC stages' nodes and each flip-flop's master and slave and the reset held off: two edges before everywhere but at ss_hot, code 0, where the first stage misses tap edges until about 2.1 ns and the preset is five edges before. Only divided edges after clk0's first rise are counted, so each counted edge is one the chain made itself, and the run ends one divided period after the corner's measured first divided edge at the frequency of the committed band table. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 2.5 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. Each divider run therefore starts the chain preset a few tap edges before a divided edge, with `.ic` on the TSPC stages' nodes and each flip-flop's master and slave and the reset held off: two edges before everywhere but at ss_hot, code 0, where the first stage misses tap edges until about 1.9 ns and the preset is five edges before. Only divided edges after clk0's first rise are counted, so each counted edge is one the chain made itself, and the run ends one divided period after the corner's measured first divided edge at the frequency of the committed band table. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
 | figure | bound | meaning |
 |---|---|---|
