@@ -610,7 +610,7 @@ def transistor_run(corner, parameters, code, cycles):
         raise SystemExit("error: whole-core start not settled: " + "; ".join(misses))
     spice.figure("start_gate_offset_mv", max(abs(value) for value in state["gate_offsets"]) * 1e3)
     spice.figure("start_frequency_ghz", state["frequency"] / 1e9)
-    return control, state["frequency"], edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
+    return control, state["frequency"], folder, edge_record(folder, corner.vdd, cycles, RESET_RELEASE)
 
 
 def start_state(ring_time, ring, control_time, control, zero_time, zero, feedback_edges):
@@ -784,7 +784,7 @@ def loop_bench(corner):
     minutes = spice.simulation_minutes()
 
     # loop on transistors
-    vctrl, start_hz, (time, reference_edges, feedback_edges, control, current) = transistor_run(
+    vctrl, start_hz, folder, (time, reference_edges, feedback_edges, control, current) = transistor_run(
         corner, parameters, code, cycles)
     print(f"figures of run loop_{cycles}, the whole core on transistors over {cycles} reference cycles:", flush=True)
     errors = measure.edge_errors(reference_edges, feedback_edges)
@@ -793,7 +793,7 @@ def loop_bench(corner):
     window = (reference_edges[-SLIP_WINDOW] - period / 4, reference_edges[-1] + period / 4)
     spice.figure("slipped_cycles", measure.slipped_cycles(reference_edges, feedback_edges, *window))
     spice.figure("power_mw", abs(measure.average(time, current, *window)) * corner.vdd * 1e3)
-    supply_time, currents = spice.waveforms(corner.folder / f"loop_{cycles}" / "supply.txt", CORE_SUPPLY_VECTORS)
+    supply_time, currents = spice.waveforms(folder / "supply.txt", CORE_SUPPLY_VECTORS)
     for group, group_current in zip(CORE_SUPPLIES, currents):
         spice.figure(f"power_{group}_mw", measure.average(supply_time, group_current, *window) * corner.vdd * 1e3)
     spice.figure("preset_vctrl_v", vctrl)

@@ -47,8 +47,7 @@ TAP_SIGNS = [1, 1, 1, 1, -1, -1, -1, -1]
 TAIL_DEVICE = "n.xo.xrec{}.xmt.nsg13_lv_nmos"
 
 # supply groups of the deck, by sense source
-GROUPS = {"ring": "vddo", "recoverers": "vddr", "buffers": "vddb", "spines": "vdds", "divider": "vddd",
-          "bias": "vddi"}
+GROUPS = {**presets.OSCILLATOR_GROUPS, "bias": presets.BIAS_SUPPLY}
 SUPPLY_VECTORS = [f"i({supply}_sense)" for supply in GROUPS.values()]
 
 # settling criterion of the tap path
@@ -109,7 +108,7 @@ def tail_vectors():
 def deck(corner, code, start, sped_up):
     clocks = " ".join(f"v(clk{index})" for index in range(8))
     rings = " ".join(f"v(xo.p{node},xo.n{node})" for node in [0] + TAPS)
-    saturation = " ".join(f"@{TAIL_DEVICE.format(index)}[vdss]" for index in range(8))
+    saturation = " ".join(tail_vectors()[1::2])
     return f"""* taps at code {code}, mid control
 {corner.includes()}
 {presets.oscillator(corner, code, corner.vdd / 2)}

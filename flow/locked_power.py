@@ -184,9 +184,10 @@ def read_power(text):
     return float(total)
 
 
-def run_tool(command, folder, log_name):
+def run_tool(command, folder, log_name, environment=None):
     print("  running", " ".join(str(part) for part in command), flush=True)
-    result = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run([str(part) for part in command], cwd=folder, env=environment, capture_output=True,
+                            text=True)
     log = result.stdout + result.stderr
     (folder / log_name).write_text(log)
     if result.returncode != 0:
@@ -227,12 +228,8 @@ def analyse(folder, results, kit):
                    "TLINE_UNANNOTATED": str(folder / "unannotated.rpt"), "TLINE_POWER": str(folder / "power.json")}
     for name in ("annotation.rpt", "unannotated.rpt", "power.json"):
         (folder / name).unlink(missing_ok=True)
-    print("  running sta", SCRIPT.name, flush=True)
-    command = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)]
-    result = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "sta.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
+    log = run_tool(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT], folder, "sta.log", environment)
+    if re.search(r"^Error", log, re.MULTILINE):
         raise PowerError(f"sta failed; see {folder / 'sta.log'}")
 
 

@@ -16,9 +16,10 @@ STEP = 2.5e-12
 # start-up kick on the ring, differential
 KICK = 0.1
 
-# supply pins of tline_osc, each fed through its own sense source
-# pair and bank, recoverers, buffers' inner stages, spine drivers, divider input stage
-OSCILLATOR_SUPPLIES = ("vddo", "vddr", "vddb", "vdds", "vddd")
+# supply pins of tline_osc by group, each fed through its own sense source, and the bias block's
+OSCILLATOR_GROUPS = {"ring": "vddo", "recoverers": "vddr", "buffers": "vddb", "spines": "vdds", "divider": "vddd"}
+OSCILLATOR_SUPPLIES = tuple(OSCILLATOR_GROUPS.values())
+BIAS_SUPPLY = "vddi"
 
 # settled varactor gate levels, from the osc bench
 GATE_LEVELS = Path(__file__).with_name("gate_levels.json")
@@ -39,8 +40,8 @@ def oscillator(corner, code, vctrl, name="xo", shift=(0.0, 0.0)):
     for bit, value in zip((3, 2, 1, 0), bits(code)):
         lines.append(f"vb{bit} b{bit} 0 {vdd if value else 0}")
     lines += [
-        "vddi_sense vdd vddi 0",
-        "xbias vdd 0 vbn ipump vmid vddi 0 bias",
+        f"{BIAS_SUPPLY}_sense vdd {BIAS_SUPPLY} 0",
+        f"xbias vdd 0 vbn ipump vmid {BIAS_SUPPLY} 0 bias",
         "xpumpload ipump ipump 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1",
         f"{name} b3 b2 b1 b0 vctrl vbn clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 ck0 "
         + " ".join(OSCILLATOR_SUPPLIES) + " 0 tline_osc",
