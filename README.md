@@ -102,7 +102,7 @@ CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` o
 | planted faults | | | | 0.9 | the `model` bench at three corners under `filter_resistor_short` (0.3) and the `logic` bench (0.5) |
 | all benches | | | | 47.9 | |
 
-The whole `.ci/run` took 8 min 7 s of wall time and 51.6 CPU-minutes of user time, and the three planted faults of `tline` took 49 s. A second clean-clone run, of this revision's last code change (the documents and one comment of the `osc` bench changed after the first), printed 51.3 CPU-minutes in 8 min 48 s (55.6 CPU-minutes of user time), with the same figures and verdicts. The first ended SIGNOFF OPEN for `tline` (35 of 36 rows of the specification and the project met, `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. Hosts of this kind differ by about 3× in speed: the revision before this tap path printed 104.8 to 128.5 CPU-minutes on the slower kind and 42.3 on this one, so this revision is expected near 120 to 145 CPU-minutes on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 5.6 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
+The whole `.ci/run` took 8 min 7 s of wall time and 51.6 CPU-minutes of user time, and the three planted faults of `tline` took 49 s. A second clean-clone run, after only the documents and one comment of the `osc` bench had changed, printed 51.3 CPU-minutes in 8 min 48 s (55.6 CPU-minutes of user time), and a third, of this revision's last code change (the benches' supply groups and run folders taken from one place, with the same decks), printed 53.4 CPU-minutes in 9 min 12 s, each with the same verdicts. The second gave the same figures to the last digit, and single-bench runs of the `taps`, `loop` and `flow` benches after the last code change did too. The first ended SIGNOFF OPEN for `tline` (35 of 36 rows of the specification and the project met, `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. Hosts of this kind differ by about 3× in speed: the revision before this tap path printed 104.8 to 128.5 CPU-minutes on the slower kind and 42.3 on this one, so this revision is expected near 120 to 145 CPU-minutes on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 5.6 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
