@@ -9,7 +9,7 @@ PYTHON    ?= python3
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layouts extracted block test osc taps model loop hold drift taps-draws loop-whole loop-opposite drift-sweep drift-steps block-table crossings flow pll logic reset signoff plots clean
+.PHONY: all netlists layouts extracted block test osc taps model loop hold drift taps-draws loop-whole loop-opposite drift-sweep drift-steps crossings flow pll logic reset signoff plots clean
 
 all: netlists
 
@@ -66,19 +66,6 @@ drift-steps: netlists layouts extracted
 	    > $(BUILD)/drift-steps-$$corner.log 2>&1 || exit 1; \
 	done; tail -n 4 $(BUILD)/drift-steps-*.log
 	$(PYTHON) benches/make_drift_steps.py $(BUILD)/drift-steps/tt $(BUILD)/drift-steps/ss_hot $(BUILD)/drift-steps/ff_cold
-
-# the block table that the model and loop benches read: the loop bench's lock band, block and ISF runs
-# alone at every corner, about 4 CPU-minutes a corner; rerun after any change to a block, to the
-# oscillator or to the band table
-block-table: netlists layouts extracted
-	for corner in tt ss_hot ff_cold; do \
-	  rm -rf $(BUILD)/block-table/$$corner; \
-	  TLINE_BLOCK_TABLE=1 signoff sim signoff/tline.toml loop --corner $$corner --out $(BUILD)/block-table/$$corner \
-	    > $(BUILD)/block-table-$$corner.log 2>&1; \
-	  test -s $(BUILD)/block-table/$$corner/spec/loop/$$corner/blocks.json \
-	    || { tail -n 12 $(BUILD)/block-table-$$corner.log; exit 1; }; \
-	done
-	$(PYTHON) benches/make_block_table.py $(BUILD)/block-table/tt $(BUILD)/block-table/ss_hot $(BUILD)/block-table/ff_cold
 
 # the whole IP on transistors from reset release, outside CI: 2 to 3 CPU-hours at tt
 # The logic's SPICE netlist is written from the flow's gate-level netlist, so make flow runs first.

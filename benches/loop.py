@@ -2,6 +2,7 @@
 # Model and loop benches: block measurements, the sampled model, and the loop on transistors
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -13,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from tline import band_table, block_table, blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
+from tline import blocks, jitter, measure, model, oscillator, presets, spice  # noqa: E402
 from make_core_starts import RECORD, TABLE, read_start  # noqa: E402
 from make_gate_levels import corrected  # noqa: E402
 from jitter import decks as noise_decks  # noqa: E402
@@ -21,14 +22,18 @@ from jitter import decks as noise_decks  # noqa: E402
 # TLINE_WORKERS caps the side-by-side block runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
 
-# TLINE_BLOCK_TABLE makes the loop bench run the lock band, block and ISF decks alone and write
-# blocks.json, from which benches/make_block_table.py writes the block table (make block-table)
-TABLE_RUN = bool(os.environ.get("TLINE_BLOCK_TABLE"))
-
-# Oscillator tuning runs, read over oscillator.WINDOW from oscillator.SETTLE. The lock band's runs take
-# 100 steps a cycle, because they set the gain and the lock point, and at 50 steps the gain moved by 2%
-# at tt and by 6% at ff_cold.
+# Oscillator tuning runs, read over oscillator.WINDOW from oscillator.SETTLE. Every band run takes
+# 100 steps a cycle, because the runs set the gain and the lock point, and at 50 steps the gain moved
+# by 2% at tt and by 6% at ff_cold. The search compares bands, so they all share the one step.
 LOCK_BAND_STEP = presets.STEP  # 2 ns start, 3 ns window, 100 steps a cycle near 4 GHz
+
+# The model bench measures the bands that the search reaches, round by round, until a lock run at
+# each reference end takes every frequency from a measured row or hold-level point.
+BAND_ROUNDS = 6
+
+# Reruns of a band run that starts off its settled gate levels. From the table's levels every run
+# settles at once; a changed varactor left the gates 5 mV off at tt.
+START_RETRIES = 2
 
 # whole-core runs take 5 ps, 50 steps a cycle near 4 GHz
 STEP = 5e-12
@@ -65,6 +70,7 @@ SHORT_CYCLES = 10
 LAST = 8
 SLIP_WINDOW = 10
 REFERENCE_ENDS = (121.875e6, 128.125e6)
+SEARCH_REFERENCES = (REFERENCE_ENDS[0], presets.REFERENCE_HZ, REFERENCE_ENDS[1])
 LOOP_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"]
 
 # supply groups of tline_core, each through its own sense source in the whole-core deck
@@ -93,10 +99,53 @@ def block_decks(corner):
     }
 
 
-def band_decks(corner, code):
-    """The lock band's runs, on the gate level table's controls so that each starts settled."""
-    return {f"band_{code:02d}_{end}": oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
-            for end, vctrl in zip(ENDS, controls_of(corner))}
+def band_points(corner, code):
+    """One band's runs at the window's ends and mid control, by run name."""
+    return {f"band_{code:02d}_{end}": (code, vctrl) for end, vctrl in zip(ENDS, controls_of(corner))}
+
+
+def settled_bands(corner, points):
+    """Frequencies of band runs given as {name: (code, control)}.
+
+    Each run starts its gates at the gate level table's levels. A run that leaves them off their
+    settled level (a table made before the varactor or its bias changed) runs again from the levels
+    that it showed, at most START_RETRIES times, and fails when still unsettled.
+    """
+    decks = {name: oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
+             for name, (code, vctrl) in points.items()}
+    folders = spice.run_all(corner, decks, WORKERS)
+    runs = {name: oscillator.settled_run(folders[name]) for name in points}
+    shifts = {name: (0.0, 0.0) for name in points}
+    for attempt in range(1, START_RETRIES + 1):
+        again = [name for name, run in runs.items() if oscillator.unsettled({name: run})]
+        if not again:
+            break
+        decks = {}
+        for name in again:
+            code, vctrl = points[name]
+            table = presets.gate_levels(corner.name, code, vctrl)
+            start = [level + move for level, move in zip(table, shifts[name])]
+            moved = corrected(start, (runs[name]["offset_p"], runs[name]["offset_n"]))
+            shifts[name] = tuple(level - level_in_table for level, level_in_table in zip(moved, table))
+            decks[f"{name}_again{attempt}"] = oscillator.frequency_deck(corner, code, vctrl, shift=shifts[name],
+                                                                        step=LOCK_BAND_STEP)
+        print(f"runs {', '.join(again)} not settled from the gate level table; running them again from the"
+              f" levels they showed", flush=True)
+        folders = spice.run_all(corner, decks, WORKERS)
+        runs.update({name: oscillator.settled_run(folders[f"{name}_again{attempt}"]) for name in again})
+    misses = oscillator.unsettled(runs)
+    if misses:
+        raise SystemExit("error: oscillator not settled: " + "; ".join(misses))
+    return {name: run["frequency"] for name, run in runs.items()}
+
+
+def band_frequencies(corner, codes):
+    """Each band's three frequencies, by code."""
+    points = {}
+    for code in codes:
+        points.update(band_points(corner, code))
+    frequencies = settled_bands(corner, points)
+    return {code: [frequencies[name] for name in band_points(corner, code)] for code in codes}
 
 
 def isf_decks(corner, code, vctrl):
@@ -112,35 +161,30 @@ def controls_of(corner):
     return (0.30, corner.vdd / 2, corner.vdd - 0.30)
 
 
-def lock_band_frequencies(folders, code):
-    """The lock band's three frequencies, once every run has settled."""
-    runs = {f"band_{code:02d}_{end}": oscillator.settled_run(folders[f"band_{code:02d}_{end}"]) for end in ENDS}
-    misses = oscillator.unsettled(runs)
-    if misses:
-        raise SystemExit("error: oscillator not settled: " + "; ".join(misses))
-    return [runs[f"band_{code:02d}_{end}"]["frequency"] for end in ENDS]
+def band_gain(corner, frequencies, vctrl):
+    """Gain and its slope at vctrl from a parabola through a band's three frequencies."""
+    curve = np.polyfit(np.array(controls_of(corner)), np.array(frequencies), 2)
+    kvco = float(2 * curve[0] * vctrl + curve[1])
+    if kvco >= 0:
+        raise SystemExit(f"error: oscillator gain {kvco / 1e6:.1f} MHz/V at {vctrl:.3f} V is not negative")
+    return kvco, float(2 * curve[0])
 
 
-def lock_point(corner, code, frequencies):
+def lock_point(corner, code, frequencies, reference_hz=presets.REFERENCE_HZ):
     """Lock point, gain and its slope from a parabola through the band's three frequencies."""
     controls = np.array(controls_of(corner))
     points = np.array(frequencies)
-    target = presets.DIVIDE * presets.REFERENCE_HZ
-    lock_vctrl = measure.parabola_crossing(controls, points, target)
-    curve = np.polyfit(controls, points, 2)
-    kvco = float(2 * curve[0] * lock_vctrl + curve[1])
-    kvco_slope = float(2 * curve[0])
-    if kvco >= 0:
-        raise SystemExit(f"error: oscillator gain {kvco / 1e6:.1f} MHz/V is not negative")
+    lock_vctrl = measure.parabola_crossing(controls, points, presets.DIVIDE * reference_hz)
+    kvco, kvco_slope = band_gain(corner, frequencies, lock_vctrl)
     print(f"oscillator alone at band {code}: " + ", ".join(
         f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(controls, points))
-        + f"; lock at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope {kvco_slope / 1e6:.1f} MHz/V2",
-        flush=True)
+        + f"; lock at {reference_hz / 1e6:.3f} MHz at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope"
+        f" {kvco_slope / 1e6:.1f} MHz/V2", flush=True)
     return lock_vctrl, kvco, kvco_slope
 
 
 def block_figures(corner, folders):
-    """Divider delay, PFD and hold figures of the block runs, laid out as the block table holds them."""
+    """Divider delay, PFD and hold figures of the block runs."""
     overlap, delay, charge, harmonic = blocks.pfd_lock_figures(corner, folders["pfd"])
     time, chain = spice.waveforms(folders["divider"] / "divider.txt", [f"v({node})" for node in blocks.DIVIDER_NODES])
     divider_delay = blocks.chain_delay(time, chain, corner.vdd / 2, blocks.DIVIDER_PERIOD, blocks.DIVIDER_FIRST_EDGE,
@@ -155,8 +199,8 @@ def block_figures(corner, folders):
 
 
 def loop_parameters(corner, lock, folders, figures, source):
-    """Loop parameters from the lock point, the live pump and filter runs, and the divider, PFD and
-    hold figures, which come from the block table or from the bench's own runs."""
+    """Loop parameters from the lock point, the pump and filter runs, and the divider, PFD and hold
+    figures of the same bench's runs."""
     vdd = corner.vdd
     lock_vctrl, kvco, kvco_slope = lock
     up_a, down_a, mismatch = blocks.pump_currents(corner, folders["pump"], lock_vctrl)
@@ -198,96 +242,173 @@ def hold_figures(folders):
     return max(taus), max(settles), float(np.mean(levels))
 
 
-# Block table
-
-def table_entry(corner, code):
-    """This corner's block table entry, checked against the band table it was made against."""
-    try:
-        entry = block_table.read(corner.name)
-    except ValueError as error:
-        raise SystemExit(f"error: {error}; run make block-table")
-    # A corner moved with --at has no entry of its own
-    try:
-        here = block_table.conditions(corner.header.read_text())
-    except ValueError as error:
-        raise SystemExit(f"error: {corner.header}: {error}")
-    if here != {name: entry[name] for name in here}:
-        raise SystemExit(f"error: the block table holds {corner.name} at {entry['temp_c']:g} C and {entry['vdd_v']:g} V,"
-                         f" this run is at {here['temp_c']:g} C and {here['vdd_v']:g} V; the model and loop benches run"
-                         f" only at the corners' own conditions")
-    if entry["code"] != code or not np.allclose(entry["controls"], controls_of(corner), rtol=0, atol=1e-9):
-        raise SystemExit(f"error: the block table holds band {entry['code']} at {entry['controls']} V for"
-                         f" {corner.name}, the bench runs band {code}; run make block-table")
-    try:
-        bands = band_table.read(corner.name)
-    except ValueError as error:
-        raise SystemExit(f"error: {error}")
-    changes = block_table.band_table_changes(entry, bands)
-    if changes:
-        raise SystemExit("error: the band table has changed since the block table was made: "
-                         + "; ".join(changes) + "; run make block-table")
-    return entry
-
-
-def table_run(corner):
-    """The lock band, block and ISF runs that benches/make_block_table.py reads (make block-table)."""
-    code = presets.BAND[corner.name]
-    folders = spice.run_all(corner, {**band_decks(corner, code), **block_decks(corner)}, WORKERS)
-    frequencies = lock_band_frequencies(folders, code)
-    lock_vctrl, _, _ = lock_point(corner, code, frequencies)
-    folders.update(spice.run_all(corner, isf_decks(corner, code, lock_vctrl), WORKERS))
-    entry = {"code": code, "controls": list(controls_of(corner)), "lock_band_hz": [float(f) for f in frequencies],
-             **block_figures(corner, folders), "isf": isf_figures(corner, folders)}
-    block_table.check_entry(entry, with_run=False)
-    (corner.folder / "blocks.json").write_text(json.dumps({"corner": corner.name, "entry": entry}, indent=1) + "\n")
-    print(f"wrote {corner.folder / 'blocks.json'}", flush=True)
-    spice.figure("cpu_minutes", spice.simulation_minutes())
-
-
 # Model bench
 
-def lock_time(corner, parameters, bands):
-    """Lock from reset with the logic around the model, worst of both reference ends."""
-    times = []
-    for reference in REFERENCE_ENDS:
-        folder = corner.folder / f"lock_{reference / 1e6:.3f}"
-        folder.mkdir(parents=True, exist_ok=True)
-        parameters.to_json(folder / "parameters.json")
-        bands.to_json(folder / "bands.json")
-        result = subprocess.run(
-            [sys.executable, str(ROOT / "benches/logic/run.py"), "lock-time",
-             "--parameters", str(folder / "parameters.json"), "--bands", str(folder / "bands.json"),
-             "--reference", repr(reference), "--workdir", str(folder)],
-            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
-        (folder / "lock.log").write_text(result.stdout + result.stderr)
-        values = [line.split("=", 1)[1] for line in result.stdout.splitlines() if line.startswith("lock_time_us")]
-        if result.returncode != 0 or len(values) != 1:
-            raise SystemExit(f"error: lock-time run at {reference / 1e6:.3f} MHz failed; see {folder / 'lock.log'}")
-        times.append(float(values[0]))
-        print(f"lock from reset at {reference / 1e6:.3f} MHz: {times[-1]:.2f} us", flush=True)
-    return max(times)
+def lock_run(corner, parameters, bands, reference, folder):
+    """Lock from reset with the logic around the model at one reference: the lock record, with the
+    lock time, the band and control at lock, and the span of control at which each code was taken."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters.to_json(folder / "parameters.json")
+    bands.to_json(folder / "bands.json")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches/logic/run.py"), "lock-time",
+         "--parameters", str(folder / "parameters.json"), "--bands", str(folder / "bands.json"),
+         "--reference", repr(reference), "--workdir", str(folder)],
+        capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    (folder / "lock.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"error: lock-time run at {reference / 1e6:.3f} MHz failed; see {folder / 'lock.log'}")
+    return read_lock_record(folder / "lock_from_reset.json", result.stdout)
+
+
+def read_lock_record(path, printed):
+    """The lock run's record with its printed lock time; fails on a missing or garbled record."""
+    values = [line.split("=", 1)[1] for line in printed.splitlines() if line.startswith("lock_time_us")]
+    try:
+        if len(values) != 1:
+            raise ValueError(f"{len(values)} lock times printed")
+        record = json.loads(Path(path).read_text())
+        if record["lock"] is not True:
+            raise ValueError("no lock")
+        record["lock_time_us"] = float(values[0])
+        record["spans"] = {int(code): (float(low), float(high)) for code, (low, high) in record["spans"].items()}
+        record["band"], record["vctrl"] = int(record["band"]), float(record["vctrl"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SystemExit(f"error: garbled lock record {path}: {error!r}") from None
+    return record
+
+
+class BandRuns:
+    """The bands of one corner that the model bench has measured: rows at the window's ends and mid
+    control, and points at the hold level."""
+
+    def __init__(self, corner, vmid):
+        self.corner = corner
+        self.vmid = vmid
+        self.rows = {}
+        self.points = {}
+
+    def measure(self, rows, points):
+        """Run the bands not measured yet: rows at three controls, points at the hold level."""
+        rows = [code for code in rows if code not in self.rows]
+        points = [code for code in points if code not in self.points and code not in rows and code not in self.rows]
+        runs = {f"band_{code:02d}_hold": (code, self.vmid) for code in points}
+        for code in rows:
+            runs.update(band_points(self.corner, code))
+        frequencies = settled_bands(self.corner, runs)
+        for code in rows:
+            self.rows[code] = [frequencies[name] for name in band_points(self.corner, code)]
+        for code in points:
+            self.points[code] = frequencies[f"band_{code:02d}_hold"]
+
+    def bands(self):
+        codes = sorted(self.rows)
+        return model.Bands(tuple(codes), controls_of(self.corner), tuple(tuple(self.rows[code]) for code in codes),
+                           f"model bench at {self.corner.name}, {LOCK_BAND_STEP * 1e12:g} ps steps",
+                           tuple((code, self.vmid, self.points[code]) for code in sorted(self.points)))
+
+
+def search_bands(corner, parameters, runs):
+    """Lock runs at both reference ends and the nominal reference on measured bands only.
+
+    Each round runs the logic on the bands measured so far, the codes between them estimated, and
+    then measures every code that the runs reached: a row for a code taken away from the hold level,
+    a point for one compared at the hold level alone. The records of a round that needs nothing more
+    took every frequency from a measurement.
+    """
+    for round_number in range(1, BAND_ROUNDS + 1):
+        bands = runs.bands()
+        records = {reference: lock_run(corner, parameters, bands, reference,
+                                       corner.folder / f"lock_{reference / 1e6:.3f}" / f"round_{round_number}")
+                   for reference in SEARCH_REFERENCES}
+        rows, points = set(), set()
+        for record in records.values():
+            needed_rows, needed_points = model.bands_to_measure(bands, record["spans"], runs.vmid)
+            rows.update(needed_rows)
+            points.update(needed_points)
+        print(f"search round {round_number}: bands " + ", ".join(
+            f"{reference / 1e6:.3f} MHz reached {sorted(record['spans'])} and locked on {record['band']}"
+            for reference, record in records.items())
+            + (f"; measuring rows {sorted(rows)} and points {sorted(points - rows)}" if rows or points else
+               "; every frequency measured"), flush=True)
+        if not rows and not points:
+            return records
+        runs.measure(sorted(rows), sorted(points - rows))
+    raise SystemExit(f"error: the search still reached unmeasured bands after {BAND_ROUNDS} rounds")
+
+
+def lock_points(corner, runs, records):
+    """Every lock point that the search chose and the control window's ends after drift: for the band
+    chosen at each reference, its lock point and the window's ends. Each is (name, reference, code,
+    control)."""
+    low, _, high = controls_of(corner)
+    points, ends = [], []
+    for reference, record in records.items():
+        code = record["band"]
+        if code not in runs.rows:
+            raise SystemExit(f"error: band {code}, chosen at {reference / 1e6:.3f} MHz, has no measured row")
+        vctrl, _, _ = lock_point(corner, code, runs.rows[code], reference)
+        points.append((f"band {code} at {reference / 1e6:.3f} MHz", reference, code, vctrl))
+        ends += [(f"band {code} at {end:.2f} V", reference, code, end) for end in (low, high)]
+    return points + ends
+
+
+def lock_point_figures(corner, parameters, runs, points, folders):
+    """Bandwidth and phase margin at each point, with the gain, pump currents and the control pin's
+    capacitance at that point's control."""
+    results = []
+    print("point                          control V  gain MHz/V  Icp uA  C2 pF  bandwidth MHz  phase margin deg",
+          flush=True)
+    for index, (name, reference, code, vctrl) in enumerate(points):
+        kvco, kvco_slope = band_gain(corner, runs.rows[code], vctrl)
+        up_a, down_a, _ = blocks.pump_currents(corner, folders["pump"], vctrl)
+        r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders[f"filter_{index}"] / "filter.txt"))
+        here = dataclasses.replace(parameters, reference_hz=reference, kvco_hz_per_v=kvco,
+                                   kvco_slope_hz_per_v2=kvco_slope, lock_vctrl=vctrl, up_a=up_a, down_a=down_a,
+                                   r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f)
+        bandwidth = model.bandwidth_hz(here)
+        margin = model.phase_margin_deg(here)
+        results.append((bandwidth, margin))
+        print(f"{name:30s} {vctrl:9.4f}  {kvco / 1e6:10.1f}  {here.pump_a * 1e6:6.2f}  {c2_f * 1e12:5.3f}"
+              f"  {bandwidth / 1e6:13.3f}  {margin:16.2f}", flush=True)
+    return results
 
 
 def model_bench(corner):
-    code = presets.BAND[corner.name]
+    # hold level first, at which the search compares the bands
+    folders = spice.run_all(corner, {name: deck for name, deck in block_decks(corner).items()
+                                     if name.startswith("hold")}, WORKERS)
+    _, _, vmid = hold_figures(folders)
+    runs = BandRuns(corner, vmid)
 
-    # Take the lock band, divider, PFD, hold and ISF figures from the block table, which the loop
-    # bench checks against its own runs. Only the pump and the filter run here, with the jitter's
-    # .noise decks, so that a change to either moves the model.
-    entry = table_entry(corner, code)
-    print(f"block figures from the {entry['source']}", flush=True)
+    # blocks, the preset band and the search's first code
+    folders.update(spice.run_all(corner, {name: deck for name, deck in block_decks(corner).items()
+                                          if not name.startswith("hold")}, WORKERS))
+    preset = presets.BAND[corner.name]
+    runs.measure([preset], [presets.SEARCH_START_CODE])
+    figures = block_figures(corner, folders)
 
-    # Take every band of the lock-time run from the osc bench's table, the lock band too. The lock-time
-    # runs lock at the reference ends, away from the lock band, and the search compares bands that
-    # must share one step's integration error.
-    bands = band_table.read(corner.name)
+    # lock from reset on the bands that the search reaches; the logic's plant takes the oscillator
+    # from the bands, and its pump currents at the hold level
+    search, _, _ = loop_parameters(corner, (vmid, *band_gain(corner, runs.rows[preset], vmid)), folders, figures,
+                                   f"model bench at {corner.name}, pump at the hold level")
+    records = search_bands(corner, search, runs)
+    for reference, record in records.items():
+        print(f"lock from reset at {reference / 1e6:.3f} MHz: {record['lock_time_us']:.2f} us on band"
+              f" {record['band']}", flush=True)
+    spice.figure("lock_time_us", max(record["lock_time_us"] for record in records.values()))
+    spice.figure("measured_bands", len(runs.rows))
+    spice.figure("measured_hold_points", len(runs.points))
 
-    decks = block_decks(corner)
-    folders = spice.run_all(corner, {name: decks[name] for name in ("pump", "filter")}, WORKERS)
-    lock = lock_point(corner, code, entry["lock_band_hz"])
-    parameters, figures, ripple = loop_parameters(
-        corner, lock, folders, entry, f"model bench at {corner.name}, {entry['source']} and pump and filter runs")
-    for name, value in figures.items():
+    # the loop at the band that the search chose at the nominal reference
+    code = records[presets.REFERENCE_HZ]["band"]
+    if code != preset:
+        print(f"note: the search chose band {code} at {presets.REFERENCE_HZ / 1e6:.3f} MHz, the preset is {preset}",
+              flush=True)
+    lock = lock_point(corner, code, runs.rows[code])
+    parameters, printed, ripple = loop_parameters(corner, lock, folders, figures, f"model bench at {corner.name}")
+    spice.figure("lock_band", code)
+    for name, value in printed.items():
         spice.figure(name, value)
     spice.figure("bandwidth_mhz", model.bandwidth_hz(parameters) / 1e6)
     spice.figure("phase_margin_deg", model.phase_margin_deg(parameters))
@@ -298,8 +419,19 @@ def model_bench(corner):
     spice.figure("model_lock_error_plus_ps", plus * 1e12)
     spice.figure("model_lock_error_minus_ps", minus * 1e12)
     spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
-    spice.figure("lock_time_us", lock_time(corner, parameters, bands))
-    jitter_estimate(corner, parameters, code, entry["isf"])
+
+    # bandwidth and phase margin at every lock point and window end
+    points = lock_points(corner, runs, records)
+    folders.update(spice.run_all(corner, {f"filter_{index}": blocks.filter_deck(corner, vctrl)
+                                          for index, (_, _, _, vctrl) in enumerate(points)}, WORKERS))
+    results = lock_point_figures(corner, parameters, runs, points, folders)
+    spice.figure("bandwidth_low_mhz", min(bandwidth for bandwidth, _ in results) / 1e6)
+    spice.figure("bandwidth_high_mhz", max(bandwidth for bandwidth, _ in results) / 1e6)
+    spice.figure("phase_margin_low_deg", min(margin for _, margin in results))
+
+    # jitter at the nominal lock point
+    folders.update(spice.run_all(corner, isf_decks(corner, code, lock[0]), WORKERS))
+    jitter_estimate(corner, parameters, code, isf_figures(corner, folders))
     spice.figure("cpu_minutes", spice.simulation_minutes())
 
 
@@ -756,21 +888,11 @@ def loop_bench(corner):
     code = presets.BAND[corner.name]
     period = 1 / presets.REFERENCE_HZ
 
-    # Take the lock band from the block table, then run every other block and the ISF runs at its
-    # lock point, and hold them to the table. The table's lock band was made against the band table,
-    # which the osc bench holds to its own runs.
-    entry = table_entry(corner, code)
-    lock = lock_point(corner, code, entry["lock_band_hz"])
-    folders = spice.run_all(corner, {**block_decks(corner), **isf_decks(corner, code, lock[0])}, WORKERS)
-    measured = {**block_figures(corner, folders), "isf": isf_figures(corner, folders)}
-    name, departure = block_table.largest_departure_ppm(entry, measured)
-    print(f"block runs against the {entry['source']}: largest departure {departure:+.3g} ppm at {name}", flush=True)
-    spice.figure("block_table_ppm", abs(departure))
-    if not abs(departure) <= block_table.DEPARTURE_PPM:
-        raise SystemExit(f"error: {name} departs from the block table by {departure:+.3g} ppm (at most"
-                         f" {block_table.DEPARTURE_PPM}); run make block-table")
-    parameters, figures, _ = loop_parameters(corner, lock, folders, measured,
-                                             f"loop bench at {corner.name}, lock band from the {entry['source']}")
+    # lock band and blocks, the model's parameters at the lock point
+    folders = spice.run_all(corner, block_decks(corner), WORKERS)
+    lock = lock_point(corner, code, band_frequencies(corner, [code])[code])
+    parameters, figures, _ = loop_parameters(corner, lock, folders, block_figures(corner, folders),
+                                             f"loop bench at {corner.name}")
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):
         spice.figure(name, figures[name])
 
@@ -834,8 +956,6 @@ def main():
     corner = spice.Corner()
     if arguments.bench == "model":
         model_bench(corner)
-    elif TABLE_RUN:
-        table_run(corner)
     else:
         loop_bench(corner)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tline import band_table, measure, presets, spice  # noqa: E402
+from tline import measure, presets, spice  # noqa: E402
 from tline.oscillator import (GATE_OFFSET_MV, GATE_VECTORS, SETTLE, drift_bound, frequency_deck,  # noqa: E402
                               settled_run)
 
@@ -35,8 +35,8 @@ DRIFT_PPM = drift_bound(TUNING_WINDOW)
 # counted edge after the last miss (fourth at the low control). Elsewhere every miss comes before the
 # first counted edge and EDGES_LEFT is 2.
 # FIRST_DIVIDED_EDGE is the later first divided edge of the code's two runs, plus 0.2 ns and rounded up
-# to 0.1 ns, and each run stops one divided period after it, with the ring at its own frequency from
-# the band table.
+# to 0.1 ns, and each run stops one divided period after it, with the ring at DIVIDER_SLOWEST_HZ; the
+# run fails when its own ring comes out slower.
 # An .ic on the input stage's coupling node does not start the chain sooner. At ss_hot the first clk0
 # cycle stays high for 0.6 ns and pulls the node 0.1 V low whatever its start, and at tt a start
 # near the stage's trip point leaves ngspice with no operating point.
@@ -45,6 +45,9 @@ EDGES_LEFT = {"tt": {0: 2, 15: 2}, "ss_hot": {0: 5, 15: 2}, "ff_cold": {0: 2, 15
 # first divided edge: 1.40 and 1.50 ns at tt, 4.52 and 2.13 ns at ss_hot, 1.17 and 1.26 ns at ff_cold
 FIRST_DIVIDED_EDGE = {"tt": {0: 1.6e-9, 15: 1.8e-9}, "ss_hot": {0: 4.8e-9, 15: 2.4e-9},
                       "ff_cold": {0: 1.4e-9, 15: 1.5e-9}}
+# slowest ring that a divider run's length allows: code 0 runs at 4.01 GHz or faster and code 15 at
+# 3.40 GHz or faster at every corner
+DIVIDER_SLOWEST_HZ = {0: 3.9e9, 15: 3.3e9}
 # Other callers start from the reset, released at 0.5 ns as clk0 first swings. The chain starts later
 # at ss and -40 degC (first divided edge at 9.9 ns at code 0), so LATE_CHAIN_START stands for the first
 # divided edge less 18 tap cycles there.
@@ -53,9 +56,6 @@ LATE_CHAIN_START = 6e-9
 FIRST_EDGE_CYCLES = 18
 DIVIDED_EDGES = 2
 TARGET_HZ = 4.00e9
-
-# A stale band table fails the bench. Reruns of one deck agree to the digit, and 50 ppm is 0.2 MHz.
-BAND_TABLE_PPM = 50
 
 # TLINE_WORKERS caps the side-by-side runs on a shared machine
 WORKERS = int(os.environ.get("TLINE_WORKERS", "3"))
@@ -170,9 +170,8 @@ def main():
     controls = {"low": low, "mid": corner.vdd / 2, "high": high}
 
     # Tuning runs: 2 ns start, 2.5 ns window, 4.5 ps steps (50 a cycle up to 4.44 GHz). The divider runs
-    # go on to one divided period after their first divided edge, at the frequency the band table gives.
-    bands = band_table.read(corner.name)
-    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], bands.frequency(code, controls[end]),
+    # go on to one divided period after their first divided edge, with the ring at its slowest bound.
+    decks = {f"div_c{code:02d}_{end}": divider_deck(corner, code, controls[end], DIVIDER_SLOWEST_HZ[code],
                                                     TUNING_STEP, EDGES_LEFT[corner.name][code],
                                                     FIRST_DIVIDED_EDGE[corner.name][code])
              for code, end in DIVIDER_POINTS}
@@ -205,13 +204,10 @@ def main():
     spice.figure("settle_gate_offset_mv", abs(offset))
     write_gate_offsets(corner, controls, runs)
 
-    # bands for the table generator, and against the committed table
+    # bands for the logic bench's cases (tests/cases/make_corners.py)
     record = {"codes": list(range(16)), "controls": [round(vctrl, 6) for vctrl in controls.values()],
               "frequencies": [[table[code, end] for end in controls] for code in range(16)]}
     (corner.folder / "bands.json").write_text(json.dumps(record, indent=1) + "\n")
-    stale_run, stale = band_table.largest_difference_ppm(bands, controls, table)
-    print(f"largest difference from the band table at {stale_run}", flush=True)
-    spice.figure("band_table_ppm", abs(stale))
 
     # edges and overlap
     curves = [[table[code, end] for end in controls] for code in range(16)]
@@ -247,9 +243,10 @@ def main():
                       f" (at most {DRIFT_PPM:.1f})")
     if abs(offset) > GATE_OFFSET_MV:
         misses.append(f"not settled: gate {offset:.2f} mV off its bias level at {offset_run} (at most {GATE_OFFSET_MV})")
-    if abs(stale) > BAND_TABLE_PPM:
-        misses.append(f"band table stale: {stale_run} is {stale:.1f} ppm off it (at most {BAND_TABLE_PPM});"
-                      " run benches/make_bands.py on this run's folder")
+    slow = [f"div_c{code:02d}_{end} at {table[code, end] / 1e9:.4f} GHz" for code, end in DIVIDER_POINTS
+            if table[code, end] < DIVIDER_SLOWEST_HZ[code]]
+    if slow:
+        misses.append("divider runs slower than their length allows: " + ", ".join(slow))
     if misses:
         raise SystemExit("error: " + "; ".join(misses))
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from tline.model import (  # noqa: E402
     Bands,
     Loop,
+    bands_to_measure,
     Parameters,
     bandwidth_hz,
     lock_error,
@@ -413,6 +414,92 @@ def test_bands_json_not_json(tmp_path):
     with pytest.raises(OSError):
         Bands.from_json(tmp_path / "absent.json")
 
+
+
+# Held points
+
+def additive_table(codes):
+    """1/f^2 as a fixed, a code's and a control's capacitance added together."""
+    varactor = {0.3: -2.0e-21, 0.6: 0.0, 0.9: 1.5e-21}
+    return tuple(tuple(1 / math.sqrt(1 / 4.5e9 ** 2 + code * 2.1e-21 + varactor[control]) for control in CONTROLS)
+                 for code in codes)
+
+
+def held_bands(held):
+    """Code 5's row alone, with points measured at 0.6 V only."""
+    return Bands((5,), CONTROLS, additive_table((5,)), held=held)
+
+
+def test_held_point_gives_its_own_frequency_at_its_control():
+    bands = held_bands(((8, 0.6, 3.7e9),))
+    assert bands.frequency(8, 0.6) == 3.7e9
+    assert bands.measured(8, 0.6)
+    assert not bands.measured(8, 0.6 + 1e-5)
+    assert bands.measured(5, 0.9)
+    assert not bands.measured(2, 0.6)
+
+
+def test_held_point_takes_the_nearest_rows_tuning():
+    exact = additive_table((8,))[0]
+    bands = held_bands(((8, 0.6, exact[1]),))
+
+    # capacitances add, so the estimate is exact
+    for j, control in enumerate(CONTROLS):
+        assert bands.frequency(8, control) == pytest.approx(exact[j], rel=1e-12)
+    assert bands.frequency(12, 0.6) == pytest.approx(additive_table((12,))[0][1], rel=1e-12)
+    assert bands.frequency(12, 0.3) == pytest.approx(additive_table((12,))[0][0], rel=1e-12)
+    assert bands.frequency(2, 0.6) > bands.frequency(5, 0.6) > bands.frequency(8, 0.6)
+
+
+def test_held_point_moves_the_estimate_by_its_own_frequency():
+    exact = additive_table((8,))[0][1]
+    low = held_bands(((8, 0.6, 0.99 * exact),))
+    high = held_bands(((8, 0.6, 1.01 * exact),))
+    assert low.frequency(8, 0.9) < high.frequency(8, 0.9)
+    assert low.frequency(8, 0.9) / high.frequency(8, 0.9) == pytest.approx(0.99 / 1.01, rel=2e-3)
+
+
+@pytest.mark.parametrize("held", [
+    ((5, 0.6, 4e9),),
+    ((8, 0.6, 4e9), (8, 0.9, 4e9)),
+    ((16, 0.6, 4e9),),
+    ((8, 0.6, -4e9),),
+    ((8, 0.6),),
+])
+def test_held_points_reject_bad_points(held):
+    with pytest.raises(ValueError):
+        held_bands(held)
+
+
+def test_held_points_need_a_row():
+    with pytest.raises(ValueError):
+        Bands((), CONTROLS, (), held=((8, 0.6, 4e9),))
+    with pytest.raises(ValueError):
+        Bands((5,), CONTROLS, additive_table((5,)))
+
+
+def test_held_points_json_round_trip(tmp_path):
+    bands = held_bands(((8, 0.6, 3.7e9), (2, 0.6, 4.4e9)))
+    path = tmp_path / "bands.json"
+    bands.to_json(path)
+    assert Bands.from_json(path) == bands
+    data = json.loads(path.read_text())
+    data["held"] = [[8, 0.6]]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Bands.from_json(path)
+
+
+def test_bands_to_measure_sorts_rows_from_points():
+    bands = held_bands(((8, 0.6, 3.7e9),))
+    spans = {5: (0.3, 0.9), 8: (0.6, 0.6), 4: (0.6, 0.6), 6: (0.55, 0.62), 7: (0.6, 0.6 + 1e-5), 9: (0.5, 0.5)}
+    assert bands_to_measure(bands, spans, 0.6) == ([6, 7, 9], [4])
+    assert bands_to_measure(bands, {5: (0.3, 0.9), 8: (0.6, 0.6)}, 0.6) == ([], [])
+
+    # a held point reached off its control needs a row
+    assert bands_to_measure(bands, {8: (0.5, 0.6)}, 0.6) == ([8], [])
+    with pytest.raises(ValueError):
+        bands_to_measure(bands, {6: (0.7, 0.5)}, 0.6)
 
 # Loop around the bands
 

@@ -411,5 +411,9 @@ async def lock_from_reset(dut):
     if record["lock"]:
         record["lock_time_s"] = bench.lock_time_s()
         record["band"] = seen.band
+        record["vctrl"] = seen.vctrl
+
+    # every code that the search and the pick drove, with the controls it was taken at
+    record["spans"] = {str(code): list(span) for code, span in sorted(bench.plant.spans.items())}
     print(f"lock run: {record}", flush=True)
     Path(os.environ["TLINE_RESULTS"]).write_text(json.dumps(record) + "\n")

@@ -45,6 +45,9 @@ class Plant:
         self.period_s = 1.0 / reference_hz
         self.code = START_CODE
         self.offset = None
+
+        # lowest and highest control at which each code's frequency was taken
+        self.spans = {}
         start = parameters.vmid
         self.loop = Loop(parameters, self._oscillator,
                          start if vctrl is None else vctrl, start if vzero is None else vzero)
@@ -61,6 +64,8 @@ class Plant:
 
     # oscillator, unless a fault holds it off its target
     def _oscillator(self, vctrl):
+        low, high = self.spans.get(self.code, (vctrl, vctrl))
+        self.spans[self.code] = (min(low, vctrl), max(high, vctrl))
         return self.bands.frequency(self.code, vctrl)
 
     def oscillator_hz(self):

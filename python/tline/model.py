@@ -41,8 +41,8 @@ def _rising(values, name):
         raise ValueError(f"{name} must rise strictly, got {values}")
 
 
-def _read_json(path, fields, kind):
-    """Fields of a JSON object; every field required, and only 'source' may be added."""
+def _read_json(path, fields, kind, optional=()):
+    """Fields of a JSON object; every field required, and only 'source' and the optional ones may be added."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -53,7 +53,7 @@ def _read_json(path, fields, kind):
     missing = [name for name in fields if name not in data]
     if missing:
         raise ValueError(f"{path}: missing {kind} field(s) {', '.join(missing)}")
-    unknown = [name for name in data if name not in fields and name != "source"]
+    unknown = [name for name in data if name not in fields and name != "source" and name not in optional]
     if unknown:
         raise ValueError(f"{path}: unknown {kind} field(s) {', '.join(unknown)}")
     source = data.get("source", "")
@@ -108,33 +108,60 @@ def _pchip(x, y, slopes, at):
 
 # Oscillator bands
 
+# A held point counts as measured only this close to its own control; the loop holds vctrl at the
+# hold level exactly, and 1 uV is about 0.3 kHz on the steepest band.
+HELD_TOLERANCE_V = 1e-6
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, float)) or int(code) != code or code not in BANK_CODES:
+        raise ValueError(f"band code {code!r} is not an integer in 0..15")
+    return int(code)
+
+
 @dataclass(frozen=True)
 class Bands:
-    """Oscillator frequency by band code and control, fitted to settled oscillator runs at one corner."""
+    """Oscillator frequency by band code and control, fitted to settled oscillator runs at one corner.
+
+    Codes in codes have a row at every control. A held point (code, control, frequency) is a code
+    measured at one control only, the hold level at which the search compares it.
+    """
     codes: tuple
     controls: tuple
     frequencies: tuple
     source: str = ""
+    held: tuple = ()
 
     def __post_init__(self):
         try:
             codes = tuple(self.codes)
             controls = tuple(_number(value, "a control") for value in self.controls)
             rows = tuple(tuple(_positive(value, "a frequency") for value in row) for row in self.frequencies)
+            held = tuple((_code(code), _number(vctrl, "a held control"), _positive(frequency, "a held frequency"))
+                         for code, vctrl, frequency in self.held)
         except TypeError:
-            raise ValueError("codes, controls and frequencies must be lists") from None
+            raise ValueError("codes, controls, frequencies and held points must be lists") from None
+        except ValueError as error:
+            raise ValueError(f"held points must be (code, control, frequency): {error}") from None
         for code in codes:
             if isinstance(code, bool) or not isinstance(code, int) or code not in BANK_CODES:
                 raise ValueError(f"band code {code!r} is not an integer in 0..15")
-        _rising(codes, "codes")
+
+        # one row with held points beside it still spans two codes
+        if not (len(codes) == 1 and held):
+            _rising(codes, "codes")
         _rising(controls, "controls")
         if len(rows) != len(codes) or any(len(row) != len(controls) for row in rows):
             raise ValueError(f"frequencies must be {len(codes)} rows of {len(controls)}, one row a code")
+        held_codes = [code for code, _, _ in held]
+        if len(set(held_codes)) != len(held_codes) or set(held_codes) & set(codes):
+            raise ValueError(f"held codes {held_codes} repeat or have rows")
         if not isinstance(self.source, str):
             raise ValueError(f"source must be text, got {self.source!r}")
         object.__setattr__(self, "codes", codes)
         object.__setattr__(self, "controls", controls)
         object.__setattr__(self, "frequencies", rows)
+        object.__setattr__(self, "held", tuple(sorted(held)))
 
     def frequency(self, code, vctrl):
         """Frequency (Hz) at a band code and control voltage.
@@ -142,13 +169,48 @@ class Bands:
         Between measured codes 1/f^2 is linear in code (capacitance linear in code);
         beyond them the end segments extend. Along the control a monotone cubic runs
         through the measured controls, and it clamps at the measured ends because the
-        varactor saturates there.
+        varactor saturates there. A held point gives its own frequency at its control;
+        elsewhere it and every unmeasured code take the estimate.
         """
-        if isinstance(code, bool) or int(code) != code or code not in BANK_CODES:
-            raise ValueError(f"band code {code!r} is not an integer in 0..15")
-        vctrl = min(max(_number(vctrl, "vctrl"), self.controls[0]), self.controls[-1])
-        row, slopes = self._tuning(int(code))
+        code = _code(code)
+        vctrl = _number(vctrl, "vctrl")
+        for held_code, held_vctrl, frequency in self.held:
+            if held_code == code and abs(vctrl - held_vctrl) <= HELD_TOLERANCE_V:
+                return frequency
+        vctrl = min(max(vctrl, self.controls[0]), self.controls[-1])
+        if self.held and code not in self.codes:
+            return self._estimate(code, vctrl)
+        row, slopes = self._tuning(code)
         return _pchip(self.controls, row, slopes, vctrl)
+
+    def measured(self, code, vctrl):
+        """Whether the frequency at code and vctrl comes from a measured row or held point."""
+        code = _code(code)
+        if code in self.codes:
+            return True
+        return any(held_code == code and abs(vctrl - held_vctrl) <= HELD_TOLERANCE_V
+                   for held_code, held_vctrl, _ in self.held)
+
+    def _estimate(self, code, vctrl):
+        """1/f^2 linear in code through every measured code at vctrl. A held point takes the tuning
+        of the row nearest in code, moved to pass through its own frequency."""
+        points = {}
+        for known in self.codes:
+            row, slopes = self._tuning(known)
+            points[known] = 1.0 / _pchip(self.controls, row, slopes, vctrl) ** 2
+        for held_code, held_vctrl, frequency in self.held:
+            nearest = min(self.codes, key=lambda known: (abs(known - held_code), known))
+            row, slopes = self._tuning(nearest)
+            at = min(max(held_vctrl, self.controls[0]), self.controls[-1])
+            points[held_code] = (1.0 / frequency ** 2 + 1.0 / _pchip(self.controls, row, slopes, vctrl) ** 2
+                                 - 1.0 / _pchip(self.controls, row, slopes, at) ** 2)
+        codes = np.array(sorted(points), dtype=float)
+        values = np.array([points[known] for known in sorted(points)])
+        k = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, codes.size - 2))
+        value = values[k] + (code - codes[k]) / (codes[k + 1] - codes[k]) * (values[k + 1] - values[k])
+        if value <= 0:
+            raise ValueError(f"code {code} lies beyond the fitted bank")
+        return float(1.0 / math.sqrt(value))
 
     def _tuning(self, code):
         """Frequencies at the measured controls for one code, with their cubic's slopes (kept per code)."""
@@ -173,24 +235,47 @@ class Bands:
 
     @classmethod
     def from_json(cls, path):
-        data, source = _read_json(path, ("codes", "controls", "frequencies"), "band")
+        data, source = _read_json(path, ("codes", "controls", "frequencies"), "band", optional=("held",))
         for name in ("codes", "controls", "frequencies"):
             if not isinstance(data[name], list):
                 raise ValueError(f"{path}: {name} must be a list")
         if not all(isinstance(row, list) for row in data["frequencies"]):
             raise ValueError(f"{path}: frequencies must be a list of rows")
+        held = data.get("held", [])
+        if not isinstance(held, list) or not all(isinstance(point, list) and len(point) == 3 for point in held):
+            raise ValueError(f"{path}: held must be a list of [code, control, frequency]")
         try:
             return cls(tuple(data["codes"]), tuple(data["controls"]),
-                       tuple(tuple(row) for row in data["frequencies"]), source)
+                       tuple(tuple(row) for row in data["frequencies"]), source,
+                       tuple(tuple(point) for point in held))
         except ValueError as error:
             raise ValueError(f"{path}: {error}") from None
 
     def to_json(self, path):
         data = {"codes": list(self.codes), "controls": list(self.controls),
                 "frequencies": [list(row) for row in self.frequencies]}
+        if self.held:
+            data["held"] = [list(point) for point in self.held]
         if self.source:
             data["source"] = self.source
         _write_json(path, data)
+
+
+def bands_to_measure(bands, spans, hold_vctrl):
+    """Codes that a run reached beyond what bands measured: (codes that need a row, codes that need
+    a point at the hold level). spans maps each code that the run drove to the lowest and highest
+    control at which it was evaluated."""
+    rows, points = set(), set()
+    for code, (low, high) in spans.items():
+        if low > high:
+            raise ValueError(f"code {code}: span {low} to {high} runs backwards")
+        if bands.measured(code, low) and bands.measured(code, high):
+            continue
+        if abs(low - hold_vctrl) <= HELD_TOLERANCE_V and abs(high - hold_vctrl) <= HELD_TOLERANCE_V:
+            points.add(_code(code))
+        else:
+            rows.add(_code(code))
+    return sorted(rows), sorted(points)
 
 
 # Loop parameters

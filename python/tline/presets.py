@@ -3,8 +3,13 @@
 import json
 from pathlib import Path
 
-# band nearest 4.00 GHz at mid control, from the osc bench at each corner
+# Band nearest 4.00 GHz at mid control, from the osc bench at each corner: the lock band of the model
+# and loop benches and the whole core's start, which each run holds to reaching 4.00 GHz inside the
+# control window.
 BAND = {"tt": 4, "ss_hot": 3, "ff_cold": 2}
+
+# tline_ctrl's first code of the search
+SEARCH_START_CODE = 8
 
 # reference for the loop and the taps
 REFERENCE_HZ = 125e6
