@@ -371,7 +371,11 @@ def jitter_estimate(corner, parameters, code, isf):
     steps, phases, earlier = (np.array(isf[name]) for name in ("steps_rad", "phases_rad", "earlier_rad"))
     capacitance, amplitude = isf["capacitance_f"], isf["amplitude_v"]
     q_max = capacitance * amplitude
-    gamma = jitter.fourier_fit(phases, steps / noise_decks.KICK_CHARGE * q_max, 5)
+
+    # Move each kick's phase from its start to its charge's centre. Read at the start, Gamma sat
+    # 7 degrees early against the bias points.
+    centres = phases + math.pi * frequency * noise_decks.KICK_WIDTH
+    gamma = jitter.fourier_fit(centres, steps / noise_decks.KICK_CHARGE * q_max, 5)
     tap_shift = np.array(isf["tap_shift_s_per_c"])
     points = [tuple(point) for point in isf["bias_points_v"]]
     point_phases = np.array(isf["point_phases_rad"])
@@ -388,22 +392,76 @@ def jitter_estimate(corner, parameters, code, isf):
         "noise_pump": noise_decks.pump_deck(corner, vctrl),
         "noise_taps": noise_decks.taps_deck(corner, common_mode),
         "noise_gate": noise_decks.gate_deck(corner),
+        "noise_varactor": noise_decks.varactor_deck(corner, vctrl, common_mode),
     }, WORKERS)
 
-    # weigh the pair over the cycle at both sides, and the tank
-    pair_white, pair_flicker = [], []
+    # Weigh each of the pair's devices over the cycle on its own and add their powers. Their noise
+    # is independent, and their Gamma-weighted flicker means have opposite signs, so one lumped
+    # source cancels much of the flicker (the split terms read 1.8, 3.6 and 1.8 times the lumped
+    # one at tt, ss_hot and ff_cold). Against 32 bias points from the same reference runs, run once
+    # outside the bench, the eight points read the pair's flicker 1%, 19% and 36% high.
+    whites, flickers = {}, {}
     for index in range(len(points)):
-        frequencies, density = noise_decks.noise_density(folders["noise_pair"] / f"pair_{index}.txt")
-        white, flicker = jitter.white_and_flicker(frequencies, density)
-        pair_white.append(white)
-        pair_flicker.append(flicker)
-    white_term, flicker_term = jitter.cycle_terms(jitter.fourier_value(gamma, point_phases), pair_white, pair_flicker)
+        frequencies, elements = noise_decks.element_noise(folders["noise_pair"] / f"pair_{index}.txt")
+        if index and sorted(elements) != sorted(whites):
+            raise SystemExit(f"error: the pair's noisy elements differ between bias points: {sorted(elements)}")
+        for name, density in elements.items():
+            white, flicker = jitter.white_and_flicker(frequencies, density)
+            whites.setdefault(name, []).append(white)
+            flickers.setdefault(name, []).append(flicker)
+    elements = sorted(whites)
+
+    def pair_terms(shift):
+        at_points = jitter.fourier_value(gamma, point_phases - shift)
+        terms = [jitter.cycle_terms(at_points, whites[name], flickers[name]) for name in elements]
+        return sum(white for white, _ in terms), sum(flicker for _, flicker in terms)
+
+    white_term, flicker_term = pair_terms(0.0)
     frequencies, difference = noise_decks.noise_density(folders["noise_tank"] / "tank_difference.txt")
     _, common = noise_decks.noise_density(folders["noise_tank"] / "tank_common.txt")
     tank_white, tank_flicker = jitter.stationary_terms(gamma, frequency, frequencies, difference, common)
     offsets = jitter.offsets()
-    oscillator_noise = jitter.oscillator_phase_noise(
-        offsets, 2 * white_term + tank_white, 2 * flicker_term + tank_flicker, q_max)
+
+    def oscillator_noise_of(white, flicker):
+        return jitter.oscillator_phase_noise(offsets, 2 * white + tank_white, 2 * flicker + tank_flicker, q_max)
+
+    oscillator_noise = oscillator_noise_of(white_term, flicker_term)
+
+    # Print each device term's range with Gamma moved 7 degrees either way against the bias points.
+    # The white terms move by at most 8%. The flicker terms are ill-conditioned, because Gamma
+    # changes sign inside each device's conduction window. The PMOS's, 7 to 23 times the NMOS's,
+    # moves by 0.45 to 1.64 at tt, 1.5 to 9.8 at ss_hot, where it sits near a null, and 0.65 to
+    # 1.33 at ff_cold; the NMOS's by 0.13 to 2.55, 1.7 to 9.7 and 0.57 to 1.46. The oscillator's
+    # jitter then spans 0.19 to 0.25, 0.18 to 0.20 and 0.30 to 0.39 ps (model bench).
+    shift = noise_decks.PHASE_SHIFT
+    print(f"pair devices at node 0's p side, each weighed over the cycle, with Gamma moved"
+          f" {math.degrees(shift):.0f} degrees either way:", flush=True)
+    shift_figures = {}
+    for name in elements:
+        white, flicker = jitter.cycle_terms(jitter.fourier_value(gamma, point_phases), whites[name], flickers[name])
+        line = f"  {name}: white {white:.3e} A2/Hz, flicker {flicker:.3e} A2"
+        if white <= 0 or flicker <= 0:
+            print(line + "; a term is zero, so it has no range", flush=True)
+            continue
+        ranges = jitter.shift_ratios(gamma, point_phases, whites[name], flickers[name], shift)
+        print(line + "; white x{:.3f} to x{:.3f}, flicker x{:.3f} to x{:.3f}".format(*ranges[0], *ranges[1]),
+              flush=True)
+        for term, (low, high) in zip(("white", "flicker"), ranges):
+            shift_figures[f"pair_{name.replace('.', '_')}_{term}_shift_min"] = low
+            shift_figures[f"pair_{name.replace('.', '_')}_{term}_shift_max"] = high
+    shifted_noise = [oscillator_noise_of(*pair_terms(sign * shift)) for sign in (1, -1)]
+
+    # Refer the varactor's gate noise to vctrl. Each half's channel charge follows its gate-to-vctrl
+    # voltage alone, because its source, drain and well sit on vctrl, and the coupling and wire
+    # capacitors are linear. The two halves are alike, so each gate moves the frequency by -Kvco/2
+    # and the gates' mean acts as minus vctrl. Oscillator runs at the lock point, made once outside
+    # the bench, moved one gate's bias by 20 mV and read 0.485 to 0.521 of the gain from moving
+    # vctrl by 20 mV, over both gates and the three corners.
+    gate_noise = {}
+    for name in ("gate_p", "gate_n", "mean"):
+        path = folders["noise_varactor"] / f"varactor_{name}.txt"
+        gate_frequencies, gate_noise[name] = noise_decks.noise_density(path)
+    varactor_noise = jitter.density_at(gate_frequencies, gate_noise["mean"], offsets)
 
     # gate the pump by the reset overlap, and take the filter with the pump idle
     frequencies, pump_on = noise_decks.noise_density(folders["noise_pump"] / "pump_on.txt")
@@ -427,6 +485,7 @@ def jitter_estimate(corner, parameters, code, isf):
     # shape by the loop and integrate
     shaped = jitter.output_phase_noise(parameters, offsets, {
         "osc": ("oscillator", oscillator_noise),
+        "varactor_bias": ("control", varactor_noise),
         "pump": ("current", pump_noise),
         "filter": ("current", filter_noise),
         "ref": ("reference", jitter.reference_floor()),
@@ -441,10 +500,24 @@ def jitter_estimate(corner, parameters, code, isf):
     # a shift in s/C reads the same in fs/fC
     spice.figure("isf_tap_fs_per_fc", float(np.sqrt(np.mean(tap_shift ** 2))))
     spice.figure("osc_free_1mhz_dbc_hz", 10 * math.log10(float(np.interp(1e6, offsets, oscillator_noise))))
+    spice.figure("varactor_gate_gain_mhz_per_v", -parameters.kvco_hz_per_v / 2 / 1e6)
+    at_1mhz = {name: float(jitter.density_at(gate_frequencies, density, [1e6])[0])
+               for name, density in gate_noise.items()}
+    for name, density in at_1mhz.items():
+        spice.figure(f"varactor_{name}_1mhz_nv_rthz", math.sqrt(density) * 1e9)
+    varactor_free = parameters.kvco_hz_per_v ** 2 * at_1mhz["mean"] / 2 / 1e6 ** 2
+    spice.figure("varactor_free_1mhz_dbc_hz", 10 * math.log10(varactor_free))
     spice.figure("gate_jitter_fs", gate_jitter * 1e15)
     for name in jitter.SOURCES:
         spice.figure(f"jitter_{name}_ps", jitter.rms_jitter(offsets, shaped[name], parameters.lock_hz) * 1e12)
     spice.figure("jitter_rms_ps", jitter.rms_jitter(offsets, total, parameters.lock_hz) * 1e12)
+    moved = [jitter.output_phase_noise(parameters, offsets, {"osc": ("oscillator", noise)})["osc"]
+             for noise in shifted_noise]
+    moved = [jitter.rms_jitter(offsets, noise, parameters.lock_hz) * 1e12 for noise in moved]
+    spice.figure("jitter_osc_shift_min_ps", min(moved))
+    spice.figure("jitter_osc_shift_max_ps", max(moved))
+    for name, value in shift_figures.items():
+        spice.figure(name, value)
     spice.figure("jitter_cpu_minutes", spice.simulation_minutes() - minutes)
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([offsets] + [shaped[name] for name in jitter.SOURCES]),
                header="offset_hz " + " ".join(jitter.SOURCES) + " (output phase noise, rad^2/Hz, model estimate)")

@@ -735,7 +735,7 @@ Jitter
 
 The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The impulse sensitivity comes from the block table, whose runs the ``loop`` bench repeats and checks in every CI run, and the ``model`` bench makes the ``.noise`` runs at the corner it reports and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
 
-The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. The steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above 30% of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
+The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. Each step is placed at the centre of its pulse's charge, 5 ps (7.2° at 4 GHz) after the pulse starts, and the steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above 30% of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
 
 .. list-table::
    :header-rows: 1
@@ -744,11 +744,14 @@ The oscillator's phase noise follows the impulse sensitivity function of Hajimir
      - ``.noise`` run
      - Shaping
    * - pair
-     - current into the p side of the pair, with both sides held at eight points of the cycle taken from the kick run's own node-0 voltages, fitted as white plus flicker
-     - oscillator: Hajimiri and Lee, with Gamma and each point's noise weighed over the cycle, then high-passed by the loop
+     - current into the p side of the pair, with both sides held at eight points of the cycle taken from the kick run's own node-0 voltages, each device's share fitted as white plus flicker
+     - oscillator: Hajimiri and Lee, each device weighed with Gamma over the cycle on its own and the powers added, then high-passed by the loop
    * - line, bank, varactor and recoverer inputs
      - difference and sum of the currents into both sides of node 0, held at its mean, from the ring with the bank, varactor and eight recoverers
      - oscillator: each harmonic of Gamma takes the noise at that harmonic of the output
+   * - varactor gate bias
+     - voltage at each of the varactor's gates and at their mean, with the line held at the ring's mean level and ``vctrl`` at the lock point
+     - at the oscillator's control input: each gate moves the frequency by half the oscillator's gain, so the gates' mean acts as ``vctrl``, high-passed by the loop
    * - pump and its reference
      - current into ``vctrl`` held at the lock point from the pump, filter, varactor pin and bias block, with both sources on less both off, switched by the PFD's reset overlap
      - current into ``vctrl``, as a reference phase error, times N² in band
@@ -765,9 +768,9 @@ The oscillator's phase noise follows the impulse sensitivity function of Hajimir
      - noise of a recoverer with balanced inputs driving its buffer and spine, at its pair stage and referred to the input by the midband gain, over the ring's differential slew at node 1, plus three inverters as above
      - white at the output, sampled at 4 GHz
 
-The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator sees 1/(1+G), and the taps add their noise at the output unfiltered. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
+The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator and the varactor's gates see 1/(1+G), and the taps add their noise at the output unfiltered. The pair's devices are independent sources. Each is weighed over the cycle on its own and their powers are added, because their Gamma-weighted flicker means have opposite signs and cancel in one lumped source (computed once outside the bench from the same runs, the split flicker reads 1.8, 3.6 and 1.8 times the lumped one at tt, ss_hot and ff_cold). The varactor's gates are fed from a resistive divider on the line through 10 kΩ, and their slow noise moves the frequency. The tank's run holds the ring at its mean level and cannot see that, so a run of its own refers the gates' mean to ``vctrl``. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
 
-Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model estimate from the schematic's impulse sensitivity and device noise, with the pair and bank extracted, runs of this revision):
+Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench run alone at each corner with ``signoff sim``, model estimate from the schematic's impulse sensitivity and device noise, with the pair and bank extracted, runs of this revision):
 
 .. list-table::
    :header-rows: 1
@@ -778,10 +781,15 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model est
      - ff_cold
      - Budget
    * - oscillator: pair, line, bank, varactor and recoverer inputs
-     - 0.214
-     - 0.185
-     - 0.313
+     - 0.221
+     - 0.180
+     - 0.349
      - 0.15
+   * - varactor gate bias
+     - 0.206
+     - 0.233
+     - 0.187
+     -
    * - pump and its reference
      - 0.410
      - 0.585
@@ -808,12 +816,12 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench, model est
      - 0.019
      - 0.15
    * - total, root sum of squares
-     - 0.540
-     - 0.710
-     - 0.502
+     - 0.580
+     - 0.746
+     - 0.558
      - 0.45 (limit 1.5, stretch 1.2)
 
-The worst corner is ss_hot at 0.71 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.66 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 2.5 MHz.
+The worst corner is ss_hot at 0.75 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.66 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 3.4 MHz. The varactor's gate bias adds 0.19 to 0.23 ps. At 1 MHz about half of the gates' mean noise comes from the divider's lower rhigh, which both gates share and whose current adds flicker, and most of the rest from the two 10 kΩ gate feeds (a run at tt outside the bench).
 
 .. list-table::
    :header-rows: 1
@@ -835,9 +843,29 @@ The worst corner is ss_hot at 0.71 ps, within the 1.5 ps row and the 1.2 ps stre
      - 675
      - 1078
    * - free-running phase noise at 1 MHz (dBc/Hz)
-     - -111.1
-     - -112.5
-     - -106.9
+     - -110.9
+     - -112.7
+     - -105.9
+   * - pair flicker with Gamma moved 7° either way, PMOS and NMOS terms (ratio to the centred term)
+     - 0.45 to 1.64, 0.13 to 2.55
+     - 1.54 to 9.77, 1.66 to 9.71
+     - 0.65 to 1.33, 0.57 to 1.46
+   * - oscillator's jitter with Gamma moved 7° either way (ps)
+     - 0.193 to 0.251
+     - 0.182 to 0.197
+     - 0.296 to 0.393
+   * - frequency gain of each varactor gate (MHz/V)
+     - 150
+     - 153
+     - 165
+   * - noise of the gates' mean at 1 MHz (nV/√Hz)
+     - 13.7
+     - 14.7
+     - 12.5
+   * - free-running phase noise from the gates at 1 MHz (dBc/Hz)
+     - -110.7
+     - -109.9
+     - -110.7
    * - clk0's shift per charge at recoverer 0's input, rms (fs/fC)
      - 18.1
      - 14.1
@@ -847,11 +875,11 @@ The worst corner is ss_hot at 0.71 ps, within the 1.5 ps row and the 1.2 ps stre
      - 130
      - 50
    * - CPU time of the ``model`` bench's noise runs (minutes)
+     - 0.07
+     - 0.06
      - 0.05
-     - 0.05
-     - 0.04
 
-The figures are from the clean-clone CI run of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of runs beside seven other benches. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+The figures are from the ``model`` bench of this revision, whose sensitivity runs (the block table's) take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of each bench run alone. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
 .. image:: img/phase_noise.png
 
@@ -859,6 +887,9 @@ The estimate leaves out the following, each for the reason given:
 
 * The varactor and the bank are held at their bias with node 0 at its mean, not over the cycle. Only the pair is weighed over the cycle, because it dominates the oscillator's noise.
 * The n side's sensitivity is the p side's half a cycle later, because the ring and the pair are symmetric. It is not kicked.
+* The pair's flicker terms are ill-conditioned, because Gamma changes sign inside each device's conduction window. A move of Gamma by 7° against the bias points, about a pulse's half width, moves them by the ratios in the table above. The white terms move by at most 8%.
+* The pair is held at eight points of the cycle. Against 32 points of the same reference runs (run once outside the bench), the eight read the pair's flicker 1%, 19% and 36% high at tt, ss_hot and ff_cold.
+* Each varactor gate's gain is half the oscillator's gain, because each half's channel charge follows its gate-to-``vctrl`` voltage alone. Oscillator runs at the lock point (run once outside the bench) that moved one gate's bias by 20 mV read 0.485 to 0.521 of the gain from moving ``vctrl`` by 20 mV, over both gates and the three corners.
 * Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.5% at tt, 4.5% at ss_hot and 3.6% at ff_cold from the second crossing to the third.
 * The divider and PFD are 36 transitions of one kit inverter driving a like gate, not their own gates. Each transition's noise at the trip point is integrated over the whole sweep and divided by its edge's slew, which overstates a fast edge's jitter.
 * Supply and substrate noise, the reference buffer and the recoverers' kick-back into the line are not modelled.

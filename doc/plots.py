@@ -59,6 +59,11 @@ def lock_transient(data, vdd, output):
     print(f"wrote {output}")
 
 
+# legend of each jitter source
+SOURCE_LABELS = {"osc": "oscillator", "varactor_bias": "varactor gate bias", "pump": "pump", "filter": "filter",
+                 "ref": "reference", "divider_pfd": "divider and PFD", "taps": "recoverer and buffer"}
+
+
 def phase_noise(data, corner, output):
     """Output phase noise by source from the model bench's phase_noise.txt."""
     path = Path(data)
@@ -74,7 +79,7 @@ def phase_noise(data, corner, output):
     offsets = table[:, 0]
     figure, axes = plt.subplots(figsize=(5, 4), dpi=100)
     for index, name in enumerate(sources, 1):
-        axes.semilogx(offsets, 10 * np.log10(table[:, index] / 2), linewidth=1, label=name.replace("_", " and "))
+        axes.semilogx(offsets, 10 * np.log10(table[:, index] / 2), linewidth=1, label=SOURCE_LABELS[name])
     axes.semilogx(offsets, 10 * np.log10(table[:, 1:].sum(axis=1) / 2), color="black", linewidth=1.6, label="total")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise at the output (dBc/Hz)")

@@ -1,6 +1,7 @@
 # Jitter estimate tests
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -147,6 +148,56 @@ def test_cycle_terms_of_flicker_that_follows_gamma():
     assert flicker == pytest.approx(0.25)
 
 
+@pytest.mark.parametrize("point", [1, 7])
+def test_shift_ratios_of_noise_at_one_point(point):
+    # Gamma = cos, noise only at 45 or 315 degrees: a 15 degree move gives cos^2 of 30 and 60
+    # degrees over cos^2 of 45, whichever way the point lies
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    noise = np.zeros(8)
+    noise[point] = 4.0
+    gamma = [0.0, 1.0, 0.0]
+    white, flicker = jitter.shift_ratios(gamma, phases, noise, noise, math.radians(15))
+    assert white == pytest.approx((0.5, 1.5))
+    assert flicker == pytest.approx((0.5, 1.5))
+
+
+def test_shift_ratios_of_flicker_across_a_sign_change():
+    # Gamma = sin with flicker at 0 and 45 degrees: a 15 degree move takes the weighted mean
+    # sin(-s) + sin(45 - s) across zero's side, to 0.12 or 2.53 of the term
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    flicker = np.zeros(8)
+    flicker[[0, 1]] = 1.0
+    _, ranges = jitter.shift_ratios([0.0, 0.0, 1.0], phases, np.ones(8), flicker, math.radians(15))
+    nominal = math.sin(math.radians(45)) ** 2
+    expected = sorted((math.sin(math.radians(-s)) + math.sin(math.radians(45 - s))) ** 2 / nominal for s in (15, -15))
+    assert ranges == pytest.approx(tuple(expected))
+    assert expected[0] == pytest.approx(0.1163, abs=1e-4) and expected[1] == pytest.approx(2.5305, abs=1e-4)
+
+
+def test_shift_ratios_refuse_a_zero_term_or_garbled_input():
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    with pytest.raises(ValueError, match="zero"):
+        jitter.shift_ratios([0.0, 1.0, 0.0], phases, np.ones(8), np.zeros(8), 0.1)
+    with pytest.raises(ValueError, match="must match"):
+        jitter.shift_ratios([0.0, 1.0, 0.0], phases, np.ones(7), np.ones(7), 0.1)
+    bad = np.ones(8)
+    bad[2] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        jitter.shift_ratios([0.0, 1.0, 0.0], phases, bad, np.ones(8), 0.1)
+
+
+def test_split_devices_keep_the_flicker_that_one_source_cancels():
+    # two devices on at opposite halves of Gamma = cos: alone each weighs in, lumped they cancel
+    phases = np.linspace(0, 2 * math.pi, 8, endpoint=False)
+    gamma = np.cos(phases)
+    first = np.where(np.cos(phases) > 0.5, 1.0, 0.0)
+    second = np.where(np.cos(phases) < -0.5, 1.0, 0.0)
+    _, lumped = jitter.cycle_terms(gamma, np.zeros(8), first + second)
+    split = sum(jitter.cycle_terms(gamma, np.zeros(8), device)[1] for device in (first, second))
+    assert lumped == pytest.approx(0.0, abs=1e-15)
+    assert split == pytest.approx(2 * ((1 + 2 * math.cos(math.pi / 4)) / 8) ** 2)
+
+
 def test_stationary_terms_take_odd_harmonics_from_the_difference():
     frequencies = np.geomspace(1e3, 32e9, 200)
     difference = np.where(frequencies < 6e9, 2.0, 7.0)
@@ -242,12 +293,94 @@ def test_divided_and_output_edges():
     assert shaped["out"][0] == pytest.approx((2 * math.pi * 4e9) ** 2 * 1e-30)
 
 
+def test_control_noise_is_the_oscillator_frequency_noise():
+    # S_v at the control moves the frequency by Kvco^2 S_v, an SSB L of Kvco^2 S_v / (2 f^2)
+    offsets = np.geomspace(1e4, 62.5e6, 50)
+    level = 1e-16
+    shaped = jitter.output_phase_noise(LOOP, offsets, {
+        "control": ("control", level),
+        "osc": ("oscillator", 425e6 ** 2 * level / (2 * offsets ** 2))})
+    assert shaped["control"] == pytest.approx(shaped["osc"], rel=1e-12)
+    assert shaped["control"][-1] == pytest.approx(425e6 ** 2 * level / 62.5e6 ** 2, rel=0.2)
+    assert shaped["control"][0] < 1e-3 * 425e6 ** 2 * level / 1e4 ** 2
+
+
 def test_unknown_source_kind_fails():
     with pytest.raises(ValueError, match="unknown kind"):
         jitter.output_phase_noise(LOOP, [1e4], {"x": ("voltage", 1.0)})
 
 
 # Readers
+
+def test_density_at_follows_a_power_law():
+    frequencies = np.geomspace(1e3, 1e9, 13)
+    density = 2e-12 / frequencies
+    assert jitter.density_at(frequencies, density, [3e5, 7e7]) == pytest.approx([2e-12 / 3e5, 2e-12 / 7e7])
+
+
+def test_density_at_refuses_offsets_outside_or_garbled_noise():
+    frequencies = np.geomspace(1e3, 1e9, 13)
+    with pytest.raises(ValueError, match="does not cover"):
+        jitter.density_at(frequencies, np.ones(13), [5e2])
+    with pytest.raises(ValueError, match="does not cover"):
+        jitter.density_at(frequencies, np.ones(13), [2e9])
+    with pytest.raises(ValueError, match="positive"):
+        jitter.density_at(frequencies, np.zeros(13), [1e6])
+    with pytest.raises(ValueError, match="must match"):
+        jitter.density_at(frequencies, np.ones(12), [1e6])
+
+
+ELEMENTS = {"onoise_n.xpair.x2.nsg13_lv_nmos": 3e-12, "onoise_n.xpair.x2.nsg13_lv_nmos_flicker": 2e-12,
+            "onoise_n.xpair.x2.nsg13_lv_nmos_idid": 2e-12, "onoise_n.xpair.x6.nsg13_lv_pmos": 4e-12,
+            "onoise_n.xpair.x6.nsg13_lv_pmos_flicker": 4e-12, "inoise_spectrum": 1.0, "onoise_spectrum": 5e-12}
+
+
+def element_file(path, vectors, rows=3):
+    names = " ".join(f"frequency {name}" for name in ["frequency"] + list(vectors))
+    lines = [names]
+    for row in range(rows):
+        frequency = 10.0 ** (3 + row)
+        lines.append(" ".join(f"{frequency:e} {value:e}" for value in [frequency] + list(vectors.values())))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_element_noise_takes_each_share_once(tmp_path, order):
+    vectors = dict(list(ELEMENTS.items())[::order])
+    frequencies, elements = decks.element_noise(element_file(tmp_path / "pair.txt", vectors))
+    assert frequencies == pytest.approx([1e3, 1e4, 1e5])
+    assert sorted(elements) == ["x2.nsg13_lv_nmos", "x6.nsg13_lv_pmos"]
+    assert elements["x2.nsg13_lv_nmos"] == pytest.approx([9e-24] * 3)
+    assert elements["x6.nsg13_lv_pmos"] == pytest.approx([16e-24] * 3)
+
+
+def test_element_noise_fails_when_the_shares_miss_the_total(tmp_path):
+    vectors = {**ELEMENTS, "onoise_spectrum": 6e-12}
+    with pytest.raises(ValueError, match="add up"):
+        decks.element_noise(element_file(tmp_path / "pair.txt", vectors))
+
+
+def test_element_noise_fails_on_garbled_files(tmp_path):
+    path = element_file(tmp_path / "pair.txt", ELEMENTS)
+    lines = path.read_text().splitlines()
+    with pytest.raises(OSError):
+        decks.element_noise(tmp_path / "absent.txt")
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(ValueError, match="header"):
+        decks.element_noise(path)
+    path.write_text("\n".join(lines[:2] + [lines[2].replace("4.000000e-12", "lots", 1)]) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        decks.element_noise(path)
+    path.write_text("\n".join(lines[:2] + [lines[2] + " 1.0"]) + "\n")
+    with pytest.raises(ValueError, match="header"):
+        decks.element_noise(path)
+    vectors = {name: value for name, value in ELEMENTS.items() if name != "onoise_spectrum"}
+    with pytest.raises(ValueError, match="onoise_spectrum"):
+        decks.element_noise(element_file(path, vectors))
+    with pytest.raises(ValueError, match="inside xpair"):
+        decks.element_noise(element_file(path, {"onoise_r.xother.r1": 1e-12, "onoise_spectrum": 1e-12}))
+
 
 def test_noise_density_squares_the_spectrum(tmp_path):
     path = tmp_path / "noise.txt"
@@ -373,3 +506,58 @@ def test_tap_networks_fail_on_a_missing_recoverer_or_file(tmp_path):
         decks.tap_networks(path)
     with pytest.raises(ValueError, match="is missing"):
         decks.tap_networks(tmp_path / "none.sp")
+
+
+# Noise decks on stand-in cells
+
+KT4 = 4 * 1.380649e-23 * 300.15
+
+
+class StandIn:
+    """A corner whose includes are stand-in cells, run in a test's own folder."""
+    name = "tt"
+    vdd = 1.2
+
+    def __init__(self, cells):
+        self.cells = cells
+
+    def includes(self):
+        return self.cells
+
+
+def run_deck(folder, deck):
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+
+
+def test_pair_deck_splits_known_resistors(tmp_path):
+    # 1k to vss and 4k to vdd at lp put 4kT/1k and 4kT/4k into the held p side
+    cells = """.subckt xcpair lp ln vdd vss
+rdown lp vss 1k
+rup lp vdd 4k
+rcross ln vss 2k
+.ends"""
+    run_deck(tmp_path, decks.pair_deck(StandIn(cells), [(0.6, 0.6), (0.9, 0.3)]))
+    for index in range(2):
+        frequencies, elements = decks.element_noise(tmp_path / f"pair_{index}.txt")
+        assert sorted(elements) == ["rcross", "rdown", "rup"]
+        assert elements["rdown"][0] == pytest.approx(KT4 / 1e3, rel=2e-3)
+        assert elements["rup"][0] == pytest.approx(KT4 / 4e3, rel=2e-3)
+        assert elements["rcross"][0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_varactor_deck_reads_each_gate_and_their_mean(tmp_path):
+    # 10k from each gate to a bias held by 2k: each gate sees 4kT 12k, their mean 4kT (2k + 10k/2)
+    cells = """.subckt varactor lp ln vctrl vss
+rgp gate_p vbias 10k
+rgn gate_n vbias 10k
+rbias vbias vss 2k
+rline lp vctrl 1meg
+.ends"""
+    run_deck(tmp_path, decks.varactor_deck(StandIn(cells), 0.6, 0.6))
+    expected = {"gate_p": 12e3, "gate_n": 12e3, "mean": 7e3}
+    for name, resistance in expected.items():
+        frequencies, density = decks.noise_density(tmp_path / f"varactor_{name}.txt")
+        assert jitter.density_at(frequencies, density, [1e6])[0] == pytest.approx(KT4 * resistance, rel=2e-3)

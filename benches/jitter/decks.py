@@ -15,6 +15,10 @@ KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
 NODE0_KICKS = 16
 TAP_KICKS = 4
+# A kick's phase is read at its start, and its charge's centre comes half its width later, 7.2 degrees
+# at 4 GHz. The estimate takes the centre, and prints how far each weighted term moves with Gamma
+# moved by this much either way against the bias points.
+PHASE_SHIFT = math.radians(7.0)
 # Kicks come three cycles apart, and each phase step is read on the third edge after the last edge
 # before its kick, because the line's other modes take that long to decay. In the model bench at tt
 # (extracted pair and bank) the rms step moved by 7% from the first edge to the second and by 1.5% from
@@ -84,20 +88,21 @@ wrdata isf.txt {" ".join(ISF_VECTORS)}
 """
 
 
-def _noise_runs(runs):
+def _noise_runs(runs, by_element=False):
     """Control lines of noise runs, each (alter lines, output, input source, file) written from
-    its own spectrum plot."""
-    lines = []
+    its own spectrum plot; by_element writes every element's share too, under a header of names."""
+    lines = ["set wr_vecnames"] if by_element else []
     for index, (alters, output, source, name) in enumerate(runs):
         lines += alters
-        lines.append(f"noise {output} {source} {NOISE_SWEEP}")
+        lines.append(f"noise {output} {source} {NOISE_SWEEP}" + (" 1" if by_element else ""))
         lines.append(f"setplot noise{2 * index + 1}")
-        lines.append(f"wrdata {name} onoise_spectrum")
+        lines.append(f"wrdata {name} " + ("all" if by_element else "onoise_spectrum"))
     return "\n".join(lines)
 
 
 def pair_deck(corner, points):
-    """Noise current into node 0's p side with the pair held at each bias point of the cycle."""
+    """Noise current into node 0's p side with the pair held at each bias point of the cycle, with
+    each device's share."""
     first_p, first_n = points[0]
     runs = [([f"alter vlp dc={p:.5f}", f"alter vln dc={n:.5f}"], "v(sense)", "vlp", f"pair_{index}.txt")
             for index, (p, n) in enumerate(points)]
@@ -110,7 +115,7 @@ xpair lp ln vdd 0 xcpair
 hsense sense 0 vlp 1
 .options sparse
 .control
-{_noise_runs(runs)}
+{_noise_runs(runs, by_element=True)}
 .endc
 .end
 """
@@ -205,6 +210,29 @@ hsense sense 0 vctl 1
 """
 
 
+def varactor_deck(corner, vctrl, common_mode):
+    """Noise of the varactor's gates at the lock point, each and their mean, with the line held at
+    the ring's mean level and vctrl held.
+
+    At offsets in the loop's band the line is a low impedance held by the pair, and the gates' mean
+    acts as minus vctrl (see jitter_estimate).
+    """
+    runs = [([], f"v(xvar.{gate})", "vctl", f"varactor_{gate}.txt") for gate in ("gate_p", "gate_n")]
+    runs.append(([], "v(mean)", "vctl", "varactor_mean.txt"))
+    return f"""* varactor gate bias noise at {vctrl:.4f} V
+{corner.includes()}
+vctl vctrl 0 dc {vctrl:.5f} ac 1
+vline line 0 {common_mode:.5f}
+xvar line line vctrl 0 varactor
+bmean mean 0 v=(v(xvar.gate_p)+v(xvar.gate_n))/2
+.options sparse
+.control
+{_noise_runs(runs)}
+.endc
+.end
+"""
+
+
 def taps_deck(corner, common_mode):
     """Recoverer with balanced inputs driving its buffer and a spine; the noise at the pair stage's
     output is referred to the input by the midband gain."""
@@ -273,6 +301,63 @@ def noise_density(path):
     if np.any(amplitude < 0) or not np.all(np.isfinite(amplitude)):
         raise ValueError(f"{path}: a noise amplitude is negative or not finite")
     return frequencies, amplitude ** 2
+
+
+def element_noise(path, instance="xpair"):
+    """Frequencies and the noise power density of each noisy element inside instance, from a
+    wrdata file of a noise plot's every vector (_noise_runs with by_element).
+
+    ngspice names an element's share onoise_<element> and each of its generators
+    onoise_<element>_<generator>, where <element> is the element's path, for example
+    n.xpair.x6.nsg13_lv_pmos. The elements' powers must add up to the total.
+    """
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: expected a header of names and at least 2 rows")
+    names, rows = lines[0], lines[1:]
+    if all(_is_number(word) for word in names):
+        raise ValueError(f"{path}: no header of names")
+    if len(names) % 2 or any(len(row) != len(names) for row in rows):
+        raise ValueError(f"{path}: the rows do not match the header's {len(names)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
+    if any(name != "frequency" for name in names[0::2]):
+        raise ValueError(f"{path}: a scale column is not frequency")
+    frequencies = table[:, 0]
+    columns = dict(zip(names[1::2], table[:, 1::2].T))
+    if "onoise_spectrum" not in columns:
+        raise ValueError(f"{path}: no onoise_spectrum")
+
+    # keep each element's share, leaving out its generators
+    marker = f".{instance}."
+    inside = [name for name in columns if name.startswith("onoise_") and marker in name]
+    shares = [name for name in inside if not any(name.startswith(other + "_") for other in inside)]
+    if not shares:
+        raise ValueError(f"{path}: no noise from inside {instance}")
+    elements = {}
+    for name in shares:
+        label = name.split(marker, 1)[1]
+        if np.any(columns[name] < 0):
+            raise ValueError(f"{path}: a noise amplitude of {label} is negative")
+        elements[label] = columns[name] ** 2
+
+    # check that the shares hold all the noise and no generator twice
+    if not np.allclose(sum(elements.values()), columns["onoise_spectrum"] ** 2, rtol=1e-3, atol=0):
+        raise ValueError(f"{path}: the elements' noise does not add up to the total")
+    return frequencies, elements
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def midband_referred(path):

@@ -12,7 +12,7 @@ BOLTZMANN = 1.380649e-23
 BAND_HZ = (10e3, 62.5e6)
 REFERENCE_FLOOR_DBC = -150.0
 
-SOURCES = ("osc", "pump", "filter", "ref", "divider_pfd", "taps")
+SOURCES = ("osc", "varactor_bias", "pump", "filter", "ref", "divider_pfd", "taps")
 
 
 # Input checks
@@ -229,6 +229,21 @@ def cycle_terms(gamma, white, flicker):
     return float(np.mean(gamma ** 2 * white)), float(np.mean(gamma * np.sqrt(flicker)) ** 2)
 
 
+def shift_ratios(coefficients, phases, white, flicker, shift):
+    """Range (least, largest) of the white and of the flicker term of cycle_terms when Gamma is
+    moved by +shift and by -shift (rad) against the bias points, each over its unshifted value."""
+    phases = _array(phases, "phases")
+    nominal = cycle_terms(fourier_value(coefficients, phases), white, flicker)
+    if min(nominal) <= 0:
+        raise ValueError("a term is zero, so it has no ratio")
+    moved = [cycle_terms(fourier_value(coefficients, phases - sign * shift), white, flicker) for sign in (1, -1)]
+    ranges = []
+    for index in range(2):
+        ratios = [terms[index] / nominal[index] for terms in moved]
+        ranges.append((min(ratios), max(ratios)))
+    return tuple(ranges)
+
+
 def stationary_terms(coefficients, oscillation_hz, frequencies, difference, common):
     """White and flicker terms of a stationary source seen at node 0 of both sides.
 
@@ -262,6 +277,8 @@ def output_phase_noise(parameters, offsets_hz, sources):
       ("oscillator", L) free-running SSB phase noise (1/Hz), high-passed by the loop;
       ("reference", L) SSB phase noise at the reference input, times N^2 in band;
       ("current", S_i) current noise into vctrl (A^2/Hz), an equivalent reference phase error;
+      ("control", S_v) voltage noise at the oscillator's control input (V^2/Hz), a frequency noise
+        of Kvco^2 S_v, high-passed by the loop as the oscillator's own noise;
       ("feedback", S_t) timing noise of the divided edge (s^2/Hz), as a reference edge;
       ("output", S_t) timing noise of the output edge (s^2/Hz), white at the output.
     """
@@ -279,6 +296,8 @@ def output_phase_noise(parameters, offsets_hz, sources):
             result[name] = error * 2 * density
         elif kind == "reference":
             result[name] = tracking * 2 * density
+        elif kind == "control":
+            result[name] = error * (p.kvco_hz_per_v / offsets) ** 2 * density
         elif kind == "current":
             result[name] = tracking * (2 * math.pi / p.pump_a) ** 2 * density
         elif kind == "feedback":
@@ -288,6 +307,17 @@ def output_phase_noise(parameters, offsets_hz, sources):
         else:
             raise ValueError(f"{name}: unknown kind of source {kind!r}")
     return result
+
+
+def density_at(frequencies, density, at_hz):
+    """A density at at_hz, interpolated in log frequency and log density."""
+    frequencies, density = _spectrum(frequencies, density, "noise")
+    at_hz = _array(at_hz, "offsets", positive=True)
+    if frequencies[0] > at_hz.min() * (1 + 1e-9) or frequencies[-1] < at_hz.max() * (1 - 1e-9):
+        raise ValueError(f"the noise from {frequencies[0]:g} to {frequencies[-1]:g} Hz does not cover the offsets")
+    if np.any(density <= 0):
+        raise ValueError("a noise density to interpolate in log must be positive")
+    return np.exp(np.interp(np.log(at_hz), np.log(frequencies), np.log(density)))
 
 
 def reference_floor(dbc=REFERENCE_FLOOR_DBC):
