@@ -888,6 +888,7 @@ The estimate leaves out the following, each for the reason given:
 * The varactor and the bank are held at their bias with node 0 at its mean, not over the cycle. Only the pair is weighed over the cycle, because it dominates the oscillator's noise.
 * The n side's sensitivity is the p side's half a cycle later, because the ring and the pair are symmetric. It is not kicked.
 * The pair's flicker terms are ill-conditioned, because Gamma changes sign inside each device's conduction window. A move of Gamma by 7° against the bias points, about a pulse's half width, moves them by the ratios in the table above. The white terms move by at most 8%.
+* Each device's flicker amplitude keeps one sign over the cycle. Where node 0 swings past a rail (below vss or above vdd), the device's drain current reverses and its flicker may change sign. At those points its flicker amplitude is 10 to 29% of its peak (the bench's own pair runs at the three corners), and the effect was not estimated.
 * The pair is held at eight points of the cycle. Against 32 points of the same reference runs (run once outside the bench), the eight read the pair's flicker 1%, 19% and 36% high at tt, ss_hot and ff_cold.
 * Each varactor gate's gain is half the oscillator's gain, because each half's channel charge follows its gate-to-``vctrl`` voltage alone. Oscillator runs at the lock point (run once outside the bench) that moved one gate's bias by 20 mV read 0.485 to 0.521 of the gain from moving ``vctrl`` by 20 mV, over both gates and the three corners.
 * Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.5% at tt, 4.5% at ss_hot and 3.6% at ff_cold from the second crossing to the third.
