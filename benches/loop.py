@@ -161,23 +161,43 @@ def controls_of(corner):
     return (0.30, corner.vdd / 2, corner.vdd - 0.30)
 
 
-def band_gain(corner, frequencies, vctrl):
-    """Gain and its slope at vctrl from a parabola through a band's three frequencies."""
-    curve = np.polyfit(np.array(controls_of(corner)), np.array(frequencies), 2)
+def local_parabola(controls, frequencies, vctrl):
+    """Parabola through the three measured controls centred nearest vctrl."""
+    controls, frequencies = np.asarray(controls, dtype=float), np.asarray(frequencies, dtype=float)
+    if controls.size < 3 or controls.size != frequencies.size or np.any(np.diff(controls) <= 0):
+        raise ValueError(f"a tuning curve needs three or more rising controls, got {controls}")
+    centre = int(np.clip(np.argmin(np.abs(controls - vctrl)), 1, controls.size - 2))
+    return np.polyfit(controls[centre - 1:centre + 2], frequencies[centre - 1:centre + 2], 2)
+
+
+def band_gain(controls, frequencies, vctrl):
+    """Gain and its slope at vctrl from the parabola through the three measured controls nearest it."""
+    curve = local_parabola(controls, frequencies, vctrl)
     kvco = float(2 * curve[0] * vctrl + curve[1])
     if kvco >= 0:
         raise SystemExit(f"error: oscillator gain {kvco / 1e6:.1f} MHz/V at {vctrl:.3f} V is not negative")
     return kvco, float(2 * curve[0])
 
 
-def lock_point(corner, code, frequencies, reference_hz=presets.REFERENCE_HZ):
-    """Lock point, gain and its slope from a parabola through the band's three frequencies."""
-    controls = np.array(controls_of(corner))
-    points = np.array(frequencies)
-    lock_vctrl = measure.parabola_crossing(controls, points, presets.DIVIDE * reference_hz)
-    kvco, kvco_slope = band_gain(corner, frequencies, lock_vctrl)
+def lock_point(code, controls, frequencies, reference_hz=presets.REFERENCE_HZ):
+    """Lock point, gain and its slope on a band's tuning curve: the crossing of the target on the
+    parabola through three neighbouring controls, taking the three centred nearest the crossing."""
+    target = presets.DIVIDE * reference_hz
+    crossings = []
+    for centre in range(1, len(controls) - 1):
+        try:
+            vctrl = measure.parabola_crossing(controls[centre - 1:centre + 2], frequencies[centre - 1:centre + 2],
+                                              target)
+        except ValueError:
+            continue
+        crossings.append((abs(vctrl - controls[centre]), vctrl))
+    if not crossings:
+        raise SystemExit(f"error: band {code} does not reach {target / 1e9:.5f} GHz between {controls[0]:.3f} and"
+                         f" {controls[-1]:.3f} V")
+    lock_vctrl = min(crossings)[1]
+    kvco, kvco_slope = band_gain(controls, frequencies, lock_vctrl)
     print(f"oscillator alone at band {code}: " + ", ".join(
-        f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(controls, points))
+        f"{f / 1e9:.5f} GHz at {v:.3f} V" for v, f in zip(controls, frequencies))
         + f"; lock at {reference_hz / 1e6:.3f} MHz at {lock_vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, slope"
         f" {kvco_slope / 1e6:.1f} MHz/V2", flush=True)
     return lock_vctrl, kvco, kvco_slope
@@ -287,6 +307,21 @@ class BandRuns:
         self.vmid = vmid
         self.rows = {}
         self.points = {}
+        self.curves = {}
+
+    def curve(self, code):
+        """A chosen band's tuning curve at five controls, its row and the quarter points between.
+        The varactor tunes along an S, so at tt a parabola through the row alone reads the gain 10
+        to 13% off at the lock point and the window's ends."""
+        if code not in self.curves:
+            low, mid, high = controls_of(self.corner)
+            quarters = {f"band_{code:02d}_q1": (code, (low + mid) / 2), f"band_{code:02d}_q3": (code, (mid + high) / 2)}
+            frequencies = settled_bands(self.corner, quarters)
+            row = self.rows[code]
+            self.curves[code] = ((low, (low + mid) / 2, mid, (mid + high) / 2, high),
+                                 (row[0], frequencies[f"band_{code:02d}_q1"], row[1],
+                                  frequencies[f"band_{code:02d}_q3"], row[2]))
+        return self.curves[code]
 
     def measure(self, rows, points):
         """Run the bands not measured yet: rows at three controls, points at the hold level."""
@@ -305,7 +340,8 @@ class BandRuns:
         codes = sorted(self.rows)
         return model.Bands(tuple(codes), controls_of(self.corner), tuple(tuple(self.rows[code]) for code in codes),
                            f"model bench at {self.corner.name}, {LOCK_BAND_STEP * 1e12:g} ps steps",
-                           tuple((code, self.vmid, self.points[code]) for code in sorted(self.points)))
+                           tuple((code, self.vmid, self.points[code]) for code in sorted(self.points)
+                                 if code not in self.rows))
 
 
 def search_bands(corner, parameters, runs):
@@ -337,20 +373,20 @@ def search_bands(corner, parameters, runs):
     raise SystemExit(f"error: the search still reached unmeasured bands after {BAND_ROUNDS} rounds")
 
 
-def lock_points(corner, runs, records):
-    """Every lock point that the search chose and the control window's ends after drift: for the band
-    chosen at each reference, its lock point and the window's ends. Each is (name, reference, code,
-    control)."""
-    low, _, high = controls_of(corner)
-    points, ends = [], []
+def lock_points(runs, records):
+    """Every lock point that the search chose and the control window after drift: for the band chosen
+    at each reference, its lock point and the five measured controls of its curve, the window's
+    ends among them. Each is (name, reference, code, control)."""
+    points, window = [], []
     for reference, record in records.items():
         code = record["band"]
         if code not in runs.rows:
             raise SystemExit(f"error: band {code}, chosen at {reference / 1e6:.3f} MHz, has no measured row")
-        vctrl, _, _ = lock_point(corner, code, runs.rows[code], reference)
+        controls, frequencies = runs.curve(code)
+        vctrl, _, _ = lock_point(code, controls, frequencies, reference)
         points.append((f"band {code} at {reference / 1e6:.3f} MHz", reference, code, vctrl))
-        ends += [(f"band {code} at {end:.2f} V", reference, code, end) for end in (low, high)]
-    return points + ends
+        window += [(f"band {code} at {control:.3f} V", reference, code, control) for control in controls]
+    return points + window
 
 
 def lock_point_figures(corner, parameters, runs, points, folders):
@@ -359,10 +395,10 @@ def lock_point_figures(corner, parameters, runs, points, folders):
     results = []
     print("point                          control V  gain MHz/V  Icp uA  C2 pF  bandwidth MHz  phase margin deg",
           flush=True)
-    for index, (name, reference, code, vctrl) in enumerate(points):
-        kvco, kvco_slope = band_gain(corner, runs.rows[code], vctrl)
+    for name, reference, code, vctrl in points:
+        kvco, kvco_slope = band_gain(*runs.curve(code), vctrl)
         up_a, down_a, _ = blocks.pump_currents(corner, folders["pump"], vctrl)
-        r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders[f"filter_{index}"] / "filter.txt"))
+        r_ohm, c1_f, c2_f = blocks.fit_filter(*spice.ac_admittance(folders[filter_run(vctrl)] / "filter.txt"))
         here = dataclasses.replace(parameters, reference_hz=reference, kvco_hz_per_v=kvco,
                                    kvco_slope_hz_per_v2=kvco_slope, lock_vctrl=vctrl, up_a=up_a, down_a=down_a,
                                    r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f)
@@ -372,6 +408,10 @@ def lock_point_figures(corner, parameters, runs, points, folders):
         print(f"{name:30s} {vctrl:9.4f}  {kvco / 1e6:10.1f}  {here.pump_a * 1e6:6.2f}  {c2_f * 1e12:5.3f}"
               f"  {bandwidth / 1e6:13.3f}  {margin:16.2f}", flush=True)
     return results
+
+
+def filter_run(vctrl):
+    return f"filter_{vctrl:.4f}"
 
 
 def model_bench(corner):
@@ -390,7 +430,8 @@ def model_bench(corner):
 
     # lock from reset on the bands that the search reaches; the logic's plant takes the oscillator
     # from the bands, and its pump currents at the hold level
-    search, _, _ = loop_parameters(corner, (vmid, *band_gain(corner, runs.rows[preset], vmid)), folders, figures,
+    search, _, _ = loop_parameters(corner, (vmid, *band_gain(controls_of(corner), runs.rows[preset], vmid)), folders,
+                                   figures,
                                    f"model bench at {corner.name}, pump at the hold level")
     records = search_bands(corner, search, runs)
     for reference, record in records.items():
@@ -398,14 +439,14 @@ def model_bench(corner):
               f" {record['band']}", flush=True)
     spice.figure("lock_time_us", max(record["lock_time_us"] for record in records.values()))
     spice.figure("measured_bands", len(runs.rows))
-    spice.figure("measured_hold_points", len(runs.points))
+    spice.figure("measured_hold_points", len(set(runs.points) - set(runs.rows)))
 
     # the loop at the band that the search chose at the nominal reference
     code = records[presets.REFERENCE_HZ]["band"]
     if code != preset:
         print(f"note: the search chose band {code} at {presets.REFERENCE_HZ / 1e6:.3f} MHz, the preset is {preset}",
               flush=True)
-    lock = lock_point(corner, code, runs.rows[code])
+    lock = lock_point(code, *runs.curve(code))
     parameters, printed, ripple = loop_parameters(corner, lock, folders, figures, f"model bench at {corner.name}")
     spice.figure("lock_band", code)
     for name, value in printed.items():
@@ -421,9 +462,9 @@ def model_bench(corner):
     spice.figure("model_lock_error_ps", max(plus, minus) * 1e12)
 
     # bandwidth and phase margin at every lock point and window end
-    points = lock_points(corner, runs, records)
-    folders.update(spice.run_all(corner, {f"filter_{index}": blocks.filter_deck(corner, vctrl)
-                                          for index, (_, _, _, vctrl) in enumerate(points)}, WORKERS))
+    points = lock_points(runs, records)
+    folders.update(spice.run_all(corner, {filter_run(vctrl): blocks.filter_deck(corner, vctrl)
+                                          for _, _, _, vctrl in points}, WORKERS))
     results = lock_point_figures(corner, parameters, runs, points, folders)
     spice.figure("bandwidth_low_mhz", min(bandwidth for bandwidth, _ in results) / 1e6)
     spice.figure("bandwidth_high_mhz", max(bandwidth for bandwidth, _ in results) / 1e6)
@@ -438,8 +479,7 @@ def model_bench(corner):
 # Jitter estimate
 
 def isf_figures(corner, folders):
-    """What the jitter estimate takes from the reference and kicked runs, laid out as the block table
-    holds it.
+    """What the jitter estimate takes from the reference and kicked runs.
 
     Node 0's phase step per charge comes from charge kicks over the cycle against the same run
     without them, and clk0's lasting shift from the kicks at recoverer 0's input.
@@ -963,7 +1003,7 @@ def loop_bench(corner):
 
     # lock band and blocks, the model's parameters at the lock point
     folders = spice.run_all(corner, block_decks(corner), WORKERS)
-    lock = lock_point(corner, code, band_frequencies(corner, [code])[code])
+    lock = lock_point(code, controls_of(corner), band_frequencies(corner, [code])[code])
     parameters, figures, _ = loop_parameters(corner, lock, folders, block_figures(corner, folders),
                                              f"loop bench at {corner.name}")
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):

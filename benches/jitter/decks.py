@@ -34,8 +34,9 @@ KICK_START = 1.0e-9
 ISF_STEP = 2 * presets.STEP
 ISF_VECTORS = ["v(xo.p0,xo.n0)", "v(xo.p0)", "v(xo.n0)", "v(xo.p1,xo.n1)", "v(clk0)"]
 
-# bias points of the pair over one cycle
-PAIR_POINTS = 8
+# Bias points of the pair over one cycle. Each device's flicker weight changes sign inside its
+# conduction window, and 8 points read the pair's flicker 1 to 36% above 32 points.
+PAIR_POINTS = 32
 
 # noise sweeps, reaching past the fifth harmonic of the oscillation
 NOISE_SWEEP = "dec 10 1e3 32e9"
