@@ -98,6 +98,7 @@ Charge pump and PFD
 * The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
 * At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.07, -0.94 and -1.05 ps (``loop`` bench's offset run, schematic, clean-clone CI run; +1.00, -0.95 and -1.15 ps at the earlier 2 ps step). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
 * With slow transistors the offset at the loop's own edges is larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings``, schematic). Not fixed.
+* With the pump raised from 41.6 to 104 uA at tt (mirror ratio 10), the 8u and 4u output switches left up and down 1.76% apart at 0.30 V at ss_hot, against the 2% limit (model bench's pump sweep, schematic). Widening the switches and their hold pass gates 2.5 times (20u and 10u switches, 5u and 10u gates) loaded the PFD's kit inverters 2.5 times as much, and the down pulse at the PFD's output narrowed from 418 to 339 ps at tt. The net charge at zero phase error went from 0.30 fC to -8.4 fC, about 81 ps of the pump current (PFD deck at vdd/2, schematic, scratch run). The pass gates stay at 2u and 4u and only the switches are wider. At 16u and 8u the static offset at the loop's own edges was -3.9 ps at tt, and at 14u and 7u it is -0.97, -1.01 and +0.16 ps at tt, ss_hot and ff_cold (offset deck, schematic, scratch runs), with up and down within 0.92, 1.44 and 0.98% over the window (model bench, schematic).
 
 Bias and filter
 ---------------
@@ -129,6 +130,7 @@ Loop
 * The whole loop at tt undershot to -76 ps and ended at 61.0 ps once the start was shortened to 30 ns. The bench starts vctrl 43 mV above its preset. In the core vctrl is a filter node, not the ideal source of the oscillator-alone runs behind the gate table, so its fall at ring start pulled the varactor's gates about 5 mV below their settled charge. They recover through their feeds with a time constant of about 50 ns, so the core sped up by 4.4 MHz over 200 ns, 1.6 MHz of it after the loop started. Each whole-core run now measures the gates' offset from their bias 2.5 to 5.5 ns in, and the next run moves their start levels by it (40.0 ps at tt).
 * The final secant step then read -560 MHz/V, because one of its two runs still had its gates 1.2 mV off. The secant is now taken only between runs whose gates are within 1 mV, and otherwise the oscillator-alone gain is used. The whole loop at tt then ended at 37.2 ps with a 13.8% step error, and at ff_cold at 41.2 ps (``loop`` bench, schematic, on the pair, bank and recoverers before they were redrawn and redesigned).
 * Releasing the divider at 20 ns instead of 30 ns gave 44.3 ps at tt, so 30 ns stays.
+* The filter was rescaled for design review findings 26 and 34 (R halved to 10 kohm, C1 doubled to 82 pF, C2 kept, pump current 2.5 times). The bandwidth still cannot stay within 1.5 to 3.0 MHz at every lock point that the search can choose and at both control ends of those bands. With a mirror ratio of 10 the model gives 1.78 to 2.87 MHz at the lock points and 1.31 to 2.96 MHz over the control ends, and the low ends of bands 5 and 3 at ss_hot fall short (1.31 and 1.45 MHz). The chosen bands' gain runs from -205 MHz/V (band 5 at ss_hot, 0.30 V) to -409 MHz/V (band 1 at ff_cold, 0.30 V), and Icp x R follows the supply, so the bandwidth spreads 2.26 to 1 against the window's 2 to 1. Centring that spread (a ratio near 10.7) leaves four points outside by up to 6.6%, among them the lock at 128.125 MHz at ff_cold. No filter on a grid of R from 0.3 to 0.8 and C1 from 0.5 to 3 times the earlier 20 kohm and 41 pF, each with its pump current centred, brought the spread under 2.0 to 1 with a phase margin of 55 degrees or more, and even a pump current held flat over the corners leaves 2.0 to 1 (1.99 to 1 within ss_hot alone). These figures come from the model on the model bench's own pump, filter and delay figures at each control, with the band table's curves (schematic, with xcpair and capbank extracted; scratch calculation). Not fixed: the band gain over the control window must be flatter.
 
 Logic
 -----

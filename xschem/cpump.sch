@@ -101,24 +101,26 @@ C {lab_pin.sym} 800 -580 3 0 {name=l59 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 800 -520 1 0 {name=l60 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 760 -550 0 0 {name=l61 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 800 -550 2 0 {name=l62 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MPSW w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=MPSW w=14u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -430 3 0 {name=l63 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 800 -370 1 0 {name=l64 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 760 -400 0 0 {name=l65 sig_type=std_logic lab=dnbg}
 C {lab_pin.sym} 800 -400 2 0 {name=l66 sig_type=std_logic lab=vdd}
 T {dn sources Icp into vctrl} 820 -445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MPSWD w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14u with its dummy for 2.5 times the current: dn stays within 1.2% of its mid value at vdd - 0.30 V. Wider switches load the PFD's inverters through the pass gates and shift the static offset (offset deck at tt: -3.9 ps with 16u and 8u, -1.0 ps with 14u and 7u).} 820 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -400 0 0 {name=MPSWD w=14u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -430 3 0 {name=l67 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 1060 -370 1 0 {name=l68 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1020 -400 0 0 {name=l69 sig_type=std_logic lab=dng}
 C {lab_pin.sym} 1060 -400 2 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -250 0 0 {name=MNSW w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -250 0 0 {name=MNSW w=7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -280 3 0 {name=l71 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 800 -220 1 0 {name=l72 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 760 -250 0 0 {name=l73 sig_type=std_logic lab=upg}
 C {lab_pin.sym} 800 -250 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {up sinks Icp from vctrl because the oscillator slows as vctrl rises} 820 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -250 0 0 {name=MNSWD w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7u with its dummy, half the PMOS switch: up stays within 1.4% of its mid value at 0.30 V} 820 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -250 0 0 {name=MNSWD w=7u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -280 3 0 {name=l75 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1060 -220 1 0 {name=l76 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1020 -250 0 0 {name=l77 sig_type=std_logic lab=upbg}
@@ -133,61 +135,63 @@ C {lab_pin.sym} 800 -80 3 0 {name=l83 sig_type=std_logic lab=xn2}
 C {lab_pin.sym} 800 -20 1 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 -50 0 0 {name=l85 sig_type=std_logic lab=vbnp}
 C {lab_pin.sym} 800 -50 2 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -650 0 0 {name=MPL1 w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -650 0 0 {name=MPL1 w=16u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -680 3 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -620 1 0 {name=l88 sig_type=std_logic lab=am1}
 C {lab_pin.sym} 1280 -650 0 0 {name=l89 sig_type=std_logic lab=am1}
 C {lab_pin.sym} 1320 -650 2 0 {name=l90 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -650 0 0 {name=MPL2 w=16u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -650 0 0 {name=MPL2 w=16u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -680 3 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -620 1 0 {name=l92 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1540 -650 0 0 {name=l93 sig_type=std_logic lab=am1}
 C {lab_pin.sym} 1580 -650 2 0 {name=l94 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=MNA1 w=4u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=MNA1 w=4u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {pairs and loads doubled with the tails, so the amplifier keeps its bias point} 1340 -445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -430 3 0 {name=l95 sig_type=std_logic lab=am1}
 C {lab_pin.sym} 1320 -370 1 0 {name=l96 sig_type=std_logic lab=ntl}
 C {lab_pin.sym} 1280 -400 0 0 {name=l97 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1320 -400 2 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -400 0 0 {name=MNA2 w=4u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -400 0 0 {name=MNA2 w=4u l=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -430 3 0 {name=l99 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1580 -370 1 0 {name=l100 sig_type=std_logic lab=ntl}
 C {lab_pin.sym} 1540 -400 0 0 {name=l101 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1580 -400 2 0 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=MNT w=8u l=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=MNT w=8u l=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -280 3 0 {name=l103 sig_type=std_logic lab=ntl}
 C {lab_pin.sym} 1320 -220 1 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -250 0 0 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1320 -250 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {80 uA: one pair alone can still carry Icp up to 65 uA} 1340 -295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -650 0 0 {name=MPT w=16u l=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {166 uA at tt, doubled for the larger Icp: with up or dn alone on, vrep stays within 0.12 V of vctrl over the window} 1340 -295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -650 0 0 {name=MPT w=16u l=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {doubled with MNT} 1860 -695 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -680 3 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 -620 1 0 {name=l108 sig_type=std_logic lab=ptl}
 C {lab_pin.sym} 1800 -650 0 0 {name=l109 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1840 -650 2 0 {name=l110 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -500 0 0 {name=MPB1 w=8u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -500 0 0 {name=MPB1 w=8u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -530 3 0 {name=l111 sig_type=std_logic lab=ptl}
 C {lab_pin.sym} 1840 -470 1 0 {name=l112 sig_type=std_logic lab=am2}
 C {lab_pin.sym} 1800 -500 0 0 {name=l113 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1840 -500 2 0 {name=l114 sig_type=std_logic lab=ptl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -500 0 0 {name=MPB2 w=8u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -500 0 0 {name=MPB2 w=8u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -530 3 0 {name=l115 sig_type=std_logic lab=ptl}
 C {lab_pin.sym} 2100 -470 1 0 {name=l116 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2060 -500 0 0 {name=l117 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2100 -500 2 0 {name=l118 sig_type=std_logic lab=ptl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -250 0 0 {name=MNL1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -250 0 0 {name=MNL1 w=8u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -280 3 0 {name=l119 sig_type=std_logic lab=am2}
 C {lab_pin.sym} 1840 -220 1 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1800 -250 0 0 {name=l121 sig_type=std_logic lab=am2}
 C {lab_pin.sym} 1840 -250 2 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MNL2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -250 0 0 {name=MNL2 w=8u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 -280 3 0 {name=l123 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2100 -220 1 0 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 -250 0 0 {name=l125 sig_type=std_logic lab=am2}
 C {lab_pin.sym} 2100 -250 2 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 -400 0 0 {name=CREP w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2340 -400 0 0 {name=CREP w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=2}
 C {lab_pin.sym} 2340 -430 3 0 {name=l127 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2340 -370 1 0 {name=l128 sig_type=std_logic lab=vss}
-T {0.5 pF holds vrep through the pulses} 2360 -445 0 0 0.2 0.2 {}
+T {1 pF in two plates holds vrep through the pulses of the larger Icp} 2360 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 -150 0 0 {name=MNH w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 -180 3 0 {name=l129 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2360 -120 1 0 {name=l130 sig_type=std_logic lab=vmid}
@@ -271,8 +275,8 @@ C {lab_pin.sym} 2620 -20 1 0 {name=l254 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 2580 -50 0 0 {name=l255 sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 2620 -50 2 0 {name=l256 sig_type=std_logic lab=vdd}
 T {Hold also ties the C1 node to vmid, so C1 does not charge through R. The switch is wide because both devices are barely on at mid rail at ss, 1.14 V and -40 degC.} 2620 -195 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=4"}
-T {Pump mirror ratio m: Icp = m x Iref (10.4 uA at tt), 41.6 uA, set with the reference resistor from the measured Kvco so that the model puts the bandwidth near 1.8 MHz at tt and ss_hot and 2.0 MHz at ff_cold.} 820 -940 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=10"}
+T {Pump mirror ratio m: Icp = m x Iref (10.4 uA at tt), 104 uA at tt, 88.5 uA at ss_hot and 122.6 uA at ff_cold. With R halved and C1 doubled it keeps the zero and moves the third pole above 6 MHz. The model bench puts the bandwidth at 2.10, 2.07 and 2.43 MHz at the nominal lock points. Over every lock point and control end of the chosen bands it spans 1.31 to 2.96 MHz, because the band gain spans 2:1 (-205 to -409 MHz/V). m = 10 keeps every lock point and every top end inside 1.5 to 3.0 MHz, and the low end at ss_hot falls short.} 820 -940 0 0 0.2 0.2 {}
 T {estimated wire loads} -400 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW_am1 model=cparasitic C=1.3f spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=lw_am1 sig_type=std_logic lab=am1}
