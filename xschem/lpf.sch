@@ -14,7 +14,7 @@ T {10 kohm as two 20 kohm units in parallel, each as wide as the pump reference 
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=40u l=40u m=34 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {82 pF in 34 plates: doubled as R is halved, so the zero stays at 195 kHz} 40 190 0 0 0.2 0.2 {}
+T {82 pF in 34 plates: doubled as R is halved, so the zero stays at 195 kHz at tt} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C2 model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vss}
