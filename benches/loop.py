@@ -139,13 +139,25 @@ def settled_bands(corner, points):
     return {name: run["frequency"] for name, run in runs.items()}
 
 
-def band_frequencies(corner, codes):
-    """Each band's three frequencies, by code."""
-    points = {}
-    for code in codes:
-        points.update(band_points(corner, code))
+def curve_controls(corner):
+    """Controls of a tuning curve: the window's ends, mid control and the quarter points between.
+    The varactor tunes along an S, so at tt a parabola through the ends and mid control alone reads
+    the gain 10 to 13% off at the lock point and the window's ends."""
+    low, mid, high = controls_of(corner)
+    return (low, (low + mid) / 2, mid, (mid + high) / 2, high)
+
+
+def quarter_points(corner, code):
+    _, first, _, third, _ = curve_controls(corner)
+    return {f"band_{code:02d}_q1": (code, first), f"band_{code:02d}_q3": (code, third)}
+
+
+def band_curve(corner, code):
+    """One band's tuning curve at the five controls of curve_controls."""
+    points = {**band_points(corner, code), **quarter_points(corner, code)}
     frequencies = settled_bands(corner, points)
-    return {code: [frequencies[name] for name in band_points(corner, code)] for code in codes}
+    names = [f"band_{code:02d}_{end}" for end in ("low", "q1", "mid", "q3", "high")]
+    return curve_controls(corner), tuple(frequencies[name] for name in names)
 
 
 def isf_decks(corner, code, vctrl):
@@ -310,17 +322,12 @@ class BandRuns:
         self.curves = {}
 
     def curve(self, code):
-        """A chosen band's tuning curve at five controls, its row and the quarter points between.
-        The varactor tunes along an S, so at tt a parabola through the row alone reads the gain 10
-        to 13% off at the lock point and the window's ends."""
+        """A chosen band's tuning curve at five controls: its row and the quarter points between."""
         if code not in self.curves:
-            low, mid, high = controls_of(self.corner)
-            quarters = {f"band_{code:02d}_q1": (code, (low + mid) / 2), f"band_{code:02d}_q3": (code, (mid + high) / 2)}
-            frequencies = settled_bands(self.corner, quarters)
+            frequencies = settled_bands(self.corner, quarter_points(self.corner, code))
             row = self.rows[code]
-            self.curves[code] = ((low, (low + mid) / 2, mid, (mid + high) / 2, high),
-                                 (row[0], frequencies[f"band_{code:02d}_q1"], row[1],
-                                  frequencies[f"band_{code:02d}_q3"], row[2]))
+            self.curves[code] = (curve_controls(self.corner), (row[0], frequencies[f"band_{code:02d}_q1"], row[1],
+                                                                frequencies[f"band_{code:02d}_q3"], row[2]))
         return self.curves[code]
 
     def measure(self, rows, points):
@@ -448,6 +455,7 @@ def model_bench(corner):
               flush=True)
     lock = lock_point(code, *runs.curve(code))
     parameters, printed, ripple = loop_parameters(corner, lock, folders, figures, f"model bench at {corner.name}")
+    parameters.to_json(corner.folder / "parameters.json")
     spice.figure("lock_band", code)
     for name, value in printed.items():
         spice.figure(name, value)
@@ -1003,7 +1011,7 @@ def loop_bench(corner):
 
     # lock band and blocks, the model's parameters at the lock point
     folders = spice.run_all(corner, block_decks(corner), WORKERS)
-    lock = lock_point(code, controls_of(corner), band_frequencies(corner, [code])[code])
+    lock = lock_point(code, *band_curve(corner, code))
     parameters, figures, _ = loop_parameters(corner, lock, folders, block_figures(corner, folders),
                                              f"loop bench at {corner.name}")
     for name in ("kvco_mhz_per_v", "up_ua", "down_ua", "overlap_ns"):

@@ -181,7 +181,7 @@ C {lab_pin.sym} 3420 270 0 0 {name=l113 sig_type=std_logic lab=btail}
 C {lab_pin.sym} 3380 300 0 0 {name=l114 sig_type=std_logic lab=fgate}
 C {lab_pin.sym} 3420 330 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3420 300 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {eight core units through the hold switch, 200 uA at tt: slews the 45 pF hold load at 4 V/us, and the output resistance is about 0.7 kohm} 3440 340 0 0 0.2 0.2 {}
+T {eight core units through the hold switch, 200 uA at tt: slews the 90 pF hold load at 2 V/us, and the output resistance is about 0.7 kohm} 3440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3800 150 0 0 {name=CB model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 120 0 0 {name=l117 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 3800 180 0 0 {name=l118 sig_type=std_logic lab=vss}

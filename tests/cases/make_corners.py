@@ -58,7 +58,7 @@ def main():
 
     for run in arguments.runs:
         found = copy(run, "spec/osc/*/bands.json", "osc", "bands_{corner}.json", check)
-        found += copy(run, "spec/model/*/lock_121.875/parameters.json", "model", "loop_{corner}.json", check_loop)
+        found += copy(run, "spec/model/*/parameters.json", "model", "loop_{corner}.json", check_loop)
         if not found:
             raise SystemExit(f"error: no osc bands.json or model parameters.json under {run}")
 
