@@ -104,18 +104,21 @@ def band_points(corner, code):
     return {f"band_{code:02d}_{end}": (code, vctrl) for end, vctrl in zip(ENDS, controls_of(corner))}
 
 
-def settled_bands(corner, points):
+def settled_bands(corner, points, hints=None):
     """Frequencies of band runs given as {name: (code, control)}.
 
     Each run starts its gates at the gate level table's levels. A run that leaves them off their
-    settled level (a table made before the varactor or its bias changed) runs again from the levels
-    that it showed, at most START_RETRIES times, and fails when still unsettled.
+    settled level (between the table's controls, or with a table made before the varactor or its
+    bias changed) runs again from the levels that it showed, at most START_RETRIES times, and fails
+    when still unsettled. hints maps a control to the shift from the table that settled an earlier
+    run there; later runs at that control start from it, and each retry adds to it.
     """
-    decks = {name: oscillator.frequency_deck(corner, code, vctrl, step=LOCK_BAND_STEP)
+    hints = {} if hints is None else hints
+    shifts = {name: hints.get(round(vctrl, 6), (0.0, 0.0)) for name, (_, vctrl) in points.items()}
+    decks = {name: oscillator.frequency_deck(corner, code, vctrl, shift=shifts[name], step=LOCK_BAND_STEP)
              for name, (code, vctrl) in points.items()}
     folders = spice.run_all(corner, decks, WORKERS)
     runs = {name: oscillator.settled_run(folders[name]) for name in points}
-    shifts = {name: (0.0, 0.0) for name in points}
     for attempt in range(1, START_RETRIES + 1):
         again = [name for name, run in runs.items() if oscillator.unsettled({name: run})]
         if not again:
@@ -133,6 +136,7 @@ def settled_bands(corner, points):
               f" levels they showed", flush=True)
         folders = spice.run_all(corner, decks, WORKERS)
         runs.update({name: oscillator.settled_run(folders[f"{name}_again{attempt}"]) for name in again})
+        hints.update({round(points[name][1], 6): shifts[name] for name in again})
     misses = oscillator.unsettled(runs)
     if misses:
         raise SystemExit("error: oscillator not settled: " + "; ".join(misses))
@@ -320,11 +324,12 @@ class BandRuns:
         self.rows = {}
         self.points = {}
         self.curves = {}
+        self.hints = {}
 
     def curve(self, code):
         """A chosen band's tuning curve at five controls: its row and the quarter points between."""
         if code not in self.curves:
-            frequencies = settled_bands(self.corner, quarter_points(self.corner, code))
+            frequencies = settled_bands(self.corner, quarter_points(self.corner, code), self.hints)
             row = self.rows[code]
             self.curves[code] = (curve_controls(self.corner), (row[0], frequencies[f"band_{code:02d}_q1"], row[1],
                                                                 frequencies[f"band_{code:02d}_q3"], row[2]))
@@ -337,7 +342,7 @@ class BandRuns:
         runs = {f"band_{code:02d}_hold": (code, self.vmid) for code in points}
         for code in rows:
             runs.update(band_points(self.corner, code))
-        frequencies = settled_bands(self.corner, runs)
+        frequencies = settled_bands(self.corner, runs, self.hints)
         for code in rows:
             self.rows[code] = [frequencies[name] for name in band_points(self.corner, code)]
         for code in points:

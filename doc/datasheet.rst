@@ -7,7 +7,7 @@ The loop is a tristate PFD of kit flip-flops with a delay in its reset, a curren
 
 The control logic ``tline_ctrl`` is synthesisable SystemVerilog clocked by the reference. It sequences start-up, chooses the band by a binary search that counts the divided clock against the reference, and detects lock.
 
-Every figure on this page names its run and says whether it comes from the sampled loop model or from transistor-level simulation in ngspice with the kit's models. The cross-coupled pair and the bank are drawn, and every bench simulates their netlists extracted by Magic, so a transistor figure of the oscillator is schematic for every other leaf and extracted for those two. The model's parameters come from block runs at the same corner: the pump and the filter run in the ``model`` bench itself, and the rest come from the committed block table, which the ``loop`` bench reruns and checks in every CI run.
+Every figure on this page names its run and says whether it comes from the sampled loop model or from transistor-level simulation in ngspice with the kit's models. The cross-coupled pair and the bank are drawn, and every bench simulates their netlists extracted by Magic, so a transistor figure of the oscillator is schematic for every other leaf and extracted for those two. The model's parameters come from block runs that the ``model`` bench makes itself at the same corner, the oscillator's bands and gain among them.
 
 Operating conditions
 --------------------
@@ -243,9 +243,9 @@ Leaf cells
    * - ``pfd``
      - two ``sg13g2_dfrbp_1``, ``sg13g2_and2_1`` and a three-inverter reset delay
    * - ``cpump``
-     - current-steering pump, 41.6 uA at tt (mirror ratio 4 of the 10.4 uA reference), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
+     - current-steering pump, 104 uA at tt (mirror ratio 10 of the 10.4 uA reference), replica leg held by a unity-gain amplifier; in hold the sources are off, the output switches are parked and both filter nodes are switched to ``vmid``
    * - ``lpf``
-     - 20 kohm rppd in series with 41 pF, 1.2 pF across
+     - 10 kohm (two 20 kohm rppd in parallel) in series with 82 pF, 1.2 pF across
    * - ``bias``
      - constant-gm core with start-up (25 uA at tt) for the amplifiers' tails, tail reference of a diode's voltage over an rppd mirrored onto a vbn diode of two tail units (25 uA a unit), V/R pump reference (10.3 uA at tt, on an rppd of the filter resistor's width), vdd/2 divider with a 200 uA follower that runs only in hold
 
@@ -526,7 +526,7 @@ Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feed
      - Run, kind
    * - pair and ring, bank
      - ``vddo``
-     - 5.02
+     - 5.01
      - ``loop``, extracted pair and bank
    * - eight recoverers
      - ``vddr``
@@ -538,7 +538,7 @@ Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feed
      - ``loop``, schematic
    * - eight spine drivers with their 150 fF spines
      - ``vdds``
-     - 10.19
+     - 10.21
      - ``loop``, schematic
    * - divider input stage, two ``div2`` and ``div8``
      - ``vddd``
@@ -546,7 +546,7 @@ Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feed
      - ``loop``, schematic
    * - PFD and pump
      - ``vddp``
-     - 0.31
+     - 0.59
      - ``loop``, schematic
    * - bias, ``vmid`` follower off outside hold
      - ``vddi``
@@ -554,7 +554,7 @@ Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feed
      - ``loop``, schematic
    * - core (row ``total_power``, at most 30)
      -
-     - 32.14
+     - 32.43
      - ``loop``
    * - logic in ``LOCKED``
      -
@@ -562,7 +562,7 @@ Each group of ``tline_core`` has its own supply pin, and the ``loop`` bench feed
      - ``flow``, routed block, typical Liberty
    * - whole IP
      -
-     - 33.95
+     - 34.24
      -
 
 The core misses its 30 mW row. The spines alone need about 7.1 mW at 4 GHz, and the spine drivers that keep every spine's peak at 97% of vdd at ss_hot add their own drain charge. The tails that keep the spine's low level at slow and cold set the recoverers' share. ``signoff/pending`` gives the attempts.
@@ -608,7 +608,7 @@ Plots
 Loop design
 -----------
 
-The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs at the corner that the model describes, with the drawn pair and bank extracted (``model`` bench, single-bench runs of this revision; the pump and filter live, the rest from the block table that ``make block-table`` writes from the ``loop`` bench's decks):
+The loop is designed on the sampled z-domain model in ``python/tline/model.py``. Each reference cycle it puts the phase error's pump pulse and the PFD's reset overlap into the filter, solves R, C1 and C2 exactly over the period, and advances the oscillator's phase from its gain and the gain's slope at the lock point. In hold the pump is off and both filter nodes relax to ``vmid`` with the hold path's measured time constant. Every parameter comes from block runs that the ``model`` bench makes itself at the corner that the model describes, with the drawn pair and bank extracted (single-bench runs of this revision). The lock band is the band that the search chooses at 125 MHz, and its gain and lock point come from its tuning curve at five controls, each read from the parabola through the three controls nearest it:
 
 .. list-table::
    :header-rows: 1
@@ -618,65 +618,65 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - ss_hot
      - ff_cold
      - Block run
-   * - band nearest 4.00 GHz
+   * - lock band at 125 MHz
      - 4
      - 3
      - 2
-     - oscillator alone
+     - lock runs of the logic around the model on the measured bands
    * - Kvco at lock (MHz/V)
-     - -300.8
-     - -306.7
-     - -330.4
-     - oscillator alone at three controls, settled
+     - -318.2
+     - -326.0
+     - -342.4
+     - oscillator alone at five controls, settled
    * - Kvco slope (MHz/V²)
-     - -119
-     - -247
-     - 19
+     - -126
+     - -261
+     - 0
      - same runs
    * - lock control (V)
-     - 0.566
-     - 0.636
-     - 0.687
+     - 0.567
+     - 0.632
+     - 0.685
      - same runs
    * - up and down current (uA)
-     - 41.55, 41.56
-     - 35.44, 35.39
-     - 49.06, 49.05
+     - 103.83, 103.89
+     - 88.54, 88.46
+     - 122.60, 122.60
      - pump DC sweep, bias block's reference
    * - worst up and down mismatch, 0.30 V to vdd - 0.30 V (%)
-     - 0.90
-     - 1.38
-     - 0.97
+     - 0.92
+     - 1.44
+     - 0.98
      - same sweep
    * - PFD reset overlap (ns)
-     - 0.419
-     - 0.598
-     - 0.303
+     - 0.409
+     - 0.585
+     - 0.296
      - PFD and pump at zero phase error
    * - net charge at zero phase error (fC a cycle)
-     - 0.30
-     - 0.42
-     - 0.13
+     - 0.62
+     - 0.72
+     - 0.11
      - same run
    * - static phase offset at the loop's own edges (ps)
-     - 0.89
-     - 0.92
-     - -0.88
+     - @OFFSET_TT@
+     - @OFFSET_SS@
+     - @OFFSET_FF@
      - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop (``make loop-whole``)
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
-     - 19.92, 41.00, 2.05
-     - 22.38, 45.00, 2.14
-     - 17.73, 36.98, 1.96
-     - AC run of the control pin, 10 kHz to 125 MHz
+     - 9.99, 81.86, 2.12
+     - 11.21, 89.89, 2.22
+     - 8.90, 73.80, 2.02
+     - AC run of the control pin at mid control, 10 kHz to 125 MHz
    * - divider and PFD delay (ns)
-     - 0.86 + 0.29
-     - 1.21 + 0.41
+     - 0.86 + 0.30
+     - 1.21 + 0.42
      - 0.62 + 0.21
      - divider from one run at 1 GHz, traced back through the chain's nodes; PFD run
    * - hold time constant (us)
-     - 0.102
-     - 0.109
-     - 0.091
+     - 0.187
+     - 0.199
+     - 0.167
      - hold from both rails
 
 From these the model gives (``model`` bench, model):
@@ -689,51 +689,93 @@ From these the model gives (``model`` bench, model):
      - ss_hot
      - ff_cold
      - Limit
-   * - closed-loop bandwidth (MHz)
-     - 1.77
-     - 1.74
-     - 2.05
+   * - closed-loop bandwidth at the lock band's lock point (MHz)
+     - 2.23
+     - 2.22
+     - 2.52
      - 1.5 to 3.0
-   * - phase margin (deg)
-     - 64.2
-     - 63.5
-     - 63.8
+   * - phase margin there (deg)
+     - 70.7
+     - 70.0
+     - 70.6
+     - at least 55
+   * - least and largest bandwidth over the lock points and the control window (MHz)
+     - 1.42, 2.70
+     - 1.09, 2.34
+     - 1.86, 2.84
+     - 1.5 to 3.0
+   * - least phase margin over the same points (deg)
+     - 69.3
+     - 69.3
+     - 69.9
      - at least 55
    * - reference spur (dBc)
-     - -72.3
-     - -69.5
-     - -74.6
+     - -65.5
+     - -62.7
+     - -68.9
      - at most -40
    * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
-     - 24.0, 24.5
-     - 23.4, 21.9
-     - 25.9, 25.8
+     - 16.9, 17.4
+     - 15.7, 14.4
+     - 18.3, 18.3
      - at most 40
-   * - lock from reset at 121.875 and 128.125 MHz (us)
-     - 13.99, 13.31
-     - 13.99, 13.31
-     - 13.99, 15.37
+   * - lock from reset at 121.875, 125 and 128.125 MHz (us)
+     - 13.99, 13.64, 13.31
+     - 13.99, 13.64, 13.31
+     - 13.99, 13.64, 15.37
      - at most 20
 
-The pump current is set from the measured gain. The drawn pair and bank and the recoverers' load lowered the gain at the lock point from about -405 to -301 MHz/V at tt, which put the bandwidth at 1.83 MHz at tt and 1.47 MHz at ss_hot with 36 uA. The pump reference resistor was shortened by 13%, so Iref is 10.4 uA at tt and Icp 41.6 uA, and the bandwidth is 1.77, 1.74 and 2.05 MHz. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's width.
+The bands of the lock runs are the bench's own. It starts from the preset band (the band nearest 4.00 GHz at mid control in the ``osc`` bench) at three controls and from code 8, where the search starts, at the hold level. Each round runs the logic on the bands measured so far, with the codes between them estimated from 1/f² linear in code, and then measures every code that the runs reached: the window's ends and mid control for a code taken away from the hold level, and the hold level alone for a code that the search only compared there. A round whose runs took every frequency from a measurement is final. At tt the second round is final, with bands 2, 4 and 6 at three controls and bands 1, 3, 5 and 8 at the hold level. Every band run takes 100 steps a cycle, and one whose gates start off their settled level runs again from the levels that it showed.
 
-The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (202 uV at tt) modulates the oscillator through Kvco.
+The bandwidth is judged over every lock point that the search chooses (at 121.875, 125 and 128.125 MHz, each on its own band and control) and over the control window of each of those bands, where the loop may sit after the temperature drifts (five controls from 0.30 V to vdd - 0.30 V, the ends among them). Each point takes the gain, the pump currents and the control pin's capacitance at its own control:
 
-The reset overlap and a pump mismatch of up to 1.6% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row. With the measured mismatch both signs end within 27 ps, so the filter's zero and damping were kept (20 kohm, 41 pF, 1.2 pF). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gives 37.7 ps at ss_hot for the worse sign, which is why the margin is thin if the mismatch grows. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
+.. list-table::
+   :header-rows: 1
 
-On transistors the loop follows the model closely. After a 185 ps start the control moves 0.99 to 1.03 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 3.7% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 19.4, 20.7 and 38.4 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). The whole loop on transistors ends at 1.8, 2.0 and 16.0 ps, with step errors of 8.8, 10.9 and 8.3% against the model over 55 cycles and no slip (``make loop-whole`` on this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge, and each whole-core run now starts from the committed start table and checks that start.
+   * - Point
+     - tt (MHz)
+     - ss_hot (MHz)
+     - ff_cold (MHz)
+   * - lock at 121.875 MHz
+     - 1.94 (band 6)
+     - 1.92 (band 5)
+     - 2.22 (band 4)
+   * - lock at 125 MHz
+     - 2.23 (band 4)
+     - 2.23 (band 3)
+     - 2.53 (band 2)
+   * - lock at 128.125 MHz
+     - 2.70 (band 2)
+     - 2.07 (band 2)
+     - 2.84 (band 1)
+   * - least over the windows, at 0.30 V
+     - 1.42 (band 6)
+     - 1.09 (band 5)
+     - 1.86 (band 4)
+   * - largest over the windows
+     - 2.66 (band 2, 0.60 V)
+     - 2.34 (band 2, 0.705 V)
+     - 2.84 (band 1, 0.63 V)
+
+The varactor tunes along an S. At ss_hot its gain is -170 MHz/V at 0.30 V and -340 MHz/V in mid-window, and over the three corners the chosen bands' gain runs from -170 to -383 MHz/V, 2.25 to 1 against the bandwidth window's 2 to 1. The filter is scaled for a low pump and resistor noise and for a second varactor pin (R 10 kohm as two 20 kohm rppd in parallel, C1 82 pF, C2 1.2 pF, pump mirror ratio 10 of the 10.4 uA reference), which keeps the filter's zero, puts the third pole at 6.3 to 11.7 MHz over the window and leaves at least 63.7 degrees of phase margin with 0.85 pF more on ``vctrl`` at the control's top (scratch calculation with the model on the bench's figures). The ratio of 10 keeps every lock point and the top of every window inside 1.5 to 3.0 MHz, and the window's low end at tt and ss_hot falls below 1.5 MHz, so ``bandwidth_low`` stands in ``signoff/pending``. No filter with a phase margin of 55 degrees or more brings the spread under 2 to 1, so the gain itself must be flatter, or the pump current must follow it. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's unit width.
+
+The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (415 uV at tt) modulates the oscillator through Kvco.
+
+The reset overlap and a pump mismatch of up to 1.44% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row (18.3 ps at most). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gave 37.7 ps at ss_hot for the worse sign on the earlier filter. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's measured bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
+
+On transistors the loop follows the model. After a 185 ps start the control moves @CORR_LOW@ to @CORR_HIGH@ times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within @STEP_MAX@% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at @SETTLE_TT@, @SETTLE_SS@ and @SETTLE_FF@ ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). The whole loop on transistors ends at @WHOLE_TT@, @WHOLE_SS@ and @WHOLE_FF@ ps, with step errors of @WSTEP_TT@, @WSTEP_SS@ and @WSTEP_FF@% against the model over 55 cycles and no slip (``make loop-whole`` on this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge, and each whole-core run now starts from the committed start table and checks that start.
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs of an earlier revision, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the core's start table holds the core's own preset, checked to 0.5 MHz of 4.000 GHz at every run.
 
 Drift after calibration
 -----------------------
 
-The band is chosen once, and the die can then cross the whole junction range. The ``drift`` bench keeps the process and passives of its corner and runs the oscillator at -40 and 125 °C and at 1.14 and 1.26 V. At each temperature and supply it finds the band that the search keeps for every reference from 121.875 to 128.125 MHz (the count nearest 256 at the hold level), then runs that band at the other temperature at both ends of the control window. With the band kept at -40 °C and run at 125 °C, or the reverse, at either supply, the control reaches every target within 0.30 V to vdd - 0.30 V with at least @DRIFT_TT@, @DRIFT_SS@ and @DRIFT_FF@% of frequency to spare at tt, ss_hot and ff_cold (``drift`` bench in the clean-clone CI run, extracted pair and bank). At fixed control, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three corners and both supplies. The bench runs at 50 steps a cycle and corrects each run by its own step error from a committed table of every key run at 50 and 100 steps (``make drift-steps``), and it checks the table at 100 steps on the key with the largest step error. On an earlier revision, whose bench took one step factor a temperature, supply and control from the band nearest 4.00 GHz, ``make drift-sweep`` ran both tuning ends of every band instead, outside CI, and read the margins within 0.023% of the bench's; it was not run again. The logic bench repeats the case on the model: a band kept on one temperature's measured bands keeps its code, tracks and holds ``lock`` while the bands move to the other temperature's over 3000 reference cycles.
+The band is chosen once, and the die can then cross the whole junction range. The ``drift`` bench keeps the process and passives of its corner and runs the oscillator at -40 and 125 °C and at 1.14 and 1.26 V. At each temperature and supply it finds the band that the search keeps for every reference from 121.875 to 128.125 MHz (the count nearest 256 at the hold level), then runs that band at the other temperature at both ends of the control window. With the band kept at -40 °C and run at 125 °C, or the reverse, at either supply, the control reaches every target within 0.30 V to vdd - 0.30 V with at least 1.054, 0.686 and 0.391% of frequency to spare at tt, ss_hot and ff_cold (``drift`` bench in the clean-clone CI run, extracted pair and bank). At fixed control, 125 °C against -40 °C moves a band by -1.82 to +1.28% over the three corners and both supplies. The bench runs at 50 steps a cycle and corrects each run by its own step error from a committed table of every key run at 50 and 100 steps (``make drift-steps``), and it checks the table at 100 steps on the key with the largest step error. On an earlier revision, whose bench took one step factor a temperature, supply and control from the band nearest 4.00 GHz, ``make drift-sweep`` ran both tuning ends of every band instead, outside CI, and read the margins within 0.023% of the bench's; it was not run again. The logic bench repeats the case on the model: a band kept on one temperature's measured bands keeps its code, tracks and holds ``lock`` while the bands move to the other temperature's over 3000 reference cycles.
 
 Jitter
 ------
 
-The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The impulse sensitivity comes from the block table, whose runs the ``loop`` bench repeats and checks in every CI run, and the ``model`` bench makes the ``.noise`` runs at the corner it reports and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
+The random jitter is a model estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the estimate combines the oscillator's impulse sensitivity from a transient with device noise from ``.noise`` runs, and shapes each source by the sampled loop model's transfer functions. The ``model`` bench makes the sensitivity runs and the ``.noise`` runs at the lock point of the corner it reports and prints ``jitter_rms_ps`` with one figure a source. The integral runs from 10 kHz to 62.5 MHz at the 4.0 GHz output.
 
 The oscillator's phase noise follows the impulse sensitivity function of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, the sections on cyclostationary noise and on 1/f noise). The sensitivity comes from one transient of ``tline_osc`` alone at the corner's band, with the control held at the lock point and the varactor started settled, as in the tuning runs. Sixteen triangular current pulses of 5 fC and 10 ps go into node 0's p side at phases spread over the cycle, three cycles apart, and four more into recoverer 0's input at node 1. A second run is identical but for pulses of zero charge, so both runs share every time point, and each kick's phase step is the shift of the third rising zero crossing of node 0 after the kick. Each step is placed at the centre of its pulse's charge, 5 ps (7.2° at 4 GHz) after the pulse starts, and the steps are fitted by a Fourier series of five harmonics, which gives Gamma's rms and mean. Gamma is normalised to q_max, the capacitance that node 0 shows to a kick times its swing. Doubling the charge once at tt, with the kicks four cycles apart, scaled the rms step by 2.001 and every step above 30% of the largest by 1.99 to 2.02, so 5 fC lies well inside the linear range. The n side is taken as the p side half a cycle later, because the ring is symmetric, so Gamma's odd harmonics act on the difference of the two sides' noise currents and its even harmonics, its mean among them, on their sum.
 
@@ -744,7 +786,7 @@ The oscillator's phase noise follows the impulse sensitivity function of Hajimir
      - ``.noise`` run
      - Shaping
    * - pair
-     - current into the p side of the pair, with both sides held at eight points of the cycle taken from the kick run's own node-0 voltages, each device's share fitted as white plus flicker
+     - current into the p side of the pair, with both sides held at 32 points of the cycle taken from the kick run's own node-0 voltages, each device's share fitted as white plus flicker
      - oscillator: Hajimiri and Lee, each device weighed with Gamma over the cycle on its own and the powers added, then high-passed by the loop
    * - line, bank, varactor and recoverer inputs
      - difference and sum of the currents into both sides of node 0, held at its mean, from the ring with the bank, varactor and eight recoverers
@@ -770,7 +812,7 @@ The oscillator's phase noise follows the impulse sensitivity function of Hajimir
 
 The noise of each source reaches the output through the model's transfer functions at the corner's own loop parameters. With G the sampled open loop, the reference, pump, filter, divider and PFD see N G/(1+G), the oscillator and the varactor's gates see 1/(1+G), and the taps add their noise at the output unfiltered. The pair's devices are independent sources. Each is weighed over the cycle on its own and their powers are added, because their Gamma-weighted flicker means have opposite signs and cancel in one lumped source (computed once outside the bench from the same runs, the split flicker reads 1.8, 3.6 and 1.8 times the lumped one at tt, ss_hot and ff_cold). The varactor's gates are fed from a resistive divider on the line through 10 kΩ, and their slow noise moves the frequency. The tank's run holds the ring at its mean level and cannot see that, so a run of its own refers the gates' mean to ``vctrl``. The pump's sources are steered onto ``vctrl`` only while both are on in the PFD's reset overlap, so their noise counts as a current switched at the overlap's share of the period, which passes slow noise at that share squared and white noise at that share. Edge noise is sampled once an edge, so its power above half the edge rate folds into the band.
 
-Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench run alone at each corner with ``signoff sim``, model estimate from the schematic's impulse sensitivity and device noise, with the pair and bank extracted, runs of this revision):
+Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench run alone at each corner with ``signoff sim``, model estimate from the schematic's impulse sensitivity and device noise, with the pair and bank extracted, runs of this revision, which the clean-clone CI run repeats to the digit):
 
 .. list-table::
    :header-rows: 1
@@ -781,47 +823,47 @@ Jitter by source, integrated from 10 kHz to 62.5 MHz (``model`` bench run alone 
      - ff_cold
      - Budget
    * - oscillator: pair, line, bank, varactor and recoverer inputs
-     - 0.221
-     - 0.180
-     - 0.349
+     - 0.173
+     - 0.146
+     - 0.242
      - 0.15
    * - varactor gate bias
-     - 0.206
-     - 0.233
-     - 0.187
+     - 0.166
+     - 0.188
+     - 0.149
      -
    * - pump and its reference
-     - 0.410
-     - 0.585
-     - 0.312
+     - 0.338
+     - 0.498
+     - 0.242
      - 0.35 with the filter resistor
    * - filter resistor
-     - 0.247
-     - 0.312
-     - 0.210
+     - 0.161
+     - 0.204
+     - 0.136
      -
    * - reference floor, -150 dBc/Hz
-     - 0.086
-     - 0.084
-     - 0.093
+     - 0.097
+     - 0.096
+     - 0.104
      - 0.10
    * - divider and PFD
-     - 0.090
-     - 0.146
-     - 0.062
+     - 0.101
+     - 0.166
+     - 0.069
      - 0.10
    * - recoverer and buffer
-     - 0.029
-     - 0.046
+     - 0.030
+     - 0.047
      - 0.019
      - 0.15
    * - total, root sum of squares
-     - 0.580
-     - 0.746
-     - 0.558
+     - 0.467
+     - 0.620
+     - 0.417
      - 0.45 (limit 1.5, stretch 1.2)
 
-The worst corner is ss_hot at 0.75 ps, within the 1.5 ps row and the 1.2 ps stretch row. The pump and the filter resistor together take 0.48 ps at tt and 0.66 ps at ss_hot, over their 0.35 ps budget. With both sources on, the pump puts about 300 times the filter resistor's current noise into ``vctrl`` at 1 MHz (2.6e-22 against 8.0e-25 A²/Hz at tt), so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at every corner, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below about 3.4 MHz. The varactor's gate bias adds 0.19 to 0.23 ps. At 1 MHz about half of the gates' mean noise comes from the divider's lower rhigh, which both gates share and whose current adds flicker, and most of the rest from the two 10 kΩ gate feeds (a run at tt outside the bench).
+The worst corner is ss_hot at 0.62 ps, within the 1.5 ps row and the 1.2 ps stretch row. Before the pump current was raised 2.5 times and the filter resistor halved, the same estimate read 0.580, 0.746 and 0.558 ps, and without the pair's devices split and the gate bias counted, 0.540, 0.710 and 0.502 ps. The pump and the filter resistor together take 0.37 ps at tt and 0.54 ps at ss_hot, still over their 0.35 ps budget at ss_hot. With both sources on, the pump puts far more current noise into ``vctrl`` than the filter resistor, so even at the overlap's 5% share of the period it matches the resistor. The oscillator is over its 0.15 ps budget at tt and ff_cold, most at ff_cold, where the pair's flicker, weighed over the cycle, passes the oscillator's white noise below a few megahertz. The varactor's gate bias adds 0.15 to 0.19 ps. At 1 MHz about half of the gates' mean noise comes from the divider's lower rhigh, which both gates share and whose current adds flicker, and most of the rest from the two 10 kΩ gate feeds (a run at tt outside the bench).
 
 .. list-table::
    :header-rows: 1
@@ -832,54 +874,54 @@ The worst corner is ss_hot at 0.75 ps, within the 1.5 ps row and the 1.2 ps stre
      - ff_cold
    * - Gamma at node 0, rms
      - 0.371
-     - 0.291
+     - 0.293
      - 0.470
    * - Gamma at node 0, mean
      - 0.0027
-     - 0.0108
-     - -0.0028
+     - 0.0103
+     - -0.0023
    * - q_max at node 0 (fC)
-     - 897
-     - 675
-     - 1078
+     - 900
+     - 677
+     - 1075
    * - free-running phase noise at 1 MHz (dBc/Hz)
-     - -110.9
-     - -112.7
-     - -105.9
+     - -111.0
+     - -112.8
+     - -106.9
    * - pair flicker with Gamma moved 7° either way, PMOS and NMOS terms (ratio to the centred term)
-     - 0.45 to 1.64, 0.13 to 2.55
-     - 1.54 to 9.77, 1.66 to 9.71
-     - 0.65 to 1.33, 0.57 to 1.46
+     - 0.45 to 1.64, 0.001 to 3.58
+     - 1.18 to 9.26, 12.5 to 30.4
+     - 0.61 to 1.35, 0.51 to 1.47
    * - oscillator's jitter with Gamma moved 7° either way (ps)
-     - 0.193 to 0.251
-     - 0.182 to 0.197
-     - 0.296 to 0.393
+     - 0.154 to 0.194
+     - 0.147 to 0.159
+     - 0.206 to 0.271
    * - frequency gain of each varactor gate (MHz/V)
-     - 150
-     - 153
-     - 165
+     - 159
+     - 163
+     - 171
    * - noise of the gates' mean at 1 MHz (nV/√Hz)
      - 13.7
      - 14.7
      - 12.5
    * - free-running phase noise from the gates at 1 MHz (dBc/Hz)
-     - -110.7
-     - -109.9
-     - -110.7
+     - -110.2
+     - -109.4
+     - -110.4
    * - clk0's shift per charge at recoverer 0's input, rms (fs/fC)
-     - 18.1
-     - 14.1
-     - 21.5
+     - 18.5
+     - 14.3
+     - 21.9
    * - one kit inverter's edge jitter (fs)
      - 78
      - 130
      - 50
    * - CPU time of the ``model`` bench's noise runs (minutes)
+     - 0.06
      - 0.07
      - 0.06
-     - 0.05
 
-The figures are from the ``model`` bench of this revision, whose sensitivity runs (the block table's) take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of each bench run alone. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+The figures are from the ``model`` bench of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of each bench run alone. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
 .. image:: img/phase_noise.png
 
@@ -889,7 +931,7 @@ The estimate leaves out the following, each for the reason given:
 * The n side's sensitivity is the p side's half a cycle later, because the ring and the pair are symmetric. It is not kicked.
 * The pair's flicker terms are ill-conditioned, because Gamma changes sign inside each device's conduction window. A move of Gamma by 7° against the bias points, about a pulse's half width, moves them by the ratios in the table above. The white terms move by at most 8%.
 * Each device's flicker amplitude keeps one sign over the cycle. Where node 0 swings past a rail (below vss or above vdd), the device's drain current reverses and its flicker may change sign. At those points its flicker amplitude is 10 to 29% of its peak (the bench's own pair runs at the three corners), and the effect was not estimated.
-* The pair is held at eight points of the cycle. Against 32 points of the same reference runs (run once outside the bench), the eight read the pair's flicker 1%, 19% and 36% high at tt, ss_hot and ff_cold.
+* The pair is held at 32 points of the cycle. Eight points of the same reference runs read the pair's flicker 1%, 19% and 36% higher at tt, ss_hot and ff_cold (run once outside the bench, on the earlier filter).
 * Each varactor gate's gain is half the oscillator's gain, because each half's channel charge follows its gate-to-``vctrl`` voltage alone. Oscillator runs at the lock point (run once outside the bench) that moved one gate's bias by 20 mV read 0.485 to 0.521 of the gain from moving ``vctrl`` by 20 mV, over both gates and the three corners.
 * Each phase step is read on the third crossing after its kick, to keep the runs short. The rms over the cycle moves by 1.5% at tt, 4.5% at ss_hot and 3.6% at ff_cold from the second crossing to the third.
 * The divider and PFD are 36 transitions of one kit inverter driving a like gate, not their own gates. Each transition's noise at the trip point is integrated over the whole sweep and divided by its edge's slew, which overstates a fast edge's jitter.
@@ -898,7 +940,7 @@ The estimate leaves out the following, each for the reason given:
 Verification
 ------------
 
-``signoff run signoff/tline.toml`` judges every row of the specification at every corner it names, and CI runs it on a clean clone. Four planted faults check that it catches a slip, each a patch in ``tests/faults/`` applied to a copy of the project:
+``signoff run signoff/tline.toml`` judges every row of the specification at every corner it names, and CI runs it on a clean clone. Five planted faults check that it catches a slip, each a patch in ``tests/faults/`` applied to a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -910,11 +952,14 @@ Verification
      - the lock check clears lock only on a move of more than 2 counts
      - ``logic_bench``: the loop held 0.25% off keeps ``lock``
    * - ``filter_resistor_short``
-     - the filter resistor drawn 7.76 um long in place of 77.6 um (about 2 kohm)
-     - ``loop_bandwidth``: 0.76, 0.68 and 0.90 MHz at tt, ss_hot and ff_cold (phase margin 13 to 15 degrees)
+     - each unit of the filter resistor drawn 7.76 um long in place of 77.6 um (about 1 kohm)
+     - ``loop_bandwidth``: @FR_TT@, @FR_SS@ and @FR_FF@ MHz at tt, ss_hot and ff_cold
    * - ``vmid_tail_one_unit``
      - the ``vmid`` follower's tail left at one unit in place of eight
-     - ``hold_settling``: 1.77, 1.97 and 1.43 us
+     - ``hold_settling``: @VT@
+   * - ``varactor_fewer_fingers``
+     - each half of the varactor drawn with 22 fingers in place of 33
+     - ``bandwidth_low``: @VF_TT@, @VF_SS@ and @VF_FF@ MHz, on the ``model`` bench's own oscillator runs
    * - ``bank_open_plate`` (``signoff/capbank.toml``)
      - bit 3's plate bus without its via stack
      - LVS of the drawn bank
@@ -926,9 +971,10 @@ Each block's shortest bench also runs at four crossings outside CI (``make cross
 Limitations
 -----------
 
-* The whole core's power at tt (32.1 mW against 30 mW, before the logic's 1.81 mW) is not met, and ``signoff/pending`` gives its attempts. The oscillator with its recoverers takes 14.6 mW at tt against the 10 mW stretch row.
+* The whole core's power at tt (32.4 mW against 30 mW, before the logic's 1.81 mW) is not met, and ``signoff/pending`` gives its attempts. The oscillator with its recoverers takes 14.6 mW at tt against the 10 mW stretch row.
 * The least spine peak over mismatch at ss_hot is 97.2 to 97.8% of vdd on the three draws run (``taps`` bench and ``make taps-draws``), close to its 97% row.
-* The jitter is a model estimate. The pump and the filter resistor take 0.48 ps at tt and 0.67 ps at ss_hot of it, over the 0.35 ps budgeted, and the oscillator 0.18 to 0.31 ps against 0.15 ps. The varactor and the bank are held at their DC bias in the noise runs, the n side's sensitivity is taken from the p side's, and supply and substrate noise are not modelled.
+* The bandwidth falls below 1.5 MHz at the control window's low end at tt and ss_hot (1.42 and 1.09 MHz), where the varactor's gain is lowest, and ``bandwidth_low`` stands in ``signoff/pending``. Every lock point that the search chooses gives 1.92 to 2.84 MHz.
+* The jitter is a model estimate. The pump and the filter resistor take 0.37 ps at tt and 0.54 ps at ss_hot of it, against the 0.35 ps budgeted, and the oscillator 0.15 to 0.24 ps against 0.15 ps. The varactor and the bank are held at their DC bias in the noise runs, the n side's sensitivity is taken from the p side's, and supply and substrate noise are not modelled.
 * The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A fault that holds the oscillator within 0.4% of its target can be qualified as lock, and a fault that clears during a search can cost one ``TRACK`` time-out and a new search, or stop the sequencer with ``cal_fail`` until ``en`` or ``rst_n`` is cycled.
 * A supply change after calibration is not part of the drift case. At fixed control, 1.26 V against 1.14 V moves a band by -2.57 to +0.74%.
 * At the crossings with slow transistors the static phase offset reaches 13.4 to 13.6 ps, and the pair's negative conductance at slow and cold is 5.68 mS against the 8 mS of its row, though the ring still starts with a loop gain of 1.92 (``make crossings``).

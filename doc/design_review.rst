@@ -248,3 +248,43 @@ The built design was reviewed again from its netlists and its clean-clone CI run
      - critical
      - The path is the pair and three inverters (the recoverer's slicer, the buffer's pre-driver and the spine driver), each inverter before the driver AC-coupled and held at its own trip point.
      - ``latency_ps`` (``taps`` bench, no mismatch): 161, 200 and 126 ps at tt, ss_hot and ff_cold. On the ``recoverer_taps`` block bench at ss_hot (one path at 25 uA a unit, 80 seeds, scratch decks at ``reltol=1e-4``, the tap path before the couplings' bypass) the delay sigma is 1.20 ps at a weak tap's drive and 1.12 ps at a strong tap's. ``tap_skew`` (``taps`` bench, 8 samples): 1.55 to 4.87 ps at ss_hot.
+
+Found in the review after CI was cut to fit any host
+----------------------------------------------------
+
+The revision that cut CI to fit the slower host was reviewed from its benches, its sign-off configuration and its pending list, and a noise audit re-derived the jitter estimate from the ``model`` bench's outputs. These findings were mended by this revision. The figures below come from ``signoff sim`` runs of this revision at each corner (schematic, with the drawn pair and bank extracted) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The ``model`` bench did not see the oscillator. It took the lock band, the divider delay, the PFD's charge, the hold figures and the impulse sensitivity from a committed block table, and its lock-time run took every band from a committed band table. With the varactor cut from 33 to 22 fingers a side it printed the unchanged design's gain and lock point and met every row.
+     - critical
+     - The block and band tables and their generators are gone. The ``model`` bench runs the hold level, the pump, the filter, the PFD, the divider and the impulse sensitivity itself. Its lock-time runs at 121.875, 125 and 128.125 MHz measure, round by round, every band that the search reaches: a row at the window's ends and mid control for a band taken away from the hold level, a point at the hold level for a band that the search only compares. A round whose runs took every frequency from a measurement is final (two or three rounds, 3 to 5 rows and 3 to 4 points a corner). The chosen bands get two more controls for their gain. The ``loop`` bench runs its own lock band and blocks. A band run that starts off its settled gate levels runs again from the levels that it showed. Committed tables keep only start conditions (the gate levels, the whole core's start) and the ``drift`` bench's step factors, each checked by the run that uses it.
+     - The planted fault ``varactor_fewer_fingers`` (22 fingers a side) fails ``bandwidth_low`` at every corner. The ``model`` bench prints each band it measured and its lock points.
+   * - 24
+     - The jitter decks added the pair's NMOS and PMOS noise as one source, and their sensitivity-weighted means have opposite signs, so the sum cancelled noise.
+     - major
+     - Each of the pair's devices has its own white and flicker term, weighted by the impulse sensitivity over the cycle at 32 bias points, and the terms add in power. Each kick's phase is read at the centre of its charge. The bench prints the oscillator term's range with the sensitivity moved 7 degrees either way (``jitter_osc_shift_min_ps`` and ``jitter_osc_shift_max_ps``).
+     - ``jitter``: the oscillator's share is 0.173, 0.146 and 0.242 ps at tt, ss_hot and ff_cold (0.154 to 0.194, 0.147 to 0.159 and 0.206 to 0.271 ps with the 7 degree moves).
+   * - 25
+     - The varactor's gate bias was not counted as a noise source. Its 10 kohm rhigh feeds move the frequency by about half the oscillator's gain per gate.
+     - major
+     - A ``.noise`` deck of the gate-bias network at the lock point, with each gate's gain taken as half the bench's own measured gain (each half's channel charge depends only on its gate-to-vctrl voltage). The term enters at the oscillator's control input and is shaped by the loop.
+     - ``jitter``: the gate bias gives 0.166, 0.188 and 0.149 ps. Before the filter was rescaled the repaired estimate read 0.580, 0.746 and 0.558 ps, against 0.540, 0.710 and 0.502 ps without the repairs. With the rescaled filter it reads 0.467, 0.620 and 0.417 ps.
+   * - 26
+     - The bandwidth left its window toward the control's low end, and the row was judged only at the band nearest 4.00 GHz at mid control.
+     - major
+     - The ``model`` bench prints the bandwidth and phase margin at the lock point of the band that the search chooses at each of the three references and at five controls across the window of each of those bands, the window's ends among them, each with the gain, the pump currents and the control pin's capacitance at that control. The filter is rescaled and centred (finding 34). The gain is not flat enough for the window: the varactor tunes along an S, -170 MHz/V at 0.30 V and -340 MHz/V in mid-window at ss_hot.
+     - ``bandwidth_high`` (at most 2.70, 2.34 and 2.84 MHz) and ``phase_margin_low`` (at least 69.3, 69.3 and 69.9 degrees) are met. ``bandwidth_low`` reads 1.42, 1.09 and 1.86 MHz, short at tt and ss_hot at the window's low end, and stands in ``signoff/pending``. Every lock point gives 1.92 to 2.84 MHz.
+   * - 34
+     - A second varactor pin on ``vctrl`` for the two interlocked rings would move the third pole into the bandwidth window and cost the phase margin at the control's top.
+     - major
+     - R halved to 10 kohm (two 20 kohm rppd units in parallel), C1 doubled to 82 pF, C2 kept at 1.2 pF, and the pump's mirror ratio raised from 4 to 10 (104 uA at tt), with wider output switches and a doubled replica amplifier. The zero stays where it was and the third pole lies at 6.3 to 11.7 MHz over the window.
+     - ``loop_bandwidth`` 2.23, 2.22 and 2.52 MHz, ``phase_margin`` 70.7, 70.0 and 70.6 degrees, ``reference_spur`` -65.5, -62.7 and -68.9 dBc, pump mismatch at most 1.44% (``model`` bench). With 0.85 pF more on ``vctrl`` at the control's top the phase margin stays at 63.7 degrees or more (scratch calculation with the model on the bench's figures). The pump adds 0.28 mW at tt (``loop`` bench's group power).

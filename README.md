@@ -85,7 +85,7 @@ The core draws 32.1 mW at tt in lock (`loop` bench), against 34.7 mW before this
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants three faults in copies of the project, and `signoff/capbank.toml` a fourth: a lock check one count too loose (caught by `logic_bench`), a loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.68 to 0.89 MHz), the `vmid` follower's tail left at one unit (`hold_settling`: vctrl still moves by 18 to 38 mV after 1.0 us, so the bench prints no settling time and the row fails as unmeasured), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The `loop_bandwidth` fault reruns the whole `model` bench at three corners, so that bench runs only the pump, the filter, the `.noise` decks and the lock-time runs, and takes its oscillator and other block figures from the committed block and band tables, which the `loop` and `osc` benches check in every CI run. The static offset run is made only under `make loop-whole`.
+`signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, @FR_ALL@ MHz), the `vmid` follower's tail left at one unit (`hold_settling`, @VT_ALL@), the varactor drawn with 22 fingers a side in place of 33 (`bandwidth_low`, @VF_ALL@ MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
 
 CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the faster of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
 
@@ -118,20 +118,20 @@ The cross-coupled pair and the bank are drawn in Magic, each by one short Tcl sc
 
 ### Settled starts
 
-The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 2.5 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. Each divider run therefore starts the chain preset a few tap edges before a divided edge, with `.ic` on the TSPC stages' nodes and each flip-flop's master and slave and the reset held off: two edges before everywhere but at ss_hot, code 0, where the first stage misses tap edges until about 1.9 ns and the preset is five edges before. Only divided edges after clk0's first rise are counted, so each counted edge is one the chain made itself, and the run ends one divided period after the corner's measured first divided edge at the frequency of the committed band table. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
+The `osc` bench starts every run with the varactor's gates at their settled charge, so it reads each frequency 2 ns after the start over a 2.5 ns window instead of waiting the gates' 30 ns time constant. Every tuning run takes a 4.5 ps step, 50 steps a cycle up to 4.44 GHz, and the bench fails a run with fewer. The divider chain rides on the four runs at codes 0 and 15 at both control ends, so no point is run twice. The chain is counted over one divided period, because every divided rising edge leaves the ripple chain in the same state. Each divider run therefore starts the chain preset a few tap edges before a divided edge, with `.ic` on the TSPC stages' nodes and each flip-flop's master and slave and the reset held off: two edges before everywhere but at ss_hot, code 0, where the first stage misses tap edges until about 1.9 ns and the preset is five edges before. Only divided edges after clk0's first rise are counted, so each counted edge is one the chain made itself, and the run ends one divided period after the corner's measured first divided edge with the ring at 3.9 GHz at code 0 and 3.3 GHz at code 15, and fails when its own ring runs slower. A run with fewer than two divided edges, or with a count other than exactly 32, fails. The start levels of the two gates for each corner, code and control come from `python/tline/gate_levels.json`, which `benches/make_gate_levels.py` writes from an `osc` run's `gates.json`. Each run checks its own settling, and the bench fails if any run misses either bound:
 
 | figure | bound | meaning |
 |---|---|---|
 | `settle_drift_ppm` | 16.7 ppm | frequency change between the window's halves, worst run (20 ppm over a 3 ns window, scaled to the halves' spacing) |
 | `settle_gate_offset_mv` | 1.0 mV | mean of a gate minus the mean of its bias node, worst gate of any run |
 
-When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `benches/make_bands.py` turns the runs of the three corners into `python/tline/band_table.json`, from which the model bench's lock-time run takes every band, and the `osc` bench fails when one of its 48 frequencies differs from that table by more than 50 ppm (`band_table_ppm`). `tests/cases/make_corners.py` copies `bands.json` into `tests/cases/bands_CORNER.json`, with the model bench's measured loop parameters into `tests/cases/loop_CORNER.json`, for the logic bench.
+When a circuit or corner change moves the gates' settled level, the bench fails on `settle_gate_offset_mv`. Run `benches/make_gate_levels.py` on that run's output folder, then run the bench again. The bench also writes `bands.json` (codes, controls and frequencies) into its run folder. `tests/cases/make_corners.py` copies it into `tests/cases/bands_CORNER.json`, with the model bench's loop parameters (`parameters.json`) into `tests/cases/loop_CORNER.json`, as the logic bench's cases. No bench reads them.
 
 The `taps` bench measures over a 2 ns window at a 4.8 ps step (50 steps a cycle up to 4.17 GHz), from 4.5 ns at tt and ff_cold, 6.5 ns at ss_hot and 8.5 ns at ss_hot moved to -40 °C, and from 9 ns at any other condition. At those four conditions a 60 uS conductance beside each self-biased stage's feedback resistor (the recoverer's slicer and the buffer's pre-driver) speeds its settling while the ring starts. It is held to 3 ns and ramped out by 4.5 ns, so it carries no current in the window. Each start is the earliest on a 0.5 ns grid at which every mismatch sample's worst offset reads at most 1.5 mV, three quarters of the bound. It first counts the spines that swing from 10% to 90% of vdd on every ring cycle of the window (`toggling_taps`), and when one is dead it prints that count, the frequency from node 0, the swing and the power, and leaves skew, duty and settling unprinted so that their rows fail. Otherwise it checks that the recoverers' input couplings and the self-biased stages have settled there (`settle_coupling_mv`, `settle_slicer_mv`, at most 2 mV across each feed resistor) and that no tap's delay from clk0 moves by more than 0.25 ps between the window's halves (`settle_edge_drift_ps`). It also prints the least peak of any spine (`spine_peak_min_pct`), the least saturation margin of the recoverers' tails (`tail_margin_mv`, the tail's drain voltage less the PSP model's own `vdss`, over whole ring cycles), the mean latency from each tap's line crossing to its spine (`latency_ps`) and the power of each supply group. Run as `python3 benches/taps.py nominal` (the `taps_nominal` bench, which signoff runs without mismatch) it prints the skew as `skew_nominal_ps`. A settled start of the tap path from a table was tried and does not settle (design failures, CI time).
 
 The `drift` bench runs 3.75 ns tuning runs (2 ns start, 1.75 ns window, drift between the halves at most 11.7 ppm, the osc bench's drift rate) at 4.5 ps at -40 and 125 °C and at 1.14 and 1.26 V, on the bands about the preset band until they bracket the targets, and on the tuning ends of the first and last band that the search keeps. Each run's frequency is corrected for the 50-step integration error by its own factor from `python/tline/drift_steps.json`, which `make drift-steps` writes from every key of the bench run at 4.5 and 2.25 ps (about 20 CPU-minutes a corner, outside CI). The bench fails, naming that target, when a key it runs has no factor. It also runs the key with the largest step error (-40 °C, 1.26 V, low control, fastest band) at 2.25 ps, and that run's factor must agree with the table's within a tenth of the spread of the table's step errors at that temperature, supply and control (`drift_check_change_pct`), so a stale table fails. Rerun `make drift-steps` after any change to the oscillator, its bias, the gate shifts or the bench's keys. The logic bench's drift cases (`tests/cases/drift_*.json`) come from `make drift-sweep` on a revision before the step table, whose one factor a temperature, supply and control reads some bands 0.1 to 0.5% off their own factor, against the cases' 0.49% inset, and they were not made again.
 
-The `model` and `loop` benches share one script, `benches/loop.py`, and one set of block measurements: the oscillator alone at the band nearest 4.00 GHz at three controls at 100 steps a cycle, because they set the gain and the lock point, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge), the hold level's settling and the oscillator's impulse sensitivity at the lock point. The `model` bench runs the pump, the filter, the `.noise` decks and the lock-time runs itself, and takes the rest from `python/tline/block_table.json`, so a planted fault that reruns it costs 0.3 CPU-minutes a corner. The table holds the lock band's three runs, the divider delay, the PFD's net charge and its current at the reference frequency (so the spur still follows the live filter), the hold figures and the impulse sensitivity. `make block-table` writes it from the `loop` bench's own block and sensitivity decks at every corner (`benches/make_block_table.py`, about 4 CPU-minutes a corner). The `loop` bench takes the lock band from the table, reruns the divider, PFD, hold and both sensitivity runs, and fails when any of their figures departs from the table's by more than 10 ppm of that entry's largest value. Both benches fail when `python/tline/band_table.json` no longer holds the lock band's frequencies that the block table was made against, and the `osc` bench fails when its own runs leave the band table by more than 50 ppm, so a changed oscillator stops CI until both tables are made again. Both also stop at a corner moved with `--at`, whose figures the table does not hold. The lock-time run takes every band from the committed band table. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
+The `model` and `loop` benches share one script, `benches/loop.py`, and each makes its own block runs at its own corner: the oscillator alone at 100 steps a cycle, the pump's currents over the control range, the PFD and pump at zero phase error, the control pin's admittance, the divider chain's delay (from one run, traced back through the chain's nodes to the clock edge that set off the divided edge) and the hold level's settling. Each band that sets a gain is run at five controls (0.30 V, vdd - 0.30 V, mid control and the quarter points between), and the gain at any control comes from the parabola through the three controls nearest it, because the varactor tunes along an S. A band run whose gates start more than 1 mV off their settled level runs again from the levels that it showed, at most twice. The `loop` bench runs the preset band, the band nearest 4.00 GHz at mid control (`python/tline/presets.py`), and fails when that band does not reach 4.00 GHz inside the window. The `model` bench starts from the same band and from code 8, where the search starts, and then runs the logic around the model at 121.875, 125 and 128.125 MHz on the bands it has measured, with the codes between them estimated. After each round it measures every code that the runs reached, at three controls for a code taken away from the hold level and at the hold level alone for a code that the search only compared there, until a round takes every frequency from a measurement (two or three rounds). The band chosen at 125 MHz is its lock band, at whose lock point it runs the impulse sensitivity and the `.noise` decks. It prints the bandwidth and phase margin at the three lock points and at the five controls of each chosen band (`bandwidth_low_mhz`, `bandwidth_high_mhz`, `phase_margin_low_deg`), each with the gain, the pump currents and the control pin's capacitance at its control. The planted faults that rerun the `model` bench therefore see the oscillator. With `make loop-whole` the loop bench also measures the PFD and pump's static offset at the loop's own edges (`static_offset_ps`), which no row needs, so CI leaves it out. The whole core then starts from `python/tline/core_starts.json`, which holds for each corner the control preset, the filter's extra charge for the varactor's draw as the ring starts, the gates' shift from the gate level table and the first divided edge after the divider's release at 2.5 ns. As the ring starts, the varactor draws charge from vctrl (its even-order currents add there, and vctrl carries about 50 mV of second harmonic), and in the core vctrl is a filter node, so its fall would pull the varactor's gates off the charge that the oscillator-alone table gives them (design review S4). The table's filter charge and gate shift cancel both. Each loop run measures its own start from 2.5 to 5.5 ns and fails when it misses a bound, and it writes the start it would ask for next into `core_start.json` in its run folder. The reference then starts 185 ps ahead of the table's first divided edge, and the ten-cycle run ends just after the control that the correction reads last.
 
 | start figure | bound |
 |---|---|
@@ -159,7 +159,7 @@ make loop-whole
 python3 doc/plots.py --loop-data build/loop-whole/tt/spec/loop/tt/loop_55/loop.txt
 ```
 
-`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on one core and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make drift-steps` the drift bench's step table, `make block-table` the model bench's block table, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, `make extracted` writes their joined netlists into `build/extracted/`, and `make test` does both before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
+`make osc`, `make taps`, `make model`, `make loop`, `make drift` and `make hold` run one bench at one corner (`CORNER=tt`, `ss_hot` or `ff_cold`) through `signoff sim`. `make logic` and `make reset` run the logic's cocotb bench and its reset test. `make flow` takes `tline_ctrl` through the stock OpenROAD flow in about 5 minutes on one core and leaves the routed and synthesised netlists in `build/flow/`. Outside CI, `make loop-whole` runs the whole loop on transistors at every corner, `make loop-opposite` the whole loop at ss_hot from a negative start error, `make drift-sweep` the drift case with every band's tuning ends, `make drift-steps` the drift bench's step table, `make crossings` every block's shortest bench at the four crossings, and `make pll` the whole IP from reset release (after `make flow`; `PLL_CYCLES` sets the length). `make block BLOCK=NAME CORNER=tt` runs one block bench from `benches/blocks/`. `make layouts` draws every block that has a script in `layout/` into `build/layout/`, `make extracted` writes their joined netlists into `build/extracted/`, and `make test` does both before the tests. `signoff run signoff/xcpair.toml` and `signoff run signoff/capbank.toml` sign off the drawn pair and bank (DRC, LVS and each block's own row on its extracted netlist). `make signoff` runs the whole sign-off, as CI does.
 
 The logic benches need Icarus Verilog 13 and cocotb (`python3 -m pip install cocotb`), which `.ci/run` installs.
 
