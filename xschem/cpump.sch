@@ -278,14 +278,14 @@ T {Hold also ties the C1 node to vmid, so C1 does not charge through R. The swit
 C {devices/code_shown.sym} 820 -900 0 0 {name=MRATIO only_toplevel=false value=".param mratio=10"}
 T {Pump mirror ratio m: Icp = m x Iref (10.4 uA at tt), 104 uA at tt, 88.5 uA at ss_hot and 122.6 uA at ff_cold. With R halved and C1 doubled it keeps the zero and moves the third pole above 6 MHz. The model bench puts the bandwidth at 2.10, 2.07 and 2.43 MHz at the nominal lock points. Over every lock point and control end of the chosen bands it spans 1.31 to 2.96 MHz, because the band gain spans 2:1 (-205 to -409 MHz/V). m = 10 keeps every lock point and every top end inside 1.5 to 3.0 MHz, and the low end at ss_hot falls short.} 820 -940 0 0 0.2 0.2 {}
 T {estimated wire loads} -400 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW_am1 model=cparasitic C=1.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CW_am1 model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=lw_am1 sig_type=std_logic lab=am1}
 C {lab_pin.sym} -400 530 0 0 {name=lw_am1_vss sig_type=std_logic lab=vss}
-T {am1: 13 um} -385 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -240 500 0 0 {name=CW_am2 model=cparasitic C=1.3f spiceprefix=X}
+T {am1: 17 um} -385 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 500 0 0 {name=CW_am2 model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} -240 470 0 0 {name=lw_am2 sig_type=std_logic lab=am2}
 C {lab_pin.sym} -240 530 0 0 {name=lw_am2_vss sig_type=std_logic lab=vss}
-T {am2: 13 um} -225 545 0 0 0.2 0.2 {}
+T {am2: 17 um} -225 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -80 500 0 0 {name=CW_dn model=cparasitic C=0.6f spiceprefix=X}
 C {lab_pin.sym} -80 470 0 0 {name=lw_dn sig_type=std_logic lab=dn}
 C {lab_pin.sym} -80 530 0 0 {name=lw_dn_vss sig_type=std_logic lab=vss}
@@ -310,26 +310,26 @@ C {sg13g2_pr/cap_cpara.sym} 720 500 0 0 {name=CW_holdb model=cparasitic C=3.6f s
 C {lab_pin.sym} 720 470 0 0 {name=lw_holdb sig_type=std_logic lab=holdb}
 C {lab_pin.sym} 720 530 0 0 {name=lw_holdb_vss sig_type=std_logic lab=vss}
 T {holdb: 36 um} 735 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 500 0 0 {name=CW_ipump model=cparasitic C=1.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 500 0 0 {name=CW_ipump model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 880 470 0 0 {name=lw_ipump sig_type=std_logic lab=ipump}
 C {lab_pin.sym} 880 530 0 0 {name=lw_ipump_vss sig_type=std_logic lab=vss}
-T {ipump: 14 um} 895 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=CW_ntail model=cparasitic C=1.1f spiceprefix=X}
+T {ipump: 17 um} 895 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 500 0 0 {name=CW_ntail model=cparasitic C=1.4f spiceprefix=X}
 C {lab_pin.sym} 1040 470 0 0 {name=lw_ntail sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1040 530 0 0 {name=lw_ntail_vss sig_type=std_logic lab=vss}
-T {ntail: 11 um} 1055 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW_ntl model=cparasitic C=1.5f spiceprefix=X}
+T {ntail: 14 um} 1055 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=CW_ntl model=cparasitic C=2.1f spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=lw_ntl sig_type=std_logic lab=ntl}
 C {lab_pin.sym} 1200 530 0 0 {name=lw_ntl_vss sig_type=std_logic lab=vss}
-T {ntl: 15 um} 1215 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1360 500 0 0 {name=CW_ptail model=cparasitic C=1.1f spiceprefix=X}
+T {ntl: 21 um} 1215 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 500 0 0 {name=CW_ptail model=cparasitic C=1.4f spiceprefix=X}
 C {lab_pin.sym} 1360 470 0 0 {name=lw_ptail sig_type=std_logic lab=ptail}
 C {lab_pin.sym} 1360 530 0 0 {name=lw_ptail_vss sig_type=std_logic lab=vss}
-T {ptail: 11 um} 1375 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 660 0 0 {name=CW_ptl model=cparasitic C=2.3f spiceprefix=X}
+T {ptail: 14 um} 1375 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -400 660 0 0 {name=CW_ptl model=cparasitic C=3.1f spiceprefix=X}
 C {lab_pin.sym} -400 630 0 0 {name=lw_ptl sig_type=std_logic lab=ptl}
 C {lab_pin.sym} -400 690 0 0 {name=lw_ptl_vss sig_type=std_logic lab=vss}
-T {ptl: 23 um} -385 705 0 0 0.2 0.2 {}
+T {ptl: 31 um} -385 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -240 660 0 0 {name=CW_up model=cparasitic C=0.6f spiceprefix=X}
 C {lab_pin.sym} -240 630 0 0 {name=lw_up sig_type=std_logic lab=up}
 C {lab_pin.sym} -240 690 0 0 {name=lw_up_vss sig_type=std_logic lab=vss}
@@ -346,38 +346,38 @@ C {sg13g2_pr/cap_cpara.sym} 240 660 0 0 {name=CW_upg model=cparasitic C=1.2f spi
 C {lab_pin.sym} 240 630 0 0 {name=lw_upg sig_type=std_logic lab=upg}
 C {lab_pin.sym} 240 690 0 0 {name=lw_upg_vss sig_type=std_logic lab=vss}
 T {upg: 12 um} 255 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 660 0 0 {name=CW_vbn model=cparasitic C=2.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 660 0 0 {name=CW_vbn model=cparasitic C=2.9f spiceprefix=X}
 C {lab_pin.sym} 400 630 0 0 {name=lw_vbn sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 400 690 0 0 {name=lw_vbn_vss sig_type=std_logic lab=vss}
-T {vbn: 25 um} 415 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 660 0 0 {name=CW_vbnp model=cparasitic C=1.4f spiceprefix=X}
+T {vbn: 29 um} 415 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 660 0 0 {name=CW_vbnp model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 560 630 0 0 {name=lw_vbnp sig_type=std_logic lab=vbnp}
 C {lab_pin.sym} 560 690 0 0 {name=lw_vbnp_vss sig_type=std_logic lab=vss}
-T {vbnp: 14 um} 575 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 660 0 0 {name=CW_vbp model=cparasitic C=2.2f spiceprefix=X}
+T {vbnp: 17 um} 575 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 660 0 0 {name=CW_vbp model=cparasitic C=2.6f spiceprefix=X}
 C {lab_pin.sym} 720 630 0 0 {name=lw_vbp sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 720 690 0 0 {name=lw_vbp_vss sig_type=std_logic lab=vss}
-T {vbp: 22 um} 735 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 660 0 0 {name=CW_vbpp model=cparasitic C=1.4f spiceprefix=X}
+T {vbp: 26 um} 735 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 660 0 0 {name=CW_vbpp model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 880 630 0 0 {name=lw_vbpp sig_type=std_logic lab=vbpp}
 C {lab_pin.sym} 880 690 0 0 {name=lw_vbpp_vss sig_type=std_logic lab=vss}
-T {vbpp: 14 um} 895 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=CW_vcp model=cparasitic C=1.4f spiceprefix=X}
+T {vbpp: 17 um} 895 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=CW_vcp model=cparasitic C=1.7f spiceprefix=X}
 C {lab_pin.sym} 1040 630 0 0 {name=lw_vcp sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1040 690 0 0 {name=lw_vcp_vss sig_type=std_logic lab=vss}
-T {vcp: 14 um} 1055 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 660 0 0 {name=CW_vctrl model=cparasitic C=2f spiceprefix=X}
+T {vcp: 17 um} 1055 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 660 0 0 {name=CW_vctrl model=cparasitic C=2.2f spiceprefix=X}
 C {lab_pin.sym} 1200 630 0 0 {name=lw_vctrl sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1200 690 0 0 {name=lw_vctrl_vss sig_type=std_logic lab=vss}
-T {vctrl: 20 um} 1215 705 0 0 0.2 0.2 {}
+T {vctrl: 22 um} 1215 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1360 660 0 0 {name=CW_vmid model=cparasitic C=1.2f spiceprefix=X}
 C {lab_pin.sym} 1360 630 0 0 {name=lw_vmid sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1360 690 0 0 {name=lw_vmid_vss sig_type=std_logic lab=vss}
 T {vmid: 12 um} 1375 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -400 820 0 0 {name=CW_vrep model=cparasitic C=4.9f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 820 0 0 {name=CW_vrep model=cparasitic C=7.6f spiceprefix=X}
 C {lab_pin.sym} -400 790 0 0 {name=lw_vrep sig_type=std_logic lab=vrep}
 C {lab_pin.sym} -400 850 0 0 {name=lw_vrep_vss sig_type=std_logic lab=vss}
-T {vrep: 49 um} -385 865 0 0 0.2 0.2 {}
+T {vrep: 76 um} -385 865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -240 820 0 0 {name=CW_vzero model=cparasitic C=0.6f spiceprefix=X}
 C {lab_pin.sym} -240 790 0 0 {name=lw_vzero sig_type=std_logic lab=vzero}
 C {lab_pin.sym} -240 850 0 0 {name=lw_vzero_vss sig_type=std_logic lab=vss}
@@ -390,15 +390,15 @@ C {sg13g2_pr/cap_cpara.sym} 80 820 0 0 {name=CW_xn1 model=cparasitic C=0.6f spic
 C {lab_pin.sym} 80 790 0 0 {name=lw_xn1 sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 80 850 0 0 {name=lw_xn1_vss sig_type=std_logic lab=vss}
 T {xn1: 6 um} 95 865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 820 0 0 {name=CW_xn2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 820 0 0 {name=CW_xn2 model=cparasitic C=1.6f spiceprefix=X}
 C {lab_pin.sym} 240 790 0 0 {name=lw_xn2 sig_type=std_logic lab=xn2}
 C {lab_pin.sym} 240 850 0 0 {name=lw_xn2_vss sig_type=std_logic lab=vss}
-T {xn2: 10 um} 255 865 0 0 0.2 0.2 {}
+T {xn2: 16 um} 255 865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 820 0 0 {name=CW_xp0 model=cparasitic C=0.6f spiceprefix=X}
 C {lab_pin.sym} 400 790 0 0 {name=lw_xp0 sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 400 850 0 0 {name=lw_xp0_vss sig_type=std_logic lab=vss}
 T {xp0: 6 um} 415 865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 820 0 0 {name=CW_xp2 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 820 0 0 {name=CW_xp2 model=cparasitic C=1.6f spiceprefix=X}
 C {lab_pin.sym} 560 790 0 0 {name=lw_xp2 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 560 850 0 0 {name=lw_xp2_vss sig_type=std_logic lab=vss}
-T {xp2: 10 um} 575 865 0 0 0.2 0.2 {}
+T {xp2: 16 um} 575 865 0 0 0.2 0.2 {}

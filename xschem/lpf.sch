@@ -24,7 +24,7 @@ C {sg13g2_pr/cap_cpara.sym} -400 340 0 0 {name=CW_vctrl model=cparasitic C=3.4f 
 C {lab_pin.sym} -400 310 0 0 {name=lw_vctrl sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} -400 370 0 0 {name=lw_vctrl_vss sig_type=std_logic lab=vss}
 T {vctrl: 34.2 um} -385 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -240 340 0 0 {name=CW_vzero model=cparasitic C=146.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -240 340 0 0 {name=CW_vzero model=cparasitic C=146.5f spiceprefix=X}
 C {lab_pin.sym} -240 310 0 0 {name=lw_vzero sig_type=std_logic lab=vzero}
 C {lab_pin.sym} -240 370 0 0 {name=lw_vzero_vss sig_type=std_logic lab=vss}
-T {vzero: 1468 um} -225 385 0 0 0.2 0.2 {}
+T {vzero: 1465 um} -225 385 0 0 0.2 0.2 {}
