@@ -383,6 +383,27 @@ Every row of the specification and the project at each corner, with the run that
      - 63.8
      - ``model``, model
      - met
+   * - least bandwidth over the lock points and control windows (MHz)
+     - at least 1.5 (own row)
+     - 1.42
+     - 1.09
+     - 1.86
+     - ``model``, model on the bench's own five-point tuning curves
+     - pending: tt, ss_hot
+   * - largest bandwidth over the lock points and control windows (MHz)
+     - at most 3.0 (own row)
+     - 2.70
+     - 2.34
+     - 2.84
+     - ``model``, model on the bench's own five-point tuning curves
+     - met
+   * - least phase margin over the lock points and control windows (deg)
+     - at least 55 (own row)
+     - 69.3
+     - 69.3
+     - 69.9
+     - ``model``, model on the bench's own five-point tuning curves
+     - met
    * - reference spur (dBc)
      - at most -40
      - -72.3

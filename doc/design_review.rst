@@ -197,7 +197,7 @@ Found in the built design
 Found in the review of the built design
 ---------------------------------------
 
-The built design was reviewed again from its netlists and its clean-clone CI run, and the tap path's spread was measured over 40 mismatch seeds on one tap path. These findings were mended by the tap path and bias of this revision. The runs named below are the clean-clone ``.ci/run`` of this revision unless another run is named.
+The built design was reviewed again from its netlists and its clean-clone CI run, and the tap path's spread was measured over 40 mismatch seeds on one tap path. These findings were mended by the tap path and bias of the revision before the model bench made its own block runs. The runs named below are that revision's clean-clone ``.ci/run`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ The built design was reviewed again from its netlists and its clean-clone CI run
      - The power was spent where the binding row does not look: 34.7 mW for the core at tt, of which the recoverers took 12.0 mW and the buffers with their spines 15.9 mW, with the tails sized for slow and cold, where the constant-gm core gave 0.6 of its tt current.
      - critical
      - The tails take their current from their own reference, a diode's voltage over an rppd (23.5 to 26.4 uA a unit over the corners and crossings, bias bench), the ``vmid`` follower runs only in hold, the pre-amplifier and two inverter stages are gone, and the logic's idle timer and window count are held in ``LOCKED``. Each group of ``tline_core`` has its own supply pin, so the ``loop`` bench measures every group's power in lock.
-     - ``total_power`` (``loop`` bench): 32.1 mW at tt, still over 30 mW and listed with three attempts in ``signoff/pending``. ``logic_power`` (``flow`` bench): 1.81 mW in ``LOCKED`` at the typical Liberty. The datasheet gives the table by group.
+     - ``total_power`` (``loop`` bench): 32.1 mW at tt (32.4 mW once the pump current was raised for finding 34), still over 30 mW and listed with three attempts in ``signoff/pending``. ``logic_power`` (``flow`` bench): 1.81 mW in ``LOCKED`` at the typical Liberty. The datasheet gives the table by group.
    * - 28
      - The spines peaked at only 91 to 96% of vdd at ss_hot, and on a further mismatch draw one spine failed the rail-to-rail count.
      - major

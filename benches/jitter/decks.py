@@ -317,7 +317,7 @@ def element_noise(path, instance="xpair"):
     if len(lines) < 3:
         raise ValueError(f"{path}: expected a header of names and at least 2 rows")
     names, rows = lines[0], lines[1:]
-    if all(_is_number(word) for word in names):
+    if all(measure.is_number(word) for word in names):
         raise ValueError(f"{path}: no header of names")
     if len(names) % 2 or any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: the rows do not match the header's {len(names)} columns")
@@ -351,14 +351,6 @@ def element_noise(path, instance="xpair"):
     if not np.allclose(sum(elements.values()), columns["onoise_spectrum"] ** 2, rtol=1e-3, atol=0):
         raise ValueError(f"{path}: the elements' noise does not add up to the total")
     return frequencies, elements
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def midband_referred(path):

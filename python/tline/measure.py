@@ -59,7 +59,7 @@ def _numbers(words, path, line_number):
     return numbers
 
 
-def _is_number(word):
+def is_number(word):
     try:
         float(word)
     except ValueError:
@@ -82,7 +82,7 @@ def read_wrdata(path):
 
     # Take an optional header of names
     names = None
-    if not _is_number(lines[0][1][0]):
+    if not is_number(lines[0][1][0]):
         names = lines[0][1]
         lines = lines[1:]
     if not lines:

@@ -37,6 +37,9 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
 | loop bandwidth (MHz) | 1.5 to 3.0 | 1.77 | 1.74 | 2.05 | `model`, model | met |
 | phase margin (deg) | at least 55 | 64.2 | 63.5 | 63.8 | `model`, model | met |
+| least bandwidth over the lock points and control windows (MHz) | at least 1.5 (own row) | 1.42 | 1.09 | 1.86 | `model`, model on the bench's own five-point tuning curves | pending: tt, ss_hot |
+| largest bandwidth over the lock points and control windows (MHz) | at most 3.0 (own row) | 2.70 | 2.34 | 2.84 | `model`, model on the bench's own five-point tuning curves | met |
+| least phase margin over the lock points and control windows (deg) | at least 55 (own row) | 69.3 | 69.3 | 69.9 | `model`, model on the bench's own five-point tuning curves | met |
 | reference spur (dBc) | at most -40 | -72.3 | -69.5 | -74.6 | `model`, pump ripple on the schematic with the model's gain | met |
 | lock error, both start signs (ps) | at most 40 (own row) | 24.5 | 23.4 | 25.9 | `model`, model | met |
 | jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.540 | 0.710 | 0.502 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
@@ -56,11 +59,11 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner on the slower host kind. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 1.8, 2.0 and 16.0 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 8.8, 10.9 and 8.3% against the model over 55 cycles, and its whole-core runs took 16.4, 14.5 and 17.7 CPU-minutes on the faster host kind (the three corners side by side). The same runs give the PFD and pump's static offset at the loop's own edges, +0.89, +0.92 and -0.88 ps. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
+The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner on the slower host kind. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at @WHOLE_TT@, @WHOLE_SS@ and @WHOLE_FF@ ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with @WSLIP@ and step errors of @WSTEP_TT@, @WSTEP_SS@ and @WSTEP_FF@% against the model over 55 cycles, where the two-run form gives @SETTLE_TT@, @SETTLE_SS@ and @SETTLE_FF@ ps, and its whole-core runs took @WCPU_TT@, @WCPU_SS@ and @WCPU_FF@ CPU-minutes on the faster host kind (the three corners side by side). The same runs give the PFD and pump's static offset at the loop's own edges, @OFFSET_TT@, @OFFSET_SS@ and @OFFSET_FF@ ps. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
 
-The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at the cycle's bias points, the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
+The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at 32 bias points of the cycle with each of the pair's devices weighed on its own, the varactor's gate bias as noise at the control input, and the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
-The whole core's power at tt is not met and stands in `signoff/pending` with its figure and three recorded attempts. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out, so the whole IP draws 33.9 mW at tt.
+The whole core's power at tt is not met and stands in `signoff/pending` with its figure and three recorded attempts. The logic adds 1.81 mW in `LOCKED` at the typical Liberty (`flow` bench, `logic_power_mw`), which the `loop` bench's core deck leaves out, so the whole IP draws 34.2 mW at tt. The pump runs at 104 uA at tt (mirror ratio 10) into a 10 kohm, 82 pF and 1.2 pF filter, scaled for a low pump and resistor noise and for a second varactor pin. The bandwidth stays within 1.5 to 3.0 MHz at every lock point that the search chooses and at the top of every control window, but falls to 1.42 and 1.09 MHz at the window's low end at tt and ss_hot, where the varactor's gain is lowest, so `bandwidth_low` stands in `signoff/pending`. The datasheet's loop design section gives every point.
 
 ### Tap path
 
@@ -79,7 +82,7 @@ The couplings' gate bias (0.86 vdd) carries a 0.38 pF bypass, which keeps the li
 
 `make taps-draws` runs the `taps` bench at ss_hot on two more mismatch draws (`--seed 5` and `--seed 6`, 8 samples each, with their 8 samples at -40 °C), outside CI. On this revision they give 2.07 to 6.65 ps of skew, 49.13 to 52.84% duty, a least spine peak of 97.20% at ss_hot (97.80% at -40 °C) and a least tail margin of 64.1 mV (94.7 mV at -40 °C), so every row holds on both draws. The spine peak of 97.20% (seed 6, sample 3) is the thinnest margin. On the `recoverer_taps` block bench at ss_hot (one tap path at 25 uA a unit, 80 mismatch seeds, scratch decks at `reltol=1e-4`, before the couplings' bypass was added) the path's delay sigma is 1.20 ps at a weak tap's drive (0.62 V) and 1.12 ps at a strong tap's (0.98 V). The skew budget's 1.4 ps a path is met, and the two interlocked rings' 1.2 ps only at its limit. Without mismatch the `taps_nominal` bench gives 0.45 ps of skew at ss, 1.14 V, -40 °C with wcs passives and 0.90 ps at ff, 1.14 V, 125 °C with bcs passives (`signoff sim` of this revision with `--at`, outside CI).
 
-The core draws 32.1 mW at tt in lock (`loop` bench), against 34.7 mW before this tap path and bias. The datasheet gives its power by group, each group measured on its own supply pin. The spines alone take 7.1 mW. The spine driver that keeps every spine's peak at 97% of vdd at ss_hot and the tail that keeps the spine's low level at slow and cold set most of the rest, and every cut tried lost one of them (design failures, Clock recoverer).
+The core draws 32.4 mW at tt in lock (`loop` bench), against 34.7 mW before this tap path and bias and 32.1 mW before the pump current was raised. The datasheet gives its power by group, each group measured on its own supply pin. The spines alone take 7.1 mW. The spine driver that keeps every spine's peak at 97% of vdd at ss_hot and the tail that keeps the spine's low level at slow and cold set most of the rest, and every cut tried lost one of them (design failures, Clock recoverer).
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
