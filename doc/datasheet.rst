@@ -680,9 +680,9 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
      - 0.11
      - same run
    * - static phase offset at the loop's own edges (ps)
-     - @OFFSET_TT@
-     - @OFFSET_SS@
-     - @OFFSET_FF@
+     - -0.95
+     - -0.83
+     - +0.07
      - PFD and pump with the reference through a kit buffer and the feedback from the divider's flop (``make loop-whole``)
    * - R, C1, C2 with the varactor's pin (kohm, pF, pF)
      - 9.99, 81.86, 2.12
@@ -784,7 +784,7 @@ The spur comes from the pump's current at zero phase error: its component at the
 
 The reset overlap and a pump mismatch of up to 1.44% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row (18.3 ps at most). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gave 37.7 ps at ss_hot for the worse sign on the earlier filter. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's measured bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
-On transistors the loop follows the model. After a 185 ps start the control moves @CORR_LOW@ to @CORR_HIGH@ times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within @STEP_MAX@% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at @SETTLE_TT@, @SETTLE_SS@ and @SETTLE_FF@ ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). The whole loop on transistors ends at @WHOLE_TT@, @WHOLE_SS@ and @WHOLE_FF@ ps, with step errors of @WSTEP_TT@, @WSTEP_SS@ and @WSTEP_FF@% against the model over 55 cycles and no slip (``make loop-whole`` on this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge, and each whole-core run now starts from the committed start table and checks that start.
+On transistors the loop follows the model. After a 185 ps start the control moves 1.03 to 1.07 times the model's prediction over the first ten cycles of the whole core, and the edge errors stay within 8.3% of the step over those cycles at every corner. The settling runs with the fitted oscillator and dividers end at 22.7, 14.6 and 26.1 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold (``loop`` bench, clean-clone CI run of this revision). The whole loop on transistors ends at 6.9, 2.7 and 7.8 ps, with step errors of 7.7, 11.0 and 7.3% against the model over 55 cycles and no slip (``make loop-whole`` on this revision). An earlier start undershot far more than the model, because vctrl's fall at the ring's start pulled the varactor's gates off their settled charge, and each whole-core run now starts from the committed start table and checks that start.
 
 The oscillator's second harmonic reaches vctrl, because the varactor's two halves add their even-order currents there. In the whole core vctrl carries about 53 mV peak to peak at 8 GHz at tt and 35 mV at ss_hot (``loop`` bench settling runs of an earlier revision, schematic). It lies far above the loop bandwidth, but it shifts the core's frequency against the oscillator-alone runs, which hold vctrl on a source, so the core's start table holds the core's own preset, checked to 0.5 MHz of 4.000 GHz at every run.
 
@@ -974,13 +974,13 @@ Verification
      - ``logic_bench``: the loop held 0.25% off keeps ``lock``
    * - ``filter_resistor_short``
      - each unit of the filter resistor drawn 7.76 um long in place of 77.6 um (about 1 kohm)
-     - ``loop_bandwidth``: @FR_TT@, @FR_SS@ and @FR_FF@ MHz at tt, ss_hot and ff_cold
+     - ``loop_bandwidth``: 1.05, 0.79 and 0.88 MHz at tt, ss_hot and ff_cold
    * - ``vmid_tail_one_unit``
      - the ``vmid`` follower's tail left at one unit in place of eight
-     - ``hold_settling``: @VT@
+     - ``hold_settling``: no settling time within the run, so the row fails as unmeasured
    * - ``varactor_fewer_fingers``
-     - each half of the varactor drawn with 22 fingers in place of 33
-     - ``bandwidth_low``: @VF_TT@, @VF_SS@ and @VF_FF@ MHz, on the ``model`` bench's own oscillator runs
+     - each half of the varactor drawn with 16 fingers in place of 33
+     - ``loop_bandwidth``: @VF_TT@, @VF_SS@ and @VF_FF@ MHz, on the ``model`` bench's own oscillator runs
    * - ``bank_open_plate`` (``signoff/capbank.toml``)
      - bit 3's plate bus without its via stack
      - LVS of the drawn bank

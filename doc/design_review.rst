@@ -267,7 +267,7 @@ The revision that cut CI to fit the slower host was reviewed from its benches, i
      - The ``model`` bench did not see the oscillator. It took the lock band, the divider delay, the PFD's charge, the hold figures and the impulse sensitivity from a committed block table, and its lock-time run took every band from a committed band table. With the varactor cut from 33 to 22 fingers a side it printed the unchanged design's gain and lock point and met every row.
      - critical
      - The block and band tables and their generators are gone. The ``model`` bench runs the hold level, the pump, the filter, the PFD, the divider and the impulse sensitivity itself. Its lock-time runs at 121.875, 125 and 128.125 MHz measure, round by round, every band that the search reaches: a row at the window's ends and mid control for a band taken away from the hold level, a point at the hold level for a band that the search only compares. A round whose runs took every frequency from a measurement is final (two or three rounds, 3 to 5 rows and 3 to 4 points a corner). The chosen bands get two more controls for their gain. The ``loop`` bench runs its own lock band and blocks. A band run that starts off its settled gate levels runs again from the levels that it showed. Committed tables keep only start conditions (the gate levels, the whole core's start) and the ``drift`` bench's step factors, each checked by the run that uses it.
-     - The planted fault ``varactor_fewer_fingers`` (22 fingers a side) fails ``bandwidth_low`` at every corner. The ``model`` bench prints each band it measured and its lock points.
+     - The planted fault ``varactor_fewer_fingers`` (16 fingers a side) fails ``loop_bandwidth`` at every corner (@VF_ALL@ MHz). With 22 fingers a side it moved ``loop_bandwidth`` to 1.60, 1.21 and 1.69 MHz and ``bandwidth_low`` to 1.02, 0.76 and 1.27 MHz, where the unchanged design's runs read 2.23, 2.22 and 2.52 MHz and 1.42, 1.09 and 1.86 MHz (the clean-clone CI run's planted fault). The ``model`` bench prints each band it measured and its lock points.
    * - 24
      - The jitter decks added the pair's NMOS and PMOS noise as one source, and their sensitivity-weighted means have opposite signs, so the sum cancelled noise.
      - major

@@ -59,7 +59,7 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | pair's negative conductance (mS) | at least 8 | 14.2 | 9.4 | 22.0 | `pair` in `signoff/xcpair.toml`, extracted | met |
 | bank's Q with every bit on | at least 15 | 26.7 | 17.8 | 35.0 | `bank` in `signoff/capbank.toml`, extracted | met |
 
-The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner on the slower host kind. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at @WHOLE_TT@, @WHOLE_SS@ and @WHOLE_FF@ ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with @WSLIP@ and step errors of @WSTEP_TT@, @WSTEP_SS@ and @WSTEP_FF@% against the model over 55 cycles, where the two-run form gives @SETTLE_TT@, @SETTLE_SS@ and @SETTLE_FF@ ps, and its whole-core runs took @WCPU_TT@, @WCPU_SS@ and @WCPU_FF@ CPU-minutes on the faster host kind (the three corners side by side). The same runs give the PFD and pump's static offset at the loop's own edges, @OFFSET_TT@, @OFFSET_SS@ and @OFFSET_FF@ ps. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
+The `loop` bench takes the specification's two-run form at every corner, tt included, because the whole 55-cycle loop on transistors takes 37 to 44 CPU-minutes a corner on the slower host kind. A settling run of 55 cycles with a behavioural oscillator and divider fitted to that corner's block runs (PFD, pump, filter, bias and the varactor's control pin on transistors) gives the lock error. Ten reference cycles of the whole core on transistors, started with the same phase error, give the start error, the slip count, the correction, the step comparison and the total power. The bench prints each group of figures under the name of its run. `make loop-whole` runs the whole loop on transistors at every corner, outside CI, from the same start table. On this revision it ends at 6.9, 2.7 and 7.8 ps over the last 8 of 55 cycles at tt, ss_hot and ff_cold, with no slip and step errors of 7.7, 11.0 and 7.3% against the model over 55 cycles, where the two-run form gives 22.7, 14.6 and 26.1 ps, and its whole-core runs took 20.4, 17.7 and 21.2 CPU-minutes on the faster host kind (the three corners side by side). The same runs give the PFD and pump's static offset at the loop's own edges, -0.95, -0.83 and +0.07 ps. `make loop-opposite` runs the whole loop at ss_hot from a start error of the other sign. On an earlier revision, whose start came from three settling runs, it ended at 33.2 ps with no slip from a -181 ps start, against 21.3 ps from the model on the same start, and it was not run again on this revision.
 
 The jitter is a model estimate: the oscillator's impulse sensitivity from charge kicks in one transient, device noise from `.noise` at 32 bias points of the cycle with each of the pair's devices weighed on its own, the varactor's gate bias as noise at the control input, and the reference at -150 dBc/Hz, each shaped by the loop model's transfer functions. The datasheet gives the budget by source. The drift case keeps the band that the search chooses at -40 °C and runs it at 125 °C, and the reverse, at 1.14 and 1.26 V. The `flow` bench takes `tline_ctrl` through the kit's stock OpenROAD flow with the slow and fast Liberty, a 5% derate and the two clocks asynchronous. It then runs the routed netlist on Icarus with the kit's cell models (`flow/locked_tb.v`), from reset through the search to `LOCKED`, with the oscillator divided by 32 and pulled onto the reference once `hold` falls. The activity of 2048 reference cycles inside `LOCKED` gives the logic's power at the kit's typical Liberty (1.20 V, 25 °C) in OpenSTA. The bench fails when fewer than 98% of the pins take their activity from that window, and when a slip of two divided edges in a second run does not clear `lock`.
 
@@ -88,7 +88,7 @@ The core draws 32.4 mW at tt in lock (`loop` bench), against 34.7 mW before this
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, @FR_ALL@ MHz), the `vmid` follower's tail left at one unit (`hold_settling`, @VT_ALL@), the varactor drawn with 22 fingers a side in place of 33 (`bandwidth_low`, @VF_ALL@ MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
+`signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.79 to 1.05 MHz), the `vmid` follower's tail left at one unit (`hold_settling`, no settling time within the run, so the row fails as unmeasured), the varactor drawn with 16 fingers a side in place of 33 (`loop_bandwidth`, @VF_ALL@ MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
 
 CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the faster of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
 
