@@ -357,9 +357,9 @@ Every row of the specification and the project at each corner, with the run that
      - stretch missed
    * - hold level settling (us)
      - at most 1.0 (own row)
-     - 0.333
-     - 0.312
-     - 0.285
+     - 0.537
+     - 0.745
+     - 0.384
      - ``hold``, schematic
      - met
    * - lock from reset (us)
@@ -371,16 +371,16 @@ Every row of the specification and the project at each corner, with the run that
      - met
    * - loop bandwidth (MHz)
      - 1.5 to 3.0
-     - 1.77
-     - 1.74
-     - 2.05
+     - 2.23
+     - 2.22
+     - 2.52
      - ``model``, model
      - met
    * - phase margin (deg)
      - at least 55
-     - 64.2
-     - 63.5
-     - 63.8
+     - 70.7
+     - 70.0
+     - 70.6
      - ``model``, model
      - met
    * - least bandwidth over the lock points and control windows (MHz)
@@ -406,37 +406,37 @@ Every row of the specification and the project at each corner, with the run that
      - met
    * - reference spur (dBc)
      - at most -40
-     - -72.3
-     - -69.5
-     - -74.6
+     - -65.6
+     - -62.8
+     - -68.9
      - ``model``, pump ripple on the schematic with the model's gain
      - met
    * - lock error, both start signs (ps)
      - at most 40 (own row)
-     - 24.5
-     - 23.4
-     - 25.9
+     - 17.4
+     - 15.7
+     - 18.3
      - ``model``, model
      - met
    * - jitter, 10 kHz to 62.5 MHz (ps rms)
      - at most 1.5 (stretch 1.2)
-     - 0.540
-     - 0.710
-     - 0.502
+     - 0.467
+     - 0.620
+     - 0.417
      - ``model``, estimate from the impulse sensitivity and ``.noise`` on the schematic, extracted pair and bank
      - met
    * - start error (ps)
      - at least 150
-     - 187.3
-     - 186.6
-     - 184.8
+     - 185.4
+     - 185.6
+     - 185.3
      - ``loop``, ten cycles of the whole core, extracted pair and bank
      - met
    * - lock error, last 8 of 55 cycles (ps)
      - at most 40
-     - 19.4
-     - 20.7
-     - 38.4
+     - 22.7
+     - 14.6
+     - 26.1
      - ``loop``, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic
      - met
    * - slipped cycles, last 10
@@ -448,23 +448,23 @@ Every row of the specification and the project at each corner, with the run that
      - met
    * - correction over ten cycles, against the model
      - 0.5 to 2.0
-     - 0.99
-     - 0.99
+     - 1.05
      - 1.03
+     - 1.07
      - ``loop``, ten cycles of the whole core, extracted pair and bank against the model
      - met
    * - step response against the model (% of step)
      - at most 20
-     - 2.3
-     - 3.7
-     - 1.8
+     - 7.0
+     - 8.3
+     - 7.3
      - ``loop``, ten cycles of the whole core against the model, extracted pair and bank
      - met
    * - total power of the core (mW)
      - at most 30 at tt
-     - 32.1
-     - 26.3
-     - 37.3
+     - 32.4
+     - 26.5
+     - 37.7
      - ``loop``, whole core on transistors over ten cycles, extracted pair and bank
      - pending: tt
    * - logic power in ``LOCKED``, typical Liberty (mW)
@@ -677,7 +677,7 @@ The loop is designed on the sampled z-domain model in ``python/tline/model.py``.
    * - net charge at zero phase error (fC a cycle)
      - 0.62
      - 0.72
-     - 0.11
+     - 0.10
      - same run
    * - static phase offset at the loop's own edges (ps)
      - -0.95
@@ -731,8 +731,8 @@ From these the model gives (``model`` bench, model):
      - 69.9
      - at least 55
    * - reference spur (dBc)
-     - -65.5
-     - -62.7
+     - -65.6
+     - -62.8
      - -68.9
      - at most -40
    * - lock error, last 8 of 55 cycles, +185 ps and -185 ps starts (ps)
@@ -780,7 +780,7 @@ The bandwidth is judged over every lock point that the search chooses (at 121.87
 
 The varactor tunes along an S. At ss_hot its gain is -170 MHz/V at 0.30 V and -340 MHz/V in mid-window, and over the three corners the chosen bands' gain runs from -170 to -383 MHz/V, 2.25 to 1 against the bandwidth window's 2 to 1. The filter is scaled for a low pump and resistor noise and for a second varactor pin (R 10 kohm as two 20 kohm rppd in parallel, C1 82 pF, C2 1.2 pF, pump mirror ratio 10 of the 10.4 uA reference), which keeps the filter's zero, puts the third pole at 6.3 to 11.7 MHz over the window and leaves at least 63.7 degrees of phase margin with 0.85 pF more on ``vctrl`` at the control's top (scratch calculation with the model on the bench's figures). The ratio of 10 keeps every lock point and the top of every window inside 1.5 to 3.0 MHz, and the window's low end at tt and ss_hot falls below 1.5 MHz, so ``bandwidth_low`` stands in ``signoff/pending``. No filter with a phase margin of 55 degrees or more brings the spread under 2 to 1, so the gain itself must be flatter, or the pump current must follow it. Icp times R follows the supply alone, because the reference resistor is an rppd of the filter resistor's unit width.
 
-The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (415 uV at tt) modulates the oscillator through Kvco.
+The spur comes from the pump's current at zero phase error: its component at the reference rate, less the part that the loop's own offset pulse cancels in lock, drives the filter's impedance, and the ripple on vctrl (414 uV at tt) modulates the oscillator through Kvco.
 
 The reset overlap and a pump mismatch of up to 1.44% leave a static offset that adds to the tail of the step response for one sign of start error. The model runs both signs at every corner, and the worse is held to the 40 ps lock bound as the project's own row (18.3 ps at most). A study with 2% mismatch and a ±25% gain spread (``python/tline/loop_study.py``) gave 37.7 ps at ss_hot for the worse sign on the earlier filter. The lock time is the RTL of ``tline_ctrl`` run by cocotb around the model with the corner's measured bands, from reset to ``lock``: settle 1.05 us, search and pick 10.8 us, then tracking and the 256-cycle qualification.
 
@@ -938,11 +938,11 @@ The worst corner is ss_hot at 0.62 ps, within the 1.5 ps row and the 1.2 ps stre
      - 130
      - 50
    * - CPU time of the ``model`` bench's noise runs (minutes)
-     - 0.06
-     - 0.07
-     - 0.06
+     - 0.05
+     - 0.05
+     - 0.05
 
-The figures are from the ``model`` bench of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of each bench run alone. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
+The figures are from the ``model`` bench of this revision, whose sensitivity runs take a 5 ps step (50 steps a cycle) and kicks from 1 ns. Against a 2.5 ps step at tt the rms sensitivity reads 1.7% higher and q_max 0.4% higher. The CPU time is that of the clean-clone CI run. The kicks at recoverer 0's input give the tap's timing sensitivity. They add no term of their own, because the line's noise, recoverer inputs included, reaches the sum through node 0's held currents.
 
 .. image:: img/phase_noise.png
 
@@ -980,7 +980,7 @@ Verification
      - ``hold_settling``: no settling time within the run, so the row fails as unmeasured
    * - ``varactor_fewer_fingers``
      - each half of the varactor drawn with 16 fingers in place of 33
-     - ``loop_bandwidth``: @VF_TT@, @VF_SS@ and @VF_FF@ MHz, on the ``model`` bench's own oscillator runs
+     - ``loop_bandwidth``: 0.94, 1.08 and 1.11 MHz, on the ``model`` bench's own oscillator runs
    * - ``bank_open_plate`` (``signoff/capbank.toml``)
      - bit 3's plate bus without its via stack
      - LVS of the drawn bank

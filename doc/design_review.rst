@@ -191,7 +191,7 @@ Found in the built design
    * - 27
      - CI did not fit a slower host or a 2-core machine. A clean-clone ``.ci/run`` on an 8-core host of the slower kind spent 488 CPU-minutes and 1 h 55 min of wall time against CI's 120 minutes: the whole 55-cycle loop at tt alone took about 60 CPU-minutes, ``osc`` 33 to 36 a corner and ``drift`` 20 to 21.
      - critical
-     - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. Every bench simulates the drawn pair and bank with their parallel fingers joined, a third less per oscillator run. The ``osc`` bench's divider chain rides on the four end tuning runs, starts preset a few tap edges before a divided edge and stops one divided period after it, every tuning run takes a 2 ns start and a 2.5 ns window at 4.5 ps, and the model bench's lock-time run takes its bands from the ``osc`` bench's committed table. The ``model`` bench takes its block figures and the impulse sensitivity from a committed block table that the ``loop`` bench checks against its own runs, so the planted fault that reruns the ``model`` bench costs 0.8 CPU-minutes. The ``drift`` bench takes each run's step factor from a committed table that it checks once at 100 steps. The block runs, the hold bench and the taps bench run only the cycles that their figures read, the taps bench speeds its self-biased stages during the start, and the static offset run is made only under ``make loop-whole``. The flow routes in three short iterations on one core. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision took 25 minutes of wall time, with no bench above 14.7 CPU-minutes at one corner, but its benches print 128.5 CPU-minutes in all (162 and 146.5 on the revision before), over the budget of 120, so the budget stays open in ``signoff/pending`` after three recorded attempts (design failures, CI time).
+     - The ``loop`` bench takes the two-run form at every corner, and the whole core starts from a committed start table that each run checks, so no settling runs are made. Every bench simulates the drawn pair and bank with their parallel fingers joined, a third less per oscillator run. The ``osc`` bench's divider chain rides on the four end tuning runs, starts preset a few tap edges before a divided edge and stops one divided period after it, every tuning run takes a 2 ns start and a 2.5 ns window at 4.5 ps, and the model bench's lock-time run takes its bands from the ``osc`` bench's committed table. The ``model`` bench takes its block figures and the impulse sensitivity from a committed block table that the ``loop`` bench checks against its own runs, so the planted fault that reruns the ``model`` bench costs 0.8 CPU-minutes. Finding 29 later removed both tables, and the ``model`` bench makes its own runs again. The ``drift`` bench takes each run's step factor from a committed table that it checks once at 100 steps. The block runs, the hold bench and the taps bench run only the cycles that their figures read, the taps bench speeds its self-biased stages during the start, and the static offset run is made only under ``make loop-whole``. The flow routes in three short iterations on one core. CI runs one ngspice run a bench job. The clean-clone ``.ci/run`` of this revision took 25 minutes of wall time, with no bench above 14.7 CPU-minutes at one corner, but its benches print 128.5 CPU-minutes in all (162 and 146.5 on the revision before), over the budget of 120, so the budget stays open in ``signoff/pending`` after three recorded attempts (design failures, CI time).
      - CPU minutes of each bench in the README, printed by ``.ci/run``
 
 Found in the review of the built design
@@ -266,8 +266,8 @@ The revision that cut CI to fit the slower host was reviewed from its benches, i
    * - 29
      - The ``model`` bench did not see the oscillator. It took the lock band, the divider delay, the PFD's charge, the hold figures and the impulse sensitivity from a committed block table, and its lock-time run took every band from a committed band table. With the varactor cut from 33 to 22 fingers a side it printed the unchanged design's gain and lock point and met every row.
      - critical
-     - The block and band tables and their generators are gone. The ``model`` bench runs the hold level, the pump, the filter, the PFD, the divider and the impulse sensitivity itself. Its lock-time runs at 121.875, 125 and 128.125 MHz measure, round by round, every band that the search reaches: a row at the window's ends and mid control for a band taken away from the hold level, a point at the hold level for a band that the search only compares. A round whose runs took every frequency from a measurement is final (two or three rounds, 3 to 5 rows and 3 to 4 points a corner). The chosen bands get two more controls for their gain. The ``loop`` bench runs its own lock band and blocks. A band run that starts off its settled gate levels runs again from the levels that it showed. Committed tables keep only start conditions (the gate levels, the whole core's start) and the ``drift`` bench's step factors, each checked by the run that uses it.
-     - The planted fault ``varactor_fewer_fingers`` (16 fingers a side) fails ``loop_bandwidth`` at every corner (@VF_ALL@ MHz). With 22 fingers a side it moved ``loop_bandwidth`` to 1.60, 1.21 and 1.69 MHz and ``bandwidth_low`` to 1.02, 0.76 and 1.27 MHz, where the unchanged design's runs read 2.23, 2.22 and 2.52 MHz and 1.42, 1.09 and 1.86 MHz (the clean-clone CI run's planted fault). The ``model`` bench prints each band it measured and its lock points.
+     - The block and band tables and their generators are gone. The ``model`` bench runs the hold level, the pump, the filter, the PFD, the divider and the impulse sensitivity itself. Its lock-time runs at 121.875, 125 and 128.125 MHz measure, round by round, every band that the search reaches: a row at the window's ends and mid control for a band taken away from the hold level, a point at the hold level for a band that the search only compares. A round whose runs took every frequency from a measurement is final (two or three rounds, 3 or 4 rows and 4 points a corner in the clean-clone CI run). The chosen bands get two more controls for their gain. The ``loop`` bench runs its own lock band and blocks. A band run that starts off its settled gate levels runs again from the levels that it showed. Committed tables keep only start conditions (the gate levels, the whole core's start) and the ``drift`` bench's step factors, each checked by the run that uses it.
+     - The planted fault ``varactor_fewer_fingers`` (16 fingers a side) fails ``loop_bandwidth`` at every corner (0.94 to 1.11 MHz). With 22 fingers a side it moved ``loop_bandwidth`` to 1.60, 1.21 and 1.69 MHz and ``bandwidth_low`` to 1.02, 0.76 and 1.27 MHz, where the unchanged design's runs read 2.23, 2.22 and 2.52 MHz and 1.42, 1.09 and 1.86 MHz (planted faults of an earlier clean-clone CI run of this change, in which the fault named ``bandwidth_low``, which the unchanged design misses at tt and ss_hot). The ``model`` bench prints each band it measured and its lock points.
    * - 24
      - The jitter decks added the pair's NMOS and PMOS noise as one source, and their sensitivity-weighted means have opposite signs, so the sum cancelled noise.
      - major

@@ -33,22 +33,22 @@ Every figure below names its run and kind. Transistor figures come from ngspice 
 | least tail saturation margin, 8 mismatch samples (mV) | at least 50 at ss_hot and at -40 °C (own rows) | 168 | 68.2; 101.1 at -40 °C | 261 | `taps`, extracted pair and bank | met |
 | tap swing (share of node 0) | at least 0.5 | 0.69 | 0.65 | 0.76 | `taps`, extracted pair and bank | met |
 | oscillator and recoverers (mW) | stretch, at most 10 at tt | 14.6 | 12.1 | 17.7 | `taps`, extracted pair and bank | stretch missed |
-| hold level settling (us) | at most 1.0 (own row) | 0.333 | 0.312 | 0.285 | `hold`, schematic | met |
+| hold level settling (us) | at most 1.0 (own row) | 0.537 | 0.745 | 0.384 | `hold`, schematic | met |
 | lock from reset (us) | at most 20 | 13.99 | 13.99 | 15.37 | `model`, RTL around the model | met |
-| loop bandwidth (MHz) | 1.5 to 3.0 | 1.77 | 1.74 | 2.05 | `model`, model | met |
-| phase margin (deg) | at least 55 | 64.2 | 63.5 | 63.8 | `model`, model | met |
+| loop bandwidth (MHz) | 1.5 to 3.0 | 2.23 | 2.22 | 2.52 | `model`, model | met |
+| phase margin (deg) | at least 55 | 70.7 | 70.0 | 70.6 | `model`, model | met |
 | least bandwidth over the lock points and control windows (MHz) | at least 1.5 (own row) | 1.42 | 1.09 | 1.86 | `model`, model on the bench's own five-point tuning curves | pending: tt, ss_hot |
 | largest bandwidth over the lock points and control windows (MHz) | at most 3.0 (own row) | 2.70 | 2.34 | 2.84 | `model`, model on the bench's own five-point tuning curves | met |
 | least phase margin over the lock points and control windows (deg) | at least 55 (own row) | 69.3 | 69.3 | 69.9 | `model`, model on the bench's own five-point tuning curves | met |
-| reference spur (dBc) | at most -40 | -72.3 | -69.5 | -74.6 | `model`, pump ripple on the schematic with the model's gain | met |
-| lock error, both start signs (ps) | at most 40 (own row) | 24.5 | 23.4 | 25.9 | `model`, model | met |
-| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.540 | 0.710 | 0.502 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
-| start error (ps) | at least 150 | 187.3 | 186.6 | 184.8 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
-| lock error, last 8 of 55 cycles (ps) | at most 40 | 19.4 | 20.7 | 38.4 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
+| reference spur (dBc) | at most -40 | -65.6 | -62.8 | -68.9 | `model`, pump ripple on the schematic with the model's gain | met |
+| lock error, both start signs (ps) | at most 40 (own row) | 17.4 | 15.7 | 18.3 | `model`, model | met |
+| jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 (stretch 1.2) | 0.467 | 0.620 | 0.417 | `model`, estimate from the impulse sensitivity and `.noise` on the schematic, extracted pair and bank | met |
+| start error (ps) | at least 150 | 185.4 | 185.6 | 185.3 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
+| lock error, last 8 of 55 cycles (ps) | at most 40 | 22.7 | 14.6 | 26.1 | `loop`, settling run with the fitted oscillator and dividers, PFD, pump, filter and bias on the schematic | met |
 | slipped cycles, last 10 | 0 | 0 | 0 | 0 | `loop`, ten cycles of the whole core, extracted pair and bank | met |
-| correction over ten cycles, against the model | 0.5 to 2.0 | 0.99 | 0.99 | 1.03 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
-| step response against the model (% of step) | at most 20 | 2.3 | 3.7 | 1.8 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
-| total power of the core (mW) | at most 30 at tt | 32.1 | 26.3 | 37.3 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
+| correction over ten cycles, against the model | 0.5 to 2.0 | 1.05 | 1.03 | 1.07 | `loop`, ten cycles of the whole core, extracted pair and bank against the model | met |
+| step response against the model (% of step) | at most 20 | 7.0 | 8.3 | 7.3 | `loop`, ten cycles of the whole core against the model, extracted pair and bank | met |
+| total power of the core (mW) | at most 30 at tt | 32.4 | 26.5 | 37.7 | `loop`, whole core on transistors over ten cycles, extracted pair and bank | pending: tt |
 | logic power in `LOCKED`, typical Liberty (mW) | at most 2.5 (own row) | 1.813 |  |  | `flow`, routed block on Icarus with the kit's cell models, OpenSTA at 1.20 V and 25 °C | met |
 | logic bench failures, cases | 0 failures, at least 6 cases | 0 of 25 |  |  | `logic`, RTL around the model | met |
 | unknown outputs after reset | 0 | 0 |  |  | `reset`, RTL | met |
@@ -88,24 +88,24 @@ The core draws 32.4 mW at tt in lock (`loop` bench), against 34.7 mW before this
 
 Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
 
-`signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.79 to 1.05 MHz), the `vmid` follower's tail left at one unit (`hold_settling`, no settling time within the run, so the row fails as unmeasured), the varactor drawn with 16 fingers a side in place of 33 (`loop_bandwidth`, @VF_ALL@ MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
+`signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.79 to 1.05 MHz), the `vmid` follower's tail left at one unit (`hold_settling`, no settling time within the run, so the row fails as unmeasured), the varactor drawn with 16 fingers a side in place of 33 (`loop_bandwidth`, 0.94 to 1.11 MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
 
-CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the faster of the two kinds seen here. CI runs one ngspice run at a time inside each bench (`TLINE_WORKERS=1`), so that signoff's eight jobs fill the cores without oversubscribing them.
+CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` of this revision with an empty HOME, on an 8-core host (`nproc` 8) of the faster of the two kinds seen here. CI runs two ngspice runs at a time inside each bench on eight cores (`TLINE_WORKERS`, one for every four cores), because signoff reruns each planted fault's bench on its corners two at a time and one run a bench left most cores idle there.
 
 | bench | tt | ss_hot | ff_cold | in all | runs at one corner |
 |---|---|---|---|---|---|
-| `osc` | 4.85 | 4.90 | 4.89 | 14.6 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
-| `loop` | 5.30 | 4.98 | 5.61 | 15.9 | divider, PFD, hold and both impulse-sensitivity runs against the block table, ten cycles of the whole core and the 55-cycle settling run at 30 ps |
-| `drift` | 2.63 | 2.76 | 2.64 | 8.0 | 37 to 43 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
-| `taps` | 0.11 to 0.17 a run | | | 4.5 | 35 runs of a 2 ns window after a 4.5 to 8.5 ns start, 4.8 ps: 8 mismatch samples at each corner and at ss_hot moved to -40 °C, and one without mismatch at each corner |
-| `taps_nominal` | 0.11 | 0.11 | 0.10 | 0.3 | the `taps` deck without mismatch |
-| `model` | 0.14 | 0.13 | 0.13 | 0.4 | pump, filter, `.noise` decks and the lock-time runs |
-| `flow` | | | | 2.6 | the stock flow on one core, and the routed netlist into `LOCKED` on Icarus for the logic's power |
+| `osc` | 5.69 | 5.53 | 5.63 | 16.9 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
+| `loop` | 5.99 | 5.59 | 5.58 | 17.2 | the lock band at five controls (6 runs with one again), divider, PFD, pump, filter and hold, ten cycles of the whole core and the 55-cycle settling run at 30 ps |
+| `model` | 4.64 | 4.58 | 5.32 | 14.5 | 20 to 24 band runs (the search's bands, five-point curves of the three chosen bands, the runs made again), divider, PFD, pump, hold, 9 filter runs, both impulse-sensitivity runs, the `.noise` decks and 6 to 9 lock runs of the logic |
+| `drift` | 2.53 | 2.83 | 2.86 | 8.2 | 37 to 43 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
+| `taps` | 0.10 to 0.15 a run | | | 4.2 | 35 runs of a 2 ns window after a 4.5 to 8.5 ns start, 4.8 ps: 8 mismatch samples at each corner and at ss_hot moved to -40 °C, and one without mismatch at each corner |
+| `taps_nominal` | 0.10 | 0.11 | 0.10 | 0.3 | the `taps` deck without mismatch |
+| `flow` | | | | 2.5 | the stock flow on one core, and the routed netlist into `LOCKED` on Icarus for the logic's power |
 | `logic`, `reset` | | | | 0.7 | |
-| planted faults | | | | 0.9 | the `model` bench at three corners under `filter_resistor_short` (0.3) and the `logic` bench (0.5) |
-| all benches | | | | 47.9 | |
+| planted faults | | | | 33.4 | the `model` bench at three corners under `filter_resistor_short` (14.2) and under `varactor_fewer_fingers` (18.4, whose band runs start off the gate level table and run again), and the `logic` bench (0.8) |
+| all benches | | | | 97.8 | |
 
-The whole `.ci/run` took 8 min 7 s of wall time and 51.6 CPU-minutes of user time, and the three planted faults of `tline` took 49 s. A second clean-clone run, after only the documents and one comment of the `osc` bench had changed, printed 51.3 CPU-minutes in 8 min 48 s (55.6 CPU-minutes of user time), and a third, of this revision's last code change (the benches' supply groups and run folders taken from one place, with the same decks), printed 53.4 CPU-minutes in 9 min 12 s, each with the same verdicts. The second gave the same figures to the last digit, and single-bench runs of the `taps`, `loop` and `flow` benches after the last code change did too. The first ended SIGNOFF OPEN for `tline` (35 of 36 rows of the specification and the project met, `total_power` listed, the three planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. Hosts of this kind differ by about 3× in speed: the revision before this tap path printed 104.8 to 128.5 CPU-minutes on the slower kind and 42.3 on this one, so this revision is expected near 120 to 145 CPU-minutes on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 5.6 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
+The whole `.ci/run` took 18 min 18 s of wall time and 102 CPU-minutes of user time: 10 min 30 s for the specification's benches and 7 min 6 s for the four planted faults of `tline`. It ended SIGNOFF OPEN for `tline` (37 of 39 rows of the specification and the project met, `total_power` and `bandwidth_low` listed, the four planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. The revision before printed 47.9 CPU-minutes in 8 min 7 s on this host kind, with the `model` bench at 0.4 and its one planted fault at 0.3 CPU-minutes, because it took the oscillator, the divider, the PFD, the hold figures and the impulse sensitivity from committed tables. The `model` bench's own runs cost 14.1 CPU-minutes more in the specification's run and 32.3 more under the two planted faults that rerun it, 46 of the 50 CPU-minutes that CI grew by. Hosts of this kind differ by about 3× in speed (the revision before printed 104.8 to 128.5 CPU-minutes on the slower kind), so this revision is expected near 215 to 265 CPU-minutes and 40 to 50 minutes of wall time on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 6.4 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
