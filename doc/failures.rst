@@ -130,7 +130,7 @@ Loop
 * The whole loop at tt undershot to -76 ps and ended at 61.0 ps once the start was shortened to 30 ns. The bench starts vctrl 43 mV above its preset. In the core vctrl is a filter node, not the ideal source of the oscillator-alone runs behind the gate table, so its fall at ring start pulled the varactor's gates about 5 mV below their settled charge. They recover through their feeds with a time constant of about 50 ns, so the core sped up by 4.4 MHz over 200 ns, 1.6 MHz of it after the loop started. Each whole-core run now measures the gates' offset from their bias 2.5 to 5.5 ns in, and the next run moves their start levels by it (40.0 ps at tt).
 * The final secant step then read -560 MHz/V, because one of its two runs still had its gates 1.2 mV off. The secant is now taken only between runs whose gates are within 1 mV, and otherwise the oscillator-alone gain is used. The whole loop at tt then ended at 37.2 ps with a 13.8% step error, and at ff_cold at 41.2 ps (``loop`` bench, schematic, on the pair, bank and recoverers before they were redrawn and redesigned).
 * Releasing the divider at 20 ns instead of 30 ns gave 44.3 ps at tt, so 30 ns stays.
-* The filter was rescaled for design review findings 26 and 34 (R halved to 10 kohm, C1 doubled to 82 pF, C2 kept, pump current 2.5 times), and the bandwidth still does not stay within 1.5 to 3.0 MHz over the control window. The ``model`` bench's own five-point tuning curves of the bands that the search chooses give 1.92 to 2.84 MHz at every lock point, but 1.09 MHz at ss_hot and 1.42 MHz at tt at the window's low end (0.30 V) of the band chosen at 121.875 MHz (schematic, with xcpair and capbank extracted). The varactor tunes along an S: at ss_hot its gain is -170 MHz/V at 0.30 V and -340 MHz/V in mid-window, and over the three corners the chosen bands' gain runs from -170 to -383 MHz/V, 2.25 to 1 against the window's 2 to 1. No filter on a grid of R from 0.3 to 0.8 and C1 from 0.5 to 3 times the earlier 20 kohm and 41 pF, each with its pump current centred, brought the spread under 2.0 to 1 with a phase margin of 55 degrees or more, and even a pump current held flat over the corners leaves 2.0 to 1 (scratch calculations with the model on the bench's pump, filter and delay figures, first on the earlier band table's three-point curves and then on the five-point curves). The mirror ratio of 10 keeps every lock point and the top of the window inside (``bandwidth_high`` 2.84 MHz at ff_cold). Not fixed: the gain over the window must be flatter, or the pump current must follow it.
+* The filter was rescaled for design review findings 26 and 34 (R halved to 10 kohm, C1 doubled to 82 pF, C2 kept, pump current 2.5 times), and the bandwidth still does not stay within 1.5 to 3.0 MHz over the control window. The ``model`` bench's own five-point tuning curves of the bands that the search chooses give 1.92 to 2.84 MHz at every lock point, but 1.09 MHz at ss_hot and 1.42 MHz at tt at the window's low end (0.30 V) of the band chosen at 121.875 MHz (schematic, with xcpair and capbank extracted). The varactor tunes along an S: at ss_hot its gain is -170 MHz/V at 0.30 V and -340 MHz/V in mid-window, and over the three corners the chosen bands' gain runs from -170 to -383 MHz/V, 2.25 to 1 against the window's 2 to 1. No filter on a grid of R from 0.3 to 0.8 and C1 from 0.5 to 3 times the earlier 20 kohm and 41 pF, each with its pump current centred, brought the spread under 2.0 to 1 with a phase margin of 55 degrees or more, and even a pump current held flat over the corners leaves 2.0 to 1 (scratch calculations with the model on the bench's pump, filter and delay figures, first on the earlier band table's three-point curves and then on the five-point curves). The mirror ratio of 10 keeps every lock point and the top of the window inside (``bandwidth_high`` 2.84 MHz at ff_cold). The S is steepest at ss_hot (-170 to -340 MHz/V over the window of band 5) and nearly flat at ff_cold (-264 to -302 MHz/V on band 4), so a pump current that follows vctrl alone would push ff_cold's low end over 3 MHz while it lifts ss_hot's. Not fixed: the gain's shape over the window has to hold over the corners at the varactor.
 * The model bench first read each band's gain from a parabola through its three controls. A tuning curve of band 4 at tt at nine controls (scratch runs) showed the S: the local gain is about -237 MHz/V near 0.30 V, -332 MHz/V at 0.6 to 0.675 V and -304 MHz/V at 0.90 V, where the parabola gives -269, -305 and -341 MHz/V. The bench now measures each chosen band at five controls and takes the gain from the parabola through the three nearest ones. At the quarter point between 0.30 V and mid control the gate level table's levels, interpolated between its controls, leave the gates 1 to 3 mV off, so that run is made again from the levels it showed.
 
 Logic
