@@ -182,4 +182,4 @@ CI time
 * The PFD and divider decks spent about a fifth of their time in gmin stepping, which fails on the kit's flip-flops at tt before source stepping finds the operating point. They now skip it (``gminsteps=0``), with the same operating point and delays at every corner.
 * Joining the drawn pair's and bank's fingers left fewer devices to draw mismatch for, so every mismatch sample of the ``taps`` bench is a new draw. On the new draws at ss_hot, one spine of sample 3 peaks at 1.0258 V, 0.2 mV under 90% of vdd, so the bench counts it dead and prints no skew or duty for that sample, and sample 5's duty reads 55.6% against 55%. Magic's netlists drew 46.3 to 54.4%. The tap path's margins are that thin (design review finding 28), and both duty rows stand in ``signoff/pending`` until the tap path is redesigned.
 * The 120 CPU-minute budget is still missed after three attempts: the benches printed 488, then 226 to 245, then 162 and now 128.5 CPU-minutes in clean-clone runs. The third attempt moved the ``model`` bench's block and sensitivity runs into a committed block table that the ``loop`` bench checks, cut the ``osc`` bench's window to 2.5 ns and started its divider chains preset. Several other cuts were tried and dropped. A start of the ring from a full snapshot of a settled run (every node set with ``uic``, so the line's inductors start without current) drifted by about 100 ppm a nanosecond, far longer than the kick's start. An ``.ic`` on the varactor's bias node at its oscillating level left every cycle's frequency as it was. A ``.nodeset`` from another run's operating point cut the operating point from 185 to 7 Newton iterations, but the run's CPU time did not change. KLU made a tuning run 15 to 35% slower, and a ``.save`` of the vectors a tuning run reads saved nothing. Reading and expanding a deck takes about 1.7 s of a 12 to 17 s tuning run, because each kit MOSFET is a subcircuit that includes its parameter library, and ``reset`` after ``alterparam`` expands the deck again, so runs cannot share it. The budget stays in ``signoff/pending`` until the whole specification is built.
-* The ``model`` bench now makes its own oscillator, block and sensitivity runs, so the committed block and band tables of the third attempt are gone, and CI grew from 47.9 to 97.8 CPU-minutes on the faster host kind (18 min 18 s of wall time). The bench takes 4.6 to 5.3 CPU-minutes a corner, of which about two thirds are 20 to 24 band runs at 100 steps a cycle, and the filter and varactor faults rerun it at three corners each. With one ngspice run a bench the faults took 10 min 51 s of wall time, because signoff reruns a fault's corners two at a time; two runs a bench on eight cores brought them to 7 min 6 s. The band runs at the quarter point between 0.30 V and mid control start 1 to 3 mV off their settled gate levels and run again, and a later run at the same control starts from the shift that settled the first. Not fixed: the budget is missed by about twice.
+* The ``model`` bench now makes its own oscillator, block and sensitivity runs, so the committed block and band tables of the third attempt are gone, and CI grew from 47.9 to 98.0 CPU-minutes on the faster host kind (18 min 49 s of wall time). The bench takes 3.7 to 5.3 CPU-minutes a corner, of which about two thirds are 20 to 24 band runs at 100 steps a cycle, and the filter and varactor faults rerun it at three corners each. With one ngspice run a bench the faults took 10 min 51 s of wall time, because signoff reruns a fault's corners two at a time; two runs a bench on eight cores brought them to 7 min 6 s and 7 min 30 s in two clean-clone runs. The band runs at the quarter point between 0.30 V and mid control start 1 to 3 mV off their settled gate levels and run again, and a later run at the same control starts from the shift that settled the first. Not fixed: the budget is missed by about twice.

@@ -94,18 +94,18 @@ CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` o
 
 | bench | tt | ss_hot | ff_cold | in all | runs at one corner |
 |---|---|---|---|---|---|
-| `osc` | 5.69 | 5.53 | 5.63 | 16.9 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
-| `loop` | 5.99 | 5.59 | 5.58 | 17.2 | the lock band at five controls (6 runs with one again), divider, PFD, pump, filter and hold, ten cycles of the whole core and the 55-cycle settling run at 30 ps |
-| `model` | 4.64 | 4.58 | 5.32 | 14.5 | 20 to 24 band runs (the search's bands, five-point curves of the three chosen bands, the runs made again), divider, PFD, pump, hold, 9 filter runs, both impulse-sensitivity runs, the `.noise` decks and 6 to 9 lock runs of the logic |
-| `drift` | 2.53 | 2.83 | 2.86 | 8.2 | 37 to 43 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
-| `taps` | 0.10 to 0.15 a run | | | 4.2 | 35 runs of a 2 ns window after a 4.5 to 8.5 ns start, 4.8 ps: 8 mismatch samples at each corner and at ss_hot moved to -40 °C, and one without mismatch at each corner |
-| `taps_nominal` | 0.10 | 0.11 | 0.10 | 0.3 | the `taps` deck without mismatch |
-| `flow` | | | | 2.5 | the stock flow on one core, and the routed netlist into `LOCKED` on Icarus for the logic's power |
+| `osc` | 4.66 | 4.57 | 4.69 | 13.9 | 44 tuning runs of 4.5 ns (2 ns start, 2.5 ns window) and 4 with the divider chain on clk0, preset a few edges before a divided edge (one divided period after the first), 4.5 ps |
+| `loop` | 5.85 | 5.49 | 6.52 | 17.9 | the lock band at five controls (6 runs with one again), divider, PFD, pump, filter and hold, ten cycles of the whole core and the 55-cycle settling run at 30 ps |
+| `model` | 3.77 | 3.69 | 4.53 | 12.0 | 20 to 24 band runs (the search's bands, five-point curves of the three chosen bands, the runs made again), divider, PFD, pump, hold, 9 filter runs, both impulse-sensitivity runs, the `.noise` decks and 6 to 9 lock runs of the logic |
+| `drift` | 3.28 | 3.41 | 3.55 | 10.2 | 37 to 43 runs of 3.75 ns at 50 steps a cycle, a few again from a 4 ns start, and one check of the step table at 100 |
+| `taps` | 0.09 to 0.18 a run | | | 4.2 | 35 runs of a 2 ns window after a 4.5 to 8.5 ns start, 4.8 ps: 8 mismatch samples at each corner and at ss_hot moved to -40 °C, and one without mismatch at each corner |
+| `taps_nominal` | 0.10 | 0.13 | 0.11 | 0.3 | the `taps` deck without mismatch |
+| `flow` | | | | 2.9 | the stock flow on one core, and the routed netlist into `LOCKED` on Icarus for the logic's power |
 | `logic`, `reset` | | | | 0.7 | |
-| planted faults | | | | 33.4 | the `model` bench at three corners under `filter_resistor_short` (14.2) and under `varactor_fewer_fingers` (18.4, whose band runs start off the gate level table and run again), and the `logic` bench (0.8) |
-| all benches | | | | 97.8 | |
+| planted faults | | | | 35.9 | the `model` bench at three corners under `filter_resistor_short` (15.3) and under `varactor_fewer_fingers` (19.7, whose band runs start off the gate level table and run again), and the `logic` bench (0.9) |
+| all benches | | | | 98.0 | |
 
-The whole `.ci/run` took 18 min 18 s of wall time and 102 CPU-minutes of user time: 10 min 30 s for the specification's benches and 7 min 6 s for the four planted faults of `tline`. It ended SIGNOFF OPEN for `tline` (37 of 39 rows of the specification and the project met, `total_power` and `bandwidth_low` listed, the four planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. The revision before printed 47.9 CPU-minutes in 8 min 7 s on this host kind, with the `model` bench at 0.4 and its one planted fault at 0.3 CPU-minutes, because it took the oscillator, the divider, the PFD, the hold figures and the impulse sensitivity from committed tables. The `model` bench's own runs cost 14.1 CPU-minutes more in the specification's run and 32.3 more under the two planted faults that rerun it, 46 of the 50 CPU-minutes that CI grew by. Hosts of this kind differ by about 3× in speed (the revision before printed 104.8 to 128.5 CPU-minutes on the slower kind), so this revision is expected near 215 to 265 CPU-minutes and 40 to 50 minutes of wall time on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 6.4 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
+The whole `.ci/run` took 18 min 49 s of wall time and 103 CPU-minutes of user time: 10 min 52 s for the specification's benches and 7 min 30 s for the four planted faults of `tline`. A run of the revision before, whose code was the same, printed 97.8 CPU-minutes in 18 min 18 s with the same verdicts. It ended SIGNOFF OPEN for `tline` (37 of 39 rows of the specification and the project met, `total_power` and `bandwidth_low` listed, the four planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. The revision before printed 47.9 CPU-minutes in 8 min 7 s on this host kind, with the `model` bench at 0.4 and its one planted fault at 0.3 CPU-minutes, because it took the oscillator, the divider, the PFD, the hold figures and the impulse sensitivity from committed tables. The `model` bench's own runs cost 11.6 CPU-minutes more in the specification's run and 34.7 more under the two planted faults that rerun it, 46 of the 50 CPU-minutes that CI grew by. Hosts of this kind differ by about 3× in speed (the revision before printed 104.8 to 128.5 CPU-minutes on the slower kind), so this revision is expected near 215 to 265 CPU-minutes and 40 to 50 minutes of wall time on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 7.0 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
