@@ -583,8 +583,8 @@ def jitter_estimate(corner, parameters, code, isf):
     # Weigh each of the pair's devices over the cycle on its own and add their powers. Their noise
     # is independent, and their Gamma-weighted flicker means have opposite signs, so one lumped
     # source cancels much of the flicker (the split terms read 1.8, 3.6 and 1.8 times the lumped
-    # one at tt, ss_hot and ff_cold). Against 32 bias points from the same reference runs, run once
-    # outside the bench, the eight points read the pair's flicker 1%, 19% and 36% high.
+    # one at tt, ss_hot and ff_cold). Eight bias points of the same reference runs read the pair's
+    # flicker 1%, 19% and 36% above 32 points, so the bench takes 32.
     whites, flickers = {}, {}
     for index in range(len(points)):
         frequencies, elements = noise_decks.element_noise(folders["noise_pair"] / f"pair_{index}.txt")
@@ -596,12 +596,15 @@ def jitter_estimate(corner, parameters, code, isf):
             flickers.setdefault(name, []).append(flicker)
     elements = sorted(whites)
 
-    def pair_terms(shift):
+    def device_terms(shift):
         at_points = jitter.fourier_value(gamma, point_phases - shift)
-        terms = [jitter.cycle_terms(at_points, whites[name], flickers[name]) for name in elements]
-        return sum(white for white, _ in terms), sum(flicker for _, flicker in terms)
+        return {name: jitter.cycle_terms(at_points, whites[name], flickers[name]) for name in elements}
 
-    white_term, flicker_term = pair_terms(0.0)
+    def pair_terms(terms):
+        return sum(white for white, _ in terms.values()), sum(flicker for _, flicker in terms.values())
+
+    centred = device_terms(0.0)
+    white_term, flicker_term = pair_terms(centred)
     frequencies, difference = noise_decks.noise_density(folders["noise_tank"] / "tank_difference.txt")
     _, common = noise_decks.noise_density(folders["noise_tank"] / "tank_common.txt")
     tank_white, tank_flicker = jitter.stationary_terms(gamma, frequency, frequencies, difference, common)
@@ -614,16 +617,15 @@ def jitter_estimate(corner, parameters, code, isf):
 
     # Print each device term's range with Gamma moved 7 degrees either way against the bias points.
     # The white terms move by at most 8%. The flicker terms are ill-conditioned, because Gamma
-    # changes sign inside each device's conduction window. The PMOS's, 7 to 23 times the NMOS's,
-    # moves by 0.45 to 1.64 at tt, 1.5 to 9.8 at ss_hot, where it sits near a null, and 0.65 to
-    # 1.33 at ff_cold; the NMOS's by 0.13 to 2.55, 1.7 to 9.7 and 0.57 to 1.46. The oscillator's
-    # jitter then spans 0.19 to 0.25, 0.18 to 0.20 and 0.30 to 0.39 ps (model bench).
+    # changes sign inside each device's conduction window: at ss_hot, where both sit near a null,
+    # the PMOS's moves by 1.2 to 9.3 times and the NMOS's by 12 to 30 times, while the oscillator's
+    # jitter moves by up to 15% (model bench, datasheet's jitter section).
     shift = noise_decks.PHASE_SHIFT
     print(f"pair devices at node 0's p side, each weighed over the cycle, with Gamma moved"
           f" {math.degrees(shift):.0f} degrees either way:", flush=True)
     shift_figures = {}
     for name in elements:
-        white, flicker = jitter.cycle_terms(jitter.fourier_value(gamma, point_phases), whites[name], flickers[name])
+        white, flicker = centred[name]
         line = f"  {name}: white {white:.3e} A2/Hz, flicker {flicker:.3e} A2"
         if white <= 0 or flicker <= 0:
             print(line + "; a term is zero, so it has no range", flush=True)
@@ -634,7 +636,7 @@ def jitter_estimate(corner, parameters, code, isf):
         for term, (low, high) in zip(("white", "flicker"), ranges):
             shift_figures[f"pair_{name.replace('.', '_')}_{term}_shift_min"] = low
             shift_figures[f"pair_{name.replace('.', '_')}_{term}_shift_max"] = high
-    shifted_noise = [oscillator_noise_of(*pair_terms(sign * shift)) for sign in (1, -1)]
+    shifted_noise = [oscillator_noise_of(*pair_terms(device_terms(sign * shift))) for sign in (1, -1)]
 
     # Refer the varactor's gate noise to vctrl. Each half's channel charge follows its gate-to-vctrl
     # voltage alone, because its source, drain and well sit on vctrl, and the coupling and wire
