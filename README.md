@@ -105,7 +105,7 @@ CPU time of each bench, as the benches printed it in the clean-clone `.ci/run` o
 | planted faults | | | | 35.9 | the `model` bench at three corners under `filter_resistor_short` (15.3) and under `varactor_fewer_fingers` (19.7, whose band runs start off the gate level table and run again), and the `logic` bench (0.9) |
 | all benches | | | | 98.0 | |
 
-The whole `.ci/run` took 18 min 49 s of wall time and 103 CPU-minutes of user time: 10 min 52 s for the specification's benches and 7 min 30 s for the four planted faults of `tline`. A run of the revision before, whose code was the same, printed 97.8 CPU-minutes in 18 min 18 s with the same verdicts. It ended SIGNOFF OPEN for `tline` (37 of 39 rows of the specification and the project met, `total_power` and `bandwidth_low` listed, the four planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. The revision before printed 47.9 CPU-minutes in 8 min 7 s on this host kind, with the `model` bench at 0.4 and its one planted fault at 0.3 CPU-minutes, because it took the oscillator, the divider, the PFD, the hold figures and the impulse sensitivity from committed tables. The `model` bench's own runs cost 11.6 CPU-minutes more in the specification's run and 34.7 more under the two planted faults that rerun it, 46 of the 50 CPU-minutes that CI grew by. Hosts of this kind differ by about 3× in speed (the revision before printed 104.8 to 128.5 CPU-minutes on the slower kind), so this revision is expected near 215 to 265 CPU-minutes and 40 to 50 minutes of wall time on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 7.0 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
+The whole `.ci/run` took 18 min 49 s of wall time and 103 CPU-minutes of user time: 10 min 52 s for the specification's benches and 7 min 30 s for the four planted faults of `tline`. Two more clean-clone runs gave the same verdicts and figures: one of an earlier revision with the same code printed 97.8 CPU-minutes in 18 min 18 s, and one of the last code change (the jitter estimate's centred terms computed once, no figure moved) printed 103.1 in 19 min 11 s, so the host's speed moved the CPU minutes by about 5% between runs. It ended SIGNOFF OPEN for `tline` (37 of 39 rows of the specification and the project met, `total_power` and `bandwidth_low` listed, the four planted faults caught) and SIGNOFF PASS for `capbank` (its planted fault caught) and `xcpair`, exit 0. The revision before printed 47.9 CPU-minutes in 8 min 7 s on this host kind, with the `model` bench at 0.4 and its one planted fault at 0.3 CPU-minutes, because it took the oscillator, the divider, the PFD, the hold figures and the impulse sensitivity from committed tables. The `model` bench's own runs cost 11.6 CPU-minutes more in the specification's run and 34.7 more under the two planted faults that rerun it, 46 of the 50 CPU-minutes that CI grew by. Hosts of this kind differ by about 3× in speed (the revision before printed 104.8 to 128.5 CPU-minutes on the slower kind), so this revision is expected near 215 to 265 CPU-minutes and 40 to 50 minutes of wall time on the slower kind, and the CI budget stays open in `signoff/pending`. No bench takes more than 7.0 CPU-minutes at one corner here. The `hold` bench and the pair's and bank's benches are plain decks and print no CPU time.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
