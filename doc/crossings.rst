@@ -117,7 +117,7 @@ The block decks run through the crossing configuration's ``blocks`` bench, which
 Results
 -------
 
-Every figure below comes from one ``make crossings`` on this revision's netlists, with nominal devices. The pair, bank and start-up rows and the taps and divider runs use the extracted pair and bank. The varactor, PFD, pump, hold and bias rows are schematic, because those blocks are not drawn. A figure in bold misses its bound.
+The table comes from one ``make crossings`` on an earlier revision, the one before the CI cuts, with nominal devices. That revision predates the tap path's redesign, the bias block's tail reference, the pump and filter rescale and the joining of the drawn pair's and bank's fingers, so its figures are not this revision's. The target has not been run since, except the divider runs at slow and cold, which ran once more on a revision still before the tap path's redesign and counted 32 in every run (the table keeps the first run's figures). The pair, bank and start-up rows and the taps and divider runs used the extracted pair and bank of that revision. The varactor, PFD, pump, hold and bias rows are schematic, because those blocks are not drawn. A figure in bold misses its bound.
 
 .. list-table::
    :header-rows: 1
@@ -256,18 +256,20 @@ Every figure below comes from one ``make crossings`` on this revision's netlists
      - 21.8; 45.1
      - 18.4; 36.9
 
-Every block works at every crossing: the ring starts, every spine toggles, and the divider counts every band from 3.26 to 4.48 GHz. The band edges from the divider runs also lie within the band rows at every crossing (top band 4.34 to 4.48 GHz against at least 4.10, bottom band 3.26 to 3.64 GHz against at most 3.90), though these runs do not check the varactor's settling. At ff with wcs passives the bottom band runs at 3.26 GHz, below the 3.3 GHz that the dividers were designed for, and the chain still divides it exactly.
+On this revision the ``taps_nominal`` bench gives a nominal skew of 0.45 ps at slow and cold and 0.90 ps at fast and hot, with all eight spines toggling (``signoff sim`` with ``--at``, extracted pair and bank, other leaves schematic). The passive crossings cannot be reached with ``--at``.
+
+On that revision every block worked at every crossing: the ring started, every spine toggled, and the divider counted every band from 3.26 to 4.48 GHz. The band edges from the divider runs also lay within the band rows at every crossing (top band 4.34 to 4.48 GHz against at least 4.10, bottom band 3.26 to 3.64 GHz against at most 3.90), though these runs do not check the varactor's settling. At ff with wcs passives the bottom band ran at 3.26 GHz, below the 3.3 GHz that the dividers were designed for, and the chain still divided it exactly.
 
 Unmet
 -----
 
-Four figures miss their bounds, in three cases. None is mended, and each is listed in ``signoff/pending`` under ``crossings``.
+On that revision four figures missed their bounds, in three cases. Each is listed in ``signoff/pending`` under ``crossings``.
 
-* The pair's negative conductance at slow and cold is 5.68 mS against the row's 8 mS. At ss, 1.14 V and -40 °C the pair draws only 0.66 mA at its trip point (2.14 mA with ss and bcs at 125 °C). The row stands for a loop gain of 1.5 at start-up, and the loop gain of the whole core there is 1.92 at its weakest code (code 15), because the tank loses only 2.96 mS there (a tank resistance of 337 ohm, start-up deck). The pair is drawn and sets the bands, so it was not widened for this case.
-* The static offset of the PFD and pump is 13.6 ps at slow and cold and 13.4 ps with ss and bcs, against the 10 ps of the lock-error budget. The slow transistors lengthen the reset overlap to 0.59 to 0.61 ns. The same measure gives 7.7 ps at tt, 10.8 ps at ss_hot and 2.3 ps at ff_cold (``make block BLOCK=pump_pfd``, schematic), so the crossings add about 3 ps to what ss_hot already misses. The PFD and pump are being reworked for the static offset, and the crossings must be rerun on that design.
-* The taps run at ff with wcs passives misses its own settling bound: a slicer's mean input-to-output offset is 3.85 mV at 10 ns against 2 mV, so the bench exits with an error after printing its figures. A run of the same bench to 20 ns (a scratch copy with a longer settling time) settles to 0.10 mV, with the same skew (4.50 ps), duty (50.2 to 50.4%) and swing (0.81), so the figures in the table hold. The taps bench's 10 ns start is short at this crossing only.
+* The pair's negative conductance at slow and cold was 5.68 mS against the row's 8 mS. At ss, 1.14 V and -40 °C the pair drew only 0.66 mA at its trip point (2.14 mA with ss and bcs at 125 °C). The row stands for a loop gain of 1.5 at start-up, and the loop gain of the whole core there was 1.92 at its weakest code (code 15), because the tank lost only 2.96 mS there (a tank resistance of 337 ohm, start-up deck). The pair is drawn and sets the bands, so it was not widened for this case.
+* The static offset of the PFD and pump was 13.6 ps at slow and cold and 13.4 ps with ss and bcs, against the 10 ps of the lock-error budget. The slow transistors lengthened the reset overlap to 0.59 to 0.61 ns. On that revision the same measure gave 7.7 ps at tt, 10.8 ps at ss_hot and 2.3 ps at ff_cold (``make block BLOCK=pump_pfd``, schematic), so the crossings added about 3 ps to what ss_hot already missed.
+* The taps run at ff with wcs passives missed its own settling bound: a slicer's mean input-to-output offset was 3.85 mV at 10 ns against 2 mV, so the bench exited with an error after printing its figures. A run of the same bench to 20 ns (a scratch copy with a longer settling time) settled to 0.10 mV, with the same skew (4.50 ps), duty (50.2 to 50.4%) and swing (0.81), so the figures in the table held. Its 10 ns start was short at this crossing only.
 
 CPU time
 --------
 
-``make crossings`` took 65.0 CPU-minutes in all, one ngspice thread a run: 50.5 for the divider runs, 11.6 for the hold bench, 1.8 for the taps runs, 0.5 for the block decks, 0.3 for the start-up runs and 0.2 for the pair and bank. Two runs at a time, the first 24 jobs took 52 minutes of wall time on a machine shared with other work, and the four start-up runs, added afterwards and run on their own (``benches/crossings/run.py --benches start``), about one minute more. The target is not part of CI.
+On that revision ``make crossings`` took 65.0 CPU-minutes in all, one ngspice thread a run: 50.5 for the divider runs, 11.6 for the hold bench, 1.8 for the taps runs, 0.5 for the block decks, 0.3 for the start-up runs and 0.2 for the pair and bank. Two runs at a time, the first 24 jobs took 52 minutes of wall time on a machine shared with other work, and the four start-up runs, added afterwards and run on their own (``benches/crossings/run.py --benches start``), about one minute more. The divider runs at slow and cold took 11.4 CPU-minutes when they ran once more. The target's cost on this revision has not been measured. It is not part of CI.

@@ -987,7 +987,7 @@ Verification
 
 The fault figures come from ``signoff sim`` runs on patched copies (schematic, extracted pair and bank).
 
-Each block's shortest bench also runs at four crossings outside CI (``make crossings``, the Crossings page ``doc/crossings.rst``): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. Every block works at all four. The misses there are listed under Limitations and in ``signoff/pending``.
+Each block's shortest bench also runs at four crossings outside CI (``make crossings``, the Crossings page): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. The target ran once, on the revision before the CI cuts, the tap path's redesign, the bias block's tail reference and the pump and filter rescale, where every block worked at all four; it has not been run on this revision. The misses of that run are listed under Limitations and in ``signoff/pending``. On this revision the nominal tap skew is 0.45 ps at slow and cold and 0.90 ps at fast and hot (``taps_nominal``, ``signoff sim`` with ``--at``, extracted pair and bank).
 
 Limitations
 -----------
@@ -998,7 +998,7 @@ Limitations
 * The jitter is a model estimate. The pump and the filter resistor take 0.37 ps at tt and 0.54 ps at ss_hot of it, against the 0.35 ps budgeted, and the oscillator 0.15 to 0.24 ps against 0.15 ps. The varactor and the bank are held at their DC bias in the noise runs, the n side's sensitivity is taken from the p side's, and supply and substrate noise are not modelled.
 * The lock qualification counts a slip slower than one count in 256 reference cycles as lock. A fault that holds the oscillator within 0.4% of its target can be qualified as lock, and a fault that clears during a search can cost one ``TRACK`` time-out and a new search, or stop the sequencer with ``cal_fail`` until ``en`` or ``rst_n`` is cycled.
 * A supply change after calibration is not part of the drift case. At fixed control, 1.26 V against 1.14 V moves a band by -2.57 to +0.74%.
-* At the crossings with slow transistors the static phase offset reaches 13.4 to 13.6 ps, and the pair's negative conductance at slow and cold is 5.68 mS against the 8 mS of its row, though the ring still starts with a loop gain of 1.92 (``make crossings``).
+* At the crossings with slow transistors the static phase offset reached 13.4 to 13.6 ps, and the pair's negative conductance at slow and cold was 5.68 mS against the 8 mS of its row, though the ring still started with a loop gain of 1.92 (``make crossings`` on the revision before the CI cuts, not run on this revision).
 * The ``vmid`` follower overshoots about 45% on a load step while the hold switches are open, and sits 3 to 6 mV above vdd/2. Nothing draws on it outside hold, and the hold runs settle without ringing.
 * The band search resolves one count in 256. A target that falls almost midway between two bands can pick either neighbour, depending on the counter's phase at the window's start. Both lie within half a band step, which the varactor covers.
 * The ring's inductance is ideal, because the kit has no inductor model, and its resistance has no skin effect, so the third harmonic's resonance in the ring may be sharper than in silicon.

@@ -146,17 +146,17 @@ The plan was brought up to date with the first loop's design changes and reviewe
      - No spine toggles at slow and cold.
      - critical
      - The tails come from their own ``vbn`` branch at 1.5 core units, so the self-biased stages gain at -40 °C, and the buffer has a light first stage. Every spine toggles at slow and cold.
-     - The project's row ``taps_slow_cold`` (``taps`` at ss_hot moved to -40 °C), and ``make crossings``, where every spine toggles at all four crossings
+     - The project's row ``taps_slow_cold`` (``taps`` at ss_hot moved to -40 °C), and ``make crossings`` on the revision before the CI cuts, where every spine toggled at all four crossings
    * - 17
      - The divider misses the top band at ss_hot and at ss with bcs passives, where clk0 swings only 0.565 to 1.162 V.
      - major
      - A new cell, ``divin``, AC-couples the spine into a self-biased inverter and two more inverters ahead of the first ``div2``, so the chain sees a full-swing clock whatever the spine's level. Every other spine carries the same stage in its dummy load.
-     - ``divider_range`` (``osc``): no run misses 1/32 at tt, ss_hot or ff_cold. ``make crossings`` on this revision's netlists (extracted pair and bank) finds no miss at any of the four crossings, where tap 1 spans 3.26 to 4.48 GHz
+     - ``divider_range`` (``osc``): no run misses 1/32 at tt, ss_hot or ff_cold. ``make crossings`` on the revision before the CI cuts (extracted pair and bank) found no miss at any of the four crossings, where tap 1 spanned 3.26 to 4.48 GHz
    * - 18
      - The pump was not idle in hold when fast and hot: 1.21 uA through ``vctrl`` at ff, 1.14 V and 125 °C with bcs passives.
      - major
      - In hold the output switches are parked off and both tails steered into the replica node.
-     - ``hold`` bench (``hold_leak_ua``) at every corner, and the pump bench's hold check at the four crossings (``make crossings``, this revision, schematic): at most 0.81 nA into ``vctrl`` in hold.
+     - ``hold`` bench (``hold_leak_ua``) at every corner, and the pump bench's hold check at the four crossings (``make crossings`` on the revision before the CI cuts, schematic): at most 0.81 nA into ``vctrl`` in hold.
 
 Found in the final loop runs
 ----------------------------
@@ -288,3 +288,8 @@ The revision that cut CI to fit the slower host was reviewed from its benches, i
      - major
      - R halved to 10 kohm (two 20 kohm rppd units in parallel), C1 doubled to 82 pF, C2 kept at 1.2 pF, and the pump's mirror ratio raised from 4 to 10 (104 uA at tt), with wider output switches and a doubled replica amplifier. The zero stays where it was and the third pole lies at 6.3 to 11.7 MHz over the window.
      - ``loop_bandwidth`` 2.23, 2.22 and 2.52 MHz, ``phase_margin`` 70.7, 70.0 and 70.6 degrees, ``reference_spur`` -65.5, -62.7 and -68.9 dBc, pump mismatch at most 1.44% (``model`` bench). With 0.85 pF more on ``vctrl`` at the control's top the phase margin stays at 63.7 degrees or more (scratch calculation with the model on the bench's figures). The pump adds 0.28 mW at tt (``loop`` bench's group power).
+   * - D1
+     - The crossings page presented an earlier revision's figures as this revision's.
+     - minor
+     - Table dated to that revision; this revision's nominal skew added.
+     - ``taps_nominal`` at slow and cold and at fast and hot: 0.45 and 0.90 ps.

@@ -97,7 +97,7 @@ Charge pump and PFD
 * The replica amplifier's NMOS input pair ran out of headroom near 0.9 V, and the replica node fell 166 mV behind vctrl. Wider loads and 80 uA tails fixed it.
 * The reset overlap is 0.42 ns at tt and 0.59 ns at ss_hot, about 0.1 ns more than planned, from the three-inverter delay in the reset.
 * At ss_hot the first loop showed a static offset near 17 ps. With both clocks through matched buffers, the PFD and pump leave 6.4, 6.5 and 2.4 ps at tt, ss_hot and ff_cold at each corner's lock point (11.6 ps at ss_hot with the control at mid-rail). The steering pairs' gates cross near mid-rail, while the NMOS tail sits near 0.46 V and the PMOS tail near 0.71 V at tt, so both switches of each pair are off at every handover and the down pulse comes out about 6 ps longer than the up pulse. In the loop the divider's flop drives ``fb`` with a slower edge than the reference buffer (42 against 27 ps at tt), which cancels 3.7 to 7.7 ps, so at the loop's own edges the offset is +1.07, -0.94 and -1.05 ps (``loop`` bench's offset run, schematic, clean-clone CI run; +1.00, -0.95 and -1.15 ps at the earlier 2 ps step). The pairs were not balanced, because balancing them alone would leave the feedback edge's term.
-* With slow transistors the offset at the loop's own edges is larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings``, schematic). Not fixed.
+* With slow transistors the offset at the loop's own edges was larger: 13.6 ps at ss, 1.14 V, -40 °C with wcs passives and 13.4 ps at ss with bcs passives, against 10 ps budgeted (``make crossings`` on the revision before the CI cuts, schematic). Not fixed, and not measured at the crossings since the pump was rescaled.
 * With the pump raised from 41.6 to 104 uA at tt (mirror ratio 10), the 8u and 4u output switches left up and down 1.76% apart at 0.30 V at ss_hot, against the 2% limit (model bench's pump sweep, schematic). Widening the switches and their hold pass gates 2.5 times (20u and 10u switches, 5u and 10u gates) loaded the PFD's kit inverters 2.5 times as much, and the down pulse at the PFD's output narrowed from 418 to 339 ps at tt. The net charge at zero phase error went from 1.03 fC with the 8u and 4u switches to -8.4 fC, about 81 ps of the pump current (PFD deck at vdd/2, schematic, scratch run). The pass gates stay at 2u and 4u and only the switches are wider. At 16u and 8u the static offset at the loop's own edges was -3.9 ps at tt, and at 14u and 7u it is -0.97, -1.01 and +0.16 ps at tt, ss_hot and ff_cold (offset deck, schematic, scratch runs), with up and down within 0.92, 1.44 and 0.98% over the window (model bench, schematic).
 
 Bias and filter

@@ -86,7 +86,7 @@ The core draws 32.4 mW at tt in lock (`loop` bench), against 34.7 mW before this
 
 `tline_pll` (`spice/tline_pll.sp`) is the whole IP: `tline_core` and the logic's routed netlist of kit cells, which Yosys writes to SPICE. `make pll` runs it on transistors at tt from reset release, outside CI. On an earlier revision `make pll PLL_CYCLES=10` (the flow's routed netlist of 1309 cells then, tt, every analog leaf schematic, the pair and bank too) was read at 84 ns of its 88 ns while it still ran, after about 100 CPU-minutes: the logic holds code 8 and `hold` from reset release, releases the divider and the bias 3.07 reference cycles after the first reference edge, and its Gray counter reads 6, the same as the `fb` edges counted in SPICE, at every reading. Register reads through `reg_rdata` give 0x00 in `RESET`, 0x04 (`SETTLE`) in `status`, 0x03 in `ctrl` after a write through the port, and 0x08 in `band`. All eight taps swing rail to rail 77 times in the last 20 ns (3.85 GHz), and the whole IP draws 34.9 mW there. `SETTLE` lasts 128 reference cycles, so the search, the pick and lock are not reached on transistors; the logic bench covers them on the RTL.
 
-Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, `doc/crossings.rst`). On the revision before the CI cuts of this one, every block worked at every crossing: the ring starts with a least loop gain of 1.92, every spine toggles with 49.9 to 52.4% duty, the divider counts every band from 3.26 to 4.48 GHz, and the hold level settles within 0.64 us (extracted pair and bank, other leaves schematic). Three cases miss and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. Since then the divider runs count one divided period with the chain started later at ss and -40 °C (slow and cold: every run counts 32, 11.4 CPU-minutes), the taps runs measure from 9 to 11 ns at 4.8 ps, and the hold bench runs to 1.096 us, and the other crossings were not run again. The taps bench's settling check at ff with wcs passives, which missed at 10 ns, is likely to miss by more at 9 ns.
+Each block's shortest bench also runs at four crossings, outside CI: slow and cold, fast and hot at 1.14 V, ff with wcs passives and ss with bcs passives (`make crossings`, the Crossings page). The target ran once, on the revision before the CI cuts, the tap path's redesign, the bias block's tail reference and the pump and filter rescale, and has not been run since, except its divider runs at slow and cold, which ran once more on a revision still before the tap path's redesign (every run counted 32, 11.4 CPU-minutes). On that revision every block worked at every crossing: the ring started with a least loop gain of 1.92, every spine toggled with 49.9 to 52.4% duty, the divider counted every band from 3.26 to 4.48 GHz, and the hold level settled within 0.64 us (extracted pair and bank, other leaves schematic). Three cases missed there and stand in `signoff/pending`: the pair's negative conductance at slow and cold (5.68 mS against 8), the static phase offset with slow transistors (13.4 to 13.6 ps against the 10 ps budgeted), and the `taps` bench's own settling check at ff with wcs passives. The target took 65 CPU-minutes then. This revision's nominal skew at slow and cold and at fast and hot is given under Tap path above.
 
 `signoff/tline.toml` plants four faults in copies of the project, and `signoff/capbank.toml` a fifth: a lock check one count too loose (caught by `logic_bench`), each unit of the loop filter resistor drawn at a tenth of its length (`loop_bandwidth`, 0.79 to 1.05 MHz), the `vmid` follower's tail left at one unit (`hold_settling`, no settling time within the run, so the row fails as unmeasured), the varactor drawn with 16 fingers a side in place of 33 (`loop_bandwidth`, 0.94 to 1.11 MHz on the `model` bench's own oscillator runs), and a missing via stack in the bank's layout (LVS). In the clean-clone run each was caught. The filter and varactor faults rerun the whole `model` bench at three corners. The static offset run is made only under `make loop-whole`.
 
