@@ -987,7 +987,7 @@ Verification
 
 The fault figures come from ``signoff sim`` runs on patched copies (schematic, extracted pair and bank).
 
-Each block's shortest bench also runs at four crossings outside CI (``make crossings``, the Crossings page): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. The target ran once, on the revision before the CI cuts, the tap path's redesign, the bias block's tail reference and the pump and filter rescale, where every block worked at all four; it has not been run on this revision. The misses of that run are listed under Limitations and in ``signoff/pending``. On this revision the nominal tap skew is 0.45 ps at slow and cold and 0.90 ps at fast and hot (``taps_nominal``, ``signoff sim`` with ``--at``, extracted pair and bank).
+Each block's shortest bench also runs at four crossings outside CI (``make crossings``, the Crossings page): slow and cold, fast and hot at 1.14 V, fast transistors against wcs passives and slow against bcs. The target ran once, on the revision before the CI cuts, the tap path's redesign, the bias block's tail reference and the pump and filter rescale, where every block worked at all four; it has not been run on this revision. The misses of that run are listed under Limitations and in ``signoff/pending``. On this revision the nominal tap skew is 0.45 ps at slow and cold and 0.90 ps at fast and hot (``taps_nominal``, ``signoff sim`` with ``--at``, extracted pair and bank, other leaves schematic).
 
 Limitations
 -----------
